@@ -1,0 +1,163 @@
+Design review
+=============
+
+Each row below is one finding of the design review of the plan. It gives the case that failed, its severity,
+the fix the architecture now carries and the test or run that covers it. Where the part that covers a finding is
+not built yet, the row names its entry in ``signoff/pending``, which CI prints on every run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 34 20
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - covering test or run
+   * - R1
+     - A path from f1/Q through m/A0, fa/SUM and eb/Z to f2/D cannot be rebuilt as a deck. The JSON form of
+       ``report_checks`` carries no edges or arcs, and ``report_dcalc`` prints four arcs for fa_1 A to SUM (0.183 to
+       0.529 ns), so Q's start value, the side state and the dcalc row are unknown.
+     - high
+     - The full text report is parsed at ``-digits 6``. Each pin's edge is read from its ``^`` or ``v`` mark and the
+       dcalc row is chosen by arc and edges. A pin whose edge cannot be read stops the step.
+     - pending ``retrace:sta``
+   * - R2
+     - A single RC section of 10 kOhm and 10 fF, driven by a ramp as long as its time constant, has a ramp D2M of
+       70.8 ps. Leaving out ``-T/2`` gives 3.7 ps and ``m2/m1`` gives a negative or NaN value. Nothing gates the ramp
+       D2M and the 0.9803 bound accepts low or NaN values, so two of the three planted faults would go unseen.
+     - high
+     - A gated check compares every metric with its hand-derived value, two-sided to 1e-9, on one section and on a
+       two-section line of unequal R and C, for step and ramp. A negative, zero or non-finite metric raises, and
+       each planted fault names this check (the architecture, section Wire metrics).
+     - pending ``retrace:wires:closed_forms``
+   * - R3
+     - A 20 um met1 net has an Elmore delay near 0.2 ps, but OpenSTA prints arrivals in 1 ps steps in JSON and 10 ps
+       in ``report_dcalc``. Almost every short net would then be listed as a finding with an error of 100% to 400%.
+     - medium
+     - Every report is printed with ``-digits 6`` and path decks resolve crossings to 0.1 ps. The findings report
+       gives both resolutions and counts smaller differences as unresolved.
+     - pending ``retrace:findings``
+   * - R4
+     - An a222oi_1 driving 1,500 um of met1 (127 fF) sees 1.9 times its largest table load and a 2.1 to 2.8 ns slew,
+       beyond the 1.5 ns index. OpenSTA extrapolates without a warning, and the path gate would judge the
+       extrapolation.
+     - medium
+     - Stretched nets are bounded by the driver's ``max_capacitance`` and a 1.5 ns far-end slew, and our Liberty
+       writes both limits. The STA step fails on any ``report_check_types`` violation, and a stage outside its
+       table is listed as a miss.
+     - pending ``retrace:routes``
+   * - R5
+     - A bus bit is driven by two ebufn_4 cells placed 5 um and 300 um from the D pin. A tree rooted at the near
+       driver puts the pin at the near end with 0.05 ps, while the path through the far driver sees about 5 ps.
+     - medium
+     - Nets are stored unrooted and are rooted at the active driver of each path. The other drivers become loads
+       of their off-state Z capacitance.
+     - pending ``retrace:routes``
+   * - R6
+     - With one deck for each arc, state and slew plus the centres, a222oi_1 alone took 702 decks and 32 min on
+       2 cores, while the CI sample has 5 min.
+     - high
+     - One deck is written per cell, corner and refinement round, and side states, slews and loads are swept in
+       ``.control`` loops (the architecture, section Simulation jobs and cache).
+     - ``tests/test_characterize.py``, and the decks, transients and wall time per cell in
+       ``reports/characterisation_tt.md``
+   * - R7
+     - Counted again, the plan came to 56 CPU-min instead of 40. The 12 constraint searches of sdfxtp_1 alone need
+       1,080 runs at 1.8 s each.
+     - high
+     - Q's start is set with ``.ic``, only the capture window is simulated and each bisection runs inside one deck.
+       The budgets were recomputed, and the CI sample is chosen by measured cost.
+     - pending ``retrace:liberty:sky130_fd_sc_hd__sdfxtp_1/tt/present`` (runs and wall time per constraint
+       search)
+   * - R8
+     - Every path deck carried all flops on the clock net. With 24 flops a deck took 22 s to load and 77 s to run
+       at 1 ps steps.
+     - high
+     - Only the launch and capture flops are extracted netlists. Every other CLK pin is a capacitor of its
+       characterised pin capacitance.
+     - pending ``retrace:paths`` (load and run time per deck)
+   * - R9
+     - With the counts corrected, CI took at least 53 min before Yosys, STA and the fault copies, and it had no pi
+       playback although the requirements ask for one.
+     - medium
+     - CI plays back a fixed sample of nets in one deck and is held to 45 min on 2 cores. signoff time is measured
+       in the first issue, and each stage's time is printed (the architecture, section Budgets).
+     - stage times printed by ``.ci/run``, read at each review
+   * - R10
+     - On the failing side of a setup bisection Q does not switch. ngspice prints ``Error: measure ... out of
+       interval`` and still exits with 0, and raising on every Error line would have stopped every constraint
+       search.
+     - high
+     - Each deck lists the measures that may fail, and such a failure marks the point as failing. Any other Error
+       line still raises.
+     - ``tests/test_measure.py`` and ``tests/test_pool.py``
+   * - R11
+     - With TE_B high and 10 fF on Z, ebufn_4 leaves Z at 1.345 V (A=1) or 0.448 V (A=0). Both are already past
+       0.9 V, so the enable measure finds no crossing.
+     - high
+     - Z is held at the opposite rail through a switch that opens before the TE_B edge.
+     - pending ``retrace:liberty:sky130_fd_sc_hd__ebufn_4/tt/present``
+   * - R12
+     - The first Magic recipe of the plan, run on inv_1, exits with 0 and writes a netlist with no ``.subckt`` and
+       no resistor. The only sign in the log is "Couldn't find def".
+     - medium
+     - The C and RC recipes are those tested in the architecture, section Extraction. A post-check fails on a
+       missing subcircuit, pin or pin capacitor, on a ``Couldn't`` or ``Error`` line in the log, and for RC on a
+       missing ``.res.ext`` or pin resistor.
+     - ``tests/test_extract.py``
+   * - R13
+     - A kit update that changed only ``continuous/models_fet.spice``, two levels below the ``.lib`` file named in
+       the deck, did not change the cache key.
+     - medium
+     - The key hashes every file reached through ``.include`` and ``.lib``, recursively, together with the
+       ``.spiceinit`` text, the ngspice version and the parser version. Entries are written atomically.
+     - ``tests/test_cache.py``
+   * - R14
+     - Under the default step ceiling of ngspice (a fiftieth of the run), the 50% crossing of an RC line was 4.7%
+       from the exact response. A ceiling of a thousandth brought it to 0.15%.
+     - medium
+     - RC-only decks cap the time step at a thousandth of the run length.
+     - pending ``retrace:wires:rc_runs``
+   * - R15
+     - At tt the RC extraction gave kit medians of 15.8%, 21.1% and 3.6% for inv_1, nand2_1 and clkbuf_8, against
+       8.6%, 9.1% and 5.5% from the C extraction. A library built from RC would miss the 10% median.
+     - high
+     - The signed library is characterised from the C extraction for every cell, and the RC extraction becomes a
+       study of the shift per arc and per path. The median stays marginal because the pull-up of the combined
+       models is about 30% weaker than the kit's rise tables imply. It is reported as measured, and a corner that
+       misses is left out and listed.
+     - signoff's ``reference`` check at tt in CI, and the medians in ``reports/characterisation_tt.md``
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - case
+     - failing case
+     - status
+     - fix
+     - covering test or pending row
+   * - 1
+     - One missed cell or corner removes the library that the tt path gate needs
+     - open
+     -
+     -
+   * - 2
+     - The unseen-point gate on setup and hold is not run in CI and may be made pending
+     - open
+     -
+     -
+   * - 3
+     - No study scores the wire metrics against OpenSTA
+     - open
+     -
+     -
+   * - 4
+     - The ramp D2M is negative on valid nodes, so the required ramp study raises
+     - open
+     -
+     -

@@ -1,0 +1,505 @@
+import math
+import re
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from retrace_rc import project
+from retrace_rc.cells import catalogue, grid, kit
+from retrace_rc.cells.arcs import Arc, enumerate_arcs
+from retrace_rc.cells.header import Header, load_header
+from retrace_rc.spice.decks import fill
+from retrace_rc.spice.pool import Deck
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    shipped_lib: str
+
+
+CORNERS = {
+    "tt": Corner("tt", "tt", 1.80, 25.0, "sky130_fd_sc_hd__tt_025C_1v80.lib"),
+    "ss": Corner("ss", "ss", 1.60, 100.0, "sky130_fd_sc_hd__ss_100C_1v60.lib"),
+    "ff": Corner("ff", "ff", 1.95, -40.0, "sky130_fd_sc_hd__ff_n40C_1v95.lib"),
+}
+
+# START GRID
+SLEW_FIRST_S = 0.01e-9
+LOAD_FIRST_F = 0.5e-15
+GRID_POINTS = 7
+
+# MAX_CAPACITANCE LADDER
+LADDER_FIRST_F = 1e-15
+LADDER_STEPS = 13                  # 1 fF to 4.096 pF by factors of two
+LADDER_SETTLE_S = 2e-9
+LADDER_SETTLE_S_PER_F = 20e-9 / 1e-12
+
+# STIMULUS TIMING
+START_S = 0.1e-9
+MIN_STEP_S = 1e-12
+STEPS_PER_RAMP = 50
+PIN_CAP_SETTLE_S = 2e-9
+
+SUPPLY_NODES = {"VPWR": "vpwr", "VGND": "vgnd", "VPB": "vpb", "VNB": "vnb"}
+EDGE_MEASURES = ("d1", "s1", "d2", "s2")
+
+
+def corner(name: str) -> Corner:
+    if name not in CORNERS:
+        raise CharacterisationError(f"unknown corner {name!r}; corners are {', '.join(CORNERS)}")
+    return CORNERS[name]
+
+
+def subckt_ports(netlist: Path, subckt: str) -> list[str]:
+    text = netlist.read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise CharacterisationError(f"{netlist}: no .subckt {subckt}")
+    return match.group(1).split()
+
+
+def _number(value: float) -> str:
+    return f"{value:.6e}"
+
+
+@dataclass
+class Stimulus:
+    """Timing of one point: the related input rises, settles, falls and settles again."""
+
+    rise_s: float
+    fall_s: float
+    settle_s: float
+
+    @property
+    def high_s(self):
+        return self.rise_s + self.settle_s
+
+    @property
+    def fall_start_s(self):
+        return START_S + self.rise_s + self.high_s
+
+    @property
+    def stop_s(self):
+        return self.fall_start_s + self.fall_s + self.settle_s
+
+    @property
+    def step_s(self):
+        return max(MIN_STEP_S, min(self.rise_s, self.fall_s) / STEPS_PER_RAMP)
+
+
+@dataclass
+class CellRun:
+    cell: str
+    corner: Corner
+    header: Header
+    netlist: Path
+    lef: kit.LefCell
+    spec: catalogue.CellSpec
+    arcs: list[Arc] = field(default_factory=list)
+    bounds: dict = field(default_factory=dict)
+
+    # results
+    ladder: dict = field(default_factory=dict)
+    pin_caps: dict = field(default_factory=dict)
+    max_capacitance: dict = field(default_factory=dict)
+    index_1: dict = field(default_factory=dict)
+    index_2: dict = field(default_factory=dict)
+    points: dict = field(default_factory=dict)
+    done: dict = field(default_factory=dict)
+    verdicts: dict = field(default_factory=dict)
+    rounds: int = 0
+    decks: int = 0
+    transients: int = 0
+    seconds: float = 0.0
+    _pending: list = field(default_factory=list)
+
+    def __post_init__(self):
+        self.full = kit.full_name(self.cell)
+        self.ports = subckt_ports(self.netlist, self.full)
+        self.inputs = [pin.name for pin in self.lef.pins if pin.use == "signal" and pin.direction == "input"]
+        self.outputs = [pin.name for pin in self.lef.pins if pin.use == "signal" and pin.direction == "output"]
+        lef_names = {pin.name for pin in self.lef.pins}
+        if set(self.ports) != lef_names:
+            raise CharacterisationError(f"{self.netlist}: ports {self.ports} are not the LEF pins {sorted(lef_names)}")
+        for output, function in self.spec.functions.items():
+            if output not in self.outputs:
+                raise CharacterisationError(f"{self.cell}: catalogue output {output} is not a LEF output")
+            self.arcs.extend(enumerate_arcs(output, function))
+        for arc in self.arcs:
+            if arc.related_pin not in self.inputs:
+                raise CharacterisationError(f"{self.cell}: {arc.label} names {arc.related_pin}, not a LEF input")
+        self.vdd = self.corner.vdd
+        self.time_unit = self.header.time_unit_s
+        self.max_transition_s = self.header.default_max_transition * self.time_unit
+        self.slews = grid.geometric(SLEW_FIRST_S, self.max_transition_s, GRID_POINTS)
+
+    # THRESHOLDS
+    def _level(self, pct):
+        return self.vdd * pct / 100
+
+    def _full_swing(self, slew_s, edge):
+        return self.header.full_swing(slew_s, edge)
+
+    def _transition(self, measured_s):
+        return measured_s / self.header.slew_derate_from_library
+
+    # DECK TEXT
+    def _sources(self):
+        return "\n".join(f"vin_{pin.lower()} {pin.lower()} 0 pulse(0 0 0 1p 1p 1n 2n)" for pin in self.inputs)
+
+    def _dut_ports(self):
+        return " ".join(SUPPLY_NODES.get(port, port.lower()) for port in self.ports)
+
+    def _loads(self):
+        return "\n".join(f"cload_{pin.lower()} {pin.lower()} 0 {_number(LOAD_FIRST_F)}" for pin in self.outputs)
+
+    def _deck(self, stage, points, may_fail=frozenset()):
+        models = kit.models_path()
+        text = fill(
+            "arc.sp", cell=self.full, stage=stage, corner=self.corner.name, models=models,
+            process=self.corner.process, netlist=self.netlist.resolve(), temp=self.corner.temp,
+            vdd=self.vdd, sources=self._sources(), ports=self._dut_ports(), subckt=self.full,
+            loads=self._loads(), points="\n".join(points))
+        return Deck(f"{self.cell}.{self.corner.name}.{stage}", text, frozenset(may_fail))
+
+    def _alters(self, related, state, stimulus, load, pin):
+        lines = []
+        levels = dict(state)
+        for name in self.inputs:
+            source = f"vin_{name.lower()}"
+            if name == related:
+                pulse = [0, self.vdd, START_S, stimulus.rise_s, stimulus.fall_s, stimulus.high_s, 1.0]
+            else:
+                level = self.vdd if levels.get(name, 0) else 0.0
+                pulse = [level, level, 0, 1e-12, 1e-12, 0.5, 1.0]
+            lines.append(f"alter @{source}[pulse] = [ {' '.join(_number(value) for value in pulse)} ]")
+        for name in self.outputs:
+            lines.append(f"alter cload_{name.lower()} = {_number(load if name == pin else LOAD_FIRST_F)}")
+        return "\n".join(lines)
+
+    def _edge_measures(self, arc, stimulus):
+        header = self.header
+        related, out = arc.related_pin.lower(), arc.pin.lower()
+        positive = arc.timing_sense == "positive_unate"
+        first_out = "rise" if positive else "fall"
+        second_out = "fall" if positive else "rise"
+
+        def delay(name, in_edge, out_edge):
+            trig = self._level(getattr(header, f"input_threshold_pct_{in_edge}"))
+            targ = self._level(getattr(header, f"output_threshold_pct_{out_edge}"))
+            return (f"meas tran {name} trig v({related}) val={_number(trig)} {in_edge}=1 "
+                    f"targ v({out}) val={_number(targ)} {out_edge}=1")
+
+        def slew(name, out_edge):
+            lower = self._level(getattr(header, f"slew_lower_threshold_pct_{out_edge}"))
+            upper = self._level(getattr(header, f"slew_upper_threshold_pct_{out_edge}"))
+            start, end = (lower, upper) if out_edge == "rise" else (upper, lower)
+            return (f"meas tran {name} trig v({out}) val={_number(start)} {out_edge}=1 "
+                    f"targ v({out}) val={_number(end)} {out_edge}=1")
+
+        return "\n".join([delay("d1", "rise", first_out), slew("s1", first_out),
+                          delay("d2", "fall", second_out), slew("s2", second_out)])
+
+    def _point(self, tag, related, state, stimulus, load, pin, measures, echo):
+        self._pending.append(tag)
+        return fill("arc_point.sp", alters=self._alters(related, state, stimulus, load, pin),
+                    step=_number(stimulus.step_s), stop=_number(stimulus.stop_s), measures=measures,
+                    id=len(self._pending) - 1, echo=echo)
+
+    def _stimulus(self, slew_s, settle_s):
+        return Stimulus(self._full_swing(slew_s, "rise"), self._full_swing(slew_s, "fall"), settle_s)
+
+    # LIMITS DECK
+    def limits_deck(self) -> Deck:
+        self._pending = []
+        points = []
+        slowest = self.max_transition_s
+        echo = " ".join(f"{name}=$&{name}" for name in EDGE_MEASURES)
+        for a, arc in enumerate(self.arcs):
+            for s, state in enumerate(arc.states):
+                for k in range(LADDER_STEPS):
+                    load = LADDER_FIRST_F * 2**k
+                    stimulus = self._stimulus(slowest, LADDER_SETTLE_S + LADDER_SETTLE_S_PER_F * load)
+                    points.append(self._point(("ladder", a, s, load), arc.related_pin, state, stimulus, load,
+                                              arc.pin, self._edge_measures(arc, stimulus), echo))
+
+        # pin capacitance, from the charge the input source gives over each edge
+        pin_slew = self.slews[GRID_POINTS // 2]
+        for a, arc in enumerate(self.arcs):
+            for s, state in enumerate(arc.states):
+                stimulus = self._stimulus(pin_slew, PIN_CAP_SETTLE_S)
+                source = f"vin_{arc.related_pin.lower()}"
+                measures = "\n".join([
+                    f"meas tran q1 integ i({source}) from={_number(START_S)} to={_number(stimulus.fall_start_s)}",
+                    f"meas tran q2 integ i({source}) from={_number(stimulus.fall_start_s)} to={_number(stimulus.stop_s)}",
+                ])
+                points.append(self._point(("pin", a, s), arc.related_pin, state, stimulus, LOAD_FIRST_F,
+                                          arc.pin, measures, "q1=$&q1 q2=$&q2"))
+        return self._deck("limits", points, may_fail=EDGE_MEASURES)
+
+    def read_limits(self, result):
+        tags = self._take_points(result)
+        for tag, values in tags:
+            if tag[0] == "ladder":
+                self.ladder[tag[1:]] = values
+            else:
+                _, a, s = tag
+                q_rise, q_fall = values["q1"], values["q2"]
+                if q_rise is None or q_fall is None:
+                    raise CharacterisationError(f"{self.cell}: no charge measured on {self.arcs[a].related_pin}")
+                rise, fall = -q_rise / self.vdd, q_fall / self.vdd
+                if not (rise > 0 and fall > 0):
+                    raise CharacterisationError(
+                        f"{self.cell}: pin {self.arcs[a].related_pin} draws {rise:.3e} F rising, {fall:.3e} F falling")
+                pin = self.arcs[a].related_pin
+                old = self.pin_caps.get(pin, (0.0, 0.0))
+                self.pin_caps[pin] = (max(old[0], rise), max(old[1], fall))
+        for output in self.outputs:
+            self.max_capacitance[output] = self._max_capacitance(output)
+        self._start_grids()
+
+    def _max_capacitance(self, output):
+        """The load at which the slower output transition reaches max_transition at the slowest input slew."""
+        loads = [LADDER_FIRST_F * 2**k for k in range(LADDER_STEPS)]
+        slowest = []
+        over = False
+        for k, load in enumerate(loads):
+            worst = 0.0
+            for a, arc in enumerate(self.arcs):
+                if arc.pin != output:
+                    continue
+                for s in range(len(arc.states)):
+                    values = self.ladder[(a, s, load)]
+                    if any(values[name] is None for name in ("s1", "s2")):
+                        if not over:
+                            raise CharacterisationError(
+                                f"{self.cell}: {arc.label} gave no transition at {load:.3e} F, below max_capacitance")
+                        worst = math.inf
+                        continue
+                    worst = max(worst, self._transition(values["s1"]), self._transition(values["s2"]))
+            slowest.append(worst)
+            if worst >= self.max_transition_s:
+                over = True
+                break
+        if slowest[0] >= self.max_transition_s:
+            raise CharacterisationError(f"{self.cell}/{output}: the smallest ladder load already exceeds max_transition")
+        if not over:
+            raise CharacterisationError(f"{self.cell}/{output}: no ladder load reaches max_transition")
+        k = len(slowest) - 1
+        low, high = slowest[k - 1], slowest[k]
+        if not math.isfinite(high):
+            raise CharacterisationError(f"{self.cell}/{output}: the ladder point past max_transition did not settle")
+        share = (self.max_transition_s - low) / (high - low)
+        return loads[k - 1] + share * (loads[k] - loads[k - 1])
+
+    def _settle(self, load):
+        """A settling time for a point, from the ladder at the slowest slew: twice its delay and transition."""
+        loads = sorted({key[2] for key in self.ladder})
+        rows = []
+        for load_k in loads:
+            worst = 0.0
+            for key, values in self.ladder.items():
+                if key[2] != load_k:
+                    continue
+                finite = [values[name] for name in EDGE_MEASURES if values[name] is not None]
+                if len(finite) < len(EDGE_MEASURES):
+                    worst = math.nan
+                    break
+                worst = max(worst, max(finite))
+            if math.isnan(worst):
+                break
+            rows.append((load_k, worst))
+        load_axis = [row[0] for row in rows]
+        times = [row[1] for row in rows]
+        estimate = float(np.interp(load, load_axis, times)) if load <= load_axis[-1] else times[-1] * load / load_axis[-1]
+        return 2 * 2 * estimate + 0.2e-9
+
+    # GRID ROUNDS
+    def _start_grids(self):
+        for a, arc in enumerate(self.arcs):
+            loads = grid.geometric(LOAD_FIRST_F, self.max_capacitance[arc.pin], GRID_POINTS)
+            self.index_1[a] = list(self.slews)
+            self.index_2[a] = loads
+            self.done[a] = False
+
+    def _wanted(self, a):
+        index_1, index_2 = self.index_1[a], self.index_2[a]
+        wanted = [(x, y) for x in index_1 for y in index_2]
+        wanted += [(x, y) for x in grid.midpoints(index_1) for y in grid.midpoints(index_2)]
+        return [(x, y) for x, y in wanted if (a, 0, x, y) not in self.points]
+
+    def needs_round(self):
+        return not all(self.done.values())
+
+    def round_deck(self, number) -> Deck:
+        self._pending = []
+        points = []
+        echo = " ".join(f"{name}=$&{name}" for name in EDGE_MEASURES)
+        for a, arc in enumerate(self.arcs):
+            if self.done[a]:
+                continue
+            for slew, load in self._wanted(a):
+                stimulus = self._stimulus(slew, self._settle(load))
+                for s, state in enumerate(arc.states):
+                    points.append(self._point(("grid", a, s, slew, load), arc.related_pin, state, stimulus, load,
+                                              arc.pin, self._edge_measures(arc, stimulus), echo))
+        return self._deck(f"round{number}", points)
+
+    def read_round(self, result, number):
+        for tag, values in self._take_points(result):
+            _, a, s, slew, load = tag
+            missing = [name for name in EDGE_MEASURES if values.get(name) is None]
+            if missing:
+                raise CharacterisationError(f"{self.cell}: {self.arcs[a].label} has no {missing} at {slew:.3e} s, {load:.3e} F")
+            self.points[(a, s, slew, load)] = values
+        self.rounds = number
+        arc_bound = self.bounds["arcs"]
+        last = number >= arc_bound["refine_rounds"]
+        for a, arc in enumerate(self.arcs):
+            if self.done[a]:
+                continue
+            tables = self._tables(a, self.index_1[a], self.index_2[a])
+            centres = self._tables(a, grid.midpoints(self.index_1[a]), grid.midpoints(self.index_2[a]))
+            index_1, index_2, failing = grid.refine(
+                self.index_1[a], self.index_2[a], tables, centres,
+                arc_bound["error_pct"], arc_bound["error_ps"], arc_bound["refine_share"])
+            if not failing:
+                self.done[a] = True
+                self.verdicts[a] = ("pass", None)
+            elif last:
+                _, _, final = grid.refine(self.index_1[a], self.index_2[a], tables, centres,
+                                          arc_bound["error_pct"], arc_bound["error_ps"], 1.0)
+                self.done[a] = True
+                self.verdicts[a] = ("miss", grid.worst(final)) if final else ("pass", grid.worst(failing))
+            else:
+                self.index_1[a], self.index_2[a] = index_1, index_2
+
+    def _tables(self, a, index_1, index_2):
+        """The four tables of an arc on the given axes, each entry the worst of the arc's side states."""
+        arc = self.arcs[a]
+        positive = arc.timing_sense == "positive_unate"
+        names = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
+        first, second = names if positive else names[::-1]
+        tables = {name: np.zeros((len(index_1), len(index_2))) for name in grid.TABLES}
+        for i, slew in enumerate(index_1):
+            for j, load in enumerate(index_2):
+                for s in range(len(arc.states)):
+                    values = self.points[(a, s, slew, load)]
+                    pairs = ((first[0], values["d1"]), (first[1], self._transition(values["s1"])),
+                             (second[0], values["d2"]), (second[1], self._transition(values["s2"])))
+                    for name, value in pairs:
+                        tables[name][i, j] = value if s == 0 else max(tables[name][i, j], value)
+        return tables
+
+    def _take_points(self, result):
+        if len(result.points) != len(self._pending):
+            raise CharacterisationError(
+                f"{result.deck}: {len(result.points)} points came back for {len(self._pending)} sent")
+        taken = []
+        for k, values in enumerate(result.points):
+            if values.get("id") != k:
+                raise CharacterisationError(f"{result.deck}: point {k} came back as {values.get('id')}")
+            taken.append((self._pending[k], values))
+        self.decks += 1
+        self.transients += len(taken)
+        if not result.cached:
+            self.seconds += result.seconds
+        self._pending = []
+        return taken
+
+    # MODEL
+    def model(self) -> dict:
+        misses = []
+        arcs = []
+        for a, arc in enumerate(self.arcs):
+            verdict, worst = self.verdicts[a]
+            if verdict == "miss":
+                name, i, j, simulated, error, limit = worst
+                misses.append(f"{arc.label} {name} centre of cell ({i}, {j}) off by {error * 1e12:.2f} ps "
+                              f"({100 * error / simulated:+.1f}%), allowed {limit * 1e12:.2f} ps")
+            tables = self._tables(a, self.index_1[a], self.index_2[a])
+            arcs.append({
+                "pin": arc.pin, "related_pin": arc.related_pin, "timing_sense": arc.timing_sense,
+                "timing_type": "combinational", "when": arc.when, "sdf_cond": arc.sdf_cond,
+                "index_1_s": list(self.index_1[a]), "index_2_f": list(self.index_2[a]),
+                **{name: tables[name].tolist() for name in grid.TABLES},
+            })
+        pins = []
+        for pin in self.lef.pins:
+            if pin.use != "signal":
+                continue
+            if pin.direction == "input":
+                if pin.name not in self.pin_caps:
+                    raise CharacterisationError(f"{self.cell}: input {pin.name} has no measured capacitance")
+                rise, fall = self.pin_caps[pin.name]
+                pins.append({"name": pin.name, "direction": "input", "rise_capacitance_f": rise,
+                             "fall_capacitance_f": fall, "max_transition_s": self.max_transition_s})
+            else:
+                pins.append({"name": pin.name, "direction": pin.direction,
+                             "function": self.spec.functions[pin.name],
+                             "max_capacitance_f": self.max_capacitance[pin.name],
+                             "three_state": self.spec.three_state.get(pin.name)})
+        pg_types = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+        pg_pins = [{"name": pin.name, "pg_type": pg_types[pin.name]} for pin in self.lef.pins if pin.use != "signal"]
+        grids = ", ".join(f"{arc.label} {len(self.index_1[a])}x{len(self.index_2[a])}" for a, arc in enumerate(self.arcs))
+        notes = [f"{self.decks} decks, {self.transients} transients, {self.seconds:.1f} s of ngspice, "
+                 f"{self.rounds} refinement rounds", f"grids: {grids}"]
+        return {
+            "cell": self.full, "short": self.cell, "corner": self.corner.name, "area_um2": self.lef.area,
+            "verdict": "pass" if not misses else "miss: " + "; ".join(misses),
+            "pg_pins": pg_pins, "pins": pins, "arcs": arcs, "notes": notes,
+        }
+
+    def summary(self) -> dict:
+        return {
+            "cell": self.cell, "decks": self.decks, "transients": self.transients, "seconds": self.seconds,
+            "rounds": self.rounds,
+            "grids": {self.arcs[a].label: [len(self.index_1[a]), len(self.index_2[a])] for a in range(len(self.arcs))},
+            "max_capacitance_f": self.max_capacitance,
+        }
+
+
+def prepare(cell: str, corner_name: str, extracted: Path) -> CellRun:
+    spec = catalogue.spec(cell)
+    if spec.kind != "combinational":
+        raise CharacterisationError(f"{cell}: {spec.kind} cells are not characterised yet")
+    this_corner = corner(corner_name)
+    header = load_header(kit.shipped_lib(this_corner.shipped_lib))
+    if not math.isclose(header.nom_voltage, this_corner.vdd, rel_tol=1e-6):
+        raise CharacterisationError(
+            f"{this_corner.shipped_lib} is at {header.nom_voltage} V, corner {corner_name} at {this_corner.vdd} V")
+    netlist = extracted / f"{cell}.spice"
+    if not netlist.is_file():
+        raise CharacterisationError(f"no extracted netlist {netlist}; run retrace-rc extract first")
+    return CellRun(cell, this_corner, header, netlist, kit.read_lef_cell(cell), spec, bounds=project.bounds())
+
+
+def characterize(cells, corner_name, pool, extracted: Path, progress=print) -> list[CellRun]:
+    """Characterises the cells together, one deck a cell at each stage, so the pool runs cells side by side."""
+    runs = [prepare(cell, corner_name, extracted) for cell in cells]
+    started = time.monotonic()
+
+    decks = [run.limits_deck() for run in runs]
+    for run, result in zip(runs, pool.run(decks)):
+        run.read_limits(result)
+    progress(f"limits done after {time.monotonic() - started:.0f} s")
+
+    for number in range(1, runs[0].bounds["arcs"]["refine_rounds"] + 1):
+        active = [run for run in runs if run.needs_round()]
+        if not active:
+            break
+        decks = [run.round_deck(number) for run in active]
+        for run, result in zip(active, pool.run(decks)):
+            run.read_round(result, number)
+        progress(f"round {number} done after {time.monotonic() - started:.0f} s")
+    return runs

@@ -1,0 +1,103 @@
+import bisect
+import math
+
+import numpy as np
+
+
+class GridError(Exception):
+    pass
+
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def geometric(first: float, last: float, count: int) -> list[float]:
+    if not (0 < first < last) or count < 2:
+        raise GridError(f"no geometric axis from {first} to {last} in {count} points")
+    ratio = (last / first) ** (1 / (count - 1))
+    axis = [first * ratio**k for k in range(count)]
+    axis[-1] = last
+    return axis
+
+
+def midpoints(axis):
+    return [(low + high) / 2 for low, high in zip(axis, axis[1:])]
+
+
+def bilinear(index_1, index_2, values, x, y):
+    """Interpolate a table at (x, y) inside its indices, as OpenSTA does between grid points."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != (len(index_1), len(index_2)):
+        raise GridError(f"table of shape {values.shape} for indices of {len(index_1)} and {len(index_2)}")
+    if not (index_1[0] <= x <= index_1[-1] and index_2[0] <= y <= index_2[-1]):
+        raise GridError(f"({x}, {y}) lies outside the table")
+    i = min(max(bisect.bisect_right(index_1, x) - 1, 0), len(index_1) - 2)
+    j = min(max(bisect.bisect_right(index_2, y) - 1, 0), len(index_2) - 2)
+    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return ((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
+            + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+
+
+def allowed(value, error_pct, error_ps, share=1.0):
+    return share * max(abs(value) * error_pct / 100, error_ps * 1e-12)
+
+
+def _curvature(axis, column, k):
+    # second difference through the three points nearest interval k, times its width squared over 8,
+    # which is the error that linear interpolation makes at the interval's centre
+    first = min(max(k - 1, 0), len(axis) - 3)
+    x0, x1, x2 = axis[first:first + 3]
+    f0, f1, f2 = column[first:first + 3]
+    second = 2 * ((f2 - f1) / (x2 - x1) - (f1 - f0) / (x1 - x0)) / (x2 - x0)
+    width = axis[k + 1] - axis[k]
+    return abs(second) * width**2 / 8
+
+
+def centre_errors(index_1, index_2, tables, centres):
+    """Errors of bilinear interpolation at each cell centre, one dictionary a table.
+
+    tables maps table name to a 2-D array on the grid, centres maps table name to a
+    (len-1) by (len-1) array simulated at the centres."""
+    errors = {}
+    for name in TABLES:
+        grid = np.asarray(tables[name], dtype=float)
+        simulated = np.asarray(centres[name], dtype=float)
+        interpolated = (grid[:-1, :-1] + grid[1:, :-1] + grid[:-1, 1:] + grid[1:, 1:]) / 4
+        errors[name] = (simulated, simulated - interpolated)
+    return errors
+
+
+def refine(index_1, index_2, tables, centres, error_pct, error_ps, share):
+    """Returns the new indices and the failing cells (table, i, j, simulated, error, limit).
+
+    A failing cell gets a row (slew) or a column (load) through its centre, on the axis
+    whose curvature explains more of the error."""
+    if len(index_1) < 3 or len(index_2) < 3:
+        raise GridError("refinement needs three points on each axis")
+    new_1, new_2 = set(), set()
+    failing = []
+    for name, (simulated, error) in centre_errors(index_1, index_2, tables, centres).items():
+        grid = np.asarray(tables[name], dtype=float)
+        for i in range(len(index_1) - 1):
+            for j in range(len(index_2) - 1):
+                limit = allowed(simulated[i, j], error_pct, error_ps, share)
+                if not math.isfinite(error[i, j]):
+                    raise GridError(f"{name} centre ({i}, {j}) is not finite")
+                if abs(error[i, j]) <= limit:
+                    continue
+                failing.append((name, i, j, simulated[i, j], error[i, j], limit))
+                along_1 = max(_curvature(index_1, grid[:, jj], i) for jj in (j, j + 1))
+                along_2 = max(_curvature(index_2, grid[ii, :], j) for ii in (i, i + 1))
+                if along_1 >= along_2:
+                    new_1.add((index_1[i] + index_1[i + 1]) / 2)
+                else:
+                    new_2.add((index_2[j] + index_2[j + 1]) / 2)
+    return sorted(set(index_1) | new_1), sorted(set(index_2) | new_2), failing
+
+
+def worst(failing):
+    """The failing cell with the largest error against its allowance."""
+    if not failing:
+        return None
+    return max(failing, key=lambda item: abs(item[4]) / item[5])

@@ -1,0 +1,129 @@
+import threading
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from retrace_rc.spice.pool import Deck, Pool, SimulationError, ngspice_version
+
+CIRCUIT = """v1 a 0 pulse(0 1 0.1n 0.1n 0.1n 5n 10n)
+r1 a b 1k
+c1 b 0 {load}
+"""
+
+
+def rc_deck(name: str, load: str = "1p", late: str = "0.5", ending: str = "") -> Deck:
+    text = f"""RC step {name}
+{CIRCUIT.format(load=load)}.control
+tran 1p 3n
+meas tran delay trig v(a) val=0.5 rise=1 targ v(b) val=0.5 rise=1
+meas tran late trig v(a) val={late} rise=1 targ v(b) val=0.5 rise=1
+echo "point id=0 delay=$&delay late=$&late"
+{ending}.endc
+.end
+"""
+    return Deck(name, text)
+
+
+def entries(pool_dir):
+    return sorted((pool_dir / "cache").glob("*.json")) if (pool_dir / "cache").exists() else []
+
+
+class CountingExecutor(ThreadPoolExecutor):
+    """Counts submissions and checks that no two running decks share a folder."""
+
+    def __init__(self, workers):
+        super().__init__(workers)
+        self.submitted = 0
+        self.active = set()
+        self.shared = []
+        self.lock = threading.Lock()
+
+    def submit(self, function, *args, **kwargs):
+        folder = args[3]
+        with self.lock:
+            self.submitted += 1
+            if folder in self.active:
+                self.shared.append(folder)
+            self.active.add(folder)
+        return super().submit(self._call, folder, function, *args, **kwargs)
+
+    def _call(self, folder, function, *args, **kwargs):
+        try:
+            return function(*args, **kwargs)
+        finally:
+            with self.lock:
+                self.active.discard(folder)
+
+
+def test_version_line():
+    assert ngspice_version().startswith("ngspice-")
+
+
+def test_second_run_comes_from_cache(tmp_path, capsys):
+    pool = Pool(tmp_path / "cache", tmp_path / "run", jobs=2)
+    first = pool.run([rc_deck("rc_step")])
+    second = pool.run([rc_deck("rc_step")])
+
+    assert not first[0].cached and second[0].cached
+    assert first[0].points == second[0].points
+    assert first[0].points[0]["delay"] == pytest.approx(6.93564e-10, rel=1e-5)
+    assert len(entries(tmp_path)) == 1
+    assert [path for path in (tmp_path / "run").rglob("*") if path.is_file()] == []
+    assert "deck rc_step: cached" in capsys.readouterr().err
+
+
+def test_listed_failure_is_none_and_cached(tmp_path):
+    deck = rc_deck("rc_late", late="5")
+    listed = Deck(deck.name, deck.text, frozenset({"late"}))
+    pool = Pool(tmp_path / "cache", tmp_path / "run", executor=ThreadPoolExecutor(1))
+    first = pool.run([listed])
+    second = pool.run([listed])
+
+    assert first[0].points[0]["late"] is None
+    assert second[0].cached and second[0].points[0]["late"] is None
+    assert len(entries(tmp_path)) == 1
+
+
+def test_unlisted_failure_raises_and_is_not_cached(tmp_path):
+    pool = Pool(tmp_path / "cache", tmp_path / "run", jobs=1)
+    with pytest.raises(SimulationError, match="late") as caught:
+        pool.run([rc_deck("rc_late", late="5")])
+    assert caught.value.deck == "rc_late"
+    assert "failed!" in caught.value.log_tail
+    assert caught.value.run_folder == str((tmp_path / "run" / "worker-0").resolve())
+    assert entries(tmp_path) == []
+
+
+def test_non_zero_exit_raises_and_is_not_cached(tmp_path):
+    pool = Pool(tmp_path / "cache", tmp_path / "run", jobs=1)
+    with pytest.raises(SimulationError, match="status 3"):
+        pool.run([rc_deck("rc_quit", ending="quit 3\n")])
+    assert entries(tmp_path) == []
+
+
+def test_hung_run_is_killed_and_not_cached(tmp_path):
+    deck = rc_deck("rc_long")
+    long = Deck(deck.name, deck.text.replace("tran 1p 3n", "tran 1f 1m"))
+    pool = Pool(tmp_path / "cache", tmp_path / "run", executor=ThreadPoolExecutor(1), timeout_s=0.5)
+    with pytest.raises(SimulationError, match="safety time-out"):
+        pool.run([long])
+    assert entries(tmp_path) == []
+
+
+def test_executor_passed_in_is_used_and_folders_are_not_shared(tmp_path):
+    decks = [rc_deck(f"rc_{number}", load=f"{number + 1}p") for number in range(4)]
+    executor = CountingExecutor(4)
+    pool = Pool(tmp_path / "cache", tmp_path / "run", jobs=2, executor=executor)
+    results = pool.run(decks + [decks[0]])
+
+    assert executor.submitted == 4
+    assert executor.shared == []
+    assert [result.deck for result in results] == ["rc_0", "rc_1", "rc_2", "rc_3", "rc_0"]
+    delays = [result.points[0]["delay"] for result in results]
+    assert delays[0] < delays[1] < delays[2] < delays[3] and delays[4] == delays[0]
+    assert len(entries(tmp_path)) == 4
+
+
+def test_zero_jobs_raises(tmp_path):
+    with pytest.raises(ValueError, match="at least 1"):
+        Pool(tmp_path / "cache", tmp_path / "run", jobs=0)
