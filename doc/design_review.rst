@@ -21,7 +21,7 @@ not built yet, the row names its entry in ``signoff/pending``, which CI prints o
      - high
      - The full text report is parsed at ``-digits 6``. Each pin's edge is read from its ``^`` or ``v`` mark and the
        dcalc row is chosen by arc and edges. A pin whose edge cannot be read stops the step.
-     - pending ``retrace:sta``
+     - pending ``retrace_rc:sta``
    * - R2
      - A single RC section of 10 kOhm and 10 fF, driven by a ramp as long as its time constant, has a ramp D2M of
        70.8 ps. Leaving out ``-T/2`` gives 3.7 ps and ``m2/m1`` gives a negative or NaN value. Nothing gates the ramp
@@ -30,14 +30,14 @@ not built yet, the row names its entry in ``signoff/pending``, which CI prints o
      - A gated check compares every metric with its hand-derived value, two-sided to 1e-9, on one section and on a
        two-section line of unequal R and C, for step and ramp. A negative, zero or non-finite metric raises, and
        each planted fault names this check (the architecture, section Wire metrics).
-     - pending ``retrace:wires:closed_forms``
+     - pending ``retrace_rc:wires``
    * - R3
      - A 20 um met1 net has an Elmore delay near 0.2 ps, but OpenSTA prints arrivals in 1 ps steps in JSON and 10 ps
        in ``report_dcalc``. Almost every short net would then be listed as a finding with an error of 100% to 400%.
      - medium
      - Every report is printed with ``-digits 6`` and path decks resolve crossings to 0.1 ps. The findings report
        gives both resolutions and counts smaller differences as unresolved.
-     - pending ``retrace:findings``
+     - pending ``retrace_rc:findings``
    * - R4
      - An a222oi_1 driving 1,500 um of met1 (127 fF) sees 1.9 times its largest table load and a 2.1 to 2.8 ns slew,
        beyond the 1.5 ns index. OpenSTA extrapolates without a warning, and the path gate would judge the
@@ -46,14 +46,14 @@ not built yet, the row names its entry in ``signoff/pending``, which CI prints o
      - Stretched nets are bounded by the driver's ``max_capacitance`` and a 1.5 ns far-end slew, and our Liberty
        writes both limits. The STA step fails on any ``report_check_types`` violation, and a stage outside its
        table is listed as a miss.
-     - pending ``retrace:routes``
+     - pending ``retrace_rc:routes``
    * - R5
      - A bus bit is driven by two ebufn_4 cells placed 5 um and 300 um from the D pin. A tree rooted at the near
        driver puts the pin at the near end with 0.05 ps, while the path through the far driver sees about 5 ps.
      - medium
      - Nets are stored unrooted and are rooted at the active driver of each path. The other drivers become loads
        of their off-state Z capacitance.
-     - pending ``retrace:routes``
+     - pending ``retrace_rc:routes``
    * - R6
      - With one deck for each arc, state and slew plus the centres, a222oi_1 alone took 702 decks and 32 min on
        2 cores, while the CI sample has 5 min.
@@ -76,7 +76,7 @@ not built yet, the row names its entry in ``signoff/pending``, which CI prints o
      - high
      - Only the launch and capture flops are extracted netlists. Every other CLK pin is a capacitor of its
        characterised pin capacitance.
-     - pending ``retrace:paths`` (load and run time per deck)
+     - pending ``retrace_rc:paths`` (load and run time per deck)
    * - R9
      - With the counts corrected, CI took at least 53 min before Yosys, STA and the fault copies, and it had no pi
        playback although the requirements ask for one.
@@ -118,7 +118,7 @@ not built yet, the row names its entry in ``signoff/pending``, which CI prints o
        from the exact response. A ceiling of a thousandth brought it to 0.15%.
      - medium
      - RC-only decks cap the time step at a thousandth of the run length.
-     - pending ``retrace:wires:rc_runs``
+     - pending ``retrace_rc:wires``
    * - R15
      - At tt the RC extraction gave kit medians of 15.8%, 21.1% and 3.6% for inv_1, nand2_1 and clkbuf_8, against
        8.6%, 9.1% and 5.5% from the C extraction. A library built from RC would miss the 10% median.
@@ -132,6 +132,9 @@ not built yet, the row names its entry in ``signoff/pending``, which CI prints o
 Second review
 -------------
 
+A second reading of the plan against the requirements gave four cases. Nothing was simulated for them, so each was
+checked here by the shortest means at hand. Parts that are not built yet carry the rule in their pending row.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 40 8 27 20
@@ -142,22 +145,35 @@ Second review
      - fix
      - covering test or pending row
    * - 1
-     - One missed cell or corner removes the library that the tt path gate needs
-     - open
-     -
-     -
+     - The datapath instantiates six cells by name. If tt misses its kit median, or one fa_1 table is still out
+       after three rounds, the release library lacks the corner or the cell. OpenSTA then cannot link, and the path
+       gate, which may not be pending, can never run.
+     - fixed
+     - ``retrace-rc merge`` writes two libraries from the same fragments. The release library holds only passing
+       cells, and the working library ``build/work/CORNER/retrace_CORNER_work.lib`` holds every characterised cell
+       and prints the misses it carries. Timing and correlation use the working library.
+     - ``tests/test_merge.py`` (a miss is left out of the release library and kept in the working one), pending
+       ``retrace_rc:paths``
    * - 2
-     - The unseen-point gate on setup and hold is not run in CI and may be made pending
-     - open
-     -
-     -
+     - signoff checks setup and hold only roughly, and the plan's unseen-point check is run only for cells in the
+       CI sample. A committed sdfxtp_1 setup table at ss that is 15% wrong would pass CI.
+     - not built yet
+     - CI simulates fixed off-grid points of every committed constraint table, and the gate is on the list of
+       accuracy checks that may never be pending (``constraints_unseen``).
+     - pending ``retrace_rc:constraints``, ``tests/test_pending.py``
    * - 3
-     - No study scores the wire metrics against OpenSTA
-     - open
-     -
-     -
+     - The metrics are scored only against ngspice on random lines, and against OpenSTA only where the two tools
+       differ by more than 10%. If every design net agrees within 9%, the release scores no metric against
+       OpenSTA.
+     - not built yet
+     - A study gives each metric's ratio to the OpenSTA and to the ngspice wire delay at every sink of every
+       correlated design net.
+     - pending ``retrace_rc:metric_scores``
    * - 4
-     - The ramp D2M is negative on valid nodes, so the required ramp study raises
-     - open
-     -
-     -
+     - A 10-segment line with R = C = 1 has a far-end Elmore delay of 55, so the slowest ramp is T = 550. The ramp
+       D2M less T/2 is -31.7 at the first node, and a hand calculation here finds it negative at nodes 1 to 5, so a
+       rule that raises on a negative metric stops the ramp study on valid input.
+     - not built yet
+     - Only non-finite values or invalid moments raise. A negative ramp D2M is reported as a failure of the metric
+       at that node and kept in the statistics, and this line becomes a test.
+     - pending ``retrace_rc:wires``

@@ -1,5 +1,7 @@
 import argparse
 import json
+import os
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -43,7 +45,7 @@ def cmd_characterize(args):
     wall = time.monotonic() - started
 
     out.mkdir(parents=True, exist_ok=True)
-    summary = {"corner": args.corner, "wall_seconds": wall, "cells": []}
+    summary = {"corner": args.corner, "wall_seconds": wall, "jobs": args.jobs or os.cpu_count(), "cells": []}
     for run in runs:
         write_fragment(run.model(), run.header, out / f"{run.cell}.lib", generator="retrace-rc characterize")
         summary["cells"].append({**run.summary(), "verdict": run.model()["verdict"]})
@@ -63,6 +65,7 @@ def cmd_merge(args):
     from retrace_rc.cells import kit
     from retrace_rc.cells.characterize import corner
     from retrace_rc.cells.header import load_header
+    from retrace_rc.cells.liberty import read_fragment_verdict
     from retrace_rc.cells.merge import merge
 
     this_corner = corner(args.corner)
@@ -73,9 +76,14 @@ def cmd_merge(args):
     build = project.build_dir()
     release = Path(args.out or build / "lib" / args.corner / f"retrace_{args.corner}.lib")
     working = Path(args.work or build / "work" / args.corner / f"retrace_{args.corner}_work.lib")
-    merge(args.corner, header, fragments, release, f"retrace_{args.corner}", include_misses=False)
+    passing = merge(args.corner, header, fragments, release, f"retrace_{args.corner}", include_misses=False)
     merge(args.corner, header, fragments, working, f"retrace_{args.corner}_work", include_misses=True)
-    print(f"merged {len(fragments)} fragments into {release} and {working}")
+    print(f"{release}: {len(passing)} of {len(fragments)} cells")
+    print(f"{working}: {len(fragments)} cells, of which these miss and are left out of the release library:")
+    for fragment in fragments:
+        verdict = read_fragment_verdict(fragment)
+        if verdict != "pass":
+            print(f"  {fragment.stem}: {verdict}")
 
 
 # MAPCHECK
@@ -85,6 +93,22 @@ def cmd_mapcheck(args):
     counts = mapcheck(Path(args.lib), Path(args.design), project.build_dir() / "mapcheck")
     for name, count in sorted(counts.items()):
         print(f"{name:<32} {count}")
+
+
+# REPORT
+def cmd_report(args):
+    from retrace_rc.cells.report import characterisation_report
+
+    build = project.build_dir()
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                            cwd=project.root()).stdout.strip() or "unknown"
+    text = characterisation_report(
+        args.corner, Path(args.summary or build / "characterise" / args.corner / "summary.json"),
+        build / "signoff" / "retrace", args.signoff_seconds, args.command, commit)
+    out = Path(args.out or f"reports/characterisation_{args.corner}.md")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(text)
 
 
 def main(argv=None):
@@ -118,6 +142,14 @@ def main(argv=None):
     mapping.add_argument("--lib", default="build/lib/tt/retrace_tt.lib")
     mapping.add_argument("--design", default="designs/mapcheck/mapcheck.v")
     mapping.set_defaults(run=cmd_mapcheck)
+
+    report = commands.add_parser("report", help="write the characterisation report of a corner")
+    report.add_argument("--corner", default="tt")
+    report.add_argument("--summary", help="summary JSON (default build/characterise/CORNER/summary.json)")
+    report.add_argument("--signoff-seconds", type=float, required=True)
+    report.add_argument("--command", default="make libs")
+    report.add_argument("--out", help="default reports/characterisation_CORNER.md")
+    report.set_defaults(run=cmd_report)
 
     args = parser.parse_args(argv)
     args.run(args)

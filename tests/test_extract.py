@@ -24,11 +24,11 @@ def subckt_line(path: Path) -> list[str]:
 
 def test_inv_1_both_recipes(tmp_path, inv_1):
     netlists = extract_all(["inv_1"], tmp_path, jobs=2)
-    assert netlists == {("inv_1", "c"): tmp_path / "inv_1.spice", ("inv_1", "rc"): tmp_path / "inv_1.rc.spice"}
-    assert (tmp_path / "inv_1.magic.log").is_file()
-    assert (tmp_path / "inv_1.rc.magic.log").is_file()
+    assert netlists == {("inv_1", "c"): tmp_path / "sky130_fd_sc_hd__inv_1.spice", ("inv_1", "rc"): tmp_path / "sky130_fd_sc_hd__inv_1.rc.spice"}
+    assert (tmp_path / "sky130_fd_sc_hd__inv_1.magic.log").is_file()
+    assert (tmp_path / "sky130_fd_sc_hd__inv_1.rc.magic.log").is_file()
 
-    for recipe, netlist in (("c", tmp_path / "inv_1.spice"), ("rc", tmp_path / "inv_1.rc.spice")):
+    for recipe, netlist in (("c", tmp_path / "sky130_fd_sc_hd__inv_1.spice"), ("rc", tmp_path / "sky130_fd_sc_hd__inv_1.rc.spice")):
         words = subckt_line(netlist)
         assert words[1] == "sky130_fd_sc_hd__inv_1"
         assert set(words[2:]) == INV_PORTS
@@ -42,11 +42,11 @@ def test_inv_1_both_recipes(tmp_path, inv_1):
 
     # Only the netlists and logs are left in the output folder.
     assert sorted(path.name for path in tmp_path.iterdir()) == [
-        "inv_1.magic.log", "inv_1.rc.magic.log", "inv_1.rc.spice", "inv_1.spice"]
+        "sky130_fd_sc_hd__inv_1.magic.log", "sky130_fd_sc_hd__inv_1.rc.magic.log", "sky130_fd_sc_hd__inv_1.rc.spice", "sky130_fd_sc_hd__inv_1.spice"]
 
 
 def test_unknown_cell_fails_and_clears_old_netlist(tmp_path):
-    stale = tmp_path / "nocell_1.rc.spice"
+    stale = tmp_path / "sky130_fd_sc_hd__nocell_1.rc.spice"
     stale.write_text("* left from an earlier run\n")
     with pytest.raises(ExtractionError) as caught:
         extract("nocell_1", tmp_path, "rc")
@@ -54,7 +54,7 @@ def test_unknown_cell_fails_and_clears_old_netlist(tmp_path):
     assert caught.value.recipe == "rc"
     assert "couldn't" in caught.value.reason.lower()
     assert not stale.exists()
-    assert (tmp_path / "nocell_1.rc.magic.log").is_file()
+    assert (tmp_path / "sky130_fd_sc_hd__nocell_1.rc.magic.log").is_file()
 
 
 def test_extract_all_names_every_failure(tmp_path):
@@ -66,7 +66,7 @@ def test_extract_all_names_every_failure(tmp_path):
 def test_safety_time_out_fails(tmp_path):
     with pytest.raises(ExtractionError, match="time-out"):
         extract("inv_1", tmp_path, "c", timeout_s=0.001)
-    assert not (tmp_path / "inv_1.spice").exists()
+    assert not (tmp_path / "sky130_fd_sc_hd__inv_1.spice").exists()
 
 
 def test_missing_magic_fails(tmp_path, monkeypatch):

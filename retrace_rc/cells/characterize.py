@@ -47,7 +47,9 @@ LADDER_SETTLE_S_PER_F = 20e-9 / 1e-12
 # STIMULUS TIMING
 START_S = 0.1e-9
 MIN_STEP_S = 1e-12
+MAX_STEP_S = 5e-12                 # a slow input can still give a fast output edge
 STEPS_PER_RAMP = 50
+LADDER_STEPS_PER_SETTLE = 4000
 PIN_CAP_SETTLE_S = 2e-9
 
 SUPPLY_NODES = {"VPWR": "vpwr", "VGND": "vgnd", "VPB": "vpb", "VNB": "vnb"}
@@ -79,6 +81,7 @@ class Stimulus:
     rise_s: float
     fall_s: float
     settle_s: float
+    coarse: bool = False
 
     @property
     def high_s(self):
@@ -94,7 +97,10 @@ class Stimulus:
 
     @property
     def step_s(self):
-        return max(MIN_STEP_S, min(self.rise_s, self.fall_s) / STEPS_PER_RAMP)
+        step = min(MAX_STEP_S, max(MIN_STEP_S, min(self.rise_s, self.fall_s) / STEPS_PER_RAMP))
+        if self.coarse:
+            step = max(step, self.settle_s / LADDER_STEPS_PER_SETTLE)
+        return step
 
 
 @dataclass
@@ -216,8 +222,8 @@ class CellRun:
                     step=_number(stimulus.step_s), stop=_number(stimulus.stop_s), measures=measures,
                     id=len(self._pending) - 1, echo=echo)
 
-    def _stimulus(self, slew_s, settle_s):
-        return Stimulus(self._full_swing(slew_s, "rise"), self._full_swing(slew_s, "fall"), settle_s)
+    def _stimulus(self, slew_s, settle_s, coarse=False):
+        return Stimulus(self._full_swing(slew_s, "rise"), self._full_swing(slew_s, "fall"), settle_s, coarse)
 
     # LIMITS DECK
     def limits_deck(self) -> Deck:
@@ -229,7 +235,7 @@ class CellRun:
             for s, state in enumerate(arc.states):
                 for k in range(LADDER_STEPS):
                     load = LADDER_FIRST_F * 2**k
-                    stimulus = self._stimulus(slowest, LADDER_SETTLE_S + LADDER_SETTLE_S_PER_F * load)
+                    stimulus = self._stimulus(slowest, LADDER_SETTLE_S + LADDER_SETTLE_S_PER_F * load, coarse=True)
                     points.append(self._point(("ladder", a, s, load), arc.related_pin, state, stimulus, load,
                                               arc.pin, self._edge_measures(arc, stimulus), echo))
 
@@ -452,8 +458,8 @@ class CellRun:
         pg_types = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
         pg_pins = [{"name": pin.name, "pg_type": pg_types[pin.name]} for pin in self.lef.pins if pin.use != "signal"]
         grids = ", ".join(f"{arc.label} {len(self.index_1[a])}x{len(self.index_2[a])}" for a, arc in enumerate(self.arcs))
-        notes = [f"{self.decks} decks, {self.transients} transients, {self.seconds:.1f} s of ngspice, "
-                 f"{self.rounds} refinement rounds", f"grids: {grids}"]
+        notes = [f"{self.decks} decks, {self.transients} transients, {self.rounds} refinement rounds",
+                 f"grids: {grids}"]
         return {
             "cell": self.full, "short": self.cell, "corner": self.corner.name, "area_um2": self.lef.area,
             "verdict": "pass" if not misses else "miss: " + "; ".join(misses),
@@ -478,7 +484,7 @@ def prepare(cell: str, corner_name: str, extracted: Path) -> CellRun:
     if not math.isclose(header.nom_voltage, this_corner.vdd, rel_tol=1e-6):
         raise CharacterisationError(
             f"{this_corner.shipped_lib} is at {header.nom_voltage} V, corner {corner_name} at {this_corner.vdd} V")
-    netlist = extracted / f"{cell}.spice"
+    netlist = extracted / f"{kit.full_name(cell)}.spice"
     if not netlist.is_file():
         raise CharacterisationError(f"no extracted netlist {netlist}; run retrace-rc extract first")
     return CellRun(cell, this_corner, header, netlist, kit.read_lef_cell(cell), spec, bounds=project.bounds())

@@ -169,7 +169,7 @@ def check_netlist(cell: str, recipe: str, netlist_text: str, lef_cell: LefCell, 
 # MAGIC RUN
 
 def output_paths(cell: str, out_dir: Path, recipe: str) -> tuple[Path, Path]:
-    stem = short_name(cell) if recipe == "c" else f"{short_name(cell)}.rc"
+    stem = full_name(cell) if recipe == "c" else f"{full_name(cell)}.rc"
     return Path(out_dir) / f"{stem}.spice", Path(out_dir) / f"{stem}.magic.log"
 
 

@@ -1,0 +1,86 @@
+import csv
+import json
+import statistics
+from pathlib import Path
+
+
+class ReportError(Exception):
+    pass
+
+
+def _load_json(path: Path, what: str) -> dict:
+    if not path.is_file():
+        raise ReportError(f"no {what} at {path}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}: cannot read {what}: {error}") from None
+
+
+def reference_breakdown(csv_path: Path) -> dict:
+    """Median of |ours - kit| / kit for each cell and table, from signoff's reference CSV."""
+    if not csv_path.is_file():
+        raise ReportError(f"no reference table at {csv_path}")
+    errors = {}
+    with csv_path.open() as handle:
+        reader = csv.DictReader(handle)
+        needed = {"cell", "table", "own_ps", "kit_ps"}
+        if not reader.fieldnames or not needed <= set(reader.fieldnames):
+            raise ReportError(f"{csv_path}: columns {reader.fieldnames} lack {sorted(needed)}")
+        for row in reader:
+            try:
+                own, reference = float(row["own_ps"]), float(row["kit_ps"])
+            except ValueError:
+                raise ReportError(f"{csv_path}: unreadable row {row}") from None
+            if reference == 0:
+                raise ReportError(f"{csv_path}: kit entry of zero in {row}")
+            errors.setdefault((row["cell"], row["table"]), []).append(abs(own - reference) / abs(reference))
+    if not errors:
+        raise ReportError(f"{csv_path}: no rows")
+    pooled = [value for values in errors.values() for value in values]
+    return {
+        "tables": {key: 100 * statistics.median(values) for key, values in errors.items()},
+        "pooled_pct": 100 * statistics.median(pooled),
+        "entries": len(pooled),
+    }
+
+
+def characterisation_report(corner: str, summary_path: Path, signoff_dir: Path, signoff_seconds: float,
+                            command: str, commit: str) -> str:
+    summary = _load_json(summary_path, "characterisation summary")
+    signoff = _load_json(signoff_dir / "report.json", "signoff report")
+    figure = f"kit_median_error_{corner}_extracted_pct"
+    if figure not in signoff.get("figures", {}):
+        raise ReportError(f"signoff report has no {figure}")
+    breakdown = reference_breakdown(signoff_dir / "models" / f"reference.{corner}.csv")
+
+    lines = [
+        f"# Characterisation at {corner}",
+        "",
+        f"Made by `{command}` at commit {commit}. Cells were characterised side by side, one deck a cell at each",
+        f"stage, with {summary['jobs']} workers; the whole run took {summary['wall_seconds']:.0f} s of wall time.",
+        "The ngspice time of a cell is the sum of its decks, each on one core.",
+        "",
+        "| cell | decks | transients | ngspice s | rounds | final grids (slews x loads) | max_capacitance (fF) | verdict |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for row in summary["cells"]:
+        grids = ", ".join(f"{arc} {size[0]}x{size[1]}" for arc, size in row["grids"].items())
+        caps = ", ".join(f"{pin} {value * 1e15:.1f}" for pin, value in row["max_capacitance_f"].items())
+        lines.append(f"| {row['cell']} | {row['decks']} | {row['transients']} | {row['seconds']:.0f} | "
+                     f"{row['rounds']} | {grids} | {caps} | {row['verdict']} |")
+
+    lines += [
+        "",
+        "## Sign-off",
+        "",
+        f"`signoff run signoff/retrace.toml` ended with SIGNOFF {signoff['verdict']} after {signoff_seconds:.0f} s.",
+        f"Its kit median error at {corner} (extracted netlists) is {signoff['figures'][figure]:.2f}% over "
+        f"{breakdown['entries']} entries; the median of the same CSV computed here is {breakdown['pooled_pct']:.2f}%.",
+        "",
+        "| cell | table | median error against the kit (%) |",
+        "|---|---|---|",
+    ]
+    for (cell, table), value in sorted(breakdown["tables"].items()):
+        lines.append(f"| {cell} | {table} | {value:.1f} |")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,53 @@
+import re
+import sys
+from pathlib import Path
+
+# accuracy gates and checks that may never stand on the pending list
+ACCURACY = ("arcs", "reference", "closed_forms", "moments", "d2m_bound", "rc_runs", "path_arrival",
+            "constraints_unseen")
+
+_KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[^\s:]+){1,2}$")
+
+
+class PendingError(Exception):
+    pass
+
+
+def read(path: Path) -> list[tuple[str, str]]:
+    if not path.is_file():
+        raise PendingError(f"no pending list at {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if not _KEY.match(parts[0]) or len(parts) < 2 or not parts[1].strip():
+            raise PendingError(f"{path}:{number}: a row is a key NAME:CHECK[:ITEM] and a reason, not {line!r}")
+        rows.append((parts[0], parts[1].strip()))
+    return rows
+
+
+def accuracy_rows(rows):
+    found = []
+    for key, reason in rows:
+        words = set(re.split(r"[:/]", key))
+        if words & set(ACCURACY):
+            found.append((key, reason))
+    return found
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    path = Path(argv[0] if argv else "signoff/pending")
+    rows = read(path)
+    print(f"{path}: {len(rows)} rows")
+    for key, reason in rows:
+        print(f"  {key:<58} {reason}")
+    forbidden = accuracy_rows(rows)
+    for key, _ in forbidden:
+        print(f"FAIL: {key} names an accuracy check, which may never be pending")
+    return 1 if forbidden else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,116 @@
+import numpy as np
+import pytest
+
+from retrace_rc.cells import grid
+
+# A table whose corners all differ and which is not bilinear, so each axis shows its own error
+SLEWS = [0.01e-9, 0.1e-9, 1.0e-9]
+LOADS = [1e-15, 10e-15, 100e-15]
+VALUES = np.array([[1.0, 4.0, 9.0],
+                   [2.0, 7.0, 20.0],
+                   [5.0, 11.0, 40.0]]) * 1e-12
+
+
+def test_bilinear_off_grid_in_both_axes():
+    x, y = 0.03e-9, 4e-15
+    u = (x - SLEWS[0]) / (SLEWS[1] - SLEWS[0])
+    v = (y - LOADS[0]) / (LOADS[1] - LOADS[0])
+    hand = ((1 - u) * (1 - v) * 1.0 + u * (1 - v) * 2.0 + (1 - u) * v * 4.0 + u * v * 7.0) * 1e-12
+    assert grid.bilinear(SLEWS, LOADS, VALUES, x, y) == pytest.approx(hand, rel=1e-12)
+
+
+def test_bilinear_in_last_interval_of_both_axes():
+    x, y = 0.7e-9, 80e-15
+    u = (x - SLEWS[1]) / (SLEWS[2] - SLEWS[1])
+    v = (y - LOADS[1]) / (LOADS[2] - LOADS[1])
+    hand = ((1 - u) * (1 - v) * 7.0 + u * (1 - v) * 11.0 + (1 - u) * v * 20.0 + u * v * 40.0) * 1e-12
+    assert grid.bilinear(SLEWS, LOADS, VALUES, x, y) == pytest.approx(hand, rel=1e-12)
+
+
+def test_bilinear_at_the_last_corner():
+    assert grid.bilinear(SLEWS, LOADS, VALUES, SLEWS[-1], LOADS[-1]) == pytest.approx(40e-12)
+
+
+def test_bilinear_outside_the_table_fails():
+    with pytest.raises(grid.GridError):
+        grid.bilinear(SLEWS, LOADS, VALUES, 1.1e-9, 5e-15)
+    with pytest.raises(grid.GridError):
+        grid.bilinear(SLEWS, LOADS, VALUES, 0.05e-9, 0.5e-15)
+
+
+def test_bilinear_rejects_a_table_of_the_wrong_shape():
+    with pytest.raises(grid.GridError):
+        grid.bilinear(SLEWS, LOADS, VALUES[:2], 0.05e-9, 5e-15)
+
+
+def test_geometric_axis_ends_exactly():
+    axis = grid.geometric(0.01e-9, 1.5e-9, 7)
+    assert axis[0] == 0.01e-9 and axis[-1] == 1.5e-9
+    assert axis[3] == pytest.approx(np.sqrt(0.01e-9 * 1.5e-9), rel=1e-12)
+    with pytest.raises(grid.GridError):
+        grid.geometric(1.5e-9, 0.01e-9, 7)
+
+
+def _flat_tables(value):
+    return {name: np.full((3, 3), value) for name in grid.TABLES}
+
+
+def _centres_with(error, name="cell_rise", cell=(0, 0), base=100e-12):
+    centres = {table: np.full((2, 2), base) for table in grid.TABLES}
+    centres[name][cell] = base + error
+    return centres
+
+
+@pytest.mark.parametrize("share_of_limit, fails", [(0.999, False), (1.001, True)])
+def test_refinement_share_just_either_side(share_of_limit, fails):
+    # 100 ps entries: half of 5% of the simulated centre is above half of 2 ps
+    share = 0.5 * 0.05 * share_of_limit
+    error = share * 100e-12 / (1 - share)
+    tables = _flat_tables(100e-12)
+    centres = _centres_with(error, base=100e-12)
+    _, _, failing = grid.refine(SLEWS, LOADS, tables, centres, 5.0, 2.0, 0.5)
+    assert bool(failing) == fails
+
+
+@pytest.mark.parametrize("share_of_limit, fails", [(0.99, False), (1.01, True)])
+def test_refinement_floor_in_picoseconds(share_of_limit, fails):
+    # 10 ps entries: half of 2 ps (1 ps) is above half of 5% (0.25 ps)
+    tables = _flat_tables(10e-12)
+    centres = _centres_with(1e-12 * share_of_limit, base=10e-12)
+    _, _, failing = grid.refine(SLEWS, LOADS, tables, centres, 5.0, 2.0, 0.5)
+    assert bool(failing) == fails
+
+
+def test_refinement_inserts_a_row_where_the_slew_axis_bends():
+    # the table bends along the slew axis only, so the new point is a slew
+    values = np.array([[10.0, 10.0, 10.0], [20.0, 20.0, 20.0], [100.0, 100.0, 100.0]]) * 1e-12
+    tables = {name: values for name in grid.TABLES}
+    centres = {name: np.array([[15.0, 15.0], [50.0, 50.0]]) * 1e-12 for name in grid.TABLES}
+    index_1, index_2, failing = grid.refine(SLEWS, LOADS, tables, centres, 5.0, 2.0, 0.5)
+    assert index_2 == LOADS
+    assert len(index_1) == 4 and (SLEWS[1] + SLEWS[2]) / 2 in index_1
+    assert failing
+
+
+def test_refinement_inserts_a_column_where_the_load_axis_bends():
+    values = np.array([[10.0, 20.0, 100.0]] * 3) * 1e-12
+    tables = {name: values for name in grid.TABLES}
+    centres = {name: np.array([[15.0, 50.0], [15.0, 50.0]]) * 1e-12 for name in grid.TABLES}
+    index_1, index_2, _ = grid.refine(SLEWS, LOADS, tables, centres, 5.0, 2.0, 0.5)
+    assert index_1 == SLEWS
+    assert len(index_2) == 4 and (LOADS[1] + LOADS[2]) / 2 in index_2
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_failing_cell_in_either_order(order):
+    small = ("cell_rise", 0, 0, 100e-12, 3e-12, 2.5e-12)
+    large = ("cell_fall", 1, 1, 100e-12, 6e-12, 2.5e-12)
+    failing = [small, large] if order == 0 else [large, small]
+    assert grid.worst(failing) == large
+
+
+def test_refinement_rejects_a_centre_that_is_not_finite():
+    tables = _flat_tables(100e-12)
+    centres = _centres_with(np.nan)
+    with pytest.raises(grid.GridError):
+        grid.refine(SLEWS, LOADS, tables, centres, 5.0, 2.0, 0.5)
