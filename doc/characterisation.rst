@@ -1,0 +1,112 @@
+Characterisation
+================
+
+Each cell is characterised from its C extraction (``build/extracted/CELL.spice``) with the kit's combined device
+models at the corner's section, supply and temperature. Thresholds, slew derate, units and ``default_max_transition``
+are read from the header of the corner's shipped Liberty, and nothing else of that file is used. Cells are run side
+by side, one deck a cell at each stage, so a stage takes as long as its slowest cell.
+
+.. list-table:: Stages of one cell
+   :header-rows: 1
+
+   * - stage
+     - deck contents
+     - result
+   * - limits
+     - every arc and side state at the slowest slew over a ladder of loads from 1 fF to 4.096 pF by factors of two,
+       and one point a side state at the middle slew and the smallest load for pin capacitance
+     - ``max_capacitance`` of each output, rise and fall capacitance of each input, settling times
+   * - round 1
+     - the 7 by 7 start grid and the centres of its 36 cells, for every arc and side state
+     - tables, and the first refinement decision
+   * - rounds 2 and 3
+     - only the grid points and centres that are new after refinement
+     - the final tables and the verdict of each arc
+
+Arcs and side states
+--------------------
+
+Arcs follow from the catalogue's function. For each input we enumerate every state of the other inputs of the
+function and keep those in which the input switches the output. An arc whose states all have one sense is unate and
+gets one table, whose every entry is the slowest of its states (each of the four tables takes its own maximum). An
+arc with both senses is split into one arc a sense, with a ``when`` and an ``sdf_cond`` naming its states. For
+mux2i_2 this gives A0 and A1 negative unate over two states each, and S split into ``A0&!A1`` (positive) and
+``!A0&A1`` (negative).
+
+Stimulus and measures
+---------------------
+
+A point is one transient. The related input is a straight ramp that rises, stays high and falls. The ramp's full
+swing lasts the slew times the slew derate divided by the share of the swing between the slew thresholds, for each
+edge with its own thresholds. The other inputs are held at the side state, the measured output carries the load and
+any other output carries the smallest grid load.
+
+.. list-table:: Measures of a point
+   :header-rows: 1
+
+   * - name
+     - definition
+   * - ``d1``, ``d2``
+     - input threshold crossing to output threshold crossing, for the input rising and falling
+   * - ``s1``, ``s2``
+     - output crossing of the lower to the upper slew threshold, divided by the slew derate
+   * - ``q1``, ``q2``
+     - charge drawn from the input source over the rising and falling edge; capacitance is charge over the supply
+
+Each phase lasts the ramp plus a settling time of four times the larger of the delay and transition found at the
+slowest slew on the ladder for that load, plus 0.2 ns. The maximum time step is the ramp over 50, held between 1 ps
+and 5 ps. A slow input can still give a fast output edge, and at a 50 ps ceiling the fall transition of mux2i_2 from
+S came out 24% high. At 5 ps the same edge is within 0.3% of a run at 0.2 ps.
+
+max_capacitance
+---------------
+
+``max_capacitance`` of an output is the load at which its slower transition, over every arc and state driving it,
+reaches ``default_max_transition`` (1.5 ns) with that slew at the input. It is interpolated linearly between the two
+ladder loads that bracket the limit. A ladder point past the limit may fail to settle within its window, and that is
+the only place where a measure may fail. A failure at a load below the limit stops the cell. The grid's load axis
+runs geometrically from 0.5 fF to ``max_capacitance``, and its slew axis from 10 ps to ``default_max_transition``.
+
+Refinement
+----------
+
+After each round every grid cell's centre is compared with the bilinear interpolation of its corners, as OpenSTA
+interpolates. A centre misses when the error of any of the four tables exceeds half of the arc bound (half of 5% of
+the simulated value or of 2 ps, whichever is larger). A missing cell gets a new slew row or load column through its
+centre, on the axis whose second difference explains more of the error. At most three rounds are run. An arc that
+still misses the whole arc bound at a centre after the third round is written with its worst centre in the verdict,
+and its cell stays out of the release library.
+
+Libraries
+---------
+
+Each cell is written as a fragment ``lib/CORNER/CELL.lib``, whose first comments name the generator, the verdict
+(``pass`` or ``miss`` with the worst centre) and the corner. ``retrace-rc merge`` writes two libraries from the
+fragments with the corner's header facts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - holds
+     - read by
+   * - ``build/lib/CORNER/retrace_CORNER.lib``
+     - the cells whose verdict is ``pass``
+     - signoff, Yosys, users
+   * - ``build/work/CORNER/retrace_CORNER_work.lib``
+     - every characterised cell; merge prints the misses it carries
+     - the STA and path correlation steps, so that a missed cell or corner does not stop the path gate
+
+A cell that misses stands on ``signoff/pending`` by name with its measured error until it passes.
+
+Rules added after the second review
+-----------------------------------
+
+These parts are not built yet, and their pending rows carry the rule.
+
+- Setup, hold and pulse-width tables are checked in CI at fixed off-grid points of every committed table, not only
+  of the rebuilt sample, and that gate may never be pending.
+- Every sink of every correlated design net gets each metric's ratio to the OpenSTA and to the ngspice wire delay,
+  whether or not the two tools differ.
+- A negative ramp D2M is a failure of the metric at that node, reported and kept in the statistics. Only non-finite
+  values or invalid moments raise.
