@@ -67,7 +67,7 @@ def test_round_trip_in_library_units(tmp_path, header):
     arc = entry["arcs"][0]
     for name in TABLES:
         table = timing.get_group(name)
-        assert table.args == ["retrace_delay"]
+        assert table.args == ["retrace_delay_3x3"]
         assert numbers(table["index_1"]) == pytest.approx([s / 1e-9 for s in arc["index_1_s"]], rel=1e-7)
         assert numbers(table["index_2"]) == pytest.approx([c / 1e-12 for c in arc["index_2_f"]], rel=1e-7)
         values = table.get_array("values")

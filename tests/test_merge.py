@@ -77,9 +77,11 @@ def test_library_header_comes_from_the_shipped_header(tmp_path, header, fragment
     assert conditions.args[0].value == "tt_025C_1v80"
     assert (conditions["voltage"], conditions["process"], conditions["temperature"]) == (1.8, 1.0, 25.0)
     assert library.get_attributes("voltage_map") == [["VPWR", 1.8], ["VGND", 0.0], ["VPB", 1.8], ["VNB", 0.0]]
-    template = library.get_group("lu_table_template", "retrace_delay")
+    template = library.get_group("lu_table_template", "retrace_delay_3x3")
     assert (template["variable_1"], template["variable_2"]) == \
         ("input_net_transition", "total_output_net_capacitance")
+    assert [len(template.get_array(axis)[0]) for axis in ("index_1", "index_2")] == [3, 3]
+    assert len(library.get_groups("lu_table_template")) == 1
 
 
 def test_ss_library_maps_its_own_voltage(tmp_path):
@@ -183,3 +185,39 @@ def test_tool_checks_catch_a_bad_table(tmp_path, header, fragments):
     first_row = text.index('"', text.index("values ("))
     library.write_text(text[: first_row + 1] + text[text.index(",", first_row) + 2:], encoding="utf-8")
     assert "Warning" in opensta_log(library, tmp_path)
+
+
+# TABLES OF OTHER SHAPES
+def _reshaped(name, cell, function, slews, loads):
+    entry = model(name, cell=f"sky130_fd_sc_hd__{cell}", short=cell)
+    entry["pins"][1]["function"] = function
+    arc = entry["arcs"][0]
+    arc["timing_sense"] = "positive_unate" if "!" not in function else "negative_unate"
+    arc["index_1_s"] = [1e-11 * 3**k for k in range(slews)]
+    arc["index_2_f"] = [5e-16 * 4**k for k in range(loads)]
+    for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        arc[table] = [[(1 + i + 2 * j) * 1e-11 for j in range(loads)] for i in range(slews)]
+    return entry
+
+
+def test_tables_of_unequal_shapes_get_their_own_templates_and_map(tmp_path, header):
+    from retrace_rc.cells.mapcheck import mapcheck
+
+    folder = tmp_path / "lib" / "tt"
+    inverter = _reshaped("inv_1", "inv_1", "!A", 5, 4)
+    buffer = _reshaped("inv_1", "buf_1", "A", 4, 6)
+    paths = [fragment(folder, header, inverter), fragment(folder, header, buffer)]
+    nand = model("inv_1", cell="sky130_fd_sc_hd__nand2_1", short="nand2_1")
+    nand["pins"] = [dict(nand["pins"][0]), dict(nand["pins"][0], name="B"), dict(nand["pins"][1], function="!(A&B)")]
+    second = dict(nand["arcs"][0], related_pin="B")
+    nand["arcs"].append(second)
+    paths.append(fragment(folder, header, nand))
+
+    out = tmp_path / "retrace_tt.lib"
+    merge("tt", header, paths, out, "retrace_tt", False)
+    library = parse_liberty(out.read_text(encoding="utf-8"))
+    names = sorted(str(group.args[0].value) for group in library.get_groups("lu_table_template"))
+    assert names == ["retrace_delay_3x3", "retrace_delay_4x6", "retrace_delay_5x4"]
+
+    counts = mapcheck(out, Path(__file__).parents[1] / "designs" / "mapcheck" / "mapcheck.v", tmp_path / "map")
+    assert set(counts) <= {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nand2_1"}

@@ -10,6 +10,11 @@ from liberty.types import Attribute, EscapedString, Group
 from retrace_rc.cells.header import Header
 
 TEMPLATE = "retrace_delay"
+
+
+def template_name(slews: int, loads: int) -> str:
+    # one template a table shape, because ABC rejects a table whose axes are longer than its template's
+    return f"{TEMPLATE}_{slews}x{loads}"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 TIMING_TYPES = (
@@ -222,7 +227,7 @@ def _timing_group(arc: dict, header: Header, where: str) -> Group:
             if name.endswith("transition") and any(value <= 0 for value in converted):
                 raise LibertyError(f"{where}: {name} holds a transition that is not positive")
             values.append(converted)
-        tables.append(Group(name, [TEMPLATE], [
+        tables.append(Group(name, [template_name(len(slews), len(loads))], [
             Attribute("index_1", [EscapedString(_row(slews))]),
             Attribute("index_2", [EscapedString(_row(loads))]),
             Attribute("values", [EscapedString(_row(row)) for row in values]),

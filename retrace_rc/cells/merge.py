@@ -9,12 +9,12 @@ from retrace_rc.cells.header import PERCENTAGES, TIME_UNITS, Header
 from retrace_rc.cells.liberty import (
     TEMPLATE,
     LibertyError,
+    template_name,
     read_fragment_corner,
     read_fragment_verdict,
 )
 
 LIBRARY_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
-PLACEHOLDER_INDEX = "1, 2, 3"                   # cell tables carry their own axes
 
 
 class MergeError(Exception):
@@ -60,7 +60,9 @@ def merge(corner: str, header: Header, fragments: list[Path], out: Path, library
         texts.append(text)
 
     # library header and cells
-    library = _library_group(header, library_name)
+    shapes = sorted({(int(slews), int(loads)) for text in texts
+                     for slews, loads in re.findall(rf"\b{TEMPLATE}_(\d+)x(\d+)\b", text)})
+    library = _library_group(header, library_name, shapes)
     head = str(library).splitlines()[:-1]
     body = ["  " + line if line.strip() else "" for text in texts for line in text.strip().splitlines()]
     text = "\n".join(
@@ -83,7 +85,7 @@ def merge(corner: str, header: Header, fragments: list[Path], out: Path, library
     return cells
 
 
-def _library_group(header: Header, library_name: str) -> Group:
+def _library_group(header: Header, library_name: str, shapes) -> Group:
     time_unit = next((text for text, value in TIME_UNITS.items() if value == header.time_unit_s), None)
     if time_unit is None:
         raise MergeError(f"time unit {header.time_unit_s} s has no Liberty spelling")
@@ -122,11 +124,13 @@ def _library_group(header: Header, library_name: str) -> Group:
             Attribute("process", conditions.process),
             Attribute("temperature", conditions.temperature),
         ]),
-        Group("lu_table_template", [EscapedString(TEMPLATE)], [
+    ] + [
+        Group("lu_table_template", [EscapedString(template_name(slews, loads))], [
             Attribute("variable_1", "input_net_transition"),
             Attribute("variable_2", "total_output_net_capacitance"),
-            Attribute("index_1", [EscapedString(PLACEHOLDER_INDEX)]),
-            Attribute("index_2", [EscapedString(PLACEHOLDER_INDEX)]),
-        ]),
+            Attribute("index_1", [EscapedString(", ".join(str(k) for k in range(1, slews + 1)))]),
+            Attribute("index_2", [EscapedString(", ".join(str(k) for k in range(1, loads + 1)))]),
+        ])
+        for slews, loads in shapes
     ]
     return Group("library", [library_name], attributes, groups)
