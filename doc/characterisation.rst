@@ -4,7 +4,9 @@ Characterisation
 Each cell is characterised from its C extraction (``build/extracted/CELL.spice``) with the kit's combined device
 models at the corner's section, supply and temperature. Thresholds, slew derate, units and ``default_max_transition``
 are read from the header of the corner's shipped Liberty, and nothing else of that file is used. Cells are run side
-by side, one deck a cell at each stage, so a stage takes as long as its slowest cell.
+by side, stage by stage. A stage of one cell is one deck, cut into decks of at most 400 transients where it is
+larger, so a wide cell runs on several cores while the model load (about 8 s) stays a few percent of each deck.
+a222oi_1, with 54 arc and state pairs, would otherwise have a single start-grid deck of 4,590 transients.
 
 .. list-table:: Stages of one cell
    :header-rows: 1
@@ -28,7 +30,8 @@ Arcs and side states
 
 Arcs follow from the catalogue's function. For each input we enumerate every state of the other inputs of the
 function and keep those in which the input switches the output. An arc whose states all have one sense is unate and
-gets one table, whose every entry is the slowest of its states (each of the four tables takes its own maximum). An
+gets one table. At each point and output edge the state with the slower delay is taken, and the transition entry
+is that state's, so each delay and transition pair belongs to one real state that a path deck can tie. An
 arc with both senses is split into one arc a sense, with a ``when`` and an ``sdf_cond`` naming its states. For
 mux2i_2 this gives A0 and A1 negative unate over two states each, and S split into ``A0&!A1`` (positive) and
 ``!A0&A1`` (negative).
@@ -95,18 +98,22 @@ fragments with the corner's header facts.
      - signoff, Yosys, users
    * - ``build/work/CORNER/retrace_CORNER_work.lib``
      - every characterised cell; merge prints the misses it carries
-     - the STA and path correlation steps, so that a missed cell or corner does not stop the path gate
+     - the datapath's Yosys script, STA and path correlation, so that a missed cell or corner does not stop the
+       path gate
 
-A cell that misses stands on ``signoff/pending`` by name with its measured error until it passes.
+A cell that misses stands on ``signoff/pending`` by name with its measured error until it passes. When
+``retrace-rc merge`` reads the committed fragments it compares their verdicts with that list and fails on a missed
+cell without its row or a passing cell with one, naming the row to add or remove.
 
 Rules added after the second review
 -----------------------------------
 
-These parts are not built yet, and their pending rows carry the rule.
+These parts are not built yet and stand on the pending list (``retrace_rc:constraints`` and
+``retrace_rc:metric_scores``).
 
 - Setup, hold and pulse-width tables are checked in CI at fixed off-grid points of every committed table, not only
-  of the rebuilt sample, and that gate may never be pending.
+  of the rebuilt sample, and that gate may never be pending. CI must fail when a committed fragment holds a
+  ``setup_rising``, ``hold_rising`` or ``min_pulse_width`` group and the gate's stage did not run.
 - Every sink of every correlated design net gets each metric's ratio to the OpenSTA and to the ngspice wire delay,
-  whether or not the two tools differ.
-- A negative ramp D2M is a failure of the metric at that node, reported and kept in the statistics. Only non-finite
-  values or invalid moments raise.
+  whether or not the two tools differ. A sink whose wire delay is not well above the stated resolution of both
+  sides (0.1 ps for the decks) is counted as unresolved and not scored.

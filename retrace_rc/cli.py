@@ -6,7 +6,10 @@ import sys
 import time
 from pathlib import Path
 
-from retrace_rc import project
+from retrace_rc import pending, project
+
+# OpenBLAS threads on small eigenproblems cost ten times their work here, and the pool runs a process a core.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 
 def _cells(text, default):
@@ -80,10 +83,21 @@ def cmd_merge(args):
     merge(args.corner, header, fragments, working, f"retrace_{args.corner}_work", include_misses=True)
     print(f"{release}: {len(passing)} of {len(fragments)} cells")
     print(f"{working}: {len(fragments)} cells, of which these miss and are left out of the release library:")
+    verdicts = {}
     for fragment in fragments:
         verdict = read_fragment_verdict(fragment)
+        verdicts[kit.full_name(fragment.stem)] = verdict
         if verdict != "pass":
             print(f"  {fragment.stem}: {verdict}")
+
+    # the committed fragments and the pending list must agree on every left-out cell
+    if args.fragments is None:
+        problems = pending.cell_row_problems(pending.read(project.root() / "signoff" / "pending"), verdicts,
+                                             args.corner)
+        for problem in problems:
+            print(f"FAIL: signoff/pending: {problem}")
+        if problems:
+            raise SystemExit(1)
 
 
 # MAPCHECK
@@ -100,15 +114,45 @@ def cmd_report(args):
     from retrace_rc.cells.report import characterisation_report
 
     build = project.build_dir()
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                            cwd=project.root()).stdout.strip() or "unknown"
     text = characterisation_report(
         args.corner, Path(args.summary or build / "characterise" / args.corner / "summary.json"),
-        build / "signoff" / "retrace", args.signoff_seconds, args.command, commit)
+        build / "signoff" / "retrace", args.signoff_seconds, args.command, _commit())
     out = Path(args.out or f"reports/characterisation_{args.corner}.md")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(text)
+
+
+# WIRES
+def cmd_wires(args):
+    from retrace_rc.wires.paper import load_tables
+    from retrace_rc.wires.report import plots, wires_report
+    from retrace_rc.wires.studies import failed, run_all
+
+    started = time.monotonic()
+    results = run_all(_pool(args))
+    table_1, table_2 = load_tables(project.root() / "tests" / "fixtures" / "d2m_tables.txt")
+    text = wires_report(results, table_1, table_2, args.command, _commit())
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    for path in plots(results, project.build_dir() / "reports"):
+        print(f"wrote {path}")
+    print(f"wrote {out} in {time.monotonic() - started:.1f} s")
+
+    misses = failed(results)
+    for gate in misses:
+        print(f"FAIL: {gate.name}: {gate.figure}")
+        for line in gate.misses[:20]:
+            print(f"  {line}")
+    if misses:
+        raise SystemExit(1)
+    print("wire gates: pass")
+
+
+def _commit():
+    return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                          cwd=project.root()).stdout.strip() or "unknown"
 
 
 def main(argv=None):
@@ -150,6 +194,12 @@ def main(argv=None):
     report.add_argument("--command", default="make libs")
     report.add_argument("--out", help="default reports/characterisation_CORNER.md")
     report.set_defaults(run=cmd_report)
+
+    wires = commands.add_parser("wires", help="wire metric gates and studies, and reports/wires.md")
+    wires.add_argument("--jobs", type=int)
+    wires.add_argument("--out", default="reports/wires.md")
+    wires.add_argument("--command", default="retrace-rc wires")
+    wires.set_defaults(run=cmd_wires)
 
     args = parser.parse_args(argv)
     args.run(args)

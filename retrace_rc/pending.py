@@ -36,6 +36,19 @@ def accuracy_rows(rows):
     return found
 
 
+def cell_row_problems(rows, verdicts: dict, corner: str) -> list[str]:
+    """A cell left out of the release library must stand on the list, and a passing cell must not."""
+    keys = {key for key, _ in rows}
+    problems = []
+    for cell, verdict in sorted(verdicts.items()):
+        key = f"retrace:liberty:{cell}/{corner}/present"
+        if verdict != "pass" and key not in keys:
+            problems.append(f"add the row {key} (the cell is left out: {verdict})")
+        elif verdict == "pass" and key in keys:
+            problems.append(f"remove the row {key} (the cell passes)")
+    return problems
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     path = Path(argv[0] if argv else "signoff/pending")

@@ -48,8 +48,8 @@ def rc_inverter(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rc_inverter")
     run = _run(CASES / "rc_inverter.spice")
     pool = Pool(folder / "cache", folder / "runs", jobs=2)
-    run.read_limits(pool.run([run.limits_deck()])[0])
-    run.read_round(pool.run([run.round_deck(1)])[0], 1)
+    run.read_limits(pool.run(run.limits_decks()))
+    run.read_round(pool.run(run.round_decks(1)), 1)
     return run
 
 
@@ -123,17 +123,18 @@ def test_max_capacitance_fails_when_a_load_below_it_does_not_settle():
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_unate_table_takes_the_slower_side_state_in_either_order(order):
-    slow = {"d1": 30e-12, "s1": 20e-12, "d2": 40e-12, "s2": 25e-12}
-    fast = {"d1": 10e-12, "s1": 22e-12, "d2": 15e-12, "s2": 5e-12}
+    # the slower state by delay brings its own transition, even where the other state's transition is larger
+    slow = {"d1": 30e-12, "s1": 20e-12, "d2": 15e-12, "s2": 25e-12}
+    fast = {"d1": 10e-12, "s1": 22e-12, "d2": 40e-12, "s2": 5e-12}
     first, second = (slow, fast) if order == 0 else (fast, slow)
     run = SimpleNamespace(arcs=[Arc("Y", "A0", "negative_unate", ((("A1", 0),), (("A1", 1),)))],
                           points={(0, 0, 1.0, 2.0): first, (0, 1, 1.0, 2.0): second})
     run._transition = lambda value: value
     tables = ch.CellRun._tables(run, 0, [1.0], [2.0])
     assert tables["cell_fall"][0, 0] == 30e-12
-    assert tables["fall_transition"][0, 0] == 22e-12
+    assert tables["fall_transition"][0, 0] == 20e-12
     assert tables["cell_rise"][0, 0] == 40e-12
-    assert tables["rise_transition"][0, 0] == 25e-12
+    assert tables["rise_transition"][0, 0] == 5e-12
 
 
 def test_positive_arc_maps_the_first_edge_to_the_rise_tables():
@@ -147,18 +148,45 @@ def test_positive_arc_maps_the_first_edge_to_the_rise_tables():
     assert tables["fall_transition"][0, 0] == 8e-12
 
 
+def _result(ids, deck="inv_1.tt.round1"):
+    return SimpleNamespace(points=[{"id": k} for k in ids], deck=deck, cached=False, seconds=1.0)
+
+
+def test_points_come_back_in_their_decks():
+    run = SimpleNamespace(_pending=[["a", "b"], ["c"]], decks=0, transients=0, seconds=0.0)
+    taken = ch.CellRun._take_points(run, [_result([0, 1]), _result([0])])
+    assert [tag for tag, _ in taken] == ["a", "b", "c"]
+    assert (run.decks, run.transients) == (2, 3)
+
+
 def test_points_that_come_back_short_fail():
-    run = SimpleNamespace(_pending=["a", "b"], decks=0, transients=0, seconds=0.0)
-    result = SimpleNamespace(points=[{"id": 0}], deck="inv_1.tt.round1", cached=False, seconds=1.0)
+    run = SimpleNamespace(_pending=[["a", "b"]], decks=0, transients=0, seconds=0.0)
     with pytest.raises(ch.CharacterisationError):
-        ch.CellRun._take_points(run, result)
+        ch.CellRun._take_points(run, [_result([0])])
+
+
+def test_a_deck_that_does_not_come_back_fails():
+    run = SimpleNamespace(cell="inv_1", _pending=[["a"], ["b"]], decks=0, transients=0, seconds=0.0)
+    with pytest.raises(ch.CharacterisationError):
+        ch.CellRun._take_points(run, [_result([0])])
 
 
 def test_points_out_of_order_fail():
-    run = SimpleNamespace(_pending=["a", "b"], decks=0, transients=0, seconds=0.0)
-    result = SimpleNamespace(points=[{"id": 1}, {"id": 0}], deck="inv_1.tt.round1", cached=False, seconds=1.0)
+    run = SimpleNamespace(_pending=[["a", "b"]], decks=0, transients=0, seconds=0.0)
     with pytest.raises(ch.CharacterisationError):
-        ch.CellRun._take_points(run, result)
+        ch.CellRun._take_points(run, [_result([1, 0])])
+
+
+@pytest.mark.parametrize("extra", [0, 1])
+def test_a_round_is_cut_into_decks_of_bounded_size(extra):
+    # a222oi_1 has 54 arc and state pairs, so its start grid alone is 4,590 transients
+    run = _run(CASES / "rc_inverter.spice")
+    count = ch.MAX_TRANSIENTS_PER_DECK + extra
+    points = [(("tag", k), lambda number: f"* point {number}") for k in range(count)]
+    decks = run._decks("round1", points)
+    assert len(decks) == 1 + extra
+    assert [len(tags) for tags in run._pending] == [ch.MAX_TRANSIENTS_PER_DECK] + [1] * extra
+    assert decks[-1].name == ("inv_1.tt.round1" if not extra else "inv_1.tt.round1.part2")
 
 
 def test_missing_netlist_fails(tmp_path):

@@ -40,3 +40,24 @@ def test_a_garbled_row_fails(tmp_path, line):
 def test_a_missing_list_fails(tmp_path):
     with pytest.raises(pending.PendingError):
         pending.read(tmp_path / "pending")
+
+
+CELL = "sky130_fd_sc_hd__clkbuf_8"
+ROW = f"retrace:liberty:{CELL}/tt/present"
+
+
+def test_a_missed_cell_without_its_row_is_a_problem():
+    problems = pending.cell_row_problems([], {CELL: "miss: A->X fall_transition off by 6.7%"}, "tt")
+    assert len(problems) == 1 and ROW in problems[0] and problems[0].startswith("add")
+
+
+def test_a_passing_cell_with_a_stale_row_is_a_problem():
+    problems = pending.cell_row_problems([(ROW, "left out")], {CELL: "pass"}, "tt")
+    assert len(problems) == 1 and problems[0].startswith("remove")
+
+
+def test_rows_that_agree_with_the_verdicts_are_no_problem():
+    rows = [(ROW, "left out: 6.7%")]
+    assert pending.cell_row_problems(rows, {CELL: "miss: 6.7%", "sky130_fd_sc_hd__inv_1": "pass"}, "tt") == []
+    assert pending.cell_row_problems(rows, {CELL: "miss: 6.7%"}, "ss") == [
+        f"add the row retrace:liberty:{CELL}/ss/present (the cell is left out: miss: 6.7%)"]

@@ -1,4 +1,6 @@
+import os
 import threading
+from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -90,7 +92,7 @@ def test_unlisted_failure_raises_and_is_not_cached(tmp_path):
         pool.run([rc_deck("rc_late", late="5")])
     assert caught.value.deck == "rc_late"
     assert "failed!" in caught.value.log_tail
-    assert caught.value.run_folder == str((tmp_path / "run" / "worker-0").resolve())
+    assert caught.value.run_folder == str((tmp_path / "run" / f"{os.getpid()}-worker-0").resolve())
     assert entries(tmp_path) == []
 
 
@@ -127,3 +129,18 @@ def test_executor_passed_in_is_used_and_folders_are_not_shared(tmp_path):
 def test_zero_jobs_raises(tmp_path):
     with pytest.raises(ValueError, match="at least 1"):
         Pool(tmp_path / "cache", tmp_path / "run", jobs=0)
+
+
+def test_two_pools_on_one_run_folder_do_not_share_worker_folders(tmp_path):
+    # a wire study and a characterisation may run at once from one project
+    seen = []
+
+    class Recording(ThreadPoolExecutor):
+        def submit(self, function, *args, **kwargs):
+            seen.append(args[3])
+            return super().submit(function, *args, **kwargs)
+
+    with Recording(1) as executor:
+        Pool(tmp_path / "cache", tmp_path / "run", jobs=1, executor=executor).run([rc_deck("rc_a")])
+    assert Path(seen[0]).name == f"{os.getpid()}-worker-0"
+    assert Path(seen[0]).parent == (tmp_path / "run").resolve()

@@ -52,6 +52,10 @@ STEPS_PER_RAMP = 50
 LADDER_STEPS_PER_SETTLE = 4000
 PIN_CAP_SETTLE_S = 2e-9
 
+# A round is cut into decks of at most this many transients, so that a wide cell runs on several cores
+# while the model load (about 8 s) stays a few percent of each deck.
+MAX_TRANSIENTS_PER_DECK = 400
+
 SUPPLY_NODES = {"VPWR": "vpwr", "VGND": "vgnd", "VPB": "vpb", "VNB": "vnb"}
 EDGE_MEASURES = ("d1", "s1", "d2", "s2")
 
@@ -169,6 +173,17 @@ class CellRun:
     def _loads(self):
         return "\n".join(f"cload_{pin.lower()} {pin.lower()} 0 {_number(LOAD_FIRST_F)}" for pin in self.outputs)
 
+    def _decks(self, stage, points, may_fail=frozenset()):
+        """Cuts (tag, render) points into decks and remembers the tags of each deck."""
+        self._pending = []
+        chunks = [points[k:k + MAX_TRANSIENTS_PER_DECK] for k in range(0, len(points), MAX_TRANSIENTS_PER_DECK)]
+        decks = []
+        for number, chunk in enumerate(chunks, 1):
+            name = stage if len(chunks) == 1 else f"{stage}.part{number}"
+            self._pending.append([tag for tag, _ in chunk])
+            decks.append(self._deck(name, [render(k) for k, (_, render) in enumerate(chunk)], may_fail))
+        return decks
+
     def _deck(self, stage, points, may_fail=frozenset()):
         models = kit.models_path()
         text = fill(
@@ -217,17 +232,18 @@ class CellRun:
                           delay("d2", "fall", second_out), slew("s2", second_out)])
 
     def _point(self, tag, related, state, stimulus, load, pin, measures, echo):
-        self._pending.append(tag)
-        return fill("arc_point.sp", alters=self._alters(related, state, stimulus, load, pin),
-                    step=_number(stimulus.step_s), stop=_number(stimulus.stop_s), measures=measures,
-                    id=len(self._pending) - 1, echo=echo)
+        alters = self._alters(related, state, stimulus, load, pin)
+
+        def render(number):
+            return fill("arc_point.sp", alters=alters, step=_number(stimulus.step_s), stop=_number(stimulus.stop_s),
+                        measures=measures, id=number, echo=echo)
+        return tag, render
 
     def _stimulus(self, slew_s, settle_s, coarse=False):
         return Stimulus(self._full_swing(slew_s, "rise"), self._full_swing(slew_s, "fall"), settle_s, coarse)
 
     # LIMITS DECK
-    def limits_deck(self) -> Deck:
-        self._pending = []
+    def limits_decks(self) -> list[Deck]:
         points = []
         slowest = self.max_transition_s
         echo = " ".join(f"{name}=$&{name}" for name in EDGE_MEASURES)
@@ -251,10 +267,10 @@ class CellRun:
                 ])
                 points.append(self._point(("pin", a, s), arc.related_pin, state, stimulus, LOAD_FIRST_F,
                                           arc.pin, measures, "q1=$&q1 q2=$&q2"))
-        return self._deck("limits", points, may_fail=EDGE_MEASURES)
+        return self._decks("limits", points, may_fail=EDGE_MEASURES)
 
-    def read_limits(self, result):
-        tags = self._take_points(result)
+    def read_limits(self, results):
+        tags = self._take_points(results)
         for tag, values in tags:
             if tag[0] == "ladder":
                 self.ladder[tag[1:]] = values
@@ -347,8 +363,7 @@ class CellRun:
     def needs_round(self):
         return not all(self.done.values())
 
-    def round_deck(self, number) -> Deck:
-        self._pending = []
+    def round_decks(self, number) -> list[Deck]:
         points = []
         echo = " ".join(f"{name}=$&{name}" for name in EDGE_MEASURES)
         for a, arc in enumerate(self.arcs):
@@ -359,10 +374,10 @@ class CellRun:
                 for s, state in enumerate(arc.states):
                     points.append(self._point(("grid", a, s, slew, load), arc.related_pin, state, stimulus, load,
                                               arc.pin, self._edge_measures(arc, stimulus), echo))
-        return self._deck(f"round{number}", points)
+        return self._decks(f"round{number}", points)
 
-    def read_round(self, result, number):
-        for tag, values in self._take_points(result):
+    def read_round(self, results, number):
+        for tag, values in self._take_points(results):
             _, a, s, slew, load = tag
             missing = [name for name in EDGE_MEASURES if values.get(name) is None]
             if missing:
@@ -391,35 +406,39 @@ class CellRun:
                 self.index_1[a], self.index_2[a] = index_1, index_2
 
     def _tables(self, a, index_1, index_2):
-        """The four tables of an arc on the given axes, each entry the worst of the arc's side states."""
+        """The four tables of an arc on the given axes. At each point and output edge the side state with the
+        slower delay is taken, and the transition is that state's, so each entry pair is one real state."""
         arc = self.arcs[a]
         positive = arc.timing_sense == "positive_unate"
-        names = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
-        first, second = names if positive else names[::-1]
+        edges = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
+        first, second = edges if positive else edges[::-1]
         tables = {name: np.zeros((len(index_1), len(index_2))) for name in grid.TABLES}
         for i, slew in enumerate(index_1):
             for j, load in enumerate(index_2):
-                for s in range(len(arc.states)):
-                    values = self.points[(a, s, slew, load)]
-                    pairs = ((first[0], values["d1"]), (first[1], self._transition(values["s1"])),
-                             (second[0], values["d2"]), (second[1], self._transition(values["s2"])))
-                    for name, value in pairs:
-                        tables[name][i, j] = value if s == 0 else max(tables[name][i, j], value)
+                states = [self.points[(a, s, slew, load)] for s in range(len(arc.states))]
+                for (delay, transition), (delay_name, transition_name) in ((first, ("d1", "s1")),
+                                                                           (second, ("d2", "s2"))):
+                    slowest = max(states, key=lambda values: values[delay_name])
+                    tables[delay][i, j] = slowest[delay_name]
+                    tables[transition][i, j] = self._transition(slowest[transition_name])
         return tables
 
-    def _take_points(self, result):
-        if len(result.points) != len(self._pending):
-            raise CharacterisationError(
-                f"{result.deck}: {len(result.points)} points came back for {len(self._pending)} sent")
+    def _take_points(self, results):
+        if len(results) != len(self._pending):
+            raise CharacterisationError(f"{self.cell}: {len(results)} decks came back for {len(self._pending)} sent")
         taken = []
-        for k, values in enumerate(result.points):
-            if values.get("id") != k:
-                raise CharacterisationError(f"{result.deck}: point {k} came back as {values.get('id')}")
-            taken.append((self._pending[k], values))
-        self.decks += 1
-        self.transients += len(taken)
-        if not result.cached:
-            self.seconds += result.seconds
+        for tags, result in zip(self._pending, results):
+            if len(result.points) != len(tags):
+                raise CharacterisationError(
+                    f"{result.deck}: {len(result.points)} points came back for {len(tags)} sent")
+            for k, values in enumerate(result.points):
+                if values.get("id") != k:
+                    raise CharacterisationError(f"{result.deck}: point {k} came back as {values.get('id')}")
+                taken.append((tags[k], values))
+            self.decks += 1
+            self.transients += len(tags)
+            if not result.cached:
+                self.seconds += result.seconds
         self._pending = []
         return taken
 
@@ -481,7 +500,7 @@ def prepare(cell: str, corner_name: str, extracted: Path) -> CellRun:
         raise CharacterisationError(f"{cell}: {spec.kind} cells are not characterised yet")
     this_corner = corner(corner_name)
     header = load_header(kit.shipped_lib(this_corner.shipped_lib))
-    if not math.isclose(header.nom_voltage, this_corner.vdd, rel_tol=1e-6):
+    if header.nom_voltage != this_corner.vdd:
         raise CharacterisationError(
             f"{this_corner.shipped_lib} is at {header.nom_voltage} V, corner {corner_name} at {this_corner.vdd} V")
     netlist = extracted / f"{kit.full_name(cell)}.spice"
@@ -490,22 +509,29 @@ def prepare(cell: str, corner_name: str, extracted: Path) -> CellRun:
     return CellRun(cell, this_corner, header, netlist, kit.read_lef_cell(cell), spec, bounds=project.bounds())
 
 
+def _run_stage(pool, decks_by_cell):
+    results = pool.run([deck for decks in decks_by_cell for deck in decks])
+    grouped, start = [], 0
+    for decks in decks_by_cell:
+        grouped.append(results[start:start + len(decks)])
+        start += len(decks)
+    return grouped
+
+
 def characterize(cells, corner_name, pool, extracted: Path, progress=print) -> list[CellRun]:
     """Characterises the cells together, one deck a cell at each stage, so the pool runs cells side by side."""
     runs = [prepare(cell, corner_name, extracted) for cell in cells]
     started = time.monotonic()
 
-    decks = [run.limits_deck() for run in runs]
-    for run, result in zip(runs, pool.run(decks)):
-        run.read_limits(result)
+    for run, results in zip(runs, _run_stage(pool, [run.limits_decks() for run in runs])):
+        run.read_limits(results)
     progress(f"limits done after {time.monotonic() - started:.0f} s")
 
     for number in range(1, runs[0].bounds["arcs"]["refine_rounds"] + 1):
         active = [run for run in runs if run.needs_round()]
         if not active:
             break
-        decks = [run.round_deck(number) for run in active]
-        for run, result in zip(active, pool.run(decks)):
-            run.read_round(result, number)
+        for run, results in zip(active, _run_stage(pool, [run.round_decks(number) for run in active])):
+            run.read_round(results, number)
         progress(f"round {number} done after {time.monotonic() - started:.0f} s")
     return runs

@@ -78,6 +78,8 @@ def characterisation_report(corner: str, summary_path: Path, signoff_dir: Path, 
         f"Its kit median error at {corner} (extracted netlists) is {signoff['figures'][figure]:.2f}% over "
         f"{breakdown['entries']} entries; the median of the same CSV computed here is {breakdown['pooled_pct']:.2f}%.",
         "",
+        "The entries are the points that signoff compares, so their count follows the final grids.",
+        "",
         "| cell | table | median error against the kit (%) |",
         "|---|---|---|",
     ]

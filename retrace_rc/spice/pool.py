@@ -145,7 +145,8 @@ class Pool:
 
     def _run_misses(self, decks, waiting, results, version, executor) -> None:
         queue = list(waiting)
-        folders = [str(self.run_dir / f"worker-{number}") for number in range(self.jobs)]
+        # Two pools at once (a characterisation beside a wire study) must never share a folder.
+        folders = [str(self.run_dir / f"{os.getpid()}-worker-{number}") for number in range(self.jobs)]
         running = {}
         failure = None
 
