@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 CORNER ?= tt
 
-.PHONY: install demo test libs signoff clean
+.PHONY: install demo test libs signoff clean bench
 
 install: $(VENV)/installed
 
@@ -36,3 +36,7 @@ signoff: install
 
 clean:
 	rm -rf build
+
+# traversal moments against a sparse MNA solve on 10^4 to 10^6 nodes; not a test
+bench: install
+	$(BIN)/python scripts/bench_moments.py

@@ -30,7 +30,8 @@ not built yet, the row names its entry in ``signoff/pending``, which CI prints o
      - A gated check compares every metric with its hand-derived value, two-sided to 1e-9, on one section and on a
        two-section line of unequal R and C, for step and ramp. A negative, zero or non-finite metric raises, and
        each planted fault names this check (the architecture, section Wire metrics).
-     - pending ``retrace_rc:wires``
+     - ``tests/test_wires_closed_forms.py``, the closed-form gate of ``retrace-rc wires`` in CI, and the faults
+       ``ramp_first_moment`` and ``d2m_ratio``, each failing on a value under ``signoff run``
    * - R3
      - A 20 um met1 net has an Elmore delay near 0.2 ps, but OpenSTA prints arrivals in 1 ps steps in JSON and 10 ps
        in ``report_dcalc``. Almost every short net would then be listed as a finding with an error of 100% to 400%.
@@ -117,8 +118,14 @@ not built yet, the row names its entry in ``signoff/pending``, which CI prints o
      - Under the default step ceiling of ngspice (a fiftieth of the run), the 50% crossing of an RC line was 4.7%
        from the exact response. A ceiling of a thousandth brought it to 0.15%.
      - medium
-     - RC-only decks cap the time step at a thousandth of the run length.
-     - pending ``retrace_rc:wires``
+     - RC-only decks cap the time step at a thousandth of the run length. Building it showed that this alone
+       leaves node 1 of a 10-segment line 1.2% late, because a near-end crossing of a few picoseconds falls
+       between time points of a nanosecond run. Each RC deck therefore adds a 0 V source whose corners, a factor
+       of 1.05 apart, put time points where the early crossings are.
+     - ``tests/test_wires_rc_runs.py``: the deck's step ceiling is checked against the bound in its text, a deck at
+       a fiftieth of the run without the extra time points misses on a value, and a line of 1 kOhm, 1 fF then
+       20 kOhm, 20 fF misses at a thousandth without them. With the extra time points a fiftieth still passes on
+       values, so the RC-run gate of ``retrace-rc wires`` does not cover the ceiling itself.
    * - R15
      - At tt the RC extraction gave kit medians of 15.8%, 21.1% and 3.6% for inv_1, nand2_1 and clkbuf_8, against
        8.6%, 9.1% and 5.5% from the C extraction. A library built from RC would miss the 10% median.
@@ -171,9 +178,113 @@ checked here by the shortest means at hand. Parts that are not built yet carry t
      - pending ``retrace_rc:metric_scores``
    * - 4
      - A 10-segment line with R = C = 1 has a far-end Elmore delay of 55, so the slowest ramp is T = 550. The ramp
-       D2M less T/2 is -31.7 at the first node, and a hand calculation here finds it negative at nodes 1 to 5, so a
-       rule that raises on a negative metric stops the ramp study on valid input.
-     - not built yet
-     - Only non-finite values or invalid moments raise. A negative ramp D2M is reported as a failure of the metric
-       at that node and kept in the statistics, and this line becomes a test.
-     - pending ``retrace_rc:wires``
+       D2M less T/2 is -31.7 at the first node and negative at nodes 1 to 5, so a rule that raises on a negative
+       metric stops the ramp study on valid input.
+     - fixed
+     - Only non-finite values or invalid moments raise for the ramp D2M. A negative value is counted as a failure
+       of the metric at that node and kept in the statistics; the ramp study of ``reports/wires.md`` has a
+       failures column.
+     - ``tests/test_wires_metrics.py`` (this line, -31.7 at node 1, negative exactly at nodes 1 to 5)
+
+Review of the changed plan
+--------------------------
+
+The plan with the second review's rules and the characterisation as built (the method notes in
+``doc/characterisation.rst``) was given, with the requirements of the first issue and of the second review, to a
+reviewer who had no part in it. It reported six faults, each with a case worked through.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or pending row
+   * - C1
+     - One fa_1 table misses after three rounds, so fa_1 is in the working library but not in the release one. The
+       datapath instantiates fa_1, and Yosys's ``hierarchy -check`` against the release library stops, so the path
+       gate is again never reached.
+     - high
+     - The datapath's Yosys script reads the working library. mapcheck and signoff keep the release library.
+     - pending ``retrace_rc:designs:datapath``
+   * - C2
+     - a222oi_1 has 54 arc and state pairs, so its start grid is one deck of 4,590 transients. At 0.40 s a transient
+       that is about 31 minutes on one core, and more cores do not help.
+     - high
+     - A stage of one cell is cut into decks of at most 400 transients. The ladder's needless points past the
+       limit and a side-state screen are left for the a222oi_1 work, which also restates the budget from
+       measurements.
+     - ``tests/test_characterize.py`` (a round just over the bound is cut into two decks), pending
+       ``retrace:liberty:sky130_fd_sc_hd__a222oi_1/tt/present``
+   * - C3
+     - a222oi_1 A1 to Y falling, at 1.2 ns and 5 fF: the state with the slowest delay gives 307.4 ps and 252.2 ps,
+       another state gives 274.7 ps and 288.4 ps. Taking each table's maximum writes 307.4 ps with 288.4 ps, a pair
+       no state has, so a path deck tied to either state shows a 12 to 14% stage error of our own making.
+     - medium
+     - At each point and output edge the state with the slower delay is taken, with its own transition.
+     - ``tests/test_characterize.py`` (two states, one slower in delay and one in transition, in both orders)
+   * - C4
+     - The gates that may never be pending were named only in the reasons of rows for unbuilt parts, which the
+       pending check does not read. Flip-flops merged before their unseen-point check would pass CI on signoff's
+       rough constraint check alone.
+     - medium
+     - Rows of unbuilt parts describe only the part. The constraint work adds a CI failure for any committed
+       fragment with a constraint group whose gate stage did not run.
+     - pending ``retrace_rc:constraints``
+   * - C5
+     - A 10 um met1 net into inv_1 has an Elmore delay of 0.078 ps while path decks resolve 0.1 ps, so its metric
+       ratio is infinite or 0.78, and such nets would dominate the averages.
+     - low
+     - A sink is scored only when its wire delay is well above the resolution of both sides, and the rest are
+       counted as unresolved.
+     - pending ``retrace_rc:metric_scores``
+   * - C6
+     - A verdict flipped from miss to pass when the stimulus changed, and no row followed it either way, so signoff
+       would fail on a missing row or on a row under which nothing fails.
+     - low
+     - ``retrace-rc merge`` compares the committed verdicts with ``signoff/pending`` and fails on a mismatch.
+     - ``tests/test_pending.py``
+
+
+Review of the wire metrics
+--------------------------
+
+The wire-metric part as built (the method notes in ``doc/wires.rst``) was given, with the requirements of its issue
+and case 4 of the second review, to a reviewer who had no part in it. It reported four faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or pending row
+   * - W1
+     - The planted D2M fault took the square root of ``m2/m1``, which is negative for every node, so the check
+       failed on an exception and never compared a value. With the comparison switched off it still failed.
+     - medium
+     - The fault writes ``ln 2 m2/(-m1)``, finite and positive, which equals D2M on one RC section and misses on
+       the two-section line (n1 22.10 ps against 17.22 ps).
+     - ``tests/test_faults.py`` (each patch applied to a copy fails the check with a finite computed value)
+   * - W2
+     - A step deck used a ramp of a ten-thousandth of the run. Line 62 of the paper repeat has a node-1 step delay
+       of 6.813 ps but 8.085 ps at the deck's 15.96 ps ramp, so the step metrics were divided by a delay 18.7% late.
+     - medium
+     - A step tree is simulated with a ramp of at most 1% of the least exact step delay of its nodes.
+     - ``tests/test_wires_rc_runs.py`` (every node of the seeded lines within 0.1% of its exact step delay)
+   * - W3
+     - Each line's ramp is a multiple of its own Elmore delay and trees shared a deck only at equal ramps, so the ramp
+       study wrote one deck a line (300 decks), where the issue asks for a few.
+     - medium
+     - Every tree in a deck has its own source on its root, and trees are grouped by their largest delay only.
+     - ``tests/test_wires_rc_runs.py`` (the seeded lines at ten times their Elmore delay fit in a few decks)
+   * - W4
+     - With the extra time points in a deck, a step ceiling of a fiftieth of the run passes every value, so the
+       RC-run gate does not cover R14 as the table first claimed.
+     - low
+     - R14's cover is the text check of the step ceiling, and the row says so.
+     - ``tests/test_wires_rc_runs.py`` (a deck with a ceiling of a fiftieth fails the text check)

@@ -57,9 +57,9 @@ def characterisation_report(corner: str, summary_path: Path, signoff_dir: Path, 
     lines = [
         f"# Characterisation at {corner}",
         "",
-        f"Made by `{command}` at commit {commit}. Cells were characterised side by side, one deck a cell at each",
-        f"stage, with {summary['jobs']} workers; the whole run took {summary['wall_seconds']:.0f} s of wall time.",
-        "The ngspice time of a cell is the sum of its decks, each on one core.",
+        f"Made by `{command}` at commit {commit}. Cells were characterised side by side, stage by stage, with",
+        f"{summary['jobs']} workers, and the whole run took {summary['wall_seconds']:.0f} s of wall time. The ngspice "
+        "time of a cell is the sum of its decks, each on one core.",
         "",
         "| cell | decks | transients | ngspice s | rounds | final grids (slews x loads) | max_capacitance (fF) | verdict |",
         "|---|---|---|---|---|---|---|---|",

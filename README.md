@@ -4,7 +4,8 @@ retrace-rc tells a sky130 user how far OpenSTA's cell and wire delays on sky130_
 re-extracts kit cells from their Magic layouts, characterises them into Liberty with ngspice, and has every library
 judged by the sign-off command `signoff`. Later steps write RC trees of a small mapped datapath into SPEF, simulate
 OpenSTA's worst paths in ngspice with the same cells and trees, and score the closed-form wire metrics of the
-two-moment (D2M) paper against both tools.
+two-moment (D2M) paper against both tools. The wire metrics already run on seeded random trees and lines, and the
+paper's RC-line experiment is repeated in ngspice beside its Tables 1 and 2.
 
 Every number in a library or report comes from our own ngspice runs. From the shipped Liberty we read only the header
 facts that define how delays are measured (thresholds, slew derate, units, nominal conditions).
@@ -51,6 +52,7 @@ is not met yet stands in `signoff/pending`, one row each with its reason, and CI
 | `retrace-rc merge --corner tt` | the release library `build/lib/CORNER/retrace_CORNER.lib` (passing cells) and the working library `build/work/CORNER/retrace_CORNER_work.lib` (every characterised cell) |
 | `retrace-rc mapcheck` | maps `designs/mapcheck/mapcheck.v` with a library and fails on any cell left unmapped |
 | `retrace-rc report --corner tt` | writes `reports/characterisation_CORNER.md` from the last characterisation and sign-off |
+| `retrace-rc wires` | the wire-metric gates (closed forms, moments, D2M bound, ngspice against the exact response) and the paper-repeat and ramp studies; writes `reports/wires.md` and exits with 1 when a gate misses |
 
 Simulation results are cached under `build/cache/` by a key over the deck, every model file it reaches, the
 `.spiceinit`, the ngspice version and the parser version, so a rerun simulates only decks that changed.

@@ -1,20 +1,21 @@
 # Characterisation at tt
 
-Made by `retrace-rc characterize --corner tt --jobs 8` at commit 8213762. Cells were characterised side by side, one deck a cell at each
-stage, with 8 workers; the whole run took 757 s of wall time.
-The ngspice time of a cell is the sum of its decks, each on one core.
+Made by `retrace-rc characterize --corner tt --jobs 8` at commit b3a4cbb. Cells were characterised side by side, stage by stage, with
+8 workers, and the whole run took 487 s of wall time. The ngspice time of a cell is the sum of its decks, each on one core.
 
 | cell | decks | transients | ngspice s | rounds | final grids (slews x loads) | max_capacitance (fF) | verdict |
 |---|---|---|---|---|---|---|---|
-| inv_1 | 4 | 340 | 64 | 3 | A->Y 13x12 | Y 139.8 | pass |
-| nand2_1 | 4 | 654 | 136 | 3 | A->Y 13x12, B->Y 12x12 | Y 138.7 | pass |
-| clkbuf_8 | 3 | 156 | 119 | 2 | A->X 10x7 | X 1133.2 | pass |
-| mux2i_2 | 4 | 1150 | 755 | 3 | A0->Y 10x10, A1->Y 10x10, S->Y when A0&!A1 7x7, S->Y when !A0&A1 9x9 | Y 134.1 | pass |
+| inv_1 | 4 | 340 | 53 | 3 | A->Y 13x12 | Y 139.8 | pass |
+| nand2_1 | 4 | 654 | 102 | 3 | A->Y 13x12, B->Y 12x12 | Y 138.7 | pass |
+| clkbuf_8 | 3 | 156 | 86 | 2 | A->X 10x7 | X 1133.2 | pass |
+| mux2i_2 | 6 | 1234 | 616 | 3 | A0->Y 11x10, A1->Y 11x10, S->Y when A0&!A1 7x7, S->Y when !A0&A1 9x9 | Y 134.1 | pass |
 
 ## Sign-off
 
-`signoff run signoff/retrace.toml` ended with SIGNOFF OPEN after 4 s.
-Its kit median error at tt (extracted netlists) is 8.38% over 3240 entries; the median of the same CSV computed here is 8.38%.
+`signoff run signoff/retrace.toml` ended with SIGNOFF OPEN after 14 s.
+Its kit median error at tt (extracted netlists) is 8.82% over 3312 entries; the median of the same CSV computed here is 8.82%.
+
+The entries are the points that signoff compares, so their count follows the final grids.
 
 | cell | table | median error against the kit (%) |
 |---|---|---|
@@ -26,10 +27,10 @@ Its kit median error at tt (extracted netlists) is 8.38% over 3240 entries; the 
 | sky130_fd_sc_hd__inv_1 | cell_rise | 25.8 |
 | sky130_fd_sc_hd__inv_1 | fall_transition | 3.9 |
 | sky130_fd_sc_hd__inv_1 | rise_transition | 16.0 |
-| sky130_fd_sc_hd__mux2i_2 | cell_fall | 5.2 |
-| sky130_fd_sc_hd__mux2i_2 | cell_rise | 11.5 |
-| sky130_fd_sc_hd__mux2i_2 | fall_transition | 8.3 |
-| sky130_fd_sc_hd__mux2i_2 | rise_transition | 14.7 |
+| sky130_fd_sc_hd__mux2i_2 | cell_fall | 5.4 |
+| sky130_fd_sc_hd__mux2i_2 | cell_rise | 11.8 |
+| sky130_fd_sc_hd__mux2i_2 | fall_transition | 8.4 |
+| sky130_fd_sc_hd__mux2i_2 | rise_transition | 16.7 |
 | sky130_fd_sc_hd__nand2_1 | cell_fall | 5.1 |
 | sky130_fd_sc_hd__nand2_1 | cell_rise | 17.6 |
 | sky130_fd_sc_hd__nand2_1 | fall_transition | 6.4 |
