@@ -217,3 +217,42 @@ def test_slew_axis_runs_to_the_header_max_transition():
     assert run.slews[-1] == pytest.approx(1.5e-9)
     assert len(run.slews) == ch.GRID_POINTS
     assert np.allclose(np.diff(np.log(run.slews)), np.log(150) / 6)
+
+
+# REFINEMENT ROUNDS
+def _fill(run, function):
+    for a, arc in enumerate(run.arcs):
+        for slew, load in run._wanted(a):
+            value = function(slew, load)
+            run.points[(a, 0, slew, load)] = {"d1": value, "s1": value, "d2": value, "s2": value}
+
+
+def _bent_run():
+    run = _run(CASES / "rc_inverter.spice")
+    run.max_capacitance = {"Y": 100e-15}
+    run.pin_caps = {"A": (2e-15, 2e-15)}
+    run._start_grids()
+    run._pending = []
+    return run
+
+
+def test_refinement_goes_on_before_the_last_round_and_stops_at_it():
+    # strong curvature along the slew axis, so the last interval misses the whole arc bound
+    run = _bent_run()
+    bent = lambda slew, load: 1e-9 * (slew / 1.5e-9) ** 4 + 1e-12
+    _fill(run, bent)
+    run.read_round([], 2)
+    assert not run.done[0] and len(run.index_1[0]) > ch.GRID_POINTS
+
+    _fill(run, bent)
+    run.read_round([], 3)
+    assert run.done[0] and run.verdicts[0][0] == "miss"
+    assert run.model()["verdict"].startswith("miss: A->Y")
+
+
+def test_a_table_within_half_the_bound_passes_in_the_first_round():
+    run = _bent_run()
+    _fill(run, lambda slew, load: 10e-12 + 2.0 * slew + 1e3 * load)
+    run.read_round([], 1)
+    assert run.done[0] and run.verdicts[0] == ("pass", None)
+    assert len(run.index_1[0]) == len(run.index_2[0]) == ch.GRID_POINTS
