@@ -167,3 +167,23 @@ def test_spice_numbers():
 def test_garbled_spice_numbers_raise(text):
     with pytest.raises(ValueError):
         spice_number(text)
+
+
+# CANONICAL ORDER
+def test_two_orders_of_the_same_parasitics_give_one_netlist():
+    from retrace_rc.cells.extract import canonical
+
+    head = ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+    first = head + "C0 Y VPB 0.01774f\nC1 A VPB 0.04506f\nR0 A A.n0 12.5\n.ends\n"
+    second = head + "R7 A A.n0 12.5\nC5 A VPB 0.04506f\nC9 Y VPB 0.01774f\n.ends\n"
+    assert canonical(first) == canonical(second)
+    lines = canonical(first).splitlines()
+    assert lines[:2] == head.splitlines()
+    assert lines[2:] == ["R0 A A.n0 12.5", "C0 A VPB 0.04506f", "C1 Y VPB 0.01774f", ".ends"]
+
+
+def test_an_unclosed_subcircuit_fails_the_canonical_order():
+    from retrace_rc.cells.extract import canonical
+
+    with pytest.raises(ValueError):
+        canonical(".subckt sky130_fd_sc_hd__inv_1 A Y\nC0 A Y 1f\n")

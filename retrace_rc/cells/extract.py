@@ -195,6 +195,31 @@ def _run(command: list[str], run_dir: Path, log_path: Path, timeout_s: float) ->
                 process.wait()
 
 
+def canonical(text: str) -> str:
+    """The netlist with the parasitic R and C lines of each subcircuit sorted and numbered again.
+
+    Magic writes them in an order that changes from run to run, which would change the deck cache keys and the
+    element order that ngspice sees, so every extraction of one layout must give the same file."""
+    out, elements = [], []
+    inside = False
+    for line in text.splitlines():
+        word = line.split(None, 1)[0].lower() if line.strip() else ""
+        if word == ".subckt":
+            inside = True
+        elif word == ".ends":
+            for letter in ("R", "C"):
+                group = sorted(element for element in elements if element[0] == letter)
+                out += [f"{letter}{number} {body}" for number, (_, body) in enumerate(group)]
+            elements, inside = [], False
+        elif inside and word[:1] in ("r", "c") and len(line.split()) >= 4:
+            elements.append((word[0].upper(), " ".join(line.split()[1:])))
+            continue
+        out.append(line)
+    if inside:
+        raise ValueError("netlist ends inside a subcircuit")
+    return "\n".join(out) + "\n"
+
+
 def extract(cell: str, out_dir: Path, recipe: str, *, timeout_s: float = TIMEOUT_S) -> Path:
     short = short_name(cell)
     name = full_name(cell)
@@ -248,6 +273,7 @@ def extract(cell: str, out_dir: Path, recipe: str, *, timeout_s: float = TIMEOUT
         res_ext = run_dir / f"{name}.res.ext"
         counts = check_netlist(short, recipe, run_netlist.read_text(errors="replace"), lef_cell,
                                res_ext.is_file() and res_ext.stat().st_size > 0)
+        run_netlist.write_text(canonical(run_netlist.read_text(errors="replace")))
         _keep(run_netlist, netlist)
     log.info("%s %s: %d devices, %d resistors, %d capacitors, %.2f s", short, recipe, counts["devices"],
              counts["resistors"], counts["capacitors"], time.monotonic() - started)
