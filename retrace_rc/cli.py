@@ -82,13 +82,11 @@ def cmd_merge(args):
     passing = merge(args.corner, header, fragments, release, f"retrace_{args.corner}", include_misses=False)
     merge(args.corner, header, fragments, working, f"retrace_{args.corner}_work", include_misses=True)
     print(f"{release}: {len(passing)} of {len(fragments)} cells")
-    print(f"{working}: {len(fragments)} cells, of which these miss and are left out of the release library:")
-    verdicts = {}
-    for fragment in fragments:
-        verdict = read_fragment_verdict(fragment)
-        verdicts[kit.full_name(fragment.stem)] = verdict
-        if verdict != "pass":
-            print(f"  {fragment.stem}: {verdict}")
+    verdicts = {kit.full_name(fragment.stem): read_fragment_verdict(fragment) for fragment in fragments}
+    misses = {cell: verdict for cell, verdict in verdicts.items() if verdict != "pass"}
+    print(f"{working}: {len(fragments)} cells, {len(misses)} of them left out of the release library")
+    for cell, verdict in misses.items():
+        print(f"  {cell}: {verdict}")
 
     # the committed fragments and the pending list must agree on every left-out cell
     if args.fragments is None:
