@@ -1,18 +1,18 @@
 # Characterisation at tt
 
-Made by `retrace-rc characterize --corner tt --jobs 8` at commit b3a4cbb. Cells were characterised side by side, stage by stage, with
-8 workers, and the whole run took 487 s of wall time. The ngspice time of a cell is the sum of its decks, each on one core.
+Made by `retrace-rc characterize --corner tt --jobs 8` at commit bb16889. Cells were characterised side by side, stage by stage, with
+8 workers, and the whole run took 554 s of wall time. The ngspice time of a cell is the sum of its decks, each on one core.
 
 | cell | decks | transients | ngspice s | rounds | final grids (slews x loads) | max_capacitance (fF) | verdict |
 |---|---|---|---|---|---|---|---|
-| inv_1 | 4 | 340 | 53 | 3 | A->Y 13x12 | Y 139.8 | pass |
-| nand2_1 | 4 | 654 | 102 | 3 | A->Y 13x12, B->Y 12x12 | Y 138.7 | pass |
-| clkbuf_8 | 3 | 156 | 86 | 2 | A->X 10x7 | X 1133.2 | pass |
-| mux2i_2 | 6 | 1234 | 616 | 3 | A0->Y 11x10, A1->Y 11x10, S->Y when A0&!A1 7x7, S->Y when !A0&A1 9x9 | Y 134.1 | pass |
+| inv_1 | 4 | 340 | 56 | 3 | A->Y 13x12 | Y 139.8 | pass |
+| nand2_1 | 4 | 654 | 114 | 3 | A->Y 13x12, B->Y 12x12 | Y 138.7 | pass |
+| clkbuf_8 | 3 | 156 | 93 | 2 | A->X 10x7 | X 1133.2 | pass |
+| mux2i_2 | 6 | 1234 | 690 | 3 | A0->Y 11x10, A1->Y 11x10, S->Y when A0&!A1 7x7, S->Y when !A0&A1 9x9 | Y 134.1 | pass |
 
 ## Sign-off
 
-`signoff run signoff/retrace.toml` ended with SIGNOFF OPEN after 14 s.
+`signoff run signoff/retrace.toml` ended with SIGNOFF OPEN after 17 s.
 Its kit median error at tt (extracted netlists) is 8.82% over 3312 entries; the median of the same CSV computed here is 8.82%.
 
 The entries are the points that signoff compares, so their count follows the final grids.
