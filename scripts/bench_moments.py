@@ -1,30 +1,18 @@
 import sys
 import time
 
-import numpy as np
-
 from retrace_rc.wires.mna import moments_sparse
 from retrace_rc.wires.moments import moments, worst_relative_error
-from retrace_rc.wires.tree import RCTree
+from retrace_rc.wires.generators import random_trees
 
 SIZES = (10**4, 10**5, 10**6)
 SEED = 2002
 
 
-def random_tree(size, rng):
-    # each node hangs from a uniformly chosen earlier node, so the order is topological
-    parent = np.concatenate(([-1], [int(rng.integers(0, node)) for node in range(1, size)]))
-    resistance = np.concatenate(([0.0], rng.uniform(1e3, 20e3, size - 1)))
-    capacitance = rng.uniform(1e-15, 20e-15, size)
-    names = tuple(f"n{node}" for node in range(size))
-    return RCTree(names, parent, resistance, capacitance)
-
-
 def main():
-    rng = np.random.default_rng(SEED)
     print(f"{'nodes':>9} {'traversal s':>12} {'sparse MNA s':>13} {'MNA / traversal':>16} {'worst error':>12}")
     for size in SIZES:
-        tree = random_tree(size, rng)
+        tree = random_trees(1, (size, size), (1e3, 20e3), (1e-15, 20e-15), SEED)[0]
         start = time.perf_counter()
         traversal = moments(tree, 3)
         middle = time.perf_counter()

@@ -30,13 +30,17 @@ def _span(name: str, pair, least: float, integer: bool = False) -> tuple[float, 
     return low, high
 
 
+def _element_spans(r_ohm, c_farad):
+    r_low, r_high = _span("r_ohm", r_ohm, 0.0)
+    if r_low <= 0.0:
+        raise ValueError(f"r_ohm starts at {r_low!r}; every resistance must be above zero")
+    return (r_low, r_high), _span("c_farad", c_farad, 0.0)
+
+
 def random_trees(count, nodes, r_ohm, c_farad, seed) -> list[RCTree]:
     count = _count("count", count)
     node_low, node_high = _span("nodes", nodes, 1, integer=True)
-    r_low, r_high = _span("r_ohm", r_ohm, 0.0)
-    c_low, c_high = _span("c_farad", c_farad, 0.0)
-    if r_low <= 0.0:
-        raise ValueError(f"r_ohm starts at {r_low!r}; every resistance must be above zero")
+    (r_low, r_high), (c_low, c_high) = _element_spans(r_ohm, c_farad)
 
     rng = np.random.default_rng(seed)
     trees = []
@@ -59,10 +63,7 @@ def random_trees(count, nodes, r_ohm, c_farad, seed) -> list[RCTree]:
 def random_lines(count, segments, r_ohm, c_farad, seed) -> list[RCTree]:
     count = _count("count", count)
     segments = _count("segments", segments)
-    r_low, r_high = _span("r_ohm", r_ohm, 0.0)
-    c_low, c_high = _span("c_farad", c_farad, 0.0)
-    if r_low <= 0.0:
-        raise ValueError(f"r_ohm starts at {r_low!r}; every resistance must be above zero")
+    (r_low, r_high), (c_low, c_high) = _element_spans(r_ohm, c_farad)
 
     rng = np.random.default_rng(seed)
     lines = []

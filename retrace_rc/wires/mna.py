@@ -56,40 +56,35 @@ def conductance(tree) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     return g, b, tree.capacitance[1:].copy()
 
 
-def moments_mna(tree, order=3) -> np.ndarray:
-    tree = _tree(tree)
-    order = _order(order)
+def _moments(tree, order, solve) -> np.ndarray:
     result = np.zeros((order + 1, tree.size))
     result[0] = 1.0
-    if tree.size == 1:
-        return result
-
-    g, _, c = conductance(tree)
-    factor = scipy.linalg.cho_factor(g)
-    previous = np.ones(tree.size - 1)
-    for row in range(1, order + 1):
-        previous = scipy.linalg.cho_solve(factor, -c * previous)
-        result[row, 1:] = previous
-    return result
-
-
-def moments_sparse(tree, order=3) -> np.ndarray:
-    tree = _tree(tree)
-    order = _order(order)
-    result = np.zeros((order + 1, tree.size))
-    result[0] = 1.0
-    if tree.size == 1:
-        return result
-
-    rows, columns, values, _ = _stamps(tree)
-    g = scipy.sparse.csc_matrix((values, (rows, columns)), shape=(tree.size - 1, tree.size - 1))
-    solve = scipy.sparse.linalg.factorized(g)
     c = tree.capacitance[1:]
     previous = np.ones(tree.size - 1)
     for row in range(1, order + 1):
         previous = solve(-c * previous)
         result[row, 1:] = previous
     return result
+
+
+def moments_mna(tree, order=3) -> np.ndarray:
+    tree = _tree(tree)
+    order = _order(order)
+    if tree.size == 1:
+        return _moments(tree, order, None)
+    g, _, _ = conductance(tree)
+    factor = scipy.linalg.cho_factor(g)
+    return _moments(tree, order, lambda right: scipy.linalg.cho_solve(factor, right))
+
+
+def moments_sparse(tree, order=3) -> np.ndarray:
+    tree = _tree(tree)
+    order = _order(order)
+    if tree.size == 1:
+        return _moments(tree, order, None)
+    rows, columns, values, _ = _stamps(tree)
+    g = scipy.sparse.csc_matrix((values, (rows, columns)), shape=(tree.size - 1, tree.size - 1))
+    return _moments(tree, order, scipy.sparse.linalg.factorized(g))
 
 
 # EXACT RESPONSE
