@@ -17,7 +17,10 @@ a222oi_1, with 54 arc and state pairs, would otherwise have a single start-grid 
    * - limits
      - every arc and side state at the slowest slew over a ladder of loads from 1 fF to 4.096 pF by factors of two,
        and one point a side state at the middle slew and the smallest load for pin capacitance
-     - ``max_capacitance`` of each output, rise and fall capacitance of each input, settling times
+     - a bracket for ``max_capacitance`` of each output, rise and fall capacitance of each input, settling times
+   * - max_capacitance search
+     - every arc and side state of an open output at the slowest slew and the candidate load
+     - ``max_capacitance`` of each output, usually after one step
    * - round 1
      - the 7 by 7 start grid and the centres of its 36 cells, for every arc and side state
      - tables, and the first refinement decision
@@ -65,10 +68,41 @@ max_capacitance
 ---------------
 
 ``max_capacitance`` of an output is the load at which its slower transition, over every arc and state driving it,
-reaches ``default_max_transition`` (1.5 ns) with that slew at the input. It is interpolated linearly between the two
-ladder loads that bracket the limit. A ladder point past the limit may fail to settle within its window, and that is
-the only place where a measure may fail. A failure at a load below the limit stops the cell. The grid's load axis
-runs geometrically from 0.5 fF to ``max_capacitance``, and its slew axis from 10 ps to ``default_max_transition``.
+reaches ``default_max_transition`` (1.5 ns) with that slew at the input. The written value must give a transition
+between ``default_max_transition`` less ``[max_capacitance] transition_pct`` and ``default_max_transition`` itself,
+so that the last load of every table stays inside the slew axis.
+
+The ladder gives the two loads that bracket the limit. The first candidate is interpolated linearly between them
+towards the middle of that band, and every arc and state of the output is simulated there. A candidate inside the
+band is written. Otherwise the bracket is halved about the candidate, and the search stops the cell after
+``[arcs] bisection_steps`` steps. A ladder point past the limit may fail to settle within its window, and that is
+the only place where a measure may fail. A missing delay or transition at or below the upper bracket load stops the
+cell, because the settling times of the grid come from those points. The grid's load axis runs geometrically from
+0.5 fF to ``max_capacitance``, and its slew axis from 10 ps to ``default_max_transition``.
+
+Own checks
+----------
+
+signoff compares capacitance only roughly, so ``retrace-rc check`` simulates two figures of every fragment again by
+another route. CI runs it on the cells it rebuilds, and it exits with 1 when one misses.
+
+- **Pin capacitance by a second method.** Every input is held at one rail by a switch that opens as a constant
+  current of 10 uA starts into the pin (or out of it for the fall), with the outputs loaded as in characterisation
+  and the side inputs at each sensitising state. C = I t / V, where t runs from the current's start to the pin
+  reaching the far rail, is compared with the written rise and fall capacitance apart, each within
+  ``[pin_capacitance] second_method_pct``. The largest value over the side states is taken for each edge, as the
+  charge method does.
+- **max_capacitance at its limit.** Each output is loaded with its written ``max_capacitance`` and driven through
+  every arc and side state by a ramp of the related pin's ``max_transition``, with eight times
+  ``default_max_transition`` to settle after each edge. The waveforms are written with ``wrdata`` and the
+  transitions are read by our own reader, by linear interpolation between samples, not by ``meas`` lines. The worst
+  transition must lie between ``default_max_transition`` less ``[max_capacitance] transition_pct`` and
+  ``default_max_transition``.
+
+Charge over a full swing is the difference of two settled states, so the charge method gives nearly equal rise and
+fall values on a real cell, and the second method cannot tell a swap of the two. A unit test on a behavioural
+inverter with a 1 MOhm leak from its input to ground, whose rising edge carries more charge than its falling edge by
+a known amount, checks that rise and fall reach the right attributes.
 
 Refinement
 ----------

@@ -30,8 +30,13 @@ not built yet, the row names its entry in ``signoff/pending``, which CI prints o
      - A gated check compares every metric with its hand-derived value, two-sided to 1e-9, on one section and on a
        two-section line of unequal R and C, for step and ramp. A negative, zero or non-finite metric raises, and
        each planted fault names this check (the architecture, section Wire metrics).
-     - ``tests/test_wires_closed_forms.py``, the closed-form gate of ``retrace-rc wires`` in CI, and the faults
-       ``ramp_first_moment`` and ``d2m_ratio``, each failing on a value under ``signoff run``
+     - The closed-form gate of ``retrace-rc wires`` in CI, and the sign-off tool's ``faults`` check (``signoff run
+       signoff/retrace.toml``, ``[[fault]]`` entries ``ramp_first_moment`` and ``d2m_ratio``), which plants each
+       patch in a copy of the project and requires the closed-form check to print FAIL. The value-level tests in
+       ``tests/test_wires_closed_forms.py`` hold the single section's ramp D2M to its hand value of 70.8 ps, find the
+       ramp moment without ``-T/2`` missed at n1 on a computed 3.7 ps and not on an exception, report a D2M of
+       ``ln 2 m2/m1`` at n1 with its negative computed value, and fail an Elmore delay off by twice the bound in
+       either direction while half the bound passes.
    * - R3
      - A 20 um met1 net has an Elmore delay near 0.2 ps, but OpenSTA prints arrivals in 1 ps steps in JSON and 10 ps
        in ``report_dcalc``. Almost every short net would then be listed as a finding with an error of 100% to 400%.
@@ -59,8 +64,11 @@ not built yet, the row names its entry in ``signoff/pending``, which CI prints o
      - With one deck for each arc, state and slew plus the centres, a222oi_1 alone took 702 decks and 32 min on
        2 cores, while the CI sample has 5 min.
      - high
-     - One deck is written per cell, corner and refinement round, and side states, slews and loads are swept in
-       ``.control`` loops (the architecture, section Simulation jobs and cache).
+     - Each stage of a cell (limits, and each refinement round) is one deck, cut into decks of at most 400
+       transients where it is larger, so the models and netlist are loaded once a deck. The ``.control`` block has
+       no loop but one group a point. In each group ``alter`` lines set every input source and output load, one
+       ``tran`` runs, the point's ``meas`` lines and an ``echo`` of their values follow, and ``destroy all`` drops
+       the vectors (the architecture, section Simulation jobs and cache).
      - ``tests/test_characterize.py``, and the decks, transients and wall time per cell in
        ``reports/characterisation_tt.md``
    * - R7
@@ -189,8 +197,8 @@ checked here by the shortest means at hand. Parts that are not built yet carry t
 Review of the changed plan
 --------------------------
 
-The plan with the second review's rules and the characterisation as built (the method notes in
-``doc/characterisation.rst``) was given, with the requirements of the first issue and of the second review, to a
+The plan with the second review's rules and the characterisation as built (the method notes
+in Characterisation) was given, with the requirements of the first issue and of the second review, to a
 reviewer who had no part in it. It reported six faults, each with a case worked through.
 
 .. list-table::
@@ -251,7 +259,7 @@ reviewer who had no part in it. It reported six faults, each with a case worked 
 Review of the wire metrics
 --------------------------
 
-The wire-metric part as built (the method notes in ``doc/wires.rst``) was given, with the requirements of its issue
+The wire-metric part as built (the method notes in Wire metrics) was given, with the requirements of its issue
 and case 4 of the second review, to a reviewer who had no part in it. It reported four faults.
 
 .. list-table::
@@ -269,7 +277,12 @@ and case 4 of the second review, to a reviewer who had no part in it. It reporte
      - medium
      - The fault writes ``ln 2 m2/(-m1)``, finite and positive, which equals D2M on one RC section and misses on
        the two-section line (n1 22.10 ps against 17.22 ps).
-     - ``tests/test_faults.py`` (each patch applied to a copy fails the check with a finite computed value)
+     - The sign-off tool's ``faults`` check (``signoff run signoff/retrace.toml``, ``[[fault]]`` entries
+       ``ramp_first_moment`` and ``d2m_ratio``), which requires each patched copy to fail the closed-form check
+       but does not say on what. That a wrong formula misses on a value is shown in
+       ``tests/test_wires_closed_forms.py``: the ramp moment without ``-T/2`` misses at n1 on a computed 3.7 ps, and
+       a D2M of ``ln 2 m2/m1`` is reported at n1 with its negative computed value. The patch's own form,
+       ``ln 2 m2/(-m1)``, has no value-level test.
    * - W2
      - A step deck used a ramp of a ten-thousandth of the run. Line 62 of the paper repeat has a node-1 step delay
        of 6.813 ps but 8.085 ps at the deck's 15.96 ps ramp, so the step metrics were divided by a delay 18.7% late.
@@ -288,3 +301,68 @@ and case 4 of the second review, to a reviewer who had no part in it. It reporte
      - low
      - R14's cover is the text check of the step ceiling, and the row says so.
      - ``tests/test_wires_rc_runs.py`` (a deck with a ceiling of a fiftieth fails the text check)
+
+
+Review of the changes after the first cells
+-------------------------------------------
+
+This review read the plan's changes in five places: corners that miss the kit median, the cut of decks to a fixed
+cost target, two of our own checks (pin capacitance by a second method and ``max_capacitance`` simulated again at
+its limit) and the notes of the wire studies. It gave five findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or pending row
+   * - F1
+     - The ss and ff corners stand in ``signoff/retrace.toml`` without a ``lib``, so the sign-off tool never reads
+       their libraries. No kit median and no reference CSV exist for them, and the working libraries that feed STA
+       at those corners are never compared with ngspice.
+     - high
+     - A second configuration, ``signoff/corners.toml``, names the working libraries of ss and ff and is built in
+       the corners step. ``make libs`` runs it whole for the medians and CSVs, and CI runs it with
+       ``--only liberty,logic,arcs``, which must pass (the architecture, section Sign-off and CI).
+     - pending ``retrace:liberty:ss/present`` and ``retrace:liberty:ff/present``
+   * - F2
+     - If a stage were cut into as many decks as there are workers, the text and cache key of every deck would
+       follow ``--jobs``. A run at ``--jobs 4`` after one at ``--jobs 8``, or a Dask cluster of another size on a
+       shared cache, would then find no cached deck.
+     - medium
+     - Each stage is cut into decks of a fixed target cost (transients weighted by their simulated time, plus the
+       model load) that does not depend on the worker count. The decks of all cells are queued together, longest
+       first.
+     - pending ``retrace:liberty:sky130_fd_sc_hd__a222oi_1/tt/present``, the combinational-cells work (a222oi_1,
+       fa_1, ebufn_4)
+   * - F3
+     - The second method of pin capacitance covered one input of each cell, so the Z pin of ebufn_4, a three-state
+       output whose capacitance is measured with the driver off, was never checked. Rise and fall were compared
+       only together.
+     - medium
+     - Rise and fall are compared apart, each held to ``[pin_capacitance] second_method_pct``. Three-state output
+       pins are included and measured with the driver off.
+     - ``tests/test_checks.py`` (rise and fall compared apart), and for Z pending
+       ``retrace:liberty:sky130_fd_sc_hd__ebufn_4/tt/present``
+   * - F4
+     - A study that raised on a negative ramp D2M would stop on valid lines. On ten sections of R = C = 1 with a
+       ramp of 550, ten times the far-end Elmore delay, the ramp D2M is -31.7 at node 1 and negative at nodes 1
+       to 5.
+     - high
+     - None needed. Since case 4 of the second review a negative ramp D2M does not raise, and the studies count
+       it as a failure of the metric at that node.
+     - ``tests/test_wires_metrics.py`` (``test_ramp_d2m_goes_negative_near_the_source``: no exception, -31.7 at
+       node 1, negative exactly at nodes 1 to 5), and the count in ``tests/test_wires_studies.py``
+       (``test_ramp_study_counts_negative_ramp_d2m_as_failures_and_keeps_them``)
+   * - F5
+     - Simulating ``max_capacitance`` again with the same deck writer and ``meas`` lines would repeat any fault of
+       those lines, so it proves little. A bound on both sides of ``max_transition`` would also accept a last
+       table load whose transition lies past ``max_transition``, outside the slew axis.
+     - low
+     - Each output is simulated at its written limit, an interpolated load and so a new deck. The transition is
+       read from the written waveform by our own reader and must lie in a band on one side of the limit, from
+       ``max_transition`` less ``[max_capacitance] transition_pct`` up to ``max_transition``.
+     - ``tests/test_checks.py``

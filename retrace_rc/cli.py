@@ -12,8 +12,48 @@ from retrace_rc import pending, project
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 
+# Errors a user can cause, by module, that end a command with one line and exit status 2. They are looked up
+# only when an error is raised, so the lazy imports of the commands stay lazy, and a module that was never
+# imported cannot have raised one.
+USER_ERRORS = (
+    ("retrace_rc.project", "ProjectError"),
+    ("retrace_rc.pending", "PendingError"),
+    ("retrace_rc.cells.catalogue", "CatalogueError"),
+    ("retrace_rc.cells.kit", "KitError"),
+    ("retrace_rc.cells.header", "HeaderError"),
+    ("retrace_rc.cells.liberty", "LibertyError"),
+    ("retrace_rc.cells.extract", "ExtractionError"),
+    ("retrace_rc.cells.characterize", "CharacterisationError"),
+    ("retrace_rc.cells.merge", "MergeError"),
+    ("retrace_rc.cells.mapcheck", "MapError"),
+    ("retrace_rc.cells.report", "ReportError"),
+    ("retrace_rc.spice.cache", "CacheError"),
+    ("retrace_rc.spice.pool", "SimulationError"),
+    ("retrace_rc.wires.paper", "PaperTableError"),
+)
+
+
+def _user_errors():
+    return tuple(getattr(sys.modules[module], name) for module, name in USER_ERRORS if module in sys.modules)
+
+
+def _jobs(text):
+    try:
+        jobs = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a whole number: {text!r}") from None
+    if jobs < 1:
+        raise argparse.ArgumentTypeError(f"must be at least 1, not {jobs}")
+    return jobs
+
+
 def _cells(text, default):
-    return [cell for cell in text.split(",") if cell] if text else list(default)
+    from retrace_rc.cells import catalogue, kit
+
+    cells = [cell for cell in text.split(",") if cell] if text else list(default)
+    for cell in cells:
+        catalogue.spec(kit.short_name(cell))
+    return cells
 
 
 def _pool(args):
@@ -43,12 +83,14 @@ def cmd_characterize(args):
 
     cells = _cells(args.cells, catalogue.CHARACTERISED)
     out = Path(args.out or f"lib/{args.corner}")
+    commit = _commit()
     started = time.monotonic()
     runs = characterize(cells, args.corner, _pool(args), Path(args.extracted))
     wall = time.monotonic() - started
 
     out.mkdir(parents=True, exist_ok=True)
-    summary = {"corner": args.corner, "wall_seconds": wall, "jobs": args.jobs or os.cpu_count(), "cells": []}
+    summary = {"corner": args.corner, "commit": commit, "wall_seconds": wall, "jobs": args.jobs or os.cpu_count(),
+               "cells": []}
     for run in runs:
         write_fragment(run.model(), run.header, out / f"{run.cell}.lib", generator="retrace-rc characterize")
         summary["cells"].append({**run.summary(), "verdict": run.model()["verdict"]})
@@ -69,13 +111,16 @@ def cmd_merge(args):
     from retrace_rc.cells.characterize import corner
     from retrace_rc.cells.header import load_header
     from retrace_rc.cells.liberty import read_fragment_verdict
-    from retrace_rc.cells.merge import merge
+    from retrace_rc.cells.merge import MergeError, merge
 
     this_corner = corner(args.corner)
-    header = load_header(kit.shipped_lib(this_corner.shipped_lib))
-    fragments = sorted(Path(args.fragments or f"lib/{args.corner}").glob("*.lib"))
+    folder = Path(args.fragments or f"lib/{args.corner}")
+    if not folder.is_dir():
+        raise MergeError(f"fragment folder {folder} does not exist")
+    fragments = sorted(folder.glob("*.lib"))
     if not fragments:
-        raise SystemExit(f"no fragments in {args.fragments or f'lib/{args.corner}'}")
+        raise MergeError(f"no fragments (*.lib) in {folder}")
+    header = load_header(kit.shipped_lib(this_corner.shipped_lib))
     build = project.build_dir()
     release = Path(args.out or build / "lib" / args.corner / f"retrace_{args.corner}.lib")
     working = Path(args.work or build / "work" / args.corner / f"retrace_{args.corner}_work.lib")
@@ -88,23 +133,71 @@ def cmd_merge(args):
     for cell, verdict in misses.items():
         print(f"  {cell}: {verdict}")
 
-    # the committed fragments and the pending list must agree on every left-out cell
-    if args.fragments is None:
-        problems = pending.cell_row_problems(pending.read(project.root() / "signoff" / "pending"), verdicts,
-                                             args.corner)
+    # Every catalogue cell left out of the release library, by a miss or for want of a fragment, needs its row
+    # on the pending list. The committed fragments are checked against signoff/pending, and another folder
+    # only against a list given with --pending.
+    if args.pending is not None or args.fragments is None:
+        listing = Path(args.pending) if args.pending is not None else project.root() / "signoff" / "pending"
+        problems = pending.cell_row_problems(pending.read(listing), verdicts, args.corner)
         for problem in problems:
-            print(f"FAIL: signoff/pending: {problem}")
+            print(f"FAIL: {args.pending or 'signoff/pending'}: {problem}")
         if problems:
             raise SystemExit(1)
 
 
 # MAPCHECK
 def cmd_mapcheck(args):
-    from retrace_rc.cells.mapcheck import mapcheck
+    from retrace_rc.cells.mapcheck import MappingMiss, mapcheck
 
-    counts = mapcheck(Path(args.lib), Path(args.design), project.build_dir() / "mapcheck")
+    try:
+        counts = mapcheck(Path(args.lib), Path(args.design), project.build_dir() / "mapcheck")
+    except MappingMiss as miss:
+        headline, *lines = str(miss).splitlines()
+        print(f"FAIL: mapcheck: {headline}")
+        for line in lines[:20]:
+            print(f"  {line}")
+        raise SystemExit(1) from None
     for name, count in sorted(counts.items()):
         print(f"{name:<32} {count}")
+
+
+# OWN CHECKS
+def cmd_check(args):
+    import dataclasses
+
+    from retrace_rc.cells import catalogue
+    from retrace_rc.cells.characterize import corner
+    from retrace_rc.cells.checks import any_missed, check_cells, format_table
+
+    corner(args.corner)
+    cells = _cells(args.cells, catalogue.CHARACTERISED)
+    fragments = Path(args.fragments or f"lib/{args.corner}")
+    if not fragments.is_dir():
+        raise FileNotFoundError(2, "fragment folder does not exist", str(fragments))
+    work = project.build_dir() / "checks" / args.corner
+    commit = _commit()
+    started = time.monotonic()
+    results = check_cells(cells, args.corner, fragments, Path(args.extracted), work, args.jobs or os.cpu_count())
+    wall = time.monotonic() - started
+
+    table = format_table(results)
+    out = Path(args.out or work / "checks.json")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    record = {"command": args.command, "commit": commit, "corner": args.corner, "fragments": str(fragments),
+              "wall_seconds": wall, "jobs": args.jobs or os.cpu_count(), "table": table,
+              "cells": [dataclasses.asdict(result) for result in results]}
+    out.write_text(json.dumps(record, indent=2, default=str) + "\n")
+    print(table)
+    print(f"wall time {wall:.1f} s, {sum(result.decks for result in results)} decks")
+    for result in results:
+        for error in result.errors:
+            print(f"FAIL: {result.cell}: {error}")
+        for entry in result.pins + result.outputs:
+            if not entry.passed:
+                print(f"FAIL: {result.cell}/{entry.pin}")
+    if any_missed(results):
+        raise SystemExit(1)
+    print("own checks: pass")
 
 
 # REPORT
@@ -114,7 +207,8 @@ def cmd_report(args):
     build = project.build_dir()
     text = characterisation_report(
         args.corner, Path(args.summary or build / "characterise" / args.corner / "summary.json"),
-        build / "signoff" / "retrace", args.signoff_seconds, args.command, _commit())
+        build / "signoff" / "retrace", args.signoff_seconds, args.command,
+        Path(args.checks or build / "checks" / args.corner / "checks.json"))
     out = Path(args.out or f"reports/characterisation_{args.corner}.md")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
@@ -127,10 +221,11 @@ def cmd_wires(args):
     from retrace_rc.wires.report import plots, wires_report
     from retrace_rc.wires.studies import failed, run_all
 
+    commit = _commit()
     started = time.monotonic()
     results = run_all(_pool(args))
     table_1, table_2 = load_tables(project.root() / "tests" / "fixtures" / "d2m_tables.txt")
-    text = wires_report(results, table_1, table_2, args.command, _commit())
+    text = wires_report(results, table_1, table_2, args.command, commit)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
@@ -149,19 +244,31 @@ def cmd_wires(args):
 
 
 def _commit():
-    return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                          cwd=project.root()).stdout.strip() or "unknown"
+    """The commit a run starts from, and whether tracked files differed from it."""
+    def git(*words):
+        return subprocess.run(["git", *words], capture_output=True, text=True, cwd=project.root()).stdout.strip()
+
+    commit = git("rev-parse", "--short", "HEAD") or "unknown"
+    if commit != "unknown" and git("status", "--porcelain", "--untracked-files=no"):
+        commit += " with uncommitted changes"
+    return commit
+
+
+class _Parser(argparse.ArgumentParser):
+    # one line for a wrong argument too, as for every other user error
+    def error(self, message):
+        self.exit(2, f"retrace-rc: error: {self.prog}: {message}\n")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="retrace-rc")
+    parser = _Parser(prog="retrace-rc")
     commands = parser.add_subparsers(dest="command", required=True)
 
     extract = commands.add_parser("extract", help="extract kit cells from their Magic layouts")
     extract.add_argument("--cells", help="comma-separated short names (default: every catalogue cell)")
     extract.add_argument("--out", default="build/extracted")
     extract.add_argument("--recipes", default="c,rc")
-    extract.add_argument("--jobs", type=int)
+    extract.add_argument("--jobs", type=_jobs)
     extract.set_defaults(run=cmd_extract)
 
     characterise = commands.add_parser("characterize", help="characterise cells into Liberty fragments")
@@ -170,7 +277,7 @@ def main(argv=None):
     characterise.add_argument("--extracted", default="build/extracted")
     characterise.add_argument("--out", help="fragment folder (default lib/CORNER)")
     characterise.add_argument("--summary", help="summary JSON (default build/characterise/CORNER/summary.json)")
-    characterise.add_argument("--jobs", type=int)
+    characterise.add_argument("--jobs", type=_jobs)
     characterise.set_defaults(run=cmd_characterize)
 
     merge = commands.add_parser("merge", help="join fragments and the header into libraries")
@@ -178,29 +285,48 @@ def main(argv=None):
     merge.add_argument("--fragments", help="fragment folder (default lib/CORNER)")
     merge.add_argument("--out", help="release library (default build/lib/CORNER/retrace_CORNER.lib)")
     merge.add_argument("--work", help="working library with misses (default build/work/CORNER/retrace_CORNER_work.lib)")
+    merge.add_argument("--pending", help="pending list to check the fragments against (default signoff/pending, "
+                                         "and none when --fragments is given)")
     merge.set_defaults(run=cmd_merge)
 
     mapping = commands.add_parser("mapcheck", help="map the small RTL design with a library")
     mapping.add_argument("--lib", default="build/lib/tt/retrace_tt.lib")
-    mapping.add_argument("--design", default="designs/mapcheck/mapcheck.v")
+    mapping.add_argument("--design", default=str(project.root() / "designs" / "mapcheck" / "mapcheck.v"))
     mapping.set_defaults(run=cmd_mapcheck)
+
+    check = commands.add_parser("check", help="pin capacitance by a second method and max_capacitance at its limit")
+    check.add_argument("--corner", default="tt")
+    check.add_argument("--cells", help="comma-separated short names (default: every characterised cell)")
+    check.add_argument("--fragments", help="fragment folder (default lib/CORNER)")
+    check.add_argument("--extracted", default="build/extracted")
+    check.add_argument("--out", help="results JSON (default build/checks/CORNER/checks.json)")
+    check.add_argument("--command", default="retrace-rc check", help="the command line to name in the report")
+    check.add_argument("--jobs", type=_jobs)
+    check.set_defaults(run=cmd_check)
 
     report = commands.add_parser("report", help="write the characterisation report of a corner")
     report.add_argument("--corner", default="tt")
     report.add_argument("--summary", help="summary JSON (default build/characterise/CORNER/summary.json)")
     report.add_argument("--signoff-seconds", type=float, required=True)
     report.add_argument("--command", default="make libs")
+    report.add_argument("--checks", help="own check results (default build/checks/CORNER/checks.json)")
     report.add_argument("--out", help="default reports/characterisation_CORNER.md")
     report.set_defaults(run=cmd_report)
 
     wires = commands.add_parser("wires", help="wire metric gates and studies, and reports/wires.md")
-    wires.add_argument("--jobs", type=int)
+    wires.add_argument("--jobs", type=_jobs)
     wires.add_argument("--out", default="reports/wires.md")
     wires.add_argument("--command", default="retrace-rc wires")
     wires.set_defaults(run=cmd_wires)
 
     args = parser.parse_args(argv)
-    args.run(args)
+    try:
+        args.run(args)
+    except (*_user_errors(), OSError) as error:
+        # Only the first line is shown, because a failed deck or a Yosys stop carries its log below it.
+        lines = str(error).splitlines() or [type(error).__name__]
+        print(f"retrace-rc: error: {lines[0]}", file=sys.stderr)
+        return 2
     return 0
 
 

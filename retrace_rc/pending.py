@@ -2,6 +2,8 @@ import re
 import sys
 from pathlib import Path
 
+from retrace_rc.cells import catalogue, kit
+
 # accuracy gates and checks that may never stand on the pending list
 ACCURACY = ("arcs", "reference", "closed_forms", "moments", "d2m_bound", "rc_runs", "path_arrival",
             "constraints_unseen")
@@ -36,13 +38,20 @@ def accuracy_rows(rows):
     return found
 
 
-def cell_row_problems(rows, verdicts: dict, corner: str) -> list[str]:
-    """A cell left out of the release library must stand on the list, and a passing cell must not."""
+def cell_row_problems(rows, verdicts: dict, corner: str, cells=None) -> list[str]:
+    """A cell left out of the release library must stand on the list, and a passing cell must not.
+
+    A catalogue cell (or one of cells, by full name) that has no fragment is left out too.
+    """
     keys = {key for key, _ in rows}
+    expected = [kit.full_name(cell) for cell in catalogue.CATALOGUE] if cells is None else list(cells)
     problems = []
-    for cell, verdict in sorted(verdicts.items()):
+    for cell in sorted(set(verdicts) | set(expected)):
         key = f"retrace:liberty:{cell}/{corner}/present"
-        if verdict != "pass" and key not in keys:
+        verdict = verdicts.get(cell)
+        if verdict is None and key not in keys:
+            problems.append(f"add the row {key} (the cell has no fragment)")
+        elif verdict is not None and verdict != "pass" and key not in keys:
             problems.append(f"add the row {key} (the cell is left out: {verdict})")
         elif verdict == "pass" and key in keys:
             problems.append(f"remove the row {key} (the cell passes)")

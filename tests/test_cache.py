@@ -24,8 +24,9 @@ def models(tmp_path):
     return tmp_path
 
 
-def key(folder: Path, text: str = DECK, spiceinit: str = SPICEINIT, version: str = VERSION) -> str:
-    return deck_key(text, folder, spiceinit, version)
+def key(folder: Path, text: str = DECK, spiceinit: str = SPICEINIT, version: str = VERSION,
+        may_fail=frozenset()) -> str:
+    return deck_key(text, folder, spiceinit, version, may_fail)
 
 
 # DECK KEY
@@ -61,6 +62,12 @@ def test_section_choice_gives_new_key(models):
 def test_spiceinit_and_version_give_new_keys(models):
     assert key(models, spiceinit=SPICEINIT + "set temp=25\n") != key(models)
     assert key(models, version="ngspice-44 : Circuit level simulation program") != key(models)
+
+
+def test_may_fail_set_gives_new_key(models):
+    assert key(models, may_fail={"late"}) != key(models)
+    assert key(models, may_fail={"late", "d1"}) != key(models, may_fail={"late"})
+    assert key(models, may_fail=["late", "d1"]) == key(models, may_fail=["d1", "late"])
 
 
 def test_missing_include_raises(models):

@@ -13,7 +13,7 @@ from retrace_rc.cells.header import load_header
 from retrace_rc.spice.pool import Pool
 
 CASES = Path(__file__).parent / "cases" / "characterize"
-R_UP, R_DOWN, C_IN, GAIN = 10e3, 5e3, 2e-15, 1000
+R_UP, R_DOWN, C_IN, R_LEAK, GAIN = 10e3, 5e3, 2e-15, 1e6, 1000
 
 
 def _run(netlist, cell="inv_1"):
@@ -49,14 +49,27 @@ def rc_inverter(tmp_path_factory):
     run = _run(CASES / "rc_inverter.spice")
     pool = Pool(folder / "cache", folder / "runs", jobs=2)
     run.read_limits(pool.run(run.limits_decks()))
+    number = 0
+    while run.needs_limit():
+        number += 1
+        run.read_limit(pool.run(run.limit_decks(number)))
     run.read_round(pool.run(run.round_decks(1)), 1)
     return run
 
 
-def test_pin_capacitance_against_the_input_capacitor(rc_inverter):
-    rise, fall = rc_inverter.pin_caps["A"]
-    assert rise == pytest.approx(C_IN, rel=2e-3)
-    assert fall == pytest.approx(C_IN, rel=2e-3)
+def test_pin_capacitance_rise_and_fall_apart(rc_inverter):
+    # the leak adds its charge to the rising edge over the ramp and the high time, and takes it from the
+    # falling edge over the ramp only
+    stimulus = rc_inverter._stimulus(rc_inverter.slews[ch.GRID_POINTS // 2], ch.PIN_CAP_SETTLE_S)
+    rise = C_IN + (stimulus.rise_s / 2 + stimulus.high_s) / R_LEAK
+    fall = C_IN - stimulus.fall_s / 2 / R_LEAK
+    assert rise > 1.5 * fall
+    assert rc_inverter.pin_caps["A"][0] == pytest.approx(rise, rel=2e-3, abs=0)
+    assert rc_inverter.pin_caps["A"][1] == pytest.approx(fall, rel=2e-3, abs=0)
+
+    pin_a = next(pin for pin in rc_inverter._pins() if pin["name"] == "A")
+    assert pin_a["rise_capacitance_f"] == pytest.approx(rise, rel=2e-3, abs=0)
+    assert pin_a["fall_capacitance_f"] == pytest.approx(fall, rel=2e-3, abs=0)
 
 
 def test_grid_point_against_the_closed_form_both_edges(rc_inverter):
@@ -66,10 +79,10 @@ def test_grid_point_against_the_closed_form_both_edges(rc_inverter):
     values = rc_inverter.points[(0, 0, slew, load)]
     fall_delay, fall_transition = _hand(slew, load, R_DOWN)
     rise_delay, rise_transition = _hand(slew, load, R_UP)
-    assert values["d1"] == pytest.approx(fall_delay, rel=0.01)
-    assert values["s1"] == pytest.approx(fall_transition, rel=0.01)
-    assert values["d2"] == pytest.approx(rise_delay, rel=0.01)
-    assert values["s2"] == pytest.approx(rise_transition, rel=0.01)
+    assert values["d1"] == pytest.approx(fall_delay, rel=0.01, abs=0)
+    assert values["s1"] == pytest.approx(fall_transition, rel=0.01, abs=0)
+    assert values["d2"] == pytest.approx(rise_delay, rel=0.01, abs=0)
+    assert values["s2"] == pytest.approx(rise_transition, rel=0.01, abs=0)
 
     tables = rc_inverter._tables(0, [slew], [load])
     assert tables["cell_fall"][0, 0] == values["d1"]
@@ -80,45 +93,156 @@ def test_max_capacitance_against_the_closed_form(rc_inverter):
     # the slower edge is the rise through 10 kOhm, whose transition is nearly R C ln 4
     target = 1.5e-9
     exact = brentq(lambda load: _hand(target, load, R_UP)[1] - target, 1e-15, 4e-12, xtol=1e-20)
-    assert exact == pytest.approx(target / (R_UP * math.log(4)), rel=1e-3)
-    assert rc_inverter.max_capacitance["Y"] == pytest.approx(exact, rel=0.01)
+    assert exact == pytest.approx(target / (R_UP * math.log(4)), rel=1e-3, abs=0)
+    written = rc_inverter.max_capacitance["Y"]
+    share = project.bounds()["max_capacitance"]["transition_pct"] / 100
+    assert target * (1 - share) <= _hand(target, written, R_UP)[1] <= target
+    assert 1 <= rc_inverter.limit_search["Y"]["steps"] <= 2
 
 
-# LADDER AND TABLE BOOKKEEPING WITHOUT A SIMULATOR
-def _ladder_run(transitions):
-    run = SimpleNamespace(cell="inv_1", max_transition_s=1.5e-9,
-                          arcs=[Arc("Y", "A", "negative_unate", ((),))])
-    run._transition = lambda value: value
-    run.ladder = {}
-    for k, value in enumerate(transitions):
-        load = ch.LADDER_FIRST_F * 2**k
-        run.ladder[(0, 0, load)] = {"d1": 1e-12, "s1": value, "d2": 1e-12, "s2": value / 2}
-    for k in range(len(transitions), ch.LADDER_STEPS):
-        run.ladder[(0, 0, ch.LADDER_FIRST_F * 2**k)] = {"d1": None, "s1": None, "d2": None, "s2": None}
+# PIN CHARGES WITHOUT A SIMULATOR
+def _charge_run():
+    return SimpleNamespace(cell="nand2_1", vdd=1.8,
+                           arcs=[Arc("Y", "A", "negative_unate", ((("B", 1),),)),
+                                 Arc("Y", "B", "negative_unate", ((("A", 1),),))])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_pin_capacitance_takes_the_largest_state_each_edge_apart(order):
+    # one state has the larger rise charge and the other the larger fall charge
+    first = {"q1": -1.8 * 3e-15, "q2": 1.8 * 1e-15}
+    second = {"q1": -1.8 * 2e-15, "q2": 1.8 * 4e-15}
+    states = [(("pin", 0, 0), first), (("pin", 0, 1), second)]
+    if order:
+        states.reverse()
+    caps = ch.CellRun._pin_capacitances(_charge_run(), states + [(("pin", 1, 0), second)])
+    assert caps["A"] == pytest.approx((3e-15, 4e-15), rel=1e-6, abs=0)
+    assert caps["B"] == pytest.approx((2e-15, 4e-15), rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"q1": None, "q2": 1e-15}, "no charge measured on A"),
+    ({"q2": 1e-15}, "no charge measured on A"),
+    ({"q1": 1e-15, "q2": 1e-15}, "pin A draws -5.556e-16 F rising"),
+    ({"q1": -1e-15, "q2": -1e-15}, "-5.556e-16 F falling"),
+    ({"q1": -1e-15, "q2": 0.0}, r"0\.000e\+00 F falling"),
+])
+def test_pin_charge_missing_or_of_the_wrong_sign_fails(values, message):
+    with pytest.raises(ch.CharacterisationError, match=message):
+        ch.CellRun._pin_capacitances(_charge_run(), [(("pin", 0, 0), values)])
+
+
+# LADDER AND MAX_CAPACITANCE SEARCH WITHOUT A SIMULATOR
+def _ladder_run(*states):
+    """A run whose ladder gives each state's transitions in turn, and no measure past them."""
+    run = _run(CASES / "rc_inverter.spice")
+    run.arcs = [Arc("Y", "A", "negative_unate", tuple(((("S", s),)) for s in range(len(states))))]
+    for s, transitions in enumerate(states):
+        for k in range(ch.LADDER_STEPS):
+            load = ch.LADDER_FIRST_F * 2**k
+            value = transitions[k] if k < len(transitions) else None
+            run.ladder[(0, s, load)] = {"d1": value and 1e-12, "s1": value, "d2": value and 1e-12,
+                                        "s2": value and value / 2}
     return run
 
 
-def test_max_capacitance_interpolates_within_the_bracket():
+def test_ladder_bracket_aims_at_the_middle_of_the_band():
     run = _ladder_run([0.1e-9, 0.2e-9, 1.0e-9, 2.0e-9])
-    assert ch.CellRun._max_capacitance(run, "Y") == pytest.approx(4e-15 + 0.5 * 4e-15)
+    search = run._ladder_bracket("Y")
+    assert search["low"] == (4e-15, 1.0e-9) and search["high"] == (8e-15, 2.0e-9)
+    target = 1.5e-9 * (1 - run.bounds["max_capacitance"]["transition_pct"] / 200)
+    assert search["candidate"] == pytest.approx(4e-15 + (target - 1.0e-9) / 1.0e-9 * 4e-15, rel=1e-6, abs=0)
 
 
-@pytest.mark.parametrize("last, bracket", [(1.4999e-9, None), (1.5001e-9, 2)])
-def test_max_capacitance_just_either_side_of_max_transition(last, bracket):
-    transitions = [0.1e-9, 0.5e-9, last]
-    run = _ladder_run(transitions)
-    if bracket is None:
-        with pytest.raises(ch.CharacterisationError):
-            ch.CellRun._max_capacitance(run, "Y")
+@pytest.mark.parametrize("order", [0, 1])
+def test_ladder_bracket_takes_the_slower_state_in_either_order(order):
+    slow, fast = [0.1e-9, 0.2e-9, 1.6e-9], [0.1e-9, 0.3e-9, 1.0e-9, 2.0e-9]
+    run = _ladder_run(*((slow, fast) if order == 0 else (fast, slow)))
+    search = run._ladder_bracket("Y")
+    assert search["low"] == (2e-15, 0.3e-9) and search["high"] == (4e-15, 1.6e-9)
+
+
+@pytest.mark.parametrize("last, message", [
+    (1.4999e-9, "no ladder load reaches max_transition"),
+    (1.5001e-9, None),
+])
+def test_ladder_just_either_side_of_max_transition(last, message):
+    # every load of the ladder measures, so the just-under case reaches its own message
+    run = _ladder_run([0.1e-9, 0.5e-9] + [last] * (ch.LADDER_STEPS - 2))
+    if message:
+        with pytest.raises(ch.CharacterisationError, match=message):
+            run._ladder_bracket("Y")
     else:
-        value = ch.CellRun._max_capacitance(run, "Y")
-        assert 2e-15 < value < 4e-15
+        assert run._ladder_bracket("Y")["high"] == (4e-15, last)
 
 
-def test_max_capacitance_fails_when_a_load_below_it_does_not_settle():
+def test_ladder_whose_first_load_is_past_max_transition_fails():
+    run = _ladder_run([1.6e-9, 2.0e-9])
+    with pytest.raises(ch.CharacterisationError, match="the smallest ladder load already exceeds max_transition"):
+        run._ladder_bracket("Y")
+
+
+def test_ladder_load_below_the_limit_that_does_not_settle_fails():
     run = _ladder_run([0.1e-9])
-    with pytest.raises(ch.CharacterisationError):
-        ch.CellRun._max_capacitance(run, "Y")
+    with pytest.raises(ch.CharacterisationError, match="state 0 gave no d1, s1, d2, s2 at 2.000e-15 F"):
+        run._ladder_bracket("Y")
+
+
+def test_failed_delay_below_the_limit_fails():
+    # a delay that did not measure would otherwise cut the settling rows and extrapolate past them
+    run = _ladder_run([0.1e-9, 0.2e-9, 1.0e-9, 2.0e-9])
+    run.ladder[(0, 0, 2e-15)]["d2"] = None
+    with pytest.raises(ch.CharacterisationError, match="state 0 gave no d2 at 2.000e-15 F"):
+        run._ladder_bracket("Y")
+
+
+def test_settling_time_past_the_measured_ladder_fails():
+    run = _ladder_run([0.1e-9, 0.2e-9, 1.0e-9, 2.0e-9])
+    assert run._settle(8e-15, "Y") == pytest.approx(4 * 2.0e-9 + 0.2e-9, rel=1e-6, abs=0)
+    with pytest.raises(ch.CharacterisationError, match="the ladder does not reach 8.100e-15 F"):
+        run._settle(8.1e-15, "Y")
+
+
+def _search():
+    return {"low": (4e-15, 1.0e-9), "high": (8e-15, 2.0e-9), "candidate": 6e-15, "steps": 0}
+
+
+@pytest.mark.parametrize("end, factor, found", [
+    (0, 1.0, True), (1, 1.0, True), (0, 1 - 1e-6, False), (1, 1 + 1e-6, False),
+])
+def test_limit_candidate_just_inside_and_just_past_the_band(end, factor, found):
+    run = _ladder_run([0.1e-9])
+    assert run._band() == pytest.approx((1.425e-9, 1.5e-9), rel=1e-6, abs=0)
+    worst = run._band()[end] * factor
+    search = _search()
+    result = run._next_limit("Y", search, worst)
+    if found:
+        assert result == 6e-15
+    else:
+        assert result is None
+        side = "high" if worst > 1.5e-9 else "low"
+        assert search[side] == (6e-15, worst)
+        assert search["candidate"] == pytest.approx(7e-15 if side == "low" else 5e-15, rel=1e-6, abs=0)
+
+
+def test_limit_search_stops_at_its_step_limit():
+    run = _ladder_run([0.1e-9])
+    search = _search()
+    steps = run.bounds["arcs"]["bisection_steps"]
+    for _ in range(steps - 1):
+        assert run._next_limit("Y", search, 2.0e-9) is None
+    with pytest.raises(ch.CharacterisationError, match=f"no load in {steps} steps"):
+        run._next_limit("Y", search, 2.0e-9)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_limit_takes_the_slower_state_in_either_order(order):
+    run = _ladder_run([0.1e-9])
+    slow = {"d1": 1e-12, "s1": 1.55e-9, "d2": 1e-12, "s2": 0.7e-9}
+    fast = {"d1": 1e-12, "s1": 1.45e-9, "d2": 1e-12, "s2": 0.7e-9}
+    points = [((0, 0), slow), ((0, 1), fast)]
+    worst, where, problem = run._worst_transition("Y", points if order == 0 else points[::-1])
+    assert (worst, where, problem) == (1.55e-9, "A->Y state 0 s1", None)
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -214,7 +338,7 @@ def test_sequential_cells_are_not_characterised_yet(tmp_path):
 def test_slew_axis_runs_to_the_header_max_transition():
     run = _run(CASES / "rc_inverter.spice")
     assert run.slews[0] == ch.SLEW_FIRST_S
-    assert run.slews[-1] == pytest.approx(1.5e-9)
+    assert run.slews[-1] == pytest.approx(1.5e-9, rel=1e-6, abs=0)
     assert len(run.slews) == ch.GRID_POINTS
     assert np.allclose(np.diff(np.log(run.slews)), np.log(150) / 6)
 

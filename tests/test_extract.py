@@ -61,6 +61,8 @@ def test_extract_all_names_every_failure(tmp_path):
     with pytest.raises(ExtractionError, match="1 of 1 extractions failed") as caught:
         extract_all(["nocell_1"], tmp_path, recipes=("c",), jobs=1)
     assert "nocell_1 (c extraction)" in str(caught.value)
+    first = str(caught.value).splitlines()[0]
+    assert "first nocell_1 (c extraction): " in first and "couldn't" in first.lower()
 
 
 def test_safety_time_out_fails(tmp_path):
@@ -157,10 +159,10 @@ def test_bad_logs_fail(name, line):
 # NUMBERS
 
 def test_spice_numbers():
-    assert spice_number("0.01774f") == pytest.approx(1.774e-17, rel=1e-12)
-    assert spice_number("1.5meg") == pytest.approx(1.5e6, rel=1e-12)
-    assert spice_number("158.667") == pytest.approx(158.667, rel=1e-12)
-    assert spice_number("2e-3k") == pytest.approx(2.0, rel=1e-12)
+    assert spice_number("0.01774f") == pytest.approx(1.774e-17, rel=1e-12, abs=0)
+    assert spice_number("1.5meg") == pytest.approx(1.5e6, rel=1e-12, abs=0)
+    assert spice_number("158.667") == pytest.approx(158.667, rel=1e-12, abs=0)
+    assert spice_number("2e-3k") == pytest.approx(2.0, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text", ["", "f", "1.2.3", "0.13x01f", "1e999", "nan"])

@@ -16,7 +16,7 @@ def test_bilinear_off_grid_in_both_axes():
     u = (x - SLEWS[0]) / (SLEWS[1] - SLEWS[0])
     v = (y - LOADS[0]) / (LOADS[1] - LOADS[0])
     hand = ((1 - u) * (1 - v) * 1.0 + u * (1 - v) * 2.0 + (1 - u) * v * 4.0 + u * v * 7.0) * 1e-12
-    assert grid.bilinear(SLEWS, LOADS, VALUES, x, y) == pytest.approx(hand, rel=1e-12)
+    assert grid.bilinear(SLEWS, LOADS, VALUES, x, y) == pytest.approx(hand, rel=1e-12, abs=0)
 
 
 def test_bilinear_in_last_interval_of_both_axes():
@@ -24,11 +24,11 @@ def test_bilinear_in_last_interval_of_both_axes():
     u = (x - SLEWS[1]) / (SLEWS[2] - SLEWS[1])
     v = (y - LOADS[1]) / (LOADS[2] - LOADS[1])
     hand = ((1 - u) * (1 - v) * 7.0 + u * (1 - v) * 11.0 + (1 - u) * v * 20.0 + u * v * 40.0) * 1e-12
-    assert grid.bilinear(SLEWS, LOADS, VALUES, x, y) == pytest.approx(hand, rel=1e-12)
+    assert grid.bilinear(SLEWS, LOADS, VALUES, x, y) == pytest.approx(hand, rel=1e-12, abs=0)
 
 
 def test_bilinear_at_the_last_corner():
-    assert grid.bilinear(SLEWS, LOADS, VALUES, SLEWS[-1], LOADS[-1]) == pytest.approx(40e-12)
+    assert grid.bilinear(SLEWS, LOADS, VALUES, SLEWS[-1], LOADS[-1]) == pytest.approx(40e-12, rel=1e-6, abs=0)
 
 
 def test_bilinear_outside_the_table_fails():
@@ -46,7 +46,7 @@ def test_bilinear_rejects_a_table_of_the_wrong_shape():
 def test_geometric_axis_ends_exactly():
     axis = grid.geometric(0.01e-9, 1.5e-9, 7)
     assert axis[0] == 0.01e-9 and axis[-1] == 1.5e-9
-    assert axis[3] == pytest.approx(np.sqrt(0.01e-9 * 1.5e-9), rel=1e-12)
+    assert axis[3] == pytest.approx(np.sqrt(0.01e-9 * 1.5e-9), rel=1e-12, abs=0)
     with pytest.raises(grid.GridError):
         grid.geometric(1.5e-9, 0.01e-9, 7)
 

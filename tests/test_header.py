@@ -60,8 +60,8 @@ def test_ss_and_ff_headers_load(name, voltage, temperature):
 def test_full_swing_20_80():
     header = load_header(TT)
     # 1.5 ns between 20% and 80% is 0.6 of the swing, so the ramp lasts 2.5 ns
-    assert header.full_swing(1.5e-9, "rise") == pytest.approx(2.5e-9, rel=1e-12)
-    assert header.full_swing(1.5e-9, "fall") == pytest.approx(2.5e-9, rel=1e-12)
+    assert header.full_swing(1.5e-9, "rise") == pytest.approx(2.5e-9, rel=1e-12, abs=0)
+    assert header.full_swing(1.5e-9, "fall") == pytest.approx(2.5e-9, rel=1e-12, abs=0)
 
 
 def test_full_swing_10_90_derate_half(tmp_path):
@@ -73,8 +73,8 @@ def test_full_swing_10_90_derate_half(tmp_path):
     )
     header = load_header(path)
     # 1.5 ns * 0.5 / 0.8
-    assert header.full_swing(1.5e-9, "rise") == pytest.approx(0.9375e-9, rel=1e-12)
-    assert header.full_swing(1.5e-9, "fall") == pytest.approx(2.5e-9 * 0.5, rel=1e-12)
+    assert header.full_swing(1.5e-9, "rise") == pytest.approx(0.9375e-9, rel=1e-12, abs=0)
+    assert header.full_swing(1.5e-9, "fall") == pytest.approx(2.5e-9 * 0.5, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("slew, edge", [(1.5e-9, "both"), (0.0, "rise"), (-1e-12, "fall"), (float("nan"), "rise")])
@@ -173,7 +173,7 @@ def test_slew_thresholds_just_apart_load(tmp_path):
         tmp_path,
         (r"slew_lower_threshold_pct_fall : 20\.0+;", "slew_lower_threshold_pct_fall : 79.99;"),
     )
-    assert load_header(path).full_swing(1e-9, "fall") == pytest.approx(1e-9 / 0.0001, rel=1e-6)
+    assert load_header(path).full_swing(1e-9, "fall") == pytest.approx(1e-9 / 0.0001, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("lower, upper", [(80.0, 80.0), (80.01, 80.0)])

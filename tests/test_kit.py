@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -67,13 +68,20 @@ def test_pdk_root_not_a_folder_raises(monkeypatch, tmp_path):
         kit.pdk_root()
 
 
+@pytest.mark.parametrize("path", [kit.kit_dir, kit.mag_dir, kit.lef_path, kit.models_path, kit.magicrc])
+def test_pdk_root_without_the_kit_is_named(monkeypatch, tmp_path, path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match=re.escape(f"kit 'sky130A' not found under PDK_ROOT ({tmp_path})")):
+        path()
+
+
 # KIT LEF
 
 def test_inv_1_from_kit_lef():
     cell = read_lef_cell("inv_1")
     assert cell.name == "sky130_fd_sc_hd__inv_1"
     assert (cell.width_um, cell.height_um) == (1.38, 2.72)
-    assert cell.area == pytest.approx(3.7536, rel=1e-12)
+    assert cell.area == pytest.approx(3.7536, rel=1e-12, abs=0)
     assert {(pin.name, pin.direction, pin.use) for pin in cell.pins} == {
         ("A", "input", "signal"),
         ("Y", "output", "signal"),
@@ -102,7 +110,7 @@ def test_missing_lef_raises(tmp_path):
 
 def test_case_lef_blocks_and_defaults():
     cell = read_lef_cell("case_ok", CASES)
-    assert cell.area == pytest.approx(1.84 * 2.72, rel=1e-12)
+    assert cell.area == pytest.approx(1.84 * 2.72, rel=1e-12, abs=0)
     assert [(pin.name, pin.direction, pin.use) for pin in cell.pins] == [
         ("A", "input", "signal"),
         ("CLK", "input", "signal"),

@@ -45,19 +45,19 @@ def test_round_trip_in_library_units(tmp_path, header):
     entry = model("inv_1")
     path, cell = written(tmp_path, header, entry)
     assert cell.group_name == "cell" and cell.args[0].value == "sky130_fd_sc_hd__inv_1"
-    assert cell["area"] == pytest.approx(3.7536, rel=1e-7)
+    assert cell["area"] == pytest.approx(3.7536, rel=1e-7, abs=0)
 
     pin_a = cell.get_group("pin", "A")
     assert pin_a["direction"] == "input"
-    assert pin_a["rise_capacitance"] == pytest.approx(0.0023456789, rel=1e-7)
-    assert pin_a["fall_capacitance"] == pytest.approx(0.0021234567, rel=1e-7)
-    assert pin_a["capacitance"] == pytest.approx((0.0023456789 + 0.0021234567) / 2, rel=1e-7)
-    assert pin_a["max_transition"] == pytest.approx(1.5, rel=1e-7)
+    assert pin_a["rise_capacitance"] == pytest.approx(0.0023456789, rel=1e-7, abs=0)
+    assert pin_a["fall_capacitance"] == pytest.approx(0.0021234567, rel=1e-7, abs=0)
+    assert pin_a["capacitance"] == pytest.approx((0.0023456789 + 0.0021234567) / 2, rel=1e-7, abs=0)
+    assert pin_a["max_transition"] == pytest.approx(1.5, rel=1e-7, abs=0)
     assert pin_a["related_power_pin"].value == "VPWR" and pin_a["related_ground_pin"].value == "VGND"
 
     pin_y = cell.get_group("pin", "Y")
     assert pin_y["direction"] == "output" and pin_y["function"].value == "!A"
-    assert pin_y["max_capacitance"] == pytest.approx(0.05, rel=1e-7)
+    assert pin_y["max_capacitance"] == pytest.approx(0.05, rel=1e-7, abs=0)
     assert "three_state" not in pin_y and "capacitance" not in pin_y
 
     timing = pin_y.get_group("timing")
@@ -68,12 +68,12 @@ def test_round_trip_in_library_units(tmp_path, header):
     for name in TABLES:
         table = timing.get_group(name)
         assert table.args == ["retrace_delay_3x3"]
-        assert numbers(table["index_1"]) == pytest.approx([s / 1e-9 for s in arc["index_1_s"]], rel=1e-7)
-        assert numbers(table["index_2"]) == pytest.approx([c / 1e-12 for c in arc["index_2_f"]], rel=1e-7)
+        assert numbers(table["index_1"]) == pytest.approx([s / 1e-9 for s in arc["index_1_s"]], rel=1e-7, abs=0)
+        assert numbers(table["index_2"]) == pytest.approx([c / 1e-12 for c in arc["index_2_f"]], rel=1e-7, abs=0)
         values = table.get_array("values")
         assert values.shape == (3, 3)
         expected = [[value / 1e-9 for value in row] for row in arc[name]]
-        assert values.tolist() == [pytest.approx(row, rel=1e-7) for row in expected]
+        assert values.tolist() == [pytest.approx(row, rel=1e-7, abs=0) for row in expected]
 
     pg = {group.args[0].value: group for group in cell.get_groups("pg_pin")}
     assert {name: group["pg_type"] for name, group in pg.items()} == \
@@ -87,7 +87,7 @@ def test_capacitance_is_the_mean_in_both_orders(header):
     pin = entry["pins"][0]
     pin["rise_capacitance_f"], pin["fall_capacitance_f"] = pin["fall_capacitance_f"], pin["rise_capacitance_f"]
     backward = cell_group(entry, header).get_group("pin", "A")["capacitance"]
-    assert forward == backward == pytest.approx(0.0022345678, rel=1e-7)
+    assert forward == backward == pytest.approx(0.0022345678, rel=1e-7, abs=0)
 
 
 def test_fragment_comment_block(tmp_path, header):
@@ -109,7 +109,7 @@ def test_when_arc_writes_when_and_sdf_cond(tmp_path, header):
     _, cell = written(tmp_path, header, model("ebufn_4"))
     pin_z = cell.get_group("pin", "Z")
     assert pin_z["three_state"].value == "TE_B"
-    assert pin_z["capacitance"] == pytest.approx((0.0052012345 + 0.0052112345) / 2, rel=1e-7)
+    assert pin_z["capacitance"] == pytest.approx((0.0052012345 + 0.0052112345) / 2, rel=1e-7, abs=0)
     enables = [group for group in pin_z.get_groups("timing") if group["timing_type"] == "three_state_enable"]
     assert sorted((group["when"].value, group["sdf_cond"].value) for group in enables) == \
         [("!A", "A == 1'b0"), ("A", "A == 1'b1")]
@@ -207,6 +207,24 @@ def test_garbled_table_value_fails(header, value):
 def test_broken_model_fails(header, change, message):
     with pytest.raises(LibertyError, match=message):
         cell_group(broken(change), header)
+
+
+# OUTPUT CAPACITANCE
+
+def test_plain_output_with_a_capacitance_fails(header):
+    entry = model("inv_1")
+    entry["pins"][1].update(rise_capacitance_f=1e-15, fall_capacitance_f=1e-15)
+    with pytest.raises(LibertyError, match="pin Y: an output capacitance is allowed only on a three_state pin"):
+        cell_group(entry, header)
+
+
+def test_three_state_output_without_a_capacitance_fails(header):
+    entry = model("ebufn_4")
+    pin_z = next(pin for pin in entry["pins"] if pin["name"] == "Z")
+    pin_z.pop("rise_capacitance_f")
+    pin_z.pop("fall_capacitance_f")
+    with pytest.raises(LibertyError, match="pin Z: a three_state pin needs its capacitance with the driver off"):
+        cell_group(entry, header)
 
 
 def test_fragment_without_verdict_fails(tmp_path, header):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from retrace_rc.cells.mapcheck import MapError, mapcheck
+from retrace_rc.cells.mapcheck import MapError, MappingMiss, mapcheck
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "mapcheck"
@@ -47,6 +47,34 @@ def test_two_cell_classes_rejected_by_abc(tmp_path):
 def test_garbled_library_gives_yosys_message(tmp_path):
     with pytest.raises(MapError, match="Syntax error in liberty file"):
         mapcheck(CASES / "garbled.lib", DESIGN, tmp_path)
+
+
+def test_garbage_library_is_an_input_error_that_names_it(tmp_path):
+    garbage = tmp_path / "garbage.lib"
+    garbage.write_text("garbage\n")
+    with pytest.raises(MapError) as error:
+        mapcheck(garbage, DESIGN, tmp_path / "work")
+    assert not isinstance(error.value, MappingMiss)
+    assert str(error.value).splitlines()[0] == f"Yosys read no cells from {garbage}"
+
+
+def test_library_that_does_not_parse_is_an_input_error_whose_first_line_says_why(tmp_path):
+    with pytest.raises(MapError) as error:
+        mapcheck(CASES / "garbled.lib", DESIGN, tmp_path)
+    assert not isinstance(error.value, MappingMiss)
+    assert str(error.value).splitlines()[0] == \
+        f"Yosys stopped on {CASES / 'garbled.lib'} with {DESIGN}: ERROR: Syntax error in liberty file on line 6."
+
+
+@pytest.mark.parametrize("library, design", [
+    ("buffer_only.lib", DESIGN),
+    ("no_buffer.lib", DESIGN),
+    ("mapping.lib", CASES / "one_flop.v"),
+    ("mapping.lib", CASES / "two_drivers.v"),
+])
+def test_a_design_that_does_not_map_is_a_miss(tmp_path, library, design):
+    with pytest.raises(MappingMiss):
+        mapcheck(CASES / library, design, tmp_path)
 
 
 def test_missing_library(tmp_path):

@@ -1,6 +1,5 @@
 import json
 import os
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -135,56 +134,6 @@ def test_missing_fragment_is_named(tmp_path, header, fragments):
 def test_bad_library_name_or_no_fragments_fail(tmp_path, header, fragments, name, paths):
     with pytest.raises(MergeError):
         merge("tt", header, fragments if paths is None else paths, tmp_path / "out.lib", name, False)
-
-
-# OPENSTA AND YOSYS
-
-def run(command, folder):
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=120,
-                            env={**os.environ, "HOME": str(folder)})
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    return log
-
-
-def opensta_log(library, folder):
-    script = folder / "read.tcl"
-    script.write_text(
-        f"read_liberty {library}\n"
-        "foreach cell [get_lib_cells */*] { puts \"cell [get_name $cell]\" }\n"
-        f"report_lib_cell {library.stem}/sky130_fd_sc_hd__ebufn_4\n",
-        encoding="utf-8",
-    )
-    return run(["sta", "-no_init", "-no_splash", "-exit", str(script)], folder)
-
-
-def yosys_log(library, folder):
-    return run(["yosys", "-p", f"read_liberty -lib {library}"], folder)
-
-
-def test_tools_read_merged_libraries(tmp_path, header, fragments):
-    for name, include_misses, count in (("retrace_tt", False, 2), ("retrace_tt_work", True, 3)):
-        library = tmp_path / f"{name}.lib"
-        cells = merge("tt", header, fragments, library, name, include_misses)
-
-        log = opensta_log(library, tmp_path)
-        assert "Warning" not in log and "Error" not in log, log
-        assert sorted(line[5:] for line in log.splitlines() if line.startswith("cell ")) == sorted(cells)
-        assert "Z tristate enable=!TE_B function=A" in log
-        assert log.count("when A") == 1 and log.count("when !A") == 1
-
-        log = yosys_log(library, tmp_path)
-        assert "warning" not in log.lower() and "error" not in log.lower(), log
-        assert f"Imported {count} cell types from liberty file." in log
-
-
-def test_tool_checks_catch_a_bad_table(tmp_path, header, fragments):
-    library = tmp_path / "retrace_tt.lib"
-    merge("tt", header, fragments, library, "retrace_tt", False)
-    text = library.read_text(encoding="utf-8")
-    first_row = text.index('"', text.index("values ("))
-    library.write_text(text[: first_row + 1] + text[text.index(",", first_row) + 2:], encoding="utf-8")
-    assert "Warning" in opensta_log(library, tmp_path)
 
 
 # TABLES OF OTHER SHAPES

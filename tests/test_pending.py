@@ -1,6 +1,7 @@
 import pytest
 
 from retrace_rc import pending
+from retrace_rc.cells import catalogue, kit
 
 
 def _write(tmp_path, text):
@@ -47,17 +48,54 @@ ROW = f"retrace:liberty:{CELL}/tt/present"
 
 
 def test_a_missed_cell_without_its_row_is_a_problem():
-    problems = pending.cell_row_problems([], {CELL: "miss: A->X fall_transition off by 6.7%"}, "tt")
+    problems = pending.cell_row_problems([], {CELL: "miss: A->X fall_transition off by 6.7%"}, "tt", cells=[CELL])
     assert len(problems) == 1 and ROW in problems[0] and problems[0].startswith("add")
 
 
 def test_a_passing_cell_with_a_stale_row_is_a_problem():
-    problems = pending.cell_row_problems([(ROW, "left out")], {CELL: "pass"}, "tt")
+    problems = pending.cell_row_problems([(ROW, "left out")], {CELL: "pass"}, "tt", cells=[CELL])
     assert len(problems) == 1 and problems[0].startswith("remove")
 
 
 def test_rows_that_agree_with_the_verdicts_are_no_problem():
     rows = [(ROW, "left out: 6.7%")]
-    assert pending.cell_row_problems(rows, {CELL: "miss: 6.7%", "sky130_fd_sc_hd__inv_1": "pass"}, "tt") == []
-    assert pending.cell_row_problems(rows, {CELL: "miss: 6.7%"}, "ss") == [
+    assert pending.cell_row_problems(rows, {CELL: "miss: 6.7%", "sky130_fd_sc_hd__inv_1": "pass"}, "tt",
+                                     cells=[CELL]) == []
+    assert pending.cell_row_problems(rows, {CELL: "miss: 6.7%"}, "ss", cells=[CELL]) == [
         f"add the row retrace:liberty:{CELL}/ss/present (the cell is left out: miss: 6.7%)"]
+
+
+# CATALOGUE CELLS WITHOUT A FRAGMENT
+def present(cell, corner="tt"):
+    return (f"retrace:liberty:{kit.full_name(cell)}/{corner}/present", "not characterised yet")
+
+
+UNBUILT = [present(cell) for cell in catalogue.CATALOGUE if cell not in catalogue.CHARACTERISED]
+BUILT_BUT_INVERTER = {kit.full_name(cell): "pass" for cell in catalogue.CHARACTERISED if cell != "inv_1"}
+
+
+def test_a_catalogue_cell_with_no_fragment_and_no_row_is_a_problem():
+    assert pending.cell_row_problems(UNBUILT, BUILT_BUT_INVERTER, "tt") == [
+        "add the row retrace:liberty:sky130_fd_sc_hd__inv_1/tt/present (the cell has no fragment)"]
+
+
+def test_a_catalogue_cell_with_no_fragment_and_its_row_is_no_problem():
+    assert pending.cell_row_problems(UNBUILT + [present("inv_1")], BUILT_BUT_INVERTER, "tt") == []
+
+
+def test_a_row_of_another_corner_does_not_stand_for_the_cell():
+    problems = pending.cell_row_problems(UNBUILT + [present("inv_1", "ss")], BUILT_BUT_INVERTER, "tt")
+    assert problems == ["add the row retrace:liberty:sky130_fd_sc_hd__inv_1/tt/present (the cell has no fragment)"]
+
+
+def test_every_catalogue_cell_is_checked_when_there_are_no_fragments():
+    problems = pending.cell_row_problems([], {}, "tt")
+    assert len(problems) == len(catalogue.CATALOGUE)
+    assert all(problem.endswith("(the cell has no fragment)") for problem in problems)
+
+
+def test_a_missed_fragment_still_needs_its_row_beside_a_cell_without_fragment():
+    verdicts = dict(BUILT_BUT_INVERTER, **{CELL: "miss: 6.7%"})
+    assert pending.cell_row_problems(UNBUILT, verdicts, "tt") == [
+        f"add the row {ROW} (the cell is left out: miss: 6.7%)",
+        "add the row retrace:liberty:sky130_fd_sc_hd__inv_1/tt/present (the cell has no fragment)"]

@@ -68,7 +68,7 @@ def test_second_run_comes_from_cache(tmp_path, capsys):
 
     assert not first[0].cached and second[0].cached
     assert first[0].points == second[0].points
-    assert first[0].points[0]["delay"] == pytest.approx(6.93564e-10, rel=1e-5)
+    assert first[0].points[0]["delay"] == pytest.approx(6.93564e-10, rel=1e-5, abs=0)
     assert len(entries(tmp_path)) == 1
     assert [path for path in (tmp_path / "run").rglob("*") if path.is_file()] == []
     assert "deck rc_step: cached" in capsys.readouterr().err
@@ -94,6 +94,39 @@ def test_unlisted_failure_raises_and_is_not_cached(tmp_path):
     assert "failed!" in caught.value.log_tail
     assert caught.value.run_folder == str((tmp_path / "run" / f"{os.getpid()}-worker-0").resolve())
     assert entries(tmp_path) == []
+
+
+def test_cached_listed_failure_does_not_serve_the_unlisted_deck(tmp_path):
+    deck = rc_deck("rc_late", late="5")
+    listed = Deck(deck.name, deck.text, frozenset({"late"}))
+    pool = Pool(tmp_path / "cache", tmp_path / "run", executor=ThreadPoolExecutor(1))
+    assert pool.run([listed])[0].points[0]["late"] is None
+
+    with pytest.raises(SimulationError, match="late"):
+        pool.run([deck])
+    assert len(entries(tmp_path)) == 1
+
+
+def test_unlisted_failure_leaves_the_listed_deck_to_run(tmp_path):
+    deck = rc_deck("rc_late", late="5")
+    listed = Deck(deck.name, deck.text, frozenset({"late"}))
+    pool = Pool(tmp_path / "cache", tmp_path / "run", executor=ThreadPoolExecutor(1))
+    with pytest.raises(SimulationError, match="late"):
+        pool.run([deck])
+    assert entries(tmp_path) == []
+
+    result = pool.run([listed])[0]
+    assert not result.cached and result.points[0]["late"] is None
+    assert len(entries(tmp_path)) == 1
+
+
+def test_same_text_with_and_without_listed_failure_in_one_run_raises(tmp_path):
+    deck = rc_deck("rc_late", late="5")
+    listed = Deck(deck.name, deck.text, frozenset({"late"}))
+    pool = Pool(tmp_path / "cache", tmp_path / "run", jobs=1, executor=ThreadPoolExecutor(1))
+    with pytest.raises(SimulationError, match="late"):
+        pool.run([listed, deck])
+    assert len(entries(tmp_path)) == 1
 
 
 def test_non_zero_exit_raises_and_is_not_cached(tmp_path):

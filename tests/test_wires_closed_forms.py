@@ -27,10 +27,10 @@ def test_cases_cover_every_metric_step_and_ramp():
 
 def test_hand_ramp_d2m_of_the_single_rc():
     single_ramp = closed_form_cases()[1]
-    assert single_ramp["ramp_s"] == pytest.approx(100e-12, rel=1e-15)
+    assert single_ramp["ramp_s"] == pytest.approx(100e-12, rel=1e-15, abs=0)
     assert single_ramp["nodes"]["n1"]["ramp_d2m"] == pytest.approx(70.8e-12, abs=0.05e-12)
     assert single_ramp["exact"]["n1"]["delay"] == pytest.approx(100e-12 * (math.log(2 * (math.e - 1)) - 0.5),
-                                                                rel=1e-14)
+                                                                rel=1e-14, abs=0)
 
 
 # CHECK
@@ -64,6 +64,16 @@ def test_ramp_moment_without_half_ramp_fails_on_its_value(monkeypatch):
     assert "raised" not in wrong[0]
     computed = float(re.search(r"computed (\S+),", wrong[0]).group(1))
     assert computed == pytest.approx(3.7e-12, abs=0.05e-12)
+
+
+def test_d2m_of_m2_over_minus_m1_fails_on_a_positive_value(monkeypatch):
+    # the planted d2m_ratio form, whose value is finite and positive, so only its size can give it away
+    monkeypatch.setattr(metrics, "d2m", lambda m1, m2: math.log(2.0) * m2 / -m1)
+    misses = check_closed_forms(limit())
+    wrong = [miss for miss in misses if miss.startswith("two-section line, step: n2 d2m")]
+    assert len(wrong) == 1
+    computed = float(re.search(r"computed (\S+),", wrong[0]).group(1))
+    assert computed > 0.0
 
 
 @pytest.mark.parametrize("share, fails", [(2.0, True), (-2.0, True), (0.5, False), (-0.5, False)])

@@ -15,16 +15,16 @@ M1, M2 = -TAU, TAU**2
 
 # SINGLE RC BY HAND
 def test_single_rc_metrics():
-    assert elmore(M1) == pytest.approx(TAU, rel=1e-15)
+    assert elmore(M1) == pytest.approx(TAU, rel=1e-15, abs=0)
     for metric in (scaled_elmore(M1), d2m(M1, M2), dm1(M1, M2), dm2(M1, M2)):
-        assert metric == pytest.approx(TAU * math.log(2.0), rel=1e-15)
-    assert slew(M1, M2) == pytest.approx(TAU * math.log(9.0), rel=1e-15)
-    assert ramp_d2m(M1, M2, 0.0) == pytest.approx(TAU * math.log(2.0), rel=1e-15)
+        assert metric == pytest.approx(TAU * math.log(2.0), rel=1e-15, abs=0)
+    assert slew(M1, M2) == pytest.approx(TAU * math.log(9.0), rel=1e-15, abs=0)
+    assert ramp_d2m(M1, M2, 0.0) == pytest.approx(TAU * math.log(2.0), rel=1e-15, abs=0)
     assert set(METRICS) == {"elmore", "scaled_elmore", "d2m", "dm1", "dm2"}
 
 
 def test_single_rc_ramp_of_tau():
-    assert ramp_moments(M1, M2, TAU) == pytest.approx((-1.5 * TAU, 5.0 / 3.0 * TAU**2), rel=1e-15)
+    assert ramp_moments(M1, M2, TAU) == pytest.approx((-1.5 * TAU, 5.0 / 3.0 * TAU**2), rel=1e-15, abs=0)
     assert ramp_d2m(M1, M2, TAU) == pytest.approx(70.8e-12, abs=0.05e-12)
 
 
@@ -92,7 +92,7 @@ def test_negative_value_raises(monkeypatch):
 # RAMP D2M ON A LONG RAMP
 def test_ramp_d2m_goes_negative_near_the_source():
     table = moments(line([1.0] * 10, [1.0] * 10), 2)
-    assert -table[1, 10] == pytest.approx(55.0, rel=1e-15)
+    assert -table[1, 10] == pytest.approx(55.0, rel=1e-15, abs=0)
     values = [ramp_d2m(table[1, node], table[2, node], 550.0) for node in range(1, 11)]
     assert values[0] == pytest.approx(-31.7, abs=0.05)
     assert [node for node, value in enumerate(values, start=1) if value < 0.0] == [1, 2, 3, 4, 5]

@@ -34,16 +34,16 @@ def test_single_rc_moments():
     table = moments(line([10e3], [10e-15]))
     assert table.shape == (4, 2)
     assert table[:, 0].tolist() == [1.0, 0.0, 0.0, 0.0]
-    assert table[:, 1] == pytest.approx([1.0, -TAU, TAU**2, -TAU**3], rel=1e-15)
+    assert table[:, 1] == pytest.approx([1.0, -TAU, TAU**2, -TAU**3], rel=1e-15, abs=0)
 
 
 def test_two_section_moments():
     r1, c1, r2, c2 = 3e3, 7e-15, 11e3, 2e-15
     near, far = r1 * (c1 + c2), r1 * (c1 + c2) + r2 * c2
     table = moments(line([r1, r2], [c1, c2]), 2)
-    assert table[1, 1:] == pytest.approx([-near, -far], rel=1e-15)
+    assert table[1, 1:] == pytest.approx([-near, -far], rel=1e-15, abs=0)
     assert table[2, 1:] == pytest.approx([r1 * (c1 * near + c2 * far), r1 * c1 * near + (r1 + r2) * c2 * far],
-                                         rel=1e-15)
+                                         rel=1e-15, abs=0)
 
 
 def test_root_capacitance_does_not_change_moments():
@@ -106,7 +106,7 @@ def test_worst_error_is_picked_in_either_order():
     second[1, 1] *= 1 + 7e-9
     second[3, 3] *= 1 + 3e-9
     assert worst_relative_error(second, reference)[1:] == (1, 1)
-    assert worst_relative_error(second, reference)[0] == pytest.approx(7e-9, rel=1e-3)
+    assert worst_relative_error(second, reference)[0] == pytest.approx(7e-9, rel=1e-3, abs=0)
 
 
 def test_missing_or_garbled_moments_fail():
@@ -123,9 +123,9 @@ def test_missing_or_garbled_moments_fail():
 # EXACT RESPONSE
 def test_single_rc_step_crossings():
     response = Response(line([10e3], [10e-15]))
-    assert response.delay(1) == pytest.approx(TAU * math.log(2.0), rel=1e-12)
-    assert response.slew(1) == pytest.approx(TAU * math.log(9.0), rel=1e-12)
-    assert response.step(TAU, 1) == pytest.approx(1.0 - math.exp(-1.0), rel=1e-14)
+    assert response.delay(1) == pytest.approx(TAU * math.log(2.0), rel=1e-12, abs=0)
+    assert response.slew(1) == pytest.approx(TAU * math.log(9.0), rel=1e-12, abs=0)
+    assert response.step(TAU, 1) == pytest.approx(1.0 - math.exp(-1.0), rel=1e-14, abs=0)
 
 
 def test_single_rc_ramp_against_its_closed_form():
@@ -144,16 +144,16 @@ def test_single_rc_ramp_against_its_closed_form():
     # the crossing of 0.5 comes before the ramp ends here
     crossing = response.delay(1, ramp_s=ramp) + ramp / 2
     assert crossing < ramp
-    assert hand(np.array(crossing)) == pytest.approx(0.5, rel=1e-12)
+    assert hand(np.array(crossing)) == pytest.approx(0.5, rel=1e-12, abs=0)
 
 
 def test_capacitance_free_node_follows_its_divider():
     tau = (3e3 + 1e3) * 10e-15
     tree = from_edges([("in", "z", 3e3), ("z", "a", 1e3)], {"in": 0.0, "z": 0.0, "a": 10e-15}, "in")
     response = Response(tree)
-    assert response.delay("a") == pytest.approx(tau * math.log(2.0), rel=1e-12)
-    assert response.delay("z") == pytest.approx(tau * math.log(1.5), rel=1e-12)
-    assert response.step(2 * tau, "z") == pytest.approx(1.0 - 0.75 * math.exp(-2.0), rel=1e-14)
+    assert response.delay("a") == pytest.approx(tau * math.log(2.0), rel=1e-12, abs=0)
+    assert response.delay("z") == pytest.approx(tau * math.log(1.5), rel=1e-12, abs=0)
+    assert response.step(2 * tau, "z") == pytest.approx(1.0 - 0.75 * math.exp(-2.0), rel=1e-14, abs=0)
 
     # a node close to the source is lifted past 50% by the step itself
     lifted = Response(from_edges([("in", "z", 1e3), ("z", "a", 3e3)], {"in": 0.0, "z": 0.0, "a": 10e-15}, "in"))

@@ -158,7 +158,7 @@ def test_compare_catches_just_over_and_passes_just_under(tree, sign):
     assert compare([planted(responses, 0, 1, sign * 0.99, sign * 0.99)], responses) == []
     misses = compare([planted(responses, 0, 1, sign * 1.01)], responses)
     assert [(miss.tree, miss.node, miss.figure) for miss in misses] == [(0, 1, "delay")]
-    assert misses[0].error == pytest.approx(sign * 1.01 * limit(misses[0].exact))
+    assert misses[0].error == pytest.approx(sign * 1.01 * limit(misses[0].exact), rel=1e-6, abs=0)
     misses = compare([planted(responses, 0, 1, slew_share=sign * 1.01)], responses)
     assert [(miss.tree, miss.node, miss.figure) for miss in misses] == [(0, 1, "slew")]
 
@@ -204,7 +204,7 @@ def test_deck_names_are_unique_and_every_root_is_the_source_node():
     nodes = {node for element in elements for node in element[1:3]}
     assert nodes <= {"0"} | {f"t{number}_{index}" for number, tree in enumerate(trees)
                              for index in range(tree.size)}
-    assert sources(deck) == pytest.approx(dict(enumerate(ramps)), rel=1e-12)
+    assert sources(deck) == pytest.approx(dict(enumerate(ramps)), rel=1e-12, abs=0)
     roots = {f"t{number}_0" for number in range(len(trees))}
     assert not [element for element in elements if element[0].startswith("c_") and element[1] in roots]
     for number, tree in enumerate(trees):
@@ -212,9 +212,9 @@ def test_deck_names_are_unique_and_every_root_is_the_source_node():
             parent = int(tree.parent[index])
             resistor = [element for element in elements if element[0] == f"r_{number}_{index}"][0]
             assert resistor[1] == f"t{number}_{parent}"
-            assert float(resistor[3]) == pytest.approx(tree.resistance[index], rel=1e-12)
+            assert float(resistor[3]) == pytest.approx(tree.resistance[index], rel=1e-12, abs=0)
             capacitor = [element for element in elements if element[0] == f"c_{number}_{index}"][0]
-            assert float(capacitor[3]) == pytest.approx(tree.capacitance[index], rel=1e-12)
+            assert float(capacitor[3]) == pytest.approx(tree.capacitance[index], rel=1e-12, abs=0)
 
 
 def test_deck_order_step_ceiling_and_source():
@@ -232,9 +232,9 @@ def test_deck_order_step_ceiling_and_source():
     assert "input50" not in text and " in " not in text
 
     step, stop, ceiling = tran(deck)
-    assert stop == pytest.approx(2e-9, rel=1e-12)
+    assert stop == pytest.approx(2e-9, rel=1e-12, abs=0)
     assert ceiling_over_bound(deck) <= 1 + 1e-12
-    assert sources(deck) == pytest.approx({0: ramps[0], 1: ramps[1]}, rel=1e-12)
+    assert sources(deck) == pytest.approx({0: ramps[0], 1: ramps[1]}, rel=1e-12, abs=0)
     assert ramps[0] != ramps[1] and max(ramps) < stop / 1000
     assert deck.may_fail == frozenset()
 
@@ -245,7 +245,7 @@ def test_step_ceiling_over_the_bound_is_seen_with_the_grid_kept(monkeypatch, sha
     with_share(monkeypatch, share * bounds()["rc_runs"]["max_step_share"])
     deck = rc_deck("ceiling", [SINGLE, LINE], step_ramps([SINGLE, LINE]), 2e-9)
     assert "vgrid grid 0 pwl(" in deck.text
-    assert ceiling_over_bound(deck) == pytest.approx(share, rel=1e-9)
+    assert ceiling_over_bound(deck) == pytest.approx(share, rel=1e-9, abs=0)
     assert (ceiling_over_bound(deck) > 1 + 1e-12) == over
 
 
@@ -265,7 +265,7 @@ def test_breakpoint_grid_starts_at_the_least_ramp_of_the_deck(ramps):
     text = rc_deck("grid", [SINGLE, LINE], ramps, 1e-8).text
     block = text[text.index("vgrid grid 0 pwl(") + len("vgrid grid 0 pwl("):text.index("* NETWORKS")]
     first = float(block.replace("+", " ").split()[2])
-    assert first == pytest.approx(0.05 * 1e-11, rel=1e-12)
+    assert first == pytest.approx(0.05 * 1e-11, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("trees, ramps, stop, message", [
@@ -288,12 +288,12 @@ def test_bad_deck_fails(trees, ramps, stop, message):
 # STEP RAMP
 @pytest.mark.parametrize("delays", [[2e-12, 5e-11], [5e-11, 2e-12]])
 def test_step_ramp_is_a_hundredth_of_the_least_delay_in_either_order(delays):
-    assert step_ramp(delays, 1e-6) == pytest.approx(2e-14, rel=1e-12)
+    assert step_ramp(delays, 1e-6) == pytest.approx(2e-14, rel=1e-12, abs=0)
 
 
 def test_step_ramp_keeps_to_a_ten_thousandth_of_the_run():
-    assert step_ramp([1e-9], 1e-6) == pytest.approx(1e-11, rel=1e-12)
-    assert step_ramp([1e-9], 1e-8) == pytest.approx(1e-12, rel=1e-12)
+    assert step_ramp([1e-9], 1e-6) == pytest.approx(1e-11, rel=1e-12, abs=0)
+    assert step_ramp([1e-9], 1e-8) == pytest.approx(1e-12, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("delays, stop, message", [
@@ -323,11 +323,11 @@ def test_paper_step_runs_measure_every_node_within_a_thousandth_of_its_step_dela
         assert 0 < run.ramp_s <= 1e-4 * tran(decks[run.deck])[1] * (1 + 1e-12)
     for deck in pool.decks:
         simulated = {run.tree: run.ramp_s for run in runs if run.deck == deck.name}
-        assert sorted(sources(deck).values()) == pytest.approx(sorted(simulated.values()), rel=1e-12)
+        assert sorted(sources(deck).values()) == pytest.approx(sorted(simulated.values()), rel=1e-12, abs=0)
 
     # The share of the run alone, as before, puts node 1 of line 62 far over the thousandth.
     old = 1e-4 * tran(decks[[run for run in runs if run.tree == 62][0].deck])[1]
-    assert old == pytest.approx(15.96e-12, rel=1e-3)
+    assert old == pytest.approx(15.96e-12, rel=1e-3, abs=0)
     assert responses[62].delay(1, old) / responses[62].delay(1) - 1 == pytest.approx(0.187, abs=1e-3)
 
 
@@ -379,17 +379,17 @@ def test_run_length_ramps_and_tree_order_come_back():
     step, stop, ceiling = tran(pool.decks[0])
     largest = max(responses[number].delay(index, ramps[number]) for number, tree in enumerate(trees)
                   for index in range(1, tree.size))
-    assert stop == pytest.approx(20 * largest + max(run.ramp_s for run in runs), rel=1e-9)
+    assert stop == pytest.approx(20 * largest + max(run.ramp_s for run in runs), rel=1e-9, abs=0)
     for run in runs:
         if ramps[run.tree] > 0:
             assert run.ramp_s == ramps[run.tree]
         else:
             least = min(responses[run.tree].delay(index) for index in range(1, trees[run.tree].size))
-            assert run.ramp_s == pytest.approx(min(0.01 * least, 1e-4 * stop), rel=1e-12)
+            assert run.ramp_s == pytest.approx(min(0.01 * least, 1e-4 * stop), rel=1e-12, abs=0)
 
     [(members, simulated, planned_stop)] = plan_decks(trees, ramps, responses)
-    assert sorted(members) == [0, 1, 2] and planned_stop == pytest.approx(stop, rel=1e-12)
-    assert sources(pool.decks[0]) == pytest.approx(dict(enumerate(simulated)), rel=1e-12)
+    assert sorted(members) == [0, 1, 2] and planned_stop == pytest.approx(stop, rel=1e-12, abs=0)
+    assert sources(pool.decks[0]) == pytest.approx(dict(enumerate(simulated)), rel=1e-12, abs=0)
     assert [run.ramp_s for run in runs] == [simulated[members.index(run.tree)] for run in runs]
 
 
@@ -411,9 +411,9 @@ def test_paper_ramp_study_takes_a_few_decks():
                    for number in members]
         assert max(largest) <= 4 * min(largest)
         assert tran(deck)[1] == pytest.approx(20 * max(largest) + max(ramps[number] for number in members),
-                                              rel=1e-9)
+                                              rel=1e-9, abs=0)
         assert sorted(sources(deck).values()) == pytest.approx(sorted(ramps[number] for number in members),
-                                                               rel=1e-12)
+                                                               rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("ramps, responses, message", [

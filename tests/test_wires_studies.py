@@ -10,7 +10,7 @@ from retrace_rc.wires.tree import line
 def test_statistics_count_values_not_above_zero():
     figures = studies.statistics([2.0, -1.0, 0.0, 3.0])
     assert (figures.mean, figures.minimum, figures.maximum, figures.failures) == (1.0, -1.0, 3.0, 2)
-    assert figures.std == pytest.approx(np.std([2.0, -1.0, 0.0, 3.0]))
+    assert figures.std == pytest.approx(np.std([2.0, -1.0, 0.0, 3.0]), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("values", [[], [1.0, float("nan")], [float("inf")]])
@@ -58,7 +58,7 @@ def test_ramp_study_counts_negative_ramp_d2m_as_failures_and_keeps_them():
             for node in range(1, 11)]
     table = studies.ramp_study([tree], runs, 10.0)["table"]
     assert [table[node]["ramp_d2m"].failures for node in range(1, 11)] == [1] * 5 + [0] * 5
-    assert table[1]["ramp_d2m"].mean == pytest.approx(-31.7075 / response.delay(1, ramp_s=550.0), rel=1e-4)
+    assert table[1]["ramp_d2m"].mean == pytest.approx(-31.7075 / response.delay(1, ramp_s=550.0), rel=1e-4, abs=0)
 
 
 def test_paper_repeat_ratio_at_one_node_by_hand():
@@ -67,7 +67,7 @@ def test_paper_repeat_ratio_at_one_node_by_hand():
     tau = 1e-10
     runs = [NodeRun(0, 1, 0.0, tau * np.log(2), tau * np.log(9), "hand")]
     row = studies.paper_repeat([tree], runs)[1]
-    assert row["d2m"].mean == pytest.approx(1.0, rel=1e-12)
-    assert row["dm1"].mean == pytest.approx(1.0, rel=1e-12)
-    assert row["dm2"].mean == pytest.approx(1.0, rel=1e-12)
-    assert row["elmore"].mean == pytest.approx(1 / np.log(2), rel=1e-12)
+    assert row["d2m"].mean == pytest.approx(1.0, rel=1e-12, abs=0)
+    assert row["dm1"].mean == pytest.approx(1.0, rel=1e-12, abs=0)
+    assert row["dm2"].mean == pytest.approx(1.0, rel=1e-12, abs=0)
+    assert row["elmore"].mean == pytest.approx(1 / np.log(2), rel=1e-12, abs=0)

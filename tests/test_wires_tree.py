@@ -132,9 +132,9 @@ def test_sink_elmore_depends_on_the_active_driver():
     far = -moments(from_second, 1)[1, from_second.index("s")]
 
     total = sum(capacitance.values())
-    assert near == pytest.approx(5.0 * ohm_per_um * (total - driver_off), rel=1e-12)
+    assert near == pytest.approx(5.0 * ohm_per_um * (total - driver_off), rel=1e-12, abs=0)
     hand = 10.0 * ohm_per_um * (30 * (capacitance["s"] + driver_off) + section * sum(range(30)))
-    assert far == pytest.approx(hand, rel=1e-12)
+    assert far == pytest.approx(hand, rel=1e-12, abs=0)
     assert far > 20 * near
-    assert near == pytest.approx(0.214875e-12, rel=1e-9)
-    assert far == pytest.approx(7.02e-12, rel=1e-9)
+    assert near == pytest.approx(0.214875e-12, rel=1e-9, abs=0)
+    assert far == pytest.approx(7.02e-12, rel=1e-9, abs=0)

@@ -1,4 +1,3 @@
-import math
 import re
 import time
 from dataclasses import dataclass, field
@@ -122,6 +121,7 @@ class CellRun:
     ladder: dict = field(default_factory=dict)
     pin_caps: dict = field(default_factory=dict)
     max_capacitance: dict = field(default_factory=dict)
+    limit_search: dict = field(default_factory=dict)
     index_1: dict = field(default_factory=dict)
     index_2: dict = field(default_factory=dict)
     points: dict = field(default_factory=dict)
@@ -270,80 +270,156 @@ class CellRun:
         return self._decks("limits", points, may_fail=EDGE_MEASURES)
 
     def read_limits(self, results):
-        tags = self._take_points(results)
-        for tag, values in tags:
+        pins = []
+        for tag, values in self._take_points(results):
             if tag[0] == "ladder":
                 self.ladder[tag[1:]] = values
             else:
-                _, a, s = tag
-                q_rise, q_fall = values["q1"], values["q2"]
-                if q_rise is None or q_fall is None:
-                    raise CharacterisationError(f"{self.cell}: no charge measured on {self.arcs[a].related_pin}")
-                rise, fall = -q_rise / self.vdd, q_fall / self.vdd
-                if not (rise > 0 and fall > 0):
-                    raise CharacterisationError(
-                        f"{self.cell}: pin {self.arcs[a].related_pin} draws {rise:.3e} F rising, {fall:.3e} F falling")
-                pin = self.arcs[a].related_pin
-                old = self.pin_caps.get(pin, (0.0, 0.0))
-                self.pin_caps[pin] = (max(old[0], rise), max(old[1], fall))
+                pins.append((tag, values))
+        self.pin_caps = self._pin_capacitances(pins)
         for output in self.outputs:
-            self.max_capacitance[output] = self._max_capacitance(output)
-        self._start_grids()
+            self.limit_search[output] = self._ladder_bracket(output)
 
-    def _max_capacitance(self, output):
-        """The load at which the slower output transition reaches max_transition at the slowest input slew."""
+    def _pin_capacitances(self, points):
+        """Rise and fall capacitance of each input, each the largest over the side states."""
+        caps = {}
+        for (_, a, s), values in points:
+            pin = self.arcs[a].related_pin
+            q_rise, q_fall = values.get("q1"), values.get("q2")
+            if q_rise is None or q_fall is None:
+                raise CharacterisationError(f"{self.cell}: no charge measured on {pin} ({self.arcs[a].label}, state {s})")
+
+            # the source current is negative while it charges the pin
+            rise, fall = -q_rise / self.vdd, q_fall / self.vdd
+            if not (rise > 0 and fall > 0):
+                raise CharacterisationError(
+                    f"{self.cell}: pin {pin} draws {rise:.3e} F rising, {fall:.3e} F falling")
+            old = caps.get(pin, (0.0, 0.0))
+            caps[pin] = (max(old[0], rise), max(old[1], fall))
+        return caps
+
+    def _worst_transition(self, output, points):
+        """The slowest output transition over the arcs and side states of one output, where it was, and which
+        point did not measure, if any."""
+        worst, where = 0.0, None
+        for (a, s), values in points:
+            arc = self.arcs[a]
+            if arc.pin != output:
+                continue
+            missing = [name for name in EDGE_MEASURES if values.get(name) is None]
+            if missing:
+                return None, None, f"{arc.label} state {s} gave no {', '.join(missing)}"
+            for name in ("s1", "s2"):
+                transition = self._transition(values[name])
+                if transition > worst:
+                    worst, where = transition, f"{arc.label} state {s} {name}"
+        if where is None:
+            raise CharacterisationError(f"{self.cell}/{output}: no arc drives this output")
+        return worst, where, None
+
+    def _ladder_bracket(self, output):
+        """The two ladder loads about max_transition at the slowest input slew, with a first guess between them.
+        Every ladder point up to the upper load must measure, because the settling times come from them."""
         loads = [LADDER_FIRST_F * 2**k for k in range(LADDER_STEPS)]
-        slowest = []
-        over = False
-        for k, load in enumerate(loads):
-            worst = 0.0
+        below = None
+        for load in loads:
+            points = [((a, s), values) for (a, s, key_load), values in self.ladder.items() if key_load == load]
+            worst, _, problem = self._worst_transition(output, points)
+            if problem:
+                raise CharacterisationError(
+                    f"{self.cell}/{output}: {problem} at {load:.3e} F, at or below max_capacitance")
+            if worst >= self.max_transition_s:
+                if below is None:
+                    raise CharacterisationError(
+                        f"{self.cell}/{output}: the smallest ladder load already exceeds max_transition")
+                search = {"low": below, "high": (load, worst), "steps": 0}
+                search["candidate"] = self._aim(search)
+                return search
+            below = (load, worst)
+        raise CharacterisationError(f"{self.cell}/{output}: no ladder load reaches max_transition")
+
+    def _band(self):
+        share = self.bounds["max_capacitance"]["transition_pct"] / 100
+        return self.max_transition_s * (1 - share), self.max_transition_s
+
+    def _aim(self, search):
+        """Linear interpolation between the bracket loads towards the middle of the band."""
+        (low_load, low_worst), (high_load, high_worst) = search["low"], search["high"]
+        target = sum(self._band()) / 2
+        share = (target - low_worst) / (high_worst - low_worst)
+        return low_load + min(max(share, 0.0), 1.0) * (high_load - low_load)
+
+    # MAX_CAPACITANCE SEARCH
+    def needs_limit(self):
+        return any(output not in self.max_capacitance for output in self.outputs)
+
+    def limit_decks(self, number) -> list[Deck]:
+        """One point a side state at the candidate load of each open output, at the slowest input slew."""
+        points = []
+        echo = " ".join(f"{name}=$&{name}" for name in EDGE_MEASURES)
+        for output in self.outputs:
+            if output in self.max_capacitance:
+                continue
+            load = self.limit_search[output]["candidate"]
+            stimulus = self._stimulus(self.max_transition_s, self._settle(load, output), coarse=True)
             for a, arc in enumerate(self.arcs):
                 if arc.pin != output:
                     continue
-                for s in range(len(arc.states)):
-                    values = self.ladder[(a, s, load)]
-                    if any(values[name] is None for name in ("s1", "s2")):
-                        if not over:
-                            raise CharacterisationError(
-                                f"{self.cell}: {arc.label} gave no transition at {load:.3e} F, below max_capacitance")
-                        worst = math.inf
-                        continue
-                    worst = max(worst, self._transition(values["s1"]), self._transition(values["s2"]))
-            slowest.append(worst)
-            if worst >= self.max_transition_s:
-                over = True
-                break
-        if slowest[0] >= self.max_transition_s:
-            raise CharacterisationError(f"{self.cell}/{output}: the smallest ladder load already exceeds max_transition")
-        if not over:
-            raise CharacterisationError(f"{self.cell}/{output}: no ladder load reaches max_transition")
-        k = len(slowest) - 1
-        low, high = slowest[k - 1], slowest[k]
-        if not math.isfinite(high):
-            raise CharacterisationError(f"{self.cell}/{output}: the ladder point past max_transition did not settle")
-        share = (self.max_transition_s - low) / (high - low)
-        return loads[k - 1] + share * (loads[k] - loads[k - 1])
+                for s, state in enumerate(arc.states):
+                    points.append(self._point(("limit", output, a, s), arc.related_pin, state, stimulus, load,
+                                              arc.pin, self._edge_measures(arc, stimulus), echo))
+        return self._decks(f"limit{number}", points)
 
-    def _settle(self, load):
+    def read_limit(self, results):
+        by_output = {}
+        for (_, output, a, s), values in self._take_points(results):
+            by_output.setdefault(output, []).append(((a, s), values))
+        for output, points in by_output.items():
+            search = self.limit_search[output]
+            worst, _, problem = self._worst_transition(output, points)
+            if problem:
+                raise CharacterisationError(
+                    f"{self.cell}/{output}: {problem} at {search['candidate']:.3e} F, the max_capacitance candidate")
+            found = self._next_limit(output, search, worst)
+            if found is not None:
+                self.max_capacitance[output] = found
+        if not self.needs_limit():
+            self._start_grids()
+
+    def _next_limit(self, output, search, worst):
+        """Takes the candidate when its transition is inside the band, and otherwise halves the bracket."""
+        low, high = self._band()
+        candidate = search["candidate"]
+        search["steps"] += 1
+        if low <= worst <= high:
+            return candidate
+        if search["steps"] >= self.bounds["arcs"]["bisection_steps"]:
+            raise CharacterisationError(
+                f"{self.cell}/{output}: no load in {search['steps']} steps gives a transition within "
+                f"{low:.4e} to {high:.4e} s; the last gave {worst:.4e} s at {candidate:.4e} F")
+        side = "high" if worst > high else "low"
+        search[side] = (candidate, worst)
+        search["candidate"] = (search["low"][0] + search["high"][0]) / 2
+        return None
+
+    def _settle(self, load, output):
         """A settling time for a point, from the ladder at the slowest slew: twice its delay and transition."""
-        loads = sorted({key[2] for key in self.ladder})
         rows = []
-        for load_k in loads:
+        for load_k in sorted({key[2] for key in self.ladder}):
             worst = 0.0
-            for key, values in self.ladder.items():
-                if key[2] != load_k:
+            for (a, _, key_load), values in self.ladder.items():
+                if key_load != load_k or self.arcs[a].pin != output:
                     continue
-                finite = [values[name] for name in EDGE_MEASURES if values[name] is not None]
-                if len(finite) < len(EDGE_MEASURES):
-                    worst = math.nan
+                if any(values.get(name) is None for name in EDGE_MEASURES):
+                    worst = None
                     break
-                worst = max(worst, max(finite))
-            if math.isnan(worst):
+                worst = max(worst, *(values[name] for name in EDGE_MEASURES))
+            if worst is None:
                 break
             rows.append((load_k, worst))
-        load_axis = [row[0] for row in rows]
-        times = [row[1] for row in rows]
-        estimate = float(np.interp(load, load_axis, times)) if load <= load_axis[-1] else times[-1] * load / load_axis[-1]
+        if not rows or load > rows[-1][0]:
+            raise CharacterisationError(f"{self.cell}/{output}: the ladder does not reach {load:.3e} F")
+        estimate = float(np.interp(load, [row[0] for row in rows], [row[1] for row in rows]))
         return 2 * 2 * estimate + 0.2e-9
 
     # GRID ROUNDS
@@ -370,7 +446,7 @@ class CellRun:
             if self.done[a]:
                 continue
             for slew, load in self._wanted(a):
-                stimulus = self._stimulus(slew, self._settle(load))
+                stimulus = self._stimulus(slew, self._settle(load, arc.pin))
                 for s, state in enumerate(arc.states):
                     points.append(self._point(("grid", a, s, slew, load), arc.related_pin, state, stimulus, load,
                                               arc.pin, self._edge_measures(arc, stimulus), echo))
@@ -459,6 +535,18 @@ class CellRun:
                 "index_1_s": list(self.index_1[a]), "index_2_f": list(self.index_2[a]),
                 **{name: tables[name].tolist() for name in grid.TABLES},
             })
+        pg_types = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+        pg_pins = [{"name": pin.name, "pg_type": pg_types[pin.name]} for pin in self.lef.pins if pin.use != "signal"]
+        grids = ", ".join(f"{arc.label} {len(self.index_1[a])}x{len(self.index_2[a])}" for a, arc in enumerate(self.arcs))
+        notes = [f"{self.decks} decks, {self.transients} transients, {self.rounds} refinement rounds",
+                 f"grids: {grids}"]
+        return {
+            "cell": self.full, "short": self.cell, "corner": self.corner.name, "area_um2": self.lef.area,
+            "verdict": "pass" if not misses else "miss: " + "; ".join(misses),
+            "pg_pins": pg_pins, "pins": self._pins(), "arcs": arcs, "notes": notes,
+        }
+
+    def _pins(self) -> list:
         pins = []
         for pin in self.lef.pins:
             if pin.use != "signal":
@@ -474,16 +562,7 @@ class CellRun:
                              "function": self.spec.functions[pin.name],
                              "max_capacitance_f": self.max_capacitance[pin.name],
                              "three_state": self.spec.three_state.get(pin.name)})
-        pg_types = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
-        pg_pins = [{"name": pin.name, "pg_type": pg_types[pin.name]} for pin in self.lef.pins if pin.use != "signal"]
-        grids = ", ".join(f"{arc.label} {len(self.index_1[a])}x{len(self.index_2[a])}" for a, arc in enumerate(self.arcs))
-        notes = [f"{self.decks} decks, {self.transients} transients, {self.rounds} refinement rounds",
-                 f"grids: {grids}"]
-        return {
-            "cell": self.full, "short": self.cell, "corner": self.corner.name, "area_um2": self.lef.area,
-            "verdict": "pass" if not misses else "miss: " + "; ".join(misses),
-            "pg_pins": pg_pins, "pins": pins, "arcs": arcs, "notes": notes,
-        }
+        return pins
 
     def summary(self) -> dict:
         return {
@@ -491,6 +570,7 @@ class CellRun:
             "rounds": self.rounds,
             "grids": {self.arcs[a].label: [len(self.index_1[a]), len(self.index_2[a])] for a in range(len(self.arcs))},
             "max_capacitance_f": self.max_capacitance,
+            "max_capacitance_steps": {output: search["steps"] for output, search in self.limit_search.items()},
         }
 
 
@@ -526,6 +606,15 @@ def characterize(cells, corner_name, pool, extracted: Path, progress=print) -> l
     for run, results in zip(runs, _run_stage(pool, [run.limits_decks() for run in runs])):
         run.read_limits(results)
     progress(f"limits done after {time.monotonic() - started:.0f} s")
+
+    # each step ends or halves every open bracket, and read_limit stops a search at its step limit
+    number = 0
+    while any(run.needs_limit() for run in runs):
+        number += 1
+        active = [run for run in runs if run.needs_limit()]
+        for run, results in zip(active, _run_stage(pool, [run.limit_decks(number) for run in active])):
+            run.read_limit(results)
+    progress(f"max_capacitance done after {time.monotonic() - started:.0f} s in {number} steps")
 
     for number in range(1, runs[0].bounds["arcs"]["refine_rounds"] + 1):
         active = [run for run in runs if run.needs_round()]

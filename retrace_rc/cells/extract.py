@@ -304,5 +304,6 @@ def extract_all(cells, out_dir, recipes=RECIPES, jobs: int | None = None) -> dic
         failed = [task for task in tasks if task not in results]
         raise ExtractionError(", ".join(dict.fromkeys(cell for cell, _ in failed)),
                               ", ".join(dict.fromkeys(recipe for _, recipe in failed)),
-                              f"{len(errors)} of {len(tasks)} extractions failed:\n" + "\n".join(sorted(errors)))
+                              f"{len(errors)} of {len(tasks)} extractions failed, first "
+                              f"{sorted(errors)[0].splitlines()[0]}\n" + "\n".join(sorted(errors)))
     return {task: results[task] for task in tasks}

@@ -45,11 +45,15 @@ def _existing(path: Path, what: str) -> Path:
     return path
 
 
-def kit_dir(kit: str = KIT) -> Path:
+def _kit_root(kit: str = KIT) -> Path:
     root = pdk_root()
     if not kit or not (root / kit).is_dir():
         raise KitError(f"kit {kit!r} not found under PDK_ROOT ({root})")
-    return _existing(root / kit / "libs.ref" / LIBRARY, f"library {LIBRARY} of kit {kit}")
+    return root / kit
+
+
+def kit_dir(kit: str = KIT) -> Path:
+    return _existing(_kit_root(kit) / "libs.ref" / LIBRARY, f"library {LIBRARY} of kit {kit}")
 
 
 def mag_dir() -> Path:
@@ -66,11 +70,11 @@ def shipped_lib(corner_lib_name: str) -> Path:
 
 
 def models_path() -> Path:
-    return _existing(pdk_root() / KIT / "libs.tech" / "combined" / "sky130.lib.spice", "device models")
+    return _existing(_kit_root() / "libs.tech" / "combined" / "sky130.lib.spice", "device models")
 
 
 def magicrc() -> Path:
-    return _existing(pdk_root() / KIT / "libs.tech" / "magic" / f"{KIT}.magicrc", "Magic startup file")
+    return _existing(_kit_root() / "libs.tech" / "magic" / f"{KIT}.magicrc", "Magic startup file")
 
 
 # LEF CELLS

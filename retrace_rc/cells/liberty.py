@@ -172,6 +172,15 @@ def _pin_group(pin: dict, header: Header, where: str) -> Group:
     has_fall = pin.get("fall_capacitance_f") is not None
     if has_rise != has_fall:
         raise LibertyError(f"{where}: rise and fall capacitance must be given together")
+
+    # OpenSTA adds an output pin's capacitance to every net the pin drives, so only a pin that can be
+    # switched off carries one, measured with its driver off
+    if direction != "input":
+        three_state = pin.get("three_state") is not None
+        if has_rise and not three_state:
+            raise LibertyError(f"{where}: an output capacitance is allowed only on a three_state pin")
+        if three_state and not has_rise:
+            raise LibertyError(f"{where}: a three_state pin needs its capacitance with the driver off")
     if has_rise:
         rise = _positive(pin["rise_capacitance_f"], f"{where} rise_capacitance_f") / header.cap_unit_f
         fall = _positive(pin["fall_capacitance_f"], f"{where} fall_capacitance_f") / header.cap_unit_f

@@ -22,6 +22,10 @@ class MapError(Exception):
     pass
 
 
+class MappingMiss(MapError):
+    """The library was read, and the design does not map onto it without a warning."""
+
+
 def mapcheck(liberty: Path, design: Path, work_dir: Path) -> dict:
     liberty = Path(liberty).resolve()
     design = Path(design).resolve()
@@ -45,13 +49,19 @@ def mapcheck(liberty: Path, design: Path, work_dir: Path) -> dict:
     # SYNTHESIS
     complaint = _run_yosys(yosys, work_dir)
     if complaint is not None:
-        message = f"Yosys stopped or warned on {liberty.name} with {design.name}:\n{complaint}"
-        if (work_dir / GENERIC).is_file() and not (work_dir / NETLIST).is_file():
-            try:
-                message += "\ncells left unmapped: " + _listing(_top_cells(_read_json(work_dir / GENERIC)))
-            except MapError as error:
-                message += f"\nunmapped cells unknown: {error}"
-        raise MapError(message)
+        headline = next((line for line in complaint.splitlines() if line.startswith("ERROR")),
+                        complaint.splitlines()[0])
+        if not (work_dir / GENERIC).is_file():
+            raise MapError(f"Yosys stopped on {liberty} with {design}: {headline}\n{complaint}")
+
+        # Yosys reads a file with no library group as a library of no cells and stops only in abc.
+        generic = _read_json(work_dir / GENERIC)
+        if not _library_cells(generic):
+            raise MapError(f"Yosys read no cells from {liberty}\n{complaint}")
+        message = f"Yosys stopped or warned on {liberty} with {design}: {headline}\n{complaint}"
+        if not (work_dir / NETLIST).is_file():
+            message += "\ncells left unmapped: " + _listing(_top_cells(generic))
+        raise MappingMiss(message)
 
     # CHECKS
     netlist = _read_json(work_dir / NETLIST)
@@ -63,7 +73,7 @@ def mapcheck(liberty: Path, design: Path, work_dir: Path) -> dict:
         raise MapError(f"{design.name} mapped to no cells, so the mapping was not exercised")
     unmapped = {cell: count for cell, count in counts.items() if cell not in library_cells}
     if unmapped:
-        raise MapError(f"unmapped cells of {TOP}, not in {liberty.name}: " + _listing(unmapped))
+        raise MappingMiss(f"unmapped cells of {TOP}, not in {liberty}: " + _listing(unmapped))
 
     stat_counts = _stat_counts(_read_json(work_dir / STAT))
     if stat_counts != counts:

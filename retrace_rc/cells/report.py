@@ -1,5 +1,6 @@
 import csv
 import json
+import math
 import statistics
 from pathlib import Path
 
@@ -32,6 +33,9 @@ def reference_breakdown(csv_path: Path) -> dict:
                 own, reference = float(row["own_ps"]), float(row["kit_ps"])
             except ValueError:
                 raise ReportError(f"{csv_path}: unreadable row {row}") from None
+            if not (math.isfinite(own) and math.isfinite(reference)):
+                raise ReportError(f"{csv_path} line {reader.line_num}: own_ps {row['own_ps']!r} and kit_ps "
+                                  f"{row['kit_ps']!r} must both be finite, in {row}")
             if reference == 0:
                 raise ReportError(f"{csv_path}: kit entry of zero in {row}")
             errors.setdefault((row["cell"], row["table"]), []).append(abs(own - reference) / abs(reference))
@@ -46,8 +50,16 @@ def reference_breakdown(csv_path: Path) -> dict:
 
 
 def characterisation_report(corner: str, summary_path: Path, signoff_dir: Path, signoff_seconds: float,
-                            command: str, commit: str) -> str:
+                            command: str, checks_path: Path) -> str:
     summary = _load_json(summary_path, "characterisation summary")
+    if "commit" not in summary:
+        raise ReportError(f"{summary_path}: no commit")
+    checks = _load_json(checks_path, "own check results")
+    for key in ("command", "commit", "fragments", "table", "wall_seconds", "jobs", "cells"):
+        if key not in checks:
+            raise ReportError(f"{checks_path}: no {key}")
+    missed = [cell["cell"] for cell in checks["cells"]
+              if cell["errors"] or not all(entry["passed"] for entry in cell["pins"] + cell["outputs"])]
     signoff = _load_json(signoff_dir / "report.json", "signoff report")
     figure = f"kit_median_error_{corner}_extracted_pct"
     if figure not in signoff.get("figures", {}):
@@ -57,7 +69,7 @@ def characterisation_report(corner: str, summary_path: Path, signoff_dir: Path, 
     lines = [
         f"# Characterisation at {corner}",
         "",
-        f"Made by `{command}` at commit {commit}. Cells were characterised side by side, stage by stage, with",
+        f"Made by `{command}` at commit {summary['commit']}. Cells were characterised side by side, stage by stage, with",
         f"{summary['jobs']} workers, and the whole run took {summary['wall_seconds']:.0f} s of wall time. The ngspice "
         "time of a cell is the sum of its decks, each on one core.",
         "",
@@ -85,4 +97,19 @@ def characterisation_report(corner: str, summary_path: Path, signoff_dir: Path, 
     ]
     for (cell, table), value in sorted(breakdown["tables"].items()):
         lines.append(f"| {cell} | {table} | {value:.1f} |")
+
+    lines += [
+        "",
+        "## Own checks",
+        "",
+        f"Made by `{checks['command']}` at commit {checks['commit']} on the fragments of {checks['fragments']}, "
+        f"in {checks['wall_seconds']:.0f} s of wall time with {checks['jobs']} workers.",
+        "Each input is swung by a constant current and C = I t / V is compared with the written rise and fall",
+        "capacitance apart. Each output is simulated at its written `max_capacitance` with the slowest input ramp,",
+        "every arc and side state, and the worst transition is read from the waveform and held in the band.",
+        "",
+        checks["table"].rstrip(),
+        "",
+        "Every check passed." if not missed else f"Checks missed on {', '.join(missed)}.",
+    ]
     return "\n".join(lines) + "\n"

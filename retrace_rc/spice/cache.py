@@ -3,6 +3,7 @@ import json
 import os
 import re
 import tempfile
+from collections.abc import Iterable
 from pathlib import Path
 
 from retrace_rc.spice.measure import PARSER_VERSION
@@ -148,10 +149,15 @@ def _reference(path: Path, section: str | None, trail: tuple, done: dict) -> str
 
 
 # KEY
-def deck_key(deck_text: str, deck_dir: Path, spiceinit: str, ngspice_version: str) -> str:
+def deck_key(deck_text: str, deck_dir: Path, spiceinit: str, ngspice_version: str,
+             may_fail: Iterable[str]) -> str:
     _, lines = _digest(_items(deck_text), Path(deck_dir).resolve(), (), {})
+
+    # The parser turns a listed measure that fails into None and raises on any other, so one deck text
+    # gives different results under different lists.
     record = {
         "deck": lines,
+        "may_fail": sorted(may_fail),
         "spiceinit": spiceinit,
         "ngspice": ngspice_version,
         "parser": PARSER_VERSION,

@@ -122,7 +122,7 @@ class Pool:
 
         # Every worker folder sits in run_dir, so a relative path reaches the same file from each.
         key_dir = self.run_dir / "worker-0"
-        keys = [deck_key(deck.text, key_dir, SPICEINIT, version) for deck in decks]
+        keys = [deck_key(deck.text, key_dir, SPICEINIT, version, deck.may_fail) for deck in decks]
 
         # CACHE HITS
         results: list[Result | None] = [None] * len(decks)

@@ -1,0 +1,5 @@
+$alters
+tran $step $stop 0 $step
+wrdata $waves $vectors
+echo "point id=$id"
+destroy all

@@ -1,0 +1,293 @@
+import importlib
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from retrace_rc import cli
+from retrace_rc.cells import catalogue, kit
+from retrace_rc.spice.cache import Cache
+from retrace_rc.spice.pool import SimulationError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+DESIGN = ROOT / "designs" / "mapcheck" / "mapcheck.v"
+UNBUILT = [cell for cell in catalogue.CATALOGUE if cell not in catalogue.CHARACTERISED]
+
+
+@pytest.fixture
+def root(tmp_path, monkeypatch):
+    # a project root of its own, so build/ and the default paths stay out of the checkout
+    folder = tmp_path / "root"
+    folder.mkdir()
+    (folder / "spec").symlink_to(ROOT / "spec")
+    monkeypatch.setenv("RETRACE_ROOT", str(folder))
+    monkeypatch.chdir(folder)
+    return folder
+
+
+def error_line(capsys, argv):
+    assert cli.main(argv) == 2
+    captured = capsys.readouterr()
+    assert captured.err.count("\n") == 1 and captured.err.startswith("retrace-rc: error: "), captured.err
+    return captured.err.rstrip("\n")
+
+
+# CORNERS AND CELLS
+
+def test_unknown_corner(root, capsys):
+    assert error_line(capsys, ["characterize", "--corner", "xx"]) == \
+        "retrace-rc: error: unknown corner 'xx'; corners are tt, ss, ff"
+
+
+def test_unknown_corner_from_the_installed_command(root):
+    command = Path(sys.executable).parent / "retrace-rc"
+    done = subprocess.run([str(command), "characterize", "--corner", "xx"], cwd=root, capture_output=True,
+                          text=True, timeout=120)
+    assert done.returncode == 2
+    assert done.stderr == "retrace-rc: error: unknown corner 'xx'; corners are tt, ss, ff\n"
+
+
+def test_unknown_cell_to_characterize(root, capsys):
+    assert error_line(capsys, ["characterize", "--cells", "inv_1,nokit_cell"]) == \
+        "retrace-rc: error: nokit_cell is not in the cell catalogue"
+
+
+def test_unknown_cell_to_extract_starts_no_magic_run(root, capsys):
+    out = root / "extracted"
+    assert error_line(capsys, ["extract", "--cells", "nokit_cell", "--out", str(out)]) == \
+        "retrace-rc: error: nokit_cell is not in the cell catalogue"
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("jobs", ["0", "-1", "two"])
+def test_jobs_below_one_or_not_a_number(root, capsys, jobs):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["characterize", "--jobs", jobs])
+    assert stop.value.code == 2
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and err.startswith("retrace-rc: error: retrace-rc characterize: argument --jobs"), err
+
+
+def test_unknown_command_is_one_line(root, capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["nokit"])
+    assert stop.value.code == 2
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and err.startswith("retrace-rc: error: retrace-rc: argument command"), err
+
+
+def test_unwritable_output_is_one_line(root, capsys):
+    blocker = root / "file"
+    blocker.write_text("")
+    line = error_line(capsys, ["merge", "--fragments", str(ROOT / "lib" / "tt"), "--out", str(blocker / "x.lib")])
+    assert str(blocker) in line
+
+
+# PDK_ROOT
+
+def test_pdk_root_not_set(root, capsys, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert error_line(capsys, ["characterize"]) == "retrace-rc: error: environment variable PDK_ROOT is not set"
+    assert error_line(capsys, ["merge", "--fragments", str(ROOT / "lib" / "tt")]) == \
+        "retrace-rc: error: environment variable PDK_ROOT is not set"
+
+
+def test_pdk_root_without_the_kit(root, capsys, monkeypatch, tmp_path):
+    empty = tmp_path / "pdk"
+    empty.mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(empty))
+    assert error_line(capsys, ["characterize"]) == \
+        f"retrace-rc: error: kit 'sky130A' not found under PDK_ROOT ({empty})"
+
+
+# MAPCHECK
+
+def test_garbage_library_to_mapcheck(root, capsys, tmp_path):
+    garbage = tmp_path / "garbage.lib"
+    garbage.write_text("garbage\n")
+    assert error_line(capsys, ["mapcheck", "--lib", str(garbage), "--design", str(DESIGN)]) == \
+        f"retrace-rc: error: Yosys read no cells from {garbage}"
+
+
+def test_library_that_does_not_parse_to_mapcheck(root, capsys):
+    library = CASES / "mapcheck" / "garbled.lib"
+    line = error_line(capsys, ["mapcheck", "--lib", str(library), "--design", str(DESIGN)])
+    assert line == f"retrace-rc: error: Yosys stopped on {library} with {DESIGN}: " \
+        "ERROR: Syntax error in liberty file on line 6."
+
+
+def test_missing_library_to_mapcheck(root, capsys, tmp_path):
+    missing = tmp_path / "missing.lib"
+    assert error_line(capsys, ["mapcheck", "--lib", str(missing), "--design", str(DESIGN)]) == \
+        f"retrace-rc: error: library {missing} does not exist"
+
+
+def test_library_that_leaves_cells_unmapped_is_a_miss(root, capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["mapcheck", "--lib", str(CASES / "mapcheck" / "buffer_only.lib"), "--design", str(DESIGN)])
+    assert stop.value.code == 1
+    captured = capsys.readouterr()
+    assert captured.err == ""
+    assert captured.out.startswith("FAIL: mapcheck: Yosys stopped or warned on ")
+    assert "  cells left unmapped: $_" in captured.out
+
+
+# SIMULATION CACHE AND RUNS
+
+class Stop(Exception):
+    pass
+
+
+def test_garbled_cache_entry_stops_before_any_run(root, capsys, tmp_path, monkeypatch):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    shutil.copy(CASES / "characterize" / "rc_inverter.spice", extracted / "sky130_fd_sc_hd__inv_1.spice")
+    argv = ["characterize", "--cells", "inv_1", "--extracted", str(extracted), "--out", str(tmp_path / "lib"),
+            "--summary", str(tmp_path / "summary.json"), "--jobs", "1"]
+
+    # the first entry the pool asks for
+    asked = []
+
+    def first_lookup(cache, key):
+        asked.append(cache.root / f"{key}.json")
+        raise Stop
+
+    with monkeypatch.context() as patch:
+        patch.setattr(Cache, "get", first_lookup)
+        with pytest.raises(Stop):
+            cli.main(argv)
+    entry = asked[0]
+    entry.parent.mkdir(parents=True)
+    entry.write_text('{"key": "')
+
+    line = error_line(capsys, argv)
+    assert line.startswith(f"retrace-rc: error: cache entry {entry} is not JSON: ")
+    assert not (root / "build" / "runs").exists()
+    assert not (tmp_path / "lib").exists()
+
+
+def test_failed_deck_gives_the_first_line_of_its_error(root, capsys, monkeypatch):
+    def failing(args):
+        raise SimulationError("rc_tree_7", "/tmp/runs/worker-0", "line one of the log\nline two of the log",
+                              "ngspice exited with status 1")
+
+    monkeypatch.setattr(cli, "cmd_wires", failing)
+    assert error_line(capsys, ["wires"]) == \
+        "retrace-rc: error: deck rc_tree_7 in /tmp/runs/worker-0: ngspice exited with status 1"
+
+
+def test_a_bug_still_shows_its_traceback(root, monkeypatch):
+    def broken(args):
+        return 1 / 0
+
+    monkeypatch.setattr(cli, "cmd_wires", broken)
+    with pytest.raises(ZeroDivisionError):
+        cli.main(["wires"])
+
+
+def test_every_listed_error_class_exists():
+    for module, name in cli.USER_ERRORS:
+        assert issubclass(getattr(importlib.import_module(module), name), Exception)
+
+
+# MERGE
+
+def fragments(tmp_path, leave_out=()):
+    folder = tmp_path / "fragments"
+    folder.mkdir()
+    for path in sorted((ROOT / "lib" / "tt").glob("*.lib")):
+        if path.stem not in leave_out:
+            shutil.copy(path, folder)
+    return folder
+
+
+def pending_list(tmp_path, cells):
+    path = tmp_path / "pending"
+    path.write_text("".join(f"retrace:liberty:{kit.full_name(cell)}/tt/present  not characterised yet\n"
+                            for cell in cells))
+    return path
+
+
+def merge_argv(tmp_path, folder, pending):
+    return ["merge", "--corner", "tt", "--fragments", str(folder), "--pending", str(pending),
+            "--out", str(tmp_path / "retrace_tt.lib"), "--work", str(tmp_path / "retrace_tt_work.lib")]
+
+
+def test_merge_fails_on_a_catalogue_cell_with_no_fragment_and_no_row(root, capsys, tmp_path):
+    pending = pending_list(tmp_path, UNBUILT)
+    with pytest.raises(SystemExit) as stop:
+        cli.main(merge_argv(tmp_path, fragments(tmp_path, {"inv_1"}), pending))
+    assert stop.value.code == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert [line for line in lines if line.startswith("FAIL")] == [
+        f"FAIL: {pending}: add the row retrace:liberty:sky130_fd_sc_hd__inv_1/tt/present (the cell has no fragment)"]
+
+
+def test_merge_passes_when_the_cell_without_fragment_has_its_row(root, capsys, tmp_path):
+    pending = pending_list(tmp_path, UNBUILT + ["inv_1"])
+    assert cli.main(merge_argv(tmp_path, fragments(tmp_path, {"inv_1"}), pending)) == 0
+    assert "FAIL" not in capsys.readouterr().out
+
+
+def test_merge_fails_on_a_row_of_a_passing_fragment(root, capsys, tmp_path):
+    pending = pending_list(tmp_path, UNBUILT + ["inv_1"])
+    with pytest.raises(SystemExit) as stop:
+        cli.main(merge_argv(tmp_path, fragments(tmp_path), pending))
+    assert stop.value.code == 1
+    assert "remove the row retrace:liberty:sky130_fd_sc_hd__inv_1/tt/present" in capsys.readouterr().out
+
+
+def test_merge_of_a_missing_fragment_folder(root, capsys):
+    assert error_line(capsys, ["merge", "--fragments", "/nonexistent"]) == \
+        "retrace-rc: error: fragment folder /nonexistent does not exist"
+
+
+def test_merge_of_a_folder_without_fragments(root, capsys, tmp_path):
+    assert error_line(capsys, ["merge", "--fragments", str(tmp_path)]) == \
+        f"retrace-rc: error: no fragments (*.lib) in {tmp_path}"
+
+
+def test_merge_with_a_missing_pending_list(root, capsys, tmp_path):
+    missing = tmp_path / "absent"
+    assert error_line(capsys, merge_argv(tmp_path, fragments(tmp_path), missing)) == \
+        f"retrace-rc: error: no pending list at {missing}"
+
+
+# OWN CHECKS
+
+def test_check_without_its_fragment_folder(root, capsys):
+    line = error_line(capsys, ["check", "--fragments", str(root / "absent")])
+    assert str(root / "absent") in line
+
+
+def test_check_of_a_cell_without_a_fragment_fails_the_gate(root, capsys):
+    folder = root / "fragments"
+    folder.mkdir()
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["check", "--cells", "inv_1", "--fragments", str(folder), "--jobs", "1"])
+    assert stop.value.code == 1
+    out = capsys.readouterr().out
+    assert "FAIL: inv_1: " in out and "own checks: pass" not in out
+
+
+# COMMIT OF A RUN
+
+def test_commit_names_uncommitted_changes(root):
+    def git(*words):
+        subprocess.run(["git", *words], cwd=root, check=True, capture_output=True,
+                       env={"GIT_AUTHOR_NAME": "t", "GIT_AUTHOR_EMAIL": "t@t", "GIT_COMMITTER_NAME": "t",
+                            "GIT_COMMITTER_EMAIL": "t@t", "HOME": str(root), "PATH": "/usr/bin:/bin"})
+
+    tracked = root / "tracked.txt"
+    tracked.write_text("one\n")
+    git("init", "-q")
+    git("add", "tracked.txt")
+    git("commit", "-q", "-m", "first")
+    clean = cli._commit()
+    assert len(clean) >= 7 and " " not in clean
+
+    tracked.write_text("two\n")
+    assert cli._commit() == f"{clean} with uncommitted changes"

@@ -48,11 +48,16 @@ is not met yet stands in `signoff/pending`, one row each with its reason, and CI
 | command | does |
 |---|---|
 | `retrace-rc extract` | C and RC extraction of the nine catalogue cells into `build/extracted/`, with post-checks |
-| `retrace-rc characterize --corner tt` | one deck a cell and stage: the max_capacitance ladder and pin capacitance, then up to three refinement rounds; writes `lib/CORNER/CELL.lib` |
+| `retrace-rc characterize --corner tt` | one deck a cell and stage: the max_capacitance ladder and pin capacitance, the max_capacitance search, then up to three refinement rounds; writes `lib/CORNER/CELL.lib` |
+| `retrace-rc check --corner tt` | our own checks of the fragments that `signoff` compares only roughly: pin capacitance by a constant-current second method, and each output simulated at its `max_capacitance`; exits with 1 when one misses |
 | `retrace-rc merge --corner tt` | the release library `build/lib/CORNER/retrace_CORNER.lib` (passing cells) and the working library `build/work/CORNER/retrace_CORNER_work.lib` (every characterised cell) |
 | `retrace-rc mapcheck` | maps `designs/mapcheck/mapcheck.v` with a library and fails on any cell left unmapped |
 | `retrace-rc report --corner tt` | writes `reports/characterisation_CORNER.md` from the last characterisation and sign-off |
 | `retrace-rc wires` | the wire-metric gates (closed forms, moments, D2M bound, ngspice against the exact response) and the paper-repeat and ramp studies; writes `reports/wires.md` and exits with 1 when a gate misses |
 
 Simulation results are cached under `build/cache/` by a key over the deck, every model file it reaches, the
-`.spiceinit`, the ngspice version and the parser version, so a rerun simulates only decks that changed.
+`.spiceinit`, the measures the deck may fail, the ngspice version and the parser version, so a rerun simulates only
+decks that changed. The own checks are never cached.
+
+An error that a user can cause (an unknown corner or cell, `PDK_ROOT` not set, a missing or garbled input) prints one
+line `retrace-rc: error: ...` and exits with 2. A gate that misses exits with 1.
