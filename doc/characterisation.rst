@@ -4,9 +4,18 @@ Characterisation
 Each cell is characterised from its C extraction (``build/extracted/CELL.spice``) with the kit's combined device
 models at the corner's section, supply and temperature. Thresholds, slew derate, units and ``default_max_transition``
 are read from the header of the corner's shipped Liberty, and nothing else of that file is used. Cells are run side
-by side, stage by stage. A stage of one cell is one deck, cut into decks of at most 400 transients where it is
-larger, so a wide cell runs on several cores while the model load (about 8 s) stays a few percent of each deck.
-a222oi_1, with 54 arc and state pairs, would otherwise have a single start-grid deck of 4,590 transients.
+by side, stage by stage, and the decks of every cell in a stage go to the pool together, the dearest first.
+
+Every deck includes ``build/models/sky130_CORNER.spice``, which ``retrace-rc models --corner CORNER`` writes from
+the corner's section of the kit's ``sky130.lib.spice``, with the section's own ``.param`` and ``.include`` lines and
+their paths made absolute. ngspice loads it in about 0.6 s, where ``.lib`` on the kit file takes 6 to 9 s, and the
+measures agree in every printed digit. The file is rewritten whenever the kit's section changes, and the cache key
+follows it into every model file like any other include.
+
+A stage is cut into decks of about 30 s of estimated ngspice time. A transient is estimated at
+(20 us + 9.5 us per device of the cell) for each interval of its maximum time step, a fit to the 21 decks of the
+four-cell run at tt. The cut depends only on the points, never on the number of workers, so a deck's text and cache
+key are the same on 2 cores, 8 cores or a Dask cluster.
 
 .. list-table:: Stages of one cell
    :header-rows: 1

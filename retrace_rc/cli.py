@@ -75,6 +75,15 @@ def cmd_extract(args):
     print(f"extracted {len(cells)} cells into {out} in {time.monotonic() - started:.1f} s")
 
 
+# MODELS
+def cmd_models(args):
+    from retrace_rc.cells.characterize import corner
+    from retrace_rc.cells.models import ensure_corner_models
+
+    path = ensure_corner_models(corner(args.corner).process)
+    print(f"wrote {path}")
+
+
 # CHARACTERIZE
 def cmd_characterize(args):
     from retrace_rc.cells import catalogue
@@ -89,8 +98,8 @@ def cmd_characterize(args):
     wall = time.monotonic() - started
 
     out.mkdir(parents=True, exist_ok=True)
-    summary = {"corner": args.corner, "commit": commit, "wall_seconds": wall, "jobs": args.jobs or os.cpu_count(),
-               "cells": []}
+    summary = {"corner": args.corner, "command": args.command_line, "commit": commit, "wall_seconds": wall,
+               "jobs": args.jobs or os.cpu_count(), "cells": []}
     for run in runs:
         write_fragment(run.model(), run.header, out / f"{run.cell}.lib", generator="retrace-rc characterize")
         summary["cells"].append({**run.summary(), "verdict": run.model()["verdict"]})
@@ -183,7 +192,7 @@ def cmd_check(args):
     table = format_table(results)
     out = Path(args.out or work / "checks.json")
     out.parent.mkdir(parents=True, exist_ok=True)
-    record = {"command": args.command, "commit": commit, "corner": args.corner, "fragments": str(fragments),
+    record = {"command": args.command_line, "commit": commit, "corner": args.corner, "fragments": str(fragments),
               "wall_seconds": wall, "jobs": args.jobs or os.cpu_count(), "table": table,
               "cells": [dataclasses.asdict(result) for result in results]}
     out.write_text(json.dumps(record, indent=2, default=str) + "\n")
@@ -205,9 +214,9 @@ def cmd_report(args):
     from retrace_rc.cells.report import characterisation_report
 
     build = project.build_dir()
+    summaries = [Path(path) for path in args.summary] or [build / "characterise" / args.corner / "summary.json"]
     text = characterisation_report(
-        args.corner, Path(args.summary or build / "characterise" / args.corner / "summary.json"),
-        build / "signoff" / "retrace", args.signoff_seconds, args.command,
+        args.corner, summaries, build / "signoff" / "retrace", args.signoff_seconds,
         Path(args.checks or build / "checks" / args.corner / "checks.json"))
     out = Path(args.out or f"reports/characterisation_{args.corner}.md")
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -225,7 +234,7 @@ def cmd_wires(args):
     started = time.monotonic()
     results = run_all(_pool(args))
     table_1, table_2 = load_tables(project.root() / "tests" / "fixtures" / "d2m_tables.txt")
-    text = wires_report(results, table_1, table_2, args.command, commit)
+    text = wires_report(results, table_1, table_2, args.command_line, commit)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
@@ -271,6 +280,10 @@ def main(argv=None):
     extract.add_argument("--jobs", type=_jobs)
     extract.set_defaults(run=cmd_extract)
 
+    models = commands.add_parser("models", help="the corner's device-model include file from the kit's sections")
+    models.add_argument("--corner", default="tt")
+    models.set_defaults(run=cmd_models)
+
     characterise = commands.add_parser("characterize", help="characterise cells into Liberty fragments")
     characterise.add_argument("--corner", default="tt")
     characterise.add_argument("--cells", help="comma-separated short names (default: every characterised cell)")
@@ -300,15 +313,14 @@ def main(argv=None):
     check.add_argument("--fragments", help="fragment folder (default lib/CORNER)")
     check.add_argument("--extracted", default="build/extracted")
     check.add_argument("--out", help="results JSON (default build/checks/CORNER/checks.json)")
-    check.add_argument("--command", default="retrace-rc check", help="the command line to name in the report")
     check.add_argument("--jobs", type=_jobs)
     check.set_defaults(run=cmd_check)
 
     report = commands.add_parser("report", help="write the characterisation report of a corner")
     report.add_argument("--corner", default="tt")
-    report.add_argument("--summary", help="summary JSON (default build/characterise/CORNER/summary.json)")
+    report.add_argument("--summary", action="append", default=[],
+                        help="summary JSON of a run, once for each run (default build/characterise/CORNER/summary.json)")
     report.add_argument("--signoff-seconds", type=float, required=True)
-    report.add_argument("--command", default="make libs")
     report.add_argument("--checks", help="own check results (default build/checks/CORNER/checks.json)")
     report.add_argument("--out", help="default reports/characterisation_CORNER.md")
     report.set_defaults(run=cmd_report)
@@ -316,10 +328,10 @@ def main(argv=None):
     wires = commands.add_parser("wires", help="wire metric gates and studies, and reports/wires.md")
     wires.add_argument("--jobs", type=_jobs)
     wires.add_argument("--out", default="reports/wires.md")
-    wires.add_argument("--command", default="retrace-rc wires")
     wires.set_defaults(run=cmd_wires)
 
     args = parser.parse_args(argv)
+    args.command_line = " ".join(["retrace-rc", *(sys.argv[1:] if argv is None else argv)])
     try:
         args.run(args)
     except (*_user_errors(), OSError) as error:

@@ -301,16 +301,39 @@ def test_points_out_of_order_fail():
         ch.CellRun._take_points(run, [_result([1, 0])])
 
 
-@pytest.mark.parametrize("extra", [0, 1])
-def test_a_round_is_cut_into_decks_of_bounded_size(extra):
-    # a222oi_1 has 54 arc and state pairs, so its start grid alone is 4,590 transients
+@pytest.mark.parametrize("extra", [0, 1e-6])
+def test_a_stage_is_cut_at_the_cost_target(monkeypatch, extra):
+    # ten points fill one deck to the target exactly, and a point a little dearer starts a second deck
+    monkeypatch.setattr(ch, "DECK_TARGET_S", 32.0)
+    monkeypatch.setattr(ch, "MODEL_LOAD_S", 2.0)
     run = _run(CASES / "rc_inverter.spice")
-    count = ch.MAX_TRANSIENTS_PER_DECK + extra
-    points = [(("tag", k), lambda number: f"* point {number}") for k in range(count)]
+    each = 3.0
+    points = [(("tag", k), lambda number: f"* point {number}", each) for k in range(10)]
+    points.append((("tag", 10), lambda number: f"* point {number}", 0.0))
+    points[-2] = (points[-2][0], points[-2][1], each + extra)
     decks = run._decks("round1", points)
-    assert len(decks) == 1 + extra
-    assert [len(tags) for tags in run._pending] == [ch.MAX_TRANSIENTS_PER_DECK] + [1] * extra
+    assert [len(tags) for tags in run._pending] == ([11] if not extra else [9, 2])
     assert decks[-1].name == ("inv_1.tt.round1" if not extra else "inv_1.tt.round1.part2")
+    assert decks[0].cost_s == pytest.approx(ch.DECK_TARGET_S if not extra else ch.DECK_TARGET_S - each,
+                                            rel=1e-12, abs=0)
+
+
+def test_cut_does_not_follow_the_worker_count():
+    # the deck texts are made before a pool is chosen, so two runs give the same decks
+    first, second = _run(CASES / "rc_inverter.spice"), _run(CASES / "rc_inverter.spice")
+    for run in (first, second):
+        run.max_capacitance = {"Y": 100e-15}
+        run.ladder = {(0, 0, ch.LADDER_FIRST_F * 2**k): {"d1": 1e-11, "s1": 1e-11, "d2": 1e-11, "s2": 1e-11}
+                      for k in range(ch.LADDER_STEPS)}
+        run._start_grids()
+    assert [deck.text for deck in first.round_decks(1)] == [deck.text for deck in second.round_decks(1)]
+
+
+def test_a_dear_point_alone_still_gets_its_deck():
+    run = _run(CASES / "rc_inverter.spice")
+    points = [(("tag", k), lambda number: f"* point {number}", 2 * ch.DECK_TARGET_S) for k in range(2)]
+    run._decks("round1", points)
+    assert [len(tags) for tags in run._pending] == [1, 1]
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -380,3 +403,17 @@ def test_a_table_within_half_the_bound_passes_in_the_first_round():
     run.read_round([], 1)
     assert run.done[0] and run.verdicts[0] == ("pass", None)
     assert len(run.index_1[0]) == len(run.index_2[0]) == ch.GRID_POINTS
+
+
+def test_point_cost_and_device_count(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt other A\nX9 a b c d nfet\n.ends\n"
+                       ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n"
+                       "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                       "M1 Y A VPWR VPB pmos\nC0 A VGND 1f\nR0 A B 1\n.ends\n")
+    assert ch.device_count(netlist, "sky130_fd_sc_hd__inv_1") == 2
+    assert ch.point_cost(4e-9, 2e-12, 2) == pytest.approx((20e-6 + 2 * 9.5e-6) * 2000, rel=1e-12, abs=0)
+
+    netlist.write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB nfet\n")
+    with pytest.raises(ch.CharacterisationError, match="has no .ends"):
+        ch.device_count(netlist, "sky130_fd_sc_hd__inv_1")

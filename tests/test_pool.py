@@ -177,3 +177,30 @@ def test_two_pools_on_one_run_folder_do_not_share_worker_folders(tmp_path):
         Pool(tmp_path / "cache", tmp_path / "run", jobs=1, executor=executor).run([rc_deck("rc_a")])
     assert Path(seen[0]).name == f"{os.getpid()}-worker-0"
     assert Path(seen[0]).parent == (tmp_path / "run").resolve()
+
+
+class OrderExecutor(ThreadPoolExecutor):
+    def __init__(self):
+        super().__init__(1)
+        self.names = []
+
+    def submit(self, function, *args, **kwargs):
+        self.names.append(args[0])
+        return super().submit(function, *args, **kwargs)
+
+
+@pytest.mark.parametrize("costs", [(1.0, 3.0, 2.0), (3.0, 1.0, 2.0), (2.0, 1.0, 3.0)])
+def test_decks_start_longest_first_and_come_back_in_order(tmp_path, costs):
+    decks = [Deck(name, rc_deck(name, load=f"{k + 1}p").text, cost_s=cost)
+             for k, (name, cost) in enumerate(zip("abc", costs))]
+    executor = OrderExecutor()
+    results = Pool(tmp_path / "cache", tmp_path / "run", jobs=1, executor=executor).run(decks)
+    assert executor.names == [deck.name for deck in sorted(decks, key=lambda deck: -deck.cost_s)]
+    assert [result.deck for result in results] == ["a", "b", "c"]
+
+
+def test_cost_is_not_part_of_the_key(tmp_path):
+    pool = Pool(tmp_path / "cache", tmp_path / "run", executor=ThreadPoolExecutor(1))
+    first = pool.run([Deck("a", rc_deck("a").text, cost_s=1.0)])[0]
+    second = pool.run([Deck("a", rc_deck("a").text, cost_s=9.0)])[0]
+    assert second.cached and second.key == first.key

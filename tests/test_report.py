@@ -64,14 +64,14 @@ def test_missing_reference_fails(tmp_path):
 
 def test_report_fails_without_the_median_figure(tmp_path):
     summary = tmp_path / "summary.json"
-    summary.write_text(json.dumps({"corner": "tt", "commit": "abc1234", "wall_seconds": 1.0, "jobs": 2, "cells": []}))
+    summary.write_text(json.dumps({"corner": "tt", "command": "retrace-rc characterize", "commit": "abc1234", "wall_seconds": 1.0, "jobs": 2, "cells": []}))
     signoff = tmp_path / "signoff"
     (signoff / "models").mkdir(parents=True)
     (signoff / "report.json").write_text(json.dumps({"verdict": "OPEN", "figures": {}}))
     _csv(signoff / "models", ["c,A-Y,combinational,cell_rise,0 0,110,100"])
     checks = _checks(tmp_path)
     with pytest.raises(report.ReportError, match="signoff report has no kit_median_error_tt_extracted_pct"):
-        report.characterisation_report("tt", summary, signoff, 10.0, "make libs", checks)
+        report.characterisation_report("tt", [summary], signoff, 10.0, checks)
 
 
 def _checks(tmp_path, **changes):
@@ -87,7 +87,7 @@ def _checks(tmp_path, **changes):
 
 def _full_inputs(tmp_path):
     summary = tmp_path / "summary.json"
-    summary.write_text(json.dumps({"corner": "tt", "commit": "abc1234", "wall_seconds": 1.0, "jobs": 2, "cells": []}))
+    summary.write_text(json.dumps({"corner": "tt", "command": "retrace-rc characterize", "commit": "abc1234", "wall_seconds": 1.0, "jobs": 2, "cells": []}))
     signoff = tmp_path / "signoff"
     (signoff / "models").mkdir(parents=True)
     (signoff / "report.json").write_text(
@@ -98,7 +98,7 @@ def _full_inputs(tmp_path):
 
 def test_report_names_the_cells_whose_own_checks_missed(tmp_path):
     summary, signoff = _full_inputs(tmp_path)
-    text = report.characterisation_report("tt", summary, signoff, 10.0, "make libs", _checks(tmp_path))
+    text = report.characterisation_report("tt", [summary], signoff, 10.0, _checks(tmp_path))
     assert "Made by `retrace-rc check` at commit abc1234 on the fragments of lib/tt" in text
     assert text.rstrip().endswith("Checks missed on nand2_1.")
 
@@ -111,13 +111,13 @@ def test_report_fails_on_check_results_without_a_field(tmp_path, missing):
     record.pop(missing)
     checks.write_text(json.dumps(record))
     with pytest.raises(report.ReportError, match=f"no {missing}"):
-        report.characterisation_report("tt", summary, signoff, 10.0, "make libs", checks)
+        report.characterisation_report("tt", [summary], signoff, 10.0, checks)
 
 
 def test_report_fails_without_check_results(tmp_path):
     summary, signoff = _full_inputs(tmp_path)
     with pytest.raises(report.ReportError, match="no own check results"):
-        report.characterisation_report("tt", summary, signoff, 10.0, "make libs", tmp_path / "absent.json")
+        report.characterisation_report("tt", [summary], signoff, 10.0, tmp_path / "absent.json")
 
 
 def test_report_fails_on_a_summary_without_its_commit(tmp_path):
@@ -126,4 +126,24 @@ def test_report_fails_on_a_summary_without_its_commit(tmp_path):
     record.pop("commit")
     summary.write_text(json.dumps(record))
     with pytest.raises(report.ReportError, match="no commit"):
-        report.characterisation_report("tt", summary, signoff, 10.0, "make libs", _checks(tmp_path))
+        report.characterisation_report("tt", [summary], signoff, 10.0, _checks(tmp_path))
+
+
+def test_run_figures_and_cell_medians_against_hand_figures(tmp_path):
+    summary, signoff = _full_inputs(tmp_path)
+    row = {"decks": 1, "transients": 2, "rounds": 1, "grids": {"A->Y": [7, 7]}, "max_capacitance_f": {"Y": 1e-13},
+           "verdict": "pass"}
+    summary.write_text(json.dumps({"corner": "tt", "command": "retrace-rc characterize", "commit": "abc1234",
+                                   "wall_seconds": 25.0, "jobs": 2, "cells": [
+                                       dict(row, cell="inv_1", seconds=30.0, wall_seconds=25.0),
+                                       dict(row, cell="nand2_1", seconds=10.0, wall_seconds=12.0)]}))
+    _csv(signoff / "models", ["c,A-Y,combinational,cell_rise,0 0,110,100",      # 10%
+                              "c,A-Y,combinational,cell_rise,0 1,130,100",      # 30%
+                              "c,A-Y,combinational,cell_fall,0 0,80,100",       # 20%
+                              "d,A-Y,combinational,cell_fall,0 0,105,100"])     # 5%
+    text = report.characterisation_report("tt", [summary], signoff, 10.0, _checks(tmp_path))
+    assert "25 s of wall time for 40 s of ngspice time, so the decks kept the cores 80% busy" in text
+    assert "(the ngspice time over the cores is 20 s)" in text
+    assert "| inv_1 | 1 | 2 | 30 | 25 | 1 |" in text
+    assert "| c | 3 | 20.0 | 20.0 | 20.0 |  |  |" in text
+    assert "| d | 1 | 5.0 |  | 5.0 |  |  |" in text

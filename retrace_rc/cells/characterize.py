@@ -9,6 +9,7 @@ from retrace_rc import project
 from retrace_rc.cells import catalogue, grid, kit
 from retrace_rc.cells.arcs import Arc, enumerate_arcs
 from retrace_rc.cells.header import Header, load_header
+from retrace_rc.cells.models import ensure_corner_models
 from retrace_rc.spice.decks import fill
 from retrace_rc.spice.pool import Deck
 
@@ -51,9 +52,14 @@ STEPS_PER_RAMP = 50
 LADDER_STEPS_PER_SETTLE = 4000
 PIN_CAP_SETTLE_S = 2e-9
 
-# A round is cut into decks of at most this many transients, so that a wide cell runs on several cores
-# while the model load (about 8 s) stays a few percent of each deck.
-MAX_TRANSIENTS_PER_DECK = 400
+# DECK COST
+# A stage is cut into decks of about DECK_TARGET_S of estimated ngspice time, whatever the number of workers,
+# so that a deck's text and cache key do not follow --jobs. The time of a transient grows with its count of
+# maximum steps and with the cell's devices, as fitted to the 21 decks of the four-cell run at tt.
+DECK_TARGET_S = 30.0
+MODEL_LOAD_S = 0.6                 # the corner's include file, not the kit's .lib section
+STEP_S = 20e-6
+STEP_S_PER_DEVICE = 9.5e-6
 
 SUPPLY_NODES = {"VPWR": "vpwr", "VGND": "vgnd", "VPB": "vpb", "VNB": "vnb"}
 EDGE_MEASURES = ("d1", "s1", "d2", "s2")
@@ -75,6 +81,21 @@ def subckt_ports(netlist: Path, subckt: str) -> list[str]:
 
 def _number(value: float) -> str:
     return f"{value:.6e}"
+
+
+def point_cost(stop_s: float, step_s: float, devices: int) -> float:
+    return (STEP_S + STEP_S_PER_DEVICE * devices) * stop_s / step_s
+
+
+def device_count(netlist: Path, subckt: str) -> int:
+    lines = netlist.read_text().splitlines()
+    start = next(k for k, line in enumerate(lines) if line.lower().startswith(f".subckt {subckt.lower()} "))
+    devices = 0
+    for line in lines[start + 1:]:
+        if line.lower().startswith(".ends"):
+            return devices
+        devices += line[:1].lower() in ("m", "x")
+    raise CharacterisationError(f"{netlist}: .subckt {subckt} has no .ends")
 
 
 @dataclass
@@ -128,6 +149,7 @@ class CellRun:
     done: dict = field(default_factory=dict)
     verdicts: dict = field(default_factory=dict)
     rounds: int = 0
+    wall_seconds: float = 0.0      # from the start of the run to the end of the cell's last stage
     decks: int = 0
     transients: int = 0
     seconds: float = 0.0
@@ -136,6 +158,7 @@ class CellRun:
     def __post_init__(self):
         self.full = kit.full_name(self.cell)
         self.ports = subckt_ports(self.netlist, self.full)
+        self.devices = device_count(self.netlist, self.full)
         self.inputs = [pin.name for pin in self.lef.pins if pin.use == "signal" and pin.direction == "input"]
         self.outputs = [pin.name for pin in self.lef.pins if pin.use == "signal" and pin.direction == "output"]
         lef_names = {pin.name for pin in self.lef.pins}
@@ -144,7 +167,7 @@ class CellRun:
         for output, function in self.spec.functions.items():
             if output not in self.outputs:
                 raise CharacterisationError(f"{self.cell}: catalogue output {output} is not a LEF output")
-            self.arcs.extend(enumerate_arcs(output, function))
+            self.arcs.extend(self._output_arcs(output, function))
         for arc in self.arcs:
             if arc.related_pin not in self.inputs:
                 raise CharacterisationError(f"{self.cell}: {arc.label} names {arc.related_pin}, not a LEF input")
@@ -152,6 +175,25 @@ class CellRun:
         self.time_unit = self.header.time_unit_s
         self.max_transition_s = self.header.default_max_transition * self.time_unit
         self.slews = grid.geometric(SLEW_FIRST_S, self.max_transition_s, GRID_POINTS)
+
+    # ARC HOOKS
+    # A subclass for another kind of cell changes these, and the stages below stay as they are.
+    TEMPLATE = "arc.sp"
+
+    def _output_arcs(self, output, function):
+        return enumerate_arcs(output, function)
+
+    def _timing_type(self, a):
+        return "combinational"
+
+    def _timing_measures(self, a):
+        return EDGE_MEASURES
+
+    def _transition_measures(self, a):
+        return ("s1", "s2")
+
+    def _template_fields(self):
+        return {}
 
     # THRESHOLDS
     def _level(self, pct):
@@ -174,24 +216,31 @@ class CellRun:
         return "\n".join(f"cload_{pin.lower()} {pin.lower()} 0 {_number(LOAD_FIRST_F)}" for pin in self.outputs)
 
     def _decks(self, stage, points, may_fail=frozenset()):
-        """Cuts (tag, render) points into decks and remembers the tags of each deck."""
+        """Cuts (tag, render, cost) points into decks of about DECK_TARGET_S and remembers the tags of each."""
         self._pending = []
-        chunks = [points[k:k + MAX_TRANSIENTS_PER_DECK] for k in range(0, len(points), MAX_TRANSIENTS_PER_DECK)]
+        chunks, chunk, cost = [], [], MODEL_LOAD_S
+        for point in points:
+            if chunk and cost + point[2] > DECK_TARGET_S:
+                chunks.append((chunk, cost))
+                chunk, cost = [], MODEL_LOAD_S
+            chunk.append(point)
+            cost += point[2]
+        if chunk:
+            chunks.append((chunk, cost))
         decks = []
-        for number, chunk in enumerate(chunks, 1):
+        for number, (chunk, cost) in enumerate(chunks, 1):
             name = stage if len(chunks) == 1 else f"{stage}.part{number}"
-            self._pending.append([tag for tag, _ in chunk])
-            decks.append(self._deck(name, [render(k) for k, (_, render) in enumerate(chunk)], may_fail))
+            self._pending.append([tag for tag, _, _ in chunk])
+            decks.append(self._deck(name, [render(k) for k, (_, render, _) in enumerate(chunk)], may_fail, cost))
         return decks
 
-    def _deck(self, stage, points, may_fail=frozenset()):
-        models = kit.models_path()
+    def _deck(self, stage, points, may_fail=frozenset(), cost_s=0.0):
         text = fill(
-            "arc.sp", cell=self.full, stage=stage, corner=self.corner.name, models=models,
-            process=self.corner.process, netlist=self.netlist.resolve(), temp=self.corner.temp,
+            self.TEMPLATE, cell=self.full, stage=stage, corner=self.corner.name,
+            models=ensure_corner_models(self.corner.process), netlist=self.netlist.resolve(), temp=self.corner.temp,
             vdd=self.vdd, sources=self._sources(), ports=self._dut_ports(), subckt=self.full,
-            loads=self._loads(), points="\n".join(points))
-        return Deck(f"{self.cell}.{self.corner.name}.{stage}", text, frozenset(may_fail))
+            loads=self._loads(), points="\n".join(points), **self._template_fields())
+        return Deck(f"{self.cell}.{self.corner.name}.{stage}", text, frozenset(may_fail), cost_s)
 
     def _alters(self, related, state, stimulus, load, pin):
         lines = []
@@ -237,28 +286,44 @@ class CellRun:
         def render(number):
             return fill("arc_point.sp", alters=alters, step=_number(stimulus.step_s), stop=_number(stimulus.stop_s),
                         measures=measures, id=number, echo=echo)
-        return tag, render
+        return tag, render, point_cost(stimulus.stop_s, stimulus.step_s, self.devices)
+
+    def _arc_point(self, tag, a, s, stimulus, load):
+        arc = self.arcs[a]
+        echo = " ".join(f"{name}=$&{name}" for name in EDGE_MEASURES)
+        return self._point(tag, arc.related_pin, arc.states[s], stimulus, load, arc.pin,
+                           self._edge_measures(arc, stimulus), echo)
 
     def _stimulus(self, slew_s, settle_s, coarse=False):
         return Stimulus(self._full_swing(slew_s, "rise"), self._full_swing(slew_s, "fall"), settle_s, coarse)
 
     # LIMITS DECK
     def limits_decks(self) -> list[Deck]:
+        return self._decks("limits", self._ladder_points() + self._pin_points(), may_fail=EDGE_MEASURES)
+
+    def _ladder_points(self):
         points = []
         slowest = self.max_transition_s
-        echo = " ".join(f"{name}=$&{name}" for name in EDGE_MEASURES)
         for a, arc in enumerate(self.arcs):
-            for s, state in enumerate(arc.states):
+            if not self._transition_measures(a):
+                continue
+            for s in range(len(arc.states)):
                 for k in range(LADDER_STEPS):
                     load = LADDER_FIRST_F * 2**k
                     stimulus = self._stimulus(slowest, LADDER_SETTLE_S + LADDER_SETTLE_S_PER_F * load, coarse=True)
-                    points.append(self._point(("ladder", a, s, load), arc.related_pin, state, stimulus, load,
-                                              arc.pin, self._edge_measures(arc, stimulus), echo))
+                    points.append(self._arc_point(("ladder", a, s, load), a, s, stimulus, load))
+        return points
 
-        # pin capacitance, from the charge the input source gives over each edge
+    def _pin_points(self):
+        """Pin capacitance, from the charge the input source gives over each edge, once an arc's pins and side state."""
+        points = []
+        seen = set()
         pin_slew = self.slews[GRID_POINTS // 2]
         for a, arc in enumerate(self.arcs):
             for s, state in enumerate(arc.states):
+                if (arc.pin, arc.related_pin, state) in seen:
+                    continue
+                seen.add((arc.pin, arc.related_pin, state))
                 stimulus = self._stimulus(pin_slew, PIN_CAP_SETTLE_S)
                 source = f"vin_{arc.related_pin.lower()}"
                 measures = "\n".join([
@@ -267,7 +332,7 @@ class CellRun:
                 ])
                 points.append(self._point(("pin", a, s), arc.related_pin, state, stimulus, LOAD_FIRST_F,
                                           arc.pin, measures, "q1=$&q1 q2=$&q2"))
-        return self._decks("limits", points, may_fail=EDGE_MEASURES)
+        return points
 
     def read_limits(self, results):
         pins = []
@@ -306,10 +371,10 @@ class CellRun:
             arc = self.arcs[a]
             if arc.pin != output:
                 continue
-            missing = [name for name in EDGE_MEASURES if values.get(name) is None]
+            missing = [name for name in self._timing_measures(a) if values.get(name) is None]
             if missing:
                 return None, None, f"{arc.label} state {s} gave no {', '.join(missing)}"
-            for name in ("s1", "s2"):
+            for name in self._transition_measures(a):
                 transition = self._transition(values[name])
                 if transition > worst:
                     worst, where = transition, f"{arc.label} state {s} {name}"
@@ -356,18 +421,16 @@ class CellRun:
     def limit_decks(self, number) -> list[Deck]:
         """One point a side state at the candidate load of each open output, at the slowest input slew."""
         points = []
-        echo = " ".join(f"{name}=$&{name}" for name in EDGE_MEASURES)
         for output in self.outputs:
             if output in self.max_capacitance:
                 continue
             load = self.limit_search[output]["candidate"]
             stimulus = self._stimulus(self.max_transition_s, self._settle(load, output), coarse=True)
             for a, arc in enumerate(self.arcs):
-                if arc.pin != output:
+                if arc.pin != output or not self._transition_measures(a):
                     continue
-                for s, state in enumerate(arc.states):
-                    points.append(self._point(("limit", output, a, s), arc.related_pin, state, stimulus, load,
-                                              arc.pin, self._edge_measures(arc, stimulus), echo))
+                for s in range(len(arc.states)):
+                    points.append(self._arc_point(("limit", output, a, s), a, s, stimulus, load))
         return self._decks(f"limit{number}", points)
 
     def read_limit(self, results):
@@ -410,10 +473,11 @@ class CellRun:
             for (a, _, key_load), values in self.ladder.items():
                 if key_load != load_k or self.arcs[a].pin != output:
                     continue
-                if any(values.get(name) is None for name in EDGE_MEASURES):
+                measures = self._timing_measures(a)
+                if any(values.get(name) is None for name in measures):
                     worst = None
                     break
-                worst = max(worst, *(values[name] for name in EDGE_MEASURES))
+                worst = max(worst, *(values[name] for name in measures))
             if worst is None:
                 break
             rows.append((load_k, worst))
@@ -441,21 +505,19 @@ class CellRun:
 
     def round_decks(self, number) -> list[Deck]:
         points = []
-        echo = " ".join(f"{name}=$&{name}" for name in EDGE_MEASURES)
         for a, arc in enumerate(self.arcs):
             if self.done[a]:
                 continue
             for slew, load in self._wanted(a):
                 stimulus = self._stimulus(slew, self._settle(load, arc.pin))
-                for s, state in enumerate(arc.states):
-                    points.append(self._point(("grid", a, s, slew, load), arc.related_pin, state, stimulus, load,
-                                              arc.pin, self._edge_measures(arc, stimulus), echo))
+                for s in range(len(arc.states)):
+                    points.append(self._arc_point(("grid", a, s, slew, load), a, s, stimulus, load))
         return self._decks(f"round{number}", points)
 
     def read_round(self, results, number):
         for tag, values in self._take_points(results):
             _, a, s, slew, load = tag
-            missing = [name for name in EDGE_MEASURES if values.get(name) is None]
+            missing = [name for name in self._timing_measures(a) if values.get(name) is None]
             if missing:
                 raise CharacterisationError(f"{self.cell}: {self.arcs[a].label} has no {missing} at {slew:.3e} s, {load:.3e} F")
             self.points[(a, s, slew, load)] = values
@@ -531,9 +593,9 @@ class CellRun:
             tables = self._tables(a, self.index_1[a], self.index_2[a])
             arcs.append({
                 "pin": arc.pin, "related_pin": arc.related_pin, "timing_sense": arc.timing_sense,
-                "timing_type": "combinational", "when": arc.when, "sdf_cond": arc.sdf_cond,
+                "timing_type": self._timing_type(a), "when": arc.when, "sdf_cond": arc.sdf_cond,
                 "index_1_s": list(self.index_1[a]), "index_2_f": list(self.index_2[a]),
-                **{name: tables[name].tolist() for name in grid.TABLES},
+                **{name: table.tolist() for name, table in tables.items()},
             })
         pg_types = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
         pg_pins = [{"name": pin.name, "pg_type": pg_types[pin.name]} for pin in self.lef.pins if pin.use != "signal"]
@@ -567,6 +629,7 @@ class CellRun:
     def summary(self) -> dict:
         return {
             "cell": self.cell, "decks": self.decks, "transients": self.transients, "seconds": self.seconds,
+            "wall_seconds": self.wall_seconds,
             "rounds": self.rounds,
             "grids": {self.arcs[a].label: [len(self.index_1[a]), len(self.index_2[a])] for a in range(len(self.arcs))},
             "max_capacitance_f": self.max_capacitance,
@@ -576,7 +639,13 @@ class CellRun:
 
 def prepare(cell: str, corner_name: str, extracted: Path) -> CellRun:
     spec = catalogue.spec(cell)
-    if spec.kind != "combinational":
+    if spec.kind == "three_state":
+        # the three-state run builds on CellRun, so it is imported here
+        from retrace_rc.cells.three_state import ThreeStateRun
+        run_class = ThreeStateRun
+    elif spec.kind == "combinational":
+        run_class = CellRun
+    else:
         raise CharacterisationError(f"{cell}: {spec.kind} cells are not characterised yet")
     this_corner = corner(corner_name)
     header = load_header(kit.shipped_lib(this_corner.shipped_lib))
@@ -586,7 +655,7 @@ def prepare(cell: str, corner_name: str, extracted: Path) -> CellRun:
     netlist = extracted / f"{kit.full_name(cell)}.spice"
     if not netlist.is_file():
         raise CharacterisationError(f"no extracted netlist {netlist}; run retrace-rc extract first")
-    return CellRun(cell, this_corner, header, netlist, kit.read_lef_cell(cell), spec, bounds=project.bounds())
+    return run_class(cell, this_corner, header, netlist, kit.read_lef_cell(cell), spec, bounds=project.bounds())
 
 
 def _run_stage(pool, decks_by_cell):
@@ -622,5 +691,7 @@ def characterize(cells, corner_name, pool, extracted: Path, progress=print) -> l
             break
         for run, results in zip(active, _run_stage(pool, [run.round_decks(number) for run in active])):
             run.read_round(results, number)
+            if not run.needs_round():
+                run.wall_seconds = time.monotonic() - started
         progress(f"round {number} done after {time.monotonic() - started:.0f} s")
     return runs

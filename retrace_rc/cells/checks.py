@@ -27,6 +27,7 @@ from retrace_rc.cells.characterize import (
 from retrace_rc.cells.header import Header, HeaderError, load_header
 from retrace_rc.cells.kit import KitError
 from retrace_rc.cells.liberty import LibertyError, read_fragment_corner
+from retrace_rc.cells.models import ensure_corner_models
 from retrace_rc.spice.decks import fill
 from retrace_rc.spice.pool import Deck, SimulationError, simulate
 
@@ -372,8 +373,9 @@ class Plan:
 
 def _deck(setup: CellSetup, name: str, check: str, sources: list, loads: dict, points: list) -> Deck:
     text = fill(
-        "check.sp", cell=setup.full, check=check, corner=setup.corner.name, models=kit.models_path(),
-        process=setup.corner.process, netlist=setup.netlist.resolve(), temp=setup.corner.temp, vdd=setup.vdd,
+        "check.sp", cell=setup.full, check=check, corner=setup.corner.name,
+        models=ensure_corner_models(setup.corner.process), netlist=setup.netlist.resolve(), temp=setup.corner.temp,
+        vdd=setup.vdd,
         sources="\n".join(sources), ports=" ".join(SUPPLY_NODES.get(port, port.lower()) for port in setup.ports),
         subckt=setup.full,
         loads="\n".join(f"cload_{pin.lower()} {pin.lower()} 0 {_number(load)}" for pin, load in loads.items()),

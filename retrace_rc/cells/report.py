@@ -42,18 +42,47 @@ def reference_breakdown(csv_path: Path) -> dict:
     if not errors:
         raise ReportError(f"{csv_path}: no rows")
     pooled = [value for values in errors.values() for value in values]
+    by_cell = {}
+    for (cell, _), values in errors.items():
+        by_cell.setdefault(cell, []).extend(values)
     return {
         "tables": {key: 100 * statistics.median(values) for key, values in errors.items()},
+        "cells": {cell: (len(values), 100 * statistics.median(values)) for cell, values in by_cell.items()},
         "pooled_pct": 100 * statistics.median(pooled),
         "entries": len(pooled),
     }
 
 
-def characterisation_report(corner: str, summary_path: Path, signoff_dir: Path, signoff_seconds: float,
-                            command: str, checks_path: Path) -> str:
+def _run_block(summary_path: Path) -> list[str]:
     summary = _load_json(summary_path, "characterisation summary")
-    if "commit" not in summary:
-        raise ReportError(f"{summary_path}: no commit")
+    for key in ("command", "commit", "jobs", "wall_seconds", "cells"):
+        if key not in summary:
+            raise ReportError(f"{summary_path}: no {key}")
+    cpu = sum(row["seconds"] for row in summary["cells"])
+    ideal = cpu / summary["jobs"]
+    lines = [
+        f"Made by `{summary['command']}` at commit {summary['commit']}, with {summary['jobs']} workers. The run took "
+        f"{summary['wall_seconds']:.0f} s of wall time for {cpu:.0f} s of ngspice time, so the decks kept the cores "
+        f"{100 * ideal / summary['wall_seconds']:.0f}% busy (the ngspice time over the cores is {ideal:.0f} s). "
+        "The ngspice time of a cell is the sum of its decks, each on one core, and its wall time runs from the start "
+        "of the run to the end of its last stage.",
+        "",
+        "| cell | decks | transients | ngspice s | wall s | rounds | final grids (slews x loads) "
+        "| max_capacitance (fF) | verdict |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in summary["cells"]:
+        grids = ", ".join(f"{arc} {size[0]}x{size[1]}" for arc, size in row["grids"].items())
+        caps = ", ".join(f"{pin} {value * 1e15:.1f}" for pin, value in row["max_capacitance_f"].items())
+        lines.append(f"| {row['cell']} | {row['decks']} | {row['transients']} | {row['seconds']:.0f} | "
+                     f"{row['wall_seconds']:.0f} | {row['rounds']} | {grids} | {caps} | {row['verdict']} |")
+    return lines + [""]
+
+
+def characterisation_report(corner: str, summary_paths: list[Path], signoff_dir: Path, signoff_seconds: float,
+                            checks_path: Path) -> str:
+    if not summary_paths:
+        raise ReportError("no characterisation summary given")
     checks = _load_json(checks_path, "own check results")
     for key in ("command", "commit", "fragments", "table", "wall_seconds", "jobs", "cells"):
         if key not in checks:
@@ -66,24 +95,11 @@ def characterisation_report(corner: str, summary_path: Path, signoff_dir: Path, 
         raise ReportError(f"signoff report has no {figure}")
     breakdown = reference_breakdown(signoff_dir / "models" / f"reference.{corner}.csv")
 
-    lines = [
-        f"# Characterisation at {corner}",
-        "",
-        f"Made by `{command}` at commit {summary['commit']}. Cells were characterised side by side, stage by stage, with",
-        f"{summary['jobs']} workers, and the whole run took {summary['wall_seconds']:.0f} s of wall time. The ngspice "
-        "time of a cell is the sum of its decks, each on one core.",
-        "",
-        "| cell | decks | transients | ngspice s | rounds | final grids (slews x loads) | max_capacitance (fF) | verdict |",
-        "|---|---|---|---|---|---|---|---|",
-    ]
-    for row in summary["cells"]:
-        grids = ", ".join(f"{arc} {size[0]}x{size[1]}" for arc, size in row["grids"].items())
-        caps = ", ".join(f"{pin} {value * 1e15:.1f}" for pin, value in row["max_capacitance_f"].items())
-        lines.append(f"| {row['cell']} | {row['decks']} | {row['transients']} | {row['seconds']:.0f} | "
-                     f"{row['rounds']} | {grids} | {caps} | {row['verdict']} |")
+    lines = [f"# Characterisation at {corner}", ""]
+    for path in summary_paths:
+        lines += _run_block(Path(path))
 
     lines += [
-        "",
         "## Sign-off",
         "",
         f"`signoff run signoff/retrace.toml` ended with SIGNOFF {signoff['verdict']} after {signoff_seconds:.0f} s.",
@@ -92,11 +108,18 @@ def characterisation_report(corner: str, summary_path: Path, signoff_dir: Path, 
         "",
         "The entries are the points that signoff compares, so their count follows the final grids.",
         "",
-        "| cell | table | median error against the kit (%) |",
-        "|---|---|---|",
+        "| cell | entries | median (%) | cell_rise | cell_fall | rise_transition | fall_transition |",
+        "|---|---|---|---|---|---|---|",
     ]
-    for (cell, table), value in sorted(breakdown["tables"].items()):
-        lines.append(f"| {cell} | {table} | {value:.1f} |")
+    for cell, (count, median) in sorted(breakdown["cells"].items()):
+        tables = [breakdown["tables"].get((cell, table)) for table in
+                  ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
+        columns = " | ".join("" if value is None else f"{value:.1f}" for value in tables)
+        lines.append(f"| {cell} | {count} | {median:.1f} | {columns} |")
+    others = sorted({table for _, table in breakdown["tables"]} -
+                    {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+    if others:
+        lines += ["", "Other tables: " + ", ".join(others) + "."]
 
     lines += [
         "",

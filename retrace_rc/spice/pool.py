@@ -20,6 +20,7 @@ class Deck:
     name: str
     text: str
     may_fail: frozenset[str] = frozenset()
+    cost_s: float = 0.0            # estimated ngspice time; orders the queue and is not part of the key
 
 
 @dataclass
@@ -144,7 +145,8 @@ class Pool:
         return results
 
     def _run_misses(self, decks, waiting, results, version, executor) -> None:
-        queue = list(waiting)
+        # longest first, so the last decks to finish are short ones
+        queue = sorted(waiting, key=lambda key: -decks[waiting[key][0]].cost_s)
         # Two pools at once (a characterisation beside a wire study) must never share a folder.
         folders = [str(self.run_dir / f"{os.getpid()}-worker-{number}") for number in range(self.jobs)]
         running = {}

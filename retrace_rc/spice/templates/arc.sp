@@ -1,5 +1,5 @@
 * $cell $stage, $corner
-.lib "$models" $process
+.include "$models"
 .include "$netlist"
 .temp $temp
 

@@ -1,5 +1,5 @@
 * $cell $check, $corner
-.lib "$models" $process
+.include "$models"
 .include "$netlist"
 .temp $temp
 
