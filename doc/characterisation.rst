@@ -123,6 +123,65 @@ centre, on the axis whose second difference explains more of the error. At most 
 still misses the whole arc bound at a centre after the third round is written with its worst centre in the verdict,
 and its cell stays out of the release library.
 
+Three-state arcs
+----------------
+
+ebufn_4 drives Z from A while TE_B is low, which its fragment states as ``three_state : "TE_B"`` on Z. A to Z is
+run as a combinational arc with TE_B held low. TE_B has a ``three_state_enable`` arc (negative unate) and a
+``three_state_disable`` arc (positive unate) to Z, each over the TE_B slew and the Z load with the same grid and
+refinement as any other arc. Their side states are the two levels of A, and each of their points has one TE_B edge
+with the settling time of a two-edge point at the same load.
+
+The three-state deck places three elements around Z, and every point sets all three with ``alter``:
+
+- a switch (1 Ohm closed, 1 TOhm open) that can hold Z at a rail,
+- a 0 V source in series with the cell's Z pin, so that its current is the driver's current out of the pin and the
+  load stays outside it,
+- a resistor from Z to a rail source, 10 kOhm for the disable points and 1 TOhm on every other point.
+
+.. list-table:: Three-state figures
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - enable delay and transition
+     - Z is held at the rail opposite its final level through the switch, which opens 50 ps before TE_B starts to
+       fall, and only the load is on Z. The delay runs from the TE_B threshold to the Z threshold, and the
+       transition is measured as for any output. cell_rise and rise_transition come from A=1, cell_fall and
+       fall_transition from A=0.
+   * - enable start
+     - Z at the start of the TE_B ramp must lie within ``[three_state] start_rail_pct`` of the swing from the rail
+       it was held at, on every enable point, or the cell stops.
+   * - disable delay
+     - The resistor goes to the rail opposite Z, in parallel with the grid load. The delay runs from the TE_B
+       threshold (TE_B rising) to the moment the current through the 0 V source falls to 10% of its value before
+       the edge. cell_rise is the disable from Z low (A=0, resistor to VDD) and cell_fall from Z high (A=1,
+       resistor to ground), as Liberty defines the 0 to Z and 1 to Z edges. No transition table is written, because
+       Z goes to high impedance.
+   * - Z capacitance with the driver off
+     - TE_B is high, and Z is driven through the closed switch by the ramp of the input pin capacitance points. The
+       charge through the 0 V source over each edge gives rise and fall apart, each the largest over the levels of
+       A, written as rise_capacitance and fall_capacitance on Z.
+
+We use 10 kOhm because it draws 0.14 mA (Z high) and 0.17 mA (Z low) from the enabled driver at tt, so Z sits
+0.38 V and 0.13 V from its rail, while the 10% point stays six orders of magnitude above the 18 pA that the off
+driver passes.
+
+``max_capacitance`` of Z comes from the ladder and search over A to Z and the enable arc. The disable arc has no
+transition and takes no part. The own checks cover ebufn_4 as well: the second method swings Z with TE_B high at each
+level of A, and Z is run again at its written ``max_capacitance`` through A to Z with TE_B low.
+
+Note that the Z current does not fall straight to zero when TE_B rises. The output transistor that A keeps on still
+joins Z to the node between it and the header transistor that TE_B has turned off, and that node's charge flows out
+through the pin while the resistor pulls Z away. At the smaller loads this tail stays above 10% of the enabled
+current and sets the delay, and at the larger ones the delay is the driver's own turn-off. At the fastest TE_B slew
+the change falls between 63 fF and 78 fF for Z high (279 ps to 33 ps) and between 78 fF and 93 fF for Z low (243 ps
+to 94 ps). Interpolation cannot follow such a step, so the disable arc of the tt run misses after three rounds.
+
+A unit test on a behavioural buffer with the ports of ebufn_4, whose pull-up and pull-down switch at different TE_B
+levels and whose Z carries a 1 MOhm leak while the pull-down is off, checks the enable delay and transition, the
+disable delay and the Z capacitance of one grid point against their closed forms for both edges.
+
 Libraries
 ---------
 

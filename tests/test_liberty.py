@@ -106,7 +106,13 @@ def test_fragment_comment_block(tmp_path, header):
 
 
 def test_when_arc_writes_when_and_sdf_cond(tmp_path, header):
-    _, cell = written(tmp_path, header, model("ebufn_4"))
+    # the enable arc split by the level of A, as a non-unate arc is split by its side states
+    entry = model("ebufn_4")
+    enable = next(arc for arc in entry["arcs"] if arc["timing_type"] == "three_state_enable")
+    entry["arcs"].remove(enable)
+    for when, sdf_cond in (("A", "A == 1'b1"), ("!A", "A == 1'b0")):
+        entry["arcs"].append({**copy.deepcopy(enable), "when": when, "sdf_cond": sdf_cond})
+    _, cell = written(tmp_path, header, entry)
     pin_z = cell.get_group("pin", "Z")
     assert pin_z["three_state"].value == "TE_B"
     assert pin_z["capacitance"] == pytest.approx((0.0052012345 + 0.0052112345) / 2, rel=1e-7, abs=0)
@@ -224,6 +230,73 @@ def test_three_state_output_without_a_capacitance_fails(header):
     pin_z.pop("rise_capacitance_f")
     pin_z.pop("fall_capacitance_f")
     with pytest.raises(LibertyError, match="pin Z: a three_state pin needs its capacitance with the driver off"):
+        cell_group(entry, header)
+
+
+# THREE-STATE ARCS
+
+def _arc(entry, timing_type):
+    return next(arc for arc in entry["arcs"] if arc["timing_type"] == timing_type)
+
+
+def test_disable_arc_with_only_its_delays_is_written(tmp_path, header):
+    entry = model("ebufn_4")
+    assert "rise_transition" not in _arc(entry, "three_state_disable")
+    _, cell = written(tmp_path, header, entry)
+    timings = {group["timing_type"]: group for group in cell.get_group("pin", "Z").get_groups("timing")}
+    assert [table.group_name for table in timings["three_state_disable"].groups] == ["cell_rise", "cell_fall"]
+    assert timings["three_state_disable"]["timing_sense"] == "positive_unate"
+    assert [table.group_name for table in timings["three_state_enable"].groups] == list(TABLES)
+    assert timings["three_state_enable"]["timing_sense"] == "negative_unate"
+
+
+@pytest.mark.parametrize("name", ["cell_rise", "cell_fall"])
+def test_disable_arc_without_a_delay_table_fails(header, name):
+    entry = model("ebufn_4")
+    _arc(entry, "three_state_disable").pop(name)
+    with pytest.raises(LibertyError, match=f"arc 2: {name} missing"):
+        cell_group(entry, header)
+
+
+@pytest.mark.parametrize("name", ["rise_transition", "fall_transition"])
+def test_enable_arc_without_a_transition_fails(header, name):
+    entry = model("ebufn_4")
+    _arc(entry, "three_state_enable").pop(name)
+    with pytest.raises(LibertyError, match=f"arc 1: {name} missing"):
+        cell_group(entry, header)
+
+
+def test_disable_arc_with_a_transition_fails(header):
+    entry = model("ebufn_4")
+    enable = _arc(entry, "three_state_enable")
+    _arc(entry, "three_state_disable")["rise_transition"] = enable["rise_transition"]
+    with pytest.raises(LibertyError, match="arc 2: unknown field rise_transition"):
+        cell_group(entry, header)
+
+
+def test_combinational_arc_with_only_delays_fails(header):
+    entry = model("ebufn_4")
+    arc = _arc(entry, "combinational")
+    arc.pop("rise_transition")
+    arc.pop("fall_transition")
+    with pytest.raises(LibertyError, match="arc 0: fall_transition, rise_transition missing"):
+        cell_group(entry, header)
+
+
+@pytest.mark.parametrize("timing_type", ["three_state_enable", "three_state_disable"])
+def test_three_state_arc_on_a_plain_output_fails(header, timing_type):
+    entry = model("ebufn_4")
+    pin_z = next(pin for pin in entry["pins"] if pin["name"] == "Z")
+    for key in ("three_state", "rise_capacitance_f", "fall_capacitance_f"):
+        pin_z.pop(key)
+    entry["arcs"] = [_arc(entry, "combinational"), _arc(entry, timing_type)]
+    with pytest.raises(LibertyError, match=f"TE_B to Z: a {timing_type} arc needs a three_state pin"):
+        cell_group(entry, header)
+
+
+def test_unknown_timing_type_fails_before_its_tables_are_read(header):
+    entry = broken(lambda entry: entry["arcs"][0].update(timing_type="three_state"))
+    with pytest.raises(LibertyError, match="arc 0: unknown timing_type 'three_state'"):
         cell_group(entry, header)
 
 

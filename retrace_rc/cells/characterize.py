@@ -258,35 +258,36 @@ class CellRun:
         return "\n".join(lines)
 
     def _edge_measures(self, arc, stimulus):
-        header = self.header
-        related, out = arc.related_pin.lower(), arc.pin.lower()
+        related, out = arc.related_pin, arc.pin
         positive = arc.timing_sense == "positive_unate"
         first_out = "rise" if positive else "fall"
         second_out = "fall" if positive else "rise"
+        return "\n".join([
+            self._delay_measure("d1", related, "rise", out, first_out), self._slew_measure("s1", out, first_out),
+            self._delay_measure("d2", related, "fall", out, second_out), self._slew_measure("s2", out, second_out)])
 
-        def delay(name, in_edge, out_edge):
-            trig = self._level(getattr(header, f"input_threshold_pct_{in_edge}"))
-            targ = self._level(getattr(header, f"output_threshold_pct_{out_edge}"))
-            return (f"meas tran {name} trig v({related}) val={_number(trig)} {in_edge}=1 "
-                    f"targ v({out}) val={_number(targ)} {out_edge}=1")
+    def _delay_measure(self, name, related, in_edge, out, out_edge):
+        trig = self._level(getattr(self.header, f"input_threshold_pct_{in_edge}"))
+        targ = self._level(getattr(self.header, f"output_threshold_pct_{out_edge}"))
+        return (f"meas tran {name} trig v({related.lower()}) val={_number(trig)} {in_edge}=1 "
+                f"targ v({out.lower()}) val={_number(targ)} {out_edge}=1")
 
-        def slew(name, out_edge):
-            lower = self._level(getattr(header, f"slew_lower_threshold_pct_{out_edge}"))
-            upper = self._level(getattr(header, f"slew_upper_threshold_pct_{out_edge}"))
-            start, end = (lower, upper) if out_edge == "rise" else (upper, lower)
-            return (f"meas tran {name} trig v({out}) val={_number(start)} {out_edge}=1 "
-                    f"targ v({out}) val={_number(end)} {out_edge}=1")
-
-        return "\n".join([delay("d1", "rise", first_out), slew("s1", first_out),
-                          delay("d2", "fall", second_out), slew("s2", second_out)])
+    def _slew_measure(self, name, out, out_edge):
+        lower = self._level(getattr(self.header, f"slew_lower_threshold_pct_{out_edge}"))
+        upper = self._level(getattr(self.header, f"slew_upper_threshold_pct_{out_edge}"))
+        start, end = (lower, upper) if out_edge == "rise" else (upper, lower)
+        return (f"meas tran {name} trig v({out.lower()}) val={_number(start)} {out_edge}=1 "
+                f"targ v({out.lower()}) val={_number(end)} {out_edge}=1")
 
     def _point(self, tag, related, state, stimulus, load, pin, measures, echo):
         alters = self._alters(related, state, stimulus, load, pin)
+        return self._deck_point(tag, alters, stimulus.step_s, stimulus.stop_s, measures, echo)
 
+    def _deck_point(self, tag, alters, step_s, stop_s, measures, echo):
         def render(number):
-            return fill("arc_point.sp", alters=alters, step=_number(stimulus.step_s), stop=_number(stimulus.stop_s),
+            return fill("arc_point.sp", alters=alters, step=_number(step_s), stop=_number(stop_s),
                         measures=measures, id=number, echo=echo)
-        return tag, render, point_cost(stimulus.stop_s, stimulus.step_s, self.devices)
+        return tag, render, point_cost(stop_s, step_s, self.devices)
 
     def _arc_point(self, tag, a, s, stimulus, load):
         arc = self.arcs[a]

@@ -28,6 +28,7 @@ from retrace_rc.cells.header import Header, HeaderError, load_header
 from retrace_rc.cells.kit import KitError
 from retrace_rc.cells.liberty import LibertyError, read_fragment_corner
 from retrace_rc.cells.models import ensure_corner_models
+from retrace_rc.cells.three_state import enable_pin, three_state_arcs
 from retrace_rc.spice.decks import fill
 from retrace_rc.spice.pool import Deck, SimulationError, simulate
 
@@ -274,6 +275,7 @@ class CellSetup:
     outputs: list
     arcs: list
     checks: tuple
+    driver_off: dict = field(default_factory=dict)     # three-state output to its side states with the driver off
 
     @property
     def full(self):
@@ -293,7 +295,7 @@ def prepare(cell: str, corner_name: str, fragment_path, netlist, name=None, chec
     if unknown or not checks:
         raise ValueError(f"checks must be some of {CHECKS}, not {checks!r}")
     spec = catalogue.spec(cell)
-    if spec.kind != "combinational":
+    if spec.kind not in ("combinational", "three_state"):
         raise CheckError(f"{cell}: {spec.kind} cells are not checked yet")
     this_corner = corner(corner_name)
     header = load_header(kit.shipped_lib(this_corner.shipped_lib))
@@ -314,15 +316,21 @@ def prepare(cell: str, corner_name: str, fragment_path, netlist, name=None, chec
     inputs = [pin.name for pin in lef.pins if pin.use == "signal" and pin.direction == "input"]
     outputs = [pin.name for pin in lef.pins if pin.use == "signal" and pin.direction == "output"]
     arcs = []
+    driver_off = {}
     for output, function in spec.functions.items():
         if output not in outputs:
             raise CheckError(f"{cell}: catalogue output {output} is not a LEF output")
-        arcs.extend(enumerate_arcs(output, function))
+        if spec.kind == "three_state":
+            arcs.extend(three_state_arcs(output, function, spec.three_state[output]))
+            pin, off_level = enable_pin(spec.three_state[output])
+            driver_off[output] = [{**levels, pin: off_level} for levels in side_states(arcs, pin, inputs)]
+        else:
+            arcs.extend(enumerate_arcs(output, function))
     for arc in arcs:
         if arc.related_pin not in inputs:
             raise CheckError(f"{cell}: {arc.label} names {arc.related_pin}, not a LEF input")
     return CellSetup(cell, name or cell, this_corner, header, netlist, fragment, ports, inputs, outputs, arcs,
-                     tuple(checks))
+                     tuple(checks), driver_off)
 
 
 def side_states(arcs: list[Arc], pin: str, inputs: list[str]) -> list[dict]:
@@ -431,7 +439,8 @@ def pin_plan(setup: CellSetup, pin: str, states: list[dict], waves_dir: Path) ->
             alters += [f"alter @vin_{other.lower()}[pulse] = {_pulse(_level_pulse(setup.vdd if levels[other] else 0.0))}"
                        for other in others]
             waves = _waves_path(waves_dir, name, len(points))
-            points.append(_point(alters, MIN_STEP_S, stop, waves, [pin, *setup.outputs], len(points)))
+            vectors = [pin, *(output for output in setup.outputs if output != pin)]
+            points.append(_point(alters, MIN_STEP_S, stop, waves, vectors, len(points)))
             transients.append({"waves": waves, "edge": edge, "state": state_text(levels), "origin": origin,
                                "stop": stop})
     deck = _deck(setup, name, f"pin {pin} capacitance by constant current", sources, loads, points)
@@ -443,7 +452,10 @@ def output_plan(setup: CellSetup, output: str, waves_dir: Path) -> Plan:
     written max_transition of its pin, rising and then falling."""
     load = setup.fragment.positive(output, "max_capacitance", setup.header.cap_unit_f)
     settle = SETTLE_TRANSITIONS * setup.max_transition_s
-    arcs = [arc for arc in setup.arcs if arc.pin == output]
+
+    # the enable and disable arcs of a three-state output are not re-simulated here
+    arcs = [arc for arc in setup.arcs
+            if arc.pin == output and getattr(arc, "timing_type", "combinational") == "combinational"]
     if not arcs:
         raise CheckError(f"{setup.cell}: no arc drives {output}")
 
@@ -485,6 +497,8 @@ def plans(setup: CellSetup, waves_dir: Path) -> list[Plan]:
     if "pins" in setup.checks:
         for pin in setup.inputs:
             found.append(pin_plan(setup, pin, side_states(setup.arcs, pin, setup.inputs), waves_dir))
+        for output, states in setup.driver_off.items():
+            found.append(pin_plan(setup, output, states, waves_dir))
     if "outputs" in setup.checks:
         for output in setup.outputs:
             found.append(output_plan(setup, output, waves_dir))

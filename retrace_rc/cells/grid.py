@@ -60,7 +60,7 @@ def centre_errors(index_1, index_2, tables, centres):
     tables maps table name to a 2-D array on the grid, centres maps table name to a
     (len-1) by (len-1) array simulated at the centres."""
     errors = {}
-    for name in TABLES:
+    for name in tables:
         grid = np.asarray(tables[name], dtype=float)
         simulated = np.asarray(centres[name], dtype=float)
         interpolated = (grid[:-1, :-1] + grid[1:, :-1] + grid[:-1, 1:] + grid[1:, 1:]) / 4
