@@ -93,7 +93,9 @@ Own checks
 ----------
 
 signoff compares capacitance only roughly, so ``retrace-rc check`` simulates two figures of every fragment again by
-another route. CI runs it on the cells it rebuilds, and it exits with 1 when one misses.
+another route. CI runs it on the cells it rebuilds. A check that cannot run fails. A measured miss must stand on
+``signoff/pending`` as ``retrace_rc:checks:CELL/PIN`` with its figures, a row whose check passes must go, and the
+command exits with 1 otherwise.
 
 - **Pin capacitance by a second method.** Every input is held at one rail by a switch that opens as a constant
   current of 10 uA starts into the pin (or out of it for the fall), with the outputs loaded as in characterisation
@@ -109,7 +111,14 @@ another route. CI runs it on the cells it rebuilds, and it exits with 1 when one
   ``default_max_transition``.
 
 Charge over a full swing is the difference of two settled states, so the charge method gives nearly equal rise and
-fall values on a real cell, and the second method cannot tell a swap of the two. A unit test on a behavioural
+fall values on a real cell, and the second method cannot tell a swap of the two.
+
+At tt the second method misses on the falling edge of three pins whose output rises slowly: a222oi_1 B2 (-10.22%)
+and C2 (-12.23%), and ebufn_4 A (-10.03%). The charge method counts the input charge until the cell has settled,
+while the constant current stops when the pin reaches the rail. Counted over the input ramp alone
+(``scripts/pin_window_probe.py``), the same falling edges give 2.030, 2.012 and 2.265 fF, against 2.363, 2.448 and
+2.646 fF written and 2.133, 2.105 and 2.373 fF in the kit's tables. So the charge that follows the input edge through
+the slow output is the likely cause. The three misses stand on ``signoff/pending`` until the definition is settled. A unit test on a behavioural
 inverter with a 1 MOhm leak from its input to ground, whose rising edge carries more charge than its falling edge by
 a known amount, checks that rise and fall reach the right attributes.
 

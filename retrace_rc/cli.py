@@ -198,15 +198,34 @@ def cmd_check(args):
     out.write_text(json.dumps(record, indent=2, default=str) + "\n")
     print(table)
     print(f"wall time {wall:.1f} s, {sum(result.decks for result in results)} decks")
+
+    # A check that could not run always fails; a measured miss may stand on the pending list by name.
+    failed = [f"{result.cell}: {error}" for result in results for error in result.errors]
+    misses = {}
     for result in results:
-        for error in result.errors:
-            print(f"FAIL: {result.cell}: {error}")
-        for entry in result.pins + result.outputs:
+        for entry in result.pins:
             if not entry.passed:
-                print(f"FAIL: {result.cell}/{entry.pin}")
-    if any_missed(results):
+                misses[f"{result.cell}/{entry.pin}"] = (
+                    f"second method {entry.rise_error_pct:+.2f}% rise, {entry.fall_error_pct:+.2f}% fall, "
+                    f"bound {entry.bound_pct:g}%")
+        for entry in result.outputs:
+            if not entry.passed:
+                low, high = entry.band_s
+                misses[f"{result.cell}/{entry.pin}"] = (
+                    f"{entry.worst_transition_s * 1e9:.4f} ns at max_capacitance, band {low * 1e9:.4f} to "
+                    f"{high * 1e9:.4f} ns")
+    pending_path = Path(args.pending or project.root() / "signoff" / "pending")
+    opened, problems = pending.check_row_problems(pending.read(pending_path), misses,
+                                                  {result.cell for result in results})
+    for line in opened:
+        print(f"open: {line}")
+    for line in failed:
+        print(f"FAIL: {line}")
+    for line in problems:
+        print(f"FAIL: {pending_path}: {line}")
+    if failed or problems or any_missed(results) and not misses:
         raise SystemExit(1)
-    print("own checks: pass")
+    print(f"own checks: {'open, ' + str(len(opened)) + ' on the pending list' if opened else 'pass'}")
 
 
 # REPORT
@@ -313,6 +332,7 @@ def main(argv=None):
     check.add_argument("--fragments", help="fragment folder (default lib/CORNER)")
     check.add_argument("--extracted", default="build/extracted")
     check.add_argument("--out", help="results JSON (default build/checks/CORNER/checks.json)")
+    check.add_argument("--pending", help="pending list that may name a miss (default signoff/pending)")
     check.add_argument("--jobs", type=_jobs)
     check.set_defaults(run=cmd_check)
 

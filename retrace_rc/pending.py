@@ -73,3 +73,22 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def check_row_problems(rows, misses: dict, checked_cells) -> tuple[list[str], list[str]]:
+    """Own-check misses against the list: each miss, named CELL/PIN, needs its row retrace_rc:checks:CELL/PIN,
+    and a row of a cell checked in this run needs its miss. Gives the open misses and the problems."""
+    keys = {key for key, _ in rows}
+    prefix = "retrace_rc:checks:"
+    opened, problems = [], []
+    for name, detail in sorted(misses.items()):
+        key = prefix + name
+        if key in keys:
+            opened.append(f"{key}: {detail}")
+        else:
+            problems.append(f"add the row {key} ({detail})")
+    for key in sorted(keys):
+        if key.startswith(prefix) and key[len(prefix):].split("/")[0] in checked_cells \
+                and key[len(prefix):] not in misses:
+            problems.append(f"remove the row {key} (the check passes)")
+    return opened, problems

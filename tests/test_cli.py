@@ -8,6 +8,7 @@ import pytest
 
 from retrace_rc import cli
 from retrace_rc.cells import catalogue, kit
+from retrace_rc.cells.liberty import read_fragment_verdict
 from retrace_rc.spice.cache import Cache
 from retrace_rc.spice.pool import SimulationError
 
@@ -15,6 +16,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 DESIGN = ROOT / "designs" / "mapcheck" / "mapcheck.v"
 UNBUILT = [cell for cell in catalogue.CATALOGUE if cell not in catalogue.CHARACTERISED]
+# cells that need a row with the committed fragments: not built, or built with a miss
+LISTED = UNBUILT + [path.stem for path in sorted((ROOT / "lib" / "tt").glob("*.lib"))
+                    if read_fragment_verdict(path) != "pass"]
 
 
 @pytest.fixture
@@ -217,7 +221,7 @@ def merge_argv(tmp_path, folder, pending):
 
 
 def test_merge_fails_on_a_catalogue_cell_with_no_fragment_and_no_row(root, capsys, tmp_path):
-    pending = pending_list(tmp_path, UNBUILT)
+    pending = pending_list(tmp_path, LISTED)
     with pytest.raises(SystemExit) as stop:
         cli.main(merge_argv(tmp_path, fragments(tmp_path, {"inv_1"}), pending))
     assert stop.value.code == 1
@@ -227,13 +231,13 @@ def test_merge_fails_on_a_catalogue_cell_with_no_fragment_and_no_row(root, capsy
 
 
 def test_merge_passes_when_the_cell_without_fragment_has_its_row(root, capsys, tmp_path):
-    pending = pending_list(tmp_path, UNBUILT + ["inv_1"])
+    pending = pending_list(tmp_path, LISTED + ["inv_1"])
     assert cli.main(merge_argv(tmp_path, fragments(tmp_path, {"inv_1"}), pending)) == 0
     assert "FAIL" not in capsys.readouterr().out
 
 
 def test_merge_fails_on_a_row_of_a_passing_fragment(root, capsys, tmp_path):
-    pending = pending_list(tmp_path, UNBUILT + ["inv_1"])
+    pending = pending_list(tmp_path, LISTED + ["inv_1"])
     with pytest.raises(SystemExit) as stop:
         cli.main(merge_argv(tmp_path, fragments(tmp_path), pending))
     assert stop.value.code == 1
@@ -264,13 +268,24 @@ def test_check_without_its_fragment_folder(root, capsys):
 
 
 def test_check_of_a_cell_without_a_fragment_fails_the_gate(root, capsys):
+    # a check that cannot run fails even when the list names the cell
     folder = root / "fragments"
     folder.mkdir()
+    listed = root / "pending"
+    listed.write_text("retrace_rc:checks:inv_1/A  listed\n")
     with pytest.raises(SystemExit) as stop:
-        cli.main(["check", "--cells", "inv_1", "--fragments", str(folder), "--jobs", "1"])
+        cli.main(["check", "--cells", "inv_1", "--fragments", str(folder), "--pending", str(listed), "--jobs", "1"])
     assert stop.value.code == 1
     out = capsys.readouterr().out
-    assert "FAIL: inv_1: " in out and "own checks: pass" not in out
+    assert "FAIL: inv_1: " in out and "own checks:" not in out
+
+
+def test_check_without_its_pending_list(root, capsys):
+    folder = root / "fragments"
+    folder.mkdir()
+    line = error_line(capsys, ["check", "--cells", "inv_1", "--fragments", str(folder), "--pending",
+                               str(root / "absent")])
+    assert line == f"retrace-rc: error: no pending list at {root / 'absent'}"
 
 
 # COMMIT OF A RUN
@@ -291,3 +306,39 @@ def test_commit_names_uncommitted_changes(root):
 
     tracked.write_text("two\n")
     assert cli._commit() == f"{clean} with uncommitted changes"
+
+
+def _fake_results(passed):
+    from retrace_rc.cells import checks
+
+    pin = checks.PinResult("A", 2e-15, 2e-15, 2e-15, 1.79e-15, 0.0, -10.5, "", "", 10.0, passed)
+    output = checks.OutputResult("Z", 1e-13, 1.45e-9, (1.425e-9, 1.5e-9), "A->Z", True)
+    return lambda *args, **kwargs: [checks.CellResult("ebufn_4", "tt", "lib/tt/ebufn_4.lib", [pin], [output])]
+
+
+@pytest.mark.parametrize("listed, passed, code, last", [
+    (True, False, 0, "own checks: open, 1 on the pending list"),
+    (False, False, 1, None),
+    (True, True, 1, None),
+    (False, True, 0, "own checks: pass"),
+])
+def test_check_misses_against_the_pending_list(root, capsys, monkeypatch, listed, passed, code, last):
+    from retrace_rc.cells import checks
+
+    monkeypatch.setattr(checks, "check_cells", _fake_results(passed))
+    folder = root / "fragments"
+    folder.mkdir()
+    rows = root / "pending"
+    rows.write_text("retrace_rc:checks:ebufn_4/A  second method -10.5% fall\n" if listed else "# none\n")
+    argv = ["check", "--cells", "ebufn_4", "--fragments", str(folder), "--pending", str(rows), "--jobs", "1"]
+    if code:
+        with pytest.raises(SystemExit) as stop:
+            cli.main(argv)
+        assert stop.value.code == code
+    else:
+        assert cli.main(argv) == 0
+    out = capsys.readouterr().out.splitlines()
+    if last:
+        assert out[-1] == last
+    else:
+        assert any(line.startswith("FAIL: ") for line in out)

@@ -99,3 +99,20 @@ def test_a_missed_fragment_still_needs_its_row_beside_a_cell_without_fragment():
     assert pending.cell_row_problems(UNBUILT, verdicts, "tt") == [
         f"add the row {ROW} (the cell is left out: miss: 6.7%)",
         "add the row retrace:liberty:sky130_fd_sc_hd__inv_1/tt/present (the cell has no fragment)"]
+
+
+# OWN CHECK ROWS
+
+def test_a_listed_check_miss_is_open_and_an_unlisted_one_is_a_problem():
+    rows = [("retrace_rc:checks:ebufn_4/A", "second method -10.03% fall")]
+    misses = {"ebufn_4/A": "-10.03% fall", "fa_1/SUM": "1.51 ns"}
+    opened, problems = pending.check_row_problems(rows, misses, {"ebufn_4", "fa_1"})
+    assert opened == ["retrace_rc:checks:ebufn_4/A: -10.03% fall"]
+    assert problems == ["add the row retrace_rc:checks:fa_1/SUM (1.51 ns)"]
+
+
+def test_a_check_row_without_its_miss_is_a_problem_only_for_a_checked_cell():
+    rows = [("retrace_rc:checks:ebufn_4/A", "old"), ("retrace_rc:checks:fa_1/A", "old")]
+    opened, problems = pending.check_row_problems(rows, {}, {"ebufn_4"})
+    assert opened == []
+    assert problems == ["remove the row retrace_rc:checks:ebufn_4/A (the check passes)"]
