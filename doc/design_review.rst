@@ -221,11 +221,13 @@ reviewer who had no part in it. It reported six faults, each with a case worked 
      - a222oi_1 has 54 arc and state pairs, so its start grid is one deck of 4,590 transients. At 0.40 s a transient
        that is about 31 minutes on one core, and more cores do not help.
      - high
-     - A stage of one cell is cut into decks of at most 400 transients. The ladder's needless points past the
-       limit and a side-state screen are left for the a222oi_1 work, which also restates the budget from
-       measurements.
-     - ``tests/test_characterize.py`` (a round just over the bound is cut into two decks), pending
-       ``retrace:liberty:sky130_fd_sc_hd__a222oi_1/tt/present``
+     - A stage is cut into decks of about 30 s of estimated ngspice time, a cost that follows the transients'
+       step counts and the cell's devices and not the number of workers, and every cell's decks of a stage are
+       queued together, dearest first. a222oi_1 then ran 147 decks, 8,478 transients and 4,358 s of ngspice time,
+       and the six-cell run kept 6 workers 97% busy (the characterisation report at tt).
+     - ``tests/test_characterize.py`` (a stage cut just at and just past the target, the same decks whatever the
+       pool), ``tests/test_pool.py`` (dearest deck first, in any order given), and the run figures in
+       ``reports/characterisation_tt.md``
    * - C3
      - a222oi_1 A1 to Y falling, at 1.2 ns and 5 fF: the state with the slowest delay gives 307.4 ps and 252.2 ps,
        another state gives 274.7 ps and 288.4 ps. Taking each table's maximum writes 307.4 ps with 288.4 ps, a pair
@@ -336,8 +338,8 @@ its limit) and the notes of the wire studies. It gave five findings.
      - Each stage is cut into decks of a fixed target cost (transients weighted by their simulated time, plus the
        model load) that does not depend on the worker count. The decks of all cells are queued together, longest
        first.
-     - pending ``retrace:liberty:sky130_fd_sc_hd__a222oi_1/tt/present``, the combinational-cells work (a222oi_1,
-       fa_1, ebufn_4)
+     - ``tests/test_characterize.py`` (a stage cut just at and just past the target, the same decks whatever the
+       pool) and ``tests/test_pool.py`` (dearest deck first)
    * - F3
      - The second method of pin capacitance covered one input of each cell, so the Z pin of ebufn_4, a three-state
        output whose capacitance is measured with the driver off, was never checked. Rise and fall were compared
@@ -345,8 +347,8 @@ its limit) and the notes of the wire studies. It gave five findings.
      - medium
      - Rise and fall are compared apart, each held to ``[pin_capacitance] second_method_pct``. Three-state output
        pins are included and measured with the driver off.
-     - ``tests/test_checks.py`` (rise and fall compared apart), and for Z pending
-       ``retrace:liberty:sky130_fd_sc_hd__ebufn_4/tt/present``
+     - ``tests/test_checks.py`` (rise and fall compared apart, and the Z pin of ebufn_4 swung with TE_B high at
+       each level of A), and the own-checks stage of CI, whose sample holds ebufn_4
    * - F4
      - A study that raised on a negative ramp D2M would stop on valid lines. On ten sections of R = C = 1 with a
        ramp of 550, ten times the far-end Elmore delay, the ramp D2M is -31.7 at node 1 and negative at nodes 1
