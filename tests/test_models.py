@@ -302,3 +302,22 @@ def test_check_deck_measures_alike_both_ways(tmp_path):
     included, library = values
     assert (included.measured_rise_f, included.measured_fall_f) == (library.measured_rise_f, library.measured_fall_f)
     assert 1e-15 < included.measured_rise_f < 5e-15
+
+
+def test_three_state_deck_measures_alike_both_ways(tmp_path):
+    from retrace_rc.cells import characterize
+
+    ensure_corner_models("tt")
+    run = characterize.prepare("ebufn_4", "tt", CASES)
+    points = []
+    for a, arc in enumerate(run.arcs):
+        if arc.timing_type != "combinational":
+            stimulus = run._stimulus(0.1e-9, 2e-9)
+            points += [run._arc_point(("probe", a, s), a, s, stimulus, 20e-15) for s in range(len(arc.states))]
+    deck = run._decks("probe", points)[0]
+
+    outcomes = [simulate(f"three{k}", text, frozenset(), str(tmp_path / f"run{k}"), 300)
+                for k, text in enumerate(both_ways(deck.text, "tt"))]
+    included, library = (outcome["points"] for outcome in outcomes)
+    assert included == library
+    assert len(included) == 4 and all(0 < point["d1"] < 2e-9 for point in included)
