@@ -94,8 +94,9 @@ Own checks
 
 signoff compares capacitance only roughly, so ``retrace-rc check`` simulates two figures of every fragment again by
 another route. CI runs it on the cells it rebuilds. A check that cannot run fails. A measured miss must stand on
-``signoff/pending`` as ``retrace_rc:checks:CELL/PIN`` with its figures, a row whose check passes must go, and the
-command exits with 1 otherwise.
+``signoff/pending`` with its figures, as ``retrace_rc:pin_capacitance:CELL/PIN/EDGE`` or
+``retrace_rc:max_capacitance:CELL/PIN``, so that a row excuses one edge of one check and nothing else. A row whose
+check passes must go, and the command exits with 1 otherwise.
 
 - **Pin capacitance by a second method.** Every input is held at one rail by a switch that opens as a constant
   current of 10 uA starts into the pin (or out of it for the fall), with the outputs loaded as in characterisation
@@ -176,7 +177,13 @@ We use 10 kOhm because it draws 0.14 mA (Z high) and 0.17 mA (Z low) from the en
 0.38 V and 0.13 V from its rail, while the 10% point stays six orders of magnitude above the 18 pA that the off
 driver passes.
 
-``max_capacitance`` of Z comes from the ladder and search over A to Z and the enable arc. The disable arc has no
+OpenSTA adds the capacitance written on Z to every net that Z drives, while the extracted netlist already holds
+it behind the pin. So the load axis of every Z table and ``max_capacitance`` are the net's whole capacitance, and
+each point is simulated with the axis value less Z's own capacitance (the mean of its rise and fall values with the
+driver off) outside the pin. The axis starts at 0.5 fF above that capacitance.
+
+``max_capacitance`` of Z comes from the ladder and search over A to Z and the enable arc, plus Z's own
+capacitance. The disable arc has no
 transition and takes no part. The own checks cover ebufn_4 as well: the second method swings Z with TE_B high at each
 level of A, and Z is run again at its written ``max_capacitance`` through A to Z with TE_B low.
 

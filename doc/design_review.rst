@@ -64,13 +64,13 @@ not built yet, the row names its entry in ``signoff/pending``, which CI prints o
      - With one deck for each arc, state and slew plus the centres, a222oi_1 alone took 702 decks and 32 min on
        2 cores, while the CI sample has 5 min.
      - high
-     - Each stage of a cell (limits, and each refinement round) is one deck, cut into decks of at most 400
-       transients where it is larger, so the models and netlist are loaded once a deck. The ``.control`` block has
+     - Each stage of a cell (limits, the max_capacitance search, and each refinement round) is cut into decks of
+       about 30 s of estimated ngspice time, so the models and netlist are loaded once a deck. The ``.control`` block has
        no loop but one group a point. In each group ``alter`` lines set every input source and output load, one
        ``tran`` runs, the point's ``meas`` lines and an ``echo`` of their values follow, and ``destroy all`` drops
        the vectors (the architecture, section Simulation jobs and cache).
-     - ``tests/test_characterize.py``, and the decks, transients and wall time per cell in
-       ``reports/characterisation_tt.md``
+     - ``tests/test_characterize.py`` (a stage cut just at and just past the target), and the decks, transients
+       and wall time per cell in ``reports/characterisation_tt.md``
    * - R7
      - Counted again, the plan came to 56 CPU-min instead of 40. The 12 constraint searches of sdfxtp_1 alone need
        1,080 runs at 1.8 s each.
@@ -368,3 +368,80 @@ its limit) and the notes of the wire studies. It gave five findings.
        read from the written waveform by our own reader and must lie in a band on one side of the limit, from
        ``max_transition`` less ``[max_capacitance] transition_pct`` up to ``max_transition``.
      - ``tests/test_checks.py``
+
+
+Review of the three-state arcs and the own checks
+-------------------------------------------------
+
+The method notes as built after the combinational cells and ebufn_4 (the max_capacitance search, the cut of decks,
+the own checks with their pending rows, the three-state arcs and the CI sample) were given, with the requirements of
+the repair issue and of the combinational-cells issue, to a reviewer who had no part in them. It worked cases on the
+committed fragments, OpenSTA and a few ngspice runs, and reported eight faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or pending row
+   * - G1
+     - ebufn_4's Z tables were simulated with the load outside the pin, and the fragment also writes Z's capacitance
+       with the driver off (9.754 fF), which OpenSTA adds to the net. With ebufn_4 driving one inv_1, OpenSTA took
+       12.18 fF and gave 169.4 ps where the table at the real 2.42 fF gives 127.6 ps, 33% slow.
+     - high
+     - The load axis of a three-state output and its ``max_capacitance`` are the net's whole capacitance, and each
+       point is simulated with the axis value less Z's own capacitance. The own max_capacitance check subtracts it
+       too.
+     - ``tests/test_three_state.py`` (a grid point of each arc is loaded with the axis less the own capacitance,
+       and the axis starts above it), ``tests/test_checks.py`` (the limit deck of Z is loaded the same way)
+   * - G2
+     - At small loads the disable delay follows the 10 kOhm resistor, not the driver: at 10 ps and 0.5 fF it is
+       207.2 and 170.7 ps at 10 kOhm and 383.9 and 353.8 ps at 20 kOhm, because the charge behind the output
+       transistor that stays on drains through the resistor. This is why the disable arc misses.
+     - high
+     - Open. Ending the disable on the driver alone changes the definition that the issue gives, so it waits for
+       that decision. The behavioural buffer needs a capacitor behind its enable switch to show the case.
+     - pending ``retrace:liberty:sky130_fd_sc_hd__ebufn_4/tt/present``
+   * - G3
+     - An own-check row was keyed by cell and pin, so the row of ebufn_4 A (a fall miss of -10.03%) would have
+       excused a rise capacitance written at twice its value, and one row of Z would have excused both checks.
+     - medium
+     - Rows name the check and, for pin capacitance, the edge: ``retrace_rc:pin_capacitance:CELL/PIN/EDGE`` and
+       ``retrace_rc:max_capacitance:CELL/PIN``.
+     - ``tests/test_pending.py`` (a row of one edge does not cover the other, in both orders; the two checks of one
+       pin are listed apart, in both orders)
+   * - G4
+     - The disable arc has no transition tables, and OpenSTA warns ``missing rise_transition`` and
+       ``missing fall_transition`` on the working library. signoff's liberty check would fail once ebufn_4 enters
+       the release library.
+     - medium
+     - Open, with G2: a disable transition with a stated definition.
+     - pending ``retrace:liberty:sky130_fd_sc_hd__ebufn_4/tt/present``
+   * - G5
+     - The CI sample of inv_1, nand2_1, clkbuf_8 and ebufn_4 measured 908 s of ngspice time, past the plan's
+       budget of 14 min of CPU for the sample.
+     - medium
+     - The sample is inv_1 and ebufn_4, 722 s.
+     - ``signoff/retrace.toml`` (the sample and its cost), the stage times of the clean-clone CI run
+   * - G6
+     - The own max_capacitance check of Z runs A to Z only, while the enable rise set the limit (1.4613 ns against
+       1.4461 ns at 263.39 fF), so a wrong enable transition would pass.
+     - medium
+     - Open: enable points in the check need the hold switch of the three-state deck.
+     - pending ``retrace:liberty:sky130_fd_sc_hd__ebufn_4/tt/present``
+   * - G7
+     - Swapping Z's written rise and fall capacitance (9.754 and 9.015 fF) passes the second method, at +7.65% and
+       -9.76%.
+     - low
+     - Open: where the second method separates rise and fall by more than its own disagreement, the written order
+       must match it.
+     - pending ``retrace:liberty:sky130_fd_sc_hd__ebufn_4/tt/present``
+   * - G8
+     - Row R6 still described decks of at most 400 transients.
+     - low
+     - R6 now describes the cut at a fixed estimated cost.
+     - this document
+

@@ -204,14 +204,14 @@ def cmd_check(args):
     misses = {}
     for result in results:
         for entry in result.pins:
-            if not entry.passed:
-                misses[f"{result.cell}/{entry.pin}"] = (
-                    f"second method {entry.rise_error_pct:+.2f}% rise, {entry.fall_error_pct:+.2f}% fall, "
-                    f"bound {entry.bound_pct:g}%")
+            for edge, error in (("rise", entry.rise_error_pct), ("fall", entry.fall_error_pct)):
+                if abs(error) > entry.bound_pct:
+                    misses[f"retrace_rc:pin_capacitance:{result.cell}/{entry.pin}/{edge}"] = (
+                        f"second method {error:+.2f}%, bound {entry.bound_pct:g}%")
         for entry in result.outputs:
             if not entry.passed:
                 low, high = entry.band_s
-                misses[f"{result.cell}/{entry.pin}"] = (
+                misses[f"retrace_rc:max_capacitance:{result.cell}/{entry.pin}"] = (
                     f"{entry.worst_transition_s * 1e9:.4f} ns at max_capacitance, band {low * 1e9:.4f} to "
                     f"{high * 1e9:.4f} ns")
     pending_path = Path(args.pending or project.root() / "signoff" / "pending")

@@ -75,20 +75,22 @@ if __name__ == "__main__":
     sys.exit(main())
 
 
+OWN_CHECKS = ("pin_capacitance", "max_capacitance")
+
+
 def check_row_problems(rows, misses: dict, checked_cells) -> tuple[list[str], list[str]]:
-    """Own-check misses against the list: each miss, named CELL/PIN, needs its row retrace_rc:checks:CELL/PIN,
-    and a row of a cell checked in this run needs its miss. Gives the open misses and the problems."""
+    """Own-check misses against the list. misses maps a key retrace_rc:CHECK:CELL/PIN[/EDGE] to its figures; each
+    needs its row, and a row of a cell checked in this run needs its miss. Gives the open misses and the problems."""
     keys = {key for key, _ in rows}
-    prefix = "retrace_rc:checks:"
     opened, problems = [], []
-    for name, detail in sorted(misses.items()):
-        key = prefix + name
+    for key, detail in sorted(misses.items()):
         if key in keys:
             opened.append(f"{key}: {detail}")
         else:
             problems.append(f"add the row {key} ({detail})")
     for key in sorted(keys):
-        if key.startswith(prefix) and key[len(prefix):].split("/")[0] in checked_cells \
-                and key[len(prefix):] not in misses:
+        parts = key.split(":")
+        if len(parts) == 3 and parts[0] == "retrace_rc" and parts[1] in OWN_CHECKS \
+                and parts[2].split("/")[0] in checked_cells and key not in misses:
             problems.append(f"remove the row {key} (the check passes)")
     return opened, problems

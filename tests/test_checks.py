@@ -490,6 +490,12 @@ def test_three_state_output_limit_is_checked_through_a_to_z_with_the_driver_on(t
     assert "alter @vin_te_b[pulse] = [ 0.000000e+00 0.000000e+00" in plan.deck.text
 
 
+def test_three_state_output_limit_is_simulated_less_its_own_capacitance(tmp_path):
+    # the written limit is the net's whole capacitance, Z's own 3 fF (the mean of 4 and 2 fF) included
+    plan = checks.output_plan(_ebufn(tmp_path, rise_pf=0.004, fall_pf=0.002, load_pf=0.1), "Z", tmp_path)
+    assert "cload_z z 0 9.700000e-14" in plan.deck.text
+
+
 def test_fragment_of_a_three_state_cell_without_the_output_capacitance_fails(tmp_path):
     text = EBUFN_FRAGMENT.replace("    rise_capacitance : RISE;\n", "")
     path = tmp_path / "ebufn_4.lib"
@@ -506,7 +512,9 @@ def behavioural_ebufn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("checks_ebufn")
     rise, fall = _constant_current_swing()
     middle = MAX_TRANSITION * (1 - TRANSITION_PCT / 200) / (R_EBUFN_UP * math.log(4)) - C_Z
-    setup = _ebufn(folder, rise_pf=rise / 1e-12, fall_pf=fall / 1e-12, load_pf=middle / 1e-12)
+
+    # the written limit is the net's whole capacitance, so it holds Z's own capacitance on top
+    setup = _ebufn(folder, rise_pf=rise / 1e-12, fall_pf=fall / 1e-12, load_pf=(middle + (rise + fall) / 2) / 1e-12)
     [result] = checks.run_checks([setup], folder / "work", jobs=3)
     return rise, fall, middle, result
 

@@ -272,7 +272,7 @@ def test_check_of_a_cell_without_a_fragment_fails_the_gate(root, capsys):
     folder = root / "fragments"
     folder.mkdir()
     listed = root / "pending"
-    listed.write_text("retrace_rc:checks:inv_1/A  listed\n")
+    listed.write_text("retrace_rc:pin_capacitance:inv_1/A/fall  listed\n")
     with pytest.raises(SystemExit) as stop:
         cli.main(["check", "--cells", "inv_1", "--fragments", str(folder), "--pending", str(listed), "--jobs", "1"])
     assert stop.value.code == 1
@@ -311,7 +311,8 @@ def test_commit_names_uncommitted_changes(root):
 def _fake_results(passed):
     from retrace_rc.cells import checks
 
-    pin = checks.PinResult("A", 2e-15, 2e-15, 2e-15, 1.79e-15, 0.0, -10.5, "", "", 10.0, passed)
+    fall = 1.9e-15 if passed else 1.79e-15
+    pin = checks.PinResult("A", 2e-15, 2e-15, 2e-15, fall, 0.0, 100 * (fall - 2e-15) / 2e-15, "", "", 10.0, passed)
     output = checks.OutputResult("Z", 1e-13, 1.45e-9, (1.425e-9, 1.5e-9), "A->Z", True)
     return lambda *args, **kwargs: [checks.CellResult("ebufn_4", "tt", "lib/tt/ebufn_4.lib", [pin], [output])]
 
@@ -329,7 +330,7 @@ def test_check_misses_against_the_pending_list(root, capsys, monkeypatch, listed
     folder = root / "fragments"
     folder.mkdir()
     rows = root / "pending"
-    rows.write_text("retrace_rc:checks:ebufn_4/A  second method -10.5% fall\n" if listed else "# none\n")
+    rows.write_text("retrace_rc:pin_capacitance:ebufn_4/A/fall  second method -10.5%\n" if listed else "# none\n")
     argv = ["check", "--cells", "ebufn_4", "--fragments", str(folder), "--pending", str(rows), "--jobs", "1"]
     if code:
         with pytest.raises(SystemExit) as stop:

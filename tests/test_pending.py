@@ -104,15 +104,34 @@ def test_a_missed_fragment_still_needs_its_row_beside_a_cell_without_fragment():
 # OWN CHECK ROWS
 
 def test_a_listed_check_miss_is_open_and_an_unlisted_one_is_a_problem():
-    rows = [("retrace_rc:checks:ebufn_4/A", "second method -10.03% fall")]
-    misses = {"ebufn_4/A": "-10.03% fall", "fa_1/SUM": "1.51 ns"}
+    rows = [("retrace_rc:pin_capacitance:ebufn_4/A/fall", "-10.03%")]
+    misses = {"retrace_rc:pin_capacitance:ebufn_4/A/fall": "-10.03%",
+              "retrace_rc:max_capacitance:fa_1/SUM": "1.51 ns"}
     opened, problems = pending.check_row_problems(rows, misses, {"ebufn_4", "fa_1"})
-    assert opened == ["retrace_rc:checks:ebufn_4/A: -10.03% fall"]
-    assert problems == ["add the row retrace_rc:checks:fa_1/SUM (1.51 ns)"]
+    assert opened == ["retrace_rc:pin_capacitance:ebufn_4/A/fall: -10.03%"]
+    assert problems == ["add the row retrace_rc:max_capacitance:fa_1/SUM (1.51 ns)"]
+
+
+@pytest.mark.parametrize("listed, missed", [("fall", "rise"), ("rise", "fall")])
+def test_a_row_of_one_edge_does_not_cover_the_other(listed, missed):
+    rows = [(f"retrace_rc:pin_capacitance:ebufn_4/A/{listed}", "listed")]
+    misses = {f"retrace_rc:pin_capacitance:ebufn_4/A/{missed}": "-50.2%"}
+    opened, problems = pending.check_row_problems(rows, misses, {"ebufn_4"})
+    assert opened == []
+    assert problems == [f"add the row retrace_rc:pin_capacitance:ebufn_4/A/{missed} (-50.2%)",
+                        f"remove the row retrace_rc:pin_capacitance:ebufn_4/A/{listed} (the check passes)"]
+
+
+@pytest.mark.parametrize("listed, missed", [("pin_capacitance:ebufn_4/Z/rise", "max_capacitance:ebufn_4/Z"),
+                                            ("max_capacitance:ebufn_4/Z", "pin_capacitance:ebufn_4/Z/rise")])
+def test_the_two_checks_of_one_pin_are_listed_apart(listed, missed):
+    rows = [(f"retrace_rc:{listed}", "listed")]
+    opened, problems = pending.check_row_problems(rows, {f"retrace_rc:{missed}": "miss"}, {"ebufn_4"})
+    assert opened == [] and len(problems) == 2
 
 
 def test_a_check_row_without_its_miss_is_a_problem_only_for_a_checked_cell():
-    rows = [("retrace_rc:checks:ebufn_4/A", "old"), ("retrace_rc:checks:fa_1/A", "old")]
+    rows = [("retrace_rc:pin_capacitance:ebufn_4/A/fall", "old"), ("retrace_rc:pin_capacitance:fa_1/A/fall", "old")]
     opened, problems = pending.check_row_problems(rows, {}, {"ebufn_4"})
     assert opened == []
-    assert problems == ["remove the row retrace_rc:checks:ebufn_4/A (the check passes)"]
+    assert problems == ["remove the row retrace_rc:pin_capacitance:ebufn_4/A/fall (the check passes)"]

@@ -122,8 +122,8 @@ def test_enable_against_the_closed_form_both_edges(rc_ebufn):
     run, slew, load = rc_ebufn
     ramp = run.header.full_swing(slew, "fall")
     tables = run._tables(ENABLE_ARC, [slew], [load])
-    rise_delay, rise_transition = _enable(ramp, load, high=True)
-    fall_delay, fall_transition = _enable(ramp, load, high=False)
+    rise_delay, rise_transition = _enable(ramp, run._outside(load), high=True)
+    fall_delay, fall_transition = _enable(ramp, run._outside(load), high=False)
     assert fall_delay < 0 < rise_delay
     assert tables["cell_rise"][0, 0] == pytest.approx(rise_delay, rel=0.01, abs=0)
     assert tables["rise_transition"][0, 0] == pytest.approx(rise_transition, rel=0.01, abs=0)
@@ -134,7 +134,7 @@ def test_enable_against_the_closed_form_both_edges(rc_ebufn):
 def test_enable_starts_at_the_opposite_rail(rc_ebufn):
     # the leak has 49.5 ps from the switch opening to the start of the TE_B ramp on the way down
     run, slew, load = rc_ebufn
-    drooped = VDD * math.exp(-(HOLD_OPEN_LEAD_S - 0.5e-12) / (R_LEAK * (C_Z + load)))
+    drooped = VDD * math.exp(-(HOLD_OPEN_LEAD_S - 0.5e-12) / (R_LEAK * (C_Z + run._outside(load))))
     assert run.points[(ENABLE_ARC, 1, slew, load)]["z0"] == pytest.approx(0.0, rel=0, abs=1e-6)
     assert run.points[(ENABLE_ARC, 0, slew, load)]["z0"] == pytest.approx(drooped, rel=0, abs=1e-4)
 
@@ -145,8 +145,9 @@ def test_disable_against_the_closed_form_both_edges(rc_ebufn):
     ramp = run.header.full_swing(slew, "rise")
     tables = run._tables(DISABLE_ARC, [slew], [load])
     assert list(tables) == ["cell_rise", "cell_fall"]
-    assert tables["cell_fall"][0, 0] == pytest.approx(_disable(ramp, load, high=True), rel=0.01, abs=0)
-    assert tables["cell_rise"][0, 0] == pytest.approx(_disable(ramp, load, high=False), rel=0.01, abs=0)
+    outside = run._outside(load)
+    assert tables["cell_fall"][0, 0] == pytest.approx(_disable(ramp, outside, high=True), rel=0.01, abs=0)
+    assert tables["cell_rise"][0, 0] == pytest.approx(_disable(ramp, outside, high=False), rel=0.01, abs=0)
     assert run.points[(DISABLE_ARC, 1, slew, load)]["i0"] == pytest.approx(
         VDD / (R_DISABLE + R_UP), rel=1e-3, abs=0)
 
@@ -165,9 +166,12 @@ def test_max_capacitance_from_the_slower_rise(rc_ebufn):
     # A to Z and the enable rise through the same 10 kOhm, so either sets the limit
     run, _, _ = rc_ebufn
     target = 1.5e-9
+    # the written limit counts Z's own capacitance with the driver off, which the netlist already holds
     written = run.max_capacitance["Z"]
     share = BOUNDS["max_capacitance"]["transition_pct"] / 100
-    assert target * (1 - share) <= R_UP * (C_Z + written) * math.log(4) <= target * (1 + 1e-3)
+    assert target * (1 - share) <= R_UP * (C_Z + run._outside(written)) * math.log(4) <= target * (1 + 1e-3)
+    assert run.index_2[ENABLE_ARC][0] == pytest.approx(ch.LOAD_FIRST_F + run._own_capacitance(), rel=1e-12, abs=0)
+    assert run.index_2[ENABLE_ARC][-1] == written
 
 
 # POINT CHECKS WITHOUT A SIMULATOR
@@ -218,7 +222,7 @@ def test_disable_point_that_ends_before_the_current_falls_fails(tmp_path):
     # Z low turns off a quarter ramp after the trigger, and the run stops 1 ps after the ramp
     run = _run()
     stimulus = run._stimulus(0.1e-9, 1e-12)
-    point = run._arc_point(("grid", DISABLE_ARC, 0, 0.1e-9, 1e-15), DISABLE_ARC, 0, stimulus, 1e-15)
+    point = run._arc_point(("probe", DISABLE_ARC, 0), DISABLE_ARC, 0, stimulus, 1e-15)
     pool = Pool(tmp_path / "cache", tmp_path / "runs", jobs=1)
     with pytest.raises(SimulationError, match="measure d1 failed and is not allowed to"):
         pool.run(run._decks("point", [point]))
@@ -300,10 +304,19 @@ def test_enable_tables_take_each_edge_from_its_own_state(run):
 
 
 # DECKS
+@pytest.mark.parametrize("a", [0, ENABLE_ARC, DISABLE_ARC])
+def test_a_grid_point_is_loaded_with_the_axis_less_the_own_capacitance(run, a):
+    # the axis is the net's whole capacitance, as OpenSTA adds Z's own capacitance to the net
+    run.pin_caps = {"A": (2e-15, 2e-15), "TE_B": (3e-15, 3e-15), "Z": (5e-15, 3e-15)}
+    stimulus = run._stimulus(0.1e-9, 1e-9)
+    _, render, _ = run._arc_point(("grid", a, 0, 0.1e-9, 24e-15), a, 0, stimulus, 24e-15)
+    assert "alter cload_z = 2.000000e-14" in render(0)
+
+
 def test_enable_point_holds_z_at_the_other_rail_until_just_before_the_edge(run):
     run.max_capacitance = {"Z": 100e-15}
     stimulus = run._stimulus(0.1e-9, 1e-9)
-    tag, render, _ = run._arc_point(("grid", ENABLE_ARC, 1, 0.1e-9, 1e-15), ENABLE_ARC, 1, stimulus, 1e-15)
+    tag, render, _ = run._arc_point(("probe", ENABLE_ARC, 1), ENABLE_ARC, 1, stimulus, 1e-15)
     text = render(0)
     assert "alter @vhold[pulse] = [ 0.000000e+00 0.000000e+00" in text
     assert f"alter @vhold_closed[pulse] = [ 1.000000e+00 0.000000e+00 {ch.START_S - HOLD_OPEN_LEAD_S:.6e}" in text
@@ -313,7 +326,7 @@ def test_enable_point_holds_z_at_the_other_rail_until_just_before_the_edge(run):
 
 def test_disable_point_pulls_z_to_the_other_rail_through_the_resistor(run):
     stimulus = run._stimulus(0.1e-9, 1e-9)
-    _, render, _ = run._arc_point(("grid", DISABLE_ARC, 0, 0.1e-9, 1e-15), DISABLE_ARC, 0, stimulus, 1e-15)
+    _, render, _ = run._arc_point(("probe", DISABLE_ARC, 0), DISABLE_ARC, 0, stimulus, 1e-15)
     text = render(0)
     assert f"alter rdisable = {R_DISABLE:.6e}" in text
     assert "alter @vdisable[pulse] = [ 1.800000e+00 1.800000e+00" in text

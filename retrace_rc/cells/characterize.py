@@ -488,6 +488,10 @@ class CellRun:
         return 2 * 2 * estimate + 0.2e-9
 
     # GRID ROUNDS
+    def _outside(self, load):
+        """The load outside the output pin for a value of the load axis."""
+        return load
+
     def _start_grids(self):
         for a, arc in enumerate(self.arcs):
             loads = grid.geometric(LOAD_FIRST_F, self.max_capacitance[arc.pin], GRID_POINTS)
@@ -510,7 +514,7 @@ class CellRun:
             if self.done[a]:
                 continue
             for slew, load in self._wanted(a):
-                stimulus = self._stimulus(slew, self._settle(load, arc.pin))
+                stimulus = self._stimulus(slew, self._settle(self._outside(load), arc.pin))
                 for s in range(len(arc.states)):
                     points.append(self._arc_point(("grid", a, s, slew, load), a, s, stimulus, load))
         return self._decks(f"round{number}", points)

@@ -453,6 +453,11 @@ def output_plan(setup: CellSetup, output: str, waves_dir: Path) -> Plan:
     load = setup.fragment.positive(output, "max_capacitance", setup.header.cap_unit_f)
     settle = SETTLE_TRANSITIONS * setup.max_transition_s
 
+    # A three-state output's limit counts its own capacitance, which the netlist holds inside the pin.
+    if output in setup.driver_off:
+        load -= sum(setup.fragment.positive(output, f"{edge}_capacitance", setup.header.cap_unit_f)
+                    for edge in EDGES) / 2
+
     # the enable and disable arcs of a three-state output are not re-simulated here
     arcs = [arc for arc in setup.arcs
             if arc.pin == output and getattr(arc, "timing_type", "combinational") == "combinational"]

@@ -155,8 +155,28 @@ class ThreeStateRun(CellRun):
     def _driven_high(self, arc, s):
         return bool(self.function(dict(arc.states[s])))
 
+    # LOAD AXIS
+    # OpenSTA adds the capacitance written on Z to every net that Z drives, while the extracted netlist already holds
+    # it. So the load axis and max_capacitance count it, as the total net capacitance does, and each point is
+    # simulated with the axis value less Z's own capacitance outside the pin.
+    def _own_capacitance(self):
+        rise, fall = self.pin_caps[self.output]
+        return (rise + fall) / 2
+
+    def _start_grids(self):
+        self.max_capacitance[self.output] += self._own_capacitance()
+        super()._start_grids()
+        for a in self.index_2:
+            self.index_2[a] = grid.geometric(LOAD_FIRST_F + self._own_capacitance(), self.max_capacitance[self.output],
+                                             GRID_POINTS)
+
+    def _outside(self, load):
+        return load - self._own_capacitance()
+
     # ENABLE AND DISABLE POINTS
     def _arc_point(self, tag, a, s, stimulus, load):
+        if tag[0] == "grid":
+            load = self._outside(load)
         arc = self.arcs[a]
         if arc.timing_type == "combinational":
             return super()._arc_point(tag, a, s, stimulus, load)
