@@ -11,15 +11,15 @@ Made by `retrace-rc characterize --corner tt --cells inv_1,nand2_1,clkbuf_8,mux2
 | a222oi_1 | 147 | 8478 | 4358 | 1445 | 2 | A1->Y 11x7, A2->Y 9x7, B1->Y 11x7, B2->Y 9x7, C1->Y 10x8, C2->Y 9x7 | Y 39.8 | pass |
 | fa_1 | 107 | 2066 | 3144 | 1475 | 3 | A->COUT 8x7, B->COUT 8x7, CIN->COUT 8x7, A->SUM when (!B&!CIN)|(B&CIN) 8x7, A->SUM when (!B&CIN)|(B&!CIN) 7x7, B->SUM when (!A&!CIN)|(A&CIN) 8x7, B->SUM when (!A&CIN)|(A&!CIN) 7x7, CIN->SUM when (!A&!B)|(A&B) 9x7, CIN->SUM when (!A&B)|(A&!B) 7x7 | COUT 137.4, SUM 137.3 | pass |
 
-Made by `retrace-rc characterize --corner tt --cells ebufn_4 --summary build/characterise/tt/summary_ebufn_4.json --jobs 8` at commit 306e864, with 8 workers. The run took 140 s of wall time for 690 s of ngspice time, so the decks kept the cores 61% busy (the ngspice time over the cores is 86 s). The ngspice time of a cell is the sum of its decks, each on one core, and its wall time runs from the start of the run to the end of its last stage.
+Made by `retrace-rc characterize --corner tt --cells ebufn_4 --out /work/main/lib/tt --summary /work/main/build/characterise/tt/summary_ebufn_4.json --jobs 4` at commit 33dc341, with 4 workers. The run took 329 s of wall time for 1083 s of ngspice time, so the decks kept the cores 82% busy (the ngspice time over the cores is 271 s). The ngspice time of a cell is the sum of its decks, each on one core, and its wall time runs from the start of the run to the end of its last stage.
 
 | cell | decks | transients | ngspice s | wall s | rounds | final grids (slews x loads) | max_capacitance (fF) | verdict |
 |---|---|---|---|---|---|---|---|---|
-| ebufn_4 | 23 | 1757 | 690 | 140 | 3 | A->Z 8x7, TE_B->Z three_state_enable 8x9, TE_B->Z three_state_disable 17x19 | Z 263.4 | miss: TE_B->Z three_state_disable cell_fall centre of cell (0, 12) off by -61.19 ps (-174.8%), allowed 2.00 ps |
+| ebufn_4 | 30 | 1998 | 1083 | 329 | 3 | A->Z 9x7, TE_B->Z three_state_enable 9x7, TE_B->Z three_state_disable 19x20 | Z 272.8 | miss: TE_B->Z three_state_disable cell_fall centre of cell (3, 9) off by -104.42 ps (-224.2%), allowed 2.33 ps |
 
 ## Sign-off
 
-`signoff run signoff/retrace.toml` ended with SIGNOFF OPEN after 20 s.
+`signoff run signoff/retrace.toml` ended with SIGNOFF OPEN after 30 s.
 Its kit median error at tt (extracted netlists) is 7.07% over 6964 entries; the median of the same CSV computed here is 7.07%.
 
 The entries are the points that signoff compares, so their count follows the final grids.
@@ -35,7 +35,7 @@ The entries are the points that signoff compares, so their count follows the fin
 
 ## Own checks
 
-Made by `retrace-rc check --corner tt --jobs 8` at commit 4a8630d on the fragments of lib/tt, in 47 s of wall time with 8 workers.
+Made by `retrace-rc check --corner tt --jobs 6 --fragments /work/main/lib/tt --pending /work/main/signoff/pending --out /work/main/build/checks/tt/checks.json` at commit 33dc341 on the fragments of /work/main/lib/tt, in 72 s of wall time with 6 workers.
 Each input is swung by a constant current and C = I t / V is compared with the written rise and fall
 capacitance apart. Each output is simulated at its written `max_capacitance` with the slowest input ramp,
 every arc and side state, and the worst transition is read from the waveform and held in the band.
@@ -71,6 +71,6 @@ every arc and side state, and the worst transition is read from the waveform and
 | a222oi_1 | Y | 39.81 | 1.4536 | 1.4250 to 1.5000 | C2->Y, A1=1 A2=0 B1=1 B2=0 C1=1, Y rise | pass |
 | fa_1 | COUT | 137.40 | 1.4623 | 1.4250 to 1.5000 | A->COUT, B=1 CIN=0, COUT rise | pass |
 | fa_1 | SUM | 137.26 | 1.4625 | 1.4250 to 1.5000 | CIN->SUM when (!A&!B)|(A&B), A=1 B=1, SUM rise | pass |
-| ebufn_4 | Z | 263.39 | 1.4461 | 1.4250 to 1.5000 | A->Z, TE_B=0, Z rise | pass |
+| ebufn_4 | Z | 272.78 | 1.4461 | 1.4250 to 1.5000 | A->Z, TE_B=0, Z rise | pass |
 
 Checks missed on a222oi_1, ebufn_4.
