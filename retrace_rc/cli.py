@@ -271,6 +271,15 @@ def cmd_wires(args):
     print("wire gates: pass")
 
 
+# SPEF
+def cmd_spef(args):
+    from retrace_rc.design.spef import run
+
+    status = run(args)
+    if status:
+        raise SystemExit(status)
+
+
 def _commit():
     """The commit a run starts from, and whether tracked files differed from it."""
     def git(*words):
@@ -349,6 +358,12 @@ def main(argv=None):
     wires.add_argument("--jobs", type=_jobs)
     wires.add_argument("--out", default="reports/wires.md")
     wires.set_defaults(run=cmd_wires)
+
+    from retrace_rc.design.spef import add_arguments as spef_arguments
+
+    spef = commands.add_parser("spef", help="place, route and write the SPEF of a mapped netlist, and read it back")
+    spef_arguments(spef)
+    spef.set_defaults(run=cmd_spef)
 
     args = parser.parse_args(argv)
     args.command_line = " ".join(["retrace-rc", *(sys.argv[1:] if argv is None else argv)])
