@@ -48,7 +48,8 @@ and exits with 1 when a gate misses. CI runs it whole.
      - one RC section and a two-section line of unequal R and C, step and ramp
      - every metric, both ramp moments and the exact delay and slew within 1e-9 of hand-derived values
    * - moments
-     - 500 seeded random trees of 2 to 200 nodes
+     - 500 seeded random trees of 2 to 200 nodes, and every routed net of the committed test designs at tt
+       (``tests/cases/design``), one tree for each driver, until the datapath's own nets take their place
      - traversal equals MNA to 1e-9 relative at orders 1 to 3 on every node
    * - D2M bound
      - the same trees

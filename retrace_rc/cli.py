@@ -249,9 +249,11 @@ def cmd_wires(args):
     from retrace_rc.wires.report import plots, wires_report
     from retrace_rc.wires.studies import failed, run_all
 
+    from retrace_rc.design.trees import design_trees
+
     commit = _commit()
     started = time.monotonic()
-    results = run_all(_pool(args))
+    results = run_all(_pool(args), design_trees=design_trees())
     table_1, table_2 = load_tables(project.root() / "tests" / "fixtures" / "d2m_tables.txt")
     text = wires_report(results, table_1, table_2, args.command_line, commit)
     out = Path(args.out)

@@ -105,7 +105,9 @@ def ramp_study(lines, runs, multiple):
     return {"multiple": multiple, "table": table}
 
 
-def run_all(pool, progress=print) -> dict:
+def run_all(pool, progress=print, design_trees=()) -> dict:
+    """design_trees are (name, tree) pairs of routed design nets, which join the random trees in the moment and
+    D2M-bound gates."""
     limits = bounds()
 
     # CLOSED FORMS
@@ -118,6 +120,7 @@ def run_all(pool, progress=print) -> dict:
     setting = limits["moments"]
     trees = random_trees(setting["random_trees"], setting["nodes"], setting["r_ohm"], setting["c_farad"],
                          setting["seed"])
+    trees += [tree for _, tree in design_trees]
     gates.append(moment_gate(trees, tuple(setting["orders"]), setting["relative_error"]))
     progress(f"moments: {gates[-1].figure}")
     bound_gate, largest = d2m_gate(trees, limits["d2m"]["elmore_ratio_max"])
@@ -145,6 +148,7 @@ def run_all(pool, progress=print) -> dict:
         "paper": paper_repeat(lines, step_runs),
         "ramps": [ramp_study(lines, runs, multiple) for multiple, runs in ramp_runs],
         "trees": len(trees),
+        "design_trees": [name for name, _ in design_trees],
         "lines": len(lines),
     }
 
