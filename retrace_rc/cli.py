@@ -245,11 +245,10 @@ def cmd_report(args):
 
 # WIRES
 def cmd_wires(args):
+    from retrace_rc.design.trees import design_trees
     from retrace_rc.wires.paper import load_tables
     from retrace_rc.wires.report import plots, wires_report
     from retrace_rc.wires.studies import failed, run_all
-
-    from retrace_rc.design.trees import design_trees
 
     commit = _commit()
     started = time.monotonic()
