@@ -25,6 +25,7 @@ USER_ERRORS = (
     ("retrace_rc.cells.extract", "ExtractionError"),
     ("retrace_rc.cells.characterize", "CharacterisationError"),
     ("retrace_rc.cells.merge", "MergeError"),
+    ("retrace_rc.cells.constraints", "ConstraintError"),
     ("retrace_rc.cells.mapcheck", "MapError"),
     ("retrace_rc.cells.report", "ReportError"),
     ("retrace_rc.spice.cache", "CacheError"),
@@ -142,6 +143,16 @@ def cmd_merge(args):
     for cell, verdict in misses.items():
         print(f"  {cell}: {verdict}")
 
+    # committed constraint groups need a passing held-out check of the fragments as they stand
+    if args.fragments is None:
+        from retrace_rc.cells.constraints import unchecked
+
+        problems = unchecked(fragments, build / "constraints" / args.corner / "constraints.json")
+        for problem in problems:
+            print(f"FAIL: {problem}")
+        if problems:
+            raise SystemExit(1)
+
     # Every catalogue cell left out of the release library, by a miss or for want of a fragment, needs its row
     # on the pending list. The committed fragments are checked against signoff/pending, and another folder
     # only against a list given with --pending.
@@ -226,6 +237,54 @@ def cmd_check(args):
     if failed or problems or any_missed(results) and not misses:
         raise SystemExit(1)
     print(f"own checks: {'open, ' + str(len(opened)) + ' on the pending list' if opened else 'pass'}")
+
+
+# CONSTRAINTS AT HELD-OUT POINTS
+def cmd_constraints(args):
+    import dataclasses
+
+    from retrace_rc.cells import kit
+    from retrace_rc.cells.characterize import corner
+    from retrace_rc.cells.constraints import CHECK, check_fragments, format_table, fresh_pool
+    from retrace_rc.cells.header import load_header
+
+    this_corner = corner(args.corner)
+    folder = Path(args.fragments or f"lib/{args.corner}")
+    if not folder.is_dir():
+        raise FileNotFoundError(2, "fragment folder does not exist", str(folder))
+    fragments = sorted(folder.glob("*.lib"))
+    header = load_header(kit.shipped_lib(this_corner.shipped_lib))
+    build = project.build_dir()
+    started = time.monotonic()
+    results = check_fragments(fragments, args.corner, Path(args.extracted), header.time_unit_s, project.bounds(),
+                              fresh_pool(build / "runs", args.jobs or os.cpu_count()))
+    wall = time.monotonic() - started
+
+    table = format_table(results)
+    out = Path(args.out or build / "constraints" / args.corner / "constraints.json")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    record = {"command": args.command_line, "commit": _commit(), "corner": args.corner, "fragments": str(folder),
+              "wall_seconds": wall, "jobs": args.jobs or os.cpu_count(), "table": table,
+              "cells": [dataclasses.asdict(result) for result in results]}
+    out.write_text(json.dumps(record, indent=2, default=str) + "\n")
+    print(table)
+    groups = sum(result.groups for result in results)
+    print(f"wall time {wall:.1f} s, {sum(result.searches for result in results)} searches, "
+          f"{sum(result.seconds for result in results):.1f} ngspice s, {groups} constraint groups")
+
+    # a group that the check did not reach fails like a miss, and this gate never stands on the pending list
+    failed = [f"{result.cell}: {error}" for result in results for error in result.errors]
+    failed += [f"{result.cell}: {result.groups - len(result.checked)} of {result.groups} constraint groups not "
+               f"checked" for result in results if len(result.checked) != result.groups]
+    failed += [f"{point.table} at {point.related_slew_s * 1e12:.1f} ps"
+               + ("" if point.constrained_slew_s is None else f" and {point.constrained_slew_s * 1e12:.1f} ps")
+               + f": {point.error_s * 1e12:+.2f} ps, allowed {point.allowed_s * 1e12:.2f} ps"
+               for result in results for point in result.points if not point.passed]
+    for line in failed:
+        print(f"FAIL: {CHECK}: {line}")
+    if failed:
+        raise SystemExit(1)
+    print(f"{CHECK}: pass" if groups else f"{CHECK}: no committed fragment holds a constraint group")
 
 
 # REPORT
@@ -345,6 +404,14 @@ def main(argv=None):
     check.add_argument("--pending", help="pending list that may name a miss (default signoff/pending)")
     check.add_argument("--jobs", type=_jobs)
     check.set_defaults(run=cmd_check)
+
+    held_out = commands.add_parser("constraints", help="setup, hold and pulse-width tables at held-out points")
+    held_out.add_argument("--corner", default="tt")
+    held_out.add_argument("--fragments", help="fragment folder (default lib/CORNER)")
+    held_out.add_argument("--extracted", default="build/extracted")
+    held_out.add_argument("--out", help="results JSON (default build/constraints/CORNER/constraints.json)")
+    held_out.add_argument("--jobs", type=_jobs)
+    held_out.set_defaults(run=cmd_constraints)
 
     report = commands.add_parser("report", help="write the characterisation report of a corner")
     report.add_argument("--corner", default="tt")

@@ -648,6 +648,9 @@ def prepare(cell: str, corner_name: str, extracted: Path) -> CellRun:
         # the three-state run builds on CellRun, so it is imported here
         from retrace_rc.cells.three_state import ThreeStateRun
         run_class = ThreeStateRun
+    elif spec.kind == "flip_flop":
+        from retrace_rc.cells.flops import FlopRun
+        run_class = FlopRun
     elif spec.kind == "combinational":
         run_class = CellRun
     else:

@@ -1,4 +1,5 @@
 import concurrent.futures
+import itertools
 import math
 import os
 from dataclasses import dataclass, field
@@ -10,7 +11,7 @@ from liberty.types import EscapedString
 
 from retrace_rc import project
 from retrace_rc.cells import catalogue, kit
-from retrace_rc.cells.arcs import Arc, FunctionError, enumerate_arcs
+from retrace_rc.cells.arcs import Arc, Function, FunctionError, enumerate_arcs
 from retrace_rc.cells.catalogue import CatalogueError
 from retrace_rc.cells.characterize import (
     LOAD_FIRST_F,
@@ -28,6 +29,7 @@ from retrace_rc.cells.header import Header, HeaderError, load_header
 from retrace_rc.cells.kit import KitError
 from retrace_rc.cells.liberty import LibertyError, read_fragment_corner
 from retrace_rc.cells.models import ensure_corner_models
+from retrace_rc.cells.flops import next_state_pin
 from retrace_rc.cells.three_state import enable_pin, three_state_arcs
 from retrace_rc.spice.decks import fill
 from retrace_rc.spice.pool import Deck, SimulationError, simulate
@@ -276,6 +278,7 @@ class CellSetup:
     arcs: list
     checks: tuple
     driver_off: dict = field(default_factory=dict)     # three-state output to its side states with the driver off
+    ff: dict = field(default_factory=dict)             # the catalogue's ff group of a flip-flop
 
     @property
     def full(self):
@@ -295,7 +298,7 @@ def prepare(cell: str, corner_name: str, fragment_path, netlist, name=None, chec
     if unknown or not checks:
         raise ValueError(f"checks must be some of {CHECKS}, not {checks!r}")
     spec = catalogue.spec(cell)
-    if spec.kind not in ("combinational", "three_state"):
+    if spec.kind not in ("combinational", "three_state", "flip_flop"):
         raise CheckError(f"{cell}: {spec.kind} cells are not checked yet")
     this_corner = corner(corner_name)
     header = load_header(kit.shipped_lib(this_corner.shipped_lib))
@@ -320,6 +323,8 @@ def prepare(cell: str, corner_name: str, fragment_path, netlist, name=None, chec
     for output, function in spec.functions.items():
         if output not in outputs:
             raise CheckError(f"{cell}: catalogue output {output} is not a LEF output")
+        if spec.kind == "flip_flop":
+            continue
         if spec.kind == "three_state":
             arcs.extend(three_state_arcs(output, function, spec.three_state[output]))
             pin, off_level = enable_pin(spec.three_state[output])
@@ -330,7 +335,7 @@ def prepare(cell: str, corner_name: str, fragment_path, netlist, name=None, chec
         if arc.related_pin not in inputs:
             raise CheckError(f"{cell}: {arc.label} names {arc.related_pin}, not a LEF input")
     return CellSetup(cell, name or cell, this_corner, header, netlist, fragment, ports, inputs, outputs, arcs,
-                     tuple(checks), driver_off)
+                     tuple(checks), driver_off, dict(spec.ff))
 
 
 def side_states(arcs: list[Arc], pin: str, inputs: list[str]) -> list[dict]:
@@ -497,8 +502,59 @@ def output_plan(setup: CellSetup, output: str, waves_dir: Path) -> Plan:
     return Plan(setup, "outputs", output, deck, transients)
 
 
+def flop_states(pin: str, inputs: list[str]) -> list[dict]:
+    """Every level of the other inputs of a flip-flop, the clock among them, as its characterisation has them."""
+    others = [name for name in inputs if name != pin]
+    return [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
+
+
+def flop_output_plan(setup: CellSetup, output: str, waves_dir: Path) -> Plan:
+    """The output at the written max_capacitance through CLK to Q, each stored level taken by a second clock
+    edge after a first edge has stored the other level, with the clock ramp of its written max_transition."""
+    load = setup.fragment.positive(output, "max_capacitance", setup.header.cap_unit_f)
+    settle = SETTLE_TRANSITIONS * setup.max_transition_s
+    clock = setup.ff["clocked_on"]
+    data = Function(setup.ff["next_state"])
+    first_pin = next_state_pin(setup.ff["next_state"])
+    slowest = setup.fragment.positive(clock, "max_transition", setup.header.time_unit_s)
+    rise = setup.header.full_swing(slowest, "rise")
+    fall = setup.header.full_swing(slowest, "fall")
+    period = _rounded(rise + settle + fall + settle)
+    second = _rounded(START_S + period)
+    change = _rounded(START_S + rise + settle + fall + settle / 2)
+    stop = _rounded(second + rise + settle)
+    step = min(MAX_STEP_S, max(MIN_STEP_S, min(rise, fall) / STEPS_PER_RAMP))
+
+    sources = [f"vin_{name.lower()} {name.lower()} 0 pulse(0 0 0 1p 1p 1n 2n)" for name in setup.inputs]
+    loads = {name: load if name == output else LOAD_FIRST_F for name in setup.outputs}
+    name = f"{setup.name}.{setup.corner.name}.limit.{output}"
+    points, transients = [], []
+    for stored in (1, 0):
+        levels = {pin: stored if pin == first_pin else 0 for pin in data.inputs}
+        if data(levels) != stored:
+            raise CheckError(f"{setup.cell}: {first_pin} alone does not store {stored}")
+        alters = [f"alter @vin_{clock.lower()}[pulse] = {_pulse([0, setup.vdd, START_S, rise, fall, settle, period])}"]
+        for pin in data.inputs:
+            new = setup.vdd if levels[pin] else 0.0
+            old = setup.vdd - new if pin == first_pin else new
+            alters.append(f"alter @vin_{pin.lower()}[pulse] = {_pulse([old, new, change, 1e-12, 1e-12, 1.0, 2.0])}")
+        waves = _waves_path(waves_dir, name, len(points))
+        points.append(_point(alters, step, stop, waves, [clock, output], len(points)))
+        transients.append({"waves": waves, "where": f"{clock}->{output} storing {stored}",
+                           "edges": [("rise" if stored else "fall", second, stop)]})
+    check = f"{output} at max_capacitance after a second clock edge, settle {SETTLE_TRANSITIONS} x max_transition"
+    deck = _deck(setup, name, check, sources, loads, points)
+    return Plan(setup, "outputs", output, deck, transients)
+
+
 def plans(setup: CellSetup, waves_dir: Path) -> list[Plan]:
     found = []
+    if setup.ff:
+        if "pins" in setup.checks:
+            found += [pin_plan(setup, pin, flop_states(pin, setup.inputs), waves_dir) for pin in setup.inputs]
+        if "outputs" in setup.checks:
+            found += [flop_output_plan(setup, output, waves_dir) for output in setup.outputs]
+        return found
     if "pins" in setup.checks:
         for pin in setup.inputs:
             found.append(pin_plan(setup, pin, side_states(setup.arcs, pin, setup.inputs), waves_dir))

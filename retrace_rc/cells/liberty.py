@@ -12,9 +12,19 @@ from retrace_rc.cells.header import Header
 TEMPLATE = "retrace_delay"
 
 
+CONSTRAINT_TEMPLATE = "retrace_constraint"
+PULSE_TEMPLATE = "retrace_pulse"
+
+
 def template_name(slews: int, loads: int) -> str:
     # one template a table shape, because ABC rejects a table whose axes are longer than its template's
     return f"{TEMPLATE}_{slews}x{loads}"
+
+
+def constraint_template_name(clock_slews: int, data_slews: int | None) -> str:
+    if data_slews is None:
+        return f"{PULSE_TEMPLATE}_{clock_slews}"
+    return f"{CONSTRAINT_TEMPLATE}_{clock_slews}x{data_slews}"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 TIMING_TYPES = (
@@ -24,6 +34,8 @@ TIMING_TYPES = (
     "three_state_disable_rise", "three_state_disable_fall",
     "rising_edge", "falling_edge", "preset", "clear",
 )
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "min_pulse_width")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 PG_TYPES = (
     "primary_power", "primary_ground", "backup_power", "backup_ground",
     "internal_power", "internal_ground", "nwell", "pwell", "deepnwell", "deeppwell",
@@ -36,7 +48,7 @@ PIN_KEYS = {
     "output": {"name", "direction", "function", "max_capacitance_f"},
 }
 PIN_OPTIONAL = {
-    "input": set(),
+    "input": {"clock"},
     "output": {"three_state", "rise_capacitance_f", "fall_capacitance_f"},
 }
 PIN_KEYS["inout"] = PIN_KEYS["input"] | PIN_KEYS["output"]
@@ -56,7 +68,7 @@ class LibertyError(Exception):
 
 
 def cell_group(model: dict, header: Header) -> Group:
-    _check_keys(model, MODEL_KEYS, {"notes"}, "model")
+    _check_keys(model, MODEL_KEYS, {"notes", "ff"}, "model")
     cell = _text(model, "cell", "model")
     where = f"cell {cell}"
     _text(model, "short", where)
@@ -104,6 +116,14 @@ def cell_group(model: dict, header: Header) -> Group:
     seen = set()
     for number, arc in enumerate(_list(model, "arcs", where)):
         arc_where = f"{where} arc {number}"
+        if isinstance(arc, dict) and arc.get("timing_type") in CONSTRAINT_TYPES:
+            pin, timing = _constraint_group(arc, header, directions, arc_where)
+            key = (pin, arc["related_pin"], arc["timing_type"], None)
+            if key in seen:
+                raise LibertyError(f"{arc_where}: the constraint is given twice")
+            seen.add(key)
+            pins[pin].groups.append(timing)
+            continue
         _check_keys(arc, ARC_KEYS, {"when", "sdf_cond", *TABLES}, arc_where)
         if arc["timing_type"] not in TIMING_TYPES:
             raise LibertyError(f"{arc_where}: unknown timing_type {arc['timing_type']!r}")
@@ -125,7 +145,7 @@ def cell_group(model: dict, header: Header) -> Group:
         pins[pin].groups.append(timing)
 
     return Group("cell", [EscapedString(cell)], [Attribute("area", _number(area))],
-                 pg_groups + list(pins.values()))
+                 pg_groups + _ff_groups(model, directions, where) + list(pins.values()))
 
 
 def write_fragment(model: dict, header: Header, path: Path, generator: str):
@@ -201,6 +221,10 @@ def _pin_group(pin: dict, header: Header, where: str) -> Group:
     if direction in ("input", "inout"):
         limit = _positive(pin["max_transition_s"], f"{where} max_transition_s") / header.time_unit_s
         attributes.append(Attribute("max_transition", _number(limit)))
+        if pin.get("clock") is not None:
+            if pin["clock"] is not True:
+                raise LibertyError(f"{where}: clock must be true when given, not {pin['clock']!r}")
+            attributes.append(Attribute("clock", "true"))
     if direction in ("output", "inout"):
         limit = _positive(pin["max_capacitance_f"], f"{where} max_capacitance_f") / header.cap_unit_f
         attributes.append(Attribute("max_capacitance", _number(limit)))
@@ -251,6 +275,61 @@ def _timing_group(arc: dict, header: Header, where: str) -> Group:
             Attribute("values", [EscapedString(_row(row)) for row in values]),
         ]))
     return Group("timing", [], attributes, tables)
+
+
+def _ff_groups(model: dict, directions: dict, where: str) -> list:
+    if "ff" not in model:
+        return []
+    ff = model["ff"]
+    _check_keys(ff, {"state", "clocked_on", "next_state"}, set(), f"{where} ff")
+    state = ff["state"]
+    if not isinstance(state, list) or len(state) != 2 or not all(isinstance(name, str) and re.fullmatch(r"\w+", name)
+                                                                  for name in state):
+        raise LibertyError(f"{where} ff: state must be two names, not {state!r}")
+    clock = _text(ff, "clocked_on", f"{where} ff")
+    if directions.get(clock) != "input":
+        raise LibertyError(f"{where} ff: clocked_on {clock} is not an input pin")
+    return [Group("ff", [EscapedString(name) for name in state], [
+        Attribute("clocked_on", EscapedString(clock)),
+        Attribute("next_state", EscapedString(_text(ff, "next_state", f"{where} ff"))),
+    ])]
+
+
+def _constraint_group(arc: dict, header: Header, directions: dict, where: str):
+    """A setup, hold or pulse-width group on the constrained pin. index_1 is the clock slew and index_2 the
+    constrained pin's slew; min_pulse_width has the clock slew alone."""
+    pulse = arc["timing_type"] == "min_pulse_width"
+    keys = {"pin", "related_pin", "timing_type", "index_1_s", *CONSTRAINT_TABLES} | (set() if pulse else {"index_2_s"})
+    _check_keys(arc, keys, set(), where)
+    pin = _text(arc, "pin", where)
+    related = _text(arc, "related_pin", where)
+    where = f"{where} {arc['timing_type']} of {pin} by {related}"
+    if directions.get(pin) != "input" or directions.get(related) != "input":
+        raise LibertyError(f"{where}: a constraint joins two input pins")
+    if pulse != (pin == related):
+        raise LibertyError(f"{where}: only min_pulse_width is related to its own pin")
+    clock = _axis(arc["index_1_s"], header.time_unit_s, f"{where} index_1_s", positive=True)
+    data = None if pulse else _axis(arc["index_2_s"], header.time_unit_s, f"{where} index_2_s", positive=True)
+    tables = []
+    for name in CONSTRAINT_TABLES:
+        rows = arc[name] if not pulse else [arc[name]]
+        width = len(clock) if pulse else len(data)
+        if not isinstance(rows, list) or len(rows) != (1 if pulse else len(clock)) \
+                or any(not isinstance(row, list) or len(row) != width for row in rows):
+            raise LibertyError(f"{where}: {name} is not the shape of its indices")
+        values = [[_finite(value, f"{where} {name}") / header.time_unit_s for value in row] for row in rows]
+        if pulse and any(value <= 0 for value in values[0]):
+            raise LibertyError(f"{where}: {name} holds a pulse width that is not positive")
+        attributes = [Attribute("index_1", [EscapedString(_row(clock))])]
+        if not pulse:
+            attributes.append(Attribute("index_2", [EscapedString(_row(data))]))
+        attributes.append(Attribute("values", [EscapedString(_row(row)) for row in values]))
+        tables.append(Group(name, [constraint_template_name(len(clock), None if pulse else len(data))], attributes))
+    attributes = [
+        Attribute("related_pin", EscapedString(related)),
+        Attribute("timing_type", arc["timing_type"]),
+    ]
+    return pin, Group("timing", [], attributes, tables)
 
 
 # CHECKS AND NUMBERS

@@ -87,6 +87,7 @@ def _script(liberty: Path, design: Path) -> str:
         f'read_verilog "{design}"',
         f"synth -top {TOP} -flatten",
         f"write_json {GENERIC}",
+        f'dfflibmap -liberty "{liberty}"',
         f'abc -liberty "{liberty}"',
         "opt_clean",
         f"write_json {NETLIST}",

@@ -7,7 +7,10 @@ from liberty.types import Attribute, EscapedString, Group
 
 from retrace_rc.cells.header import PERCENTAGES, TIME_UNITS, Header
 from retrace_rc.cells.liberty import (
+    CONSTRAINT_TEMPLATE,
+    PULSE_TEMPLATE,
     TEMPLATE,
+    constraint_template_name,
     LibertyError,
     template_name,
     read_fragment_corner,
@@ -62,7 +65,10 @@ def merge(corner: str, header: Header, fragments: list[Path], out: Path, library
     # library header and cells
     shapes = sorted({(int(slews), int(loads)) for text in texts
                      for slews, loads in re.findall(rf"\b{TEMPLATE}_(\d+)x(\d+)\b", text)})
-    library = _library_group(header, library_name, shapes)
+    constraint_shapes = sorted({(int(clock), int(data)) for text in texts for clock, data
+                                in re.findall(rf"\b{CONSTRAINT_TEMPLATE}_(\d+)x(\d+)\b", text)})
+    pulse_shapes = sorted({int(clock) for text in texts for clock in re.findall(rf"\b{PULSE_TEMPLATE}_(\d+)\b", text)})
+    library = _library_group(header, library_name, shapes, constraint_shapes, pulse_shapes)
     head = str(library).splitlines()[:-1]
     body = ["  " + line if line.strip() else "" for text in texts for line in text.strip().splitlines()]
     text = "\n".join(
@@ -85,7 +91,7 @@ def merge(corner: str, header: Header, fragments: list[Path], out: Path, library
     return cells
 
 
-def _library_group(header: Header, library_name: str, shapes) -> Group:
+def _library_group(header: Header, library_name: str, shapes, constraint_shapes=(), pulse_shapes=()) -> Group:
     time_unit = next((text for text, value in TIME_UNITS.items() if value == header.time_unit_s), None)
     if time_unit is None:
         raise MergeError(f"time unit {header.time_unit_s} s has no Liberty spelling")
@@ -132,5 +138,19 @@ def _library_group(header: Header, library_name: str, shapes) -> Group:
             Attribute("index_2", [EscapedString(", ".join(str(k) for k in range(1, loads + 1)))]),
         ])
         for slews, loads in shapes
+    ] + [
+        Group("lu_table_template", [EscapedString(constraint_template_name(clock, data))], [
+            Attribute("variable_1", "related_pin_transition"),
+            Attribute("variable_2", "constrained_pin_transition"),
+            Attribute("index_1", [EscapedString(", ".join(str(k) for k in range(1, clock + 1)))]),
+            Attribute("index_2", [EscapedString(", ".join(str(k) for k in range(1, data + 1)))]),
+        ])
+        for clock, data in constraint_shapes
+    ] + [
+        Group("lu_table_template", [EscapedString(constraint_template_name(clock, None))], [
+            Attribute("variable_1", "related_pin_transition"),
+            Attribute("index_1", [EscapedString(", ".join(str(k) for k in range(1, clock + 1)))]),
+        ])
+        for clock in pulse_shapes
     ]
     return Group("library", [library_name], attributes, groups)

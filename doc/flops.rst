@@ -1,0 +1,262 @@
+Flip-flops
+==========
+
+dfxtp_1 and sdfxtp_1 are master-slave flip-flops that capture on the rising edge of CLK. sdfxtp_1 has a scan
+multiplexer in front of the master, so its next state is ``(D&!SCE)|(SCD&SCE)``. Both are characterised from their
+C extractions with the stages of the combinational cells (limits, max_capacitance search, rounds), and each round
+also runs the constraint searches.
+
+.. list-table:: Groups of each flip-flop
+   :header-rows: 1
+
+   * - group
+     - pin and related pin
+     - tables
+   * - ``rising_edge``
+     - Q by CLK
+     - cell_rise, cell_fall, rise_transition, fall_transition over CLK slew and Q load
+   * - ``setup_rising``, ``hold_rising``
+     - each data input (D, and SCD and SCE on sdfxtp_1) by CLK
+     - rise_constraint and fall_constraint over the CLK slew (index_1) and the data slew (index_2)
+   * - ``min_pulse_width``
+     - CLK by CLK
+     - rise_constraint (high pulse) and fall_constraint (low pulse) over the CLK slew
+
+The fragment carries ``ff ("IQ", "IQ_N")`` with the catalogue's ``clocked_on`` and ``next_state``, and
+``clock : true`` on CLK.
+
+Stored state
+------------
+
+Every point starts with Q and the master set by ``.ic``, so only the capture window is simulated. The deck declares
+``.param qic`` and ``mic``, its ``.ic`` line sets the four storage nodes from them, and each point sets both with
+``alterparam`` and ``reset`` before it alters its sources.
+
+The storage nodes are found from the netlist, not named by hand. A latch loop is a static inverter (a pfet from
+VPWR and an nfet from VGND sharing gate and drain) whose output gates a device from a rail to a node, from which one
+more device reaches the inverter's input. A flip-flop must have exactly two loops. The slave is the loop whose
+inverter drives the inverter of Q, and a transmission gate must join the master's output to the slave's input.
+The slave's input then carries Q and the master's output carries the level that the next edge stores.
+
+.. list-table:: Storage nodes of the extracted netlists
+   :header-rows: 1
+
+   * - cell
+     - master (input, output)
+     - slave (input, output)
+   * - dfxtp_1
+     - a_466_413#, a_634_159#
+     - a_891_413#, a_1059_315#
+   * - sdfxtp_1
+     - a_933_413#, a_1092_183#
+     - a_1349_413#, a_1520_315#
+
+We compared the ``.ic`` start of dfxtp_1 with a second run that stores the other level with a first clock edge
+(CLK slew 0.27 ns, 10 fF). CLK to Q came out 386.81 ps against 387.04 ps for Q rising and 370.08 ps against
+369.94 ps for Q falling. With the second edge 5 ns later the run with a first edge gave 387.26 ps and 369.96 ps,
+so the difference comes from nodes inside the latch stacks that keep drifting after a real edge, not from the
+time step. The test allows a quarter of ``[arcs] error_ps`` between the two starts.
+
+CLK to Q
+--------
+
+A CLK to Q point is one rising clock ramp with the data inputs already at the new level, Q at the other level and
+the master holding the new level. D sets the level and every other data input is low, so sdfxtp_1 is timed
+through its D path. State 0 stores 1 and gives cell_rise and rise_transition, and state 1 stores 0 and gives the
+fall tables. Q must start within ``[constraints] q_settle_pct`` of its rail, or the cell stops. The ladder, the
+max_capacitance search, the 7 by 7 start grid and the refinement are those of the combinational cells.
+
+Constraint searches
+-------------------
+
+A search is one point of a deck. It runs a reference transient and then a bisection of at most
+``[arcs] bisection_steps`` steps in the deck's ``.control`` loop. A step passes when Q is past its output threshold
+at the clock crossing plus ``1 + [constraints] push_out_pct / 100`` times the reference CLK to Q, and is within
+``[constraints] q_settle_pct`` of its rail at the end of the run. Both figures are read with ``find ... at``, which a
+failing step can always make, so no measure of a search is may-fail and any ngspice error stops the deck. The
+search reports the passing end of its last bracket.
+
+.. list-table:: Searches
+   :header-rows: 1
+
+   * - group
+     - offset searched
+     - reference
+   * - setup
+     - clock crossing less data crossing
+     - data at the new level from the start
+   * - hold
+     - data crossing less clock crossing, the stored level being the old one
+     - data at the old level throughout
+   * - high pulse
+     - CLK rising crossing to falling crossing
+     - CLK stays high
+   * - low pulse
+     - CLK falling crossing to rising crossing, with CLK high at the start and the master holding the old level
+     - a low pulse 1 ns longer than the range
+
+Each range is a fixed part and a share of the clock and data full swings (setup -0.2 ns to 0.3 ns plus 0.3 of the
+swings, hold the mirror of it, pulse 0 to 0.4 ns plus half the clock swing), so ten steps resolve 0.5 ps at the
+fastest slews and 2 ps at the slowest. A search in which no step passed, or every step passed, stops the cell. A
+pulse too short for its ramps to reach the far rail becomes a triangle that turns where the two ramps meet, with a
+1 ps flat top about the apex because ``$&vector`` prints six digits.
+
+A constraint table is the largest value over its cases. A case is one level stored by the edge. D and SCD store
+one level for each edge, taken with the other data inputs low except SCE high for SCD. An SCE edge can store either
+level, so each SCE table has two cases with D and SCD apart, and each pulse-width table has two cases, one for each
+stored level. Constraint tables start 3 by 3 (3 for the pulse width) on the geometric slew axis and are refined like
+the delay tables with ``[constraints] error_pct`` and ``error_ps``. A pulse-width interval whose centre misses linear
+interpolation gets that centre.
+
+Held-out check
+--------------
+
+``retrace-rc constraints --corner tt`` reads every fragment of ``lib/CORNER``, draws
+``[constraints] held_out_points`` points inside each rise_constraint and fall_constraint table with
+``[constraints] seed`` and the table's name, evenly in the logarithm of each slew and never on a grid line, and
+runs a direct search at each point with an empty cache. The table's interpolated value must be within
+``[constraints] error_pct`` of the simulated one, or ``error_ps`` where that is larger. The command exits with 1
+on a miss, on a table it cannot read or simulate, and when the number of constraint groups in a fragment's text
+differs from the number checked. Its record (``build/constraints/CORNER/constraints.json``) holds the sha256 of
+each fragment it checked, and ``retrace-rc merge`` of the committed fragments fails on a fragment with a
+constraint group that the record does not show passing as the fragment stands, so CI fails when the check did not
+run. This gate never stands on the pending list.
+
+A unit test on a behavioural flip-flop (``tests/cases/flops/dfxtp_1.spice``) checks the searches against closed
+forms. Each latch is a resistor into a capacitor that the clock connects at half the supply, read by a comparator,
+so setup and hold are the master RC's crossing after the data midpoint, the high pulse is ln 2 times the slave RC,
+the low pulse ln 2 times the master RC, and CLK to Q is ln 2 times the slave RC plus ln 2 times the output RC.
+Setup, hold and both pulse widths agree within half a search step at the fastest slews. CLK to Q comes out 0.54,
+0.46 and -1.03 ps off at the deck's steps of three slews and within 0.06 ps at a 0.1 ps step, so ngspice does not
+place the behavioural latch's abrupt switching to better than a picosecond at the deck's step. That test stands as
+an expected failure. For the same reason the triangular pulses at the 122 ps slew come out 1.0 ps (high) and 1.5 ps
+(low) long at the deck's 4 ps step, and their test runs the same deck at a 0.2 ps step, where both agree within
+half a search step.
+
+A search runs with a maximum step 2% under its print step. With the two equal, ngspice stopped with "timestep too
+small" at the end of some sdfxtp_1 searches at the slowest slews, and 2% under it the same runs ended with the same
+results.
+
+Results at tt
+-------------
+
+Both cells were run together with ``retrace-rc characterize --corner tt --cells dfxtp_1,sdfxtp_1 --jobs 4``, with
+the limits and CLK to Q decks taken from the cache of earlier runs of the same decks. The run took 1,996 s of
+wall time for 7,902 s of ngspice time. A search took 4.2 to 6.1 s of ngspice time on average, 11 transients each.
+
+.. list-table:: Cost of each cell
+   :header-rows: 1
+
+   * - cell
+     - limits and CLK to Q
+     - searches
+     - transients of the searches
+     - ngspice s of the searches
+   * - dfxtp_1
+     - 5 decks, 128 s
+     - 364
+     - 4,004
+     - 1,639
+   * - sdfxtp_1
+     - 5 decks, 173 s
+     - 1,078
+     - 11,858
+     - 6,263
+
+.. list-table:: Searches of sdfxtp_1 by group
+   :header-rows: 1
+
+   * - group
+     - searches
+     - ngspice s
+     - final grid
+   * - D setup_rising
+     - 114
+     - 648
+     - 6 x 5
+   * - D hold_rising
+     - 160
+     - 972
+     - 7 x 6
+   * - SCD setup_rising
+     - 94
+     - 544
+     - 5 x 5
+   * - SCD hold_rising
+     - 114
+     - 653
+     - 6 x 5
+   * - SCE setup_rising
+     - 228
+     - 1,262
+     - 6 x 5
+   * - SCE hold_rising
+     - 324
+     - 1,933
+     - 7 x 6
+   * - min_pulse_width
+     - 44
+     - 251
+     - 6
+
+The twelve setup and hold tables of sdfxtp_1 took 1,034 searches and 11,374 transients, against the 1,080 runs
+of the plan. Each search runs a reference and ten steps, each round simulates the cell centres as well, the SCE
+tables run both stored levels, and the refinement adds rows and columns.
+
+The CLK to Q tables of both cells pass at their 7 by 7 start grid, and ``max_capacitance`` of Q is 137.96 fF
+(dfxtp_1) and 137.98 fF (sdfxtp_1). Both cells miss on constraint tables after three rounds, so neither goes into
+the release library.
+
+.. list-table:: Verdicts
+   :header-rows: 1
+
+   * - cell
+     - worst centres after three rounds
+   * - dfxtp_1
+     - D setup_rising fall_constraint -7.40 ps (allowed 2.86 ps), D hold_rising fall_constraint 6.00 ps
+       (allowed 2.00 ps)
+   * - sdfxtp_1
+     - D setup_rising rise_constraint -7.75 ps (4.35 ps), D hold_rising fall_constraint 4.56 ps (2.30 ps),
+       SCD setup_rising rise_constraint -7.12 ps (5.62 ps), SCE setup_rising fall_constraint -9.93 ps (8.37 ps),
+       SCE hold_rising rise_constraint -13.66 ps (6.33 ps)
+
+Six of the seven worst centres lie in the first data-slew interval of their table. From a 3 by 3 start, three
+rounds can split an interval at most twice.
+
+The held-out check ran 80 points (4 for each of the 20 tables) with 112 searches and 740 s of ngspice time in
+203 s of wall time on 4 workers. Four points miss.
+
+.. list-table:: Held-out misses
+   :header-rows: 1
+
+   * - table
+     - clock and data slew (ps)
+     - error (ps)
+     - allowed (ps)
+   * - dfxtp_1 D hold_rising rise_constraint
+     - 124.2, 298.1
+     - +5.92
+     - 3.68
+   * - dfxtp_1 D setup_rising fall_constraint
+     - 1111.0, 229.2
+     - -2.67
+     - 2.57
+   * - sdfxtp_1 D setup_rising fall_constraint
+     - 252.7, 38.6
+     - +7.37
+     - 7.09
+   * - sdfxtp_1 D hold_rising rise_constraint
+     - 86.1, 287.6
+     - +7.33
+     - 7.17
+
+Run again at a 0.5 ps step, the searches of the first and third miss ended in the same bracket, so the misses are
+the tables' interpolation and not the time step.
+
+Against the kit's tables at tt, as signoff's reference check reads them, the CLK to Q tables are 5.44% (dfxtp_1)
+and 4.66% (sdfxtp_1) off at the median, 5.06% over both. The constraint tables are 13.90% and 13.20% off, 13.54%
+over both, and the pulse widths alone are 40% off.
+
+The own checks pass ``max_capacitance`` of Q on both cells (1.4625 ns within 1.425 to 1.5 ns, Q rising). The second
+method misses on three falling edges: CLK of dfxtp_1 (-11.72%) and of sdfxtp_1 (-11.57%), and D of sdfxtp_1
+(-13.61%), the same pattern as the misses of a222oi_1 and ebufn_4.

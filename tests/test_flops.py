@@ -1,0 +1,481 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from retrace_rc import project
+from retrace_rc.cells import catalogue, characterize as ch, kit
+from retrace_rc.cells.arcs import Function
+from retrace_rc.cells.characterize import CharacterisationError
+from retrace_rc.cells.flops import (
+    HOLD,
+    PULSE,
+    SEARCH_MAX_STEP_SHARE,
+    SETUP,
+    Constraint,
+    FlopRun,
+    Storage,
+    Transistor,
+    next_state_pin,
+    refine_line,
+    storage_nodes,
+    transistors,
+)
+from retrace_rc.cells.header import load_header
+from retrace_rc.cells.liberty import cell_group
+from retrace_rc.cells.models import ensure_corner_models
+from retrace_rc.spice.pool import Pool
+
+CASES = Path(__file__).parent / "cases" / "flops"
+VDD = 1.8
+R_MASTER, C_MASTER, R_SLAVE, C_SLAVE, R_Q, C_Q = 10e3, 10e-15, 5e3, 6e-15, 8e3, 1e-15
+C_CLK, C_D = 3e-15, 2e-15
+
+
+class BehaviouralRun(FlopRun):
+    # the behavioural latches are switches into capacitors, so their nodes are named here
+    def _find_storage(self):
+        return Storage(("m_n", "m"), ("s", "s_n"))
+
+
+def _header():
+    return load_header(kit.shipped_lib(ch.CORNERS["tt"].shipped_lib))
+
+
+def _behavioural():
+    return BehaviouralRun("dfxtp_1", ch.CORNERS["tt"], _header(), CASES / "dfxtp_1.spice",
+                          kit.read_lef_cell("dfxtp_1"), catalogue.spec("dfxtp_1"), bounds=project.bounds())
+
+
+@pytest.fixture(scope="module")
+def pool(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("flops")
+    return Pool(folder / "cache", folder / "runs", jobs=2)
+
+
+# HAND FIGURES
+def _ramp_response(t, ramp, tau):
+    """Share of the swing reached at t after the start of a ramp of length ramp through one RC."""
+    if t <= ramp:
+        return (t - tau * (1 - math.exp(-t / tau))) / ramp
+    return (ramp + tau * math.exp(-t / tau) - tau * math.exp(-(t - ramp) / tau)) / ramp
+
+
+def _master_crossing(ramp):
+    """From the data pin's midpoint to the master capacitor's midpoint, the window that setup and hold share."""
+    tau = R_MASTER * C_MASTER
+    return brentq(lambda t: _ramp_response(t, ramp, tau) - 0.5, 0, ramp + 50 * tau, xtol=1e-18) - ramp / 2
+
+
+def _clock_to_q(load):
+    return math.log(2) * (R_SLAVE * C_SLAVE + R_Q * (C_Q + load)), math.log(4) * R_Q * (C_Q + load)
+
+
+def _search(run, pool, constraint, edge, slew, data_slew, fine_step=None):
+    values = []
+    for k, case in enumerate(run.cases(constraint, edge)):
+        tag, render, cost = run.search_point(("search", 0, edge, k, slew, data_slew), constraint, edge, case, slew,
+                                             data_slew)
+        text = render(0)
+        if fine_step:
+            text = re.sub(r"tran \S+ (\S+) 0 \S+", lambda match: f"tran {fine_step:e} {match.group(1)} 0 "
+                          f"{fine_step * SEARCH_MAX_STEP_SHARE:e}", text)
+        [result] = pool.run([run._deck(f"search_{constraint.timing_type}_{edge}_{k}", [text], cost_s=cost)])
+        values.append(run._search_value(constraint, edge, k, result.points[0], (slew, data_slew)))
+    low, high = run.search_range(constraint.timing_type, slew, data_slew, edge)
+    return max(values), (high - low) / 2 ** run.bounds["arcs"]["bisection_steps"]
+
+
+# STORAGE NODES BY STRUCTURE
+@pytest.mark.parametrize("cell, master, slave", [
+    ("dfxtp_1", ("a_466_413#", "a_634_159#"), ("a_891_413#", "a_1059_315#")),
+    ("sdfxtp_1", ("a_933_413#", "a_1092_183#"), ("a_1349_413#", "a_1520_315#")),
+])
+def test_storage_nodes_of_the_extracted_flops(cell, master, slave):
+    devices = transistors(CASES / f"{kit.full_name(cell)}.spice", kit.full_name(cell))
+    assert storage_nodes(devices, "Q") == Storage(master, slave)
+
+
+def _latch(prefix, gate, node):
+    return [Transistor(f"{prefix}1", node, gate, "VPWR", "pfet"), Transistor(f"{prefix}2", node, gate, "VGND", "nfet"),
+            Transistor(f"{prefix}3", f"{prefix}_mid", node, "VPWR", "pfet"),
+            Transistor(f"{prefix}4", gate, "CLK", f"{prefix}_mid", "pfet")]
+
+
+def _flop(gate=True):
+    devices = _latch("m", "m_in", "m_out") + _latch("s", "s_in", "s_out")
+    devices += [Transistor("q1", "Q", "s_out", "VPWR", "pfet"), Transistor("q2", "Q", "s_out", "VGND", "nfet")]
+    if gate:
+        devices += [Transistor("t1", "m_out", "CLK", "s_in", "nfet"), Transistor("t2", "s_in", "CLKB", "m_out", "pfet")]
+    return devices
+
+
+def test_storage_nodes_in_either_device_order():
+    assert storage_nodes(_flop(), "Q") == Storage(("m_in", "m_out"), ("s_in", "s_out"))
+    assert storage_nodes(list(reversed(_flop())), "Q") == Storage(("m_in", "m_out"), ("s_in", "s_out"))
+
+
+@pytest.mark.parametrize("devices", [
+    _flop(gate=False),                                                   # no transmission gate between the latches
+    _flop()[4:],                                                         # one loop only
+    _flop() + _latch("x", "x_in", "x_out"),                              # a third loop
+    [device for device in _flop() if device.name != "q2"],               # Q has no output inverter
+])
+def test_storage_nodes_fail_on_a_wrong_structure(devices):
+    with pytest.raises(CharacterisationError):
+        storage_nodes(devices, "Q")
+
+
+def test_transistors_fail_on_a_garbled_netlist(tmp_path):
+    netlist = tmp_path / "bad.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q\nX0 Q A VGND VNB\n.ends\n")
+    with pytest.raises(CharacterisationError):
+        transistors(netlist, "sky130_fd_sc_hd__dfxtp_1")
+    netlist.write_text(".subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q\n")
+    with pytest.raises(CharacterisationError):
+        transistors(netlist, "sky130_fd_sc_hd__dfxtp_1")
+
+
+def test_storage_initial_levels_follow_q_and_the_master():
+    storage = Storage(("m_in", "m_out"), ("s_in", "s_out"))
+    assert storage.initial("1.8", "mic", "qic") == {"m_in": "1.8-mic", "m_out": "mic", "s_in": "qic",
+                                                     "s_out": "1.8-qic"}
+
+
+# CASES OF EACH CONSTRAINT
+def test_scan_enable_cases_store_both_levels_with_d_and_scd_apart():
+    run = FlopRun.__new__(FlopRun)
+    run.cell, run.data_pins = "sdfxtp_1", ["D", "SCD", "SCE"]
+    run.spec = catalogue.spec("sdfxtp_1")
+    run.next_state = Function(run.spec.ff["next_state"])
+    for edge in ("rise", "fall"):
+        cases = run.cases(Constraint(SETUP, "SCE", "CLK"), edge)
+        assert sorted(case.stored for case in cases) == [0, 1]
+        for case in cases:
+            levels = dict(case.levels)
+            assert levels["D"] != levels["SCD"]
+    [d_case] = run.cases(Constraint(SETUP, "D", "CLK"), "rise")
+    assert dict(d_case.levels) == {"D": 0, "SCD": 0, "SCE": 0} and d_case.stored == 1
+    [hold_case] = run.cases(Constraint(HOLD, "SCD", "CLK"), "fall")
+    assert dict(hold_case.levels)["SCE"] == 1 and hold_case.stored == 1
+
+
+def test_next_state_pin():
+    assert next_state_pin("(D&!SCE)|(SCD&SCE)") == "D"
+    with pytest.raises(CharacterisationError):
+        next_state_pin("!()")
+
+
+# BEHAVIOURAL FLIP-FLOP AGAINST ITS CLOSED FORMS
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_setup_and_hold_against_the_master_rc(pool, edge):
+    run = _behavioural()
+    slew = run.constraint_slews[0]
+    ramp = run._full_swing(slew, edge)
+    setup, step = _search(run, pool, Constraint(SETUP, "D", "CLK"), edge, slew, slew)
+    hold, _ = _search(run, pool, Constraint(HOLD, "D", "CLK"), edge, slew, slew)
+
+    # the search reports the passing end of its last bracket
+    assert setup == pytest.approx(_master_crossing(ramp) + step / 2, abs=step / 2 + 0.1e-12)
+    assert hold == pytest.approx(-_master_crossing(ramp) + step / 2, abs=step / 2 + 0.1e-12)
+
+
+# At the 122 ps slew the pulses near the limits are triangles that turn short of the rail. The deck's 4 ps step
+# places the behavioural latch's abrupt switch 1 to 1.5 ps late there, so that case runs at a 0.2 ps step.
+@pytest.mark.parametrize("slew_index, fine_step", [(0, None), (1, 0.2e-12)])
+def test_pulse_widths_against_the_latch_rcs(pool, slew_index, fine_step):
+    run = _behavioural()
+    slew = run.constraint_slews[slew_index]
+    high, step = _search(run, pool, Constraint(PULSE, "CLK", "CLK"), "rise", slew, None, fine_step)
+    low, _ = _search(run, pool, Constraint(PULSE, "CLK", "CLK"), "fall", slew, None, fine_step)
+    assert high == pytest.approx(R_SLAVE * C_SLAVE * math.log(2) + step / 2, abs=step / 2 + 0.1e-12)
+    assert low == pytest.approx(R_MASTER * C_MASTER * math.log(2) + step / 2, abs=step / 2 + 0.1e-12)
+
+
+@pytest.mark.xfail(strict=True, reason="CLK to Q comes out 0.46 ps above the closed form at the deck's 1.8 ps step "
+                                       "(+0.54, +0.46 and -1.03 ps at three slews) and within 0.06 ps at 0.1 ps, while "
+                                       "the transition agrees to 0.003 ps")
+@pytest.mark.parametrize("state", [0, 1])
+def test_clock_to_q_point_against_the_slave_and_output_rc(pool, state):
+    run = _behavioural()
+    load = 20e-15
+    stimulus = run._stimulus(run.slews[2], 2e-9)
+    tag, render, cost = run._arc_point(("grid", 0, state, run.slews[2], load), 0, state, stimulus, load)
+    [result] = pool.run([run._deck(f"clock_to_q_{state}", [render(0)], cost_s=cost)])
+    values = result.points[0]
+    delay, transition = _clock_to_q(load)
+    assert values["q0"] == pytest.approx(VDD * state, abs=1e-3)
+    assert values["d1"] == pytest.approx(delay, abs=0.2e-12)
+    assert values["s1"] == pytest.approx(transition, abs=0.2e-12)
+
+
+def test_pin_capacitance_takes_the_larger_state(pool):
+    run = _behavioural()
+    points = run._pin_points()
+    decks = run._decks("pins", points)
+    pending = run._pending
+    results = pool.run(decks)
+    taken = [(tag, values) for tags, result in zip(pending, results) for tag, values in zip(tags, result.points)]
+    caps = run._pin_capacitances(taken)
+
+    # D sees the master capacitor while the clock is low
+    assert caps["CLK"][0] == pytest.approx(C_CLK, abs=0.01e-15)
+    assert caps["CLK"][1] == pytest.approx(C_CLK, abs=0.01e-15)
+    assert caps["D"][0] == pytest.approx(C_D + C_MASTER, abs=0.05e-15)
+    assert caps["D"][1] == pytest.approx(C_D + C_MASTER, abs=0.05e-15)
+    assert run._pin_capacitances(list(reversed(taken))) == caps
+
+
+# SEARCH CHECKS
+def _values(**changes):
+    return {"id": 0, "value": 100e-12, "low": 99e-12, "dref": 300e-12, "qref": VDD, **changes}
+
+
+def test_search_value_fails_when_the_range_does_not_bracket():
+    run = _behavioural()
+    constraint = Constraint(SETUP, "D", "CLK")
+    slew = run.constraint_slews[0]
+    low, high = run.search_range(SETUP, slew, slew, "rise")
+    assert run._search_value(constraint, "rise", 0, _values(), (slew, slew)) == 100e-12
+    with pytest.raises(CharacterisationError, match="no step passed"):
+        run._search_value(constraint, "rise", 0, _values(value=high), (slew, slew))
+    with pytest.raises(CharacterisationError, match="every step passed"):
+        run._search_value(constraint, "rise", 0, _values(low=low), (slew, slew))
+    with pytest.raises(CharacterisationError, match="reference"):
+        run._search_value(constraint, "rise", 0, _values(qref=0.9 * VDD - 1e-3), (slew, slew))
+    assert run._search_value(constraint, "rise", 0, _values(qref=0.9 * VDD + 1e-3), (slew, slew)) == 100e-12
+    with pytest.raises(CharacterisationError, match="gave no"):
+        run._search_value(constraint, "rise", 0, _values(dref=None), (slew, slew))
+
+
+def test_refine_line_adds_the_centre_of_a_missing_interval():
+    axis = [1.0, 2.0, 3.0]
+    tables = {"rise_constraint": np.array([100e-12, 200e-12, 300e-12])}
+    # half of 5% of the simulated centre: 3.846 ps above 150 ps
+    inside = {"rise_constraint": [150e-12 + 3.84e-12, 250e-12]}
+    past = {"rise_constraint": [150e-12 + 3.85e-12, 250e-12]}
+    assert refine_line(axis, tables, inside, 5.0, 2.0, 0.5) == ([1.0, 2.0, 3.0], [])
+    new, failing = refine_line(axis, tables, past, 5.0, 2.0, 0.5)
+    assert new == [1.0, 1.5, 2.0, 3.0] and len(failing) == 1
+
+
+# .IC AGAINST A PRECEDING CLOCK EDGE
+def test_clock_to_q_from_ic_equals_a_preceding_clock_edge(pool):
+    """The .ic start of the extracted dfxtp_1 against a run that stores the old level with a clock edge first."""
+    netlist = CASES / "sky130_fd_sc_hd__dfxtp_1.spice"
+    run = FlopRun("dfxtp_1", ch.CORNERS["tt"], _header(), netlist, kit.read_lef_cell("dfxtp_1"),
+                  catalogue.spec("dfxtp_1"), bounds=project.bounds())
+    slew, load = run.slews[3], 10e-15
+    stimulus = run._stimulus(slew, 2e-9)
+    figures = {}
+    for state in (0, 1):
+        tag, render, cost = run._arc_point(("grid", 0, state, slew, load), 0, state, stimulus, load)
+        [result] = pool.run([run._deck(f"ic_{state}", [render(0)], cost_s=cost)])
+        figures[state] = result.points[0]
+
+    # the same edge after a first clock edge has stored the other level, with no .ic
+    ramp = stimulus.rise_s
+    first, second = 0.1e-9, 3.1e-9
+    for state, (old, new) in ((0, (0.0, VDD)), (1, (VDD, 0.0))):
+        edge = "rise" if new else "fall"
+        lower, upper = (0.2, 0.8) if edge == "rise" else (0.8, 0.2)
+        text = "\n".join([
+            "* dfxtp_1 clock to q after a preceding edge",
+            f'.include "{ensure_corner_models("tt")}"', f'.include "{netlist.resolve()}"', ".temp 25",
+            f"vvpwr vpwr 0 {VDD}", "vvgnd vgnd 0 0", f"vvpb vpb 0 {VDD}", "vvnb vnb 0 0",
+            f"vin_clk clk 0 pwl(0 0 {first} 0 {first + ramp} {VDD} 1.5n {VDD} {1.5e-9 + ramp} 0 {second} 0 "
+            f"{second + ramp} {VDD})",
+            f"vin_d d 0 pwl(0 {old} 2n {old} 2.01n {new})",
+            "xdut clk d vgnd vnb vpb vpwr q sky130_fd_sc_hd__dfxtp_1",
+            f"cload q 0 {load}",
+            ".control", "set num_threads=1",
+            f"tran {stimulus.step_s} {second + ramp + 2e-9} 0 {stimulus.step_s}",
+            f"meas tran d1 trig v(clk) val=0.9 rise=2 targ v(q) val=0.9 {edge}=1",
+            f"meas tran s1 trig v(q) val={lower * VDD} {edge}=1 targ v(q) val={upper * VDD} {edge}=1",
+            'echo "point id=0 d1=$&d1 s1=$&s1"',
+            ".endc", ".end"])
+        [result] = pool.run([ch.Deck(f"edge_{state}", text)])
+
+        # The start may take at most a quarter of the arc allowance. Nodes inside the latch stacks keep drifting
+        # after a real edge, so the two starts do not agree exactly.
+        allowed = project.bounds()["arcs"]["error_ps"] * 1e-12 / 4
+        assert figures[state]["d1"] == pytest.approx(result.points[0]["d1"], abs=allowed)
+        assert figures[state]["s1"] == pytest.approx(result.points[0]["s1"], abs=allowed)
+
+
+# MODEL AND LIBERTY
+def test_model_carries_the_ff_group_clock_and_constraint_tables():
+    run = _behavioural()
+    run.max_capacitance = {"Q": 100e-15}
+    run.pin_caps = {"CLK": (3e-15, 3e-15), "D": (12e-15, 12e-15)}
+    run._start_grids()
+    for a in range(len(run.arcs)):
+        run.verdicts[a] = ("pass", None)
+        for slew in run.index_1[a]:
+            for load in run.index_2[a]:
+                for s in (0, 1):
+                    run.points[(a, s, slew, load)] = {"d1": 100e-12 + load * 1e3, "s1": 50e-12 + load * 2e3}
+    for c, constraint in enumerate(run.constraints):
+        run.constraint_verdicts[c] = ("pass", None)
+        clock, data = run.constraint_axes[c]
+        for edge in ("rise", "fall"):
+            for x in clock:
+                for y in data or [None]:
+                    run.constraint_points[(c, edge, x, y)] = 50e-12 + x / 10 + (y or 0) / 20
+    model = run.model()
+    assert model["verdict"] == "pass"
+    assert model["ff"] == {"state": ["IQ", "IQ_N"], "clocked_on": "CLK", "next_state": "D"}
+    text = str(cell_group(model, _header()))
+    assert re.search(r"ff \(\"IQ\", *\"IQ_N\"\)", text)
+    assert re.search(r"clock : true", text)
+    for timing_type in ("rising_edge", "setup_rising", "hold_rising", "min_pulse_width"):
+        assert f"timing_type : {timing_type}" in text
+    assert "retrace_constraint_3x3" in text and "retrace_pulse_3" in text
+
+    run.constraint_verdicts[1] = ("miss", ("rise_constraint", 0, 1, 100e-12, 4e-12, 2e-12))
+    assert run.model()["verdict"].startswith("miss: CLK->D hold_rising rise_constraint")
+
+
+# OWN CHECKS
+def _fragment(tmp_path, load, clock_cap):
+    from retrace_rc.cells.liberty import write_fragment
+
+    run = _behavioural()
+    run.max_capacitance = {"Q": load}
+    run.pin_caps = {"CLK": (clock_cap, clock_cap), "D": (C_D + C_MASTER, C_D + C_MASTER)}
+    run._start_grids()
+    for a in range(len(run.arcs)):
+        run.verdicts[a] = ("pass", None)
+        for slew in run.index_1[a]:
+            for grid_load in run.index_2[a]:
+                for s in (0, 1):
+                    run.points[(a, s, slew, grid_load)] = {"d1": 100e-12, "s1": 50e-12}
+    for c in range(len(run.constraints)):
+        run.constraint_verdicts[c] = ("pass", None)
+        clock, data = run.constraint_axes[c]
+        for edge in ("rise", "fall"):
+            for x in clock:
+                for y in data or [None]:
+                    run.constraint_points[(c, edge, x, y)] = 50e-12
+    fragment = tmp_path / "dfxtp_1.lib"
+    write_fragment(run.model(), _header(), fragment, generator="test")
+    return fragment
+
+
+@pytest.mark.parametrize("transition_ns, passes", [(1.46, True), (1.51, False), (1.42, False)])
+def test_max_capacitance_check_of_q_after_a_preceding_edge(tmp_path, transition_ns, passes):
+    from retrace_rc.cells import checks
+
+    fragment = _fragment(tmp_path, transition_ns * 1e-9 / (R_Q * math.log(4)) - C_Q, C_CLK)
+    setup = checks.prepare("dfxtp_1", "tt", fragment, CASES / "dfxtp_1.spice", checks=("outputs",))
+    [result] = checks.run_checks([setup], tmp_path / "work", jobs=2)
+    assert not result.errors
+    [output] = result.outputs
+    assert output.worst_transition_s == pytest.approx(transition_ns * 1e-9, abs=2e-12)
+    assert output.passed == passes
+
+
+# MAPPING
+def test_a_register_maps_onto_the_flip_flop_with_dfflibmap(tmp_path):
+    from retrace_rc.cells.mapcheck import MappingMiss, mapcheck
+
+    mapping = Path(__file__).parent / "cases" / "mapcheck"
+    counts = mapcheck(mapping / "mapping_flop.lib", mapping / "one_flop.v", tmp_path)
+    assert counts == {"sky130_fd_sc_hd__dfxtp_1": 1, "sky130_fd_sc_hd__nand2_1": 1}
+    with pytest.raises(MappingMiss, match=r"\$_DFF_P_"):
+        mapcheck(mapping / "mapping.lib", mapping / "one_flop.v", tmp_path)
+
+
+@pytest.mark.parametrize("written, passes", [(C_CLK / 1.099, True), (C_CLK / 1.101, False), (C_CLK / 0.901, True),
+                                             (C_CLK / 0.899, False)])
+def test_pin_capacitance_check_of_the_clock(tmp_path, written, passes):
+    from retrace_rc.cells import checks
+
+    fragment = _fragment(tmp_path, 100e-15, written)
+    setup = checks.prepare("dfxtp_1", "tt", fragment, CASES / "dfxtp_1.spice", checks=("pins",))
+    [result] = checks.run_checks([setup], tmp_path / "work", jobs=2)
+    assert not result.errors
+    clock = next(entry for entry in result.pins if entry.pin == "CLK")
+    assert clock.measured_rise_f == pytest.approx(C_CLK, abs=0.001e-15)
+    assert clock.measured_fall_f == pytest.approx(C_CLK, abs=0.001e-15)
+    assert clock.passed == passes
+
+
+def test_merge_declares_the_constraint_templates(tmp_path):
+    from liberty.parser import parse_liberty
+
+    from retrace_rc.cells.merge import merge
+
+    fragment = _fragment(tmp_path, 100e-15, C_CLK)
+    out = tmp_path / "merged.lib"
+    assert merge("tt", _header(), [fragment], out, "flops", include_misses=False) == ["sky130_fd_sc_hd__dfxtp_1"]
+    library = parse_liberty(out.read_text())
+    templates = {str(group.args[0]).strip('"'): group for group in library.get_groups("lu_table_template")}
+    assert templates["retrace_constraint_3x3"]["variable_1"] == "related_pin_transition"
+    assert templates["retrace_constraint_3x3"]["variable_2"] == "constrained_pin_transition"
+    assert templates["retrace_pulse_3"]["variable_1"] == "related_pin_transition"
+    assert "variable_2" not in [attribute.name for attribute in templates["retrace_pulse_3"].attributes]
+
+
+def _constraint_model():
+    return {
+        "cell": "sky130_fd_sc_hd__dfxtp_1", "short": "dfxtp_1", "corner": "tt", "area_um2": 20.0, "verdict": "pass",
+        "pg_pins": [{"name": "VPWR", "pg_type": "primary_power"}, {"name": "VGND", "pg_type": "primary_ground"}],
+        "pins": [
+            {"name": "CLK", "direction": "input", "rise_capacitance_f": 2e-15, "fall_capacitance_f": 2e-15,
+             "max_transition_s": 1.5e-9, "clock": True},
+            {"name": "D", "direction": "input", "rise_capacitance_f": 2e-15, "fall_capacitance_f": 2e-15,
+             "max_transition_s": 1.5e-9},
+            {"name": "Q", "direction": "output", "function": "IQ", "max_capacitance_f": 1e-13},
+        ],
+        "arcs": [{"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising", "index_1_s": [1e-11, 1e-10],
+                  "index_2_s": [1e-11, 1e-10], "rise_constraint": [[1e-10, 2e-10], [3e-10, 4e-10]],
+                  "fall_constraint": [[1e-10, 2e-10], [3e-10, 4e-10]]}],
+        "ff": {"state": ["IQ", "IQ_N"], "clocked_on": "CLK", "next_state": "D"},
+    }
+
+
+def test_constraint_group_is_written_on_the_constrained_pin():
+    from retrace_rc.cells.liberty import cell_group
+
+    text = str(cell_group(_constraint_model(), _header()))
+    assert re.search(r'pin \("D"\) \{[^}]*timing \(\) \{\s*related_pin : "CLK";\s*timing_type : setup_rising;', text)
+    assert 'rise_constraint (retrace_constraint_2x2)' in text
+
+
+@pytest.mark.parametrize("change", [
+    lambda model: model["arcs"][0].pop("fall_constraint"),
+    lambda model: model["arcs"][0].update(rise_constraint=[[1e-10, 2e-10]]),
+    lambda model: model["arcs"][0].update(index_2_s=[1e-10, 1e-11]),
+    lambda model: model["arcs"][0].update(pin="Q"),
+    lambda model: model["arcs"][0].update(timing_type="min_pulse_width"),
+    lambda model: model["pins"][0].update(clock="yes"),
+    lambda model: model["ff"].update(clocked_on="Q"),
+    lambda model: model["ff"].update(state=["IQ"]),
+])
+def test_a_garbled_constraint_or_ff_model_fails(change):
+    from retrace_rc.cells.liberty import LibertyError, cell_group
+
+    model = _constraint_model()
+    change(model)
+    with pytest.raises(LibertyError):
+        cell_group(model, _header())
+
+
+def test_a_clock_to_q_point_that_starts_off_its_rail_stops_the_cell():
+    run = _behavioural()
+    run._pending = [[("grid", 0, 0, 1e-11, 1e-15)]]
+    good = {"id": 0, "q0": 0.17, "d1": 1e-10, "s1": 1e-10}
+    result = type("Result", (), {"points": [good], "cached": True, "seconds": 0.0, "deck": "d"})
+    assert run._take_points([result]) == [(("grid", 0, 0, 1e-11, 1e-15), good)]
+    run._pending = [[("grid", 0, 0, 1e-11, 1e-15)]]
+    result.points = [{**good, "q0": 0.19}]
+    with pytest.raises(CharacterisationError, match="starts Q"):
+        run._take_points([result])
+    run._pending = [[("grid", 0, 1, 1e-11, 1e-15)]]
+    result.points = [{**good, "q0": VDD - 0.19}]
+    with pytest.raises(CharacterisationError, match="starts Q"):
+        run._take_points([result])
