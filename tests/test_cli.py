@@ -1,4 +1,5 @@
 import importlib
+import os
 import shutil
 import subprocess
 import sys
@@ -173,14 +174,16 @@ def test_garbled_cache_entry_stops_before_any_run(root, capsys, tmp_path, monkey
     assert not (tmp_path / "lib").exists()
 
 
-def test_failed_deck_gives_the_first_line_of_its_error(root, capsys, monkeypatch):
+def test_failed_deck_gives_the_first_line_of_its_error(root, capsys, monkeypatch, tmp_path):
+    folder = tmp_path / "runs" / "worker-0"
+
     def failing(args):
-        raise SimulationError("rc_tree_7", "/tmp/runs/worker-0", "line one of the log\nline two of the log",
+        raise SimulationError("rc_tree_7", str(folder), "line one of the log\nline two of the log",
                               "ngspice exited with status 1")
 
     monkeypatch.setattr(cli, "cmd_wires", failing)
     assert error_line(capsys, ["wires"]) == \
-        "retrace-rc: error: deck rc_tree_7 in /tmp/runs/worker-0: ngspice exited with status 1"
+        f"retrace-rc: error: deck rc_tree_7 in {folder}: ngspice exited with status 1"
 
 
 def test_a_bug_still_shows_its_traceback(root, monkeypatch):
@@ -294,7 +297,7 @@ def test_commit_names_uncommitted_changes(root):
     def git(*words):
         subprocess.run(["git", *words], cwd=root, check=True, capture_output=True,
                        env={"GIT_AUTHOR_NAME": "t", "GIT_AUTHOR_EMAIL": "t@t", "GIT_COMMITTER_NAME": "t",
-                            "GIT_COMMITTER_EMAIL": "t@t", "HOME": str(root), "PATH": "/usr/bin:/bin"})
+                            "GIT_COMMITTER_EMAIL": "t@t", "HOME": str(root), "PATH": os.environ["PATH"]})
 
     tracked = root / "tracked.txt"
     tracked.write_text("one\n")

@@ -15,19 +15,6 @@ CASES = ROOT / "tests" / "cases" / "design"
 MAPPED = CASES / "mapcheck_mapped.v"
 
 
-@pytest.fixture(scope="module")
-def working_library(tmp_path_factory):
-    from retrace_rc.cells import kit
-    from retrace_rc.cells.characterize import corner
-    from retrace_rc.cells.header import load_header
-    from retrace_rc.cells.merge import merge
-
-    header = load_header(kit.shipped_lib(corner("tt").shipped_lib))
-    path = tmp_path_factory.mktemp("work") / "retrace_tt_work.lib"
-    merge("tt", header, sorted((ROOT / "lib" / "tt").glob("*.lib")), path, "retrace_tt_work", True)
-    return path
-
-
 def design_spef(netlist_path, library, folder):
     tech = read_corner("tt")
     netlist = read_netlist(netlist_path)

@@ -21,19 +21,6 @@ def tech():
     return read_corner("tt")
 
 
-@pytest.fixture(scope="module")
-def working_library(tmp_path_factory):
-    from retrace_rc.cells import kit
-    from retrace_rc.cells.characterize import corner
-    from retrace_rc.cells.header import load_header
-    from retrace_rc.cells.merge import merge
-
-    header = load_header(kit.shipped_lib(corner("tt").shipped_lib))
-    path = tmp_path_factory.mktemp("work") / "retrace_tt_work.lib"
-    merge("tt", header, sorted((ROOT / "lib" / "tt").glob("*.lib")), path, "retrace_tt_work", True)
-    return path
-
-
 def library(max_capacitance=1.0, slope=0.0, floor=0.05, capacitance=0.002):
     """A driver whose transition is floor + slope * load (ns, pF) at every input transition."""
     table = Table((0.01, 1.5), (0.0, 2.0), ((floor, floor + 2.0 * slope),) * 2)

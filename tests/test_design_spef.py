@@ -22,19 +22,6 @@ def tech():
     return read_corner("tt")
 
 
-@pytest.fixture(scope="module")
-def working_library(tmp_path_factory):
-    from retrace_rc.cells import kit
-    from retrace_rc.cells.characterize import corner
-    from retrace_rc.cells.header import load_header
-    from retrace_rc.cells.merge import merge
-
-    header = load_header(kit.shipped_lib(corner("tt").shipped_lib))
-    path = tmp_path_factory.mktemp("work") / "retrace_tt_work.lib"
-    merge("tt", header, sorted((ROOT / "lib" / "tt").glob("*.lib")), path, "retrace_tt_work", True)
-    return path
-
-
 def design_nets(netlist_path, tech, library_path, seed=2):
     netlist = read_netlist(netlist_path)
     routes, _ = route_design(netlist, place(netlist, tech, seed), [(tech, read_library(library_path))], seed, 1.5)

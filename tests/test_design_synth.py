@@ -8,19 +8,6 @@ from retrace_rc.design.synth import SynthError, synthesise
 ROOT = Path(__file__).resolve().parent.parent
 
 
-@pytest.fixture(scope="module")
-def working_library(tmp_path_factory):
-    from retrace_rc.cells import kit
-    from retrace_rc.cells.characterize import corner
-    from retrace_rc.cells.header import load_header
-    from retrace_rc.cells.merge import merge
-
-    header = load_header(kit.shipped_lib(corner("tt").shipped_lib))
-    path = tmp_path_factory.mktemp("work") / "retrace_tt_work.lib"
-    merge("tt", header, sorted((ROOT / "lib" / "tt").glob("*.lib")), path, "retrace_tt_work", True)
-    return path
-
-
 def script(tmp_path, library, design, extra=""):
     path = tmp_path / "synth.ys"
     path.write_text(f"read_liberty -lib {library}\nread_verilog {design}\nhierarchy -check -top mapcheck\n"

@@ -1,25 +1,8 @@
-from pathlib import Path
-
 import pytest
 
 from retrace_rc import project
 from retrace_rc.design.trees import design_trees
 from retrace_rc.wires.moments import moments
-
-ROOT = Path(__file__).resolve().parents[1]
-
-
-@pytest.fixture(scope="module")
-def working_library(tmp_path_factory):
-    from retrace_rc.cells import kit
-    from retrace_rc.cells.characterize import corner
-    from retrace_rc.cells.header import load_header
-    from retrace_rc.cells.merge import merge
-
-    header = load_header(kit.shipped_lib(corner("tt").shipped_lib))
-    path = tmp_path_factory.mktemp("work") / "retrace_tt_work.lib"
-    merge("tt", header, sorted((ROOT / "lib" / "tt").glob("*.lib")), path, "retrace_tt_work", True)
-    return path
 
 
 def test_a_two_driver_net_gives_a_tree_for_each_driver(working_library):

@@ -3,6 +3,7 @@ import re
 
 import pytest
 
+from retrace_rc import project
 from retrace_rc.cells import report
 
 
@@ -147,3 +148,15 @@ def test_run_figures_and_cell_medians_against_hand_figures(tmp_path):
     assert "| inv_1 | 1 | 2 | 30 | 25 | 1 |" in text
     assert "| c | 3 | 20.0 | 20.0 | 20.0 |  |  |" in text
     assert "| d | 1 | 5.0 |  | 5.0 |  |  |" in text
+
+
+def test_command_lines_read_from_the_project_root(tmp_path):
+    summary, signoff = _full_inputs(tmp_path)
+    record = json.loads(summary.read_text())
+    record["command"] = f"retrace-rc characterize --out {project.root()}/lib/tt"
+    summary.write_text(json.dumps(record))
+    checks = _checks(tmp_path, fragments=f"{project.root()}/lib/tt")
+    text = report.characterisation_report("tt", [summary], signoff, 10.0, checks)
+    assert "Made by `retrace-rc characterize --out lib/tt` at commit" in text
+    assert "on the fragments of lib/tt," in text
+    assert str(project.root()) not in text

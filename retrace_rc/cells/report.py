@@ -4,9 +4,16 @@ import math
 import statistics
 from pathlib import Path
 
+from retrace_rc import project
+
 
 class ReportError(Exception):
     pass
+
+
+def _in_project(text: str) -> str:
+    """A command line or path with the project root left out, as it reads from the root."""
+    return text.replace(f"{project.root()}/", "")
 
 
 def _load_json(path: Path, what: str) -> dict:
@@ -61,7 +68,7 @@ def _run_block(summary_path: Path) -> list[str]:
     cpu = sum(row["seconds"] for row in summary["cells"])
     ideal = cpu / summary["jobs"]
     lines = [
-        f"Made by `{summary['command']}` at commit {summary['commit']}, with {summary['jobs']} workers. The run took "
+        f"Made by `{_in_project(summary['command'])}` at commit {summary['commit']}, with {summary['jobs']} workers. The run took "
         f"{summary['wall_seconds']:.0f} s of wall time for {cpu:.0f} s of ngspice time, so the decks kept the cores "
         f"{100 * ideal / summary['wall_seconds']:.0f}% busy (the ngspice time over the cores is {ideal:.0f} s). "
         "The ngspice time of a cell is the sum of its decks, each on one core, and its wall time runs from the start "
@@ -125,7 +132,8 @@ def characterisation_report(corner: str, summary_paths: list[Path], signoff_dir:
         "",
         "## Own checks",
         "",
-        f"Made by `{checks['command']}` at commit {checks['commit']} on the fragments of {checks['fragments']}, "
+        f"Made by `{_in_project(checks['command'])}` at commit {checks['commit']} on the fragments of "
+        f"{_in_project(checks['fragments'])}, "
         f"in {checks['wall_seconds']:.0f} s of wall time with {checks['jobs']} workers.",
         "Each input is swung by a constant current and C = I t / V is compared with the written rise and fall",
         "capacitance apart. Each output is simulated at its written `max_capacitance` with the slowest input ramp,",

@@ -123,14 +123,17 @@ def read_techlef(path) -> TechLef:
 
     # ROUTING LAYERS
     layers = {}
-    for name in ROUTING_LAYERS:
+    def layer(name):
         what = f"{path}: layer {name}"
         if name not in layers_text:
             raise TechLefError(f"{what} not found")
         try:
-            statements = _statements(layers_text[name])
+            return _statements(layers_text[name]), what
         except TechLefError as error:
             raise TechLefError(f"{what}: {error}") from None
+
+    for name in ROUTING_LAYERS:
+        statements, what = layer(name)
         layers[name] = RoutingLayer(
             name=name,
             rpersq=_attribute(statements, ("RESISTANCE", "RPERSQ"), what),
@@ -141,13 +144,7 @@ def read_techlef(path) -> TechLef:
     # CUTS
     vias = {}
     for name in CUT_LAYERS:
-        what = f"{path}: layer {name}"
-        if name not in layers_text:
-            raise TechLefError(f"{what} not found")
-        try:
-            statements = _statements(layers_text[name])
-        except TechLefError as error:
-            raise TechLefError(f"{what}: {error}") from None
+        statements, what = layer(name)
         vias[name] = _attribute(statements, ("RESISTANCE",), what)
 
     # SITE

@@ -1,6 +1,6 @@
 # Characterisation at tt
 
-Made by `retrace-rc characterize --corner tt --cells inv_1,nand2_1,clkbuf_8,mux2i_2,a222oi_1,fa_1 --extracted /work/main/build/extracted --out /work/main/lib/tt --summary /work/main/build/characterise/tt/summary.json --jobs 6` at commit 7219408, with 6 workers. The run took 1476 s of wall time for 8548 s of ngspice time, so the decks kept the cores 97% busy (the ngspice time over the cores is 1425 s). The ngspice time of a cell is the sum of its decks, each on one core, and its wall time runs from the start of the run to the end of its last stage.
+Made by `retrace-rc characterize --corner tt --cells inv_1,nand2_1,clkbuf_8,mux2i_2,a222oi_1,fa_1 --extracted build/extracted --out lib/tt --summary build/characterise/tt/summary.json --jobs 6` at commit 7219408, with 6 workers. The run took 1476 s of wall time for 8548 s of ngspice time, so the decks kept the cores 97% busy (the ngspice time over the cores is 1425 s). The ngspice time of a cell is the sum of its decks, each on one core, and its wall time runs from the start of the run to the end of its last stage.
 
 | cell | decks | transients | ngspice s | wall s | rounds | final grids (slews x loads) | max_capacitance (fF) | verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -11,7 +11,7 @@ Made by `retrace-rc characterize --corner tt --cells inv_1,nand2_1,clkbuf_8,mux2
 | a222oi_1 | 147 | 8478 | 4358 | 1445 | 2 | A1->Y 11x7, A2->Y 9x7, B1->Y 11x7, B2->Y 9x7, C1->Y 10x8, C2->Y 9x7 | Y 39.8 | pass |
 | fa_1 | 107 | 2066 | 3144 | 1475 | 3 | A->COUT 8x7, B->COUT 8x7, CIN->COUT 8x7, A->SUM when (!B&!CIN)|(B&CIN) 8x7, A->SUM when (!B&CIN)|(B&!CIN) 7x7, B->SUM when (!A&!CIN)|(A&CIN) 8x7, B->SUM when (!A&CIN)|(A&!CIN) 7x7, CIN->SUM when (!A&!B)|(A&B) 9x7, CIN->SUM when (!A&B)|(A&!B) 7x7 | COUT 137.4, SUM 137.3 | pass |
 
-Made by `retrace-rc characterize --corner tt --cells ebufn_4 --out /work/main/lib/tt --summary /work/main/build/characterise/tt/summary_ebufn_4.json --jobs 4` at commit 33dc341, with 4 workers. The run took 329 s of wall time for 1083 s of ngspice time, so the decks kept the cores 82% busy (the ngspice time over the cores is 271 s). The ngspice time of a cell is the sum of its decks, each on one core, and its wall time runs from the start of the run to the end of its last stage.
+Made by `retrace-rc characterize --corner tt --cells ebufn_4 --out lib/tt --summary build/characterise/tt/summary_ebufn_4.json --jobs 4` at commit 33dc341, with 4 workers. The run took 329 s of wall time for 1083 s of ngspice time, so the decks kept the cores 82% busy (the ngspice time over the cores is 271 s). The ngspice time of a cell is the sum of its decks, each on one core, and its wall time runs from the start of the run to the end of its last stage.
 
 | cell | decks | transients | ngspice s | wall s | rounds | final grids (slews x loads) | max_capacitance (fF) | verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -35,7 +35,7 @@ The entries are the points that signoff compares, so their count follows the fin
 
 ## Own checks
 
-Made by `retrace-rc check --corner tt --jobs 6 --fragments /work/main/lib/tt --pending /work/main/signoff/pending --out /work/main/build/checks/tt/checks.json` at commit 33dc341 on the fragments of /work/main/lib/tt, in 72 s of wall time with 6 workers.
+Made by `retrace-rc check --corner tt --jobs 6 --fragments lib/tt --pending signoff/pending --out build/checks/tt/checks.json` at commit 33dc341 on the fragments of lib/tt, in 72 s of wall time with 6 workers.
 Each input is swung by a constant current and C = I t / V is compared with the written rise and fall
 capacitance apart. Each output is simulated at its written `max_capacitance` with the slowest input ramp,
 every arc and side state, and the worst transition is read from the waveform and held in the band.
