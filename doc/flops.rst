@@ -104,9 +104,18 @@ pulse too short for its ramps to reach the far rail becomes a triangle that turn
 A constraint table is the largest value over its cases. A case is one level stored by the edge. D and SCD store
 one level for each edge, taken with the other data inputs low except SCE high for SCD. An SCE edge can store either
 level, so each SCE table has two cases with D and SCD apart, and each pulse-width table has two cases, one for each
-stored level. Constraint tables start 3 by 3 (3 for the pulse width) on the geometric slew axis and are refined like
-the delay tables with ``[constraints] error_pct`` and ``error_ps``. A pulse-width interval whose centre misses linear
-interpolation gets that centre.
+stored level.
+
+Constraint tables start 3 by 3 (3 for the pulse width) on the geometric slew axis and are refined with the test of
+the delay tables. Every cell's centre is simulated, and a cell whose centre misses bilinear interpolation by more
+than ``[arcs] refine_share`` of the bound (``[constraints] error_pct`` or ``error_ps``) is cut. A cell of a
+constraint table is cut into several equal parts rather than halved, because the 3 by 3 start leaves the first
+round's centres up to 40 ps off against limits of 1 to 10 ps, and halving lets three rounds split an interval only
+twice. The error of linear interpolation at a centre goes with the square of the interval, so an axis whose part of
+the error is E, against a limit T, is cut into the smallest n with n² at least 2E/T, between 2 and 4 parts. The
+error is shared between the axes by the second differences of the table along each axis. The axis with the larger
+part is always cut, and the other where its part exceeds T/2. A pulse-width interval is cut the same way with the
+whole error. After the third round a table whose centres still miss the whole bound stays out of the library.
 
 Held-out check
 --------------

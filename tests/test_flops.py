@@ -257,9 +257,26 @@ def test_refine_line_adds_the_centre_of_a_missing_interval():
     # half of 5% of the simulated centre: 3.846 ps above 150 ps
     inside = {"rise_constraint": [150e-12 + 3.84e-12, 250e-12]}
     past = {"rise_constraint": [150e-12 + 3.85e-12, 250e-12]}
-    assert refine_line(axis, tables, inside, 5.0, 2.0, 0.5) == ([1.0, 2.0, 3.0], [])
-    new, failing = refine_line(axis, tables, past, 5.0, 2.0, 0.5)
+    assert refine_line(axis, tables, inside, 5.0, 2.0, 0.5, 4) == ([1.0, 2.0, 3.0], [])
+    new, failing = refine_line(axis, tables, past, 5.0, 2.0, 0.5, 4)
     assert new == [1.0, 1.5, 2.0, 3.0] and len(failing) == 1
+
+
+def test_refine_line_cuts_a_far_missing_interval_into_more_parts():
+    axis = [1.0, 2.0, 3.0]
+    tables = {"rise_constraint": np.array([100e-12, 200e-12, 300e-12])}
+    # 20 ps off against a 3.8 ps limit: the square root of twice the ratio is 3.2, so four parts
+    new, failing = refine_line(axis, tables, {"rise_constraint": [170e-12, 250e-12]}, 5.0, 2.0, 0.5, 4)
+    assert new == pytest.approx([1.0, 1.25, 1.5, 1.75, 2.0, 3.0], rel=1e-12, abs=0) and len(failing) == 1
+    # at most three parts
+    new, _ = refine_line(axis, tables, {"rise_constraint": [170e-12, 250e-12]}, 5.0, 2.0, 0.5, 3)
+    assert new == pytest.approx([1.0, 4 / 3, 5 / 3, 2.0, 3.0], rel=1e-12, abs=0)
+
+
+def test_refine_line_rejects_a_centre_that_is_not_finite():
+    tables = {"rise_constraint": np.array([100e-12, 200e-12, 300e-12])}
+    with pytest.raises(CharacterisationError, match="not finite"):
+        refine_line([1.0, 2.0, 3.0], tables, {"rise_constraint": [np.nan, 250e-12]}, 5.0, 2.0, 0.5, 4)
 
 
 # .IC AGAINST A PRECEDING CLOCK EDGE

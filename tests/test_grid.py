@@ -114,3 +114,73 @@ def test_refinement_rejects_a_centre_that_is_not_finite():
     centres = _centres_with(np.nan)
     with pytest.raises(grid.GridError):
         grid.refine(SLEWS, LOADS, tables, centres, 5.0, 2.0, 0.5)
+
+
+# CUT REFINEMENT OF COARSE TABLES
+@pytest.mark.parametrize("ratio, parts", [(4.0, 2), (4.01, 3), (9.0, 3), (9.01, 4), (1000.0, 4), (0.0, 2)])
+def test_cuts_just_either_side_of_each_count(ratio, parts):
+    # twice the part over the limit is the square of the parts needed
+    assert grid.cuts(ratio / 2 * 1e-12, 1e-12, 4) == parts
+
+
+@pytest.mark.parametrize("part, limit, most", [(-1e-12, 1e-12, 4), (np.nan, 1e-12, 4), (1e-12, 0.0, 4),
+                                               (1e-12, 1e-12, 1)])
+def test_cuts_reject_a_garbled_error(part, limit, most):
+    with pytest.raises(grid.GridError):
+        grid.cuts(part, limit, most)
+
+
+AXIS = [1.0, 2.0, 3.0]
+
+
+def _bowl(along_1_ps, along_2_ps):
+    """A table of 10 ps plus a parabola on each axis. With unit intervals each axis's curvature term is
+    along_k and every centre misses bilinear interpolation by the sum of the two, at a limit of 1 ps
+    (half of the 2 ps floor)."""
+    a, b = 4 * along_1_ps, 4 * along_2_ps
+    values = np.array([[10 + a * (x - 2) ** 2 + b * (y - 2) ** 2 for y in AXIS] for x in AXIS]) * 1e-12
+    centre = np.array([[10 + a * (x - 2) ** 2 + b * (y - 2) ** 2 for y in (1.5, 2.5)] for x in (1.5, 2.5)]) * 1e-12
+    return {"rise_constraint": values}, {"rise_constraint": centre}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_refine_cut_cuts_the_axis_with_the_larger_part_by_its_error(order):
+    # 3 ps on one axis wants three parts; 0.49 ps on the other is under half the limit
+    parts = (3.0, 0.49) if order == 0 else (0.49, 3.0)
+    tables, centres = _bowl(*parts)
+    index_1, index_2, failing = grid.refine_cut(AXIS, AXIS, tables, centres, 5.0, 2.0, 0.5, 4)
+    thirds = [1.0, 4 / 3, 5 / 3, 2.0, 7 / 3, 8 / 3, 3.0]
+    cut, kept = (index_1, index_2) if order == 0 else (index_2, index_1)
+    assert cut == pytest.approx(thirds, rel=1e-12, abs=0)
+    assert kept == AXIS
+    assert len(failing) == 4 and failing[0][4] == pytest.approx(-3.49e-12, rel=1e-9, abs=0)
+
+
+def test_refine_cut_also_halves_the_other_axis_just_past_half_the_limit():
+    tables, centres = _bowl(3.0, 0.51)
+    index_1, index_2, _ = grid.refine_cut(AXIS, AXIS, tables, centres, 5.0, 2.0, 0.5, 4)
+    assert index_1 == pytest.approx([1.0, 4 / 3, 5 / 3, 2.0, 7 / 3, 8 / 3, 3.0], rel=1e-12, abs=0)
+    assert index_2 == [1.0, 1.5, 2.0, 2.5, 3.0]
+
+
+@pytest.mark.parametrize("total_ps, fails", [(0.99, False), (1.01, True)])
+def test_refine_cut_limit_just_either_side(total_ps, fails):
+    tables, centres = _bowl(total_ps / 2, total_ps / 2)
+    _, _, failing = grid.refine_cut(AXIS, AXIS, tables, centres, 5.0, 2.0, 0.5, 4)
+    assert bool(failing) == fails
+
+
+def test_refine_cut_stops_at_its_most_parts():
+    tables, centres = _bowl(100.0, 0.0)
+    index_1, _, _ = grid.refine_cut(AXIS, AXIS, tables, centres, 5.0, 2.0, 0.5, 4)
+    assert len(index_1) == 9
+
+
+def test_refine_cut_rejects_a_centre_that_is_not_finite_and_a_short_axis():
+    tables, centres = _bowl(3.0, 0.0)
+    centres["rise_constraint"][1, 0] = np.inf
+    with pytest.raises(grid.GridError, match="not finite"):
+        grid.refine_cut(AXIS, AXIS, tables, centres, 5.0, 2.0, 0.5, 4)
+    with pytest.raises(grid.GridError, match="three points"):
+        grid.refine_cut(AXIS[:2], AXIS, {"rise_constraint": np.zeros((2, 3))},
+                        {"rise_constraint": np.zeros((1, 2))}, 5.0, 2.0, 0.5, 4)

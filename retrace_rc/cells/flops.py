@@ -33,6 +33,10 @@ CLOCK_MEASURES = ("d1", "s1")
 
 # CONSTRAINT SEARCH
 CONSTRAINT_POINTS = 3              # start grid on each axis
+# A failing cell of a constraint table is cut into at most this many equal parts a round. From the 3 by 3 start
+# the first round's centres missed by up to 40 ps against 1 to 10 ps, and halving let three rounds split an
+# interval only twice (see Flip-flops, Constraint searches).
+CONSTRAINT_CUTS = 4
 # Each range is a fixed part and a share of the full swings of the clock and data ramps, so that ten steps
 # resolve under a picosecond at the fastest slews. At the slowest slews the dfxtp_1 setup, hold and low pulse
 # came to 0.47, -0.37 and 0.92 ns.
@@ -605,22 +609,23 @@ class FlopRun(CellRun):
         share = self.bounds["arcs"]["refine_share"]
         clock, data = self.constraint_axes[c]
         tables = self.constraint_tables(c, clock, data)
+        limits = (bound["error_pct"], bound["error_ps"])
         if data is None:
             centres = self.constraint_tables(c, grid.midpoints(clock), None)
-            new_clock, failing = refine_line(clock, tables, centres, bound["error_pct"], bound["error_ps"], share)
+            new_clock, failing = refine_line(clock, tables, centres, *limits, share, CONSTRAINT_CUTS)
             new_data = None
         else:
             centres = self.constraint_tables(c, grid.midpoints(clock), grid.midpoints(data))
-            new_clock, new_data, failing = grid.refine(clock, data, tables, centres, bound["error_pct"],
-                                                       bound["error_ps"], share)
+            new_clock, new_data, failing = grid.refine_cut(clock, data, tables, centres, *limits, share,
+                                                           CONSTRAINT_CUTS)
         if not failing:
             self.constraint_done[c] = True
             self.constraint_verdicts[c] = ("pass", None)
         elif last:
             if data is None:
-                _, final = refine_line(clock, tables, centres, bound["error_pct"], bound["error_ps"], 1.0)
+                _, final = refine_line(clock, tables, centres, *limits, 1.0, CONSTRAINT_CUTS)
             else:
-                _, _, final = grid.refine(clock, data, tables, centres, bound["error_pct"], bound["error_ps"], 1.0)
+                _, _, final = grid.refine_cut(clock, data, tables, centres, *limits, 1.0, CONSTRAINT_CUTS)
             self.constraint_done[c] = True
             self.constraint_verdicts[c] = ("miss", grid.worst(final)) if final else ("pass", grid.worst(failing))
         else:
@@ -663,16 +668,19 @@ class FlopRun(CellRun):
         return summary
 
 
-def refine_line(axis, tables, centres, error_pct, error_ps, share):
-    """Refinement of one-axis tables: an interval whose centre misses linear interpolation gets that centre."""
+def refine_line(axis, tables, centres, error_pct, error_ps, share, most):
+    """Refinement of one-axis tables: an interval whose centre misses linear interpolation is cut into equal
+    parts, as many as grid.cuts() gives for its error."""
     new = set(axis)
     failing = []
     for name, values in tables.items():
         simulated = np.asarray(centres[name], dtype=float)
         error = simulated - (values[:-1] + values[1:]) / 2
         for i in range(len(axis) - 1):
+            if not np.isfinite(error[i]):
+                raise CharacterisationError(f"{name} centre {i} is not finite")
             limit = grid.allowed(simulated[i], error_pct, error_ps, share)
             if abs(error[i]) > limit:
                 failing.append((name, i, 0, simulated[i], error[i], limit))
-                new.add((axis[i] + axis[i + 1]) / 2)
+                new.update(grid.cut_points(axis[i], axis[i + 1], grid.cuts(abs(error[i]), limit, most)))
     return sorted(new), failing

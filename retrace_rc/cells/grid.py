@@ -68,15 +68,11 @@ def centre_errors(index_1, index_2, tables, centres):
     return errors
 
 
-def refine(index_1, index_2, tables, centres, error_pct, error_ps, share):
-    """Returns the new indices and the failing cells (table, i, j, simulated, error, limit).
-
-    A failing cell gets a row (slew) or a column (load) through its centre, on the axis
-    whose curvature explains more of the error."""
+def _failing_cells(index_1, index_2, tables, centres, error_pct, error_ps, share):
+    """Each cell whose centre misses bilinear interpolation by more than its limit, as
+    (table, i, j, simulated, error, limit, part along index_1, part along index_2)."""
     if len(index_1) < 3 or len(index_2) < 3:
         raise GridError("refinement needs three points on each axis")
-    new_1, new_2 = set(), set()
-    failing = []
     for name, (simulated, error) in centre_errors(index_1, index_2, tables, centres).items():
         grid = np.asarray(tables[name], dtype=float)
         for i in range(len(index_1) - 1):
@@ -86,13 +82,58 @@ def refine(index_1, index_2, tables, centres, error_pct, error_ps, share):
                     raise GridError(f"{name} centre ({i}, {j}) is not finite")
                 if abs(error[i, j]) <= limit:
                     continue
-                failing.append((name, i, j, simulated[i, j], error[i, j], limit))
                 along_1 = max(_curvature(index_1, grid[:, jj], i) for jj in (j, j + 1))
                 along_2 = max(_curvature(index_2, grid[ii, :], j) for ii in (i, i + 1))
-                if along_1 >= along_2:
-                    new_1.add((index_1[i] + index_1[i + 1]) / 2)
-                else:
-                    new_2.add((index_2[j] + index_2[j + 1]) / 2)
+                yield name, i, j, simulated[i, j], error[i, j], limit, along_1, along_2
+
+
+def refine(index_1, index_2, tables, centres, error_pct, error_ps, share):
+    """Returns the new indices and the failing cells (table, i, j, simulated, error, limit).
+
+    A failing cell gets a row (slew) or a column (load) through its centre, on the axis
+    whose curvature explains more of the error."""
+    new_1, new_2 = set(), set()
+    failing = []
+    for name, i, j, simulated, error, limit, along_1, along_2 in _failing_cells(
+            index_1, index_2, tables, centres, error_pct, error_ps, share):
+        failing.append((name, i, j, simulated, error, limit))
+        if along_1 >= along_2:
+            new_1.add((index_1[i] + index_1[i + 1]) / 2)
+        else:
+            new_2.add((index_2[j] + index_2[j + 1]) / 2)
+    return sorted(set(index_1) | new_1), sorted(set(index_2) | new_2), failing
+
+
+def cuts(part, limit, most):
+    """Equal parts an interval is cut into so that a centre error of part falls to half of limit, taking the
+    error of linear interpolation as the square of the interval: at least 2 and at most most."""
+    if not (part >= 0 and limit > 0 and most >= 2):
+        raise GridError(f"no cut of an error of {part} against {limit} into at most {most} parts")
+    return min(most, max(2, math.ceil(math.sqrt(2 * part / limit))))
+
+
+def cut_points(low, high, parts):
+    return [low + (high - low) * k / parts for k in range(1, parts)]
+
+
+def refine_cut(index_1, index_2, tables, centres, error_pct, error_ps, share, most):
+    """Returns the new indices and the failing cells, like refine, for tables that start coarse.
+
+    A failing cell's error is shared between its axes by their curvature terms. The axis with the larger
+    part, and the other axis where its part exceeds half the limit, is cut into equal parts by cuts()."""
+    new_1, new_2 = set(), set()
+    failing = []
+    for name, i, j, simulated, error, limit, along_1, along_2 in _failing_cells(
+            index_1, index_2, tables, centres, error_pct, error_ps, share):
+        failing.append((name, i, j, simulated, error, limit))
+        total = along_1 + along_2
+        axes = ((along_1, index_1, i, new_1), (along_2, index_2, j, new_2))
+        # ties go to index_1
+        larger = 0 if along_1 >= along_2 else 1
+        for number, (along, axis, k, new) in enumerate(axes):
+            part = abs(error) * along / total if total > 0 else abs(error) / 2
+            if number == larger or part > limit / 2:
+                new.update(cut_points(axis[k], axis[k + 1], cuts(part, limit, most)))
     return sorted(set(index_1) | new_1), sorted(set(index_2) | new_2), failing
 
 
