@@ -166,8 +166,9 @@ The three-state deck places three elements around Z, and every point sets all th
      - The resistor goes to the rail opposite Z, in parallel with the grid load. The delay runs from the TE_B
        threshold (TE_B rising) to the moment the current through the 0 V source falls to 10% of its value before
        the edge. cell_rise is the disable from Z low (A=0, resistor to VDD) and cell_fall from Z high (A=1,
-       resistor to ground), as Liberty defines the 0 to Z and 1 to Z edges. No transition table is written, because
-       Z goes to high impedance.
+       resistor to ground), as Liberty defines the 0 to Z and 1 to Z edges. Z goes to high impedance, so nothing
+       drives a transition, and rise_transition and fall_transition are written as scalar zeros, which OpenSTA reads
+       with no warning.
    * - Z capacitance with the driver off
      - TE_B is high, and Z is driven through the closed switch by the ramp of the input pin capacitance points. The
        charge through the 0 V source over each edge gives rise and fall apart, each the largest over the levels of
@@ -183,7 +184,7 @@ each point is simulated with the axis value less Z's own capacitance (the mean o
 driver off) outside the pin. The axis starts at 0.5 fF above that capacitance.
 
 ``max_capacitance`` of Z comes from the ladder and search over A to Z and the enable arc, plus Z's own
-capacitance. The disable arc has no
+capacitance. The disable arc drives no
 transition and takes no part. The own checks cover ebufn_4 as well: the second method swings Z with TE_B high at each
 level of A, and Z is run again at its written ``max_capacitance`` through A to Z with TE_B low.
 

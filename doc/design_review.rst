@@ -418,8 +418,10 @@ committed fragments, OpenSTA and a few ngspice runs, and reported eight faults.
        ``missing fall_transition`` on the working library. signoff's liberty check would fail once ebufn_4 enters
        the release library.
      - medium
-     - Open, with G2: a disable transition with a stated definition.
-     - pending ``retrace:liberty:sky130_fd_sc_hd__ebufn_4/tt/present``
+     - Fixed. A disabled output is not driven, so the disable arc carries rise_transition and fall_transition as
+       scalar zeros, and OpenSTA reads the working library, the mapped test designs and their SPEF with no warning.
+     - ``tests/test_liberty.py`` (the disable arc's four groups and the scalar zeros),
+       ``tests/test_design_annotation.py`` (OpenSTA reads library, netlist and SPEF with no warning)
    * - G5
      - The CI sample of inv_1, nand2_1, clkbuf_8 and ebufn_4 measured 908 s of ngspice time, past the plan's
        budget of 14 min of CPU for the sample.

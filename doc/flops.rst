@@ -106,16 +106,37 @@ one level for each edge, taken with the other data inputs low except SCE high fo
 level, so each SCE table has two cases with D and SCD apart, and each pulse-width table has two cases, one for each
 stored level.
 
-Constraint tables start 3 by 3 (3 for the pulse width) on the geometric slew axis and are refined with the test of
-the delay tables. Every cell's centre is simulated, and a cell whose centre misses bilinear interpolation by more
-than ``[arcs] refine_share`` of the bound (``[constraints] error_pct`` or ``error_ps``) is cut. A cell of a
-constraint table is cut into several equal parts rather than halved, because the 3 by 3 start leaves the first
-round's centres up to 40 ps off against limits of 1 to 10 ps, and halving lets three rounds split an interval only
-twice. The error of linear interpolation at a centre goes with the square of the interval, so an axis whose part of
-the error is E, against a limit T, is cut into the smallest n with n² at least 2E/T, between 2 and 4 parts. The
-error is shared between the axes by the second differences of the table along each axis. The axis with the larger
-part is always cut, and the other where its part exceeds T/2. A pulse-width interval is cut the same way with the
-whole error. After the third round a table whose centres still miss the whole bound stays out of the library.
+Constraint tables start 3 by 3 (3 for the pulse width) on the geometric slew axis (10 ps, 122.5 ps and 1.5 ns) and
+are refined with the test of the delay tables. Every cell's centre is simulated and compared with bilinear
+interpolation of its corners. The limit T of a cell is ``[arcs] refine_share`` of the bound, which is
+``[constraints] error_pct`` of the size of the simulated centre or ``error_ps``, whichever is larger. A constraint
+table also checks each axis on its own, because a surface that bends one way along the clock slew and the other
+way along the data slew can leave the centre exact while both edges miss. The error of linear interpolation at the
+middle of an edge is estimated from the second difference through the three grid points nearest the interval
+(the larger over the cell's two grid lines), and a cell fails when its centre error or either edge estimate
+exceeds T.
+
+A failing cell of a constraint table is cut into several parts rather than halved, because the 3 by 3 start
+leaves the first round's centres up to 40 ps off against limits of 1 to 10 ps, and halving lets three rounds split
+an interval only twice. The error of linear interpolation goes with the square of the interval, so an axis that
+must lose an error E is cut into the smallest n with n² at least 2E/T, between 2 and 4 parts. An axis is cut when
+its edge estimate exceeds T/2. Where the centre error exceeds T and the cut axes do not explain all but T/2 of it,
+the rest goes to the axes not yet cut (to both, if neither is). An interval is cut once, by the most parts that any
+cell or table asks of it, and into parts of equal ratio, since these tables bend most at the fast slews. A
+pulse-width interval is cut the same way by its centre error. The cuts are rows and columns of the whole table,
+shared by rise_constraint and fall_constraint.
+
+At most ``[arcs] refine_rounds`` rounds are simulated. The third is a verdict only. A round whose cuts would give
+an axis more than 17 points ends the refinement of that table there, which bounds a table at 17 by 17 points and
+16 by 16 centres. A table whose cells still miss the whole bound (T with a share of 1) keeps its cell out of the
+release library, and the cell is listed with its worst cell.
+
+The whole range of a search is resolved to 0.5 to 2 ps, as coarse as T itself, so after the first round every
+search starts in a window of 256 ps about the value that the last round's table predicts, which ten steps resolve to
+0.25 ps, a quarter of the smallest T. A window that does not hold the limit (no step passed, or every step passed)
+is followed in the same deck point by the bisection over the whole range. In the second round every point that is
+still needed and was searched with a bracket wider than 0.25 ps is searched again in a window about its own value.
+The held-out check starts each search in a window about the table's value in the same way.
 
 Held-out check
 --------------

@@ -31,8 +31,6 @@ def test_opensta_annotates_every_net_and_the_spef_reads_clean(working_library, t
     assert (result.unannotated, result.partial, result.drivers) == (0, 0, [])
 
 
-@pytest.mark.xfail(strict=True, reason="ebufn_4 in the working library has a three_state_disable arc without "
-                                       "transition tables, and OpenSTA warns on it (listed miss of ebufn_4 at tt)")
 def test_opensta_reads_library_netlist_and_spef_without_any_warning(working_library, tmp_path):
     netlist, spef = design_spef(MAPPED, working_library, tmp_path)
     assert check_annotation(working_library, MAPPED, netlist.module, spef).clean

@@ -7,7 +7,7 @@ import pytest
 from scipy.optimize import brentq
 
 from retrace_rc import project
-from retrace_rc.cells import catalogue, characterize as ch, kit
+from retrace_rc.cells import catalogue, characterize as ch, grid, kit
 from retrace_rc.cells.arcs import Function
 from retrace_rc.cells.characterize import CharacterisationError
 from retrace_rc.cells.flops import (
@@ -74,16 +74,18 @@ def _clock_to_q(load):
     return math.log(2) * (R_SLAVE * C_SLAVE + R_Q * (C_Q + load)), math.log(4) * R_Q * (C_Q + load)
 
 
-def _search(run, pool, constraint, edge, slew, data_slew, fine_step=None):
+def _search(run, pool, constraint, edge, slew, data_slew, fine_step=None, window=None, results=None):
     values = []
     for k, case in enumerate(run.cases(constraint, edge)):
         tag, render, cost = run.search_point(("search", 0, edge, k, slew, data_slew), constraint, edge, case, slew,
-                                             data_slew)
+                                             data_slew, window)
         text = render(0)
         if fine_step:
             text = re.sub(r"tran \S+ (\S+) 0 \S+", lambda match: f"tran {fine_step:e} {match.group(1)} 0 "
                           f"{fine_step * SEARCH_MAX_STEP_SHARE:e}", text)
         [result] = pool.run([run._deck(f"search_{constraint.timing_type}_{edge}_{k}", [text], cost_s=cost)])
+        if results is not None:
+            results.append(result.points[0])
         values.append(run._search_value(constraint, edge, k, result.points[0], (slew, data_slew)))
     low, high = run.search_range(constraint.timing_type, slew, data_slew, edge)
     return max(values), (high - low) / 2 ** run.bounds["arcs"]["bisection_steps"]
@@ -183,6 +185,114 @@ def test_setup_and_hold_against_the_master_rc(pool, edge):
     assert hold == pytest.approx(-_master_crossing(ramp) + step / 2, abs=step / 2 + 0.1e-12)
 
 
+# SEARCH WINDOWS
+def test_a_window_that_holds_the_limit_resolves_a_quarter_picosecond(pool):
+    run = _behavioural()
+    slew = run.constraint_slews[0]
+    constraint = Constraint(SETUP, "D", "CLK")
+    whole, _ = _search(run, pool, constraint, "rise", slew, slew)
+    results = []
+    window = run.search_window(SETUP, slew, slew, "rise", whole + 30e-12)
+    value, _ = _search(run, pool, constraint, "rise", slew, slew, window=window, results=results)
+    assert window[1] - window[0] == pytest.approx(256e-12, rel=1e-9, abs=0)
+    assert results[0]["passes"] == 1
+    assert results[0]["value"] - results[0]["low"] == pytest.approx(0.25e-12, rel=1e-6, abs=0)
+    # the finer bracket lies inside the whole range's last bracket
+    assert whole - (run.search_range(SETUP, slew, slew, "rise")[1] - run.search_range(SETUP, slew, slew, "rise")[0]) \
+        / 1024 <= value <= whole
+
+
+@pytest.mark.parametrize("offset_ps", [-200.0, 200.0])
+def test_a_window_that_misses_the_limit_is_followed_by_the_whole_range(pool, offset_ps):
+    run = _behavioural()
+    slew = run.constraint_slews[0]
+    constraint = Constraint(HOLD, "D", "CLK")
+    whole, _ = _search(run, pool, constraint, "fall", slew, slew)
+    results = []
+    window = run.search_window(HOLD, slew, slew, "fall", whole + offset_ps * 1e-12)
+    value, _ = _search(run, pool, constraint, "fall", slew, slew, window=window, results=results)
+    assert results[0]["passes"] == 2
+    assert value == whole
+
+
+def test_search_window_is_clipped_to_the_range_and_fails_outside_it():
+    run = _behavioural()
+    slew = run.constraint_slews[1]
+    low, high = run.search_range(SETUP, slew, slew, "rise")
+    half = run.search_window_s / 2
+    assert run.search_window_s == pytest.approx(256e-12, rel=1e-12, abs=0)
+    assert run.search_window(SETUP, slew, slew, "rise", low + 10e-12) == (low, low + 10e-12 + half)
+    # a prediction just inside the far reach of the window still leaves a window; just past it fails
+    assert run.search_window(SETUP, slew, slew, "rise", low - half + 1e-12)[0] == low
+    with pytest.raises(CharacterisationError, match="outside"):
+        run.search_window(SETUP, slew, slew, "rise", low - half - 1e-12)
+    with pytest.raises(CharacterisationError, match="not inside"):
+        run.search_point(("search", 0, "rise", 0, slew, slew), Constraint(SETUP, "D", "CLK"), "rise",
+                         run.cases(Constraint(SETUP, "D", "CLK"), "rise")[0], slew, slew, (low - 1e-12, low + 1e-10))
+
+
+def _started():
+    run = _behavioural()
+    run.max_capacitance = {"Q": 100e-15}
+    run._start_grids()
+    return run
+
+
+def _searched(run, values, widths):
+    """A run whose D setup table (constraint 0) was searched on its 3 by 3 start, with one case a point."""
+    clock, data = run.constraint_axes[0]
+    for edge in ("rise", "fall"):
+        for i, x in enumerate(clock):
+            for j, y in enumerate(data):
+                run.case_points[(0, edge, 0, x, y)] = values[i][j]
+                run.case_widths[(0, edge, 0, x, y)] = widths[i][j]
+                run.constraint_points[(0, edge, x, y)] = values[i][j]
+    run.searched_axes[0] = (clock, data)
+
+
+def test_coarse_points_are_searched_again_after_the_first_round():
+    run = _started()
+    clock, data = run.constraint_axes[0]
+    fine, coarse = 0.25e-12, 0.26e-12
+    widths = [[fine] * 3 for _ in range(3)]
+    widths[2][1] = coarse
+    _searched(run, [[100e-12] * 3] * 3, widths)
+    assert (clock[2], data[1]) not in run._constraint_wanted(0, 1)
+    wanted = run._constraint_wanted(0, 2)
+    assert (clock[2], data[1]) in wanted and (clock[2], data[0]) not in wanted
+
+
+def test_a_new_point_is_predicted_from_the_last_round_and_a_known_one_keeps_its_value():
+    run = _started()
+    clock, data = run.constraint_axes[0]
+    values = [[10e-12, 20e-12, 40e-12], [15e-12, 30e-12, 70e-12], [25e-12, 50e-12, 110e-12]]
+    _searched(run, values, [[1e-12] * 3] * 3)
+    x, y = (clock[1] + clock[2]) / 2, 0.3 * data[1] + 0.7 * data[2]
+    hand = grid.bilinear(clock, data, values, x, y)
+    assert run._predicted(0, "rise", 0, x, y) == pytest.approx(hand, rel=1e-12, abs=0)
+    assert run._predicted(0, "rise", 0, clock[2], data[2]) == 110e-12
+
+
+@pytest.mark.parametrize("lines, crowded", [(15, False), (16, True)])
+def test_refinement_stops_before_a_cut_past_the_most_points_of_an_axis(lines, crowded):
+    # a plane whose first cell has its centre 5 ps off, so each axis gets two more points there
+    run = _started()
+    clock = grid.geometric(run.constraint_slews[0], run.constraint_slews[-1], lines)
+    data = list(run.constraint_slews)
+    run.constraint_axes[0] = (clock, data)
+    for edge in ("rise", "fall"):
+        for x in clock + grid.midpoints(clock):
+            for y in data + grid.midpoints(data):
+                run.constraint_points[(0, edge, x, y)] = 10e-12 + 0.05 * x + 0.02 * y
+        x, y = grid.midpoints(clock)[0], grid.midpoints(data)[0]
+        run.constraint_points[(0, edge, x, y)] += 5e-12
+    run._refine_constraint(0, last=False)
+    assert run.constraint_done[0] == crowded
+    assert (0 in run.constraint_notes) == crowded
+    if not crowded:
+        assert [len(axis) for axis in run.constraint_axes[0]] == [17, 5]
+
+
 # At the 122 ps slew the pulses near the limits are triangles that turn short of the rail. The deck's 4 ps step
 # places the behavioural latch's abrupt switch 1 to 1.5 ps late there, so that case runs at a 0.2 ps step.
 @pytest.mark.parametrize("slew_index, fine_step", [(0, None), (1, 0.2e-12)])
@@ -259,7 +369,7 @@ def test_refine_line_adds_the_centre_of_a_missing_interval():
     past = {"rise_constraint": [150e-12 + 3.85e-12, 250e-12]}
     assert refine_line(axis, tables, inside, 5.0, 2.0, 0.5, 4) == ([1.0, 2.0, 3.0], [])
     new, failing = refine_line(axis, tables, past, 5.0, 2.0, 0.5, 4)
-    assert new == [1.0, 1.5, 2.0, 3.0] and len(failing) == 1
+    assert new == pytest.approx([1.0, 2 ** 0.5, 2.0, 3.0], rel=1e-12, abs=0) and len(failing) == 1
 
 
 def test_refine_line_cuts_a_far_missing_interval_into_more_parts():
@@ -267,10 +377,11 @@ def test_refine_line_cuts_a_far_missing_interval_into_more_parts():
     tables = {"rise_constraint": np.array([100e-12, 200e-12, 300e-12])}
     # 20 ps off against a 3.8 ps limit: the square root of twice the ratio is 3.2, so four parts
     new, failing = refine_line(axis, tables, {"rise_constraint": [170e-12, 250e-12]}, 5.0, 2.0, 0.5, 4)
-    assert new == pytest.approx([1.0, 1.25, 1.5, 1.75, 2.0, 3.0], rel=1e-12, abs=0) and len(failing) == 1
+    quarters = [2 ** (k / 4) for k in (1, 2, 3)]
+    assert new == pytest.approx([1.0, *quarters, 2.0, 3.0], rel=1e-12, abs=0) and len(failing) == 1
     # at most three parts
     new, _ = refine_line(axis, tables, {"rise_constraint": [170e-12, 250e-12]}, 5.0, 2.0, 0.5, 3)
-    assert new == pytest.approx([1.0, 4 / 3, 5 / 3, 2.0, 3.0], rel=1e-12, abs=0)
+    assert new == pytest.approx([1.0, 2 ** (1 / 3), 2 ** (2 / 3), 2.0, 3.0], rel=1e-12, abs=0)
 
 
 def test_refine_line_rejects_a_centre_that_is_not_finite():
@@ -352,8 +463,14 @@ def test_model_carries_the_ff_group_clock_and_constraint_tables():
         assert f"timing_type : {timing_type}" in text
     assert "retrace_constraint_3x3" in text and "retrace_pulse_3" in text
 
-    run.constraint_verdicts[1] = ("miss", ("rise_constraint", 0, 1, 100e-12, 4e-12, 2e-12))
-    assert run.model()["verdict"].startswith("miss: CLK->D hold_rising rise_constraint")
+    run.constraint_verdicts[1] = ("miss", ("rise_constraint", 0, 1, 100e-12, 4e-12, 2e-12, "centre"))
+    assert run.model()["verdict"].startswith("miss: CLK->D hold_rising rise_constraint centre of cell (0, 1) off by "
+                                             "4.00 ps, allowed 2.00 ps")
+    run.constraint_verdicts[1] = ("miss", ("fall_constraint", 2, 0, 100e-12, 3e-12, 2e-12, "index_2 edge"))
+    run.constraint_notes[1] = "refinement stopped before a cut past 17 points an axis"
+    assert run.model()["verdict"] == ("miss: CLK->D hold_rising fall_constraint index_2 edge estimate of cell (2, 0) "
+                                      "off by 3.00 ps, allowed 2.00 ps (refinement stopped before a cut past 17 "
+                                      "points an axis)")
 
 
 # OWN CHECKS

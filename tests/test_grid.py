@@ -133,13 +133,29 @@ def test_cuts_reject_a_garbled_error(part, limit, most):
 AXIS = [1.0, 2.0, 3.0]
 
 
-def _bowl(along_1_ps, along_2_ps):
-    """A table of 10 ps plus a parabola on each axis. With unit intervals each axis's curvature term is
-    along_k and every centre misses bilinear interpolation by the sum of the two, at a limit of 1 ps
-    (half of the 2 ps floor)."""
+def _geometric_cuts(low, high, parts):
+    return [low * (high / low) ** (k / parts) for k in range(1, parts)]
+
+
+def test_cut_points_are_of_equal_ratio():
+    points = grid.cut_points(122.47e-12, 1500e-12, 4)
+    ratios = [high / low for low, high in zip([122.47e-12] + points, points + [1500e-12])]
+    assert ratios == pytest.approx([ratios[0]] * 4, rel=1e-12, abs=0)
+    with pytest.raises(grid.GridError):
+        grid.cut_points(0.0, 1.0, 2)
+    with pytest.raises(grid.GridError):
+        grid.cut_points(1.0, 2.0, 1)
+
+
+def _bowl(along_1_ps, along_2_ps, bump_ps=0.0):
+    """A table of 10 ps plus a parabola on each axis. With unit intervals each axis's second-difference term is
+    along_k, which is also the error of linear interpolation at the middle of each edge, and every centre misses
+    bilinear interpolation by the sum of the two (plus bump_ps), at a limit of 1 ps (half of the 2 ps floor).
+    A negative along_k bends the axis the other way."""
     a, b = 4 * along_1_ps, 4 * along_2_ps
     values = np.array([[10 + a * (x - 2) ** 2 + b * (y - 2) ** 2 for y in AXIS] for x in AXIS]) * 1e-12
-    centre = np.array([[10 + a * (x - 2) ** 2 + b * (y - 2) ** 2 for y in (1.5, 2.5)] for x in (1.5, 2.5)]) * 1e-12
+    centre = np.array([[10 + a * (x - 2) ** 2 + b * (y - 2) ** 2 + bump_ps for y in (1.5, 2.5)]
+                       for x in (1.5, 2.5)]) * 1e-12
     return {"rise_constraint": values}, {"rise_constraint": centre}
 
 
@@ -149,18 +165,20 @@ def test_refine_cut_cuts_the_axis_with_the_larger_part_by_its_error(order):
     parts = (3.0, 0.49) if order == 0 else (0.49, 3.0)
     tables, centres = _bowl(*parts)
     index_1, index_2, failing = grid.refine_cut(AXIS, AXIS, tables, centres, 5.0, 2.0, 0.5, 4)
-    thirds = [1.0, 4 / 3, 5 / 3, 2.0, 7 / 3, 8 / 3, 3.0]
+    thirds = sorted(AXIS + _geometric_cuts(1.0, 2.0, 3) + _geometric_cuts(2.0, 3.0, 3))
     cut, kept = (index_1, index_2) if order == 0 else (index_2, index_1)
     assert cut == pytest.approx(thirds, rel=1e-12, abs=0)
     assert kept == AXIS
     assert len(failing) == 4 and failing[0][4] == pytest.approx(-3.49e-12, rel=1e-9, abs=0)
+    assert failing[0][6] == "centre"
 
 
 def test_refine_cut_also_halves_the_other_axis_just_past_half_the_limit():
     tables, centres = _bowl(3.0, 0.51)
     index_1, index_2, _ = grid.refine_cut(AXIS, AXIS, tables, centres, 5.0, 2.0, 0.5, 4)
-    assert index_1 == pytest.approx([1.0, 4 / 3, 5 / 3, 2.0, 7 / 3, 8 / 3, 3.0], rel=1e-12, abs=0)
-    assert index_2 == [1.0, 1.5, 2.0, 2.5, 3.0]
+    assert index_1 == pytest.approx(sorted(AXIS + _geometric_cuts(1.0, 2.0, 3) + _geometric_cuts(2.0, 3.0, 3)),
+                                    rel=1e-12, abs=0)
+    assert index_2 == pytest.approx([1.0, 2 ** 0.5, 2.0, 6 ** 0.5, 3.0], rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("total_ps, fails", [(0.99, False), (1.01, True)])
@@ -174,6 +192,57 @@ def test_refine_cut_stops_at_its_most_parts():
     tables, centres = _bowl(100.0, 0.0)
     index_1, _, _ = grid.refine_cut(AXIS, AXIS, tables, centres, 5.0, 2.0, 0.5, 4)
     assert len(index_1) == 9
+
+
+def test_refine_cut_fails_a_cell_whose_axes_cancel_at_the_centre():
+    # +3 ps along one axis and -3 ps along the other leave the centre exact, while each edge misses by 3 ps
+    tables, centres = _bowl(3.0, -3.0)
+    index_1, index_2, failing = grid.refine_cut(AXIS, AXIS, tables, centres, 5.0, 2.0, 0.5, 4)
+    assert len(failing) == 4 and failing[0][6] == "index_1 edge"
+    assert failing[0][4] == pytest.approx(3e-12, rel=1e-9, abs=0)
+    assert len(index_1) == len(index_2) == 7
+
+
+@pytest.mark.parametrize("edge_ps, fails", [(0.99, False), (1.01, True)])
+def test_refine_cut_edge_estimate_just_either_side(edge_ps, fails):
+    tables, centres = _bowl(edge_ps, -edge_ps)
+    _, _, failing = grid.refine_cut(AXIS, AXIS, tables, centres, 5.0, 2.0, 0.5, 4)
+    assert bool(failing) == fails
+
+
+def test_refine_cut_shares_an_unexplained_centre_error_between_both_axes():
+    # a plane through the grid with a centre 30 ps off: neither second difference explains it
+    tables, centres = _bowl(0.0, 0.0, bump_ps=30.0)
+    index_1, index_2, failing = grid.refine_cut(AXIS, AXIS, tables, centres, 5.0, 2.0, 0.5, 4)
+    assert failing and index_1 == index_2 and len(index_1) == 9
+
+
+def test_refine_cut_gives_the_rest_of_a_centre_error_to_the_other_axis():
+    # 3 ps explained on the first axis and 2.5 ps more at the centre, in the same sense: the second axis takes
+    # the rest
+    tables, centres = _bowl(3.0, 0.0, bump_ps=-2.5)
+    index_1, index_2, _ = grid.refine_cut(AXIS, AXIS, tables, centres, 5.0, 2.0, 0.5, 4)
+    assert len(index_1) == 7
+    assert len(index_2) == 7                   # cuts(2.5 ps, 1 ps) is three parts
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_refine_cut_cuts_an_interval_once_by_the_most_parts_asked(order):
+    # two tables ask three and four parts of the same first interval
+    three, _ = _bowl(3.0, 0.0)
+    four, _ = _bowl(5.0, 0.0)
+    _, centres_three = _bowl(3.0, 0.0)
+    _, centres_four = _bowl(5.0, 0.0)
+    names = ("rise_constraint", "fall_constraint") if order == 0 else ("fall_constraint", "rise_constraint")
+    tables = {names[0]: three["rise_constraint"], names[1]: four["rise_constraint"]}
+    centres = {names[0]: centres_three["rise_constraint"], names[1]: centres_four["rise_constraint"]}
+    index_1, _, _ = grid.refine_cut(AXIS, AXIS, tables, centres, 5.0, 2.0, 0.5, 4)
+    assert index_1 == pytest.approx(sorted(AXIS + _geometric_cuts(1.0, 2.0, 4) + _geometric_cuts(2.0, 3.0, 4)),
+                                    rel=1e-12, abs=0)
+
+
+def test_the_five_percent_bound_takes_the_size_of_a_negative_value():
+    assert grid.allowed(-67.6e-12, 5.0, 2.0) == pytest.approx(3.38e-12, rel=1e-12, abs=0)
 
 
 def test_refine_cut_rejects_a_centre_that_is_not_finite_and_a_short_axis():

@@ -244,7 +244,12 @@ def test_disable_arc_with_only_its_delays_is_written(tmp_path, header):
     assert "rise_transition" not in _arc(entry, "three_state_disable")
     _, cell = written(tmp_path, header, entry)
     timings = {group["timing_type"]: group for group in cell.get_group("pin", "Z").get_groups("timing")}
-    assert [table.group_name for table in timings["three_state_disable"].groups] == ["cell_rise", "cell_fall"]
+    disable = timings["three_state_disable"]
+    assert [table.group_name for table in disable.groups] == ["cell_rise", "cell_fall", "rise_transition",
+                                                              "fall_transition"]
+    for name in ("rise_transition", "fall_transition"):
+        table = disable.get_groups(name)[0]
+        assert table.args == ["scalar"] and table["values"] == ["0"]
     assert timings["three_state_disable"]["timing_sense"] == "positive_unate"
     assert [table.group_name for table in timings["three_state_enable"].groups] == list(TABLES)
     assert timings["three_state_enable"]["timing_sense"] == "negative_unate"

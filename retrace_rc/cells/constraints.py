@@ -226,9 +226,11 @@ def check_fragments(fragments: list[Path], corner_name: str, extracted: Path, ti
                 edge = "rise" if table.name == "rise_constraint" else "fall"
                 for x, y in held_out(table, limits["held_out_points"], limits["seed"]):
                     tags = []
+                    # each search starts in a window about the table's value, as the refinement rounds do
+                    window = run.search_window(constraint.timing_type, x, y, edge, table.at(x, y))
                     for k, case in enumerate(run.cases(constraint, edge)):
                         tag = ("search", table.label, k, x, y)
-                        points.append(run.search_point(tag, constraint, edge, case, x, y))
+                        points.append(run.search_point(tag, constraint, edge, case, x, y, window))
                         tags.append((tag, constraint, edge, k))
                     wanted.append((table, x, y, tags))
         except (ConstraintError, CharacterisationError) as error:
@@ -252,7 +254,8 @@ def check_fragments(fragments: list[Path], corner_name: str, extracted: Path, ti
                 values[tag] = point
             result.seconds += deck.seconds
         result.searches = len(points)
-        result.transients = len(points) * (bounds["arcs"]["bisection_steps"] + 1)
+        result.transients = sum(bounds["arcs"]["bisection_steps"] * int(round(point.get("passes") or 1)) + 1
+                                for point in values.values())
 
         # FIGURES
         for table, x, y, tags in wanted:

@@ -37,6 +37,11 @@ CONSTRAINT_POINTS = 3              # start grid on each axis
 # the first round's centres missed by up to 40 ps against 1 to 10 ps, and halving let three rounds split an
 # interval only twice (see Flip-flops, Constraint searches).
 CONSTRAINT_CUTS = 4
+CONSTRAINT_LINES = 17              # most points on a constraint axis; past it refinement stops
+# After the first round each search starts in a window about the value predicted from the last round, as wide as
+# ten steps need to resolve this share of the smallest refine limit (256 ps for 0.25 ps). The whole range resolves
+# only 0.5 to 2 ps, as coarse as that limit itself.
+RESOLUTION_SHARE = 0.25
 # Each range is a fixed part and a share of the full swings of the clock and data ramps, so that ten steps
 # resolve under a picosecond at the fastest slews. At the slowest slews the dfxtp_1 setup, hold and low pulse
 # came to 0.47, -0.37 and 0.92 ns.
@@ -190,9 +195,17 @@ class FlopRun(CellRun):
         self.constraint_slews = grid.geometric(SLEW_FIRST_S, self.max_transition_s, CONSTRAINT_POINTS)
         self.constraint_axes = {}
         self.constraint_points = {}
+        self.case_points = {}
+        self.case_widths = {}              # of each search's last bracket
+        self.searched_axes = {}
         self.constraint_done = {}
         self.constraint_verdicts = {}
+        self.constraint_notes = {}
         self.search_seconds = {}
+        bounds = self.bounds
+        self.search_resolution_s = (RESOLUTION_SHARE * bounds["arcs"]["refine_share"]
+                                    * bounds["constraints"]["error_ps"] * 1e-12)
+        self.search_window_s = 2 ** bounds["arcs"]["bisection_steps"] * self.search_resolution_s
         self._costs = {}
         self._searches = []
         self._search_shares = {}
@@ -389,14 +402,28 @@ class FlopRun(CellRun):
         header = self.header
         return header.input_threshold_pct_rise / 100, header.input_threshold_pct_fall / 100
 
+    def search_window(self, kind, related_slew, constrained_slew, edge, predicted):
+        """The window of search_window_s about a predicted value, inside the whole range, or None where the window
+        would be the whole range."""
+        low, high = self.search_range(kind, related_slew, constrained_slew, edge)
+        window = (max(low, predicted - self.search_window_s / 2), min(high, predicted + self.search_window_s / 2))
+        if window[0] >= window[1]:
+            raise CharacterisationError(f"{self.cell}: predicted {kind} {predicted:.4g} s lies outside "
+                                        f"{low:.4g} to {high:.4g} s")
+        return None if window == (low, high) else window
+
     def search_point(self, tag, constraint: Constraint, edge: str, case: Case, related_slew: float,
-                     constrained_slew: float | None):
-        """One whole bisection of a constraint at one point, inside one point of a deck."""
+                     constrained_slew: float | None, window=None):
+        """One whole bisection of a constraint at one point, inside one point of a deck. With a window, the
+        bisection runs in the window first, and over the whole range where the window does not hold the limit."""
         kind = constraint.timing_type
         rise_share, fall_share = self._thresholds()
         clock_rise = self._full_swing(related_slew, "rise")
         clock_fall = self._full_swing(related_slew, "fall")
         low, high = self.search_range(kind, related_slew, constrained_slew, edge)
+        if window is not None and not (low <= window[0] < window[1] <= high):
+            raise CharacterisationError(f"{self.cell}: window {window} is not inside {low:.4g} to {high:.4g} s")
+        window_low, window_high = window or (low, high)
         vdd = self.vdd
         stored = case.stored
         q = self.output.lower()
@@ -478,7 +505,9 @@ class FlopRun(CellRun):
                 stop=_number(stop), end=_number(stop - step), max_step=_number(step * SEARCH_MAX_STEP_SHARE),
                 clock=self.clock.lower(), clock_threshold=_number(self._level(100 * rise_share)),
                 q=q, q_threshold=_number(threshold), q_edge="rise" if stored else "fall",
-                low=_number(low), high=_number(high), steps=steps, trial_lets="\n".join(lets),
+                low=_number(low), high=_number(high), window_low=_number(window_low),
+                window_high=_number(window_high), passes=1 if window is None else 2, steps=steps,
+                trial_lets="\n".join(lets),
                 trial_alters="\n".join(trial_alters), capture_time=capture,
                 late_factor=_number(1 + self.bounds["constraints"]["push_out_pct"] / 100),
                 late_test=late_test, end_test=end_test, id=number)
@@ -514,14 +543,31 @@ class FlopRun(CellRun):
     def needs_round(self):
         return super().needs_round() or not all(self.constraint_done.values())
 
-    def _constraint_wanted(self, c):
+    def _constraint_wanted(self, c, number):
+        """Points of this round: those never searched, and after the first round those whose last bracket is wider
+        than the resolution that refinement needs."""
         clock, data = self.constraint_axes[c]
         if data is None:
             wanted = [(x, None) for x in clock + grid.midpoints(clock)]
         else:
             wanted = [(x, y) for x in clock for y in data]
             wanted += [(x, y) for x in grid.midpoints(clock) for y in grid.midpoints(data)]
-        return [(x, y) for x, y in wanted if (c, "rise", x, y) not in self.constraint_points]
+
+        coarse = {(x, y) for (cc, _, _, x, y), width in self.case_widths.items()
+                  if cc == c and width > self.search_resolution_s}
+        return [(x, y) for x, y in wanted
+                if (c, "rise", x, y) not in self.constraint_points or (number > 1 and (x, y) in coarse)]
+
+    def _predicted(self, c, edge, k, x, y):
+        """A case's value where it was searched before, or else interpolated on the axes of the last round."""
+        known = self.case_points.get((c, edge, k, x, y))
+        if known is not None:
+            return known
+        clock, data = self.searched_axes[c]
+        if data is None:
+            return float(np.interp(x, clock, [self.case_points[(c, edge, k, xx, None)] for xx in clock]))
+        values = [[self.case_points[(c, edge, k, xx, yy)] for yy in data] for xx in clock]
+        return grid.bilinear(clock, data, values, x, y)
 
     def round_decks(self, number):
         decks = super().round_decks(number)
@@ -530,10 +576,15 @@ class FlopRun(CellRun):
         for c, constraint in enumerate(self.constraints):
             if self.constraint_done[c]:
                 continue
-            for x, y in self._constraint_wanted(c):
+            for x, y in self._constraint_wanted(c, number):
                 for edge in ("rise", "fall"):
                     for k, case in enumerate(self.cases(constraint, edge)):
-                        points.append(self.search_point(("search", c, edge, k, x, y), constraint, edge, case, x, y))
+                        window = None
+                        if number > 1:
+                            window = self.search_window(constraint.timing_type, x, y, edge,
+                                                        self._predicted(c, edge, k, x, y))
+                        points.append(self.search_point(("search", c, edge, k, x, y), constraint, edge, case, x, y,
+                                                        window))
         decks += self._decks(f"search{number}", points)
         self._pending = tags + self._pending
         self._costs = {tag: cost for tag, _, cost in points}
@@ -558,22 +609,31 @@ class FlopRun(CellRun):
     def read_round(self, results, number):
         self._searches = []
         super().read_round(results, number)
-        by_case = {}
+        steps = self.bounds["arcs"]["bisection_steps"]
+        touched = set()
         for tag, values in self._searches:
             _, c, edge, k, x, y = tag
             constraint = self.constraints[c]
-            by_case.setdefault((c, edge, x, y), []).append(self._search_value(constraint, edge, k, values, (x, y)))
-            record = self.search_seconds.setdefault(constraint.label, {"searches": 0, "transients": 0, "seconds": 0.0})
+            value = self._search_value(constraint, edge, k, values, (x, y))
+            self.case_points[(c, edge, k, x, y)] = value
+            self.case_widths[(c, edge, k, x, y)] = value - values["low"]
+            touched.add((c, edge, x, y))
+            passes = int(round(values.get("passes") or 1))
+            record = self.search_seconds.setdefault(constraint.label, {"searches": 0, "transients": 0, "seconds": 0.0,
+                                                                      "whole_range_again": 0})
             record["searches"] += 1
-            record["transients"] += self.bounds["arcs"]["bisection_steps"] + 1
-            self.transients += self.bounds["arcs"]["bisection_steps"]
+            record["transients"] += steps * passes + 1
+            record["whole_range_again"] += passes - 1
+            self.transients += steps * passes
             record["seconds"] += self._search_shares.get(tag, 0.0)
-        for key, values in by_case.items():
-            self.constraint_points[key] = max(values)
+        for c, edge, x, y in touched:
+            self.constraint_points[(c, edge, x, y)] = max(
+                self.case_points[(c, edge, k, x, y)] for k in range(len(self.cases(self.constraints[c], edge))))
 
         last = number >= self.bounds["arcs"]["refine_rounds"]
         for c in range(len(self.constraints)):
             if not self.constraint_done[c]:
+                self.searched_axes[c] = self.constraint_axes[c]
                 self._refine_constraint(c, last)
 
     def _search_value(self, constraint, edge, k, values, tag_slews):
@@ -612,22 +672,27 @@ class FlopRun(CellRun):
         limits = (bound["error_pct"], bound["error_ps"])
         if data is None:
             centres = self.constraint_tables(c, grid.midpoints(clock), None)
-            new_clock, failing = refine_line(clock, tables, centres, *limits, share, CONSTRAINT_CUTS)
-            new_data = None
+
+            def refined(part):
+                new_clock, failing = refine_line(clock, tables, centres, *limits, part, CONSTRAINT_CUTS)
+                return new_clock, None, failing
         else:
             centres = self.constraint_tables(c, grid.midpoints(clock), grid.midpoints(data))
-            new_clock, new_data, failing = grid.refine_cut(clock, data, tables, centres, *limits, share,
-                                                           CONSTRAINT_CUTS)
+
+            def refined(part):
+                return grid.refine_cut(clock, data, tables, centres, *limits, part, CONSTRAINT_CUTS)
+
+        new_clock, new_data, failing = refined(share)
+        crowded = max(len(new_clock), len(new_data or [])) > CONSTRAINT_LINES
         if not failing:
             self.constraint_done[c] = True
             self.constraint_verdicts[c] = ("pass", None)
-        elif last:
-            if data is None:
-                _, final = refine_line(clock, tables, centres, *limits, 1.0, CONSTRAINT_CUTS)
-            else:
-                _, _, final = grid.refine_cut(clock, data, tables, centres, *limits, 1.0, CONSTRAINT_CUTS)
+        elif last or crowded:
+            _, _, final = refined(1.0)
             self.constraint_done[c] = True
             self.constraint_verdicts[c] = ("miss", grid.worst(final)) if final else ("pass", grid.worst(failing))
+            if crowded:
+                self.constraint_notes[c] = f"refinement stopped before a cut past {CONSTRAINT_LINES} points an axis"
         else:
             self.constraint_axes[c] = (new_clock, new_data)
 
@@ -638,9 +703,11 @@ class FlopRun(CellRun):
         for c, constraint in enumerate(self.constraints):
             verdict, worst = self.constraint_verdicts[c]
             if verdict == "miss":
-                name, i, j, simulated, error, limit = worst
-                misses.append(f"{constraint.label} {name} centre of cell ({i}, {j}) off by {error * 1e12:.2f} ps, "
-                              f"allowed {limit * 1e12:.2f} ps")
+                name, i, j, simulated, error, limit, what = worst
+                where = "centre" if what == "centre" else f"{what} estimate"
+                misses.append(f"{constraint.label} {name} {where} of cell ({i}, {j}) off by {error * 1e12:.2f} ps, "
+                              f"allowed {limit * 1e12:.2f} ps" + (f" ({self.constraint_notes[c]})"
+                                                                  if c in self.constraint_notes else ""))
             clock, data = self.constraint_axes[c]
             arc = {"pin": constraint.pin, "related_pin": constraint.related_pin,
                    "timing_type": constraint.timing_type, "index_1_s": list(clock)}
@@ -665,12 +732,19 @@ class FlopRun(CellRun):
         summary["constraint_grids"] = {constraint.label: [len(axis) for axis in self.constraint_axes[c] if axis]
                                        for c, constraint in enumerate(self.constraints)}
         summary["searches"] = self.search_seconds
+        widest = {}
+        for c, constraint in enumerate(self.constraints):
+            clock, data = self.constraint_axes[c]
+            table = {(x, y) for x in clock for y in (data or [None])}
+            widths = [width for (cc, _, _, x, y), width in self.case_widths.items() if cc == c and (x, y) in table]
+            widest[constraint.label] = max(widths, default=None)
+        summary["widest_bracket_s"] = widest
         return summary
 
 
 def refine_line(axis, tables, centres, error_pct, error_ps, share, most):
-    """Refinement of one-axis tables: an interval whose centre misses linear interpolation is cut into equal
-    parts, as many as grid.cuts() gives for its error."""
+    """Refinement of one-axis tables: an interval whose centre misses linear interpolation is cut into parts of
+    equal ratio, as many as grid.cuts() gives for its error."""
     new = set(axis)
     failing = []
     for name, values in tables.items():
@@ -681,6 +755,6 @@ def refine_line(axis, tables, centres, error_pct, error_ps, share, most):
                 raise CharacterisationError(f"{name} centre {i} is not finite")
             limit = grid.allowed(simulated[i], error_pct, error_ps, share)
             if abs(error[i]) > limit:
-                failing.append((name, i, 0, simulated[i], error[i], limit))
+                failing.append((name, i, 0, simulated[i], error[i], limit, "centre"))
                 new.update(grid.cut_points(axis[i], axis[i + 1], grid.cuts(abs(error[i]), limit, most)))
     return sorted(new), failing

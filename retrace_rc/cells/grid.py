@@ -105,36 +105,67 @@ def refine(index_1, index_2, tables, centres, error_pct, error_ps, share):
 
 
 def cuts(part, limit, most):
-    """Equal parts an interval is cut into so that a centre error of part falls to half of limit, taking the
-    error of linear interpolation as the square of the interval: at least 2 and at most most."""
+    """Parts an interval is cut into so that an interpolation error of part falls to half of limit, taking the
+    error to go with the square of the interval: at least 2 and at most most."""
     if not (part >= 0 and limit > 0 and most >= 2):
         raise GridError(f"no cut of an error of {part} against {limit} into at most {most} parts")
     return min(most, max(2, math.ceil(math.sqrt(2 * part / limit))))
 
 
 def cut_points(low, high, parts):
-    return [low + (high - low) * k / parts for k in range(1, parts)]
+    """Inner points cutting low to high into parts of equal ratio."""
+    if not (0 < low < high) or parts < 2:
+        raise GridError(f"no cut of {low} to {high} into {parts} parts")
+    return [low * (high / low) ** (k / parts) for k in range(1, parts)]
 
 
 def refine_cut(index_1, index_2, tables, centres, error_pct, error_ps, share, most):
-    """Returns the new indices and the failing cells, like refine, for tables that start coarse.
+    """Returns the new indices and the failing cells (table, i, j, simulated, error, limit, what), for tables
+    that start coarse.
 
-    A failing cell's error is shared between its axes by their curvature terms. The axis with the larger
-    part, and the other axis where its part exceeds half the limit, is cut into equal parts by cuts()."""
-    new_1, new_2 = set(), set()
+    A cell fails when its centre misses bilinear interpolation by more than the limit, or when the second
+    difference along an axis puts the error of linear interpolation at the middle of its edge past it. An axis
+    whose own error exceeds half the limit is cut by cuts(), and so is an axis that must take the rest of a centre
+    error that the second differences do not explain. Each interval is cut once, by the most parts asked of it."""
+    if len(index_1) < 3 or len(index_2) < 3:
+        raise GridError("refinement needs three points on each axis")
+    asked = ({}, {})
     failing = []
-    for name, i, j, simulated, error, limit, along_1, along_2 in _failing_cells(
-            index_1, index_2, tables, centres, error_pct, error_ps, share):
-        failing.append((name, i, j, simulated, error, limit))
-        total = along_1 + along_2
-        axes = ((along_1, index_1, i, new_1), (along_2, index_2, j, new_2))
-        # ties go to index_1
-        larger = 0 if along_1 >= along_2 else 1
-        for number, (along, axis, k, new) in enumerate(axes):
-            part = abs(error) * along / total if total > 0 else abs(error) / 2
-            if number == larger or part > limit / 2:
-                new.update(cut_points(axis[k], axis[k + 1], cuts(part, limit, most)))
-    return sorted(set(index_1) | new_1), sorted(set(index_2) | new_2), failing
+    for name, (simulated, error) in centre_errors(index_1, index_2, tables, centres).items():
+        grid = np.asarray(tables[name], dtype=float)
+        for i in range(len(index_1) - 1):
+            for j in range(len(index_2) - 1):
+                if not math.isfinite(error[i, j]):
+                    raise GridError(f"{name} centre ({i}, {j}) is not finite")
+                limit = allowed(simulated[i, j], error_pct, error_ps, share)
+                parts = (max(_curvature(index_1, grid[:, jj], i) for jj in (j, j + 1)),
+                         max(_curvature(index_2, grid[ii, :], j) for ii in (i, i + 1)))
+                centre = abs(error[i, j])
+                if max(centre, *parts) <= limit:
+                    continue
+                if centre >= max(parts):
+                    failing.append((name, i, j, simulated[i, j], error[i, j], limit, "centre"))
+                else:
+                    axis = 0 if parts[0] >= parts[1] else 1
+                    failing.append((name, i, j, simulated[i, j], parts[axis], limit, f"index_{axis + 1} edge"))
+
+                wanted = [part if part > limit / 2 else 0.0 for part in parts]
+                rest = centre - sum(wanted)
+                if centre > limit and rest > limit / 2:
+                    takers = [axis for axis in (0, 1) if not wanted[axis]] or [0, 1]
+                    for axis in takers:
+                        wanted[axis] = max(wanted[axis], rest / len(takers))
+                for axis, (interval, part) in enumerate(zip((i, j), wanted)):
+                    if part > 0:
+                        asked[axis][interval] = max(asked[axis].get(interval, 2), cuts(part, limit, most))
+
+    new = []
+    for axis, index in enumerate((index_1, index_2)):
+        points = set(index)
+        for interval, parts in asked[axis].items():
+            points.update(cut_points(index[interval], index[interval + 1], parts))
+        new.append(sorted(points))
+    return new[0], new[1], failing
 
 
 def worst(failing):

@@ -12,7 +12,7 @@ from retrace_rc.wires.moments import moments
 from retrace_rc.wires.tree import RCTree, from_edges
 
 SECTION_UM = 10.0                     # longest wire section
-STRETCH_SHARE = 0.25                  # of the nets with one cell driver
+STRETCH_SHARE = 0.25                  # of the nets driven by cells
 STRETCH_UM = (50.0, 1500.0)           # total length of a stretched net, drawn log-uniform
 GRID_UM = 0.005                       # manufacturing grid
 HOLD_BACK_STEPS = 60
@@ -306,7 +306,7 @@ def route_design(netlist: Netlist, placement: Placement, corners, seed: int, max
 
     # STRETCHED NETS
     eligible = [name for name, (terminals, drivers, cells) in nets.items()
-                if drivers == 1 and terminals[0][0] in cells]
+                if all(terminal[0] in cells for terminal in terminals[:drivers])]
     count = round(STRETCH_SHARE * len(eligible))
     chosen = sorted(eligible[index] for index in rng.choice(len(eligible), size=count, replace=False))
     low, high = STRETCH_UM

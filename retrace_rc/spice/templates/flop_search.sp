@@ -12,8 +12,10 @@ alterparam qic=$q_start
 alterparam mic=$m_start
 reset
 $static_alters
-let low = $low
-let high = $high
+let pass = 0
+let low = $window_low
+let high = $window_high
+while pass lt $passes
 repeat $steps
   let trial = (low + high) / 2
 $trial_lets
@@ -33,4 +35,13 @@ $trial_alters
     let low = trial
   end
 end
-echo "point id=$id value=$$&high low=$$&low dref=$$dref_value qref=$$qref_value"
+let pass = pass + 1
+if low gt $window_low and high lt $window_high
+  break
+end
+if pass lt $passes
+  let low = $low
+  let high = $high
+end
+end
+echo "point id=$id value=$$&high low=$$&low passes=$$&pass dref=$$dref_value qref=$$qref_value"
