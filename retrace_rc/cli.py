@@ -293,9 +293,17 @@ def cmd_report(args):
 
     build = project.build_dir()
     summaries = [Path(path) for path in args.summary] or [build / "characterise" / args.corner / "summary.json"]
+
+    # The default held-out record is read only when it exists, to allow a report before the constraints command
+    # has run. A record named on the command line must exist.
+    held_out = build / "constraints" / args.corner / "constraints.json"
+    constraints = Path(args.constraints) if args.constraints else held_out if held_out.is_file() else None
+    if constraints is None:
+        print(f"no held-out constraint results at {held_out}, so the report has no held-out section", file=sys.stderr)
+
     text = characterisation_report(
         args.corner, summaries, build / "signoff" / "retrace", args.signoff_seconds,
-        Path(args.checks or build / "checks" / args.corner / "checks.json"))
+        Path(args.checks or build / "checks" / args.corner / "checks.json"), constraints)
     out = Path(args.out or f"reports/characterisation_{args.corner}.md")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
@@ -419,6 +427,8 @@ def main(argv=None):
                         help="summary JSON of a run, once for each run (default build/characterise/CORNER/summary.json)")
     report.add_argument("--signoff-seconds", type=float, required=True)
     report.add_argument("--checks", help="own check results (default build/checks/CORNER/checks.json)")
+    report.add_argument("--constraints", help="held-out constraint results "
+                        "(default build/constraints/CORNER/constraints.json when it exists)")
     report.add_argument("--out", help="default reports/characterisation_CORNER.md")
     report.set_defaults(run=cmd_report)
 

@@ -7,8 +7,18 @@ from pathlib import Path
 from retrace_rc import project
 
 
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+HELD_OUT_FIELDS = ("table", "related_slew_s", "constrained_slew_s", "interpolated_s", "simulated_s", "error_s",
+                   "allowed_s", "passed")
+
+
 class ReportError(Exception):
     pass
+
+
+def _finite(value) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 def _in_project(text: str) -> str:
@@ -48,15 +58,27 @@ def reference_breakdown(csv_path: Path) -> dict:
             errors.setdefault((row["cell"], row["table"]), []).append(abs(own - reference) / abs(reference))
     if not errors:
         raise ReportError(f"{csv_path}: no rows")
-    pooled = [value for values in errors.values() for value in values]
+    # signoff's kit median pools the delay and transition tables, and gives the constraint tables a figure apart
+    pooled = [value for (_, table), values in errors.items() if table not in CONSTRAINT_TABLES for value in values]
+    if not pooled:
+        raise ReportError(f"{csv_path}: no delay or transition rows")
     by_cell = {}
     for (cell, _), values in errors.items():
         by_cell.setdefault(cell, []).extend(values)
+
+    # FLIP-FLOPS
+    flops = {cell for cell, table in errors if table in CONSTRAINT_TABLES}
+    clock_to_q = [value for (cell, table), values in errors.items() if cell in flops and table in DELAY_TABLES
+                  for value in values]
+    constraints = [value for (_, table), values in errors.items() if table in CONSTRAINT_TABLES for value in values]
+
     return {
         "tables": {key: 100 * statistics.median(values) for key, values in errors.items()},
         "cells": {cell: (len(values), 100 * statistics.median(values)) for cell, values in by_cell.items()},
         "pooled_pct": 100 * statistics.median(pooled),
         "entries": len(pooled),
+        "clock_to_q": (len(clock_to_q), 100 * statistics.median(clock_to_q)) if clock_to_q else None,
+        "constraints": (len(constraints), 100 * statistics.median(constraints)) if constraints else None,
     }
 
 
@@ -83,11 +105,154 @@ def _run_block(summary_path: Path) -> list[str]:
         caps = ", ".join(f"{pin} {value * 1e15:.1f}" for pin, value in row["max_capacitance_f"].items())
         lines.append(f"| {row['cell']} | {row['decks']} | {row['transients']} | {row['seconds']:.0f} | "
                      f"{row['wall_seconds']:.0f} | {row['rounds']} | {grids} | {caps} | {row['verdict']} |")
-    return lines + [""]
+    lines.append("")
+
+    # CONSTRAINT SEARCHES
+    searched = [row for row in summary["cells"] if "searches" in row]
+    if searched:
+        lines += [
+            "Constraint searches are counted by group below. A search is one bisection at one grid point, edge and "
+            "side case. Its ngspice time is its share of its deck by estimated cost, and a cached deck counts none. "
+            "A final grid is clock slews by data slews, or clock slews alone for a pulse width.",
+            "",
+            "| cell | group | final grid | searches | transients | ngspice s | ngspice s per search |",
+            "|---|---|---|---|---|---|---|",
+        ]
+        for row in searched:
+            lines += _search_rows(summary_path, row)
+        lines.append("")
+    return lines
+
+
+def _per_search(seconds: float, searches: int) -> str:
+    return f"{seconds / searches:.1f}" if searches else ""
+
+
+def _search_rows(summary_path: Path, row: dict) -> list[str]:
+    where = f"{summary_path}: cell {row.get('cell')}"
+    records, grids = row["searches"], row.get("constraint_grids")
+    if not isinstance(records, dict) or not records:
+        raise ReportError(f"{where}: searches {records!r} name no group")
+    if not isinstance(grids, dict):
+        raise ReportError(f"{where}: searches without constraint_grids")
+
+    lines, totals = [], [0, 0, 0.0]
+    for label, record in records.items():
+        if not isinstance(record, dict):
+            raise ReportError(f"{where}: searches of {label} are {record!r}")
+        for key in ("searches", "transients", "seconds"):
+            value = record.get(key)
+            whole = key != "seconds"
+            if not _finite(value) or value < 0 or (whole and not isinstance(value, int)):
+                raise ReportError(f"{where}: searches of {label} give {key} {value!r}, which must be a finite "
+                                  f"{'whole ' if whole else ''}number of at least zero")
+        grid = grids.get(label)
+        if not (isinstance(grid, list) and len(grid) in (1, 2)
+                and all(isinstance(size, int) and not isinstance(size, bool) and size > 0 for size in grid)):
+            raise ReportError(f"{where}: constraint_grids gives {grid!r} for {label}")
+        searches, transients, seconds = record["searches"], record["transients"], record["seconds"]
+        totals = [totals[0] + searches, totals[1] + transients, totals[2] + seconds]
+        lines.append(f"| {row['cell']} | {label} | {'x'.join(str(size) for size in grid)} | {searches} | "
+                     f"{transients} | {seconds:.0f} | {_per_search(seconds, searches)} |")
+
+    searches, transients, seconds = totals
+    lines.append(f"| {row['cell']} | total |  | {searches} | {transients} | {seconds:.0f} | "
+                 f"{_per_search(seconds, searches)} |")
+    return lines
+
+
+def _held_out_point(path: Path, cell: str, index: int, point) -> dict:
+    where = f"{path}: cell {cell}, point {index}"
+    if not isinstance(point, dict):
+        raise ReportError(f"{where} is {point!r}")
+    missing = [key for key in HELD_OUT_FIELDS if key not in point]
+    if missing:
+        raise ReportError(f"{where}: no {', '.join(missing)}")
+    table = point["table"]
+    if not isinstance(table, str) or not table:
+        raise ReportError(f"{where}: table {table!r}")
+    for key in ("related_slew_s", "interpolated_s", "simulated_s", "error_s", "allowed_s"):
+        if not _finite(point[key]):
+            raise ReportError(f"{where} ({table}): {key} {point[key]!r} is not a finite number")
+    if point["allowed_s"] <= 0:
+        raise ReportError(f"{where} ({table}): allowed_s {point['allowed_s']!r} is not above zero")
+
+    # a pulse width has one slew, and every other table has two
+    constrained = point["constrained_slew_s"]
+    if not (_finite(constrained) or (constrained is None and "min_pulse_width" in table)):
+        raise ReportError(f"{where} ({table}): constrained_slew_s {constrained!r} is not a finite number")
+    if not isinstance(point["passed"], bool):
+        raise ReportError(f"{where} ({table}): passed {point['passed']!r} is not true or false")
+    return point
+
+
+def _share(point: dict) -> float:
+    return abs(point["error_s"]) / point["allowed_s"]
+
+
+def _held_out_section(path: Path) -> list[str]:
+    record = _load_json(path, "held-out constraint results")
+    for key in ("command", "commit", "wall_seconds", "cells"):
+        if key not in record:
+            raise ReportError(f"{path}: no {key}")
+    points, stopped, unchecked = [], [], []
+    for cell in record["cells"]:
+        for key in ("cell", "groups", "checked", "points", "errors"):
+            if key not in cell:
+                raise ReportError(f"{path}: a cell record has no {key}")
+        points += [_held_out_point(path, cell["cell"], index, point) for index, point in enumerate(cell["points"])]
+        stopped += [f"{cell['cell']} ({error})" for error in cell["errors"]]
+        if len(set(cell["checked"])) != cell["groups"]:
+            unchecked.append(f"{cell['cell']} ({len(set(cell['checked']))} of {cell['groups']} groups)")
+
+    # WORST POINT OF EACH TABLE
+    worst = {}
+    for point in points:
+        current = worst.get(point["table"])
+        if current is None or _share(point) > _share(current):
+            worst[point["table"]] = point
+
+    misses = [point for point in points if not point["passed"]]
+    lines = [
+        "## Held-out constraint points",
+        "",
+        f"Made by `{_in_project(record['command'])}` at commit {record['commit']}, in "
+        f"{record['wall_seconds']:.0f} s of wall time.",
+        "Every constraint table of the flip-flop fragments is simulated by a direct search at slews drawn inside the "
+        "table and off its grid lines, and the interpolated value is held against the simulated one.",
+        f"The record holds {len(points)} point{'' if len(points) == 1 else 's'}, and {len(misses)} of them missed.",
+    ]
+    if worst:
+        lines += [
+            "",
+            "The worst point of each table is the one with the largest error over its allowed error.",
+            "",
+            "| table | clock slew (ps) | pin slew (ps) | interpolated (ps) | simulated (ps) | error (ps) "
+            "| allowed (ps) | verdict |",
+            "|---|---|---|---|---|---|---|---|",
+        ]
+        for table, point in sorted(worst.items()):
+            pin_slew = "" if point["constrained_slew_s"] is None else f"{point['constrained_slew_s'] * 1e12:.1f}"
+            lines.append(f"| {table} | {point['related_slew_s'] * 1e12:.1f} | {pin_slew} "
+                         f"| {point['interpolated_s'] * 1e12:.2f} | {point['simulated_s'] * 1e12:.2f} "
+                         f"| {point['error_s'] * 1e12:+.2f} | {point['allowed_s'] * 1e12:.2f} "
+                         f"| {'pass' if point['passed'] else 'fail'} |")
+    lines.append("")
+    if stopped:
+        lines.append(f"The check stopped on {'; '.join(stopped)}.")
+    if unchecked:
+        lines.append(f"Groups were left unchecked on {', '.join(unchecked)}.")
+    if misses:
+        lines.append(f"Points missed in {', '.join(sorted({point['table'] for point in misses}))}.")
+    if not points:
+        lines.append("No held-out point was checked.")
+    elif not (stopped or unchecked or misses):
+        lines.append("Every held-out point passed.")
+    return lines
 
 
 def characterisation_report(corner: str, summary_paths: list[Path], signoff_dir: Path, signoff_seconds: float,
-                            checks_path: Path) -> str:
+                            checks_path: Path, constraints_path: Path | None = None) -> str:
     if not summary_paths:
         raise ReportError("no characterisation summary given")
     checks = _load_json(checks_path, "own check results")
@@ -101,6 +266,7 @@ def characterisation_report(corner: str, summary_paths: list[Path], signoff_dir:
     if figure not in signoff.get("figures", {}):
         raise ReportError(f"signoff report has no {figure}")
     breakdown = reference_breakdown(signoff_dir / "models" / f"reference.{corner}.csv")
+    held_out = [] if constraints_path is None else _held_out_section(Path(constraints_path))
 
     lines = [f"# Characterisation at {corner}", ""]
     for path in summary_paths:
@@ -110,8 +276,9 @@ def characterisation_report(corner: str, summary_paths: list[Path], signoff_dir:
         "## Sign-off",
         "",
         f"`signoff run signoff/retrace.toml` ended with SIGNOFF {signoff['verdict']} after {signoff_seconds:.0f} s.",
-        f"Its kit median error at {corner} (extracted netlists) is {signoff['figures'][figure]:.2f}% over "
-        f"{breakdown['entries']} entries; the median of the same CSV computed here is {breakdown['pooled_pct']:.2f}%.",
+        f"Its kit median error at {corner} (extracted netlists) is {signoff['figures'][figure]:.2f}%, and the "
+        f"median of the {breakdown['entries']} delay and transition entries of the same CSV computed here is "
+        f"{breakdown['pooled_pct']:.2f}%.",
         "",
         "The entries are the points that signoff compares, so their count follows the final grids.",
         "",
@@ -119,14 +286,26 @@ def characterisation_report(corner: str, summary_paths: list[Path], signoff_dir:
         "|---|---|---|---|---|---|---|",
     ]
     for cell, (count, median) in sorted(breakdown["cells"].items()):
-        tables = [breakdown["tables"].get((cell, table)) for table in
-                  ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
+        tables = [breakdown["tables"].get((cell, table)) for table in DELAY_TABLES]
         columns = " | ".join("" if value is None else f"{value:.1f}" for value in tables)
         lines.append(f"| {cell} | {count} | {median:.1f} | {columns} |")
-    others = sorted({table for _, table in breakdown["tables"]} -
-                    {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+    others = sorted({table for _, table in breakdown["tables"]} - set(DELAY_TABLES))
     if others:
         lines += ["", "Other tables: " + ", ".join(others) + "."]
+
+    # FLIP-FLOP MEDIANS
+    figures = [(name, figure) for name, figure in (
+        ("CLK to Q (" + ", ".join(DELAY_TABLES) + ")", breakdown["clock_to_q"]),
+        (" and ".join(CONSTRAINT_TABLES), breakdown["constraints"])) if figure]
+    if figures:
+        lines += [
+            "",
+            "The flip-flops are the cells with constraint rows, and their entries are pooled by kind of table.",
+            "",
+            "| flip-flop tables | entries | median (%) |",
+            "|---|---|---|",
+        ]
+        lines += [f"| {name} | {count} | {median:.2f} |" for name, (count, median) in figures]
 
     lines += [
         "",
@@ -143,4 +322,6 @@ def characterisation_report(corner: str, summary_paths: list[Path], signoff_dir:
         "",
         "Every check passed." if not missed else f"Checks missed on {', '.join(missed)}.",
     ]
+    if held_out:
+        lines += [""] + held_out
     return "\n".join(lines) + "\n"
