@@ -449,3 +449,89 @@ committed fragments, OpenSTA and a few ngspice runs, and reported eight faults.
      - R6 now describes the cut at a fixed estimated cost.
      - this document
 
+
+
+Review of the constraint refinement
+-----------------------------------
+
+The first flip-flop run missed on constraint tables after three rounds of halving from the 3 by 3 start. The change
+that cuts a failing cell into several parts was given, with the requirements of the flip-flop issue, to a reviewer
+who had no part in it. It worked cases on the measured dfxtp_1 tables and on made-up tables, and reported nine
+faults. The refinement as built is described under Flip-flops, Constraint searches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or pending row
+   * - H1
+     - The verdict looked at centres only. In the first round's cell of CLK and data slew 122 ps to 1.5 ns of the
+       dfxtp_1 setup fall table, the centre missed by +2.0 ps against 7.52 ps and passed, while the midpoint of one
+       edge was 31 ps off, because the clock and data bends cancel at the centre.
+     - high
+     - A cell also fails when the second difference along an axis puts the error at the middle of its edge past
+       the limit, and that axis is cut. The held-out check stays the gate.
+     - ``tests/test_grid.py`` (an exact centre between opposite bends fails, and the edge estimate just either side
+       of the limit)
+   * - H2
+     - A search over the whole range resolves 0.5 to 2 ps, as coarse as the 1 ps refine limit near zero values,
+       so noise alone failed about one centre in ten in the reviewer's count, and the cuts would not settle.
+     - high
+     - After the first round every search starts in a window of 256 ps about the predicted value (0.25 ps in ten
+       steps), followed in the same deck point by the whole range where the window does not hold the limit. Coarse
+       points still in use are searched again in a window about their own value. The held-out check starts in a
+       window about the table's value.
+     - ``tests/test_flops.py`` (a window resolves 0.25 ps inside the whole range's bracket, a window 200 ps off on
+       either side falls back to the whole range, the window is clipped to the range and fails outside it, and
+       coarse points come back in the second round)
+   * - H3
+     - The plan said that a table that misses stays out. Leaving out one table of a group would leave a falling D
+       without a setup check in STA.
+     - medium
+     - A miss keeps the whole cell out of the release library, and it is listed. The writer already refuses a group
+       without both tables.
+     - ``tests/test_flops.py`` (a setup group without rise_constraint or fall_constraint is not written)
+   * - H4
+     - The limit T of the cut count was not named. For the first round's cell (0, 1) of the setup fall table,
+       T as the refine limit gives three parts and T as the bound gives two.
+     - medium
+     - T is the refine limit, ``[arcs] refine_share`` of the bound, in the count and in the tests.
+     - ``tests/test_grid.py`` (cut counts just either side of each step)
+   * - H5
+     - With a third round that also cut, or no bound on lines, a table could reach 129 lines an axis. The plan
+       also did not count the centres or the second SCE case in its search estimate.
+     - medium
+     - The third round is a verdict only, and a round whose cuts would give an axis more than 17 points ends the
+       refinement of that table there. Searches and their cost are recorded per group.
+     - ``tests/test_flops.py`` (15 points that become 17 go on, 16 that would become 18 stop with a note)
+   * - H6
+     - Equal parts on the geometric axis. For a value that goes as the logarithm of the slew over 122 ps to 1.5 ns,
+       four equal parts leave 0.33 of the error in the first part against 0.0625 expected, and the measured centre
+       at 295 ps was 3.7 times the prediction.
+     - medium
+     - Cuts are of equal ratio.
+     - ``tests/test_grid.py`` (cut points of equal ratio)
+   * - H7
+     - The split of a centre error between the axes was undefined when both second differences are zero (a plane
+       with a bumped centre) and misleading when they have opposite signs.
+     - medium
+     - Each axis is judged by its own edge estimate. A centre error the cut axes do not explain goes to the axes
+       not yet cut, or to both.
+     - ``tests/test_grid.py`` (the plane with a 30 ps centre cuts both axes, and the rest of a centre error goes to
+       the other axis)
+   * - H8
+     - Cuts asked of one interval by different cells were joined, so asks of three and four parts of 122 ps to
+       467 ps gave six unequal parts.
+     - low
+     - Each interval is cut once, by the most parts asked of it.
+     - ``tests/test_grid.py`` (asks of three and four parts give the four, with the tables in both orders)
+   * - H9
+     - The 5% bound of a negative value was not stated as its size. At -67.6 ps the signed reading gives 2 ps and
+       the size gives 3.38 ps.
+     - low
+     - The bound is 5% of the size of the value, as ``grid.allowed`` has always computed it.
+     - ``tests/test_grid.py`` (the bound at -67.6 ps)

@@ -25,7 +25,7 @@ from retrace_rc.cells.flops import (
     transistors,
 )
 from retrace_rc.cells.header import load_header
-from retrace_rc.cells.liberty import cell_group
+from retrace_rc.cells.liberty import LibertyError, cell_group
 from retrace_rc.cells.models import ensure_corner_models
 from retrace_rc.spice.pool import Pool
 
@@ -463,6 +463,13 @@ def test_model_carries_the_ff_group_clock_and_constraint_tables():
         assert f"timing_type : {timing_type}" in text
     assert "retrace_constraint_3x3" in text and "retrace_pulse_3" in text
 
+    # a group that lost one of its tables is not written, so no edge goes unchecked in STA
+    for name in ("rise_constraint", "fall_constraint"):
+        broken = run.model()
+        next(arc for arc in broken["arcs"] if arc["timing_type"] == "setup_rising").pop(name)
+        with pytest.raises(LibertyError, match=name):
+            cell_group(broken, _header())
+
     run.constraint_verdicts[1] = ("miss", ("rise_constraint", 0, 1, 100e-12, 4e-12, 2e-12, "centre"))
     assert run.model()["verdict"].startswith("miss: CLK->D hold_rising rise_constraint centre of cell (0, 1) off by "
                                              "4.00 ps, allowed 2.00 ps")
@@ -573,7 +580,7 @@ def _constraint_model():
 
 
 def test_constraint_group_is_written_on_the_constrained_pin():
-    from retrace_rc.cells.liberty import cell_group
+    from retrace_rc.cells.liberty import LibertyError, cell_group
 
     text = str(cell_group(_constraint_model(), _header()))
     assert re.search(r'pin \("D"\) \{[^}]*timing \(\) \{\s*related_pin : "CLK";\s*timing_type : setup_rising;', text)
