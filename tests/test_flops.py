@@ -250,10 +250,33 @@ def _searched(run, values, widths):
     run.searched_axes[0] = (clock, data)
 
 
+@pytest.mark.parametrize("end", ["high", "low"])
+def test_a_range_end_printed_in_six_digits_is_still_an_end(end):
+    run = _behavioural()
+    constraint = Constraint(SETUP, "D", "CLK")
+    slew, data_slew = run.constraint_slews[0], 18.7e-12
+    low, high = run.search_range(SETUP, slew, data_slew, "rise")
+    step = (high - low) / 1024
+    if end == "high":
+        # six digits may round an end down by up to half a unit in the sixth digit
+        printed = high * (1 - 5e-6)
+        with pytest.raises(CharacterisationError, match="no step passed"):
+            run._search_value(constraint, "rise", 0, _values(value=printed, low=printed - step), (slew, data_slew))
+    else:
+        printed = low * (1 + 5e-6) if low > 0 else low * (1 - 5e-6)
+        with pytest.raises(CharacterisationError, match="every step passed"):
+            run._search_value(constraint, "rise", 0, _values(value=printed + step, low=printed), (slew, data_slew))
+    # one step inside either end is a value
+    assert run._search_value(constraint, "rise", 0, _values(value=high - step, low=high - 2 * step),
+                             (slew, data_slew)) == high - step
+    assert run._search_value(constraint, "rise", 0, _values(value=low + 2 * step, low=low + step),
+                             (slew, data_slew)) == low + 2 * step
+
+
 def test_coarse_points_are_searched_again_after_the_first_round():
     run = _started()
     clock, data = run.constraint_axes[0]
-    fine, coarse = 0.25e-12, 0.26e-12
+    fine, coarse = 0.37e-12, 0.38e-12
     widths = [[fine] * 3 for _ in range(3)]
     widths[2][1] = coarse
     _searched(run, [[100e-12] * 3] * 3, widths)
@@ -382,6 +405,25 @@ def test_refine_line_cuts_a_far_missing_interval_into_more_parts():
     # at most three parts
     new, _ = refine_line(axis, tables, {"rise_constraint": [170e-12, 250e-12]}, 5.0, 2.0, 0.5, 3)
     assert new == pytest.approx([1.0, 2 ** (1 / 3), 2 ** (2 / 3), 2.0, 3.0], rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_refine_line_cuts_across_a_crease_of_two_cases(order):
+    # pulse widths of two stored levels: one flat at 210 ps, one rising 24 ps an interval from 200 ps, crossing
+    # 0.42 of the way along the first interval
+    axis = [1.0, 2.0, 3.0]
+    flat = np.array([210e-12, 210e-12, 210e-12])
+    rising = np.array([200e-12, 224e-12, 248e-12])
+    table = np.maximum(flat, rising)
+    centres = {"rise_constraint": [212e-12, 236e-12]}
+    cases = {"rise_constraint": [flat, rising] if order == 0 else [rising, flat]}
+    # at 0.375 of the interval interpolation gives 215.25 ps against 210 ps, 5.25 ps just inside the 5.3 ps limit
+    new, failing = refine_line(axis, {"rise_constraint": table}, centres, 5.0, 2.0, 0.5, 4, cases)
+    assert failing == [] and new == axis
+    new, failing = refine_line(axis, {"rise_constraint": table}, centres, 1.0, 2.0, 0.5, 4, cases)
+    assert failing[0][6] == "crease" and failing[0][4] == pytest.approx(5.25e-12, rel=1e-9, abs=0)
+    # 5.25 ps against 1.06 ps asks ten parts, so four
+    assert new == pytest.approx([1.0, *[2 ** (k / 4) for k in (1, 2, 3)], 2.0, 3.0], rel=1e-12, abs=0)
 
 
 def test_refine_line_rejects_a_centre_that_is_not_finite():

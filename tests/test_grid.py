@@ -253,3 +253,58 @@ def test_refine_cut_rejects_a_centre_that_is_not_finite_and_a_short_axis():
     with pytest.raises(grid.GridError, match="three points"):
         grid.refine_cut(AXIS[:2], AXIS, {"rise_constraint": np.zeros((2, 3))},
                         {"rise_constraint": np.zeros((1, 2))}, 5.0, 2.0, 0.5, 4)
+
+
+# CREASES OF TABLES THAT ARE THE LARGER OF TWO CASES
+@pytest.mark.parametrize("order", [0, 1])
+def test_crease_against_the_hand_figure(order):
+    # one case flat at 50 ps, the other rising from 40 to 60 ps along index_1: the larger of the two turns at the
+    # middle, where interpolation of the larger corners lies 5 ps above it
+    flat = [[50.0, 50.0], [50.0, 50.0]]
+    rising = [[40.0, 40.0], [60.0, 60.0]]
+    excess, changes = grid.crease([flat, rising] if order == 0 else [rising, flat])
+    assert excess == pytest.approx(5.0, rel=1e-12, abs=0)
+    assert changes == pytest.approx((20.0, 0.0), rel=1e-12, abs=0)
+
+
+def test_no_crease_where_one_case_is_the_larger_at_every_corner():
+    assert grid.crease([[[50.0, 51.0], [52.0, 53.0]], [[40.0, 40.0], [49.0, 49.0]]]) == (0.0, (0.0, 0.0))
+
+
+@pytest.mark.parametrize("corners", [
+    [[[50.0, 50.0], [50.0, 50.0]]],
+    [[[50.0, 50.0], [50.0, 50.0]], [[40.0, 40.0]]],
+    [[[50.0, np.nan], [50.0, 50.0]], [[40.0, 40.0], [60.0, 60.0]]],
+])
+def test_a_garbled_crease_fails(corners):
+    with pytest.raises(grid.GridError):
+        grid.crease(corners)
+
+
+def _creased():
+    """A 3 by 3 table, in ps, that is the larger of a flat case at 50 and a case rising 20 an interval along
+    index_1 from 35; the cases cross three quarters into the first interval."""
+    flat = np.full((3, 3), 50.0)
+    rising = np.array([[35.0 + 20 * k] * 3 for k in range(3)])
+    table = np.maximum(flat, rising)
+    centre = np.array([[max(50.0, 35 + 20 * x) for _ in (0, 1)] for x in (0.5, 1.5)])
+    return ({"rise_constraint": table * 1e-12}, {"rise_constraint": centre * 1e-12},
+            {"rise_constraint": [flat * 1e-12, rising * 1e-12]})
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_refine_cut_cuts_across_a_crease_into_parts_that_fall_linearly(order):
+    tables, centres, cases = _creased()
+    if order == 1:
+        cases["rise_constraint"].reverse()
+    index_1, index_2, failing = grid.refine_cut(AXIS, AXIS, tables, centres, 5.0, 2.0, 0.5, 4, cases)
+    # 3.75 ps against 1.25 ps asks six parts, so four; the second interval's edge estimate of 1.875 ps asks two
+    assert index_1 == pytest.approx(sorted(AXIS + _geometric_cuts(1.0, 2.0, 4) + [6 ** 0.5]), rel=1e-12, abs=0)
+    assert index_2 == AXIS
+    assert failing[0][6] == "crease" and failing[0][4] == pytest.approx(3.75e-12, rel=1e-9, abs=0)
+
+
+def test_refine_cut_without_the_cases_sees_no_crease():
+    tables, centres, _ = _creased()
+    _, _, failing = grid.refine_cut(AXIS, AXIS, tables, centres, 5.0, 2.0, 0.5, 4)
+    assert "crease" not in {cell[6] for cell in failing}

@@ -1,4 +1,5 @@
 import itertools
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -42,6 +43,7 @@ CONSTRAINT_LINES = 17              # most points on a constraint axis; past it r
 # ten steps need to resolve this share of the smallest refine limit (256 ps for 0.25 ps). The whole range resolves
 # only 0.5 to 2 ps, as coarse as that limit itself.
 RESOLUTION_SHARE = 0.25
+COARSE_SHARE = 1.5                 # a bracket this many times the resolution is searched again
 # Each range is a fixed part and a share of the full swings of the clock and data ramps, so that ten steps
 # resolve under a picosecond at the fastest slews. At the slowest slews the dfxtp_1 setup, hold and low pulse
 # came to 0.47, -0.37 and 0.92 ns.
@@ -553,8 +555,9 @@ class FlopRun(CellRun):
             wanted = [(x, y) for x in clock for y in data]
             wanted += [(x, y) for x in grid.midpoints(clock) for y in grid.midpoints(data)]
 
+        # six printed digits widen a bracket of 0.25 ps by up to a few fs
         coarse = {(x, y) for (cc, _, _, x, y), width in self.case_widths.items()
-                  if cc == c and width > self.search_resolution_s}
+                  if cc == c and width > COARSE_SHARE * self.search_resolution_s}
         return [(x, y) for x, y in wanted
                 if (c, "rise", x, y) not in self.constraint_points or (number > 1 and (x, y) in coarse)]
 
@@ -649,9 +652,11 @@ class FlopRun(CellRun):
         if abs(values["qref"] - case.stored * self.vdd) > share * self.vdd:
             raise CharacterisationError(f"{where}: the reference leaves {self.output} at {values['qref']:.4g} V, "
                                         f"not within {100 * share:g}% of its rail")
-        if values["value"] >= high:
+        # the deck prints six digits, so an end of the range that no step left reads up to a few fs off it
+        margin = (high - low) / 2 ** self.bounds["arcs"]["bisection_steps"] / 2
+        if values["value"] > high - margin:
             raise CharacterisationError(f"{where}: no step passed up to {high:.3e} s")
-        if values["low"] <= low:
+        if values["low"] < low + margin:
             raise CharacterisationError(f"{where}: every step passed down to {low:.3e} s")
         return values["value"]
 
@@ -664,23 +669,39 @@ class FlopRun(CellRun):
                 names[name] = np.array([[self.constraint_points[(c, edge, x, y)] for y in data] for x in clock])
         return names
 
+    def case_tables(self, c, clock, data):
+        """Each case's own table, for the tables that are the larger of two cases or more."""
+        cases = {}
+        for edge, name in zip(("rise", "fall"), CONSTRAINT_TABLES):
+            count = len(self.cases(self.constraints[c], edge))
+            if count < 2:
+                continue
+            if data is None:
+                cases[name] = [np.array([self.case_points[(c, edge, k, x, None)] for x in clock])
+                               for k in range(count)]
+            else:
+                cases[name] = [np.array([[self.case_points[(c, edge, k, x, y)] for y in data] for x in clock])
+                               for k in range(count)]
+        return cases
+
     def _refine_constraint(self, c, last):
         bound = self.bounds["constraints"]
         share = self.bounds["arcs"]["refine_share"]
         clock, data = self.constraint_axes[c]
         tables = self.constraint_tables(c, clock, data)
         limits = (bound["error_pct"], bound["error_ps"])
+        cases = self.case_tables(c, clock, data)
         if data is None:
             centres = self.constraint_tables(c, grid.midpoints(clock), None)
 
             def refined(part):
-                new_clock, failing = refine_line(clock, tables, centres, *limits, part, CONSTRAINT_CUTS)
+                new_clock, failing = refine_line(clock, tables, centres, *limits, part, CONSTRAINT_CUTS, cases)
                 return new_clock, None, failing
         else:
             centres = self.constraint_tables(c, grid.midpoints(clock), grid.midpoints(data))
 
             def refined(part):
-                return grid.refine_cut(clock, data, tables, centres, *limits, part, CONSTRAINT_CUTS)
+                return grid.refine_cut(clock, data, tables, centres, *limits, part, CONSTRAINT_CUTS, cases)
 
         new_clock, new_data, failing = refined(share)
         crowded = max(len(new_clock), len(new_data or [])) > CONSTRAINT_LINES
@@ -742,19 +763,34 @@ class FlopRun(CellRun):
         return summary
 
 
-def refine_line(axis, tables, centres, error_pct, error_ps, share, most):
+def refine_line(axis, tables, centres, error_pct, error_ps, share, most, cases=None):
     """Refinement of one-axis tables: an interval whose centre misses linear interpolation is cut into parts of
-    equal ratio, as many as grid.cuts() gives for its error."""
+    equal ratio, as many as grid.cuts() gives for its error. For a table that is the larger of the cases in
+    cases[name], an interval where the cases cross is judged as grid.crease() judges a cell."""
     new = set(axis)
     failing = []
+    asked = {}
     for name, values in tables.items():
         simulated = np.asarray(centres[name], dtype=float)
         error = simulated - (values[:-1] + values[1:]) / 2
+        by_case = [np.asarray(case, dtype=float) for case in (cases or {}).get(name, [])]
         for i in range(len(axis) - 1):
             if not np.isfinite(error[i]):
                 raise CharacterisationError(f"{name} centre {i} is not finite")
             limit = grid.allowed(simulated[i], error_pct, error_ps, share)
-            if abs(error[i]) > limit:
+            creased = 0.0
+            if len(by_case) > 1:
+                # a line is a cell whose second axis does not change
+                creased, _ = grid.crease([np.repeat(case[i:i + 2, None], 2, axis=1) for case in by_case])
+            if max(abs(error[i]), creased) <= limit:
+                continue
+            if creased > abs(error[i]):
+                failing.append((name, i, 0, simulated[i], creased, limit, "crease"))
+                parts = min(most, max(2, math.ceil(2 * creased / limit)))
+            else:
                 failing.append((name, i, 0, simulated[i], error[i], limit, "centre"))
-                new.update(grid.cut_points(axis[i], axis[i + 1], grid.cuts(abs(error[i]), limit, most)))
+                parts = grid.cuts(abs(error[i]), limit, most)
+            asked[i] = max(asked.get(i, 2), parts)
+    for i, parts in asked.items():
+        new.update(grid.cut_points(axis[i], axis[i + 1], parts))
     return sorted(new), failing

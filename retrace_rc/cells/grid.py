@@ -119,20 +119,56 @@ def cut_points(low, high, parts):
     return [low * (high / low) ** (k / parts) for k in range(1, parts)]
 
 
-def refine_cut(index_1, index_2, tables, centres, error_pct, error_ps, share, most):
+CREASE_SAMPLES = 9                     # on each axis of a cell
+
+
+def crease(corners):
+    """For a table that is the larger of several cases, with corners[k] the 2 by 2 corner values of case k in one
+    cell: the most by which the larger case's bilinear interpolation lies above the larger of the cases' own
+    interpolations over a sample of the cell, and the change of the first two cases' difference along each axis.
+    Where one case is the larger at every corner there is no crease."""
+    corners = [np.asarray(case, dtype=float) for case in corners]
+    if len(corners) < 2 or any(case.shape != (2, 2) for case in corners):
+        raise GridError(f"a crease needs 2 by 2 corners of two cases or more, not {[c.shape for c in corners]}")
+    if not all(np.isfinite(case).all() for case in corners):
+        raise GridError("a case corner is not finite")
+    stacked = np.stack(corners)
+    larger = stacked.argmax(axis=0)
+    if (larger == larger[0, 0]).all():
+        return 0.0, (0.0, 0.0)
+    u = np.linspace(0, 1, CREASE_SAMPLES)[:, None]
+    v = np.linspace(0, 1, CREASE_SAMPLES)[None, :]
+
+    def surface(values):
+        return ((1 - u) * (1 - v) * values[0, 0] + u * (1 - v) * values[1, 0]
+                + (1 - u) * v * values[0, 1] + u * v * values[1, 1])
+
+    excess = surface(stacked.max(axis=0)) - np.max([surface(case) for case in corners], axis=0)
+    difference = corners[0] - corners[1]
+    change_1 = abs(difference[1, :].sum() - difference[0, :].sum()) / 2
+    change_2 = abs(difference[:, 1].sum() - difference[:, 0].sum()) / 2
+    return float(excess.max()), (change_1, change_2)
+
+
+def refine_cut(index_1, index_2, tables, centres, error_pct, error_ps, share, most, cases=None):
     """Returns the new indices and the failing cells (table, i, j, simulated, error, limit, what), for tables
     that start coarse.
 
     A cell fails when its centre misses bilinear interpolation by more than the limit, or when the second
-    difference along an axis puts the error of linear interpolation at the middle of its edge past it. An axis
-    whose own error exceeds half the limit is cut by cuts(), and so is an axis that must take the rest of a centre
-    error that the second differences do not explain. Each interval is cut once, by the most parts asked of it."""
+    difference along an axis puts the error of linear interpolation at the middle of its edge past it, or, for a
+    table that is the larger of the cases in cases[name], when the cases cross inside the cell and interpolation
+    of the larger case's corners lies above the larger of the cases by more than it. An axis whose own error
+    exceeds half the limit is cut by cuts(), and so is an axis that must take the rest of a centre error that the
+    second differences do not explain. A crease is cut across, along the axis in which the cases' difference
+    changes more (and the other where it changes at least half as much), into parts that fall linearly with the
+    interval. Each interval is cut once, by the most parts asked of it."""
     if len(index_1) < 3 or len(index_2) < 3:
         raise GridError("refinement needs three points on each axis")
     asked = ({}, {})
     failing = []
     for name, (simulated, error) in centre_errors(index_1, index_2, tables, centres).items():
         grid = np.asarray(tables[name], dtype=float)
+        by_case = [np.asarray(case, dtype=float) for case in (cases or {}).get(name, [])]
         for i in range(len(index_1) - 1):
             for j in range(len(index_2) - 1):
                 if not math.isfinite(error[i, j]):
@@ -141,16 +177,26 @@ def refine_cut(index_1, index_2, tables, centres, error_pct, error_ps, share, mo
                 parts = (max(_curvature(index_1, grid[:, jj], i) for jj in (j, j + 1)),
                          max(_curvature(index_2, grid[ii, :], j) for ii in (i, i + 1)))
                 centre = abs(error[i, j])
-                if max(centre, *parts) <= limit:
+                creased, changes = (crease([case[i:i + 2, j:j + 2] for case in by_case]) if len(by_case) > 1
+                                    else (0.0, (0.0, 0.0)))
+                if max(centre, creased, *parts) <= limit:
                     continue
-                if centre >= max(parts):
+                if creased >= max(centre, *parts):
+                    failing.append((name, i, j, simulated[i, j], creased, limit, "crease"))
+                elif centre >= max(parts):
                     failing.append((name, i, j, simulated[i, j], error[i, j], limit, "centre"))
                 else:
                     axis = 0 if parts[0] >= parts[1] else 1
                     failing.append((name, i, j, simulated[i, j], parts[axis], limit, f"index_{axis + 1} edge"))
 
+                if creased > limit / 2:
+                    # a kink's error falls with the interval, not with its square
+                    count = min(most, max(2, math.ceil(2 * creased / limit)))
+                    for axis, (interval, change) in enumerate(zip((i, j), changes)):
+                        if change >= max(changes) / 2:
+                            asked[axis][interval] = max(asked[axis].get(interval, 2), count)
                 wanted = [part if part > limit / 2 else 0.0 for part in parts]
-                rest = centre - sum(wanted)
+                rest = centre - sum(wanted) - (creased if creased > limit / 2 else 0.0)
                 if centre > limit and rest > limit / 2:
                     takers = [axis for axis in (0, 1) if not wanted[axis]] or [0, 1]
                     for axis in takers:

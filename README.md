@@ -54,7 +54,7 @@ is not met yet stands in `signoff/pending`, one row each with its reason, and CI
 | `retrace-rc constraints --corner tt` | the held-out check of every committed setup, hold and pulse-width table: seeded off-grid points by a direct bisection, each within 5% or 2 ps of the table; exits with 1 on a miss or on a constraint group it did not reach |
 | `retrace-rc merge --corner tt` | the release library `build/lib/CORNER/retrace_CORNER.lib` (passing cells) and the working library `build/work/CORNER/retrace_CORNER_work.lib` (every characterised cell) |
 | `retrace-rc mapcheck` | maps `designs/mapcheck/mapcheck.v` with a library and fails on any cell left unmapped |
-| `retrace-rc report --corner tt` | writes `reports/characterisation_CORNER.md` from the last characterisation and sign-off |
+| `retrace-rc report --corner tt` | writes `reports/characterisation_CORNER.md` from the last characterisation, own checks, held-out check and sign-off |
 | `retrace-rc spef --netlist FILE` | places and routes a mapped netlist with the tech LEF's R and C, writes its SPEF and reads it back, comparing every R, C and sink Elmore delay; exits with 1 on a miss |
 | `retrace-rc wires` | the wire-metric gates (closed forms, moments, D2M bound, ngspice against the exact response) and the paper-repeat and ramp studies; writes `reports/wires.md` and exits with 1 when a gate misses |
 
