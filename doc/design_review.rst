@@ -535,3 +535,65 @@ faults. The refinement as built is described under Flip-flops, Constraint search
      - low
      - The bound is 5% of the size of the value, as ``grid.allowed`` has always computed it.
      - ``tests/test_grid.py`` (the bound at -67.6 ps)
+
+The refinement as changed after that review was given to a second reviewer, with the same requirements and the
+first run's measured tables. It worked made-up tables, the deck's control loop and the window ends, and reported
+six faults and two unclear points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or pending row
+   * - H10
+     - An SCE table is the larger of two cases, so it has a crease where the larger case changes. With one case a
+       tilted copy of the other, crossing at a data slew of 1 ns, the refinement passed at 17 by 5 while the table
+       missed by 23.6 ps against 17.3 ps next to the crease, because the error of a kink falls with the interval,
+       not its square.
+     - high
+     - Each case keeps its own table. Where the larger case changes inside a cell, interpolation of the larger
+       corners is compared with the larger of the cases' own interpolations on a 9 by 9 sample, and a cell past the
+       limit is cut across the crease into parts that fall linearly with the interval. Pulse-width tables are
+       judged the same way.
+     - ``tests/test_grid.py`` (the crease against its hand figure with the cases in both orders, a cell with no
+       crease, garbled corners, and a crease cut across into four parts), ``tests/test_flops.py`` (a pulse-width
+       crease just inside and past its limit)
+   * - H11
+     - At a crease the centre error that the second differences did not explain went to the axis that was not cut,
+       so the clock axis of the tilted case grew from 7 to 17 points while the crease ran along the data axis.
+     - medium
+     - A crease's error is taken out before the rest of a centre error is given to another axis.
+     - ``tests/test_grid.py`` (the crease case cuts the crease axis only)
+   * - H12
+     - The deck prints six digits, so a range end that no step left can read a few femtoseconds inside the range.
+       At 34 of 81 points of a 9 by 9 grid a search in which no step passed would have been taken as a value.
+     - high
+     - An end is taken as an end within half a step of the whole range.
+     - ``tests/test_flops.py`` (an end read six digits inside the range fails at both ends, a value one step
+       inside each end stands)
+   * - H13
+     - The verdict compares measured centres with the bound, but each search may pass 0.25 ps late, so a cell at
+       1.99 ps may be 2.24 ps off.
+     - low
+     - Not changed. The held-out check is the gate and holds each interpolated value against a direct search of
+       the same resolution. A margin in the verdict would only add cuts.
+     - the held-out check in CI
+   * - H14
+     - A windowed bracket of 0.25 ps can print a few fs wider, so 29% of them would count as coarse and be searched
+       again.
+     - low
+     - A bracket counts as coarse past 1.5 times the resolution. Coarse points still in use are searched again in
+       every round after the first.
+     - ``tests/test_flops.py`` (a bracket of 0.37 ps is kept and one of 0.38 ps is searched again)
+   * - H15
+     - The worst case of the refinement is about 14,800 transients for each case and edge of a table, and a search
+       whose window misses runs a second bisection, so a deck point can hold 20 steps against the issue's ten. The
+       cuts into several parts are not the delay tables' halving that the issue names.
+     - medium
+     - Open for the issue's owner. Each bisection keeps ten steps, the cost of each group is measured and reported,
+       and the 17-point cap bounds a table.
+     - the cost table of the characterisation report
