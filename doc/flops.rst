@@ -126,6 +126,14 @@ cell or table asks of it, and into parts of equal ratio, since these tables bend
 pulse-width interval is cut the same way by its centre error. The cuts are rows and columns of the whole table,
 shared by rise_constraint and fall_constraint.
 
+A table that is the larger of two cases (the SCE tables and the pulse widths) has a crease where the larger case
+changes, and the error of a kink falls only with the interval. Each case therefore keeps its own table. In a cell
+where the larger case changes between corners, interpolation of the table is compared with the larger of the two
+cases' own interpolations on a 9 by 9 sample of the cell, and the cell fails where the difference exceeds T. Such a
+cell is cut across the crease, along the axis in which the difference of the cases changes more (and along the
+other where it changes at least half as much), into the smallest n with n at least 2E/T, between 2 and 4 parts.
+The crease's error is taken out of the centre error before the rest is given to another axis.
+
 At most ``[arcs] refine_rounds`` rounds are simulated. The third is a verdict only. A round whose cuts would give
 an axis more than 17 points ends the refinement of that table there, which bounds a table at 17 by 17 points and
 16 by 16 centres. A table whose cells still miss the whole bound (T with a share of 1) keeps its cell out of the
@@ -133,10 +141,13 @@ release library, and the cell is listed with its worst cell.
 
 The whole range of a search is resolved to 0.5 to 2 ps, as coarse as T itself, so after the first round every
 search starts in a window of 256 ps about the value that the last round's table predicts, which ten steps resolve to
-0.25 ps, a quarter of the smallest T. A window that does not hold the limit (no step passed, or every step passed)
-is followed in the same deck point by the bisection over the whole range. In the second round every point that is
-still needed and was searched with a bracket wider than 0.25 ps is searched again in a window about its own value.
-The held-out check starts each search in a window about the table's value in the same way.
+0.25 ps, a quarter of the smallest T. Each case is predicted from its own table. A window that does not hold the
+limit (no step passed, or every step passed) is followed in the same deck point by the bisection over the whole
+range. In every round after the first, each point that is still needed and whose last bracket is wider than 1.5
+times 0.25 ps is searched again in a window about its own value (the deck prints six digits, which can widen a
+bracket of 0.25 ps by a few fs). For the same reason a value within half a step of an end of the whole range is
+taken as that end, and the search stops the cell. The held-out check starts each search in a window about the
+table's value.
 
 Held-out check
 --------------

@@ -5,8 +5,8 @@ from retrace_rc.cells.kit import KitError
 from retrace_rc.design import library as liberty, netlist as verilog, place, routes, techlef
 from retrace_rc.wires.tree import TreeError
 
-# committed test designs whose nets join the wire gates until the datapath is mapped
-DESIGNS = ("tests/cases/design/mapcheck_mapped.v", "tests/cases/design/bus.v")
+# mapped designs whose nets join the wire gates
+DESIGNS = ("designs/datapath/datapath_mapped.v", "tests/cases/design/mapcheck_mapped.v", "tests/cases/design/bus.v")
 SEED = 1
 
 

@@ -26,8 +26,8 @@ def wires_report(results, table_1, table_2, command: str, commit: str) -> str:
         lines.append(f"| {gate.name} | {'pass' if gate.passed else 'FAIL'} | {gate.figure} |")
     designs = results.get("design_trees", [])
     lines += ["", f"The moment and D2M-bound gates run on {results['trees']} trees: the seeded random trees and, "
-              f"numbered after them, {len(designs)} trees of the routed nets of the test designs at tt, one for each "
-              "driver of a net."]
+              f"numbered after them, {len(designs)} trees of the routed nets of the datapath and the test designs at tt, "
+              "one for each driver of a net."]
 
     # PAPER REPEAT
     lines += [
