@@ -186,7 +186,7 @@ def test_the_design_stretches_its_share_within_the_bounds(tech, working_library)
     netlist = read_netlist(CASES / "mapcheck_mapped.v")
     pins = read_library(working_library)
     routes, stretches = route_design(netlist, place(netlist, tech, 5), [(tech, pins)], seed=5, max_slew_ns=1.5)
-    eligible = [name for name, route in routes.items() if len(route.drivers) == 1 and route.drivers[0] in route.cells]
+    eligible = [name for name, route in routes.items() if all(driver in route.cells for driver in route.drivers)]
     assert len(stretches) == round(STRETCH_SHARE * len(eligible))
     for name, stretch in stretches.items():
         assert STRETCH_UM[0] <= stretch.wanted_um <= STRETCH_UM[1]
@@ -194,6 +194,22 @@ def test_the_design_stretches_its_share_within_the_bounds(tech, working_library)
         assert kept == pytest.approx(stretch.length_um if stretch.length_um >= STRETCH_UM[0] else stretch.routed_um,
                                      rel=1e-9, abs=0)
         assert bound_check(extract(routes[name], tech), pins, 1.5) is None
+
+
+def test_a_two_driver_net_is_stretched_within_the_bounds_of_both_drivers(tech, working_library, monkeypatch):
+    from retrace_rc.design import routes as routing
+
+    netlist = read_netlist(CASES / "bus.v")
+    pins = read_library(working_library)
+    monkeypatch.setattr(routing, "STRETCH_SHARE", 1.0)
+    routes, stretches = route_design(netlist, place(netlist, tech, 1), [(tech, pins)], seed=1, max_slew_ns=1.5)
+    assert "shared" in stretches and len(routes["shared"].drivers) == 2
+    assert routes["shared"].length_um > stretches["shared"].routed_um
+    assert bound_check(extract(routes["shared"], tech), pins, 1.5) is None
+    # the far sink's Elmore delay differs by root once the net is stretched
+    rc = extract(routes["shared"], tech)
+    first, second = (rc.elmore(driver) for driver in rc.drivers)
+    assert first != second
 
 
 def test_a_bus_with_a_driver_that_is_not_three_state_stops(tech, working_library, tmp_path):
