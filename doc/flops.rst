@@ -176,7 +176,12 @@ half a search step.
 
 A search runs with a maximum step 2% under its print step. With the two equal, ngspice stopped with "timestep too
 small" at the end of some sdfxtp_1 searches at the slowest slews, and 2% under it the same runs ended with the same
-results.
+results. In the third round of the
+tt run one sdfxtp_1 reference transient still stopped that way at its last time point
+(``time = 4.92433e-09, timestep = 1.225e-24``), and the same deck run with the stop time 0.7 ps or 0.07 ps later
+ended cleanly with the same result. So a deck of searches carries a second text in which every transient runs one
+print step past its stop, with every measure where it was, and the pool runs that text once where ngspice aborts a
+transient. The cache keeps the result under the first text's key and notes that the longer run made it.
 
 Results at tt
 -------------

@@ -215,6 +215,25 @@ def test_a_window_that_misses_the_limit_is_followed_by_the_whole_range(pool, off
     assert value == whole
 
 
+def test_search_decks_carry_a_retry_one_print_step_longer():
+    run = _behavioural()
+    slew = run.constraint_slews[1]
+    constraint = Constraint(HOLD, "D", "CLK")
+    points = [run.search_point(("search", 0, "rise", k, slew, slew), constraint, "rise", case, slew, slew)
+              for k, case in enumerate(run.cases(constraint, "rise"))]
+    [deck] = run._decks("search1", points)
+    primary, retry = deck.text.splitlines(), deck.retry_text.splitlines()
+    assert len(primary) == len(retry)
+    changed = [(old, new) for old, new in zip(primary, retry) if old != new]
+    assert len(changed) == 2 and all(old.strip().startswith("tran ") for old, _ in changed)
+    for old, new in changed:
+        step, stop = (float(value) for value in old.split()[1:3])
+        assert float(new.split()[2]) == pytest.approx(stop + step, rel=1e-6, abs=0)        # six digits
+        assert old.split()[3:] == new.split()[3:]
+    # the measure at the end of the run stays where it was
+    assert [line for line in primary if "at=" in line] == [line for line in retry if "at=" in line]
+
+
 def test_search_window_is_clipped_to_the_range_and_fails_outside_it():
     run = _behavioural()
     slew = run.constraint_slews[1]

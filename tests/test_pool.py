@@ -204,3 +204,50 @@ def test_cost_is_not_part_of_the_key(tmp_path):
     first = pool.run([Deck("a", rc_deck("a").text, cost_s=1.0)])[0]
     second = pool.run([Deck("a", rc_deck("a").text, cost_s=9.0)])[0]
     assert second.cached and second.key == first.key
+
+
+# A TRANSIENT ABORTED AT ITS LAST TIME POINT
+ABORT = 'echo "doAnalyses: TRAN:  Timestep too small; time = 3e-09, timestep = 1.225e-24"\n'
+
+
+def _with_retry(primary: Deck, retry: Deck) -> Deck:
+    return Deck(primary.name, primary.text, primary.may_fail, primary.cost_s, retry.text)
+
+
+def test_an_aborted_deck_runs_again_from_its_retry_text(tmp_path):
+    import json
+
+    deck = _with_retry(rc_deck("rc", ending=ABORT), rc_deck("rc", load="2p"))
+    pool = Pool(tmp_path / "cache", tmp_path / "run", executor=ThreadPoolExecutor(1))
+    [first] = pool.run([deck])
+    [second] = pool.run([deck])
+    [alone] = Pool(tmp_path / "other", tmp_path / "run", executor=ThreadPoolExecutor(1)).run(
+        [rc_deck("rc", load="2p")])
+    assert first.points == alone.points and not first.cached
+    assert second.cached and second.points == alone.points
+    [entry] = entries(tmp_path)
+    assert json.loads(entry.read_text())["run_one_step_longer"] is True
+
+
+def test_the_retry_text_is_not_part_of_the_key(tmp_path):
+    pool = Pool(tmp_path / "cache", tmp_path / "run", executor=ThreadPoolExecutor(1))
+    pool.run([_with_retry(rc_deck("rc"), rc_deck("rc", load="2p"))])
+    assert pool.run([rc_deck("rc")])[0].cached
+
+
+@pytest.mark.parametrize("retry", [None, "aborts"])
+def test_an_abort_without_a_retry_or_with_a_retry_that_aborts_fails(tmp_path, retry):
+    primary = rc_deck("rc", ending=ABORT)
+    deck = primary if retry is None else _with_retry(primary, rc_deck("rc", load="2p", ending=ABORT))
+    pool = Pool(tmp_path / "cache", tmp_path / "run", executor=ThreadPoolExecutor(1))
+    with pytest.raises(SimulationError, match="simulation aborted"):
+        pool.run([deck])
+    assert entries(tmp_path) == []
+
+
+def test_a_failure_other_than_an_abort_is_not_run_again(tmp_path):
+    executor = CountingExecutor(1)
+    deck = _with_retry(rc_deck("rc", late="5"), rc_deck("rc", load="2p"))
+    with pytest.raises(SimulationError, match="late"):
+        Pool(tmp_path / "cache", tmp_path / "run", executor=executor).run([deck])
+    assert executor.submitted == 1

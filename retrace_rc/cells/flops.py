@@ -1,3 +1,4 @@
+import dataclasses
 import itertools
 import math
 import re
@@ -499,12 +500,13 @@ class FlopRun(CellRun):
         end_test = f"ge {_number(vdd - settle)}" if stored else f"le {_number(settle)}"
         steps = self.bounds["arcs"]["bisection_steps"]
 
-        def render(number):
+        def render(number, longer=False):
             return fill(
                 "flop_search.sp", q_reference=_number(vdd * q_reference), m_reference=_number(vdd * m_reference),
                 q_start=_number(vdd * (1 - stored)), m_start=_number(vdd * m_start),
                 reference_alters="\n".join(reference), static_alters="\n".join(static), step=_number(step),
-                stop=_number(stop), end=_number(stop - step), max_step=_number(step * SEARCH_MAX_STEP_SHARE),
+                stop=_number(stop + step if longer else stop), end=_number(stop - step),
+                max_step=_number(step * SEARCH_MAX_STEP_SHARE),
                 clock=self.clock.lower(), clock_threshold=_number(self._level(100 * rise_share)),
                 q=q, q_threshold=_number(threshold), q_edge="rise" if stored else "fall",
                 low=_number(low), high=_number(high), window_low=_number(window_low),
@@ -532,6 +534,18 @@ class FlopRun(CellRun):
             f"  let peak = {vdd} * (corner_1 - {_number(ramp_start)}) / {_number(first_ramp)}",
             f"  let ramp_end = corner_2 + peak / {vdd} * {_number(second_ramp)}",
         ]
+
+    def _decks(self, stage, points, may_fail=frozenset()):
+        """Decks of search points carry a second text with every transient one print step longer, which the pool
+        runs where ngspice aborts a transient at its last time point ("timestep too small")."""
+        decks = super()._decks(stage, points, may_fail)
+        if not points or points[0][0][0] != "search":
+            return decks
+        renders = {tag: render for tag, render, _ in points}
+        return [dataclasses.replace(deck, retry_text=self._deck(
+                    deck.name.split(".", 2)[2], [renders[tag](k, True) for k, tag in enumerate(tags)], may_fail,
+                    deck.cost_s).text)
+                for deck, tags in zip(decks, self._pending)]
 
     # CONSTRAINT ROUNDS
     def _start_grids(self):

@@ -12,6 +12,7 @@ from retrace_rc.spice.cache import Cache, deck_key
 from retrace_rc.spice.measure import PARSER_VERSION, MeasureError, parse_points
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+ABORT_REASON = "simulation aborted"
 TAIL_LINES = 40
 
 
@@ -21,6 +22,9 @@ class Deck:
     text: str
     may_fail: frozenset[str] = frozenset()
     cost_s: float = 0.0            # estimated ngspice time; orders the queue and is not part of the key
+    # the deck with every transient run one print step past its stop, for a transient that ngspice aborts at its
+    # last time point; not part of the key
+    retry_text: str | None = None
 
 
 @dataclass
@@ -151,6 +155,7 @@ class Pool:
         folders = [str(self.run_dir / f"{os.getpid()}-worker-{number}") for number in range(self.jobs)]
         running = {}
         failure = None
+        retried = set()
 
         # A folder is handed to one deck at a time and comes back when that deck ends.
         while queue or running:
@@ -166,22 +171,32 @@ class Pool:
             finished, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
             for future in finished:
                 key, folder = running.pop(future)
-                folders.append(folder)
                 deck = decks[waiting[key][0]]
                 try:
                     outcome = future.result()
                 except SimulationError as error:
+                    if deck.retry_text is not None and key not in retried and ABORT_REASON in error.reason:
+                        # the same folder runs the deck again at once, so its failed files are replaced
+                        retried.add(key)
+                        _progress(deck.name, "aborted; run again one print step longer")
+                        future = executor.submit(simulate, deck.name, deck.retry_text, deck.may_fail, folder,
+                                                 self.timeout_s)
+                        running[future] = (key, folder)
+                        continue
+                    folders.append(folder)
                     _progress(deck.name, "failed")
                     failure = failure or error
                     continue
                 except Exception as error:
+                    folders.append(folder)
                     _progress(deck.name, "failed")
                     failure = failure or SimulationError(deck.name, folder, "", f"worker crashed: {error!r}")
                     continue
+                folders.append(folder)
 
                 self.cache.put(key, {"key": key, "deck": deck.name, "points": outcome["points"],
                                      "log_tail": outcome["log_tail"], "ngspice": version,
-                                     "parser": PARSER_VERSION})
+                                     "parser": PARSER_VERSION, "run_one_step_longer": key in retried})
                 _progress(deck.name, f"{outcome['seconds']:.2f} s")
                 for index in waiting[key]:
                     points = [dict(point) for point in outcome["points"]]
