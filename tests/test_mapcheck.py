@@ -7,7 +7,9 @@ from retrace_rc.cells.mapcheck import MapError, MappingMiss, mapcheck
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "mapcheck"
-DESIGN = ROOT / "designs" / "mapcheck" / "mapcheck.v"
+# the small design before it held a register, for the libraries of combinational cells here
+DESIGN = ROOT / "tests" / "cases" / "design" / "mapcheck.v"
+REGISTERED = ROOT / "designs" / "mapcheck" / "mapcheck.v"
 LIBRARY_CELLS = {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__clkbuf_8"}
 
 
@@ -19,6 +21,12 @@ def test_design_maps_to_library_cells(tmp_path):
     assert counts["sky130_fd_sc_hd__nand2_1"] > 0
     assert all(isinstance(count, int) and count > 0 for count in counts.values())
     assert (tmp_path / "mapcheck.ys").is_file()
+
+
+def test_the_register_maps_onto_dfxtp_1(tmp_path, working_library):
+    counts = mapcheck(working_library, REGISTERED, tmp_path)
+    assert counts["sky130_fd_sc_hd__dfxtp_1"] == 1
+    assert "sky130_fd_sc_hd__sdfxtp_1" not in counts
 
 
 def test_buffer_only_library_names_unmapped_cells(tmp_path):

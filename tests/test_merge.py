@@ -168,5 +168,5 @@ def test_tables_of_unequal_shapes_get_their_own_templates_and_map(tmp_path, head
     names = sorted(str(group.args[0].value) for group in library.get_groups("lu_table_template"))
     assert names == ["retrace_delay_3x3", "retrace_delay_4x6", "retrace_delay_5x4"]
 
-    counts = mapcheck(out, Path(__file__).parents[1] / "designs" / "mapcheck" / "mapcheck.v", tmp_path / "map")
+    counts = mapcheck(out, Path(__file__).parents[1] / "tests" / "cases" / "design" / "mapcheck.v", tmp_path / "map")
     assert set(counts) <= {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nand2_1"}

@@ -456,3 +456,14 @@ def test_command_fails_on_a_named_held_out_record_that_is_absent(report_root, ca
     assert cli.main(["report", "--signoff-seconds", "10", "--out", "out.md", "--constraints", "absent.json"]) == 2
     assert "retrace-rc: error: no held-out constraint results at absent.json" in capsys.readouterr().err
     assert not (report_root / "out.md").exists()
+
+
+def test_a_resumed_run_says_how(tmp_path):
+    summary, signoff = _full_inputs(tmp_path)
+    data = json.loads(summary.read_text())
+    sentence = "The run was stopped twice and resumed from the cache."
+    summary.write_text(json.dumps({**data, "resumed": sentence}))
+    text = report.characterisation_report("tt", [summary], signoff, 10.0, _checks(tmp_path))
+    assert sentence in text
+    summary.write_text(json.dumps(data))
+    assert "resumed" not in report.characterisation_report("tt", [summary], signoff, 10.0, _checks(tmp_path))

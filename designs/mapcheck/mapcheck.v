@@ -1,12 +1,14 @@
-// Selects one of two nibbles and reports its parity.
+// Selects one of two nibbles, reports its parity and registers the parity.
 module mapcheck (
+    input  wire       clk,
     input  wire [3:0] a,
     input  wire [3:0] b,
     input  wire       select,
     input  wire       invert,
     output wire [3:0] y,
     output wire       parity,
-    output wire       all_high_n
+    output wire       all_high_n,
+    output reg        parity_q
 );
 
     // SELECTOR
@@ -17,5 +19,9 @@ module mapcheck (
     // PARITY AND ALL-HIGH FLAGS
     assign parity     = ^chosen;
     assign all_high_n = ~&chosen;
+
+    // REGISTER
+    always @(posedge clk)
+        parity_q <= parity;
 
 endmodule

@@ -29,7 +29,7 @@ CATALOGUE = {
 }
 
 # cells whose characterisation is built; the rest stand on the pending list
-CHARACTERISED = ("inv_1", "nand2_1", "clkbuf_8", "mux2i_2", "a222oi_1", "fa_1", "ebufn_4")
+CHARACTERISED = ("inv_1", "nand2_1", "clkbuf_8", "mux2i_2", "a222oi_1", "fa_1", "ebufn_4", "dfxtp_1", "sdfxtp_1")
 
 
 class CatalogueError(Exception):

@@ -95,6 +95,7 @@ def _run_block(summary_path: Path) -> list[str]:
         f"{100 * ideal / summary['wall_seconds']:.0f}% busy (the ngspice time over the cores is {ideal:.0f} s). "
         "The ngspice time of a cell is the sum of its decks, each on one core, and its wall time runs from the start "
         "of the run to the end of its last stage.",
+        *([summary["resumed"]] if summary.get("resumed") else []),
         "",
         "| cell | decks | transients | ngspice s | wall s | rounds | final grids (slews x loads) "
         "| max_capacitance (fF) | verdict |",

@@ -1,6 +1,6 @@
 # Wire metrics
 
-Made by `retrace-rc wires --jobs 4` at commit 70ecfb1. Simulator figures are ngspice runs of the same trees, each node
+Made by `retrace-rc wires --jobs 8` at commit ff31f97 with uncommitted changes. Simulator figures are ngspice runs of the same trees, each node
 checked against the exact response. The paper's figures are AS/X runs, read from its Tables 1 and 2 by the
 OCR repair rules of `retrace_rc/wires/paper.py`; a cell those rules cannot read is printed as unread.
 
@@ -9,11 +9,11 @@ OCR repair rules of `retrace_rc/wires/paper.py`; a cell those rules cannot read 
 | gate | result | figure |
 |---|---|---|
 | closed_forms | pass | 0 values outside 1e-09 relative |
-| moments | pass | largest relative error 3.65e-12 (tree 531, order 3, node 9), bound 1e-09 |
+| moments | pass | largest relative error 3.65e-12 (tree 586, order 3, node 9), bound 1e-09 |
 | d2m_bound | pass | largest D2M over Elmore 0.7995 (tree 352, node 121), bound 0.9803; the paper's conjectured bound is 0.8003 |
 | rc_runs | pass | 4000 nodes, 0 outside 0.5% or 0.1 ps of the exact response |
 
-The moment and D2M-bound gates run on 561 trees: the seeded random trees and, numbered after them, 61 trees of the routed nets of the test designs at tt, one for each driver of a net.
+The moment and D2M-bound gates run on 616 trees: the seeded random trees and, numbered after them, 116 trees of the routed nets of the datapath and the test designs at tt, one for each driver of a net.
 
 ## Paper repeat (100 seeded 10-segment lines, step input)
 
