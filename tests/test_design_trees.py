@@ -23,7 +23,7 @@ def test_a_two_driver_net_gives_a_tree_for_each_driver(working_library):
 def test_every_tree_is_named_by_design_net_and_driver(working_library):
     named = design_trees(library_path=working_library)
     assert len(named) == len({name for name, _ in named})
-    assert {name.split("/")[0] for name, _ in named} == {"mapcheck", "bus"}
+    assert {name.split("/")[0] for name, _ in named} == {"datapath", "mapcheck", "bus"}
     assert all(tree.size >= 2 for _, tree in named)
 
 

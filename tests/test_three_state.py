@@ -286,7 +286,8 @@ def test_model_of_the_three_state_buffer_is_written(run):
     assert group["rise_capacitance"] == pytest.approx(0.004, rel=1e-9, abs=0)
     disable = next(timing for timing in group.get_groups("timing") if timing["timing_type"] == DISABLE)
     assert disable["timing_sense"] == "positive_unate"
-    assert [table.group_name for table in disable.groups] == ["cell_rise", "cell_fall"]
+    assert [table.group_name for table in disable.groups] == ["cell_rise", "cell_fall", "rise_transition",
+                                                              "fall_transition"]
 
 
 def test_enable_tables_take_each_edge_from_its_own_state(run):
