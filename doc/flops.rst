@@ -186,123 +186,92 @@ transient. The cache keeps the result under the first text's key and notes that 
 Results at tt
 -------------
 
-Both cells were run together with ``retrace-rc characterize --corner tt --cells dfxtp_1,sdfxtp_1 --jobs 4``, with
-the limits and CLK to Q decks taken from the cache of earlier runs of the same decks. The run took 1,996 s of
-wall time for 7,902 s of ngspice time. A search took 4.2 to 6.1 s of ngspice time on average, 11 transients each.
+Both cells were run together with ``retrace-rc characterize --corner tt --cells dfxtp_1,sdfxtp_1 --jobs 8`` at
+ff31f97. The run was stopped after its first round to change the refinement, once more when ngspice aborted a
+transient in its third round (which led to the second text of each search deck), and resumed from the cache each
+time. The limits and CLK to Q decks came from the cache of earlier runs of the same decks. Over the three starts
+the decks took 4,892 s of wall time and 37,833 s of ngspice time, with each deck's time taken from the log of the
+start that simulated it (``scripts/resumed_summary.py``). A search took 4.2 to 6.2 s of ngspice time on average.
+No search needed the whole range after its window, and the widest last bracket of a final grid point is 0.251 ps.
 
-.. list-table:: Cost of each cell
+.. list-table:: Constraint tables at tt
    :header-rows: 1
 
    * - cell
-     - limits and CLK to Q
-     - searches
-     - transients of the searches
-     - ngspice s of the searches
-   * - dfxtp_1
-     - 5 decks, 128 s
-     - 364
-     - 4,004
-     - 1,639
-   * - sdfxtp_1
-     - 5 decks, 173 s
-     - 1,078
-     - 11,858
-     - 6,263
-
-.. list-table:: Searches of sdfxtp_1 by group
-   :header-rows: 1
-
-   * - group
+     - group
+     - final grid
      - searches
      - ngspice s
-     - final grid
-   * - D setup_rising
-     - 114
-     - 648
-     - 6 x 5
-   * - D hold_rising
-     - 160
-     - 972
-     - 7 x 6
-   * - SCD setup_rising
-     - 94
-     - 544
-     - 5 x 5
-   * - SCD hold_rising
-     - 114
-     - 653
-     - 6 x 5
-   * - SCE setup_rising
-     - 228
-     - 1,262
-     - 6 x 5
-   * - SCE hold_rising
-     - 324
-     - 1,933
-     - 7 x 6
-   * - min_pulse_width
-     - 44
-     - 251
-     - 6
-
-The twelve setup and hold tables of sdfxtp_1 took 1,034 searches and 11,374 transients, against the 1,080 runs
-of the plan. Each search runs a reference and ten steps, each round simulates the cell centres as well, the SCE
-tables run both stored levels, and the refinement adds rows and columns.
-
-The CLK to Q tables of both cells pass at their 7 by 7 start grid, and ``max_capacitance`` of Q is 137.96 fF
-(dfxtp_1) and 137.98 fF (sdfxtp_1). Both cells miss on constraint tables after three rounds, so neither goes into
-the release library.
-
-.. list-table:: Verdicts
-   :header-rows: 1
-
-   * - cell
-     - worst centres after three rounds
    * - dfxtp_1
-     - D setup_rising fall_constraint -7.40 ps (allowed 2.86 ps), D hold_rising fall_constraint 6.00 ps
-       (allowed 2.00 ps)
+     - D setup_rising
+     - 17 x 12
+     - 856
+     - 3,561
+   * - dfxtp_1
+     - D hold_rising
+     - 16 x 15
+     - 996
+     - 4,289
+   * - dfxtp_1
+     - min_pulse_width
+     - 7
+     - 72
+     - 297
    * - sdfxtp_1
-     - D setup_rising rise_constraint -7.75 ps (4.35 ps), D hold_rising fall_constraint 4.56 ps (2.30 ps),
-       SCD setup_rising rise_constraint -7.12 ps (5.62 ps), SCE setup_rising fall_constraint -9.93 ps (8.37 ps),
-       SCE hold_rising rise_constraint -13.66 ps (6.33 ps)
+     - D setup_rising
+     - 12 x 8
+     - 420
+     - 2,279
+   * - sdfxtp_1
+     - D hold_rising
+     - 14 x 11
+     - 658
+     - 4,076
+   * - sdfxtp_1
+     - SCD setup_rising
+     - 9 x 6
+     - 244
+     - 1,265
+   * - sdfxtp_1
+     - SCD hold_rising
+     - 9 x 7
+     - 274
+     - 1,525
+   * - sdfxtp_1
+     - SCE setup_rising
+     - 12 x 16
+     - 1,572
+     - 8,075
+   * - sdfxtp_1
+     - SCE hold_rising
+     - 15 x 16
+     - 1,988
+     - 11,667
+   * - sdfxtp_1
+     - min_pulse_width
+     - 8
+     - 84
+     - 493
 
-Six of the seven worst centres lie in the first data-slew interval of their table. From a 3 by 3 start, three
-rounds can split an interval at most twice.
+Both cells pass after three rounds, and no table reached the 17-point cap in a round that cut it. The twelve setup
+and hold tables of sdfxtp_1 took 5,156 searches, about five times the 1,080 runs that the plan estimated, because
+the tables end at up to 15 by 16 points, each round simulates the centres as well, and the SCE tables run both
+stored levels. The CLK to Q tables pass at their 7 by 7 start grid, and ``max_capacitance`` of Q is 137.96 fF
+(dfxtp_1) and 137.98 fF (sdfxtp_1).
 
-The held-out check ran 80 points (4 for each of the 20 tables) with 112 searches and 740 s of ngspice time in
-203 s of wall time on 4 workers. Four points miss.
+The held-out check (``retrace-rc constraints --corner tt --jobs 4`` at 638fb2d) ran 80 points, 4 for each of the 20
+tables, with 112 searches and 740 s of ngspice time in 205 s of wall time. Every point passed. The largest error
+against its allowance is +3.75 ps against 8.61 ps on the high pulse of dfxtp_1 at a clock slew of 81.8 ps, and on
+the setup and hold tables it is -2.25 ps against 13.00 ps (sdfxtp_1 D setup rise). The worst point of each table is
+in the characterisation report.
 
-.. list-table:: Held-out misses
-   :header-rows: 1
+The first run, which halved one cell a round, ended with dfxtp_1's D setup fall centre at -7.40 ps against 2.86 ps
+and sdfxtp_1's SCE hold rise at -13.66 ps against 6.33 ps, and 4 of its 80 held-out points missed by up to 2.2 ps
+over their allowance.
 
-   * - table
-     - clock and data slew (ps)
-     - error (ps)
-     - allowed (ps)
-   * - dfxtp_1 D hold_rising rise_constraint
-     - 124.2, 298.1
-     - +5.92
-     - 3.68
-   * - dfxtp_1 D setup_rising fall_constraint
-     - 1111.0, 229.2
-     - -2.67
-     - 2.57
-   * - sdfxtp_1 D setup_rising fall_constraint
-     - 252.7, 38.6
-     - +7.37
-     - 7.09
-   * - sdfxtp_1 D hold_rising rise_constraint
-     - 86.1, 287.6
-     - +7.33
-     - 7.17
-
-Run again at a 0.5 ps step, the searches of the first and third miss ended in the same bracket, so the misses are
-the tables' interpolation and not the time step.
-
-Against the kit's tables at tt, as signoff's reference check reads them, the CLK to Q tables are 5.44% (dfxtp_1)
-and 4.66% (sdfxtp_1) off at the median, 5.06% over both. The constraint tables are 13.90% and 13.20% off, 13.54%
-over both, and the pulse widths alone are 40% off.
+Against the kit's tables at tt, as signoff's reference check reads them, the CLK to Q tables of both cells are 5.06%
+off at the median. The constraint tables are 12.96% off, a figure that signoff reports and does not judge.
 
 The own checks pass ``max_capacitance`` of Q on both cells (1.4625 ns within 1.425 to 1.5 ns, Q rising). The second
 method misses on three falling edges: CLK of dfxtp_1 (-11.72%) and of sdfxtp_1 (-11.57%), and D of sdfxtp_1
-(-13.61%), the same pattern as the misses of a222oi_1 and ebufn_4.
+(-13.61%), the same pattern as the misses of a222oi_1 and ebufn_4. Each stands on the pending list.

@@ -113,7 +113,7 @@ def _run_block(summary_path: Path) -> list[str]:
     if searched:
         lines += [
             "Constraint searches are counted by group below. A search is one bisection at one grid point, edge and "
-            "side case. Its ngspice time is its share of its deck by estimated cost, and a cached deck counts none. "
+            "side case. Its ngspice time is its share of its deck by estimated cost. "
             "A final grid is clock slews by data slews, or clock slews alone for a pulse width.",
             "",
             "| cell | group | final grid | searches | transients | ngspice s | ngspice s per search |",
