@@ -31,6 +31,7 @@ USER_ERRORS = (
     ("retrace_rc.spice.cache", "CacheError"),
     ("retrace_rc.spice.pool", "SimulationError"),
     ("retrace_rc.wires.paper", "PaperTableError"),
+    ("retrace_rc.paths.sta", "StaError"),
 )
 
 
@@ -348,6 +349,53 @@ def cmd_spef(args):
         raise SystemExit(status)
 
 
+# STA
+def cmd_sta(args):
+    import csv
+
+    from retrace_rc.cells import kit
+    from retrace_rc.cells.characterize import corner
+    from retrace_rc.paths.reports import ReportError
+    from retrace_rc.paths.sta import CSV_FIELDS, paths_report, stage_kinds, time_design
+
+    this_corner = corner(args.corner)
+    build = project.build_dir()
+    if args.liberty == "shipped":
+        liberty = kit.shipped_lib(this_corner.shipped_lib)
+    else:
+        liberty = build / "work" / args.corner / f"retrace_{args.corner}_work.lib"
+    spef = Path(args.spef or build / "spef" / "datapath_mapped" / f"datapath_{args.corner}.spef")
+    name = args.calculator + ("-shipped" if args.liberty == "shipped" else "")
+    out = build / "sta" / args.corner / name
+    commit = _commit()
+    try:
+        log, paths, rows = time_design(args.corner, args.calculator, liberty, spef,
+                                       project.bounds()["paths"]["worst_paths"],
+                                       f"made by {args.command_line} at commit {commit}")
+    except ReportError as error:
+        print(f"sta: FAIL\n{error}")
+        raise SystemExit(1) from None
+
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "sta.log").write_text(log)
+    with (out / "paths.csv").open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, CSV_FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+    kinds = stage_kinds(rows)
+
+    print(f"{args.corner} {name}: {len(paths)} paths to {len({path.pins[-1].pin for path in paths})} endpoints, "
+          f"rows in {out / 'paths.csv'}")
+    for number, path in enumerate(paths, 1):
+        print(f"  {number:2d} {path.startpoint} -> {path.endpoint}: arrival {path.arrival_ns:.6f} ns, "
+              f"slack {path.slack_ns:.6f} ns")
+    for kind, count in kinds.items():
+        print(f"  {count:4d} {kind}")
+    if args.report:
+        Path(args.report).write_text(paths_report(args.corner, name, args.command_line, commit, paths, kinds))
+        print(f"wrote {args.report}")
+
+
 def _commit():
     """The commit a run starts from, and whether tracked files differed from it."""
     def git(*words):
@@ -436,6 +484,17 @@ def main(argv=None):
     wires.add_argument("--jobs", type=_jobs)
     wires.add_argument("--out", default="reports/wires.md")
     wires.set_defaults(run=cmd_wires)
+
+    sta = commands.add_parser("sta", help="OpenSTA's worst paths of the datapath, with the delay calculation of "
+                                          "every cell arc on them")
+    sta.add_argument("--corner", default="tt")
+    sta.add_argument("--calculator", default="dmp_ceff_elmore",
+                     choices=("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "prima"))
+    sta.add_argument("--liberty", default="ours", choices=("ours", "shipped"),
+                     help="our working library of the corner, or the kit's shipped Liberty")
+    sta.add_argument("--spef", help="default build/spef/datapath_mapped/datapath_CORNER.spef")
+    sta.add_argument("--report", help="write the stage counts to this Markdown report")
+    sta.set_defaults(run=cmd_sta)
 
     from retrace_rc.design.spef import add_arguments as spef_arguments
 
