@@ -387,7 +387,7 @@ def cmd_sta(args):
     print(f"{args.corner} {name}: {len(paths)} paths to {len({path.pins[-1].pin for path in paths})} endpoints, "
           f"rows in {out / 'paths.csv'}")
     for number, path in enumerate(paths, 1):
-        print(f"  {number:2d} {path.startpoint} -> {path.endpoint}: arrival {path.arrival_ns:.6f} ns, "
+        print(f"  {number:2d} {path.startpoint} -> {path.pins[-1].pin}: arrival {path.arrival_ns:.6f} ns, "
               f"slack {path.slack_ns:.6f} ns")
     for kind, count in kinds.items():
         print(f"  {count:4d} {kind}")

@@ -7,7 +7,7 @@ import pytest
 from retrace_rc.paths.reports import ReportError, choose_arc, load_report, read_checks, read_dcalc, read_log
 
 LOG = Path(__file__).parent / "cases" / "sta" / "datapath_tt_dmp_ceff_elmore.log"
-ADDER = ("slice[3].genblk1.last_bit_adder.adder/A", "slice[3].genblk1.last_bit_adder.adder/SUM")
+ADDER = ("slice[0].first_bit_adder.adder/A", "slice[0].first_bit_adder.adder/SUM")
 FLOP = ("slice[0].first_bit.register/CLK", "slice[0].first_bit.register/Q")
 SYMBOLS = {"rise": "^", "fall": "v"}
 PIN_LINE = re.compile(r".* [\^v] \S+/\S+ \(\S+\)")

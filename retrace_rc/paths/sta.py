@@ -126,10 +126,10 @@ def paths_report(corner, name, command, commit, paths, kinds) -> str:
         f"Made by `{command}` at commit {commit}. OpenSTA timed the datapath with the SPEF of its routes and "
         f"reported its {len(paths)} worst paths ({name}).",
         "",
-        "| path | startpoint | endpoint | arrival (ns) | slack (ns) |",
+        "| path | startpoint | endpoint pin | arrival (ns) | slack (ns) |",
         "|---|---|---|---|---|",
     ]
-    lines += [f"| {number} | {path.startpoint} | {path.endpoint} | {path.arrival_ns:.6f} | {path.slack_ns:.6f} |"
+    lines += [f"| {number} | {path.startpoint} | {path.pins[-1].pin} | {path.arrival_ns:.6f} | {path.slack_ns:.6f} |"
               for number, path in enumerate(paths, 1)]
     lines += [
         "",
