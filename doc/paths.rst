@@ -59,7 +59,7 @@ Elmore delay of its SPEF chain with the sink's rise capacitance, summed by hand,
 Results at tt
 -------------
 
-The ten worst paths at tt (``retrace-rc sta --corner tt --report reports/paths_tt.md`` at 709811c) start at the
+The ten worst paths at tt (``retrace-rc sta --corner tt --report reports/paths_tt.md`` at 86eb727) start at the
 select ports and at the scan registers. The slowest arrives at 3.062101 ns through a222oi_1, the carry chain, fa_1
 SUM and the bus, with 1.835738 ns of slack. Their 70 pins hold 33 wire stages and 27 cell stages, and nothing warns or
 violates.

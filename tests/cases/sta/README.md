@@ -1,6 +1,6 @@
 # OpenSTA cases of the datapath
 
-Both files were made at commit 709811c from the project root. The SPEF is the one that the log read.
+Both files were made at commit 86eb727 from the project root. The SPEF is the one that the log read.
 
 | file | command |
 |---|---|
