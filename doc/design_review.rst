@@ -597,3 +597,54 @@ six faults and two unclear points.
      - Open for the issue's owner. Each bisection keeps ten steps, the cost of each group is measured and reported,
        and the 17-point cap bounds a table.
      - the cost table of the characterisation report
+
+A last reading of the day's changes, given to a reviewer with the method notes, found five more faults. Each fix
+was run again on the committed flip-flops from the cache: every deck was found there and both fragments came out
+unchanged, so the committed tables are those the fixed code makes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or pending row
+   * - H16
+     - The edge estimates of a table that is the larger of two cases came from the larger case's table, whose
+       second difference bends at a crease even where each case is a plane. Two planes crossing on a grid line
+       failed four cells whose interpolation is exact, and at the whole bound such a cell would keep a flip-flop
+       out of the library.
+     - high
+     - The edge estimates are the largest over the cases' own tables; the crease is judged by its own rule.
+     - ``tests/test_grid.py`` (a crease on a grid line fails no cell, cases in both orders)
+   * - H17
+     - A table that passed while one of its points still had the whole range's bracket (0.5 to 2 ps) was done,
+       and its coarse values went into the library. A plane with a 1.9 ps bracket passed this way.
+     - high
+     - Such a table stays open so the point is searched again, and a coarse point in the last round is a miss.
+     - ``tests/test_flops.py`` (a bracket of 0.37 ps passes, 0.38 ps keeps the table open, and in the last round
+       misses)
+   * - H18
+     - A pulse-width interval took either the crease count or the bend count, by the larger error, so a centre
+       5.3 ps off beside a 5.25 ps crease asked two parts where the crease asks four.
+     - medium
+     - The interval takes the larger count.
+     - ``tests/test_flops.py`` (the crease's four parts stand when the centre misses more)
+   * - H19
+     - The report printed "Every held-out point passed" for a point marked passed with an error past its
+       allowance, and for a record made on another version of the fragment.
+     - medium
+     - A point's verdict must agree with its figures, and each cell's record must carry the digest of the fragment
+       as it stands.
+     - ``tests/test_report.py`` (a verdict just either side of its allowance that contradicts it, a changed digest
+       and an absent fragment)
+   * - H20
+     - The pool ran a deck's longer text after any abort, also one in the middle of a transient, dropped the
+       aborted run's seconds and kept no mark outside the cache.
+     - low
+     - Only an abort within one print step of the stop time of one of the deck's transients is run again. The
+       result carries the seconds of both runs and a mark, also when it comes from the cache.
+     - ``tests/test_pool.py`` (an abort 2 ps before and after the stop is not run again, 0.5 ps is, and an abort at
+       1 ns of a 3 ns deck fails)

@@ -127,12 +127,15 @@ pulse-width interval is cut the same way by its centre error. The cuts are rows 
 shared by rise_constraint and fall_constraint.
 
 A table that is the larger of two cases (the SCE tables and the pulse widths) has a crease where the larger case
-changes, and the error of a kink falls only with the interval. Each case therefore keeps its own table. In a cell
+changes, and the error of a kink falls only with the interval. Each case therefore keeps its own table, and the edge
+estimates of such a table are the largest over the cases' own tables, so a crease next to a cell does not read as a
+bend. In a cell
 where the larger case changes between corners, interpolation of the table is compared with the larger of the two
 cases' own interpolations on a 9 by 9 sample of the cell, and the cell fails where the difference exceeds T. Such a
 cell is cut across the crease, along the axis in which the difference of the cases changes more (and along the
 other where it changes at least half as much), into the smallest n with n at least 2E/T, between 2 and 4 parts.
-The crease's error is taken out of the centre error before the rest is given to another axis.
+The crease's error is taken out of the centre error before the rest is given to another axis. A pulse-width
+interval with both a crease and a bend takes the larger of the two counts.
 
 At most ``[arcs] refine_rounds`` rounds are simulated. The third is a verdict only. A round whose cuts would give
 an axis more than 17 points ends the refinement of that table there, which bounds a table at 17 by 17 points and
@@ -146,8 +149,9 @@ limit (no step passed, or every step passed) is followed in the same deck point 
 range. In every round after the first, each point that is still needed and whose last bracket is wider than 1.5
 times 0.25 ps is searched again in a window about its own value (the deck prints six digits, which can widen a
 bracket of 0.25 ps by a few fs). For the same reason a value within half a step of an end of the whole range is
-taken as that end, and the search stops the cell. The held-out check starts each search in a window about the
-table's value.
+taken as that end, and the search stops the cell. A table whose cells pass stays open while one of its points has
+a bracket past 1.5 times 0.25 ps, so that point is searched again, and such a point in the last round is a miss.
+The held-out check starts each search in a window about the table's value.
 
 Held-out check
 --------------
@@ -181,7 +185,8 @@ tt run one sdfxtp_1 reference transient still stopped that way at its last time 
 (``time = 4.92433e-09, timestep = 1.225e-24``), and the same deck run with the stop time 0.7 ps or 0.07 ps later
 ended cleanly with the same result. So a deck of searches carries a second text in which every transient runs one
 print step past its stop, with every measure where it was, and the pool runs that text once where ngspice aborts a
-transient. The cache keeps the result under the first text's key and notes that the longer run made it.
+transient within one print step of the stop time of one of the deck's transients. An abort anywhere else still
+stops the deck. The deck's seconds include the aborted run. The cache keeps the result under the first text's key and notes that the longer run made it.
 
 Results at tt
 -------------

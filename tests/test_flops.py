@@ -315,6 +315,28 @@ def test_a_new_point_is_predicted_from_the_last_round_and_a_known_one_keeps_its_
     assert run._predicted(0, "rise", 0, clock[2], data[2]) == 110e-12
 
 
+@pytest.mark.parametrize("width_ps, last, done, verdict", [
+    (0.37, False, True, "pass"), (0.38, False, False, None), (0.38, True, True, "miss")])
+def test_a_table_with_coarse_points_stays_open_or_misses(width_ps, last, done, verdict):
+    # a plane on the 3 by 3 start passes refinement; its brackets decide whether it is done
+    run = _started()
+    clock, data = run.constraint_axes[0]
+    for edge in ("rise", "fall"):
+        for x in clock + grid.midpoints(clock):
+            for y in data + grid.midpoints(data):
+                run.constraint_points[(0, edge, x, y)] = 10e-12 + 0.05 * x + 0.02 * y
+        for x in clock:
+            for y in data:
+                run.case_widths[(0, edge, 0, x, y)] = 0.25e-12
+    run.case_widths[(0, "fall", 0, clock[1], data[2])] = width_ps * 1e-12
+    run._refine_constraint(0, last=last)
+    assert run.constraint_done[0] == done
+    assert run.constraint_verdicts.get(0, (None,))[0] == verdict
+    if verdict == "miss":
+        worst = run.constraint_verdicts[0][1]
+        assert worst[6] == "bracket" and worst[4] == pytest.approx(0.38e-12, rel=1e-9, abs=0)
+
+
 @pytest.mark.parametrize("lines, crowded", [(15, False), (16, True)])
 def test_refinement_stops_before_a_cut_past_the_most_points_of_an_axis(lines, crowded):
     # a plane whose first cell has its centre 5 ps off, so each axis gets two more points there
@@ -445,6 +467,18 @@ def test_refine_line_cuts_across_a_crease_of_two_cases(order):
     assert new == pytest.approx([1.0, *[2 ** (k / 4) for k in (1, 2, 3)], 2.0, 3.0], rel=1e-12, abs=0)
 
 
+def test_refine_line_cuts_a_crease_by_its_own_count_when_the_centre_misses_more():
+    # the crease of 5.25 ps asks four parts against 3.0 ps; the centre, 5.3 ps off, asks only two
+    axis = [1.0, 2.0, 3.0]
+    flat = np.array([210e-12, 210e-12, 210e-12])
+    rising = np.array([200e-12, 224e-12, 248e-12])
+    cases = {"rise_constraint": [flat, rising]}
+    new, failing = refine_line(axis, {"rise_constraint": np.maximum(flat, rising)},
+                               {"rise_constraint": [211.7e-12, 236e-12]}, 2.83, 2.0, 0.5, 4, cases)
+    assert failing[0][6] == "centre"
+    assert new == pytest.approx([1.0, *[2 ** (k / 4) for k in (1, 2, 3)], 2.0, 3.0], rel=1e-12, abs=0)
+
+
 def test_refine_line_rejects_a_centre_that_is_not_finite():
     tables = {"rise_constraint": np.array([100e-12, 200e-12, 300e-12])}
     with pytest.raises(CharacterisationError, match="not finite"):
@@ -534,6 +568,9 @@ def test_model_carries_the_ff_group_clock_and_constraint_tables():
     run.constraint_verdicts[1] = ("miss", ("rise_constraint", 0, 1, 100e-12, 4e-12, 2e-12, "centre"))
     assert run.model()["verdict"].startswith("miss: CLK->D hold_rising rise_constraint centre of cell (0, 1) off by "
                                              "4.00 ps, allowed 2.00 ps")
+    run.constraint_verdicts[1] = ("miss", ("rise_constraint", 0, 0, 0.0, 0.4e-12, 0.375e-12, "bracket"))
+    assert run.model()["verdict"] == ("miss: CLK->D hold_rising: a table point's last bracket is 0.40 ps wide, "
+                                      "past 0.38 ps")
     run.constraint_verdicts[1] = ("miss", ("fall_constraint", 2, 0, 100e-12, 3e-12, 2e-12, "index_2 edge"))
     run.constraint_notes[1] = "refinement stopped before a cut past 17 points an axis"
     assert run.model()["verdict"] == ("miss: CLK->D hold_rising fall_constraint index_2 edge estimate of cell (2, 0) "

@@ -298,8 +298,8 @@ def test_refine_cut_cuts_across_a_crease_into_parts_that_fall_linearly(order):
     if order == 1:
         cases["rise_constraint"].reverse()
     index_1, index_2, failing = grid.refine_cut(AXIS, AXIS, tables, centres, 5.0, 2.0, 0.5, 4, cases)
-    # 3.75 ps against 1.25 ps asks six parts, so four; the second interval's edge estimate of 1.875 ps asks two
-    assert index_1 == pytest.approx(sorted(AXIS + _geometric_cuts(1.0, 2.0, 4) + [6 ** 0.5]), rel=1e-12, abs=0)
+    # 3.75 ps against 1.25 ps asks six parts, so four; each case is a plane, so the second interval has no bend
+    assert index_1 == pytest.approx(sorted(AXIS + _geometric_cuts(1.0, 2.0, 4)), rel=1e-12, abs=0)
     assert index_2 == AXIS
     assert failing[0][6] == "crease" and failing[0][4] == pytest.approx(3.75e-12, rel=1e-9, abs=0)
 
@@ -308,3 +308,20 @@ def test_refine_cut_without_the_cases_sees_no_crease():
     tables, centres, _ = _creased()
     _, _, failing = grid.refine_cut(AXIS, AXIS, tables, centres, 5.0, 2.0, 0.5, 4)
     assert "crease" not in {cell[6] for cell in failing}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_crease_on_a_grid_line_fails_no_cell(order):
+    # the cases cross exactly at the middle line, and each is a plane: the table's own second difference puts
+    # 5 ps at the middle of each edge against 3.5 ps, while interpolation is exact in every cell
+    flat = np.full((3, 3), 50.0)
+    rising = np.array([[10.0 + 40 * k] * 3 for k in range(3)])
+    table = np.maximum(flat, rising)
+    centre = np.array([[max(50.0, 10 + 40 * x) for _ in (0, 1)] for x in (0.5, 1.5)])
+    cases = [flat * 1e-12, rising * 1e-12]
+    if order:
+        cases.reverse()
+    _, _, failing = grid.refine_cut(AXIS, AXIS, {"rise_constraint": table * 1e-12},
+                                    {"rise_constraint": centre * 1e-12}, 5.0, 2.0, 1.0, 4,
+                                    {"rise_constraint": cases})
+    assert failing == []

@@ -223,8 +223,10 @@ def test_an_aborted_deck_runs_again_from_its_retry_text(tmp_path):
     [second] = pool.run([deck])
     [alone] = Pool(tmp_path / "other", tmp_path / "run", executor=ThreadPoolExecutor(1)).run(
         [rc_deck("rc", load="2p")])
-    assert first.points == alone.points and not first.cached
-    assert second.cached and second.points == alone.points
+    assert first.points == alone.points and not first.cached and first.retried
+    assert first.seconds > alone.seconds / 2
+    assert second.cached and second.points == alone.points and second.retried
+    assert not alone.retried
     [entry] = entries(tmp_path)
     assert json.loads(entry.read_text())["run_one_step_longer"] is True
 
@@ -251,3 +253,21 @@ def test_a_failure_other_than_an_abort_is_not_run_again(tmp_path):
     with pytest.raises(SimulationError, match="late"):
         Pool(tmp_path / "cache", tmp_path / "run", executor=executor).run([deck])
     assert executor.submitted == 1
+
+
+def test_an_abort_before_the_stop_time_is_not_run_again(tmp_path):
+    early = ABORT.replace("time = 3e-09", "time = 1e-09")
+    deck = _with_retry(rc_deck("rc", ending=early), rc_deck("rc", load="2p"))
+    with pytest.raises(SimulationError, match="simulation aborted"):
+        Pool(tmp_path / "cache", tmp_path / "run", executor=ThreadPoolExecutor(1)).run([deck])
+
+
+@pytest.mark.parametrize("time, retried", [("2.998e-09", False), ("2.9995e-09", True), ("3.0005e-09", True),
+                                           ("3.002e-09", False)])
+def test_an_abort_is_at_the_stop_within_one_print_step(time, retried):
+    from retrace_rc.spice.pool import aborted_at_a_stop
+
+    reason = f"line 9: simulation aborted: 'doAnalyses: TRAN:  Timestep too small; time = {time}, timestep = 1e-24'"
+    assert aborted_at_a_stop(reason, "tran 1p 3n\n") == retried
+    assert not aborted_at_a_stop(reason.replace("simulation aborted", "measure failed"), "tran 1p 3n\n")
+    assert not aborted_at_a_stop(reason, "no transient here\n")

@@ -311,8 +311,13 @@ def _point(table="dfxtp_1/D setup_rising by CLK rise_constraint", **changes):
     return point
 
 
+FRAGMENT = "lib/tt/dfxtp_1.lib"
+
+
 def _held_out(tmp_path, points, **changes):
-    cell = {"cell": "dfxtp_1", "fragment": "build/flops/tt/dfxtp_1.lib", "digest": "0", "groups": 1,
+    from retrace_rc.cells.constraints import digest
+
+    cell = {"cell": "dfxtp_1", "fragment": FRAGMENT, "digest": digest(project.root() / FRAGMENT), "groups": 1,
             "checked": ["dfxtp_1/D setup_rising by CLK"], "points": points, "errors": [], "searches": 8,
             "transients": 88, "seconds": 30.0}
     cell.update(changes)
@@ -440,6 +445,8 @@ def report_root(tmp_path, monkeypatch):
 
 
 def test_command_reads_the_default_held_out_record_when_it_exists(report_root, tmp_path, capsys):
+    (report_root / "lib" / "tt").mkdir(parents=True, exist_ok=True)
+    (report_root / FRAGMENT).write_bytes((ROOT / FRAGMENT).read_bytes())
     held_out = _held_out(tmp_path, [_point()])
     (report_root / "build" / "constraints" / "tt" / "constraints.json").write_text(held_out.read_text())
     assert cli.main(["report", "--signoff-seconds", "10", "--out", "out.md"]) == 0
@@ -467,3 +474,17 @@ def test_a_resumed_run_says_how(tmp_path):
     assert sentence in text
     summary.write_text(json.dumps(data))
     assert "resumed" not in report.characterisation_report("tt", [summary], signoff, 10.0, _checks(tmp_path))
+
+
+@pytest.mark.parametrize("error_ps, passed", [(5.01, True), (4.99, False)])
+def test_a_held_out_verdict_that_its_figures_contradict_fails(tmp_path, error_ps, passed):
+    path = _held_out(tmp_path, [_point(error_s=error_ps * 1e-12, passed=passed)])
+    with pytest.raises(report.ReportError, match="passed is"):
+        _held_out_text(tmp_path, path)
+
+
+@pytest.mark.parametrize("changes", [{"digest": "0" * 64}, {"fragment": "lib/tt/absent.lib"}])
+def test_a_held_out_record_of_another_fragment_fails(tmp_path, changes):
+    path = _held_out(tmp_path, [_point()], **changes)
+    with pytest.raises(report.ReportError, match="another version"):
+        _held_out_text(tmp_path, path)

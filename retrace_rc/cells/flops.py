@@ -698,6 +698,11 @@ class FlopRun(CellRun):
                                for k in range(count)]
         return cases
 
+    def _widest_bracket(self, c, clock, data):
+        table = {(x, y) for x in clock for y in (data or [None])}
+        return max((width for (cc, _, _, x, y), width in self.case_widths.items() if cc == c and (x, y) in table),
+                   default=0.0)
+
     def _refine_constraint(self, c, last):
         bound = self.bounds["constraints"]
         share = self.bounds["arcs"]["refine_share"]
@@ -719,9 +724,18 @@ class FlopRun(CellRun):
 
         new_clock, new_data, failing = refined(share)
         crowded = max(len(new_clock), len(new_data or [])) > CONSTRAINT_LINES
-        if not failing:
+        widest = self._widest_bracket(c, clock, data)
+        coarse = widest > COARSE_SHARE * self.search_resolution_s
+        if not failing and coarse and not last:
+            # the table stays open so its coarse points are searched again in their windows
+            return
+        if not failing and not coarse:
             self.constraint_done[c] = True
             self.constraint_verdicts[c] = ("pass", None)
+        elif not failing:
+            self.constraint_done[c] = True
+            self.constraint_verdicts[c] = ("miss", (CONSTRAINT_TABLES[0], 0, 0, 0.0, widest,
+                                                    COARSE_SHARE * self.search_resolution_s, "bracket"))
         elif last or crowded:
             _, _, final = refined(1.0)
             self.constraint_done[c] = True
@@ -739,6 +753,10 @@ class FlopRun(CellRun):
             verdict, worst = self.constraint_verdicts[c]
             if verdict == "miss":
                 name, i, j, simulated, error, limit, what = worst
+                if what == "bracket":
+                    misses.append(f"{constraint.label}: a table point's last bracket is {error * 1e12:.2f} ps wide, "
+                                  f"past {limit * 1e12:.2f} ps")
+                    continue
                 where = "centre" if what == "centre" else f"{what} estimate"
                 misses.append(f"{constraint.label} {name} {where} of cell ({i}, {j}) off by {error * 1e12:.2f} ps, "
                               f"allowed {limit * 1e12:.2f} ps" + (f" ({self.constraint_notes[c]})"
@@ -767,13 +785,8 @@ class FlopRun(CellRun):
         summary["constraint_grids"] = {constraint.label: [len(axis) for axis in self.constraint_axes[c] if axis]
                                        for c, constraint in enumerate(self.constraints)}
         summary["searches"] = self.search_seconds
-        widest = {}
-        for c, constraint in enumerate(self.constraints):
-            clock, data = self.constraint_axes[c]
-            table = {(x, y) for x in clock for y in (data or [None])}
-            widths = [width for (cc, _, _, x, y), width in self.case_widths.items() if cc == c and (x, y) in table]
-            widest[constraint.label] = max(widths, default=None)
-        summary["widest_bracket_s"] = widest
+        summary["widest_bracket_s"] = {constraint.label: self._widest_bracket(c, *self.constraint_axes[c])
+                                       for c, constraint in enumerate(self.constraints)}
         return summary
 
 
@@ -800,10 +813,12 @@ def refine_line(axis, tables, centres, error_pct, error_ps, share, most, cases=N
                 continue
             if creased > abs(error[i]):
                 failing.append((name, i, 0, simulated[i], creased, limit, "crease"))
-                parts = min(most, max(2, math.ceil(2 * creased / limit)))
             else:
                 failing.append((name, i, 0, simulated[i], error[i], limit, "centre"))
-                parts = grid.cuts(abs(error[i]), limit, most)
+            # a kink's error falls with the interval and a bend's with its square, so each asks its own count
+            parts = grid.cuts(abs(error[i]), limit, most)
+            if creased > limit / 2:
+                parts = max(parts, min(most, max(2, math.ceil(2 * creased / limit))))
             asked[i] = max(asked.get(i, 2), parts)
     for i, parts in asked.items():
         new.update(grid.cut_points(axis[i], axis[i + 1], parts))

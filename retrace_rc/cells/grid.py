@@ -169,13 +169,15 @@ def refine_cut(index_1, index_2, tables, centres, error_pct, error_ps, share, mo
     for name, (simulated, error) in centre_errors(index_1, index_2, tables, centres).items():
         grid = np.asarray(tables[name], dtype=float)
         by_case = [np.asarray(case, dtype=float) for case in (cases or {}).get(name, [])]
+        # a crease bends the larger case's table, so each case is judged on its own table and the crease apart
+        smooth = by_case if len(by_case) > 1 else [grid]
         for i in range(len(index_1) - 1):
             for j in range(len(index_2) - 1):
                 if not math.isfinite(error[i, j]):
                     raise GridError(f"{name} centre ({i}, {j}) is not finite")
                 limit = allowed(simulated[i, j], error_pct, error_ps, share)
-                parts = (max(_curvature(index_1, grid[:, jj], i) for jj in (j, j + 1)),
-                         max(_curvature(index_2, grid[ii, :], j) for ii in (i, i + 1)))
+                parts = (max(_curvature(index_1, table[:, jj], i) for table in smooth for jj in (j, j + 1)),
+                         max(_curvature(index_2, table[ii, :], j) for table in smooth for ii in (i, i + 1)))
                 centre = abs(error[i, j])
                 creased, changes = (crease([case[i:i + 2, j:j + 2] for case in by_case]) if len(by_case) > 1
                                     else (0.0, (0.0, 0.0)))

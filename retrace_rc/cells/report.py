@@ -5,6 +5,7 @@ import statistics
 from pathlib import Path
 
 from retrace_rc import project
+from retrace_rc.cells.constraints import digest
 
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -184,6 +185,9 @@ def _held_out_point(path: Path, cell: str, index: int, point) -> dict:
         raise ReportError(f"{where} ({table}): constrained_slew_s {constrained!r} is not a finite number")
     if not isinstance(point["passed"], bool):
         raise ReportError(f"{where} ({table}): passed {point['passed']!r} is not true or false")
+    if point["passed"] != (abs(point["error_s"]) <= point["allowed_s"]):
+        raise ReportError(f"{where} ({table}): passed is {point['passed']} for an error of {point['error_s']!r} s "
+                          f"against {point['allowed_s']!r} s")
     return point
 
 
@@ -198,9 +202,13 @@ def _held_out_section(path: Path) -> list[str]:
             raise ReportError(f"{path}: no {key}")
     points, stopped, unchecked = [], [], []
     for cell in record["cells"]:
-        for key in ("cell", "groups", "checked", "points", "errors"):
+        for key in ("cell", "fragment", "digest", "groups", "checked", "points", "errors"):
             if key not in cell:
                 raise ReportError(f"{path}: a cell record has no {key}")
+        fragment = project.root() / cell["fragment"]
+        if not fragment.is_file() or digest(fragment) != cell["digest"]:
+            raise ReportError(f"{path}: the record of {cell['cell']} was made on another version of "
+                              f"{cell['fragment']}, or on none")
         points += [_held_out_point(path, cell["cell"], index, point) for index, point in enumerate(cell["points"])]
         stopped += [f"{cell['cell']} ({error})" for error in cell["errors"]]
         if len(set(cell["checked"])) != cell["groups"]:

@@ -1,6 +1,7 @@
 import concurrent.futures
 import functools
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -13,6 +14,23 @@ from retrace_rc.spice.measure import PARSER_VERSION, MeasureError, parse_points
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 ABORT_REASON = "simulation aborted"
+ABORT_TIME = re.compile(r"time = ([-+0-9.eE]+)")
+TRAN = re.compile(r"^\s*tran\s+(\S+)\s+(\S+)", re.MULTILINE)
+
+
+def aborted_at_a_stop(reason: str, text: str) -> bool:
+    """Whether ngspice aborted a transient within one print step of the stop time of a transient of the deck."""
+    found = ABORT_TIME.search(reason)
+    if ABORT_REASON not in reason or found is None:
+        return False
+    from retrace_rc.cells.extract import spice_number
+
+    try:
+        time_s = float(found.group(1))
+        runs = [(spice_number(step), spice_number(stop)) for step, stop in TRAN.findall(text)]
+    except ValueError:
+        return False
+    return any(abs(time_s - stop) <= step for step, stop in runs)
 TAIL_LINES = 40
 
 
@@ -35,15 +53,17 @@ class Result:
     log_tail: str
     cached: bool
     seconds: float
+    retried: bool = False          # run again one print step longer after an abort at a transient's stop
 
 
 class SimulationError(Exception):
-    def __init__(self, deck: str, run_folder: str, log_tail: str, reason: str):
+    def __init__(self, deck: str, run_folder: str, log_tail: str, reason: str, seconds: float = 0.0):
         super().__init__(deck, run_folder, log_tail, reason)
         self.deck = deck
         self.run_folder = run_folder
         self.log_tail = log_tail
         self.reason = reason
+        self.seconds = seconds
 
     def __str__(self):
         return f"deck {self.deck} in {self.run_folder}: {self.reason}\n--- log tail ---\n{self.log_tail}"
@@ -104,7 +124,7 @@ def simulate(name: str, text: str, may_fail: frozenset[str], folder: str, timeou
     try:
         points = parse_points(log_text, may_fail)
     except MeasureError as error:
-        raise SimulationError(name, folder, tail, str(error)) from None
+        raise SimulationError(name, folder, tail, str(error), seconds) from None
 
     # Files of a failed run stay for inspection, so only a good run clears its folder.
     _clear(run_folder)
@@ -135,7 +155,8 @@ class Pool:
         for index, (deck, key) in enumerate(zip(decks, keys)):
             entry = self.cache.get(key)
             if entry is not None:
-                results[index] = Result(deck.name, key, entry["points"], entry["log_tail"], True, 0.0)
+                results[index] = Result(deck.name, key, entry["points"], entry["log_tail"], True, 0.0,
+                                        bool(entry.get("run_one_step_longer", False)))
                 _progress(deck.name, "cached")
             else:
                 waiting.setdefault(key, []).append(index)
@@ -155,7 +176,7 @@ class Pool:
         folders = [str(self.run_dir / f"{os.getpid()}-worker-{number}") for number in range(self.jobs)]
         running = {}
         failure = None
-        retried = set()
+        retried = {}                   # key to the seconds of the aborted run
 
         # A folder is handed to one deck at a time and comes back when that deck ends.
         while queue or running:
@@ -175,9 +196,10 @@ class Pool:
                 try:
                     outcome = future.result()
                 except SimulationError as error:
-                    if deck.retry_text is not None and key not in retried and ABORT_REASON in error.reason:
+                    if deck.retry_text is not None and key not in retried and aborted_at_a_stop(error.reason,
+                                                                                                deck.text):
                         # the same folder runs the deck again at once, so its failed files are replaced
-                        retried.add(key)
+                        retried[key] = error.seconds
                         _progress(deck.name, "aborted; run again one print step longer")
                         future = executor.submit(simulate, deck.name, deck.retry_text, deck.may_fail, folder,
                                                  self.timeout_s)
@@ -201,7 +223,7 @@ class Pool:
                 for index in waiting[key]:
                     points = [dict(point) for point in outcome["points"]]
                     results[index] = Result(decks[index].name, key, points, outcome["log_tail"],
-                                            False, outcome["seconds"])
+                                            False, outcome["seconds"] + retried.get(key, 0.0), key in retried)
 
         if failure is not None:
             raise failure
