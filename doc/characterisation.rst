@@ -103,7 +103,9 @@ check passes must go, and the command exits with 1 otherwise.
   and the side inputs at each sensitising state. C = I t / V, where t runs from the current's start to the pin
   reaching the far rail, is compared with the written rise and fall capacitance apart, each within
   ``[pin_capacitance] second_method_pct``. The largest value over the side states is taken for each edge, as the
-  charge method does.
+  charge method does. The second method's rise less fall must also agree with the written pair's within the same
+  share of the written mean, so a written pair in the wrong order is caught where the two edges differ (ebufn_4 Z
+  swapped is 19.5% off, as written 1.7%).
 - **max_capacitance at its limit.** Each output is loaded with its written ``max_capacitance`` and driven through
   every arc and side state by a ramp of the related pin's ``max_transition``, with eight times
   ``default_max_transition`` to settle after each edge. The waveforms are written with ``wrdata`` and the
@@ -112,7 +114,7 @@ check passes must go, and the command exits with 1 otherwise.
   ``default_max_transition``.
 
 Charge over a full swing is the difference of two settled states, so the charge method gives nearly equal rise and
-fall values on a real cell, and the second method cannot tell a swap of the two.
+fall values on a real cell, and on such a pin the second method cannot tell a swap of the two.
 
 At tt the second method misses on the falling edge of three pins whose output rises slowly: a222oi_1 B2 (-10.22%)
 and C2 (-12.23%), and ebufn_4 A (-10.03%). The charge method counts the input charge until the cell has settled,

@@ -440,9 +440,11 @@ committed fragments, OpenSTA and a few ngspice runs, and reported eight faults.
      - Swapping Z's written rise and fall capacitance (9.754 and 9.015 fF) passes the second method, at +7.65% and
        -9.76%.
      - low
-     - Open: where the second method separates rise and fall by more than its own disagreement, the written order
-       must match it.
-     - pending ``retrace:liberty:sky130_fd_sc_hd__ebufn_4/tt/present``
+     - Fixed. The second method's rise less fall must also agree with the written pair's within
+       ``[pin_capacitance] second_method_pct`` of the written mean. The swapped pair of Z is 19.5% off, the pair
+       as written 1.7%. Four pins that already miss on their fall edge miss this too, and each has its own row.
+     - ``tests/test_checks.py`` (the swapped and written pairs of Z, the bound just either side, and a written pair
+       that is not positive), ``tests/test_cli.py`` (a split miss needs its own row)
    * - G8
      - Row R6 still described decks of at most 400 transients.
      - low

@@ -220,6 +220,10 @@ def cmd_check(args):
                 if abs(error) > entry.bound_pct:
                     misses[f"retrace_rc:pin_capacitance:{result.cell}/{entry.pin}/{edge}"] = (
                         f"second method {error:+.2f}%, bound {entry.bound_pct:g}%")
+            if abs(entry.split_error_pct) > entry.bound_pct:
+                misses[f"retrace_rc:pin_capacitance:{result.cell}/{entry.pin}/split"] = (
+                    f"rise less fall {entry.split_error_pct:+.2f}% of the written mean from the second method's, "
+                    f"bound {entry.bound_pct:g}%")
         for entry in result.outputs:
             if not entry.passed:
                 low, high = entry.band_s

@@ -201,6 +201,35 @@ def test_rise_and_fall_are_compared_apart():
     assert checks.compare_pin(written_rise, written_fall, 2.5e-15, 2.0e-15, SECOND_METHOD_PCT)[2] is False
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_written_pair_in_the_wrong_order_misses_the_split(order):
+    # ebufn_4 Z as written (9.754 and 9.015 fF) and as measured (9.705 and 8.803 fF): each edge is within 10%
+    # when the written pair is swapped, and only the split catches it
+    written = (9.754e-15, 9.015e-15) if order == 0 else (9.015e-15, 9.754e-15)
+    measured = (9.705e-15, 8.803e-15)
+    assert checks.compare_pin(*written, *measured, SECOND_METHOD_PCT)[2] is True
+    split, passed = checks.compare_split(*written, *measured, SECOND_METHOD_PCT)
+    hand = 100 * ((9.705 - 8.803) - (written[0] - written[1]) * 1e15) / ((9.754 + 9.015) / 2)
+    assert split == pytest.approx(hand, rel=1e-9, abs=0)
+    assert passed is (order == 0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("share, passed", [(1 - 1e-6, True), (1 + 1e-6, False)])
+def test_split_bound_just_inside_and_just_past(sign, share, passed):
+    written = 2.0e-15
+    split = written * sign * SECOND_METHOD_PCT / 100 * share
+    error, verdict = checks.compare_split(written, written, written + split, written, SECOND_METHOD_PCT)
+    assert verdict is passed
+    assert error == pytest.approx(sign * SECOND_METHOD_PCT * share, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("written", [(0.0, 2e-15), (2e-15, -1e-15)])
+def test_split_of_a_written_pair_that_is_not_positive_fails(written):
+    with pytest.raises(CheckError):
+        checks.compare_split(*written, 2e-15, 2e-15, SECOND_METHOD_PCT)
+
+
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 @pytest.mark.parametrize("sign", [1, -1])
 @pytest.mark.parametrize("share, passed", [(1 - 1e-6, True), (1 + 1e-6, False)])

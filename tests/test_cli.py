@@ -346,3 +346,25 @@ def test_check_misses_against_the_pending_list(root, capsys, monkeypatch, listed
         assert out[-1] == last
     else:
         assert any(line.startswith("FAIL: ") for line in out)
+
+
+def test_a_split_miss_needs_its_own_row(root, capsys, monkeypatch):
+    from retrace_rc.cells import checks
+
+    # both edges within 10%, while rise less fall is 19.5% of the mean away from the written pair's
+    pin = checks.PinResult("Z", 9.015e-15, 9.754e-15, 9.705e-15, 8.803e-15, 7.65, -9.75, "", "", 10.0, False,
+                           checks.compare_split(9.015e-15, 9.754e-15, 9.705e-15, 8.803e-15, 10.0)[0])
+    output = checks.OutputResult("Z", 1e-13, 1.45e-9, (1.425e-9, 1.5e-9), "A->Z", True)
+    monkeypatch.setattr(checks, "check_cells", lambda *args, **kwargs: [
+        checks.CellResult("ebufn_4", "tt", "lib/tt/ebufn_4.lib", [pin], [output])])
+    folder = root / "fragments"
+    folder.mkdir()
+    rows = root / "pending"
+    rows.write_text("# none\n")
+    argv = ["check", "--cells", "ebufn_4", "--fragments", str(folder), "--pending", str(rows), "--jobs", "1"]
+    with pytest.raises(SystemExit) as stop:
+        cli.main(argv)
+    assert stop.value.code == 1
+    assert "add the row retrace_rc:pin_capacitance:ebufn_4/Z/split" in capsys.readouterr().out
+    rows.write_text("retrace_rc:pin_capacitance:ebufn_4/Z/split  split miss\n")
+    assert cli.main(argv) == 0

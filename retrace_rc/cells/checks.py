@@ -203,6 +203,15 @@ def compare_pin(written_rise, written_fall, measured_rise, measured_fall, bound_
     return rise_error, fall_error, abs(rise_error) <= bound_pct and abs(fall_error) <= bound_pct
 
 
+def compare_split(written_rise, written_fall, measured_rise, measured_fall, bound_pct) -> tuple[float, bool]:
+    """Rise less fall of the second method against that of the written values, as a share of the written mean,
+    within bound_pct, so a written pair in the wrong order is caught where the two edges differ."""
+    if not (written_rise > 0 and written_fall > 0):
+        raise CheckError(f"written capacitances {written_rise!r} and {written_fall!r} must be positive")
+    split = 100 * ((measured_rise - measured_fall) - (written_rise - written_fall)) / ((written_rise + written_fall) / 2)
+    return split, abs(split) <= bound_pct
+
+
 # FRAGMENTS
 @dataclass
 class Fragment:
@@ -628,6 +637,7 @@ class PinResult:
     fall_state: str
     bound_pct: float
     passed: bool
+    split_error_pct: float = 0.0   # rise less fall against the written pair's, in % of its mean
 
 
 @dataclass
@@ -671,8 +681,10 @@ def read_pin_plan(plan: Plan, outcome, bound_pct: float) -> PinResult:
     written_rise = setup.fragment.positive(plan.pin, "rise_capacitance", setup.header.cap_unit_f)
     written_fall = setup.fragment.positive(plan.pin, "fall_capacitance", setup.header.cap_unit_f)
     rise_error, fall_error, passed = compare_pin(written_rise, written_fall, rise, fall, bound_pct)
+    split_error, split_passed = compare_split(written_rise, written_fall, rise, fall, bound_pct)
+    passed = passed and split_passed
     return PinResult(plan.pin, written_rise, written_fall, rise, fall, rise_error, fall_error, rise_state,
-                     fall_state, bound_pct, passed)
+                     fall_state, bound_pct, passed, split_error)
 
 
 def read_output_plan(plan: Plan, outcome, transition_pct: float) -> OutputResult:
@@ -781,14 +793,15 @@ def any_missed(results: list[CellResult]) -> bool:
 # REPORT TABLES
 def format_table(results: list[CellResult]) -> str:
     lines = ["| cell | pin | rise written (fF) | rise measured (fF) | rise error (%) | fall written (fF) "
-             "| fall measured (fF) | fall error (%) | bound (%) | verdict |",
-             "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |"]
+             "| fall measured (fF) | fall error (%) | split error (%) | bound (%) | verdict |",
+             "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |"]
     for result in results:
         for pin in result.pins:
             lines.append(
                 f"| {result.cell} | {pin.pin} | {pin.written_rise_f * 1e15:.4f} | {pin.measured_rise_f * 1e15:.4f} "
                 f"| {pin.rise_error_pct:+.2f} | {pin.written_fall_f * 1e15:.4f} | {pin.measured_fall_f * 1e15:.4f} "
-                f"| {pin.fall_error_pct:+.2f} | {pin.bound_pct:g} | {'pass' if pin.passed else 'fail'} |")
+                f"| {pin.fall_error_pct:+.2f} | {pin.split_error_pct:+.2f} | {pin.bound_pct:g} "
+                f"| {'pass' if pin.passed else 'fail'} |")
     lines += ["", "| cell | output | max_capacitance (fF) | worst transition (ns) | band (ns) | worst at | verdict |",
               "| --- | --- | ---: | ---: | --- | --- | --- |"]
     for result in results:
