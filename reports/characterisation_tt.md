@@ -71,38 +71,38 @@ The flip-flops are the cells with constraint rows, and their entries are pooled 
 
 ## Own checks
 
-Made by `retrace-rc check --corner tt --jobs 4 --fragments lib/tt --pending signoff/pending --out build/checks/tt/checks.json` at commit 638fb2d on the fragments of lib/tt, in 61 s of wall time with 4 workers.
+Made by `retrace-rc check --corner tt --jobs 4 --fragments lib/tt --pending signoff/pending --out build/checks/tt/checks.json` at commit 753b924 on the fragments of lib/tt, in 90 s of wall time with 4 workers.
 Each input is swung by a constant current and C = I t / V is compared with the written rise and fall
 capacitance apart. Each output is simulated at its written `max_capacitance` with the slowest input ramp,
 every arc and side state, and the worst transition is read from the waveform and held in the band.
 
-| cell | pin | rise written (fF) | rise measured (fF) | rise error (%) | fall written (fF) | fall measured (fF) | fall error (%) | bound (%) | verdict |
-| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |
-| inv_1 | A | 2.4218 | 2.4213 | -0.02 | 2.4228 | 2.4143 | -0.35 | 10 | pass |
-| nand2_1 | A | 2.4831 | 2.4769 | -0.25 | 2.4839 | 2.4742 | -0.39 | 10 | pass |
-| nand2_1 | B | 2.4256 | 2.4246 | -0.04 | 2.4034 | 2.3828 | -0.86 | 10 | pass |
-| clkbuf_8 | A | 4.2468 | 4.2454 | -0.03 | 4.2490 | 4.2256 | -0.55 | 10 | pass |
-| mux2i_2 | A0 | 4.8256 | 4.8183 | -0.15 | 4.8206 | 4.7829 | -0.78 | 10 | pass |
-| mux2i_2 | A1 | 4.7357 | 4.7264 | -0.20 | 4.7345 | 4.6938 | -0.86 | 10 | pass |
-| mux2i_2 | S | 6.9633 | 6.9504 | -0.18 | 6.9104 | 6.9082 | -0.03 | 10 | pass |
-| a222oi_1 | A1 | 2.3781 | 2.3453 | -1.38 | 2.3779 | 2.1962 | -7.64 | 10 | pass |
-| a222oi_1 | A2 | 2.3146 | 2.2876 | -1.17 | 2.2920 | 2.1555 | -5.96 | 10 | pass |
-| a222oi_1 | B1 | 2.4057 | 2.3900 | -0.65 | 2.4056 | 2.1700 | -9.79 | 10 | pass |
-| a222oi_1 | B2 | 2.3856 | 2.3736 | -0.50 | 2.3634 | 2.1218 | -10.22 | 10 | fail |
-| a222oi_1 | C1 | 2.5308 | 2.5233 | -0.30 | 2.5307 | 2.3939 | -5.41 | 10 | pass |
-| a222oi_1 | C2 | 2.4690 | 2.4673 | -0.07 | 2.4477 | 2.1482 | -12.23 | 10 | fail |
-| fa_1 | A | 7.5947 | 7.6050 | +0.14 | 7.5497 | 7.3305 | -2.90 | 10 | pass |
-| fa_1 | B | 6.4485 | 6.5005 | +0.81 | 6.4613 | 6.3742 | -1.35 | 10 | pass |
-| fa_1 | CIN | 5.0517 | 5.0789 | +0.54 | 5.0825 | 4.8274 | -5.02 | 10 | pass |
-| ebufn_4 | A | 2.6450 | 2.6340 | -0.42 | 2.6463 | 2.3809 | -10.03 | 10 | fail |
-| ebufn_4 | TE_B | 7.0473 | 7.0556 | +0.12 | 7.0496 | 7.1527 | +1.46 | 10 | pass |
-| ebufn_4 | Z | 9.7544 | 9.7048 | -0.51 | 9.0149 | 8.8027 | -2.35 | 10 | pass |
-| dfxtp_1 | CLK | 2.0366 | 2.0203 | -0.80 | 2.0371 | 1.7984 | -11.72 | 10 | fail |
-| dfxtp_1 | D | 1.8294 | 1.8268 | -0.14 | 1.8294 | 1.8127 | -0.91 | 10 | pass |
-| sdfxtp_1 | CLK | 2.0366 | 2.0220 | -0.72 | 2.0371 | 1.8014 | -11.57 | 10 | fail |
-| sdfxtp_1 | D | 1.7981 | 1.7908 | -0.40 | 1.7982 | 1.5534 | -13.61 | 10 | fail |
-| sdfxtp_1 | SCD | 1.9595 | 1.9474 | -0.62 | 1.9462 | 1.7772 | -8.68 | 10 | pass |
-| sdfxtp_1 | SCE | 4.2179 | 4.2094 | -0.20 | 4.2192 | 4.2060 | -0.31 | 10 | pass |
+| cell | pin | rise written (fF) | rise measured (fF) | rise error (%) | fall written (fF) | fall measured (fF) | fall error (%) | split error (%) | bound (%) | verdict |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |
+| inv_1 | A | 2.4218 | 2.4213 | -0.02 | 2.4228 | 2.4143 | -0.35 | +0.33 | 10 | pass |
+| nand2_1 | A | 2.4831 | 2.4769 | -0.25 | 2.4839 | 2.4742 | -0.39 | +0.15 | 10 | pass |
+| nand2_1 | B | 2.4256 | 2.4246 | -0.04 | 2.4034 | 2.3828 | -0.86 | +0.81 | 10 | pass |
+| clkbuf_8 | A | 4.2468 | 4.2454 | -0.03 | 4.2490 | 4.2256 | -0.55 | +0.51 | 10 | pass |
+| mux2i_2 | A0 | 4.8256 | 4.8183 | -0.15 | 4.8206 | 4.7829 | -0.78 | +0.63 | 10 | pass |
+| mux2i_2 | A1 | 4.7357 | 4.7264 | -0.20 | 4.7345 | 4.6938 | -0.86 | +0.66 | 10 | pass |
+| mux2i_2 | S | 6.9633 | 6.9504 | -0.18 | 6.9104 | 6.9082 | -0.03 | -0.15 | 10 | pass |
+| a222oi_1 | A1 | 2.3781 | 2.3453 | -1.38 | 2.3779 | 2.1962 | -7.64 | +6.26 | 10 | pass |
+| a222oi_1 | A2 | 2.3146 | 2.2876 | -1.17 | 2.2920 | 2.1555 | -5.96 | +4.75 | 10 | pass |
+| a222oi_1 | B1 | 2.4057 | 2.3900 | -0.65 | 2.4056 | 2.1700 | -9.79 | +9.14 | 10 | pass |
+| a222oi_1 | B2 | 2.3856 | 2.3736 | -0.50 | 2.3634 | 2.1218 | -10.22 | +9.67 | 10 | fail |
+| a222oi_1 | C1 | 2.5308 | 2.5233 | -0.30 | 2.5307 | 2.3939 | -5.41 | +5.11 | 10 | pass |
+| a222oi_1 | C2 | 2.4690 | 2.4673 | -0.07 | 2.4477 | 2.1482 | -12.23 | +12.11 | 10 | fail |
+| fa_1 | A | 7.5947 | 7.6050 | +0.14 | 7.5497 | 7.3305 | -2.90 | +3.03 | 10 | pass |
+| fa_1 | B | 6.4485 | 6.5005 | +0.81 | 6.4613 | 6.3742 | -1.35 | +2.15 | 10 | pass |
+| fa_1 | CIN | 5.0517 | 5.0789 | +0.54 | 5.0825 | 4.8274 | -5.02 | +5.57 | 10 | pass |
+| ebufn_4 | A | 2.6450 | 2.6340 | -0.42 | 2.6463 | 2.3809 | -10.03 | +9.61 | 10 | fail |
+| ebufn_4 | TE_B | 7.0473 | 7.0556 | +0.12 | 7.0496 | 7.1527 | +1.46 | -1.35 | 10 | pass |
+| ebufn_4 | Z | 9.7544 | 9.7048 | -0.51 | 9.0149 | 8.8027 | -2.35 | +1.73 | 10 | pass |
+| dfxtp_1 | CLK | 2.0366 | 2.0203 | -0.80 | 2.0371 | 1.7984 | -11.72 | +10.92 | 10 | fail |
+| dfxtp_1 | D | 1.8294 | 1.8268 | -0.14 | 1.8294 | 1.8127 | -0.91 | +0.77 | 10 | pass |
+| sdfxtp_1 | CLK | 2.0366 | 2.0220 | -0.72 | 2.0371 | 1.8014 | -11.57 | +10.85 | 10 | fail |
+| sdfxtp_1 | D | 1.7981 | 1.7908 | -0.40 | 1.7982 | 1.5534 | -13.61 | +13.21 | 10 | fail |
+| sdfxtp_1 | SCD | 1.9595 | 1.9474 | -0.62 | 1.9462 | 1.7772 | -8.68 | +8.03 | 10 | pass |
+| sdfxtp_1 | SCE | 4.2179 | 4.2094 | -0.20 | 4.2192 | 4.2060 | -0.31 | +0.11 | 10 | pass |
 
 | cell | output | max_capacitance (fF) | worst transition (ns) | band (ns) | worst at | verdict |
 | --- | --- | ---: | ---: | --- | --- | --- |
