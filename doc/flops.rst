@@ -279,4 +279,5 @@ off at the median. The constraint tables are 12.96% off, a figure that signoff r
 
 The own checks pass ``max_capacitance`` of Q on both cells (1.4625 ns within 1.425 to 1.5 ns, Q rising). The second
 method misses on three falling edges: CLK of dfxtp_1 (-11.72%) and of sdfxtp_1 (-11.57%), and D of sdfxtp_1
-(-13.61%), the same pattern as the misses of a222oi_1 and ebufn_4. Each stands on the pending list.
+(-13.61%), the same pattern as the misses of a222oi_1 and ebufn_4. The same three pins miss the comparison of rise
+less fall (10.92%, 10.85% and 13.21%), because their fall misses alone. Each miss stands on the pending list.
