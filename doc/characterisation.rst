@@ -188,7 +188,9 @@ driver off) outside the pin. The axis starts at 0.5 fF above that capacitance.
 ``max_capacitance`` of Z comes from the ladder and search over A to Z and the enable arc, plus Z's own
 capacitance. The disable arc drives no
 transition and takes no part. The own checks cover ebufn_4 as well: the second method swings Z with TE_B high at each
-level of A, and Z is run again at its written ``max_capacitance`` through A to Z with TE_B low.
+level of A, and Z is run again at its written ``max_capacitance`` through A to Z with TE_B low and through the
+enable edge of each level. For the enable edge the driver first sets Z to the other level and lets go of it, A
+changes while Z holds on its load, and TE_B falls at its ``max_transition``.
 
 Note that the Z current does not fall straight to zero when TE_B rises. The output transistor that A keeps on still
 joins Z to the node between it and the header transistor that TE_B has turned off, and that node's charge flows out

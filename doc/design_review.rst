@@ -434,8 +434,10 @@ committed fragments, OpenSTA and a few ngspice runs, and reported eight faults.
      - The own max_capacitance check of Z runs A to Z only, while the enable rise set the limit (1.4613 ns against
        1.4461 ns at 263.39 fF), so a wrong enable transition would pass.
      - medium
-     - Open: enable points in the check need the hold switch of the three-state deck.
-     - pending ``retrace:liberty:sky130_fd_sc_hd__ebufn_4/tt/present``
+     - Fixed. The check also runs the enable edge of each level: the driver sets Z to the other level and lets go,
+       the data input changes while Z holds on its load, and TE_B falls at its max_transition. At tt the enable rise
+       is now the worst, 1.4599 ns within 1.425 to 1.5 ns.
+     - ``tests/test_checks.py`` (the enable points of each level, their TE_B and A sources and the window read)
    * - G7
      - Swapping Z's written rise and fall capacitance (9.754 and 9.015 fF) passes the second method, at +7.65% and
        -9.76%.

@@ -514,9 +514,28 @@ def test_three_state_output_is_checked_with_the_driver_off(tmp_path):
 
 def test_three_state_output_limit_is_checked_through_a_to_z_with_the_driver_on(tmp_path):
     plan = checks.output_plan(_ebufn(tmp_path), "Z", tmp_path)
-    [transient] = plan.transients
-    assert transient["where"] == "A->Z, TE_B=0"
+    through_a = plan.transients[0]
+    assert through_a["where"] == "A->Z, TE_B=0"
     assert "alter @vin_te_b[pulse] = [ 0.000000e+00 0.000000e+00" in plan.deck.text
+
+
+def test_three_state_output_limit_is_checked_through_the_enable_edge_of_each_level(tmp_path):
+    # the driver holds Z at the other level, lets go, A changes while Z holds, and TE_B falls to drive Z
+    plan = checks.output_plan(_ebufn(tmp_path), "Z", tmp_path)
+    enables = plan.transients[1:]
+    assert [transient["where"] for transient in enables] == ["TE_B->Z three_state_enable, A=0",
+                                                             "TE_B->Z three_state_enable, A=1"]
+    assert [transient["edges"][0][0] for transient in enables] == ["fall", "rise"]
+    blocks = plan.deck.text.split("destroy all")[1:3]
+    te_b = "alter @vin_te_b[pulse] = [ 0.000000e+00 1.800000e+00 1.000000e-10"
+    assert all(te_b in block for block in blocks)
+    assert "alter @vin_a[pulse] = [ 1.800000e+00 0.000000e+00" in blocks[0]
+    assert "alter @vin_a[pulse] = [ 0.000000e+00 1.800000e+00" in blocks[1]
+    # A changes while the driver is off, and the enable edge is read after TE_B has been high for the settle
+    leave, _, pulse_width = (float(value) for value in blocks[0].split(te_b)[1].split()[0:3])
+    switch = float(blocks[0].split("alter @vin_a[pulse] = [ ")[1].split()[2])
+    assert 1e-10 + leave < switch < 1e-10 + leave + pulse_width
+    assert enables[0]["edges"][0][1] == pytest.approx(1e-10 + leave + pulse_width, rel=1e-9, abs=0)
 
 
 def test_three_state_output_limit_is_simulated_less_its_own_capacitance(tmp_path):

@@ -30,7 +30,7 @@ from retrace_rc.cells.kit import KitError
 from retrace_rc.cells.liberty import LibertyError, read_fragment_corner
 from retrace_rc.cells.models import ensure_corner_models
 from retrace_rc.cells.flops import next_state_pin
-from retrace_rc.cells.three_state import enable_pin, three_state_arcs
+from retrace_rc.cells.three_state import ENABLE, enable_pin, three_state_arcs
 from retrace_rc.spice.decks import fill
 from retrace_rc.spice.pool import Deck, SimulationError, simulate
 
@@ -472,7 +472,7 @@ def output_plan(setup: CellSetup, output: str, waves_dir: Path) -> Plan:
         load -= sum(setup.fragment.positive(output, f"{edge}_capacitance", setup.header.cap_unit_f)
                     for edge in EDGES) / 2
 
-    # the enable and disable arcs of a three-state output are not re-simulated here
+    # the disable arc drives no transition; the enable arc is run below
     arcs = [arc for arc in setup.arcs
             if arc.pin == output and getattr(arc, "timing_type", "combinational") == "combinational"]
     if not arcs:
@@ -506,6 +506,40 @@ def output_plan(setup: CellSetup, output: str, waves_dir: Path) -> Plan:
             where = f"{arc.label}, {state_text({pin: level for pin, level in state})}"
             transients.append({"waves": waves, "where": where,
                                "edges": [(first, START_S, fall_start), (second, fall_start, stop)]})
+    # ENABLE
+    # The driver sets Z to the other level, lets go of it, the data inputs change while Z holds on its load, and
+    # the enable edge drives Z to the new level, so the enable transition is swung rail to rail as characterised.
+    for arc in setup.arcs:
+        if arc.pin != output or getattr(arc, "timing_type", "") != ENABLE:
+            continue
+        function = Function(catalogue.spec(setup.cell).functions[output])
+        pin, off_level = enable_pin(catalogue.spec(setup.cell).three_state[output])
+        slowest = setup.fragment.positive(pin, "max_transition", setup.header.time_unit_s)
+        leave = setup.header.full_swing(slowest, "rise" if off_level else "fall")
+        enter = setup.header.full_swing(slowest, "fall" if off_level else "rise")
+        enable_start = _rounded(START_S + leave + settle)
+        stop = _rounded(enable_start + enter + settle)
+        step = min(MAX_STEP_S, max(MIN_STEP_S, min(leave, enter) / STEPS_PER_RAMP))
+        for state in arc.states:
+            levels = dict(state)
+            final = function(levels)
+            start = next(dict(other) for other in arc.states if function(dict(other)) != final)
+            alters = []
+            for name_in in setup.inputs:
+                if name_in == pin:
+                    on = setup.vdd * (1 - off_level)
+                    pulse = [on, setup.vdd * off_level, START_S, leave, enter, settle, 1.0]
+                else:
+                    before = setup.vdd if start.get(name_in, 0) else 0.0
+                    after = setup.vdd if levels.get(name_in, 0) else 0.0
+                    pulse = [before, after, _rounded(START_S + leave + settle / 2), 1e-12, 1e-12, 1.0, 2.0]
+                alters.append(f"alter @vin_{name_in.lower()}[pulse] = {_pulse(pulse)}")
+            waves = _waves_path(waves_dir, name, len(points))
+            points.append(_point(alters, step, stop, waves, [pin, output], len(points)))
+            edge = "rise" if final else "fall"
+            transients.append({"waves": waves, "where": f"{arc.label}, {state_text(levels)}",
+                               "edges": [(edge, enable_start, stop)]})
+
     check = f"{output} at max_capacitance, settle {SETTLE_TRANSITIONS} x max_transition an edge"
     deck = _deck(setup, name, check, sources, loads, points)
     return Plan(setup, "outputs", output, deck, transients)
