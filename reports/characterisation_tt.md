@@ -71,7 +71,7 @@ The flip-flops are the cells with constraint rows, and their entries are pooled 
 
 ## Own checks
 
-Made by `retrace-rc check --corner tt --jobs 4 --fragments lib/tt --pending signoff/pending --out build/checks/tt/checks.json` at commit 753b924 on the fragments of lib/tt, in 90 s of wall time with 4 workers.
+Made by `retrace-rc check --corner tt --jobs 6 --fragments lib/tt --pending signoff/pending --out build/checks/tt/checks.json` at commit 0036250 on the fragments of lib/tt, in 48 s of wall time with 6 workers.
 Each input is swung by a constant current and C = I t / V is compared with the written rise and fall
 capacitance apart. Each output is simulated at its written `max_capacitance` with the slowest input ramp,
 every arc and side state, and the worst transition is read from the waveform and held in the band.
@@ -113,7 +113,7 @@ every arc and side state, and the worst transition is read from the waveform and
 | a222oi_1 | Y | 39.81 | 1.4536 | 1.4250 to 1.5000 | C2->Y, A1=1 A2=0 B1=1 B2=0 C1=1, Y rise | pass |
 | fa_1 | COUT | 137.40 | 1.4623 | 1.4250 to 1.5000 | A->COUT, B=1 CIN=0, COUT rise | pass |
 | fa_1 | SUM | 137.26 | 1.4625 | 1.4250 to 1.5000 | CIN->SUM when (!A&!B)|(A&B), A=1 B=1, SUM rise | pass |
-| ebufn_4 | Z | 272.78 | 1.4461 | 1.4250 to 1.5000 | A->Z, TE_B=0, Z rise | pass |
+| ebufn_4 | Z | 272.78 | 1.4599 | 1.4250 to 1.5000 | TE_B->Z three_state_enable, A=1, Z rise | pass |
 | dfxtp_1 | Q | 137.96 | 1.4625 | 1.4250 to 1.5000 | CLK->Q storing 1, Q rise | pass |
 | sdfxtp_1 | Q | 137.98 | 1.4625 | 1.4250 to 1.5000 | CLK->Q storing 1, Q rise | pass |
 
