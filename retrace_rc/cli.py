@@ -373,7 +373,7 @@ def cmd_sta(args):
     out = build / "sta" / args.corner / name
     commit = _commit()
     try:
-        log, paths, rows = time_design(args.corner, args.calculator, liberty, spef,
+        log, paths, rows = time_design(args.calculator, liberty, spef,
                                        project.bounds()["paths"]["worst_paths"],
                                        f"made by {args.command_line} at commit {commit}")
     except ReportError as error:

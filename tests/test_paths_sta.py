@@ -121,7 +121,7 @@ def datapath_spef(working_library, tmp_path_factory):
 def test_the_datapath_is_timed_clean_by_each_calculator(working_library, datapath_spef, calculator):
     from retrace_rc.paths.sta import time_design
 
-    log, paths, rows = time_design("tt", calculator, working_library, datapath_spef, 10, "made by a test")
+    log, paths, rows = time_design(calculator, working_library, datapath_spef, 10, "made by a test")
     assert log.startswith("retrace: made by a test\n")
     assert len(paths) == 10
     cells = [row for row in rows if row["arc"]]

@@ -55,15 +55,15 @@ def instance(pin: str) -> str:
     return pin.rsplit("/", 1)[0] if "/" in pin else ""
 
 
+def cell_stage(start, end) -> bool:
+    """Whether two successive pins of a path are an input and an output pin of one instance."""
+    return start.cell is not None and end.cell is not None and instance(start.pin) == instance(end.pin)
+
+
 def cell_arcs(paths) -> list[tuple[str, str]]:
-    """The (from pin, to pin) of every cell stage of the paths: an input pin followed by an output pin of the same
-    instance."""
-    arcs = []
-    for path in paths:
-        for start, end in zip(path.pins, path.pins[1:]):
-            if start.cell is not None and end.cell is not None and instance(start.pin) == instance(end.pin):
-                arcs.append((start.pin, end.pin))
-    return sorted(set(arcs))
+    """The (from pin, to pin) of every cell stage of the paths."""
+    return sorted({(start.pin, end.pin) for path in paths for start, end in zip(path.pins, path.pins[1:])
+                   if cell_stage(start, end)})
 
 
 def stage_rows(paths, dcalc) -> list[dict]:
@@ -78,8 +78,7 @@ def stage_rows(paths, dcalc) -> list[dict]:
             row = {"path": number, "stage": stage, "pin": pin.pin, "cell": pin.cell or "", "edge": pin.edge,
                    "arrival_ns": pin.arrival_ns, "slew_ns": pin.slew_ns, "cap_pf": pin.cap_pf, "net": pin.net or "",
                    "arc": "", "dcalc_delay_ns": None, "dcalc_slew_ns": None}
-            if previous is not None and pin.cell is not None and previous.cell is not None \
-                    and instance(previous.pin) == instance(pin.pin):
+            if previous is not None and cell_stage(previous, pin):
                 chosen = choose_arc(dcalc[(previous.pin, pin.pin)], previous.edge, pin.edge)
                 row.update(arc=f"{previous.pin.rsplit('/', 1)[1]}->{pin.pin.rsplit('/', 1)[1]}",
                            dcalc_delay_ns=chosen.delay_ns, dcalc_slew_ns=chosen.slew_ns)
@@ -102,7 +101,7 @@ def stage_kinds(rows) -> dict[str, int]:
     return dict(sorted(kinds.items()))
 
 
-def time_design(corner: str, calculator: str, liberty, spef, paths: int, header: str):
+def time_design(calculator: str, liberty, spef, paths: int, header: str):
     """Two OpenSTA runs: the first finds the worst paths, the second reports the same paths and the delay
     calculation of every cell arc on them. Returns the log of the second run, its paths and the table rows."""
     from retrace_rc.paths.reports import read_checks, read_dcalc, read_log
