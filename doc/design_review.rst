@@ -652,3 +652,78 @@ unchanged, so the committed tables are those the fixed code makes.
        result carries the seconds of both runs and a mark, also when it comes from the cache.
      - ``tests/test_pool.py`` (an abort 2 ps before and after the stop is not run again, 0.5 ps is, and an abort at
        1 ns of a 3 ns deck fails)
+
+Review of the path correlation
+------------------------------
+
+The path correlation as planned (the Path correlation section of the OpenSTA timing notes) was given, with the
+requirements of its issue, to a reviewer who had no part in it. The reviewer worked the ten paths of the committed
+OpenSTA report through it and reported seven faults. Two of them (P1 and P2) were faults of the plan's wording, and
+the decks as built already did what the fix asks; the wording now says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or pending row
+   * - P1
+     - Read as written, a path net held only the tree between two path pins, with no SDC load at an output port.
+       Path 7 ends on q[0], whose 0.015516 pF in OpenSTA's report holds the 5 fF load, and CLK to Q rises about
+       7.5 ps a fF there, so ngspice would read about 0.4717 ns against 0.508987 ns.
+     - high
+     - A path net is its whole SPEF tree with its branches to off-path sinks and the SDC's load at every output
+       port on it.
+     - ``tests/test_paths_decks.py`` (the capacitors on q[0] are the SPEF total and 5 fF, and with the two
+       extracted sinks' rise capacitance give OpenSTA's 0.015516 pF within 1%)
+   * - P2
+     - Ties were chosen pin by pin, but a tied pin can sit on a driven net (the slice 1 adder's A on first_n[1],
+       driven by an off-path a222oi_1) or share a net with another tied pin (fa_1 B and the disabled
+       operand_driver's A on second_n[0]), so a source could fight a driver.
+     - high
+     - Each tied pin is joined to a rail by itself, never through its net, and a simulated net keeps a capacitor of
+       the pin in place of its gate. Only the clock and the start port are sources.
+     - ``tests/test_paths_decks.py`` (in every deck of the ten paths each tied pin is on a rail and no other source
+       exists)
+   * - P3
+     - Cell stage slews were judged against report_checks, which prints the worst slew over every arc into a pin.
+       At fa_1 SUM on paths 1, 3 and 5 that is 0.085541, 0.082331 and 0.085849 ns against 0.064035, 0.061300 and
+       0.064359 ns for CIN rise to SUM fall, so an exact fa_1 would miss by 17% to 33%.
+     - high
+     - A cell stage's slew is judged against report_dcalc's slew of the arc, and report_checks' slew is shown
+       beside it.
+     - ``tests/test_paths_correlate.py`` (fa_1 CIN to SUM at 0.06466 ns is no miss against the arc's 0.065428 ns)
+   * - P4
+     - The gate judges the whole arrival, which for a path from an input port holds the 0.5 ns input delay that
+       both sides copy. Path 10 (scan_enable to SCE) passes for any wire delay up to about 55 ps, and path 1 with a
+       delay 11.4% off from the port would pass at 9.4%.
+     - medium
+     - The gate stays as the issue defines it. Each path's delay from its start is reported beside it, and a path
+       whose delay is off by more than the same bound and more than the resolution is listed and stands on the
+       pending list.
+     - ``tests/test_paths_correlate.py`` (the path 1 numbers above pass the gate and are listed; path 10's 0.145 ps
+       difference is within the resolution)
+   * - P5
+     - The plan's check ran path 1 again at half its 1 ps ceiling and allowed a move of 0.1 ps, which does not bound
+       the error at the ceiling, and path 1 has no launch flip-flop, so the fastest edges went unchecked.
+     - medium
+     - Path 1 is simulated again with the issue's own ceiling, the crossing resolution, and every arrival of its
+       deck must agree with that run within the resolution. Path 1 was kept as the reference because it is
+       OpenSTA's worst path and its error grows with its stage count; the clock pins and CLK to Q are checked only
+       through the path decks' other figures.
+     - ``tests/test_paths_correlate.py`` (a move of 0.11 ps is listed in either order, 0.09 ps is not), and the
+       pending row ``retrace_rc:path_resolution:tt/path1`` while the check misses
+   * - P6
+     - Wire stages of path 1 are 0.105 to 0.264 ps, and one crossing step on either side made a 47% miss.
+     - low
+     - A delay difference within twice the crossing resolution and OpenSTA's 0.001 ps is no miss.
+     - ``tests/test_paths_correlate.py`` (0.105 ps against 0.2 ps is no miss, 6.562 ps against 8.0 ps is)
+   * - P7
+     - The plan did not name the deck load and time records, the gate's tests, the fa_1 test in both senses, that
+       the gate never stands on the pending list, or the report's contents.
+     - medium
+     - The notes now name each.
+     - ``tests/test_paths_correlate.py``, ``tests/test_paths_decks.py`` and ``tests/test_paths_summary.py``

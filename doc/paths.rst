@@ -50,11 +50,100 @@ Output
 ``build/sta/CORNER/CALCULATOR/paths.csv`` holds a row for each pin of each path, with the path and stage numbers,
 pin, cell, edge, arrival, slew, capacitance and net, and for a cell's output pin the arc and its ``report_dcalc``
 delay and slew. A cell stage runs from an input pin to an output pin of one instance and a wire stage from a driver
-or input port to a sink. ``--report`` writes the paths and the count of stages by kind to ``reports/paths_tt.md``.
+or input port to a sink. ``--report`` writes the paths and the count of stages by kind to a Markdown file.
 
 Two figures are checked against hand calculations in the tests. The delay of a stage is the difference of two
 arrivals. The wire delay of first_n[0], a two-pin net stretched to 324 um from a222oi_1 Y to fa_1 A, is the
 Elmore delay of its SPEF chain with the sink's rise capacitance, summed by hand, within 20%.
+
+Path correlation
+----------------
+
+``retrace-rc paths --corner tt`` times the datapath with ``dmp_ceff_elmore`` as above and then simulates each of
+the worst paths in one ngspice deck, built from the SPEF as read back, so that both tools see the same trees.
+
+.. list-table:: What a path deck holds
+   :header-rows: 1
+
+   * - part
+     - in the deck
+   * - path nets
+     - the whole SPEF tree of every net between two path pins, with its branches to off-path sinks and the SDC's
+       load at each output port on it
+   * - instances
+     - the C-extracted netlist of every path instance and of every other instance on a path net (off-path sinks
+       and the disabled ebufn_4 driver of a bus bit)
+   * - clock
+     - when a flip-flop is simulated: the port ``clk`` as a ramp of the SDC's input transition, clkbuf_8 and the
+       clock nets; a simulated flip-flop's CLK is its extracted pin, and every other CLK pin a capacitor of its
+       rise capacitance
+   * - other outputs
+     - an output of a simulated instance that drives no path net is loaded by its own net's SPEF tree, with a
+       capacitor at each pin of the mean of its rise and fall capacitance (a three-state output's capacitance) and
+       the SDC's load at an output port
+   * - inputs
+     - a path cell's side inputs are tied to the arc's state; every other input on no simulated net is tied low,
+       except a three-state enable, which is tied off
+   * - start
+     - an input port is a ramp whose crossing and slew are OpenSTA's at the port; a launch flip-flop starts from
+       ``.ic`` on its two latches with Q at the old level and the master at the new one, and the clock edge at
+       ``clk`` launches it
+
+A tied pin is joined to a supply rail by itself, never through its net. Where that net is simulated too, as when a
+path adder's A sits on the output net of an off-path a222oi_1, the net keeps a capacitor of the pin's capacitance
+in place of the gate. The deck therefore has no source but the clock and the start port, and no tie fights a
+driver. It also means that the tied levels need not agree with the logic of the off-path cells, as in OpenSTA's own
+view of an arc.
+
+The tied state of a cell stage comes from OpenSTA's edges. They give the arc's sense, and so the states of a unate
+arc or of the ``when`` of a non-unate one (through fa_1 A to SUM, B and CIN equal for the positive arc and unequal
+for the negative one). An enabled three-state output has TE_B low, and a launch flip-flop has D at Q's new level
+with SCD and SCE low. Where an arc allows more than one state, the characterisation's own bench simulates the cell
+in each of them at OpenSTA's input slew and lumped output capacitance of the stage, and the slowest state for the
+stage's output edge is tied, because the library's table holds the slowest state at each point. Through a222oi_1 A2
+falling the nine states span 0.74 to 1.10 ns, so the state matters. A capture flip-flop's other data inputs are tied
+so that the captured pin decides the next state, and every other flip-flop starts holding the state that its tied
+inputs give.
+
+Arrivals are crossings of the input or output threshold of the Liberty header, and slews are taken between its slew
+thresholds and divided by ``slew_derate_from_library``. Every pin must start on the far side of its slew thresholds
+and end past them, so a glitch that leaves a pin stuck fails the deck. The clock edge at ``clk`` is time zero. A
+cell stage's delay is its output arrival less its input arrival, and a wire stage's is the sink's arrival less the
+driver's. A wire stage is near end when its sink's Elmore delay from the driver is under half of the net's largest.
+
+The step ceiling of a path deck is ten times ``[paths] crossing_resolution_ps``. At the resolution itself path 1
+took 490 s of ngspice against 63 s, so only path 1 is simulated that way as well, and every arrival of its deck must
+agree with that reference within the resolution. A move past it stands on the pending list. ngspice prints six
+digits, which is 0.01 ps at the arrivals of the datapath, and OpenSTA prints 0.001 ps.
+
+Bounds and checks
+-----------------
+
+The whole-path arrival at the capture pin is the gate ``path_arrival``: OpenSTA's must agree with ngspice's within
+``[paths] arrival_error_pct`` of ngspice's. A path past it fails the command and CI with every such path named, and
+the gate never stands on the pending list. Because the arrival of a path from an input port holds the 0.5 ns input
+delay that both sides copy, the delay from the path's start is given too and a path whose delay misses the same
+bound is listed.
+
+Stages are listed, not gated. A cell stage or the clock network misses when its delay is off by more than
+``[arcs] error_pct`` or ``error_ps``, whichever is larger, or its slew is off by as much from report_dcalc's slew of
+the arc. report_checks prints the worst slew over every arc into a pin (0.085541 ns at fa_1 SUM on path 1, where
+the arc's own is 0.065428 ns), so that slew is shown beside and not judged. A wire stage misses when its delay is
+off by more than ``[findings] wire_error_pct`` of ngspice's. A delay is the difference of two crossings, so a
+difference within twice the crossing resolution and OpenSTA's 0.001 ps is no miss. A cell stage whose input slew or
+output capacitance in OpenSTA's report lies outside its arc's tables is a miss too. Each listed miss stands on the
+pending list by name, and the command fails on a miss that the list does not name or a row whose miss is gone.
+
+The slowest cell stage of the path with the largest error is simulated again in a deck of its own: the driver with
+its tied state, its output net's tree and the sinks, with a ramp of the slew measured in the path deck at its
+input, also where that input is a clock pin. Its cell delay and the wire delay to the next path pin must agree with
+the path deck's within ``[rc_runs] error_pct`` or ``error_ps``, whichever is larger.
+
+The report ``reports/paths_tt.md`` gives the command and commit that made it, each path's arrival from both tools
+with its error, each deck's load and ngspice time, the stage table of path 1, the spread of stage errors by kind,
+the tied side states, the stage alone and every miss. Its histograms of delay and slew error by stage kind are PNG
+files beside it. The tests hold a path just inside and one just past the bound, two paths with unequal errors in
+both orders with the worst named, missing and garbled deck values, and decks through fa_1 A to SUM in both senses.
 
 Results at tt
 -------------

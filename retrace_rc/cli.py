@@ -32,6 +32,8 @@ USER_ERRORS = (
     ("retrace_rc.spice.pool", "SimulationError"),
     ("retrace_rc.wires.paper", "PaperTableError"),
     ("retrace_rc.paths.sta", "StaError"),
+    ("retrace_rc.paths.sdc", "SdcError"),
+    ("retrace_rc.paths.cells", "CellsError"),
 )
 
 
@@ -62,7 +64,8 @@ def _pool(args):
     from retrace_rc.spice.pool import Pool
 
     build = project.build_dir()
-    return Pool(build / "cache", build / "runs", jobs=args.jobs)
+    cache = getattr(args, "cache", None)
+    return Pool(Path(cache) if cache else build / "cache", build / "runs", jobs=args.jobs)
 
 
 # EXTRACT
@@ -400,6 +403,64 @@ def cmd_sta(args):
         print(f"wrote {args.report}")
 
 
+def cmd_paths(args):
+    import csv
+    import dataclasses
+
+    from retrace_rc.paths import correlate, flow
+    from retrace_rc.paths.decks import DeckError
+    from retrace_rc.paths.reports import ReportError
+    from retrace_rc.paths.states import StateError
+    from retrace_rc.paths.summary import write_report
+
+    bounds = project.bounds()
+    commit = _commit()
+    report = Path(args.report or project.root() / "reports" / f"paths_{args.corner}.md")
+    report.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        correlation = flow.run_correlation(args.corner, _pool(args), Path(args.extracted),
+                                           f"made by {args.command_line} at commit {commit}")
+        listed = write_report(correlation, bounds, args.command_line, commit, report)
+    except (ReportError, DeckError, StateError, correlate.CorrelationError) as error:
+        print(f"paths: FAIL\n{error}")
+        raise SystemExit(1) from None
+
+    out = project.build_dir() / "paths" / args.corner
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "sta.log").write_text(correlation.log)
+    for deck in correlation.decks:
+        (out / f"{deck.name}.sp").write_text(deck.text)
+    rows = [dataclasses.asdict(row) for result in correlation.results for row in result.stages]
+    with (out / "stages.csv").open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+
+    bound = bounds["paths"]["arrival_error_pct"]
+    for result in correlation.results:
+        print(f"  {result.number:2d} {result.startpoint} -> {result.endpoint}: OpenSTA {result.sta_arrival_ns:.6f} ns, "
+              f"ngspice {result.spice_arrival_ns:.6f} ns, {result.error_pct:+.2f}%")
+    print(f"wrote {report}, stages in {out / 'stages.csv'}")
+    failed = correlate.path_misses(correlation.results, bound)
+    for result in failed:
+        print(f"FAIL: path_arrival: path {result.number} ({result.startpoint} to {result.endpoint}) is off by "
+              f"{result.error_pct:+.2f}%, bound {bound:g}%")
+
+    # Stage misses, the resolution check and the stage alone may stand on the pending list by name.
+    misses = flow.open_misses(correlation, bounds)
+    opened, problems = pending.paths_row_problems(pending.read(project.root() / "signoff" / "pending"), misses,
+                                                  args.corner)
+    for line in opened:
+        print(f"  open: {line}")
+    for line in problems:
+        print(f"FAIL: signoff/pending: {line}")
+    worst = correlate.worst_path(correlation.results)
+    print(f"path_arrival: {'FAIL' if failed else 'PASS'}, worst path {worst.number} at {worst.error_pct:+.2f}%; "
+          f"{len(listed)} miss lines in the report, {len(opened)} pending rows open")
+    if failed or problems:
+        raise SystemExit(1)
+
+
 def _commit():
     """The commit a run starts from, and whether tracked files differed from it."""
     def git(*words):
@@ -499,6 +560,15 @@ def main(argv=None):
     sta.add_argument("--spef", help="default build/spef/datapath_mapped/datapath_CORNER.spef")
     sta.add_argument("--report", help="write the stage counts to this Markdown report")
     sta.set_defaults(run=cmd_sta)
+
+    paths = commands.add_parser("paths", help="simulate OpenSTA's worst paths in ngspice, one deck a path, and "
+                                              "write reports/paths_CORNER.md")
+    paths.add_argument("--corner", default="tt")
+    paths.add_argument("--jobs", type=_jobs)
+    paths.add_argument("--extracted", default="build/extracted")
+    paths.add_argument("--report", help="default reports/paths_CORNER.md; the histograms go beside it")
+    paths.add_argument("--cache", help="simulation cache folder (default build/cache); an empty one times every deck")
+    paths.set_defaults(run=cmd_paths)
 
     from retrace_rc.design.spef import add_arguments as spef_arguments
 

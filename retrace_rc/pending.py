@@ -94,3 +94,23 @@ def check_row_problems(rows, misses: dict, checked_cells) -> tuple[list[str], li
                 and parts[2].split("/")[0] in checked_cells and key not in misses:
             problems.append(f"remove the row {key} (the check passes)")
     return opened, problems
+
+
+PATH_CHECKS = ("path_delay", "path_stages", "path_resolution", "path_stage_alone")
+
+
+def paths_row_problems(rows, misses: dict, corner: str) -> tuple[list[str], list[str]]:
+    """Path correlation misses against the list, keyed retrace_rc:CHECK:CORNER/..., as for the own checks."""
+    keys = {key for key, _ in rows}
+    opened, problems = [], []
+    for key, detail in sorted(misses.items()):
+        if key in keys:
+            opened.append(f"{key}: {detail}")
+        else:
+            problems.append(f"add the row {key} ({detail})")
+    for key in sorted(keys):
+        parts = key.split(":")
+        if len(parts) == 3 and parts[0] == "retrace_rc" and parts[1] in PATH_CHECKS \
+                and parts[2].split("/")[0] == corner and key not in misses:
+            problems.append(f"remove the row {key} (nothing misses)")
+    return opened, problems

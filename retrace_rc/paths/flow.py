@@ -1,0 +1,209 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from retrace_rc import project
+from retrace_rc.cells.characterize import corner as find_corner
+from retrace_rc.cells.header import load_header
+from retrace_rc.cells.models import ensure_corner_models
+from retrace_rc.design.netlist import read_netlist
+from retrace_rc.design.spef import read_spef
+from retrace_rc.paths import correlate, decks, states
+from retrace_rc.paths.cells import read_cells
+from retrace_rc.paths.sdc import read_sdc
+from retrace_rc.paths.sta import DESIGN, SDC, time_design
+from retrace_rc.spice.pool import Deck
+
+CALCULATOR = "dmp_ceff_elmore"
+
+
+@dataclass
+class Standalone:
+    """One stage of one path simulated again on its own."""
+
+    path: int
+    start: str
+    end: str
+    sink: str
+    slew_ns: float                 # measured at the input pin in the path deck
+    path_delay_ns: float
+    alone_delay_ns: float
+    path_wire_ns: float
+    alone_wire_ns: float
+    deck: object = None
+    seconds: float = 0.0
+
+    def errors_ps(self):
+        return 1e3 * (self.alone_delay_ns - self.path_delay_ns), 1e3 * (self.alone_wire_ns - self.path_wire_ns)
+
+
+@dataclass
+class Correlation:
+    corner: str
+    calculator: str
+    liberty: Path
+    spef: Path
+    log: str
+    paths: list
+    rows: list
+    choices: dict
+    decks: list
+    results: list
+    standalone: Standalone | None = None
+    step_ns: float = 0.0
+    resolution: tuple = ()         # the largest move of an arrival at the resolution's ceiling, and the pins past it
+    reference_seconds: float = 0.0
+    notes: list = field(default_factory=list)
+
+
+STEP_RESOLUTIONS = 10              # step ceiling of a path deck, in crossing resolutions
+
+
+def step_ns() -> float:
+    """The step ceiling of a path deck. A deck whose ceiling is the crossing resolution itself runs about ten times
+    as long, so only the first path is run that way, as the reference that every arrival of its deck must meet
+    within the resolution."""
+    return STEP_RESOLUTIONS * project.bounds()["paths"]["crossing_resolution_ps"] * 1e-3
+
+
+def resolution_misses(first, second, resolution_ps) -> tuple[float, list[str]]:
+    """The largest move of an arrival between two runs of one path, and every pin that moved by more than the
+    resolution."""
+    if [pin.pin for pin in first] != [pin.pin for pin in second]:
+        raise correlate.CorrelationError("the two runs measured different pins")
+    moves = [(abs(b.arrival_ns - a.arrival_ns) * 1e3, a.pin) for a, b in zip(first, second)]
+    if not moves:
+        raise correlate.CorrelationError("no pin to compare")
+    largest = max(move for move, _ in moves)
+    return largest, [f"{pin} moved {move:.4f} ps, resolution {resolution_ps} ps" for move, pin in moves
+                     if move > resolution_ps]
+
+
+def load_design(corner_name: str, liberty: Path, spef: Path, extracted: Path) -> decks.Design:
+    this_corner = find_corner(corner_name)
+    root = project.root()
+    return decks.Design(
+        netlist=read_netlist(root / DESIGN), spef=read_spef(spef), cells=read_cells(liberty),
+        sdc=read_sdc(root / SDC), extracted=Path(extracted).resolve(),
+        models=ensure_corner_models(this_corner.process), temp=this_corner.temp, vdd=this_corner.vdd,
+        header=load_header(Path(liberty)))
+
+
+def run_correlation(corner_name: str, pool, extracted: Path, header_line: str, progress=print,
+                    liberty: Path | None = None, spef: Path | None = None) -> Correlation:
+    build = project.build_dir()
+    liberty = Path(liberty or build / "work" / corner_name / f"retrace_{corner_name}_work.lib")
+    spef = Path(spef or build / "spef" / "datapath_mapped" / f"datapath_{corner_name}.spef")
+    count = project.bounds()["paths"]["worst_paths"]
+    log, paths, rows = time_design(CALCULATOR, liberty, spef, count, header_line)
+    progress(f"OpenSTA reported {len(paths)} paths")
+
+    design = load_design(corner_name, liberty, spef, extracted)
+    stages = [stage for path in paths for stage in states.cell_stages(path, design.netlist.instances)]
+    choices = states.choose_states(stages, corner_name, Path(extracted), pool)
+    chosen = {key: choice.chosen for key, choice in choices.items()}
+    progress(f"side states chosen for {len(choices)} cell stages")
+
+    step = step_ns()
+    built = [decks.DeckBuilder(design, path, number, chosen, step).build() for number, path in enumerate(paths, 1)]
+    resolution_ns = project.bounds()["paths"]["crossing_resolution_ps"] * 1e-3
+    reference = decks.DeckBuilder(design, paths[0], 1, chosen, resolution_ns, name="path1.at_resolution").build()
+    runs = pool.run([Deck(f"paths.{corner_name}.{deck.name}", deck.text, frozenset(), _cost(deck))
+                     for deck in [*built, reference]])
+    reference_run = runs.pop()
+    results = []
+    for number, (path, deck, run) in enumerate(zip(paths, built, runs), 1):
+        pins = correlate.read_pins(deck, _one(run, deck), design.header, design.vdd)
+        on_path = [pin for pin in pins if pin.pin in {p.pin for p in path.pins}]
+        result = correlate.PathResult(number, path.startpoint, path.pins[-1].pin, path.arrival_ns,
+                                      on_path[-1].arrival_ns, on_path, seconds=run.seconds, cached=run.cached,
+                                      sta_start_ns=path.pins[0].arrival_ns if path.pins[0].cell is None else 0.0)
+        path_rows = [row for row in rows if row["path"] == number]
+        result.stages = correlate.stages(number, path, on_path, path_rows, design.spef, design.cells)
+        results.append(result)
+    progress(f"{len(results)} path decks simulated")
+
+    correlation = Correlation(corner_name, CALCULATOR, liberty, spef, log, paths, rows, choices, built, results,
+                              step_ns=step)
+    reference_pins = correlate.read_pins(reference, _one(reference_run, reference), design.header, design.vdd)
+    full_pins = correlate.read_pins(built[0], runs[0].points[0], design.header, design.vdd)
+    correlation.resolution = resolution_misses(full_pins, reference_pins, resolution_ns * 1e3)
+    correlation.reference_seconds = reference_run.seconds
+    correlation.standalone = run_standalone(design, correlation, pool, corner_name)
+    return correlation
+
+
+def _one(run, deck) -> dict:
+    if len(run.points) != 1:
+        raise correlate.CorrelationError(f"{deck.name}: {len(run.points)} result lines, not one")
+    return run.points[0]
+
+
+def _cost(deck) -> float:
+    return deck.stop_ns / deck.step_ns * (20e-6 + 9.5e-6 * deck.transistors)
+
+
+# STANDALONE STAGE
+def standalone_stage(correlation):
+    """The slowest cell stage of the worst path by ngspice's delay, with the wire stage after it."""
+    worst = correlate.worst_path(correlation.results)
+    rows = worst.stages
+    candidates = [(k, row) for k, row in enumerate(rows[:-1])
+                  if not row.kind.startswith("wire") and row.kind != "clock network"
+                  and rows[k + 1].kind.startswith("wire")]
+    if not candidates:
+        raise correlate.CorrelationError(f"path {worst.number} has no cell stage followed by a wire")
+    k, row = max(candidates, key=lambda pair: pair[1].spice_delay_ns)
+    return worst, row, rows[k + 1]
+
+
+def run_standalone(design, correlation, pool, corner_name) -> Standalone:
+    worst, cell_row, wire_row = standalone_stage(correlation)
+    deck = correlation.decks[worst.number - 1]
+    path = correlation.paths[worst.number - 1]
+    by_pin = {pin.pin: pin for pin in worst.pins}
+    builder = decks.DeckBuilder(design, path, worst.number, {key: choice.chosen for key, choice in
+                                                              correlation.choices.items()}, correlation.step_ns)
+    alone = builder.build_stage(cell_row.start, cell_row.end, wire_row.end, by_pin[cell_row.start].slew_ns,
+                                deck.ties)
+    [run] = pool.run([Deck(f"paths.{corner_name}.{alone.name}", alone.text, frozenset(), _cost(alone))])
+    pins = {pin.pin: pin for pin in correlate.read_pins(alone, _one(run, alone), design.header, design.vdd)}
+    return Standalone(worst.number, cell_row.start, cell_row.end, wire_row.end, by_pin[cell_row.start].slew_ns,
+                      cell_row.spice_delay_ns, pins[cell_row.end].arrival_ns - pins[cell_row.start].arrival_ns,
+                      wire_row.spice_delay_ns, pins[wire_row.end].arrival_ns - pins[cell_row.end].arrival_ns,
+                      alone, run.seconds)
+
+
+def standalone_misses(alone: Standalone, bounds) -> list[str]:
+    """The stage alone against the path deck, within [rc_runs] error_pct or error_ps, whichever is larger."""
+    misses = []
+    for what, path_ns, alone_ns in (("cell delay", alone.path_delay_ns, alone.alone_delay_ns),
+                                    ("wire delay", alone.path_wire_ns, alone.alone_wire_ns)):
+        limit = max(bounds["rc_runs"]["error_pct"] / 100 * abs(path_ns) * 1e3, bounds["rc_runs"]["error_ps"])
+        error = 1e3 * (alone_ns - path_ns)
+        if abs(error) > limit:
+            misses.append(f"{what} {alone.start} to {alone.end if what == 'cell delay' else alone.sink}: alone "
+                          f"{alone_ns:.6f} ns against {path_ns:.6f} ns in the path deck, off by {error:+.3f} ps, "
+                          f"allowed {limit:.3f} ps")
+    return misses
+
+
+def open_misses(correlation, bounds) -> dict[str, str]:
+    """Every miss that may stand on the pending list, by its key."""
+    corner = correlation.corner
+    resolution = correlate.difference_resolution_ps(bounds["paths"]["crossing_resolution_ps"])
+    misses = {}
+    for result in correlate.delay_misses(correlation.results, bounds["paths"]["arrival_error_pct"], resolution):
+        misses[f"retrace_rc:path_delay:{corner}/path{result.number}"] = (
+            f"delay from the start off by {result.delay_error_pct:+.2f}% ({result.sta_delay_ns:.6f} ns against "
+            f"{result.spice_delay_ns:.6f} ns)")
+    for result in correlation.results:
+        for row, reason in correlate.stage_misses(result.stages, bounds, resolution):
+            misses[f"retrace_rc:path_stages:{corner}/path{row.path}/{row.end}"] = f"{row.kind}: {reason}"
+    _, moved = correlation.resolution
+    if moved:
+        misses[f"retrace_rc:path_resolution:{corner}/path1"] = "; ".join(moved)
+    alone = correlation.standalone
+    alone_misses = standalone_misses(alone, bounds)
+    if alone_misses:
+        misses[f"retrace_rc:path_stage_alone:{corner}/path{alone.path}"] = "; ".join(alone_misses)
+    return misses

@@ -1,0 +1,195 @@
+import statistics
+from pathlib import Path
+
+from retrace_rc.cells import kit
+from retrace_rc.paths import correlate, flow
+
+NGSPICE_DIGITS = 6                 # significant digits of a printed measure
+
+
+def _ps(value) -> str:
+    return "" if value is None else f"{value:+.2f}"
+
+
+def _ns(value) -> str:
+    return "" if value is None else f"{value:.6f}"
+
+
+def kinds(results) -> dict[str, list]:
+    grouped = {}
+    for result in results:
+        for row in result.stages:
+            grouped.setdefault(row.kind, []).append(row)
+    return dict(sorted(grouped.items()))
+
+
+def spread_rows(results) -> list[str]:
+    lines = ["| kind | stages | delay error min / median / max (ps) | slew error min / median / max (ps) |",
+             "|---|---|---|---|"]
+    for kind, rows in kinds(results).items():
+        delays = [row.delay_error_ps for row in rows]
+        slews = [row.slew_error_ps for row in rows if row.slew_error_ps is not None]
+        slew_text = (f"{min(slews):+.2f} / {statistics.median(slews):+.2f} / {max(slews):+.2f}" if slews else "")
+        lines.append(f"| {kind} | {len(rows)} | {min(delays):+.2f} / {statistics.median(delays):+.2f} / "
+                     f"{max(delays):+.2f} | {slew_text} |")
+    return lines
+
+
+def draw_histograms(results, folder: Path, stem: str) -> list[Path]:
+    """One PNG for delay errors and one for slew errors, a panel for each stage kind."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    grouped = kinds(results)
+    written = []
+    for what, value in (("delay", lambda row: row.delay_error_ps), ("slew", lambda row: row.slew_error_ps)):
+        panels = [(kind, [value(row) for row in rows if value(row) is not None]) for kind, rows in grouped.items()]
+        panels = [(kind, values) for kind, values in panels if values]
+        columns = 3
+        lines = (len(panels) + columns - 1) // columns
+        figure, axes = plt.subplots(lines, columns, figsize=(11, 2.6 * lines), squeeze=False)
+        for axis, (kind, values) in zip(axes.flat, panels):
+            axis.hist(values, bins=12, color="#4c72b0")
+            axis.set_title(f"{kind} ({len(values)})", fontsize=9)
+            axis.set_xlabel(f"OpenSTA less ngspice {what} (ps)", fontsize=8)
+            axis.tick_params(labelsize=7)
+        for axis in list(axes.flat)[len(panels):]:
+            axis.set_visible(False)
+        figure.tight_layout()
+        path = folder / f"{stem}_{what}.png"
+        figure.savefig(path, dpi=90, metadata={"Software": None})
+        plt.close(figure)
+        written.append(path)
+    return written
+
+
+def write_report(correlation, bounds, command: str, commit: str, report: Path) -> list[str]:
+    """The Markdown report and its two histograms beside it. Returns the lines of every miss."""
+    results = correlation.results
+    bound = bounds["paths"]["arrival_error_pct"]
+    resolution = bounds["paths"]["crossing_resolution_ps"]
+    worst = correlate.worst_path(results)
+    misses = correlate.path_misses(results, bound)
+    largest_move, moved = correlation.resolution
+    difference = correlate.difference_resolution_ps(resolution)
+    stage_misses = [(row, reason) for result in results
+                    for row, reason in correlate.stage_misses(result.stages, bounds, difference)]
+    delay_misses = correlate.delay_misses(results, bound, difference)
+    alone = correlation.standalone
+    alone_misses = flow.standalone_misses(alone, bounds)
+    stem = report.stem
+    figures = draw_histograms(results, report.parent, stem)
+
+    lines = [
+        f"# Paths at {correlation.corner}",
+        "",
+        f"Made by `{command}` at commit {commit}. OpenSTA ({correlation.calculator}) timed the datapath with the "
+        f"working library and the SPEF of its routes, and ngspice simulated each of its {len(results)} worst paths "
+        "in one deck built from the same SPEF as read back, with the C-extracted cells.",
+        "",
+        "## Gate",
+        "",
+        f"`path_arrival`: {'FAIL' if misses else 'PASS'}. The largest error of a whole-path arrival is "
+        f"{worst.error_pct:+.2f}% on path {worst.number}, against {bound:g}% of ngspice's arrival.",
+        "",
+        "## Resolution",
+        "",
+        f"| side | resolution |",
+        "|---|---|",
+        f"| OpenSTA | {correlate.OPENSTA_RESOLUTION_PS} ps (six digits in ns) |",
+        f"| ngspice | step ceiling {correlation.step_ns * 1e3:g} ps; path 1 run again with a ceiling of "
+        f"{resolution:g} ps moved no arrival by more than {largest_move:.3f} ps "
+        f"({correlation.reference_seconds:.0f} s of ngspice); measures printed to {NGSPICE_DIGITS} digits "
+        "(0.01 ps at these arrivals) |",
+        "",
+        f"A delay is the difference of two crossings, so a stage or path delay within {difference:g} ps of "
+        "ngspice's is no miss.",
+        "",
+        "## Paths",
+        "",
+        "Arrivals are in ns from the clock edge at `clk`, and an error is OpenSTA's less ngspice's over "
+        "ngspice's. The gate judges the arrival, which holds the input delay that both sides copy at an input "
+        "port, so the delay from the path's start is given too. A deck's load is its instances, transistors, "
+        "resistors and capacitors.",
+        "",
+        "| path | startpoint | endpoint pin | OpenSTA | ngspice | error (%) | delay from start error (%) | slack | "
+        "deck load | ngspice (s) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for result, path, deck in zip(results, correlation.paths, correlation.decks):
+        seconds = "cached" if result.cached else f"{result.seconds:.1f}"
+        lines.append(f"| {result.number} | {result.startpoint} | {result.endpoint} | {result.sta_arrival_ns:.6f} | "
+                     f"{result.spice_arrival_ns:.6f} | {result.error_pct:+.2f} | {result.delay_error_pct:+.2f} | "
+                     f"{path.slack_ns:.6f} | {deck.instances} / {deck.transistors} / {deck.resistors} / "
+                     f"{deck.capacitors} | {seconds} |")
+
+    first = results[0]
+    lines += [
+        "",
+        f"## Stages of path {first.number}",
+        "",
+        "Delays and slews are in ns and errors in ps, OpenSTA's less ngspice's. A cell stage's slew error is "
+        "taken against report_dcalc's slew of the arc, because report_checks prints the worst slew over every arc "
+        "into the pin.",
+        "",
+        "| stage | kind | OpenSTA delay | report_dcalc delay | ngspice delay | error (ps) | OpenSTA slew | "
+        "report_dcalc slew | ngspice slew | error (ps) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in first.stages:
+        lines.append(f"| {row.start} to {row.end} | {row.kind} | {_ns(row.sta_delay_ns)} | {_ns(row.dcalc_delay_ns)} | "
+                     f"{_ns(row.spice_delay_ns)} | {_ps(row.delay_error_ps)} | {_ns(row.sta_slew_ns)} | "
+                     f"{_ns(row.dcalc_slew_ns)} | {_ns(row.spice_slew_ns)} | {_ps(row.slew_error_ps)} |")
+
+    lines += [
+        "",
+        "## Stage errors by kind",
+        "",
+        *spread_rows(results),
+        "",
+        f"![delay errors]({figures[0].name})",
+        "",
+        f"![slew errors]({figures[1].name})",
+        "",
+        "## Side states",
+        "",
+        "Where an arc allows several states, each was simulated with the characterisation's bench at OpenSTA's input "
+        "slew and output capacitance, and the slowest was tied.",
+        "",
+        "| instance | arc | tied state | delays of the allowed states (ns) |",
+        "|---|---|---|---|",
+    ]
+    for (instance, from_pin, to_pin, from_edge, to_edge), choice in correlation.choices.items():
+        state = " ".join(f"{pin}={level}" for pin, level in choice.chosen)
+        delays = ", ".join(f"{delay:.4f}" for delay in choice.delays_ns) if choice.delays_ns else "one state"
+        lines.append(f"| {instance} | {kit.short_name(choice.stage.cell)} {from_pin} {from_edge} to {to_pin} "
+                     f"{to_edge} | {state} | {delays} |")
+
+    lines += [
+        "",
+        "## Stage alone",
+        "",
+        f"Path {alone.path}: {alone.start} to {alone.end} and on to {alone.sink}, driven by a ramp of the "
+        f"{alone.slew_ns:.6f} ns slew measured in the path deck.",
+        "",
+        "| figure | path deck (ns) | alone (ns) | error (ps) |",
+        "|---|---|---|---|",
+        f"| cell delay | {alone.path_delay_ns:.6f} | {alone.alone_delay_ns:.6f} | {alone.errors_ps()[0]:+.3f} |",
+        f"| wire delay | {alone.path_wire_ns:.6f} | {alone.alone_wire_ns:.6f} | {alone.errors_ps()[1]:+.3f} |",
+        "",
+        "## Misses",
+        "",
+    ]
+    listed = []
+    listed += [f"path {result.number} ({result.startpoint} to {result.endpoint}): arrival off by "
+               f"{result.error_pct:+.2f}%, bound {bound:g}%" for result in misses]
+    listed += [f"path {result.number} ({result.startpoint} to {result.endpoint}): delay from the start off by "
+               f"{result.delay_error_pct:+.2f}%" for result in delay_misses]
+    listed += [f"resolution: {line}" for line in moved]
+    listed += [f"stage alone: {line}" for line in alone_misses]
+    listed += [f"path {row.path} {row.kind} {row.start} to {row.end}: {reason}" for row, reason in stage_misses]
+    lines += [f"- {line}" for line in listed] or ["None."]
+    report.write_text("\n".join(lines) + "\n")
+    return listed

@@ -1,0 +1,232 @@
+import math
+
+import pytest
+
+from retrace_rc import pending
+from retrace_rc.cells import kit
+from retrace_rc.cells.characterize import corner
+from retrace_rc.cells.header import load_header
+from retrace_rc.design.spef import SpefNet
+from retrace_rc.paths import correlate, flow
+from retrace_rc.paths.cells import ArcView, CellView
+from retrace_rc.paths.correlate import CorrelationError, PathResult, PinResult, StageRow
+from retrace_rc.paths.decks import PathDeck, Probe
+from retrace_rc.paths.reports import PathPin
+from retrace_rc.project import bounds as project_bounds
+
+VDD = 1.8
+
+
+@pytest.fixture(scope="module")
+def header():
+    return load_header(kit.shipped_lib(corner("tt").shipped_lib))
+
+
+@pytest.fixture(scope="module")
+def bounds():
+    return project_bounds()
+
+
+def _deck(*probes):
+    return PathDeck("pathX", "", list(probes), 0.2, 3.0, 0.001)
+
+
+RISING = Probe(0, "u1/A", "n1", "rise", "input")
+FALLING = Probe(1, "u1/Y", "n2", "fall", "output")
+
+
+def _values(**changes):
+    values = {"a0": 0.7e-9, "s0": 0.06e-9, "b0": 0.0, "e0": 1.8,
+              "a1": 0.95e-9, "s1": 0.12e-9, "b1": 1.8, "e1": 0.0}
+    values.update(changes)
+    return values
+
+
+# DECK RESULTS
+def test_arrivals_count_from_the_clock_edge_and_slews_are_in_library_terms(header):
+    first, second = correlate.read_pins(_deck(RISING, FALLING), _values(), header, VDD)
+    # by hand: 0.7 ns less the 0.2 ns start, and a 20% to 80% time over a derate of 1
+    assert first.arrival_ns == pytest.approx(0.5, abs=1e-12)
+    assert second.arrival_ns == pytest.approx(0.75, abs=1e-12)
+    assert first.slew_ns == pytest.approx(0.06, abs=1e-12)
+    assert second.slew_ns == pytest.approx(0.12, abs=1e-12)
+
+
+@pytest.mark.parametrize("name", ["a1", "s0", "b1", "e0"])
+def test_a_missing_deck_value_fails(header, name):
+    values = _values()
+    del values[name]
+    with pytest.raises(CorrelationError, match=f"no value for {name}"):
+        correlate.read_pins(_deck(RISING, FALLING), values, header, VDD)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, "1.2e-9"])
+def test_a_garbled_deck_value_fails(header, value):
+    with pytest.raises(CorrelationError, match="not a finite number"):
+        correlate.read_pins(_deck(RISING, FALLING), _values(a1=value), header, VDD)
+
+
+@pytest.mark.parametrize("changes", [{"b0": 0.37}, {"e0": 1.43}, {"b1": 1.43}, {"e1": 0.37}])
+def test_a_pin_that_does_not_make_its_whole_edge_fails(header, changes):
+    # just past the 20% and 80% slew thresholds, 0.36 V and 1.44 V
+    with pytest.raises(CorrelationError, match="not a full"):
+        correlate.read_pins(_deck(RISING, FALLING), _values(**changes), header, VDD)
+
+
+def test_a_pin_just_inside_its_slew_thresholds_passes(header):
+    correlate.read_pins(_deck(RISING, FALLING), _values(b0=0.35, e0=1.45, b1=1.45, e1=0.35), header, VDD)
+
+
+def test_a_clock_pin_need_not_end_high(header):
+    clock = Probe(0, "f1/CLK", "n1", "rise", "clock", first=True)
+    correlate.read_pins(_deck(clock), _values(e0=0.0), header, VDD)
+
+
+# PATH GATE
+def _result(number, sta, spice, start=0.0, first_arrival=0.0):
+    pins = [PinResult("start", first_arrival, 0.1), PinResult("end", spice, 0.1)]
+    return PathResult(number, "start", "end", sta, spice, pins, sta_start_ns=start)
+
+
+def test_the_path_error_is_openstas_less_ngspices_over_ngspices():
+    assert _result(1, 1.1, 1.0).error_pct == pytest.approx(10.0, abs=1e-9)
+    assert _result(1, 0.9, 1.0).error_pct == pytest.approx(-10.0, abs=1e-9)
+
+
+def test_a_path_just_inside_the_bound_passes_and_one_just_past_fails(bounds):
+    bound = bounds["paths"]["arrival_error_pct"]
+    inside = _result(1, 1.0 + bound / 100 - 1e-6, 1.0)
+    past = _result(2, 1.0 + bound / 100 + 1e-6, 1.0)
+    below = _result(3, 1.0 - bound / 100 - 1e-6, 1.0)
+    assert correlate.path_misses([inside, past, below], bound) == [past, below]
+
+
+def test_the_worst_path_is_named_in_either_order():
+    small, large = _result(1, 1.02, 1.0), _result(2, 0.95, 1.0)
+    assert correlate.worst_path([small, large]) is large
+    assert correlate.worst_path([large, small]) is large
+    equal = _result(3, 1.05, 1.0)
+    assert correlate.worst_path([large, equal]) is large
+
+
+def test_no_path_is_no_verdict():
+    with pytest.raises(CorrelationError, match="no path"):
+        correlate.worst_path([])
+
+
+def test_the_delay_from_an_input_port_leaves_out_the_copied_input_delay(bounds):
+    # 0.5 ns of input delay on both sides: 2.562 ns against 2.30 ns is 11.4% of the delay, 9.4% of the arrival
+    result = _result(1, 3.062, 2.80, start=0.5, first_arrival=0.5)
+    assert result.error_pct == pytest.approx(9.357, abs=1e-3)
+    assert result.delay_error_pct == pytest.approx(11.391, abs=1e-3)
+    assert correlate.path_misses([result], bounds["paths"]["arrival_error_pct"]) == []
+    assert correlate.delay_misses([result], bounds["paths"]["arrival_error_pct"], 0.201) == [result]
+
+
+def test_a_delay_difference_within_the_resolution_is_no_miss():
+    # a port wired to a pin: 0.441 ps against 0.586 ps, 25% off but a difference of 0.145 ps
+    result = _result(10, 0.500441, 0.500586, start=0.5, first_arrival=0.5)
+    assert correlate.delay_misses([result], 10.0, correlate.difference_resolution_ps(0.1)) == []
+    assert correlate.delay_misses([result], 10.0, 0.1) == [result]
+
+
+# STAGES
+def _row(kind, sta, spice, sta_slew=None, spice_slew=None, dcalc_slew=None):
+    return StageRow(1, kind, "u1/A", "u1/Y", sta, spice, sta_slew, spice_slew, dcalc_slew_ns=dcalc_slew)
+
+
+def test_a_cell_stage_is_held_to_the_arc_bound(bounds):
+    resolution = correlate.difference_resolution_ps(0.1)
+    inside = _row("fa_1 A->COUT", 0.4 * 1.0499, 0.4)
+    past = _row("fa_1 A->COUT", 0.4 * 1.0501, 0.4)
+    small = _row("fa_1 A->COUT", 0.0219, 0.020)        # 9.5% but under 2 ps
+    found = correlate.stage_misses([inside, past, small], bounds, resolution)
+    assert [row for row, _ in found] == [past]
+
+
+def test_a_wire_stage_within_the_resolution_is_no_miss(bounds):
+    resolution = correlate.difference_resolution_ps(0.1)
+    short = _row("wire far end", 0.000105, 0.0002)
+    long = _row("wire far end", 0.006562, 0.0080)
+    found = correlate.stage_misses([short, long], bounds, resolution)
+    assert [row for row, _ in found] == [long]
+
+
+def test_a_cell_slew_is_judged_against_the_arcs_own_slew():
+    # report_checks' 0.085541 ns at fa_1 SUM is the slew from another input; the arc's own is 0.065428 ns
+    row = _row("fa_1 CIN->SUM", 0.4355, 0.4373, sta_slew=0.085541, spice_slew=0.06466, dcalc_slew=0.065428)
+    assert row.slew_error_ps == pytest.approx(0.768, abs=1e-6)
+    assert correlate.stage_misses([row], project_bounds(), 0.201) == []
+    wire = _row("wire far end", 0.0001, 0.0001, sta_slew=0.085541, spice_slew=0.0647)
+    assert wire.slew_error_ps == pytest.approx(20.841, abs=1e-6)
+
+
+def test_a_stage_outside_its_table_is_a_miss_on_either_axis():
+    cell = CellView("c", {}, (ArcView("Y", "A", "negative_unate", "combinational", None, (0.01, 1.5),
+                                      (0.0005, 0.04)),))
+    start = PathPin("u1/A", "c", "rise", 0.0, 0.5, 1.6, None, None)
+    end = PathPin("u1/Y", "c", "fall", 0.3, 0.8, 0.5, 0.041, "n1")
+    assert correlate.outside_table(cell, "A", "Y", start, end) == \
+        "input slew 1.6 ns outside 0.01 to 1.5 ns; load 0.041 pF outside 0.0005 to 0.04 pF"
+    inside = PathPin("u1/A", "c", "rise", 0.0, 0.5, 1.5, None, None)
+    assert correlate.outside_table(cell, "A", "Y", inside, PathPin("u1/Y", "c", "fall", 0.3, 0.8, 0.5, 0.04,
+                                                                      "n1")) == ""
+    with pytest.raises(CorrelationError, match="no arc"):
+        correlate.outside_table(cell, "B", "Y", start, end)
+
+
+def test_near_and_far_end_follow_half_of_the_largest_elmore_delay():
+    # driver d, 1 kOhm to a (10 fF), then 1 kOhm on to b (10 fF) and 3 kOhm on to c (10 fF)
+    # by hand: a 30 ps, b 40 ps, c 60 ps; a sits on half of the largest, which is not under it
+    net = SpefNet("n", 1, 30e-15, connections={"d": "O", "a": "I", "b": "I", "c": "I"},
+                  capacitance={"d": 0.0, "a": 10e-15, "b": 10e-15, "c": 10e-15},
+                  edges=[("d", "a", 1000.0), ("a", "b", 1000.0), ("a", "c", 3000.0)])
+    assert correlate.wire_position(net, "d", "c") == "wire far end"
+    assert correlate.wire_position(net, "d", "a") == "wire far end"
+    net.edges[2] = ("a", "c", 3100.0)          # c 61 ps, so a's 30 ps is under half
+    assert correlate.wire_position(net, "d", "a") == "wire near end"
+    with pytest.raises(CorrelationError, match="not a sink"):
+        correlate.wire_position(net, "d", "x")
+
+
+# RESOLUTION AND THE STAGE ALONE
+def _pins(*arrivals):
+    return [PinResult(f"p{k}", arrival, 0.1) for k, arrival in enumerate(arrivals)]
+
+
+def test_a_move_just_past_the_resolution_is_listed_in_either_order():
+    largest, moved = flow.resolution_misses(_pins(1.0, 2.0), _pins(1.00005, 2.00011), 0.1)
+    assert largest == pytest.approx(0.11, abs=1e-6)
+    assert moved == ["p1 moved 0.1100 ps, resolution 0.1 ps"]
+    largest, moved = flow.resolution_misses(_pins(1.0, 2.0), _pins(1.00011, 2.00005), 0.1)
+    assert moved == ["p0 moved 0.1100 ps, resolution 0.1 ps"]
+    assert flow.resolution_misses(_pins(1.0), _pins(1.00009), 0.1)[1] == []
+
+
+def test_runs_of_different_pins_cannot_be_compared():
+    with pytest.raises(CorrelationError, match="different pins"):
+        flow.resolution_misses(_pins(1.0, 2.0), _pins(1.0), 0.1)
+
+
+def _alone(path_delay, alone_delay, path_wire=0.001, alone_wire=0.001):
+    return flow.Standalone(1, "u1/A", "u1/Y", "u2/A", 0.1, path_delay, alone_delay, path_wire, alone_wire)
+
+
+def test_the_stage_alone_is_held_to_the_rc_run_bound(bounds):
+    # 0.5% of 1 ns is 5 ps; 0.1 ps below 20 ps
+    assert flow.standalone_misses(_alone(1.0, 1.00499), bounds) == []
+    assert len(flow.standalone_misses(_alone(1.0, 1.00501), bounds)) == 1
+    assert flow.standalone_misses(_alone(0.01, 0.0100999), bounds) == []
+    assert "wire delay" in flow.standalone_misses(_alone(1.0, 1.0, 0.001, 0.0011001), bounds)[0]
+
+
+# PENDING ROWS
+def test_a_path_miss_needs_its_row_and_a_row_needs_its_miss():
+    key = "retrace_rc:path_stages:tt/path1/u1/Y"
+    opened, problems = pending.paths_row_problems([(key, "reason")], {key: "ebufn_4 A->Z: off"}, "tt")
+    assert opened == [f"{key}: ebufn_4 A->Z: off"] and problems == []
+    opened, problems = pending.paths_row_problems([], {key: "off"}, "tt")
+    assert problems == [f"add the row {key} (off)"]
+    opened, problems = pending.paths_row_problems([(key, "reason")], {}, "tt")
+    assert problems == [f"remove the row {key} (nothing misses)"]
+    assert pending.paths_row_problems([(key, "reason")], {}, "ss") == ([], [])
