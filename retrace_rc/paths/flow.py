@@ -55,13 +55,13 @@ class Correlation:
     notes: list = field(default_factory=list)
 
 
-STEP_RESOLUTIONS = 10              # step ceiling of a path deck, in crossing resolutions
+STEP_RESOLUTIONS = 2.5             # step ceiling of a path deck, in crossing resolutions
 
 
 def step_ns() -> float:
-    """The step ceiling of a path deck. A deck whose ceiling is the crossing resolution itself runs about ten times
-    as long, so only the first path is run that way, as the reference that every arrival of its deck must meet
-    within the resolution."""
+    """The step ceiling of a path deck. A deck whose ceiling is the crossing resolution itself runs about three
+    times as long, so only the first path is run that way, as the reference that every arrival of its deck must
+    meet within the resolution."""
     return STEP_RESOLUTIONS * project.bounds()["paths"]["crossing_resolution_ps"] * 1e-3
 
 
