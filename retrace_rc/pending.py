@@ -78,9 +78,9 @@ if __name__ == "__main__":
 OWN_CHECKS = ("pin_capacitance", "max_capacitance")
 
 
-def check_row_problems(rows, misses: dict, checked_cells) -> tuple[list[str], list[str]]:
-    """Own-check misses against the list. misses maps a key retrace_rc:CHECK:CELL/PIN[/EDGE] to its figures; each
-    needs its row, and a row of a cell checked in this run needs its miss. Gives the open misses and the problems."""
+def _row_problems(rows, misses: dict, checks, scope, gone: str) -> tuple[list[str], list[str]]:
+    """Misses against the list. misses maps a key retrace_rc:CHECK:ITEM to its figures; each needs its row, and a
+    row of one of the checks whose item starts with a name in scope needs its miss."""
     keys = {key for key, _ in rows}
     opened, problems = [], []
     for key, detail in sorted(misses.items()):
@@ -90,27 +90,21 @@ def check_row_problems(rows, misses: dict, checked_cells) -> tuple[list[str], li
             problems.append(f"add the row {key} ({detail})")
     for key in sorted(keys):
         parts = key.split(":")
-        if len(parts) == 3 and parts[0] == "retrace_rc" and parts[1] in OWN_CHECKS \
-                and parts[2].split("/")[0] in checked_cells and key not in misses:
-            problems.append(f"remove the row {key} (the check passes)")
+        if len(parts) == 3 and parts[0] == "retrace_rc" and parts[1] in checks \
+                and parts[2].split("/")[0] in scope and key not in misses:
+            problems.append(f"remove the row {key} ({gone})")
     return opened, problems
+
+
+def check_row_problems(rows, misses: dict, checked_cells) -> tuple[list[str], list[str]]:
+    """Own-check misses, keyed retrace_rc:CHECK:CELL/PIN[/EDGE], of the cells checked in this run. Gives the open
+    misses and the problems."""
+    return _row_problems(rows, misses, OWN_CHECKS, set(checked_cells), "the check passes")
 
 
 PATH_CHECKS = ("path_delay", "path_stages", "path_resolution", "path_stage_alone")
 
 
 def paths_row_problems(rows, misses: dict, corner: str) -> tuple[list[str], list[str]]:
-    """Path correlation misses against the list, keyed retrace_rc:CHECK:CORNER/..., as for the own checks."""
-    keys = {key for key, _ in rows}
-    opened, problems = [], []
-    for key, detail in sorted(misses.items()):
-        if key in keys:
-            opened.append(f"{key}: {detail}")
-        else:
-            problems.append(f"add the row {key} ({detail})")
-    for key in sorted(keys):
-        parts = key.split(":")
-        if len(parts) == 3 and parts[0] == "retrace_rc" and parts[1] in PATH_CHECKS \
-                and parts[2].split("/")[0] == corner and key not in misses:
-            problems.append(f"remove the row {key} (nothing misses)")
-    return opened, problems
+    """Path correlation misses of one corner, keyed retrace_rc:CHECK:CORNER/..."""
+    return _row_problems(rows, misses, PATH_CHECKS, {corner}, "nothing misses")

@@ -85,15 +85,20 @@ def _table(group, where: str) -> Table:
     return Table(tuple(index_1), tuple(index_2), tuple(tuple(float(value) for value in row) for row in values))
 
 
-def read_library(path) -> dict[str, dict[str, LibraryPin]]:
-    """Cell to pin to the figures routing needs."""
+def parse_file(path):
     path = Path(path)
     try:
-        library = parse_liberty(path.read_text())
+        return parse_liberty(path.read_text())
     except OSError as error:
         raise LibraryError(f"cannot read Liberty {path}: {error}") from None
     except Exception as error:
         raise LibraryError(f"{path} does not parse as Liberty ({error})") from None
+
+
+def read_library(path) -> dict[str, dict[str, LibraryPin]]:
+    """Cell to pin to the figures routing needs."""
+    path = Path(path)
+    library = parse_file(path)
 
     cells = {}
     for cell in library.get_groups("cell"):

@@ -2,8 +2,9 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
 from liberty.types import EscapedString
+
+from retrace_rc.design.library import LibraryError, parse_file
 
 DELAY_TABLES = ("cell_rise", "cell_fall")
 
@@ -69,11 +70,9 @@ def read_cells(path) -> dict[str, CellView]:
     """Cell to the pins and arcs that path decks need: input capacitances and the ranges of the delay tables."""
     path = Path(path)
     try:
-        library = parse_liberty(path.read_text())
-    except OSError as error:
-        raise CellsError(f"cannot read Liberty {path}: {error}") from None
-    except Exception as error:
-        raise CellsError(f"{path} does not parse as Liberty ({error})") from None
+        library = parse_file(path)
+    except LibraryError as error:
+        raise CellsError(str(error)) from None
 
     cells = {}
     for cell in library.get_groups("cell"):
