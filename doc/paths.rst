@@ -115,7 +115,7 @@ The step ceiling of a path deck is 2.5 times ``[paths] crossing_resolution_ps``,
 again with the resolution itself as its ceiling, and every arrival of its deck must agree with that reference
 within the resolution. A move past it stands on the pending list. The arrivals do not settle steadily as the
 ceiling falls. Against the run at 0.1 ps, ceilings of 2, 1, 0.5 and 0.25 ps moved path 1's arrivals by up to 0.12,
-0.18, 0.15 and 0.04 ps (``scripts/path_probes.py steps 1 0.1 0.25 0.5 1 2`` at 9c1dba3), and at 1 ps the drift
+0.18, 0.15 and 0.04 ps (``scripts/path_probes.py steps 1 0.1 0.25 0.5 1 2`` at 0ff68ae), and at 1 ps the drift
 grew by 0.03 to 0.05 ps a stage. The report gives the ngspice time of each deck and of the reference. ngspice
 prints six digits, which is 0.01 ps at the arrivals of the datapath, and OpenSTA prints 0.001 ps.
 
@@ -151,7 +151,7 @@ both orders with the worst named, missing and garbled deck values, and decks thr
 Results at tt
 -------------
 
-The ten worst paths at tt (``retrace-rc sta --corner tt --report reports/paths_tt.md`` at 86eb727) start at the
+The ten worst paths at tt (``retrace-rc sta --corner tt`` at 86eb727, the log of the committed STA case) start at the
 select ports and at the scan registers. The slowest arrives at 3.062101 ns through a222oi_1, the carry chain, fa_1
 SUM and the bus, with 1.835738 ns of slack. Their 70 pins hold 33 wire stages and 27 cell stages, and nothing warns or
 violates.
@@ -174,3 +174,55 @@ violates.
 
 Under arnoldi the path from select[0] to the slice 3 register no longer leads the list. Why is for the findings
 study, which compares each calculator's stages with ngspice.
+
+ngspice against OpenSTA at tt
+-----------------------------
+
+``retrace-rc paths --corner tt --jobs 8 --cache build/paths_fresh_cache`` at 0c725df simulated every deck afresh
+(``reports/paths_tt.md``). All ten paths pass the gate. The largest error is +0.75% on path 9, from the slice 2
+register to q[2], and the three register paths to the q outputs read 0.72% to 0.75% high in OpenSTA. The paths
+from select[0] are within -0.24% and +0.39%, and the scan_enable path within -0.03%.
+
+A deck held 3 to 12 instances, 70 to 252 transistors and 62 to 291 resistors. With eight decks at a time on the
+eight cores, a deck took 10 to 183 s of ngspice at the 0.25 ps ceiling and the reference of path 1 took 386 s. The
+command took 7.0 minutes of wall time and 18.7 minutes of processor time.
+
+.. list-table:: Stage errors at tt, OpenSTA less ngspice, in ps, over the stages of the ten paths
+   :header-rows: 1
+
+   * - kind
+     - stages
+     - delay, least to greatest
+     - slew, least to greatest
+   * - a222oi_1 A2->Y
+     - 5
+     - -2.27 to +4.98
+     - -25.32 to -1.38
+   * - ebufn_4 A->Z
+     - 4
+     - +7.71 to +18.57
+     - -27.64 to -2.77
+   * - fa_1 A->COUT, A->SUM, CIN->COUT, CIN->SUM
+     - 14
+     - -16.19 to +3.41
+     - -2.13 to +0.80
+   * - sdfxtp_1 CLK->Q
+     - 4
+     - +0.91 to +3.28
+     - -11.27 to +15.80
+   * - clock network
+     - 4
+     - -0.04 to +0.42
+     - -0.82 to -0.44
+   * - wire, near and far end
+     - 33
+     - -0.44 to +0.37
+     - -46.80 to +25.97
+
+Seven stages miss their bound and stand on the pending list. OpenSTA's ebufn_4 A to Z is 7.7 to 18.6 ps slower
+than ngspice on all four bus stages, and report_dcalc's CLK to Q slew is about 15 ps above ngspice's on the three
+register paths to an output. The slowest stage of path 9, CLK to Q, driven alone by a ramp of the slew measured at
+CLK gives 4.25 ps less than in the path deck, past the 1.91 ps that ``[rc_runs]`` allows. The wire slews follow
+their drivers' slews, and report_checks carries the worst slew over every arc into a pin onto the wire after it
+(+20.9 ps after fa_1 SUM on path 1).
+
