@@ -713,7 +713,7 @@ the decks as built already did what the fix asks; the wording now says so.
      - Path 1 is simulated again with the issue's own ceiling, the crossing resolution, and every arrival of its
        deck must agree with that run within the resolution. At the first ceiling of 1 ps seven arrivals were 0.11
        to 0.18 ps off, so the ceiling is now 0.25 ps, where 0.04 ps remained (``scripts/path_probes.py steps`` at 0ff68ae). Path 1 was kept as the reference
-       because it is OpenSTA's worst path and its drift grows with its stage count; the clock pins and CLK to Q
+       because it is OpenSTA's worst path and its longest deck; the clock pins and CLK to Q
        are checked only through the path decks' other figures.
      - ``tests/test_paths_correlate.py`` (a move of 0.11 ps is listed in either order, 0.09 ps is not), and the
        pending row ``retrace_rc:path_resolution:tt/path1`` while the check misses

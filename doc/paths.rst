@@ -115,8 +115,7 @@ The step ceiling of a path deck is 2.5 times ``[paths] crossing_resolution_ps``,
 again with the resolution itself as its ceiling, and every arrival of its deck must agree with that reference
 within the resolution. A move past it stands on the pending list. The arrivals do not settle steadily as the
 ceiling falls. Against the run at 0.1 ps, ceilings of 2, 1, 0.5 and 0.25 ps moved path 1's arrivals by up to 0.12,
-0.18, 0.15 and 0.04 ps (``scripts/path_probes.py steps 1 0.1 0.25 0.5 1 2`` at 0ff68ae), and at 1 ps the drift
-grew by 0.03 to 0.05 ps a stage. The report gives the ngspice time of each deck and of the reference. ngspice
+0.18, 0.15 and 0.04 ps (``scripts/path_probes.py steps 1 0.1 0.25 0.5 1 2`` at 0ff68ae). The report gives the ngspice time of each deck and of the reference. ngspice
 prints six digits, which is 0.01 ps at the arrivals of the datapath, and OpenSTA prints 0.001 ps.
 
 Bounds and checks
