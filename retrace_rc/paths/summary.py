@@ -130,16 +130,20 @@ def write_report(correlation, bounds, command: str, commit: str, report: Path) -
         "",
         f"## Stages of path {first.number}",
         "",
-        "Delays and slews are in ns and errors in ps, OpenSTA's less ngspice's. A cell stage's slew error is "
+        "Arrivals at the end of each stage, delays and slews are in ns and errors in ps, OpenSTA's less ngspice's. "
+        "A cell stage's slew error is "
         "taken against report_dcalc's slew of the arc, because report_checks prints the worst slew over every arc "
         "into the pin.",
         "",
-        "| stage | kind | OpenSTA delay | report_dcalc delay | ngspice delay | error (ps) | OpenSTA slew | "
-        "report_dcalc slew | ngspice slew | error (ps) |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| stage | kind | OpenSTA arrival | ngspice arrival | OpenSTA delay | report_dcalc delay | ngspice delay | "
+        "error (ps) | OpenSTA slew | report_dcalc slew | ngspice slew | error (ps) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
+    sta_arrivals = {pin.pin: pin.arrival_ns for pin in correlation.paths[first.number - 1].pins}
+    spice_arrivals = {pin.pin: pin.arrival_ns for pin in first.pins}
     for row in first.stages:
-        lines.append(f"| {row.start} to {row.end} | {row.kind} | {_ns(row.sta_delay_ns)} | {_ns(row.dcalc_delay_ns)} | "
+        lines.append(f"| {row.start} to {row.end} | {row.kind} | {_ns(sta_arrivals[row.end])} | "
+                     f"{_ns(spice_arrivals[row.end])} | {_ns(row.sta_delay_ns)} | {_ns(row.dcalc_delay_ns)} | "
                      f"{_ns(row.spice_delay_ns)} | {_ps(row.delay_error_ps)} | {_ns(row.sta_slew_ns)} | "
                      f"{_ns(row.dcalc_slew_ns)} | {_ns(row.spice_slew_ns)} | {_ps(row.slew_error_ps)} |")
 
