@@ -177,14 +177,14 @@ study, which compares each calculator's stages with ngspice.
 ngspice against OpenSTA at tt
 -----------------------------
 
-``retrace-rc paths --corner tt --jobs 8 --cache build/paths_fresh_cache`` at 0c725df simulated every deck afresh
+``retrace-rc paths --corner tt --jobs 8 --cache build/paths_fresh_cache`` at 09d4ad6 simulated every deck afresh
 (``reports/paths_tt.md``). All ten paths pass the gate. The largest error is +0.75% on path 9, from the slice 2
 register to q[2], and the three register paths to the q outputs read 0.72% to 0.75% high in OpenSTA. The paths
 from select[0] are within -0.24% and +0.39%, and the scan_enable path within -0.03%.
 
 A deck held 3 to 12 instances, 70 to 252 transistors and 62 to 291 resistors. With eight decks at a time on the
-eight cores, a deck took 10 to 183 s of ngspice at the 0.25 ps ceiling and the reference of path 1 took 386 s. The
-command took 7.0 minutes of wall time and 18.7 minutes of processor time.
+eight cores, a deck took 10 to 172 s of ngspice at the 0.25 ps ceiling and the reference of path 1 took 367 s. The
+command took 6.8 minutes of wall time and 18.7 minutes of processor time.
 
 .. list-table:: Stage errors at tt, OpenSTA less ngspice, in ps, over the stages of the ten paths
    :header-rows: 1
