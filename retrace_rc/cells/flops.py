@@ -177,6 +177,16 @@ def next_state_pin(next_state: str) -> str:
     return match.group(1)
 
 
+def clock_levels(next_state: str, stored: int) -> tuple:
+    """The data inputs for CLK to Q: the first pin of next_state at the stored level and the others low."""
+    function = Function(next_state)
+    first = next_state_pin(next_state)
+    levels = tuple((pin, stored if pin == first else 0) for pin in function.inputs)
+    if function(dict(levels)) != stored:
+        raise CharacterisationError(f"{first} alone does not set next_state to {stored}")
+    return levels
+
+
 class FlopRun(CellRun):
     TEMPLATE = "flop.sp"
 
@@ -279,12 +289,10 @@ class FlopRun(CellRun):
         return step
 
     def _clock_levels(self, stored):
-        """The data inputs for CLK to Q: the first pin of next_state at the stored level and the others low."""
-        first = next_state_pin(self.spec.ff["next_state"])
-        levels = tuple((pin, stored if pin == first else 0) for pin in self.data_pins)
-        if self.next_state(dict(levels)) != stored:
-            raise CharacterisationError(f"{self.cell}: {first} alone does not set next_state to {stored}")
-        return levels
+        try:
+            return clock_levels(self.spec.ff["next_state"], stored)
+        except CharacterisationError as error:
+            raise CharacterisationError(f"{self.cell}: {error}") from None
 
     # CLK TO Q POINTS
     def _arc_point(self, tag, a, s, stimulus, load):

@@ -2,9 +2,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.types import EscapedString
-
-from retrace_rc.design.library import LibraryError, parse_file
+from retrace_rc.design.library import LibraryError, _text, parse_file
 
 DELAY_TABLES = ("cell_rise", "cell_fall")
 
@@ -40,10 +38,6 @@ class CellView:
 
     def arcs_between(self, related_pin: str, pin: str) -> list[ArcView]:
         return [arc for arc in self.arcs if (arc.related_pin, arc.pin) == (related_pin, pin)]
-
-
-def _text(value) -> str:
-    return value.value if isinstance(value, EscapedString) else str(value)
 
 
 def _positive(value, where: str) -> float:

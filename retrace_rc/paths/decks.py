@@ -3,7 +3,7 @@ from pathlib import Path
 
 from retrace_rc.cells import catalogue, kit
 from retrace_rc.cells.arcs import Function
-from retrace_rc.cells.characterize import subckt_ports
+from retrace_rc.cells.characterize import _number, subckt_ports
 from retrace_rc.cells.flops import storage_nodes, transistors
 from retrace_rc.design.spef import Spef
 from retrace_rc.paths.cells import CellView
@@ -72,14 +72,6 @@ def instance_of(pin: str) -> tuple[str, str]:
     return instance, name
 
 
-def short(cell: str) -> str:
-    return kit.short_name(cell)
-
-
-def _number(value: float) -> str:
-    return f"{value:.6e}"
-
-
 class DeckBuilder:
     """One deck of one timed path. The nets between path pins, the clock nets and the output nets of every
     simulated instance come from the SPEF; instances on a path net are extracted netlists; every other pin on a
@@ -131,7 +123,7 @@ class DeckBuilder:
         return self.design.cells[cell]
 
     def _spec(self, instance: str) -> catalogue.CellSpec:
-        return catalogue.spec(short(self.netlist.instances[instance].cell))
+        return catalogue.spec(kit.short_name(self.netlist.instances[instance].cell))
 
     def _direction(self, instance: str, pin: str) -> str:
         cell = self._cell(instance)

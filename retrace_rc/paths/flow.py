@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from retrace_rc import project
-from retrace_rc.cells.characterize import corner as find_corner
+from retrace_rc.cells.characterize import corner as find_corner, point_cost
 from retrace_rc.cells.header import load_header
 from retrace_rc.cells.models import ensure_corner_models
 from retrace_rc.design.netlist import read_netlist
@@ -113,12 +113,11 @@ def run_correlation(corner_name: str, pool, extracted: Path, header_line: str, p
     results = []
     for number, (path, deck, run) in enumerate(zip(paths, built, runs), 1):
         pins = correlate.read_pins(deck, _one(run, deck), design.header, design.vdd)
-        on_path = [pin for pin in pins if pin.pin in {p.pin for p in path.pins}]
         result = correlate.PathResult(number, path.startpoint, path.pins[-1].pin, path.arrival_ns,
-                                      on_path[-1].arrival_ns, on_path, seconds=run.seconds, cached=run.cached,
+                                      pins[-1].arrival_ns, pins, seconds=run.seconds, cached=run.cached,
                                       sta_start_ns=path.pins[0].arrival_ns if path.pins[0].cell is None else 0.0)
         path_rows = [row for row in rows if row["path"] == number]
-        result.stages = correlate.stages(number, path, on_path, path_rows, design.spef, design.cells)
+        result.stages = correlate.stages(number, path, pins, path_rows, design.spef, design.cells)
         results.append(result)
     progress(f"{len(results)} path decks simulated")
 
@@ -139,7 +138,7 @@ def _one(run, deck) -> dict:
 
 
 def _cost(deck) -> float:
-    return deck.stop_ns / deck.step_ns * (20e-6 + 9.5e-6 * deck.transistors)
+    return point_cost(deck.stop_ns, deck.step_ns, deck.transistors)
 
 
 # STANDALONE STAGE

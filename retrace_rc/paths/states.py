@@ -2,8 +2,8 @@ from dataclasses import dataclass
 
 from retrace_rc.cells import catalogue, kit
 from retrace_rc.cells.arcs import Function, enumerate_arcs
-from retrace_rc.cells.characterize import LADDER_SETTLE_S, LADDER_SETTLE_S_PER_F, prepare
-from retrace_rc.cells.flops import next_state_pin
+from retrace_rc.cells.characterize import LADDER_SETTLE_S, LADDER_SETTLE_S_PER_F, CharacterisationError, prepare
+from retrace_rc.cells.flops import clock_levels
 from retrace_rc.paths.decks import instance_of
 
 
@@ -57,13 +57,10 @@ def allowed_states(stage: CellStage) -> tuple:
         if stage.from_pin != spec.ff["clocked_on"] or stage.from_edge != "rise":
             raise StateError(f"{stage.instance}: {stage.from_pin} {stage.from_edge} does not launch "
                              f"{stage.to_pin}")
-        stored = 1 if stage.to_edge == "rise" else 0
-        next_state = Function(spec.ff["next_state"])
-        first = next_state_pin(spec.ff["next_state"])
-        levels = tuple((pin, stored if pin == first else 0) for pin in next_state.inputs)
-        if next_state(dict(levels)) != stored:
-            raise StateError(f"{stage.instance}: {first} alone does not set the next state to {stored}")
-        return (levels,)
+        try:
+            return (clock_levels(spec.ff["next_state"], 1 if stage.to_edge == "rise" else 0),)
+        except CharacterisationError as error:
+            raise StateError(f"{stage.instance}: {error}") from None
 
     if stage.to_pin not in spec.functions:
         raise StateError(f"{stage.instance}: {stage.to_pin} is not an output of {spec.name}")
