@@ -1,5 +1,8 @@
 import json
 import os
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -7,7 +10,7 @@ from liberty.parser import parse_liberty
 
 from retrace_rc.cells.header import load_header
 from retrace_rc.cells.liberty import write_fragment
-from retrace_rc.cells.merge import MergeError, merge
+from retrace_rc.cells.merge import MergeError, check_tables, merge
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 LIB_DIR = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
@@ -170,3 +173,131 @@ def test_tables_of_unequal_shapes_get_their_own_templates_and_map(tmp_path, head
 
     counts = mapcheck(out, Path(__file__).parents[1] / "tests" / "cases" / "design" / "mapcheck.v", tmp_path / "map")
     assert set(counts) <= {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nand2_1"}
+
+
+# TABLES THAT DO NOT READ
+def plant(path, old, new, occurrence=0):
+    """Replace one occurrence of a text in a fragment, and return the line it is on."""
+    text = path.read_text(encoding="utf-8")
+    start = -1
+    for _ in range(occurrence + 1):
+        start = text.index(old, start + 1)
+    path.write_text(text[:start] + new + text[start + len(old):], encoding="utf-8")
+    return text.count("\n", 0, start) + 1
+
+
+BAD_TABLES = [
+    ("garbage", '"0.060123457, 0.13024682, 0.36135791"', '"0.060123457, garbage, 0.36135791"', 0,
+     r"cell_rise \(retrace_delay_3x3\): values: 'garbage' is not a number"),
+    ("short row", '"0.060123457, 0.13024682, 0.36135791"', '"0.060123457, 0.13024682"', 0,
+     "a row of values has 2 columns but index_2 has 3"),
+    ("missing row", '"0.020134567, 0.080246813, 0.31357913", \\\n          ', "", 0,
+     "values has 2 rows but index_1 has 3"),
+    ("index_1 not increasing", '"0.01, 0.3, 1.5"', '"0.01, 1.5, 0.3"', 1,
+     r"cell_fall \(retrace_delay_3x3\): index_1 does not increase"),
+    ("index_2 repeated", '"0.0005, 0.01, 0.05"', '"0.0005, 0.01, 0.01"', 0, "index_2 does not increase"),
+    ("index longer than its template", '"0.0005, 0.01, 0.05"', '"0.0005, 0.01, 0.05, 0.1"', 0,
+     "index_2 has 4 values but template retrace_delay_3x3 has 3"),
+    ("infinite", '"0.16012346, 0.24024681, 0.49135792"', '"0.16012346, inf, 0.49135792"', 0,
+     "values: inf is not a finite number"),
+    ("not a number", '"0.14012346, 0.20024681, 0.38135792"', '"0.14012346, 0.20024681, nan"', 0,
+     r"cell_fall \(retrace_delay_3x3\): values: nan is not a finite number"),
+    ("unknown template", "cell_rise (retrace_delay_3x3)", "cell_rise (nokit_3x3)", 0,
+     "template nokit_3x3 is not one that merge declares"),
+]
+
+
+@pytest.mark.parametrize("old, new, occurrence, says", [case[1:] for case in BAD_TABLES],
+                         ids=[case[0] for case in BAD_TABLES])
+def test_table_that_does_not_read_is_named_with_file_and_line(tmp_path, header, fragments, old, new, occurrence,
+                                                                says):
+    line = plant(fragments[0], old, new, occurrence)
+    with pytest.raises(MergeError, match=rf"^{re.escape(str(fragments[0]))}:{line}: pin Y, related_pin A, "
+                                         rf"combinational, .*{says}"):
+        merge("tt", header, fragments, tmp_path / "out.lib", "retrace_tt", False)
+    assert not (tmp_path / "out.lib").exists()
+
+
+def test_table_of_a_miss_left_out_of_the_release_library_is_read_too(tmp_path, header, fragments):
+    line = plant(fragments[2], '"0.060123457, 0.13024682, 0.36135791"', '"0.060123457, garbage, 0.36135791"')
+    with pytest.raises(MergeError, match=rf"^{re.escape(str(fragments[2]))}:{line}: .*'garbage' is not a number"):
+        merge("tt", header, fragments, tmp_path / "out.lib", "retrace_tt", False)
+
+
+def test_scalar_table_with_two_values_is_named(tmp_path, header, fragments):
+    line = plant(fragments[1], '"0"', '"0, 0"')
+    with pytest.raises(MergeError, match=rf"^{re.escape(str(fragments[1]))}:{line}: pin Z, related_pin TE_B, "
+                                         "three_state_disable, rise_transition \\(scalar\\): a row of values has 2 "
+                                         "columns but a scalar has 1"):
+        merge("tt", header, fragments, tmp_path / "out.lib", "retrace_tt", False)
+
+
+def test_every_committed_fragment_reads(tmp_path, header):
+    committed = sorted((Path(__file__).parents[1] / "lib" / "tt").glob("*.lib"))
+    assert committed
+    for path in committed:
+        assert check_tables(path.read_text(encoding="utf-8"), path)
+
+
+# ONE-DIMENSIONAL DISABLE TABLE
+DISABLE_RISE = (0.02, 0.06, 0.16)
+DISABLE_FALL = (0.015, 0.05, 0.14)
+
+
+def line_table(name, values):
+    return (f"      {name} (retrace_delay_3) {{\n        index_1 ( \\\n          \"0.01, 0.3, 1.5\" \\\n        );\n"
+            f"        values ( \\\n          \"{', '.join(str(value) for value in values)}\" \\\n        );\n      }}\n")
+
+
+@pytest.fixture
+def line_disable(tmp_path, header):
+    """ebufn_4 with its disable delays over input_net_transition alone."""
+    path = fragment(tmp_path / "line", header, model("ebufn_4"))
+    text = path.read_text(encoding="utf-8")
+    start = text.index("\n", text.index("timing_type : three_state_disable;")) + 1
+    end = text.index("      rise_transition (scalar)", start)
+    path.write_text(text[:start] + line_table("cell_rise", DISABLE_RISE) + line_table("cell_fall", DISABLE_FALL)
+                    + text[end:], encoding="utf-8")
+    return path
+
+
+def test_one_dimensional_disable_table_gets_its_template(tmp_path, header, line_disable):
+    out = tmp_path / "retrace_tt_work.lib"
+    merge("tt", header, [line_disable], out, "retrace_tt_work", True)
+    library = parse_liberty(out.read_text(encoding="utf-8"))
+    names = sorted(str(group.args[0].value) for group in library.get_groups("lu_table_template"))
+    assert names == ["retrace_delay_3", "retrace_delay_3x3"]
+    template = library.get_group("lu_table_template", "retrace_delay_3")
+    assert template["variable_1"] == "input_net_transition" and "variable_2" not in template
+    assert len(template.get_array("index_1")[0]) == 3 and "index_2" not in template
+
+
+def test_one_dimensional_disable_table_with_an_index_2_is_named(tmp_path, header, line_disable):
+    line = plant(line_disable, '"0.01, 0.3, 1.5" \\\n        );\n        values',
+                 '"0.01, 0.3, 1.5" \\\n        );\n        index_2 ("0.01");\n        values')
+    with pytest.raises(MergeError, match=rf"^{re.escape(str(line_disable))}:{line + 2}: .*index_2 is not an axis of "
+                                         "template retrace_delay_3"):
+        merge("tt", header, [line_disable], tmp_path / "out.lib", "retrace_tt_work", True)
+
+
+def test_opensta_reads_and_interpolates_the_one_dimensional_disable_table(tmp_path, header, line_disable):
+    out = tmp_path / "retrace_tt_work.lib"
+    merge("tt", header, [line_disable], out, "retrace_tt_work", True)
+    netlist = tmp_path / "top.v"
+    netlist.write_text("module top (a, enable_n, z);\n  input a, enable_n;\n  output z;\n"
+                       "  sky130_fd_sc_hd__ebufn_4 driver (.A(a), .TE_B(enable_n), .Z(z));\nendmodule\n")
+    script = tmp_path / "disable.tcl"
+    script.write_text(f"read_liberty {out}\nread_verilog {netlist}\nlink_design top\n"
+                      "set_input_transition 0.1 [all_inputs]\nset_load 0.01 [get_ports z]\n"
+                      "report_dcalc -digits 6 -from driver/TE_B -to driver/Z\n")
+    run = subprocess.run([shutil.which("sta"), "-no_init", "-no_splash", "-exit", str(script)],
+                         capture_output=True, text=True, timeout=60, stdin=subprocess.DEVNULL)
+    log = run.stdout + run.stderr
+    assert run.returncode == 0 and not re.search(r"^\s*(Warning|Error)", log, re.M), log
+
+    # at 0.1 ns, between the index points 0.01 and 0.3 ns, each disable delay is a straight line between its two
+    disable = log[log.index("Arc type: tristate disable"):log.index("Arc type: tristate enable")]
+    share = (0.1 - 0.01) / (0.3 - 0.01)
+    expected = [values[0] + share * (values[1] - values[0]) for values in (DISABLE_RISE, DISABLE_FALL)]
+    found = [float(value) for value in re.findall(r"^Delay = (\S+)$", disable, re.M)]
+    assert found == pytest.approx(expected, abs=1e-6)

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 from pathlib import Path
@@ -18,6 +19,16 @@ from retrace_rc.cells.liberty import (
 )
 
 LIBRARY_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+TOKEN = re.compile(r'/\*.*?\*/|"[^"]*"|[(){};:,]|\\|[^\s(){};:,"\\]+|\s+', re.S)
+TABLE_ATTRIBUTES = ("index_1", "index_2", "values")
+
+# table templates, named by their index lengths
+SHAPES = (
+    (re.compile(rf"{TEMPLATE}_(\d+)x(\d+)"), "delay"),
+    (re.compile(rf"{TEMPLATE}_(\d+)"), "delay_line"),
+    (re.compile(rf"{CONSTRAINT_TEMPLATE}_(\d+)x(\d+)"), "constraint"),
+    (re.compile(rf"{PULSE_TEMPLATE}_(\d+)"), "pulse"),
+)
 
 
 class MergeError(Exception):
@@ -35,6 +46,7 @@ def merge(corner: str, header: Header, fragments: list[Path], out: Path, library
     cells = []
     texts = []
     owners = {}
+    used = {}
     for path in map(Path, fragments):
         try:
             text = path.read_text(encoding="utf-8")
@@ -47,6 +59,7 @@ def merge(corner: str, header: Header, fragments: list[Path], out: Path, library
         if group.group_name != "cell" or len(group.args) != 1:
             raise MergeError(f"{path}: the fragment is not one cell group")
         name = group.args[0].value if isinstance(group.args[0], EscapedString) else str(group.args[0])
+        templates = check_tables(text, path)
         try:
             verdict = read_fragment_verdict(path)
             fragment_corner = read_fragment_corner(path)
@@ -61,14 +74,13 @@ def merge(corner: str, header: Header, fragments: list[Path], out: Path, library
             continue
         cells.append(name)
         texts.append(text)
+        used.update(templates)
 
     # library header and cells
-    shapes = sorted({(int(slews), int(loads)) for text in texts
-                     for slews, loads in re.findall(rf"\b{TEMPLATE}_(\d+)x(\d+)\b", text)})
-    constraint_shapes = sorted({(int(clock), int(data)) for text in texts for clock, data
-                                in re.findall(rf"\b{CONSTRAINT_TEMPLATE}_(\d+)x(\d+)\b", text)})
-    pulse_shapes = sorted({int(clock) for text in texts for clock in re.findall(rf"\b{PULSE_TEMPLATE}_(\d+)\b", text)})
-    library = _library_group(header, library_name, shapes, constraint_shapes, pulse_shapes)
+    kinds = {kind: sorted(lengths for template, lengths in used.items() if template_kind(template) == kind)
+             for _, kind in SHAPES}
+    library = _library_group(header, library_name, kinds["delay"], kinds["constraint"],
+                             [clock for clock, in kinds["pulse"]], [slews for slews, in kinds["delay_line"]])
     head = str(library).splitlines()[:-1]
     body = ["  " + line if line.strip() else "" for text in texts for line in text.strip().splitlines()]
     text = "\n".join(
@@ -91,7 +103,8 @@ def merge(corner: str, header: Header, fragments: list[Path], out: Path, library
     return cells
 
 
-def _library_group(header: Header, library_name: str, shapes, constraint_shapes=(), pulse_shapes=()) -> Group:
+def _library_group(header: Header, library_name: str, shapes, constraint_shapes=(), pulse_shapes=(),
+                   line_shapes=()) -> Group:
     time_unit = next((text for text, value in TIME_UNITS.items() if value == header.time_unit_s), None)
     if time_unit is None:
         raise MergeError(f"time unit {header.time_unit_s} s has no Liberty spelling")
@@ -139,6 +152,12 @@ def _library_group(header: Header, library_name: str, shapes, constraint_shapes=
         ])
         for slews, loads in shapes
     ] + [
+        Group("lu_table_template", [EscapedString(f"{TEMPLATE}_{slews}")], [
+            Attribute("variable_1", "input_net_transition"),
+            Attribute("index_1", [EscapedString(", ".join(str(k) for k in range(1, slews + 1)))]),
+        ])
+        for slews in line_shapes
+    ] + [
         Group("lu_table_template", [EscapedString(constraint_template_name(clock, data))], [
             Attribute("variable_1", "related_pin_transition"),
             Attribute("variable_2", "constrained_pin_transition"),
@@ -154,3 +173,159 @@ def _library_group(header: Header, library_name: str, shapes, constraint_shapes=
         for clock in pulse_shapes
     ]
     return Group("library", [library_name], attributes, groups)
+
+
+# TABLES
+def template_kind(template: str) -> str | None:
+    if template == "scalar":
+        return "scalar"
+    return next((kind for pattern, kind in SHAPES if pattern.fullmatch(template)), None)
+
+
+def template_lengths(template: str) -> tuple[int, ...]:
+    """Index lengths of a table template, none for a scalar."""
+    for pattern, _ in SHAPES:
+        found = pattern.fullmatch(template)
+        if found:
+            return tuple(int(length) for length in found.groups())
+    return ()
+
+
+def check_tables(text: str, path) -> dict[str, tuple[int, ...]]:
+    """Read every table of a fragment, each value a finite number, each index increasing and every row and column
+    count equal to its template's. Returns the templates used, each with its index lengths."""
+    used = {}
+    for table in _tables(text, path):
+        label = table["label"]
+        template = table["template"]
+        if template_kind(template) is None:
+            raise MergeError(f"{path}:{table['line']}: {label}: template {template} is not one that merge declares")
+        lengths = template_lengths(template)
+        axes = [f"index_{number}" for number in range(1, len(lengths) + 1)]
+        extra = sorted(table["attributes"].keys() - {"values", *axes})
+        if extra:
+            raise MergeError(f"{path}:{table['attributes'][extra[0]][0][1]}: {label}: {extra[0]} is not an axis of "
+                             f"template {template}")
+        for name in [*axes, "values"]:
+            if name not in table["attributes"]:
+                raise MergeError(f"{path}:{table['line']}: {label}: no {name}")
+
+        # AXES
+        for name, length in zip(axes, lengths):
+            strings = table["attributes"][name]
+            if len(strings) != 1:
+                raise MergeError(f"{path}:{strings[0][1]}: {label}: {name} is {len(strings)} strings, not one")
+            string, line = strings[0]
+            axis = _numbers(string, f"{path}:{line}: {label}: {name}")
+            if len(axis) != length:
+                raise MergeError(f"{path}:{line}: {label}: {name} has {len(axis)} values but template {template} "
+                                 f"has {length}")
+            if any(later <= earlier for earlier, later in zip(axis, axis[1:])):
+                raise MergeError(f"{path}:{line}: {label}: {name} does not increase")
+
+        # VALUES
+        # a 2-D table has a row a slew, and a 1-D or scalar table has one row
+        rows = table["attributes"]["values"]
+        if len(lengths) == 2:
+            count, width, across = lengths[0], lengths[1], "index_2"
+        else:
+            count, width, across = 1, lengths[0] if lengths else 1, "index_1" if lengths else "a scalar"
+        if len(rows) != count:
+            raise MergeError(f"{path}:{rows[0][1]}: {label}: values has {len(rows)} rows but "
+                             f"{'index_1 has ' + str(count) if len(lengths) == 2 else 'the table has one'}")
+        for string, line in rows:
+            values = _numbers(string, f"{path}:{line}: {label}: values")
+            if len(values) != width:
+                raise MergeError(f"{path}:{line}: {label}: a row of values has {len(values)} columns but {across} "
+                                 f"has {width}")
+        if lengths:
+            used[template] = lengths
+    return used
+
+
+def _numbers(string: str, where: str) -> list[float]:
+    numbers = []
+    for word in string.split(","):
+        try:
+            number = float(word)
+        except ValueError:
+            raise MergeError(f"{where}: {word.strip()!r} is not a number") from None
+        if not math.isfinite(number):
+            raise MergeError(f"{where}: {word.strip()} is not a finite number")
+        numbers.append(number)
+    return numbers
+
+
+def _tables(text: str, path) -> list[dict]:
+    """Every group of a fragment that holds an index or values, or whose one argument names a table template,
+    with the line of each string in it."""
+    tokens = []
+    line = 1
+    for found in TOKEN.finditer(text):
+        word = found.group()
+        if not (word.isspace() or word.startswith("/*") or word == "\\"):
+            tokens.append((word, line))
+        line += word.count("\n")
+    if sum(len(found.group()) for found in TOKEN.finditer(text)) != len(text):
+        raise MergeError(f"{path}: the fragment holds text that merge cannot split into words")
+
+    tables = []
+    stack = []                                 # open groups, innermost last
+    position = 0
+    while position < len(tokens):
+        word, line = tokens[position]
+        if word == "}":
+            if not stack:
+                raise MergeError(f"{path}:{line}: a brace closes no group")
+            group = stack.pop()
+            if group["attributes"].keys() & set(TABLE_ATTRIBUTES) or template_kind(group["template"]) \
+                    or group["template"].startswith("retrace_"):
+                tables.append(group)
+            position += 1
+            continue
+        following = tokens[position + 1][0] if position + 1 < len(tokens) else None
+
+        # simple attribute
+        if following == ":":
+            end = _find(tokens, position, ";", path)
+            if stack:
+                stack[-1]["simple"][word] = " ".join(token for token, _ in tokens[position + 2:end]).strip('"')
+            position = end + 1
+            continue
+        if following != "(":
+            raise MergeError(f"{path}:{line}: {word!r} is neither an attribute nor a group")
+
+        # group or complex attribute
+        close = _find(tokens, position, ")", path)
+        arguments = [(token, token_line) for token, token_line in tokens[position + 2:close] if token != ","]
+        after = tokens[close + 1][0] if close + 1 < len(tokens) else None
+        if after == "{":
+            names = [token.strip('"') for token, _ in arguments]
+            stack.append({"name": word, "template": names[0] if len(names) == 1 else "", "line": line,
+                          "label": _label(stack, word, names), "attributes": {}, "simple": {}})
+            position = close + 2
+            continue
+        if stack:
+            stack[-1]["attributes"][word] = [(token[1:-1], token_line) for token, token_line in arguments
+                                             if token.startswith('"')] or [("", line)]
+        position = close + 2 if after == ";" else close + 1
+    if stack:
+        raise MergeError(f"{path}:{stack[-1]['line']}: group {stack[-1]['name']} is not closed")
+    return tables
+
+
+def _find(tokens, start: int, wanted: str, path) -> int:
+    for position in range(start, len(tokens)):
+        if tokens[position][0] == wanted:
+            return position
+    raise MergeError(f"{path}:{tokens[start][1]}: no {wanted!r} after {tokens[start][0]!r}")
+
+
+def _label(stack, name: str, arguments: list[str]) -> str:
+    """A table named by its pin, related pin and timing type, as a reader would look for it."""
+    parts = [f"pin {group['template']}" for group in stack[-2:] if group["name"] == "pin"]
+    timing = next((group for group in reversed(stack) if group["name"] == "timing"), None)
+    if timing is not None:
+        parts += [f"related_pin {timing['simple'][key]}" if key == "related_pin" else timing["simple"][key]
+                  for key in ("related_pin", "timing_type") if key in timing["simple"]]
+    return ", ".join(parts + [f"{name} ({', '.join(arguments)})"])
