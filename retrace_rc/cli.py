@@ -12,6 +12,10 @@ from retrace_rc import pending, project
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 
+EXTRACTED = "build/extracted"
+RELEASE_TT = "build/lib/tt/retrace_tt.lib"
+
+
 # Errors a user can cause, by module, that end a command with one line and exit status 2. They are looked up
 # only when an error is raised, so the lazy imports of the commands stay lazy, and a module that was never
 # imported cannot have raised one.
@@ -58,6 +62,47 @@ def _cells(text, default):
     for cell in cells:
         catalogue.spec(kit.short_name(cell))
     return cells
+
+
+def _made_by(path, what: str, command: str) -> Path:
+    """A missing input stops the command with the command that writes it."""
+    path = Path(path)
+    if not path.exists():
+        raise project.ProjectError(f"no {what} at {path}; run {command} first")
+    return path
+
+
+def _fragments(args) -> Path:
+    if args.fragments:
+        return _made_by(args.fragments, "fragment folder",
+                        f"retrace-rc characterize --corner {args.corner} --out {args.fragments}")
+    return _made_by(f"lib/{args.corner}", "fragment folder", f"retrace-rc characterize --corner {args.corner}")
+
+
+def _extracted(args) -> Path:
+    return _made_by(args.extracted, "extracted netlist folder",
+                    "retrace-rc extract" + ("" if args.extracted == EXTRACTED else f" --out {args.extracted}"))
+
+
+def _working_library(corner_name: str) -> Path:
+    return _made_by(project.build_dir() / "work" / corner_name / f"retrace_{corner_name}_work.lib",
+                    "working library", f"retrace-rc merge --corner {corner_name}")
+
+
+def _datapath_spef(corner_name: str) -> Path:
+    corner_flag = "" if corner_name == "tt" else f" --corner {corner_name}"
+    return _made_by(project.build_dir() / "spef" / "datapath_mapped" / f"datapath_{corner_name}.spef",
+                    "datapath SPEF", f"retrace-rc spef --netlist designs/datapath/datapath_mapped.v{corner_flag} "
+                                     "--out build/spef/datapath_mapped")
+
+
+def _known_corners(args):
+    # an unknown corner is named before any file is looked for
+    from retrace_rc.cells.characterize import corner
+
+    given = getattr(args, "corner", None)
+    for name in [given] if isinstance(given, str) else given or []:
+        corner(name)
 
 
 def _pool(args):
@@ -128,9 +173,7 @@ def cmd_merge(args):
     from retrace_rc.cells.merge import MergeError, merge
 
     this_corner = corner(args.corner)
-    folder = Path(args.fragments or f"lib/{args.corner}")
-    if not folder.is_dir():
-        raise MergeError(f"fragment folder {folder} does not exist")
+    folder = _fragments(args)
     fragments = sorted(folder.glob("*.lib"))
     if not fragments:
         raise MergeError(f"no fragments (*.lib) in {folder}")
@@ -155,6 +198,7 @@ def cmd_merge(args):
         for problem in problems:
             print(f"FAIL: {problem}")
         if problems:
+            print(f"retrace-rc constraints --corner {args.corner} runs the held-out check")
             raise SystemExit(1)
 
     # Every catalogue cell left out of the release library, by a miss or for want of a fragment, needs its row
@@ -173,8 +217,11 @@ def cmd_merge(args):
 def cmd_mapcheck(args):
     from retrace_rc.cells.mapcheck import MappingMiss, mapcheck
 
+    library = Path(args.lib)
+    if args.lib == RELEASE_TT:
+        library = _made_by(library, "release library", "retrace-rc merge --corner tt")
     try:
-        counts = mapcheck(Path(args.lib), Path(args.design), project.build_dir() / "mapcheck")
+        counts = mapcheck(library, Path(args.design), project.build_dir() / "mapcheck")
     except MappingMiss as miss:
         headline, *lines = str(miss).splitlines()
         print(f"FAIL: mapcheck: {headline}")
@@ -195,9 +242,8 @@ def cmd_check(args):
 
     corner(args.corner)
     cells = _cells(args.cells, catalogue.CHARACTERISED)
-    fragments = Path(args.fragments or f"lib/{args.corner}")
-    if not fragments.is_dir():
-        raise FileNotFoundError(2, "fragment folder does not exist", str(fragments))
+    fragments = _fragments(args)
+    _extracted(args)
     work = project.build_dir() / "checks" / args.corner
     commit = _commit()
     started = time.monotonic()
@@ -257,9 +303,8 @@ def cmd_constraints(args):
     from retrace_rc.cells.header import load_header
 
     this_corner = corner(args.corner)
-    folder = Path(args.fragments or f"lib/{args.corner}")
-    if not folder.is_dir():
-        raise FileNotFoundError(2, "fragment folder does not exist", str(folder))
+    folder = _fragments(args)
+    _extracted(args)
     fragments = sorted(folder.glob("*.lib"))
     header = load_header(kit.shipped_lib(this_corner.shipped_lib))
     build = project.build_dir()
@@ -300,7 +345,13 @@ def cmd_report(args):
     from retrace_rc.cells.report import characterisation_report
 
     build = project.build_dir()
-    summaries = [Path(path) for path in args.summary] or [build / "characterise" / args.corner / "summary.json"]
+    summaries = [Path(path) for path in args.summary] or [
+        _made_by(build / "characterise" / args.corner / "summary.json", "characterisation summary",
+                 f"retrace-rc characterize --corner {args.corner}")]
+    checks = Path(args.checks) if args.checks else _made_by(
+        build / "checks" / args.corner / "checks.json", "own check results", f"retrace-rc check --corner {args.corner}")
+    for name in ("report.json", f"models/reference.{args.corner}.csv"):
+        _made_by(build / "signoff" / "retrace" / name, "signoff result", "signoff run signoff/retrace.toml")
 
     # The default held-out record is read only when it exists, to allow a report before the constraints command
     # has run. A record named on the command line must exist.
@@ -310,8 +361,7 @@ def cmd_report(args):
         print(f"no held-out constraint results at {held_out}, so the report has no held-out section", file=sys.stderr)
 
     text = characterisation_report(
-        args.corner, summaries, build / "signoff" / "retrace", args.signoff_seconds,
-        Path(args.checks or build / "checks" / args.corner / "checks.json"), constraints)
+        args.corner, summaries, build / "signoff" / "retrace", args.signoff_seconds, checks, constraints)
     out = Path(args.out or f"reports/characterisation_{args.corner}.md")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
@@ -325,9 +375,10 @@ def cmd_wires(args):
     from retrace_rc.wires.report import plots, wires_report
     from retrace_rc.wires.studies import failed, run_all
 
+    library = _working_library("tt")
     commit = _commit()
     started = time.monotonic()
-    results = run_all(_pool(args), design_trees=design_trees())
+    results = run_all(_pool(args), design_trees=design_trees(library_path=library))
     table_1, table_2 = load_tables(project.root() / "tests" / "fixtures" / "d2m_tables.txt")
     text = wires_report(results, table_1, table_2, args.command_line, commit)
     out = Path(args.out)
@@ -351,6 +402,9 @@ def cmd_wires(args):
 def cmd_spef(args):
     from retrace_rc.design.spef import run
 
+    if not args.lib:
+        for corner_name in args.corner or ["tt"]:
+            _working_library(corner_name)
     status = run(args)
     if status:
         raise SystemExit(status)
@@ -370,8 +424,8 @@ def cmd_sta(args):
     if args.liberty == "shipped":
         liberty = kit.shipped_lib(this_corner.shipped_lib)
     else:
-        liberty = build / "work" / args.corner / f"retrace_{args.corner}_work.lib"
-    spef = Path(args.spef or build / "spef" / "datapath_mapped" / f"datapath_{args.corner}.spef")
+        liberty = _working_library(args.corner)
+    spef = Path(args.spef) if args.spef else _datapath_spef(args.corner)
     name = args.calculator + ("-shipped" if args.liberty == "shipped" else "")
     out = build / "sta" / args.corner / name
     commit = _commit()
@@ -413,6 +467,9 @@ def cmd_paths(args):
     from retrace_rc.paths.states import StateError
     from retrace_rc.paths.summary import write_report
 
+    _working_library(args.corner)
+    _datapath_spef(args.corner)
+    _extracted(args)
     bounds = project.bounds()
     commit = _commit()
     report = Path(args.report or project.root() / "reports" / f"paths_{args.corner}.md")
@@ -462,12 +519,13 @@ def cmd_paths(args):
 
 
 def _commit():
-    """The commit a run starts from, and whether tracked files differed from it."""
+    """The commit a run starts from, and whether the tree differed from it. A file that git neither ignores nor
+    holds counts as a change, because a run may have read it."""
     def git(*words):
         return subprocess.run(["git", *words], capture_output=True, text=True, cwd=project.root()).stdout.strip()
 
     commit = git("rev-parse", "--short", "HEAD") or "unknown"
-    if commit != "unknown" and git("status", "--porcelain", "--untracked-files=no"):
+    if commit != "unknown" and git("status", "--porcelain"):
         commit += " with uncommitted changes"
     return commit
 
@@ -484,7 +542,7 @@ def main(argv=None):
 
     extract = commands.add_parser("extract", help="extract kit cells from their Magic layouts")
     extract.add_argument("--cells", help="comma-separated short names (default: every catalogue cell)")
-    extract.add_argument("--out", default="build/extracted")
+    extract.add_argument("--out", default=EXTRACTED)
     extract.add_argument("--recipes", default="c,rc")
     extract.add_argument("--jobs", type=_jobs)
     extract.set_defaults(run=cmd_extract)
@@ -496,7 +554,7 @@ def main(argv=None):
     characterise = commands.add_parser("characterize", help="characterise cells into Liberty fragments")
     characterise.add_argument("--corner", default="tt")
     characterise.add_argument("--cells", help="comma-separated short names (default: every characterised cell)")
-    characterise.add_argument("--extracted", default="build/extracted")
+    characterise.add_argument("--extracted", default=EXTRACTED)
     characterise.add_argument("--out", help="fragment folder (default lib/CORNER)")
     characterise.add_argument("--summary", help="summary JSON (default build/characterise/CORNER/summary.json)")
     characterise.add_argument("--jobs", type=_jobs)
@@ -512,7 +570,7 @@ def main(argv=None):
     merge.set_defaults(run=cmd_merge)
 
     mapping = commands.add_parser("mapcheck", help="map the small RTL design with a library")
-    mapping.add_argument("--lib", default="build/lib/tt/retrace_tt.lib")
+    mapping.add_argument("--lib", default=RELEASE_TT)
     mapping.add_argument("--design", default=str(project.root() / "designs" / "mapcheck" / "mapcheck.v"))
     mapping.set_defaults(run=cmd_mapcheck)
 
@@ -520,7 +578,7 @@ def main(argv=None):
     check.add_argument("--corner", default="tt")
     check.add_argument("--cells", help="comma-separated short names (default: every characterised cell)")
     check.add_argument("--fragments", help="fragment folder (default lib/CORNER)")
-    check.add_argument("--extracted", default="build/extracted")
+    check.add_argument("--extracted", default=EXTRACTED)
     check.add_argument("--out", help="results JSON (default build/checks/CORNER/checks.json)")
     check.add_argument("--pending", help="pending list that may name a miss (default signoff/pending)")
     check.add_argument("--jobs", type=_jobs)
@@ -529,7 +587,7 @@ def main(argv=None):
     held_out = commands.add_parser("constraints", help="setup, hold and pulse-width tables at held-out points")
     held_out.add_argument("--corner", default="tt")
     held_out.add_argument("--fragments", help="fragment folder (default lib/CORNER)")
-    held_out.add_argument("--extracted", default="build/extracted")
+    held_out.add_argument("--extracted", default=EXTRACTED)
     held_out.add_argument("--out", help="results JSON (default build/constraints/CORNER/constraints.json)")
     held_out.add_argument("--jobs", type=_jobs)
     held_out.set_defaults(run=cmd_constraints)
@@ -565,7 +623,7 @@ def main(argv=None):
                                               "write reports/paths_CORNER.md")
     paths.add_argument("--corner", default="tt")
     paths.add_argument("--jobs", type=_jobs)
-    paths.add_argument("--extracted", default="build/extracted")
+    paths.add_argument("--extracted", default=EXTRACTED)
     paths.add_argument("--report", help="default reports/paths_CORNER.md; the histograms go beside it")
     paths.add_argument("--cache", help="simulation cache folder (default build/cache); an empty one times every deck")
     paths.set_defaults(run=cmd_paths)
@@ -579,6 +637,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     args.command_line = " ".join(["retrace-rc", *(sys.argv[1:] if argv is None else argv)])
     try:
+        _known_corners(args)
         args.run(args)
     except (*_user_errors(), OSError) as error:
         # Only the first line is shown, because a failed deck or a Yosys stop carries its log below it.

@@ -249,7 +249,32 @@ def test_merge_fails_on_a_row_of_a_passing_fragment(root, capsys, tmp_path):
 
 def test_merge_of_a_missing_fragment_folder(root, capsys):
     assert error_line(capsys, ["merge", "--fragments", "/nonexistent"]) == \
-        "retrace-rc: error: fragment folder /nonexistent does not exist"
+        "retrace-rc: error: no fragment folder at /nonexistent; run retrace-rc characterize --corner tt " \
+        "--out /nonexistent first"
+
+
+def test_merge_of_a_fragment_with_garbage_in_a_table(root, capsys, tmp_path):
+    folder = fragments(tmp_path)
+    path = folder / "inv_1.lib"
+    lines = path.read_text().splitlines(keepends=True)
+    number = next(number for number, line in enumerate(lines, 1) if line.strip().startswith('"0.')
+                  and "values (" in lines[number - 2])
+    lines[number - 1] = lines[number - 1].replace("0.", "garbage", 1)
+    path.write_text("".join(lines))
+    line = error_line(capsys, merge_argv(tmp_path, folder, pending_list(tmp_path, LISTED)))
+    assert line.startswith(f"retrace-rc: error: {path}:{number}: pin Y, related_pin A, ")
+    assert line.endswith("is not a number")
+    assert not (tmp_path / "retrace_tt.lib").exists()
+
+
+def test_merge_of_the_committed_fragments_names_the_held_out_check(root, capsys):
+    (root / "lib").symlink_to(ROOT / "lib")
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["merge", "--corner", "tt"])
+    assert stop.value.code == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert any(line.startswith("FAIL: lib/tt/dfxtp_1.lib: no record of the held-out check") for line in lines)
+    assert lines[-1] == "retrace-rc constraints --corner tt runs the held-out check"
 
 
 def test_merge_of_a_folder_without_fragments(root, capsys, tmp_path):
@@ -263,6 +288,86 @@ def test_merge_with_a_missing_pending_list(root, capsys, tmp_path):
         f"retrace-rc: error: no pending list at {missing}"
 
 
+# MISSING INPUTS
+def made(root, *names):
+    for name in names:
+        path = root / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        if path.suffix:
+            path.write_text("")
+        else:
+            path.mkdir()
+
+
+WORK_TT = "build/work/tt/retrace_tt_work.lib"
+SPEF_TT = "build/spef/datapath_mapped/datapath_tt.spef"
+MERGE_TT = "run retrace-rc merge --corner tt first"
+SPEF_COMMAND = "run retrace-rc spef --netlist designs/datapath/datapath_mapped.v{} --out build/spef/datapath_mapped first"
+EXTRACT = "no extracted netlist folder at build/extracted; run retrace-rc extract first"
+MISSING = [
+    ("wires", [], ["wires", "--jobs", "1"], f"no working library at {{root}}/{WORK_TT}; {MERGE_TT}"),
+    ("sta library", [], ["sta"], f"no working library at {{root}}/{WORK_TT}; {MERGE_TT}"),
+    ("sta spef", [WORK_TT], ["sta"], f"no datapath SPEF at {{root}}/{SPEF_TT}; {SPEF_COMMAND.format('')}"),
+    ("sta spef at ss", ["build/work/ss/retrace_ss_work.lib"], ["sta", "--corner", "ss"],
+     "no datapath SPEF at {root}/build/spef/datapath_mapped/datapath_ss.spef; "
+     f"{SPEF_COMMAND.format(' --corner ss')}"),
+    ("paths library", [], ["paths"], f"no working library at {{root}}/{WORK_TT}; {MERGE_TT}"),
+    ("paths spef", [WORK_TT], ["paths"], f"no datapath SPEF at {{root}}/{SPEF_TT}; {SPEF_COMMAND.format('')}"),
+    ("paths extracted", [WORK_TT, SPEF_TT], ["paths"], EXTRACT),
+    ("spef", [], ["spef", "--netlist", "x.v"], f"no working library at {{root}}/{WORK_TT}; {MERGE_TT}"),
+    ("spef at ss", [WORK_TT], ["spef", "--netlist", "x.v", "--corner", "tt", "--corner", "ss"],
+     "no working library at {root}/build/work/ss/retrace_ss_work.lib; run retrace-rc merge --corner ss first"),
+    ("check fragments", [], ["check"], "no fragment folder at lib/tt; run retrace-rc characterize --corner tt first"),
+    ("check extracted", ["lib/tt"], ["check"], EXTRACT),
+    ("constraints fragments", [], ["constraints", "--corner", "ss"],
+     "no fragment folder at lib/ss; run retrace-rc characterize --corner ss first"),
+    ("constraints extracted", ["lib/tt"], ["constraints", "--extracted", "other"],
+     "no extracted netlist folder at other; run retrace-rc extract --out other first"),
+    ("report summary", [], ["report", "--signoff-seconds", "1"],
+     "no characterisation summary at {root}/build/characterise/tt/summary.json; run retrace-rc characterize "
+     "--corner tt first"),
+    ("report checks", ["build/characterise/tt/summary.json"], ["report", "--signoff-seconds", "1"],
+     "no own check results at {root}/build/checks/tt/checks.json; run retrace-rc check --corner tt first"),
+    ("report signoff", ["build/characterise/tt/summary.json", "build/checks/tt/checks.json"],
+     ["report", "--signoff-seconds", "1"],
+     "no signoff result at {root}/build/signoff/retrace/report.json; run signoff run signoff/retrace.toml first"),
+    ("report reference", ["build/characterise/tt/summary.json", "build/checks/tt/checks.json",
+                          "build/signoff/retrace/report.json"], ["report", "--signoff-seconds", "1"],
+     "no signoff result at {root}/build/signoff/retrace/models/reference.tt.csv; run signoff run "
+     "signoff/retrace.toml first"),
+    ("mapcheck", [], ["mapcheck"], f"no release library at build/lib/tt/retrace_tt.lib; {MERGE_TT}"),
+    ("merge", [], ["merge"], "no fragment folder at lib/tt; run retrace-rc characterize --corner tt first"),
+]
+
+
+@pytest.mark.parametrize("present, argv, says", [case[1:] for case in MISSING], ids=[case[0] for case in MISSING])
+def test_missing_input_names_the_command_that_writes_it(root, capsys, present, argv, says):
+    made(root, *present)
+    assert error_line(capsys, argv) == f"retrace-rc: error: {says.format(root=root)}"
+
+
+# UNKNOWN CORNER
+CORNER_COMMANDS = [
+    ["models"], ["characterize"], ["check"], ["constraints"], ["merge"], ["report", "--signoff-seconds", "1"],
+    ["sta"], ["paths"], ["spef", "--netlist", "x.v"],
+]
+
+
+@pytest.mark.parametrize("argv", CORNER_COMMANDS, ids=[argv[0] for argv in CORNER_COMMANDS])
+def test_unknown_corner_is_named_before_any_file_is_looked_for(root, capsys, monkeypatch, argv):
+    # with no kit and no inputs, a message about anything but the corner would come first
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert error_line(capsys, [*argv, "--corner", "nokit"]) == \
+        "retrace-rc: error: unknown corner 'nokit'; corners are tt, ss, ff"
+    assert not (root / "build").exists()
+
+
+def test_unknown_second_corner_of_spef_is_named(root, capsys):
+    made(root, WORK_TT)
+    assert error_line(capsys, ["spef", "--netlist", "x.v", "--corner", "tt", "--corner", "nokit"]) == \
+        "retrace-rc: error: unknown corner 'nokit'; corners are tt, ss, ff"
+
+
 # OWN CHECKS
 
 def test_check_without_its_fragment_folder(root, capsys):
@@ -274,6 +379,7 @@ def test_check_of_a_cell_without_a_fragment_fails_the_gate(root, capsys):
     # a check that cannot run fails even when the list names the cell
     folder = root / "fragments"
     folder.mkdir()
+    made(root, "build/extracted")
     listed = root / "pending"
     listed.write_text("retrace_rc:pin_capacitance:inv_1/A/fall  listed\n")
     with pytest.raises(SystemExit) as stop:
@@ -286,6 +392,7 @@ def test_check_of_a_cell_without_a_fragment_fails_the_gate(root, capsys):
 def test_check_without_its_pending_list(root, capsys):
     folder = root / "fragments"
     folder.mkdir()
+    made(root, "build/extracted")
     line = error_line(capsys, ["check", "--cells", "inv_1", "--fragments", str(folder), "--pending",
                                str(root / "absent")])
     assert line == f"retrace-rc: error: no pending list at {root / 'absent'}"
@@ -302,12 +409,18 @@ def test_commit_names_uncommitted_changes(root):
     tracked = root / "tracked.txt"
     tracked.write_text("one\n")
     git("init", "-q")
-    git("add", "tracked.txt")
+    git("add", "--all")
     git("commit", "-q", "-m", "first")
     clean = cli._commit()
     assert len(clean) >= 7 and " " not in clean
 
     tracked.write_text("two\n")
+    assert cli._commit() == f"{clean} with uncommitted changes"
+
+    # a new file that git does not hold yet is a change too
+    tracked.write_text("one\n")
+    assert cli._commit() == clean
+    (root / "new.py").write_text("")
     assert cli._commit() == f"{clean} with uncommitted changes"
 
 
@@ -332,6 +445,7 @@ def test_check_misses_against_the_pending_list(root, capsys, monkeypatch, listed
     monkeypatch.setattr(checks, "check_cells", _fake_results(passed))
     folder = root / "fragments"
     folder.mkdir()
+    made(root, "build/extracted")
     rows = root / "pending"
     rows.write_text("retrace_rc:pin_capacitance:ebufn_4/A/fall  second method -10.5%\n" if listed else "# none\n")
     argv = ["check", "--cells", "ebufn_4", "--fragments", str(folder), "--pending", str(rows), "--jobs", "1"]
@@ -359,6 +473,7 @@ def test_a_split_miss_needs_its_own_row(root, capsys, monkeypatch):
         checks.CellResult("ebufn_4", "tt", "lib/tt/ebufn_4.lib", [pin], [output])])
     folder = root / "fragments"
     folder.mkdir()
+    made(root, "build/extracted")
     rows = root / "pending"
     rows.write_text("# none\n")
     argv = ["check", "--cells", "ebufn_4", "--fragments", str(folder), "--pending", str(rows), "--jobs", "1"]
