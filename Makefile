@@ -14,12 +14,21 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # DEMO
-# Fragments go to build/demo so that the committed lib/ stays as it is.
+# The main job at tt on the committed fragments, with inv_1 characterised afresh. Merge needs the held-out check
+# of the committed constraint tables, so that runs too. The path report goes to build/demo so that nothing
+# committed is written.
+DEMO := build/demo
+
 demo: install
 	$(BIN)/retrace-rc extract
-	$(BIN)/retrace-rc characterize --corner $(CORNER) --out build/demo/$(CORNER) --summary build/demo/summary.json
-	$(BIN)/retrace-rc merge --corner $(CORNER) --fragments build/demo/$(CORNER) \
-	    --out build/demo/lib/retrace_$(CORNER).lib --work build/demo/work/retrace_$(CORNER)_work.lib
+	$(BIN)/retrace-rc characterize --corner tt --cells inv_1 --out $(DEMO)/tt --summary $(DEMO)/tt/summary.json
+	$(BIN)/retrace-rc constraints --corner tt
+	$(BIN)/retrace-rc merge --corner tt
+	$(BIN)/retrace-rc spef --netlist designs/datapath/datapath_mapped.v --out build/spef/datapath_mapped --sta
+	$(BIN)/retrace-rc sta --corner tt
+	$(BIN)/retrace-rc paths --corner tt --report $(DEMO)/paths_tt.md
+	@echo "inv_1 characterised afresh: $(DEMO)/tt/inv_1.lib"
+	@echo "path report: $(DEMO)/paths_tt.md"
 
 test: install
 	$(BIN)/pytest -q
@@ -28,6 +37,7 @@ test: install
 libs: install
 	$(BIN)/retrace-rc extract
 	$(BIN)/retrace-rc characterize --corner $(CORNER)
+	$(BIN)/retrace-rc constraints --corner $(CORNER)
 	$(BIN)/retrace-rc merge --corner $(CORNER)
 
 signoff: install
