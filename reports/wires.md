@@ -1,6 +1,6 @@
 # Wire metrics
 
-Made by `retrace-rc wires --jobs 8` at commit ff31f97 with uncommitted changes. Simulator figures are ngspice runs of the same trees, each node
+Made by `retrace-rc wires --jobs 2` at commit 02e9c94. Simulator figures are ngspice runs of the same trees, each node
 checked against the exact response. The paper's figures are AS/X runs, read from its Tables 1 and 2 by the
 OCR repair rules of `retrace_rc/wires/paper.py`; a cell those rules cannot read is printed as unread.
 
