@@ -58,12 +58,12 @@ def rc_inverter(tmp_path_factory):
 
 
 def test_pin_capacitance_rise_and_fall_apart(rc_inverter):
-    # the leak adds its charge to the rising edge over the ramp and the high time, and takes it from the
-    # falling edge over the ramp only
+    # over each ramp the leak draws half the swing on average, which adds to the rising charge and takes from
+    # the falling one; the charge after the ramp is not counted
     stimulus = rc_inverter._stimulus(rc_inverter.slews[ch.GRID_POINTS // 2], ch.PIN_CAP_SETTLE_S)
-    rise = C_IN + (stimulus.rise_s / 2 + stimulus.high_s) / R_LEAK
+    rise = C_IN + stimulus.rise_s / 2 / R_LEAK
     fall = C_IN - stimulus.fall_s / 2 / R_LEAK
-    assert rise > 1.5 * fall
+    assert rise - fall > 0.05 * C_IN
     assert rc_inverter.pin_caps["A"][0] == pytest.approx(rise, rel=2e-3, abs=0)
     assert rc_inverter.pin_caps["A"][1] == pytest.approx(fall, rel=2e-3, abs=0)
 

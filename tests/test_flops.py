@@ -395,11 +395,15 @@ def test_pin_capacitance_takes_the_larger_state(pool):
     taken = [(tag, values) for tags, result in zip(pending, results) for tag, values in zip(tags, result.points)]
     caps = run._pin_capacitances(taken)
 
-    # D sees the master capacitor while the clock is low
-    assert caps["CLK"][0] == pytest.approx(C_CLK, abs=0.01e-15)
-    assert caps["CLK"][1] == pytest.approx(C_CLK, abs=0.01e-15)
-    assert caps["D"][0] == pytest.approx(C_D + C_MASTER, abs=0.05e-15)
-    assert caps["D"][1] == pytest.approx(C_D + C_MASTER, abs=0.05e-15)
+    # D sees the master capacitor while the clock is low, through its resistor, so only the charge that the master
+    # takes during the ramp counts
+    stimulus = run._stimulus(run.slews[ch.GRID_POINTS // 2], ch.PIN_CAP_SETTLE_S)
+    tau = R_MASTER * C_MASTER
+    for edge, ramp in enumerate((stimulus.rise_s, stimulus.fall_s)):
+        master = C_MASTER * (1 - tau / ramp * (1 - math.exp(-ramp / tau)))
+        assert caps["CLK"][edge] == pytest.approx(C_CLK, abs=0.01e-15)
+        assert caps["D"][edge] == pytest.approx(C_D + master, abs=0.05e-15)
+        assert caps["D"][edge] < C_D + 0.6 * C_MASTER
     assert run._pin_capacitances(list(reversed(taken))) == caps
 
 

@@ -251,6 +251,12 @@ def test_disable_arc_with_only_its_delays_is_written(tmp_path, header):
         table = disable.get_groups(name)[0]
         assert table.args == ["scalar"] and table["values"] == ["0"]
     assert timings["three_state_disable"]["timing_sense"] == "positive_unate"
+    for name, first in (("cell_rise", 0.020134567), ("cell_fall", 0.015123457)):
+        table = disable.get_groups(name)[0]
+        assert table.args == ["retrace_delay_3"] and "index_2" not in table
+        assert numbers(table["index_1"]) == pytest.approx([0.01, 0.3, 1.5], rel=1e-9, abs=0)
+        assert numbers(table["values"])[0] == pytest.approx(first, rel=1e-9, abs=0)
+        assert len(numbers(table["values"])) == 3
     assert [table.group_name for table in timings["three_state_enable"].groups] == list(TABLES)
     assert timings["three_state_enable"]["timing_sense"] == "negative_unate"
 
@@ -276,6 +282,20 @@ def test_disable_arc_with_a_transition_fails(header):
     enable = _arc(entry, "three_state_enable")
     _arc(entry, "three_state_disable")["rise_transition"] = enable["rise_transition"]
     with pytest.raises(LibertyError, match="arc 2: unknown field rise_transition"):
+        cell_group(entry, header)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda arc: arc.update(index_2_f=[5e-16, 1e-14, 5e-14]), "arc 2: unknown field index_2_f"),
+    (lambda arc: arc.update(cell_rise=[[value] for value in arc["cell_rise"]]), "cell_rise is not a row of 3 values"),
+    (lambda arc: arc.update(cell_fall=arc["cell_fall"][:2]), "cell_fall is not a row of 3 values"),
+    (lambda arc: arc["cell_fall"].__setitem__(1, "garbage"), "cell_fall"),
+    (lambda arc: arc["cell_rise"].__setitem__(2, float("nan")), "cell_rise"),
+])
+def test_disable_arc_that_is_not_one_row_over_the_slew_fails(header, change, message):
+    entry = model("ebufn_4")
+    change(_arc(entry, "three_state_disable"))
+    with pytest.raises(LibertyError, match=message):
         cell_group(entry, header)
 
 

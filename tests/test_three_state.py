@@ -10,6 +10,8 @@ from retrace_rc.cells.header import load_header
 from retrace_rc.cells.liberty import cell_group
 from retrace_rc.cells.three_state import (
     DISABLE,
+    DISABLE_LEVEL,
+    DISABLE_SHARE,
     ENABLE,
     HOLD_OPEN_LEAD_S,
     ThreeStateRun,
@@ -20,15 +22,14 @@ from retrace_rc.spice.pool import Pool, SimulationError
 
 CASES = Path(__file__).parent / "cases" / "characterize"
 R_UP, R_DOWN, C_Z, R_LEAK, C_A, C_TE_B = 10e3, 5e3, 2e-15, 1e6, 2e-15, 3e-15
-R_DISABLE = 10e3
 VDD = 1.8
 ENABLE_ARC, DISABLE_ARC = 1, 2
 BOUNDS = project.bounds()
 
 
-def _run():
+def _run(netlist="rc_ebufn.spice"):
     header = load_header(kit.shipped_lib(ch.CORNERS["tt"].shipped_lib))
-    return ThreeStateRun("ebufn_4", ch.CORNERS["tt"], header, CASES / "rc_ebufn.spice", kit.read_lef_cell("ebufn_4"),
+    return ThreeStateRun("ebufn_4", ch.CORNERS["tt"], header, CASES / netlist, kit.read_lef_cell("ebufn_4"),
                          catalogue.spec("ebufn_4"), bounds=project.bounds())
 
 
@@ -50,40 +51,23 @@ def _enable(ramp, load, high):
     return -ramp / 4 + tau * math.log(start / (VDD / 2)), tau * math.log(4)
 
 
-def _disable(ramp, load, high):
-    """Time from the TE_B threshold to the Z current falling to 10% of its enabled value."""
-    capacitance = C_Z + load
-    parallel = R_DISABLE * R_LEAK / (R_DISABLE + R_LEAK)
+def _disable(ramp, high):
+    """Time from the TE_B threshold to the Z current falling to 10% of its enabled value, for the buffer of
+    rc_ebufn_soft.spice with Z held at half the supply. x is TE_B past half the supply, as a share of the swing,
+    which is also the time past the trigger as a share of the ramp."""
+    leak = (R_UP if high else R_DOWN) / R_LEAK
     if high:
-        # The pull-up turns off at the trigger and the leak joins a quarter ramp later. Z decays from its enabled
-        # level through the resistor, and the pin current is the share of the resistor's current that C_Z gives,
-        # less the leak once it is on.
-        quarter = ramp / 4
-
-        def share(t):
-            if t <= quarter:
-                return C_Z / capacitance * math.exp(-t / (R_DISABLE * capacitance))
-            z = math.exp(-quarter / (R_DISABLE * capacitance) - (t - quarter) / (parallel * capacitance))
-            return z * (C_Z / (capacitance * parallel) - 1 / R_LEAK) * R_DISABLE
-        return brentq(lambda t: share(t) - 0.1, 0, 100 * R_DISABLE * capacitance, xtol=1e-18)
-
-    # the pull-down turns off a quarter ramp after the trigger, and Z then rises towards VDD with the leak on
-    level = VDD * R_DOWN / (R_DOWN + R_DISABLE)
-    enabled = -(VDD - level) / R_DISABLE
-    final = VDD * R_LEAK / (R_DISABLE + R_LEAK)
-    tau = parallel * capacitance
-
-    def current(t):
-        z = final + (level - final) * math.exp(-t / tau)
-        slope = -(level - final) / tau * math.exp(-t / tau)
-        return -C_Z * slope - z / R_LEAK
-    return ramp / 4 + brentq(lambda t: current(t) / enabled - 0.1, 0, 100 * tau, xtol=1e-18)
+        # pull-up share 0.5 - 2x, leak share of the enabled current 2x R_UP / R_LEAK
+        return (0.5 - DISABLE_SHARE) / 2 / (1 + leak) * ramp
+    # pull-down share 1 - 2x, and the leak joins with the rest
+    down = (DISABLE_SHARE - leak) / (1 - leak)
+    return (1 - down) / 2 * ramp
 
 
 def _driver_off(stimulus):
-    # the leak adds its charge to the rising edge over the ramp and the high time, and takes it from the
-    # falling edge over the ramp only
-    return C_Z + (stimulus.rise_s / 2 + stimulus.high_s) / R_LEAK, C_Z - stimulus.fall_s / 2 / R_LEAK
+    # over each ramp the leak draws half the swing on average, which adds to the rising charge and takes from the
+    # falling one
+    return C_Z + stimulus.rise_s / 2 / R_LEAK, C_Z - stimulus.fall_s / 2 / R_LEAK
 
 
 # ONE LIMITS DECK, THE MAX_CAPACITANCE SEARCH AND ONE GRID POINT
@@ -99,10 +83,25 @@ def rc_ebufn(tmp_path_factory):
         run.read_limit(pool.run(run.limit_decks(number)))
 
     slew, load = run.index_1[ENABLE_ARC][3], run.index_2[ENABLE_ARC][2]
-    points = []
-    for a in (ENABLE_ARC, DISABLE_ARC):
-        stimulus = run._stimulus(slew, run._settle(load, "Z"))
-        points += [run._arc_point(("grid", a, s, slew, load), a, s, stimulus, load) for s in range(2)]
+    stimulus = run._stimulus(slew, run._settle(load, "Z"))
+    points = [run._arc_point(("grid", ENABLE_ARC, s, slew, load), ENABLE_ARC, s, stimulus, load) for s in range(2)]
+    for (_, a, s, _, _), values in run._take_points(pool.run(run._decks("point", points))):
+        run.points[(a, s, slew, load)] = values
+    return run, slew, load
+
+
+# THE DISABLE POINT OF EACH STATE ON THE GRADUAL BUFFER
+@pytest.fixture(scope="module")
+def soft_ebufn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("soft_ebufn")
+    run = _run("rc_ebufn_soft.spice")
+    run.pin_caps = {"A": (C_A, C_A), "TE_B": (C_TE_B, C_TE_B), "Z": (C_Z, C_Z)}
+    run.max_capacitance = {"Z": 100e-15}
+    run._start_grids()
+    slew, [load] = run.index_1[DISABLE_ARC][3], run.index_2[DISABLE_ARC]
+    stimulus = run._stimulus(slew, 1e-9)
+    points = [run._arc_point(("grid", DISABLE_ARC, s, slew, load), DISABLE_ARC, s, stimulus, load) for s in range(2)]
+    pool = Pool(folder / "cache", folder / "runs", jobs=2)
     for (_, a, s, _, _), values in run._take_points(pool.run(run._decks("point", points))):
         run.points[(a, s, slew, load)] = values
     return run, slew, load
@@ -139,23 +138,35 @@ def test_enable_starts_at_the_opposite_rail(rc_ebufn):
     assert run.points[(ENABLE_ARC, 0, slew, load)]["z0"] == pytest.approx(drooped, rel=0, abs=1e-4)
 
 
-def test_disable_against_the_closed_form_both_edges(rc_ebufn):
-    # Z high is cell_fall and turns off at the trigger; Z low is cell_rise and turns off a quarter ramp later
-    run, slew, load = rc_ebufn
+def test_disable_against_the_closed_form_both_edges(soft_ebufn):
+    # Z high is cell_fall and Z low is cell_rise, which ends later because the pull-down turns off later
+    run, slew, load = soft_ebufn
     ramp = run.header.full_swing(slew, "rise")
     tables = run._tables(DISABLE_ARC, [slew], [load])
     assert list(tables) == ["cell_rise", "cell_fall"]
-    outside = run._outside(load)
-    assert tables["cell_fall"][0, 0] == pytest.approx(_disable(ramp, outside, high=True), rel=0.01, abs=0)
-    assert tables["cell_rise"][0, 0] == pytest.approx(_disable(ramp, outside, high=False), rel=0.01, abs=0)
-    assert run.points[(DISABLE_ARC, 1, slew, load)]["i0"] == pytest.approx(
-        VDD / (R_DISABLE + R_UP), rel=1e-3, abs=0)
+    assert _disable(ramp, high=False) > 2 * _disable(ramp, high=True)
+    assert tables["cell_fall"][0, 0] == pytest.approx(_disable(ramp, high=True), rel=0.01, abs=0)
+    assert tables["cell_rise"][0, 0] == pytest.approx(_disable(ramp, high=False), rel=0.01, abs=0)
+    assert run.points[(DISABLE_ARC, 1, slew, load)]["i0"] == pytest.approx(VDD * DISABLE_LEVEL / R_UP, rel=1e-3, abs=0)
+    assert run.points[(DISABLE_ARC, 0, slew, load)]["i0"] == pytest.approx(-VDD * DISABLE_LEVEL / R_DOWN, rel=1e-3,
+                                                                           abs=0)
+
+
+def test_disable_does_not_follow_the_load(soft_ebufn, tmp_path):
+    # the source at half the swing takes the load's place, so a load a hundred times larger moves nothing
+    run, slew, load = soft_ebufn
+    big = 100 * load
+    stimulus = run._stimulus(slew, 1e-9)
+    points = [run._arc_point(("probe", DISABLE_ARC, s), DISABLE_ARC, s, stimulus, big) for s in range(2)]
+    pool = Pool(tmp_path / "cache", tmp_path / "runs", jobs=2)
+    for (_, a, s), values in run._take_points(pool.run(run._decks("point", points))):
+        assert values["d1"] == pytest.approx(run.points[(a, s, slew, load)]["d1"], rel=1e-3, abs=0)
 
 
 def test_output_capacitance_with_the_driver_off_rise_and_fall_apart(rc_ebufn):
     run, _, _ = rc_ebufn
     rise, fall = _driver_off(run._stimulus(run.slews[ch.GRID_POINTS // 2], ch.PIN_CAP_SETTLE_S))
-    assert rise > 1.5 * fall
+    assert rise - fall > 0.05 * C_Z
     assert run.pin_caps["Z"][0] == pytest.approx(rise, rel=2e-3, abs=0)
     assert run.pin_caps["Z"][1] == pytest.approx(fall, rel=2e-3, abs=0)
     assert run.pin_caps["A"] == pytest.approx((C_A, C_A), rel=2e-3, abs=0)
@@ -218,10 +229,9 @@ def test_disable_needs_its_enabled_current_in_the_right_direction(run, state, cu
             run._check_point(DISABLE_ARC, state, {"i0": current, "d1": 1e-11})
 
 
-def test_disable_point_that_ends_before_the_current_falls_fails(tmp_path):
-    # Z low turns off a quarter ramp after the trigger, and the run stops 1 ps after the ramp
-    run = _run()
-    stimulus = run._stimulus(0.1e-9, 1e-12)
+def test_disable_point_whose_driver_stays_on_fails(tmp_path):
+    run = _run("rc_ebufn_stuck.spice")
+    stimulus = run._stimulus(0.1e-9, 1e-9)
     point = run._arc_point(("probe", DISABLE_ARC, 0), DISABLE_ARC, 0, stimulus, 1e-15)
     pool = Pool(tmp_path / "cache", tmp_path / "runs", jobs=1)
     with pytest.raises(SimulationError, match="measure d1 failed and is not allowed to"):
@@ -243,7 +253,7 @@ def _filled(run, function):
 
 def test_a_disable_point_without_its_delay_fails_with_its_message(run):
     run = _filled(run, lambda slew, load: 10e-12 + slew + 1e3 * load)
-    slew, load = run.index_1[DISABLE_ARC][2], run.index_2[DISABLE_ARC][4]
+    slew, [load] = run.index_1[DISABLE_ARC][2], run.index_2[DISABLE_ARC]
     run._pending = [[("grid", DISABLE_ARC, 1, slew, load)]]
     result = type("Result", (), {"points": [{"id": 0, "i0": 1e-4, "d1": None}], "deck": "ebufn_4.tt.round1",
                                  "cached": True, "seconds": 0.0})
@@ -251,25 +261,41 @@ def test_a_disable_point_without_its_delay_fails_with_its_message(run):
         run.read_round([result], 1)
 
 
-def test_refinement_of_a_disable_arc_with_two_tables(run):
-    # a step along the load axis, which interpolation cannot follow, only in the disable arc's tables
+def test_disable_arc_has_one_load(run):
     run = _filled(run, lambda slew, load: 10e-12 + slew + 1e3 * load)
-    step = run.index_2[DISABLE_ARC][3]
+    assert run.index_2[DISABLE_ARC] == [ch.LOAD_FIRST_F + run._own_capacitance()]
+    assert len(run.index_2[ENABLE_ARC]) == ch.GRID_POINTS
+    # grid slews and the centres between them, at that load
+    assert sorted({slew for (a, _, slew, _) in run.points if a == DISABLE_ARC}) == sorted(
+        run.index_1[DISABLE_ARC] + grid.midpoints(run.index_1[DISABLE_ARC]))
+
+
+def test_refinement_of_a_disable_arc_along_the_slew(run):
+    # a step along the slew axis, which interpolation cannot follow, only in the disable arc's tables
+    run = _filled(run, lambda slew, load: 10e-12 + slew + 1e3 * load)
+    step = run.index_1[DISABLE_ARC][3]
     for (a, s, slew, load), values in run.points.items():
-        if a == DISABLE_ARC and load > step:
+        if a == DISABLE_ARC and slew > step:
             values["d1"] = values["d1"] + 100e-12
     run.read_round([], 1)
     assert run.done[0] and run.done[ENABLE_ARC] and not run.done[DISABLE_ARC]
-    assert len(run.index_2[DISABLE_ARC]) > ch.GRID_POINTS
+    assert len(run.index_1[DISABLE_ARC]) == ch.GRID_POINTS + 1
+    assert len(run.index_2[DISABLE_ARC]) == 1
 
     for number in (2, 3):
         for slew, load in run._wanted(DISABLE_ARC):
             for s in range(2):
                 run.points[(DISABLE_ARC, s, slew, load)] = {
-                    "d1": 10e-12 + slew + 1e3 * load + (100e-12 if load > step else 0.0)}
+                    "d1": 10e-12 + slew + 1e3 * load + (100e-12 if slew > step else 0.0)}
         run.read_round([], number)
     assert run.verdicts[DISABLE_ARC][0] == "miss"
     assert run.model()["verdict"].startswith("miss: TE_B->Z three_state_disable cell_")
+
+
+def test_smooth_disable_arc_passes_in_the_first_round(run):
+    run = _filled(run, lambda slew, load: 10e-12 + slew + 1e3 * load)
+    run.read_round([], 1)
+    assert run.done[DISABLE_ARC] and run.verdicts[DISABLE_ARC] == ("pass", None)
 
 
 def test_model_of_the_three_state_buffer_is_written(run):
@@ -288,6 +314,15 @@ def test_model_of_the_three_state_buffer_is_written(run):
     assert disable["timing_sense"] == "positive_unate"
     assert [table.group_name for table in disable.groups] == ["cell_rise", "cell_fall", "rise_transition",
                                                               "fall_transition"]
+
+    # delays over the input slew alone, transitions scalar zeros
+    slews = len(run.index_1[DISABLE_ARC])
+    for table in disable.groups[:2]:
+        assert table.args == [f"retrace_delay_{slews}"]
+        assert "index_2" not in table and table.get_array("values").shape == (1, slews)
+    assert [table.args for table in disable.groups[2:]] == [["scalar"], ["scalar"]]
+    arc = next(arc for arc in model["arcs"] if arc["timing_type"] == DISABLE)
+    assert "index_2_f" not in arc and len(arc["cell_rise"]) == slews
 
 
 def test_enable_tables_take_each_edge_from_its_own_state(run):
@@ -321,25 +356,28 @@ def test_enable_point_holds_z_at_the_other_rail_until_just_before_the_edge(run):
     text = render(0)
     assert "alter @vhold[pulse] = [ 0.000000e+00 0.000000e+00" in text
     assert f"alter @vhold_closed[pulse] = [ 1.000000e+00 0.000000e+00 {ch.START_S - HOLD_OPEN_LEAD_S:.6e}" in text
-    assert "alter rdisable = 1.000000e+12" in text
     assert f"meas tran z0 find v(z) at={ch.START_S:.6e}" in text
 
 
-def test_disable_point_pulls_z_to_the_other_rail_through_the_resistor(run):
+@pytest.mark.parametrize("state, level, current_edge", [(0, 0.0, "rise"), (1, VDD, "fall")])
+def test_disable_point_holds_z_at_half_the_swing(run, state, level, current_edge):
+    # state 0 (A low) drives Z low and gives cell_rise, state 1 (A high) drives it high and gives cell_fall
     stimulus = run._stimulus(0.1e-9, 1e-9)
-    _, render, _ = run._arc_point(("probe", DISABLE_ARC, 0), DISABLE_ARC, 0, stimulus, 1e-15)
+    _, render, _ = run._arc_point(("probe", DISABLE_ARC, state), DISABLE_ARC, state, stimulus, 1e-15)
     text = render(0)
-    assert f"alter rdisable = {R_DISABLE:.6e}" in text
-    assert "alter @vdisable[pulse] = [ 1.800000e+00 1.800000e+00" in text
-    assert "targ i(vmeter) val=$&i_off rise=1" in text
-    assert "alter @vhold_closed[pulse] = [ 0.000000e+00 0.000000e+00" in text
+    assert f"alter @vin_a[pulse] = [ {level:.6e} {level:.6e}" in text
+    assert "alter @vin_te_b[pulse] = [ 0.000000e+00 1.800000e+00" in text
+    assert "alter @vhold[pulse] = [ 9.000000e-01 9.000000e-01" in text
+    assert "alter @vhold_closed[pulse] = [ 1.000000e+00 1.000000e+00" in text
+    assert f"targ i(vmeter) val=$&i_off {current_edge}=1" in text
+    assert run._driven_high(run.arcs[DISABLE_ARC], state) == bool(level)
 
 
 def test_deck_puts_the_ammeter_between_the_pin_and_its_load(run):
     deck = run._deck("limits", [])
     assert "xdut a te_b vgnd vnb vpb vpwr z_pin sky130_fd_sc_hd__ebufn_4" in deck.text
     assert "vmeter z_pin z 0" in deck.text
-    assert "cload_z z 0" in deck.text and "rdisable z disable_rail" in deck.text
+    assert "cload_z z 0" in deck.text and "shold z hold hold_closed 0 hold_switch" in deck.text
 
 
 # ARCS OF A THREE_STATE FUNCTION

@@ -83,6 +83,16 @@ def _number(value: float) -> str:
     return f"{value:.6e}"
 
 
+def ramp_charge_measures(current: str, stimulus) -> str:
+    """Charge into a pin while each ramp of the stimulus moves, q1 rising and q2 falling. Charge that still flows
+    after a ramp has ended is the Miller charge of a slow output, which the driving stage no longer sees."""
+    rise_end = START_S + stimulus.rise_s
+    fall_end = stimulus.fall_start_s + stimulus.fall_s
+    return "\n".join([
+        f"meas tran q1 integ {current} from={_number(START_S)} to={_number(rise_end)}",
+        f"meas tran q2 integ {current} from={_number(stimulus.fall_start_s)} to={_number(fall_end)}"])
+
+
 def point_cost(stop_s: float, step_s: float, devices: int) -> float:
     return (STEP_S + STEP_S_PER_DEVICE * devices) * stop_s / step_s
 
@@ -316,7 +326,8 @@ class CellRun:
         return points
 
     def _pin_points(self):
-        """Pin capacitance, from the charge the input source gives over each edge, once an arc's pins and side state."""
+        """Pin capacitance, from the charge the input source gives over each ramp, once an arc's pins and side
+        state."""
         points = []
         seen = set()
         pin_slew = self.slews[GRID_POINTS // 2]
@@ -326,11 +337,7 @@ class CellRun:
                     continue
                 seen.add((arc.pin, arc.related_pin, state))
                 stimulus = self._stimulus(pin_slew, PIN_CAP_SETTLE_S)
-                source = f"vin_{arc.related_pin.lower()}"
-                measures = "\n".join([
-                    f"meas tran q1 integ i({source}) from={_number(START_S)} to={_number(stimulus.fall_start_s)}",
-                    f"meas tran q2 integ i({source}) from={_number(stimulus.fall_start_s)} to={_number(stimulus.stop_s)}",
-                ])
+                measures = ramp_charge_measures(f"i(vin_{arc.related_pin.lower()})", stimulus)
                 points.append(self._point(("pin", a, s), arc.related_pin, state, stimulus, LOAD_FIRST_F,
                                           arc.pin, measures, "q1=$&q1 q2=$&q2"))
         return points
@@ -532,21 +539,24 @@ class CellRun:
         for a, arc in enumerate(self.arcs):
             if self.done[a]:
                 continue
-            tables = self._tables(a, self.index_1[a], self.index_2[a])
-            centres = self._tables(a, grid.midpoints(self.index_1[a]), grid.midpoints(self.index_2[a]))
-            index_1, index_2, failing = grid.refine(
-                self.index_1[a], self.index_2[a], tables, centres,
-                arc_bound["error_pct"], arc_bound["error_ps"], arc_bound["refine_share"])
+            index_1, index_2, failing = self._refine(a, arc_bound["refine_share"])
             if not failing:
                 self.done[a] = True
                 self.verdicts[a] = ("pass", None)
             elif last:
-                _, _, final = grid.refine(self.index_1[a], self.index_2[a], tables, centres,
-                                          arc_bound["error_pct"], arc_bound["error_ps"], 1.0)
+                _, _, final = self._refine(a, 1.0)
                 self.done[a] = True
                 self.verdicts[a] = ("miss", grid.worst(final)) if final else ("pass", grid.worst(failing))
             else:
                 self.index_1[a], self.index_2[a] = index_1, index_2
+
+    def _refine(self, a, share):
+        """New axes of an arc and its cells whose centres miss interpolation by more than share of the arc bound."""
+        arc_bound = self.bounds["arcs"]
+        tables = self._tables(a, self.index_1[a], self.index_2[a])
+        centres = self._tables(a, grid.midpoints(self.index_1[a]), grid.midpoints(self.index_2[a]))
+        return grid.refine(self.index_1[a], self.index_2[a], tables, centres, arc_bound["error_pct"],
+                           arc_bound["error_ps"], share)
 
     def _tables(self, a, index_1, index_2):
         """The four tables of an arc on the given axes. At each point and output edge the side state with the

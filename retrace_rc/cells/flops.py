@@ -23,6 +23,7 @@ from retrace_rc.cells.characterize import (
     CharacterisationError,
     _number,
     point_cost,
+    ramp_charge_measures,
 )
 from retrace_rc.cells.liberty import CONSTRAINT_TABLES
 from retrace_rc.spice.decks import fill
@@ -355,11 +356,7 @@ class FlopRun(CellRun):
                     pulse = [0, self.vdd, START_S, stimulus.rise_s, stimulus.fall_s, stimulus.high_s, 1.0]
                     alters.append(f"alter @vin_{pin.lower()}[pulse] = [ {' '.join(_number(v) for v in pulse)} ]")
                 alters.append(self._load_alter(LOAD_FIRST_F))
-                source = f"vin_{pin.lower()}"
-                measures = "\n".join([
-                    f"meas tran q1 integ i({source}) from={_number(START_S)} to={_number(stimulus.fall_start_s)}",
-                    f"meas tran q2 integ i({source}) from={_number(stimulus.fall_start_s)} "
-                    f"to={_number(stimulus.stop_s)}"])
+                measures = ramp_charge_measures(f"i(vin_{pin.lower()})", stimulus)
                 stored = self.next_state({**dict(data), pin: 0}) if pin != self.clock else self.next_state(dict(data))
                 points.append(self._flop_point(("pin", pin, s), "\n".join(alters), stimulus.step_s, stimulus.stop_s,
                                                measures, "q1=$&q1 q2=$&q2", stored, stored))

@@ -104,6 +104,29 @@ def refine(index_1, index_2, tables, centres, error_pct, error_ps, share):
     return sorted(set(index_1) | new_1), sorted(set(index_2) | new_2), failing
 
 
+def refine_axis(index, tables, centres, error_pct, error_ps, share):
+    """The one-axis form of refine: an interval whose centre misses linear interpolation by more than its limit
+    gets a point at its centre. Failing intervals come back as (table, i, 0, simulated, error, limit)."""
+    if len(index) < 3:
+        raise GridError("refinement needs three points on its axis")
+    new = set(index)
+    failing = []
+    for name in tables:
+        values = np.asarray(tables[name], dtype=float)
+        simulated = np.asarray(centres[name], dtype=float)
+        if values.shape != (len(index),) or simulated.shape != (len(index) - 1,):
+            raise GridError(f"{name}: {values.shape} values and {simulated.shape} centres on an axis of {len(index)}")
+        error = simulated - (values[:-1] + values[1:]) / 2
+        for i in range(len(index) - 1):
+            if not math.isfinite(error[i]):
+                raise GridError(f"{name} centre {i} is not finite")
+            limit = allowed(simulated[i], error_pct, error_ps, share)
+            if abs(error[i]) > limit:
+                failing.append((name, i, 0, simulated[i], error[i], limit))
+                new.add((index[i] + index[i + 1]) / 2)
+    return sorted(new), failing
+
+
 def cuts(part, limit, most):
     """Parts an interval is cut into so that an interpolation error of part falls to half of limit, taking the
     error to go with the square of the interval: at least 2 and at most most."""

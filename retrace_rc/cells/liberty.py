@@ -16,8 +16,10 @@ CONSTRAINT_TEMPLATE = "retrace_constraint"
 PULSE_TEMPLATE = "retrace_pulse"
 
 
-def template_name(slews: int, loads: int) -> str:
+def template_name(slews: int, loads: int | None) -> str:
     # one template a table shape, because ABC rejects a table whose axes are longer than its template's
+    if loads is None:
+        return f"{TEMPLATE}_{slews}"
     return f"{TEMPLATE}_{slews}x{loads}"
 
 
@@ -127,10 +129,10 @@ def cell_group(model: dict, header: Header) -> Group:
             seen.add(key)
             pins[pin].groups.append(timing)
             continue
-        _check_keys(arc, ARC_KEYS, {"when", "sdf_cond", *TABLES}, arc_where)
+        _check_keys(arc, ARC_KEYS - {"index_2_f"}, {"index_2_f", "when", "sdf_cond", *TABLES}, arc_where)
         if arc["timing_type"] not in TIMING_TYPES:
             raise LibertyError(f"{arc_where}: unknown timing_type {arc['timing_type']!r}")
-        _check_keys(arc, ARC_KEYS | set(_table_names(arc)), {"when", "sdf_cond"}, arc_where)
+        _check_keys(arc, _arc_keys(arc) | set(_table_names(arc)), {"when", "sdf_cond"}, arc_where)
         pin = _text(arc, "pin", arc_where)
         related = _text(arc, "related_pin", arc_where)
         arc_where = f"{where} arc {related} to {pin}"
@@ -259,6 +261,8 @@ def _timing_group(arc: dict, header: Header, where: str) -> Group:
 
     # axes in library units
     slews = _axis(arc["index_1_s"], header.time_unit_s, f"{where} index_1_s", positive=True)
+    if "index_2_f" not in _arc_keys(arc):
+        return Group("timing", [], attributes, _slew_tables(arc, slews, header, where))
     loads = _axis(arc["index_2_f"], header.cap_unit_f, f"{where} index_2_f", positive=False)
     tables = []
     for name in _table_names(arc):
@@ -277,10 +281,23 @@ def _timing_group(arc: dict, header: Header, where: str) -> Group:
             Attribute("index_2", [EscapedString(_row(loads))]),
             Attribute("values", [EscapedString(_row(row)) for row in values]),
         ]))
-    if arc["timing_type"] == "three_state_disable":
-        tables += [Group(name, ["scalar"], [Attribute("values", [EscapedString("0")])])
-                   for name in UNDRIVEN_TRANSITIONS]
     return Group("timing", [], attributes, tables)
+
+
+def _slew_tables(arc: dict, slews: list, header: Header, where: str) -> list:
+    """The disable arc's delays over the input slew alone, with its scalar zero transitions."""
+    tables = []
+    for name in _table_names(arc):
+        row = arc[name]
+        if not isinstance(row, list) or len(row) != len(slews) or any(isinstance(value, list) for value in row):
+            raise LibertyError(f"{where}: {name} is not a row of {len(slews)} values")
+        values = [_finite(value, f"{where} {name}") / header.time_unit_s for value in row]
+        tables.append(Group(name, [template_name(len(slews), None)], [
+            Attribute("index_1", [EscapedString(_row(slews))]),
+            Attribute("values", [EscapedString(_row(values))]),
+        ]))
+    tables += [Group(name, ["scalar"], [Attribute("values", [EscapedString("0")])]) for name in UNDRIVEN_TRANSITIONS]
+    return tables
 
 
 def _ff_groups(model: dict, directions: dict, where: str) -> list:
@@ -342,6 +359,11 @@ def _constraint_group(arc: dict, header: Header, directions: dict, where: str):
 
 def _table_names(arc: dict) -> tuple:
     return DISABLE_TABLES if arc["timing_type"] == "three_state_disable" else TABLES
+
+
+def _arc_keys(arc: dict) -> set:
+    # the disable arc's delays follow the input slew alone
+    return ARC_KEYS - {"index_2_f"} if arc["timing_type"] == "three_state_disable" else ARC_KEYS
 
 
 def _check_verdict(verdict, where: str):

@@ -18,14 +18,14 @@ from retrace_rc.cells.characterize import (
     CellRun,
     CharacterisationError,
     _number,
+    ramp_charge_measures,
 )
 
-# DISABLE LOAD
-# 10 kOhm draws under 0.2 mA from the enabled driver, which keeps Z within a quarter of the swing of its rail
-# while the 10% point stays far above the leakage of the off driver.
-DISABLE_OHM = 10e3
+# DISABLE
+# Z is held at half the swing through the closed hold switch, which takes whatever the driver gives, so the
+# disable delay follows the TE_B slew alone and is written over input_net_transition only.
 DISABLE_SHARE = 0.1                # the disable ends when the Z current falls to this share of its enabled value
-OPEN_OHM = 1e12                    # the disable resistor on every other point
+DISABLE_LEVEL = 0.5                # Z during a disable point, as a share of the swing
 
 # ENABLE START
 HOLD_OPEN_LEAD_S = 50e-12          # the hold switch opens this long before the enable edge starts
@@ -122,20 +122,18 @@ class ThreeStateRun(CellRun):
         return MEASURES[self.arcs[a].timing_type][1]
 
     def _template_fields(self):
-        return {"output": self.output.lower(), "open_ohm": _number(OPEN_OHM)}
+        return {"output": self.output.lower()}
 
     # DECK TEXT
     def _dut_ports(self):
         nodes = super()._dut_ports().split()
         return " ".join(f"{node}_pin" if port == self.output else node for port, node in zip(self.ports, nodes))
 
-    def _output_alters(self, hold=None, closed=None, resistance=OPEN_OHM, rail=0.0):
-        """Every point sets the hold switch, its rail and the disable resistor, since alter lasts past the point."""
+    def _output_alters(self, hold=None, closed=None):
+        """Every point sets the hold switch and its source, since alter lasts past the point."""
         return "\n".join([
             f"alter @vhold[pulse] = {_pulse(hold or _level_pulse(0.0))}",
             f"alter @vhold_closed[pulse] = {_pulse(closed or _level_pulse(0.0))}",
-            f"alter rdisable = {_number(resistance)}",
-            f"alter @vdisable[pulse] = {_pulse(_level_pulse(rail))}",
         ])
 
     def _alters(self, related, state, stimulus, load, pin):
@@ -169,6 +167,27 @@ class ThreeStateRun(CellRun):
         for a in self.index_2:
             self.index_2[a] = grid.geometric(LOAD_FIRST_F + self._own_capacitance(), self.max_capacitance[self.output],
                                              GRID_POINTS)
+            if self.arcs[a].timing_type == DISABLE:
+                self.index_2[a] = self.index_2[a][:1]
+
+    # DISABLE ALONG THE SLEW AXIS
+    def _wanted(self, a):
+        if self.arcs[a].timing_type != DISABLE:
+            return super()._wanted(a)
+        [load] = self.index_2[a]
+        wanted = [(x, load) for x in self.index_1[a] + grid.midpoints(self.index_1[a])]
+        return [(x, y) for x, y in wanted if (a, 0, x, y) not in self.points]
+
+    def _refine(self, a, share):
+        if self.arcs[a].timing_type != DISABLE:
+            return super()._refine(a, share)
+        arc_bound = self.bounds["arcs"]
+        index_1, index_2 = self.index_1[a], self.index_2[a]
+        tables = {name: table[:, 0] for name, table in self._tables(a, index_1, index_2).items()}
+        centres = {name: table[:, 0] for name, table in self._tables(a, grid.midpoints(index_1), index_2).items()}
+        new_1, failing = grid.refine_axis(index_1, tables, centres, arc_bound["error_pct"], arc_bound["error_ps"],
+                                          share)
+        return new_1, index_2, failing
 
     def _outside(self, load):
         return load - self._own_capacitance()
@@ -206,9 +225,10 @@ class ThreeStateRun(CellRun):
             ])
             return self._deck_point(tag, alters, step, stop, measures, "z0=$&z0 d1=$&d1 s1=$&s1")
 
-        # The driver sources current into a resistor to ground while Z is high and sinks it from VDD while Z is
-        # low, so the current through the ammeter falls towards zero from above or rises from below.
-        alters = inputs + "\n" + self._output_alters(resistance=DISABLE_OHM, rail=0.0 if high else self.vdd)
+        # The driver sources current into the half-swing source while it drives Z high and sinks it while it drives
+        # Z low, so the current through the ammeter falls towards zero from above or rises from below.
+        alters = inputs + "\n" + self._output_alters(hold=_level_pulse(DISABLE_LEVEL * self.vdd),
+                                                     closed=_level_pulse(1.0))
         trig = self._level(getattr(self.header, f"input_threshold_pct_{edge}"))
         current = "i(vmeter)"
         measures = "\n".join([
@@ -226,10 +246,7 @@ class ThreeStateRun(CellRun):
         points = super()._pin_points()
         stimulus = self._stimulus(self.slews[GRID_POINTS // 2], PIN_CAP_SETTLE_S)
         ramp = [0, self.vdd, START_S, stimulus.rise_s, stimulus.fall_s, stimulus.high_s, 1.0]
-        measures = "\n".join([
-            f"meas tran q1 integ i(vmeter) from={_number(START_S)} to={_number(stimulus.fall_start_s)}",
-            f"meas tran q2 integ i(vmeter) from={_number(stimulus.fall_start_s)} to={_number(stimulus.stop_s)}",
-        ])
+        measures = ramp_charge_measures("i(vmeter)", stimulus)
         for s, state in enumerate(self._off_states()):
             alters = self._input_alters(state, LOAD_FIRST_F) + "\n" + self._output_alters(
                 hold=ramp, closed=_level_pulse(1.0))
@@ -301,7 +318,7 @@ class ThreeStateRun(CellRun):
                 raise CharacterisationError(f"{where} gave no enabled current i0")
             if (enabled > 0) != high or enabled == 0:
                 raise CharacterisationError(f"{where} has an enabled Z current of {enabled:.4g} A, which does not "
-                                            f"{'source' if high else 'sink'} current from the disable resistor")
+                                            f"{'source' if high else 'sink'} current at half the swing")
 
     # TABLES
     def _tables(self, a, index_1, index_2):
@@ -330,7 +347,13 @@ class ThreeStateRun(CellRun):
 
     def model(self) -> dict:
         model = super().model()
+        for arc in model["arcs"]:
+            if arc["timing_type"] == DISABLE:
+                # one column, since the source at half the swing takes the place of any load
+                del arc["index_2_f"]
+                for name in ("cell_rise", "cell_fall"):
+                    arc[name] = [row[0] for row in arc[name]]
         model["notes"].append(
-            f"{DISABLE}: from the {self.enable_pin} threshold to the {self.output} current into "
-            f"{DISABLE_OHM / 1e3:g} kOhm to the opposite rail falling to {100 * DISABLE_SHARE:g}% of its enabled value")
+            f"{DISABLE}: from the {self.enable_pin} threshold to the {self.output} current into a source at "
+            f"{100 * DISABLE_LEVEL:g}% of the swing falling to {100 * DISABLE_SHARE:g}% of its enabled value")
         return model

@@ -87,11 +87,12 @@ def read_cells(path) -> dict[str, CellView]:
             pins[pin_name] = PinView(pin_name, direction, rise, fall)
             for timing in pin.get_groups("timing"):
                 tables = [group for table in DELAY_TABLES for group in timing.get_groups(table)]
-                if not tables:
+                kind = _text(timing.get("timing_type", "combinational"))
+                # a disabled driver is never a stage of a path, and its delays have no load axis
+                if not tables or kind == "three_state_disable":
                     continue
                 related = _text(timing.get("related_pin", ""))
                 when = timing.get("when")
-                kind = _text(timing.get("timing_type", "combinational"))
                 arc_where = f"{where} from {related} {kind}"
                 ranges = {(_axis(table, "index_1", arc_where), _axis(table, "index_2", arc_where)) for table in tables}
                 if len(ranges) != 1:

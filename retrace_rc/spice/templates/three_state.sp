@@ -24,8 +24,6 @@ vmeter ${output}_pin $output 0
 
 * LOADS
 $loads
-rdisable $output disable_rail $open_ohm
-vdisable disable_rail 0 pulse(0 0 0 1p 1p 1n 2n)
 
 .control
 set num_threads=1
