@@ -66,7 +66,8 @@ any other output carries the smallest grid load.
    * - ``s1``, ``s2``
      - output crossing of the lower to the upper slew threshold, divided by the slew derate
    * - ``q1``, ``q2``
-     - charge drawn from the input source over the rising and falling edge; capacitance is charge over the supply
+     - charge drawn from the input source while its rising and falling ramp moves; capacitance is charge over the
+       supply
 
 Each phase lasts the ramp plus a settling time of four times the larger of the delay and transition found at the
 slowest slew on the ladder for that load, plus 0.2 ns. The maximum time step is the ramp over 50, held between 1 ps
@@ -113,17 +114,17 @@ check passes must go, and the command exits with 1 otherwise.
   transition must lie between ``default_max_transition`` less ``[max_capacitance] transition_pct`` and
   ``default_max_transition``.
 
-Charge over a full swing is the difference of two settled states, so the charge method gives nearly equal rise and
-fall values on a real cell, and on such a pin the second method cannot tell a swap of the two.
+Pin capacitance counts the charge only while the input ramp moves. Charge that still flows after the ramp has
+ended is the Miller charge of a slow output, which the driving stage no longer sees. Counted until the cell had
+settled, the falling edges of a222oi_1 B2 and C2, ebufn_4 A and the flip-flops' CLK came out 10% to 14% above the
+second method (2.363, 2.448 and 2.646 fF on the first three), and counted over the ramp
+(``scripts/pin_window_probe.py``) they gave 2.030, 2.012 and 2.265 fF, against 2.133, 2.105 and 2.373 fF in the
+kit's tables.
 
-At tt the second method misses on the falling edge of three pins whose output rises slowly: a222oi_1 B2 (-10.22%)
-and C2 (-12.23%), and ebufn_4 A (-10.03%). The charge method counts the input charge until the cell has settled,
-while the constant current stops when the pin reaches the rail. Counted over the input ramp alone
-(``scripts/pin_window_probe.py``), the same falling edges give 2.030, 2.012 and 2.265 fF, against 2.363, 2.448 and
-2.646 fF written and 2.133, 2.105 and 2.373 fF in the kit's tables. So the charge that follows the input edge through
-the slow output is the likely cause. The three misses stand on ``signoff/pending`` until the definition is settled. A unit test on a behavioural
-inverter with a 1 MOhm leak from its input to ground, whose rising edge carries more charge than its falling edge by
-a known amount, checks that rise and fall reach the right attributes.
+A unit test on a behavioural inverter with a 1 MOhm leak from its input to ground, whose rising ramp carries more
+charge than its falling ramp by a known amount, checks the window and that rise and fall reach the right
+attributes. A behavioural flip-flop whose D reaches its master capacitor through 10 kOhm checks that only the
+master's charge during the ramp is counted.
 
 Refinement
 ----------
@@ -139,17 +140,16 @@ Three-state arcs
 ----------------
 
 ebufn_4 drives Z from A while TE_B is low, which its fragment states as ``three_state : "TE_B"`` on Z. A to Z is
-run as a combinational arc with TE_B held low. TE_B has a ``three_state_enable`` arc (negative unate) and a
-``three_state_disable`` arc (positive unate) to Z, each over the TE_B slew and the Z load with the same grid and
-refinement as any other arc. Their side states are the two levels of A, and each of their points has one TE_B edge
-with the settling time of a two-edge point at the same load.
+run as a combinational arc with TE_B held low. TE_B has a ``three_state_enable`` arc (negative unate) over the TE_B
+slew and the Z load, with the same grid and refinement as any other arc, and a ``three_state_disable`` arc
+(positive unate) over the TE_B slew alone. Their side states are the two levels of A, and each of their points has
+one TE_B edge with the settling time of a two-edge point at the same load.
 
-The three-state deck places three elements around Z, and every point sets all three with ``alter``:
+The three-state deck places two elements around Z, and every point sets the first with ``alter``:
 
-- a switch (1 Ohm closed, 1 TOhm open) that can hold Z at a rail,
+- a switch (1 Ohm closed, 1 TOhm open) from Z to a source, which can hold Z at a rail or at half the swing,
 - a 0 V source in series with the cell's Z pin, so that its current is the driver's current out of the pin and the
-  load stays outside it,
-- a resistor from Z to a rail source, 10 kOhm for the disable points and 1 TOhm on every other point.
+  load stays outside it.
 
 .. list-table:: Three-state figures
    :header-rows: 1
@@ -165,20 +165,17 @@ The three-state deck places three elements around Z, and every point sets all th
      - Z at the start of the TE_B ramp must lie within ``[three_state] start_rail_pct`` of the swing from the rail
        it was held at, on every enable point, or the cell stops.
    * - disable delay
-     - The resistor goes to the rail opposite Z, in parallel with the grid load. The delay runs from the TE_B
-       threshold (TE_B rising) to the moment the current through the 0 V source falls to 10% of its value before
-       the edge. cell_rise is the disable from Z low (A=0, resistor to VDD) and cell_fall from Z high (A=1,
-       resistor to ground), as Liberty defines the 0 to Z and 1 to Z edges. Z goes to high impedance, so nothing
-       drives a transition, and rise_transition and fall_transition are written as scalar zeros, which OpenSTA reads
-       with no warning.
+     - Z is held at half the swing through the closed switch for the whole point, so the source takes what the
+       driver gives and any load drops out. The delay runs from the TE_B threshold (TE_B rising) to the moment the
+       current through the 0 V source falls to 10% of its value before the edge. cell_rise is the disable from Z low
+       (A=0) and cell_fall from Z high (A=1), as Liberty defines the 0 to Z and 1 to Z edges. The tables are written
+       over ``input_net_transition`` only (template ``retrace_delay_N``) and refined along the slew axis by the same
+       rule as any other table. Z goes to high impedance, so nothing drives a transition, and rise_transition and
+       fall_transition are written as scalar zeros, which OpenSTA reads with no warning.
    * - Z capacitance with the driver off
      - TE_B is high, and Z is driven through the closed switch by the ramp of the input pin capacitance points. The
        charge through the 0 V source over each edge gives rise and fall apart, each the largest over the levels of
        A, written as rise_capacitance and fall_capacitance on Z.
-
-We use 10 kOhm because it draws 0.14 mA (Z high) and 0.17 mA (Z low) from the enabled driver at tt, so Z sits
-0.38 V and 0.13 V from its rail, while the 10% point stays six orders of magnitude above the 18 pA that the off
-driver passes.
 
 OpenSTA adds the capacitance written on Z to every net that Z drives, while the extracted netlist already holds
 it behind the pin. So the load axis of every Z table and ``max_capacitance`` are the net's whole capacitance, and
@@ -192,16 +189,19 @@ level of A, and Z is run again at its written ``max_capacitance`` through A to Z
 enable edge of each level. For the enable edge the driver first sets Z to the other level and lets go of it, A
 changes while Z holds on its load, and TE_B falls at its ``max_transition``.
 
-Note that the Z current does not fall straight to zero when TE_B rises. The output transistor that A keeps on still
-joins Z to the node between it and the header transistor that TE_B has turned off, and that node's charge flows out
-through the pin while the resistor pulls Z away. At the smaller loads this tail stays above 10% of the enabled
-current and sets the delay, and at the larger ones the delay is the driver's own turn-off. At the fastest TE_B slew
-the change falls between 63 fF and 78 fF for Z high (279 ps to 33 ps) and between 78 fF and 93 fF for Z low (243 ps
-to 94 ps). Interpolation cannot follow such a step, so the disable arc of the tt run misses after three rounds.
+An earlier definition pulled Z to the opposite rail through 10 kOhm in parallel with the grid load and ran the
+delay to the same 10% point. The output transistor that A keeps on still joins Z to the node behind it, whose charge
+then drained through the resistor, so at small loads the delay followed the resistor (207 ps at 10 kOhm and 384 ps
+at 20 kOhm, at 10 ps and 0.5 fF) and stepped along the load axis, where interpolation could not follow it (review
+G2). With Z held at half the swing the driver's current falls with its own turn-off, and the delay depends on the
+TE_B slew alone, as the kit's own tables do (flat along their load axis).
 
 A unit test on a behavioural buffer with the ports of ebufn_4, whose pull-up and pull-down switch at different TE_B
-levels and whose Z carries a 1 MOhm leak while the pull-down is off, checks the enable delay and transition, the
-disable delay and the Z capacitance of one grid point against their closed forms for both edges.
+levels and whose Z carries a 1 MOhm leak while the pull-down is off, checks the enable delay and transition and the
+Z capacitance of one grid point against their closed forms for both edges. A second behavioural buffer, whose
+driver turns off along the TE_B ramp, checks the disable delay of both edges and its enabled currents against
+their closed forms, and that a load a hundred times larger does not move it. A buffer whose driver never turns off
+must fail its disable point, and a deck test checks A's level and the current's edge for each table.
 
 Libraries
 ---------
@@ -231,12 +231,10 @@ cell without its row or a passing cell with one, naming the row to add or remove
 Rules added after the second review
 -----------------------------------
 
-These parts are not built yet and stand on the pending list (``retrace_rc:constraints`` and
-``retrace_rc:metric_scores``).
-
 - Setup, hold and pulse-width tables are checked in CI at fixed off-grid points of every committed table, not only
-  of the rebuilt sample, and that gate may never be pending. CI must fail when a committed fragment holds a
-  ``setup_rising``, ``hold_rising`` or ``min_pulse_width`` group and the gate's stage did not run.
+  of the rebuilt sample, and that gate may never be pending (``retrace-rc constraints``, described in the
+  flip-flop notes).
 - Every sink of every correlated design net gets each metric's ratio to the OpenSTA and to the ngspice wire delay,
   whether or not the two tools differ. A sink whose wire delay is not well above the stated resolution of both
-  sides (0.1 ps for the decks) is counted as unresolved and not scored.
+  sides (0.1 ps for the decks) is counted as unresolved and not scored. This part is not built yet and stands on
+  the pending list as ``retrace_rc:metric_scores``.

@@ -138,14 +138,20 @@ def cmd_merge(args):
     build = project.build_dir()
     release = Path(args.out or build / "lib" / args.corner / f"retrace_{args.corner}.lib")
     working = Path(args.work or build / "work" / args.corner / f"retrace_{args.corner}_work.lib")
-    passing = merge(args.corner, header, fragments, release, f"retrace_{args.corner}", include_misses=False)
+    # a cell that the sign-off command cannot judge stays out of the release library while its row stands
+    listing = Path(args.pending) if args.pending is not None else project.root() / "signoff" / "pending"
+    rows = pending.read(listing)
+    blamed = pending.tool_cells(rows, args.corner)
+    released = [fragment for fragment in fragments if kit.full_name(fragment.stem) not in blamed]
+    passing = merge(args.corner, header, released, release, f"retrace_{args.corner}", include_misses=False)
     merge(args.corner, header, fragments, working, f"retrace_{args.corner}_work", include_misses=True)
     print(f"{release}: {len(passing)} of {len(fragments)} cells")
     verdicts = {kit.full_name(fragment.stem): read_fragment_verdict(fragment) for fragment in fragments}
-    misses = {cell: verdict for cell, verdict in verdicts.items() if verdict != "pass"}
-    print(f"{working}: {len(fragments)} cells, {len(misses)} of them left out of the release library")
-    for cell, verdict in misses.items():
-        print(f"  {cell}: {verdict}")
+    left_out = {cell: verdict for cell, verdict in verdicts.items() if verdict != "pass"}
+    left_out.update({cell: blamed[cell] for cell in verdicts if cell in blamed and verdicts[cell] == "pass"})
+    print(f"{working}: {len(fragments)} cells, {len(left_out)} of them left out of the release library")
+    for cell, reason in left_out.items():
+        print(f"  {cell}: {reason}")
 
     # committed constraint groups need a passing held-out check of the fragments as they stand
     if args.fragments is None:
@@ -161,8 +167,7 @@ def cmd_merge(args):
     # on the pending list. The committed fragments are checked against signoff/pending, and another folder
     # only against a list given with --pending.
     if args.pending is not None or args.fragments is None:
-        listing = Path(args.pending) if args.pending is not None else project.root() / "signoff" / "pending"
-        problems = pending.cell_row_problems(pending.read(listing), verdicts, args.corner)
+        problems = pending.cell_row_problems(rows, verdicts, args.corner)
         for problem in problems:
             print(f"FAIL: {args.pending or 'signoff/pending'}: {problem}")
         if problems:

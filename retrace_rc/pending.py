@@ -8,6 +8,8 @@ from retrace_rc.cells import catalogue, kit
 ACCURACY = ("arcs", "reference", "closed_forms", "moments", "d2m_bound", "rc_runs", "path_arrival",
             "constraints_unseen")
 
+TOOL = "tool:"                     # a row's reason when the sign-off command itself is at fault
+
 _KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[^\s:]+){1,2}$")
 
 
@@ -38,12 +40,25 @@ def accuracy_rows(rows):
     return found
 
 
+def tool_cells(rows, corner: str) -> dict[str, str]:
+    """Cells kept out of the corner's release library because the sign-off command cannot judge them, by full
+    name, each with its row's reason."""
+    cells = {}
+    for key, reason in rows:
+        match = re.fullmatch(rf"retrace:liberty:(\w+)/{re.escape(corner)}/present", key)
+        if match and reason.startswith(TOOL):
+            cells[match.group(1)] = reason
+    return cells
+
+
 def cell_row_problems(rows, verdicts: dict, corner: str, cells=None) -> list[str]:
-    """A cell left out of the release library must stand on the list, and a passing cell must not.
+    """A cell left out of the release library must stand on the list, and a passing cell must not, unless its row
+    says that the sign-off command cannot judge it. A cell whose own tables miss may not blame the command.
 
     A catalogue cell (or one of cells, by full name) that has no fragment is left out too.
     """
     keys = {key for key, _ in rows}
+    blamed = tool_cells(rows, corner)
     expected = [kit.full_name(cell) for cell in catalogue.CATALOGUE] if cells is None else list(cells)
     problems = []
     for cell in sorted(set(verdicts) | set(expected)):
@@ -53,7 +68,10 @@ def cell_row_problems(rows, verdicts: dict, corner: str, cells=None) -> list[str
             problems.append(f"add the row {key} (the cell has no fragment)")
         elif verdict is not None and verdict != "pass" and key not in keys:
             problems.append(f"add the row {key} (the cell is left out: {verdict})")
-        elif verdict == "pass" and key in keys:
+        elif verdict is not None and verdict != "pass" and cell in blamed:
+            problems.append(f"give the row {key} the cell's own miss, not a reason starting with {TOOL!r} "
+                            f"({verdict})")
+        elif verdict == "pass" and key in keys and cell not in blamed:
             problems.append(f"remove the row {key} (the cell passes)")
     return problems
 

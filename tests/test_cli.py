@@ -247,6 +247,20 @@ def test_merge_fails_on_a_row_of_a_passing_fragment(root, capsys, tmp_path):
     assert "remove the row retrace:liberty:sky130_fd_sc_hd__inv_1/tt/present" in capsys.readouterr().out
 
 
+def test_merge_keeps_a_cell_that_the_command_cannot_judge_out_of_the_release_library(root, capsys, tmp_path):
+    pending = pending_list(tmp_path, LISTED)
+    with pending.open("a") as listing:
+        listing.write("retrace:liberty:sky130_fd_sc_hd__inv_1/tt/present  tool: a made-up fault of the command\n")
+    assert cli.main(merge_argv(tmp_path, fragments(tmp_path), pending)) == 0
+    out = capsys.readouterr().out
+    assert "FAIL" not in out
+    assert "  sky130_fd_sc_hd__inv_1: tool: a made-up fault of the command" in out
+    release = (tmp_path / "retrace_tt.lib").read_text()
+    work = (tmp_path / "retrace_tt_work.lib").read_text()
+    assert 'cell ("sky130_fd_sc_hd__inv_1")' not in release and 'cell ("sky130_fd_sc_hd__nand2_1")' in release
+    assert 'cell ("sky130_fd_sc_hd__inv_1")' in work
+
+
 def test_merge_of_a_missing_fragment_folder(root, capsys):
     assert error_line(capsys, ["merge", "--fragments", "/nonexistent"]) == \
         "retrace-rc: error: fragment folder /nonexistent does not exist"

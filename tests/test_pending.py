@@ -57,6 +57,30 @@ def test_a_passing_cell_with_a_stale_row_is_a_problem():
     assert len(problems) == 1 and problems[0].startswith("remove")
 
 
+def test_a_passing_cell_that_the_command_cannot_judge_keeps_its_row():
+    rows = [(ROW, "tool: the arcs check loads the output with the index itself")]
+    assert pending.cell_row_problems(rows, {CELL: "pass"}, "tt", cells=[CELL]) == []
+    assert pending.tool_cells(rows, "tt") == {CELL: rows[0][1]}
+    assert pending.tool_cells(rows, "ss") == {}
+
+
+def test_a_missed_cell_may_not_blame_the_command():
+    rows = [(ROW, "tool: the arcs check loads the output with the index itself")]
+    problems = pending.cell_row_problems(rows, {CELL: "miss: A->X cell_rise off by 6.7%"}, "tt", cells=[CELL])
+    assert len(problems) == 1 and problems[0].startswith(f"give the row {ROW} the cell's own miss")
+
+
+@pytest.mark.parametrize("reason", ["left out; tool: later", " tool:", "Tool: arcs"])
+def test_only_a_reason_that_starts_with_the_word_blames_the_command(reason):
+    rows = [(ROW, reason.strip() if reason == " tool:" else reason)]
+    if reason == " tool:":
+        # the list reader strips the reason, so a leading blank changes nothing
+        assert pending.tool_cells(rows, "tt") == {CELL: "tool:"}
+    else:
+        assert pending.tool_cells(rows, "tt") == {}
+        assert pending.cell_row_problems(rows, {CELL: "pass"}, "tt", cells=[CELL])[0].startswith("remove")
+
+
 def test_rows_that_agree_with_the_verdicts_are_no_problem():
     rows = [(ROW, "left out: 6.7%")]
     assert pending.cell_row_problems(rows, {CELL: "miss: 6.7%", "sky130_fd_sc_hd__inv_1": "pass"}, "tt",
