@@ -83,7 +83,8 @@ def test_library_header_comes_from_the_shipped_header(tmp_path, header, fragment
     assert (template["variable_1"], template["variable_2"]) == \
         ("input_net_transition", "total_output_net_capacitance")
     assert [len(template.get_array(axis)[0]) for axis in ("index_1", "index_2")] == [3, 3]
-    assert len(library.get_groups("lu_table_template")) == 1
+    assert sorted(str(group.args[0].value) for group in library.get_groups("lu_table_template")) == \
+        ["retrace_delay_3", "retrace_delay_3x3"]
 
 
 def test_ss_library_maps_its_own_voltage(tmp_path):
@@ -240,28 +241,14 @@ def test_every_committed_fragment_reads(tmp_path, header):
 
 
 # ONE-DIMENSIONAL DISABLE TABLE
-DISABLE_RISE = (0.02, 0.06, 0.16)
-DISABLE_FALL = (0.015, 0.05, 0.14)
-
-
-def line_table(name, values):
-    return (f"      {name} (retrace_delay_3) {{\n        index_1 ( \\\n          \"0.01, 0.3, 1.5\" \\\n        );\n"
-            f"        values ( \\\n          \"{', '.join(str(value) for value in values)}\" \\\n        );\n      }}\n")
-
-
 @pytest.fixture
 def line_disable(tmp_path, header):
-    """ebufn_4 with its disable delays over input_net_transition alone."""
-    path = fragment(tmp_path / "line", header, model("ebufn_4"))
-    text = path.read_text(encoding="utf-8")
-    start = text.index("\n", text.index("timing_type : three_state_disable;")) + 1
-    end = text.index("      rise_transition (scalar)", start)
-    path.write_text(text[:start] + line_table("cell_rise", DISABLE_RISE) + line_table("cell_fall", DISABLE_FALL)
-                    + text[end:], encoding="utf-8")
-    return path
+    """ebufn_4 as the writer gives it, with its disable delays over input_net_transition alone."""
+    return fragment(tmp_path / "line", header, model("ebufn_4"))
 
 
 def test_one_dimensional_disable_table_gets_its_template(tmp_path, header, line_disable):
+    assert "cell_rise (retrace_delay_3) {" in line_disable.read_text(encoding="utf-8")
     out = tmp_path / "retrace_tt_work.lib"
     merge("tt", header, [line_disable], out, "retrace_tt_work", True)
     library = parse_liberty(out.read_text(encoding="utf-8"))
@@ -275,8 +262,9 @@ def test_one_dimensional_disable_table_gets_its_template(tmp_path, header, line_
 def test_one_dimensional_disable_table_with_an_index_2_is_named(tmp_path, header, line_disable):
     line = plant(line_disable, '"0.01, 0.3, 1.5" \\\n        );\n        values',
                  '"0.01, 0.3, 1.5" \\\n        );\n        index_2 ("0.01");\n        values')
-    with pytest.raises(MergeError, match=rf"^{re.escape(str(line_disable))}:{line + 2}: .*index_2 is not an axis of "
-                                         "template retrace_delay_3"):
+    with pytest.raises(MergeError, match=rf"^{re.escape(str(line_disable))}:{line + 2}: pin Z, related_pin TE_B, "
+                                         r"three_state_disable, cell_rise \(retrace_delay_3\): index_2 is not an axis "
+                                         "of template retrace_delay_3"):
         merge("tt", header, [line_disable], tmp_path / "out.lib", "retrace_tt_work", True)
 
 
@@ -295,9 +283,11 @@ def test_opensta_reads_and_interpolates_the_one_dimensional_disable_table(tmp_pa
     log = run.stdout + run.stderr
     assert run.returncode == 0 and not re.search(r"^\s*(Warning|Error)", log, re.M), log
 
-    # at 0.1 ns, between the index points 0.01 and 0.3 ns, each disable delay is a straight line between its two
-    disable = log[log.index("Arc type: tristate disable"):log.index("Arc type: tristate enable")]
+    # at 0.1 ns, between the index points 0.01 and 0.3 ns, each disable delay lies on the line between its two
+    arc = next(arc for arc in model("ebufn_4")["arcs"] if arc["timing_type"] == "three_state_disable")
+    assert arc["index_1_s"][:2] == [1e-11, 3e-10]
     share = (0.1 - 0.01) / (0.3 - 0.01)
-    expected = [values[0] + share * (values[1] - values[0]) for values in (DISABLE_RISE, DISABLE_FALL)]
+    expected = [1e9 * (arc[name][0] + share * (arc[name][1] - arc[name][0])) for name in ("cell_rise", "cell_fall")]
+    disable = log[log.index("Arc type: tristate disable"):log.index("Arc type: tristate enable")]
     found = [float(value) for value in re.findall(r"^Delay = (\S+)$", disable, re.M)]
     assert found == pytest.approx(expected, abs=1e-6)
