@@ -197,7 +197,7 @@ def check_tables(text: str, path) -> dict[str, tuple[int, ...]]:
     used = {}
     for table in _tables(text, path):
         label = table["label"]
-        template = table["template"]
+        template = table["argument"]
         if template_kind(template) is None:
             raise MergeError(f"{path}:{table['line']}: {label}: template {template} is not one that merge declares")
         lengths = template_lengths(template)
@@ -278,8 +278,8 @@ def _tables(text: str, path) -> list[dict]:
             if not stack:
                 raise MergeError(f"{path}:{line}: a brace closes no group")
             group = stack.pop()
-            if group["attributes"].keys() & set(TABLE_ATTRIBUTES) or template_kind(group["template"]) \
-                    or group["template"].startswith("retrace_"):
+            if group["attributes"].keys() & set(TABLE_ATTRIBUTES) or template_kind(group["argument"]) \
+                    or group["argument"].startswith("retrace_"):
                 tables.append(group)
             position += 1
             continue
@@ -301,7 +301,7 @@ def _tables(text: str, path) -> list[dict]:
         after = tokens[close + 1][0] if close + 1 < len(tokens) else None
         if after == "{":
             names = [token.strip('"') for token, _ in arguments]
-            stack.append({"name": word, "template": names[0] if len(names) == 1 else "", "line": line,
+            stack.append({"name": word, "argument": names[0] if len(names) == 1 else "", "line": line,
                           "label": _label(stack, word, names), "attributes": {}, "simple": {}})
             position = close + 2
             continue
@@ -323,8 +323,9 @@ def _find(tokens, start: int, wanted: str, path) -> int:
 
 def _label(stack, name: str, arguments: list[str]) -> str:
     """A table named by its pin, related pin and timing type, as a reader would look for it."""
-    parts = [f"pin {group['template']}" for group in stack[-2:] if group["name"] == "pin"]
+    pin = next((group for group in reversed(stack) if group["name"] == "pin"), None)
     timing = next((group for group in reversed(stack) if group["name"] == "timing"), None)
+    parts = [f"pin {pin['argument']}"] if pin is not None else []
     if timing is not None:
         parts += [f"related_pin {timing['simple'][key]}" if key == "related_pin" else timing["simple"][key]
                   for key in ("related_pin", "timing_type") if key in timing["simple"]]
