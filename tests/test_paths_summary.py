@@ -69,9 +69,14 @@ def _run_cli(monkeypatch, tmp_path, built, pending_text):
     (root / "signoff").mkdir()
     (root / "spec" / "bounds.toml").write_text((cli.project.root() / "spec" / "bounds.toml").read_text())
     (root / "signoff" / "pending").write_text(pending_text)
+    # the inputs that the command looks for before the correlation
+    for name in ("build/work/tt/retrace_tt_work.lib", "build/spef/datapath_mapped/datapath_tt.spef"):
+        (root / name).parent.mkdir(parents=True)
+        (root / name).write_text("")
     monkeypatch.setenv("RETRACE_ROOT", str(root))
     monkeypatch.setattr(flow, "run_correlation", lambda *args, **kwargs: built)
-    return cli.main(["paths", "--corner", "tt", "--report", str(tmp_path / "paths_tt.md")])
+    return cli.main(["paths", "--corner", "tt", "--extracted", str(tmp_path), "--report",
+                     str(tmp_path / "paths_tt.md")])
 
 
 def test_the_command_fails_on_a_path_past_the_bound(monkeypatch, tmp_path, capsys):
