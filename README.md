@@ -12,15 +12,42 @@ facts that define how delays are measured (thresholds, slew derate, units, nomin
 
 ## Set-up
 
-Two commands, from the project root on a machine with the tools below:
+From the project root on a machine with the tools below:
 
 ```
-make demo    # venv, install, extract the cells, characterise the first cells at tt, merge, print a summary
-make test    # venv, install, run the tests
+make demo    # the main job at tt on the committed fragments, about 8 min on 8 cores
+make test    # the tests, about 2 min
+make libs    # characterisation of every cell of a corner into lib/CORNER/, about 2 h at tt on 8 cores
 ```
 
-`make demo` writes its fragments and libraries under `build/demo/`, so the committed `lib/` stays as it is.
-`make libs` characterises into `lib/tt/` and merges into `build/lib/tt/retrace_tt.lib`.
+Each target first makes the virtual environment `.venv` and installs the package into it. The tests took 124 s
+(`pytest -q` at commit e9b43fc, on the same shared cores as the demo below).
+
+`make demo` runs the steps below and writes nothing that is committed. inv_1 is characterised afresh so that a
+Liberty fragment is seen being made, while the libraries are merged from the committed fragments in `lib/tt/`. The
+held-out check runs because merge needs it for the committed setup, hold and pulse-width tables. At the end the
+demo prints where the fragment and the path report are.
+
+| step | command | writes | wall time (s) |
+|---|---|---|---|
+| install | `python3 -m venv .venv`, `pip install -e ".[test]"` | `.venv/` | 61 |
+| extraction | `retrace-rc extract` | `build/extracted/` | 4 |
+| inv_1 | `retrace-rc characterize --corner tt --cells inv_1 --out build/demo/tt` | `build/demo/tt/inv_1.lib` | 33 |
+| held-out check | `retrace-rc constraints --corner tt` | `build/constraints/tt/` | 170 |
+| merge | `retrace-rc merge --corner tt` | `build/lib/tt/`, `build/work/tt/` | 1 |
+| SPEF | `retrace-rc spef --netlist designs/datapath/datapath_mapped.v --out build/spef/datapath_mapped --sta` | `build/spef/datapath_mapped/` | 1 |
+| OpenSTA | `retrace-rc sta --corner tt` | `build/sta/tt/` | 1 |
+| path correlation | `retrace-rc paths --corner tt --report build/demo/paths_tt.md` | `build/demo/paths_tt.md`, `build/paths/tt/` | 176 |
+
+The times are those of `make demo` on a fresh clone at commit 5f3e5c1, with an empty `HOME` and the default number
+of workers, which took 447 s in all. The 8 cores were shared with other runs (a load average of 10 to 15), so the
+figures are upper bounds. The path correlation includes path 1 run again at the 0.1 ps step, its longest deck
+(151 s in that run).
+
+`make libs` is the long run. It extracts the cells, characterises every characterised cell of `CORNER` (tt unless
+given, as in `make libs CORNER=ss`) into `lib/CORNER/`, runs the held-out check and merges. At tt the three
+characterisation runs named in the characterisation report took 1,476 s, 329 s and 4,892 s of wall time on 6, 4
+and 8 workers, and its held-out check 205 s on 4.
 
 ## Tools
 
@@ -52,7 +79,7 @@ is not met yet stands in `signoff/pending`, one row each with its reason, and CI
 | `retrace-rc characterize --corner tt` | one deck a cell and stage: the max_capacitance ladder and pin capacitance, the max_capacitance search, then up to three refinement rounds; writes `lib/CORNER/CELL.lib` |
 | `retrace-rc check --corner tt` | our own checks of the fragments that `signoff` compares only roughly: pin capacitance by a constant-current second method, and each output simulated at its `max_capacitance`; exits with 1 on a miss that `signoff/pending` does not name |
 | `retrace-rc constraints --corner tt` | the held-out check of every committed setup, hold and pulse-width table: seeded off-grid points by a direct bisection, each within 5% or 2 ps of the table; exits with 1 on a miss or on a constraint group it did not reach |
-| `retrace-rc merge --corner tt` | the release library `build/lib/CORNER/retrace_CORNER.lib` (passing cells) and the working library `build/work/CORNER/retrace_CORNER_work.lib` (every characterised cell) |
+| `retrace-rc merge --corner tt` | reads every table of every fragment, then writes the release library `build/lib/CORNER/retrace_CORNER.lib` (passing cells) and the working library `build/work/CORNER/retrace_CORNER_work.lib` (every characterised cell); the committed fragments need a passing held-out check as they stand |
 | `retrace-rc mapcheck` | maps `designs/mapcheck/mapcheck.v` with a library and fails on any cell left unmapped |
 | `retrace-rc report --corner tt` | writes `reports/characterisation_CORNER.md` from the last characterisation, own checks, held-out check and sign-off |
 | `retrace-rc spef --netlist FILE` | places and routes a mapped netlist with the tech LEF's R and C, writes its SPEF and reads it back, comparing every R, C and sink Elmore delay; exits with 1 on a miss |
@@ -65,4 +92,5 @@ Simulation results are cached under `build/cache/` by a key over the deck, every
 decks that changed. The own checks are never cached.
 
 An error that a user can cause (an unknown corner or cell, `PDK_ROOT` not set, a missing or garbled input) prints one
-line `retrace-rc: error: ...` and exits with 2. A gate that misses exits with 1.
+line `retrace-rc: error: ...` and exits with 2. A missing input is named with the command that writes it, and a
+garbled table in a fragment with its file and line. A gate that misses exits with 1.
