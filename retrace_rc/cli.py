@@ -197,6 +197,7 @@ def cmd_check(args):
     from retrace_rc.cells import catalogue
     from retrace_rc.cells.characterize import corner
     from retrace_rc.cells.checks import any_missed, check_cells, format_table
+    from retrace_rc.cells.three_state_checks import misses as three_state_misses
 
     corner(args.corner)
     cells = _cells(args.cells, catalogue.CHARACTERISED)
@@ -238,6 +239,7 @@ def cmd_check(args):
                 misses[f"retrace_rc:max_capacitance:{result.cell}/{entry.pin}"] = (
                     f"{entry.worst_transition_s * 1e9:.4f} ns at max_capacitance, band {low * 1e9:.4f} to "
                     f"{high * 1e9:.4f} ns")
+        misses.update(three_state_misses(result))
     pending_path = Path(args.pending or project.root() / "signoff" / "pending")
     opened, problems = pending.check_row_problems(pending.read(pending_path), misses,
                                                   {result.cell for result in results})
@@ -521,7 +523,8 @@ def main(argv=None):
     mapping.add_argument("--design", default=str(project.root() / "designs" / "mapcheck" / "mapcheck.v"))
     mapping.set_defaults(run=cmd_mapcheck)
 
-    check = commands.add_parser("check", help="pin capacitance by a second method and max_capacitance at its limit")
+    check = commands.add_parser("check", help="pin capacitance by a second method, max_capacitance at its limit, "
+                                "and the three-state tables and disable")
     check.add_argument("--corner", default="tt")
     check.add_argument("--cells", help="comma-separated short names (default: every characterised cell)")
     check.add_argument("--fragments", help="fragment folder (default lib/CORNER)")

@@ -93,7 +93,7 @@ if __name__ == "__main__":
     sys.exit(main())
 
 
-OWN_CHECKS = ("pin_capacitance", "max_capacitance")
+OWN_CHECKS = ("pin_capacitance", "max_capacitance", "three_state_tables", "three_state_disable")
 
 
 def _row_problems(rows, misses: dict, checks, scope, gone: str) -> tuple[list[str], list[str]]:

@@ -30,7 +30,7 @@ from retrace_rc.cells.kit import KitError
 from retrace_rc.cells.liberty import LibertyError, read_fragment_corner
 from retrace_rc.cells.models import ensure_corner_models
 from retrace_rc.cells.flops import next_state_pin
-from retrace_rc.cells.three_state import ENABLE, enable_pin, three_state_arcs
+from retrace_rc.cells.three_state import ENABLE, ThreeStateRun, enable_pin, three_state_arcs
 from retrace_rc.spice.decks import fill
 from retrace_rc.spice.pool import Deck, SimulationError, simulate
 
@@ -46,7 +46,7 @@ HOLD_SWITCH = ".model check_hold_switch sw vt=0.5 vh=0 ron=1 roff=1e12"
 SETTLE_TRANSITIONS = 8             # settle after each input edge, in default_max_transition
 
 DECK_TIMEOUT_S = 3600
-CHECKS = ("pins", "outputs")
+CHECKS = ("pins", "outputs", "three_state_tables", "three_state_disable")
 EDGES = ("rise", "fall")
 
 
@@ -347,6 +347,16 @@ def prepare(cell: str, corner_name: str, fragment_path, netlist, name=None, chec
                      tuple(checks), driver_off, dict(spec.ff))
 
 
+def outside_load(setup: CellSetup, output: str, load: float) -> float:
+    """The load outside a three-state output for a value of its load axis, by the characterisation's own rule,
+    with Z's capacitance as the fragment writes it."""
+    run = ThreeStateRun(setup.cell, setup.corner, setup.header, setup.netlist, kit.read_lef_cell(setup.cell),
+                        catalogue.spec(setup.cell))
+    run.pin_caps[output] = tuple(setup.fragment.positive(output, f"{edge}_capacitance", setup.header.cap_unit_f)
+                                 for edge in EDGES)
+    return run._outside(load)
+
+
 def side_states(arcs: list[Arc], pin: str, inputs: list[str]) -> list[dict]:
     """Every distinct level of the other inputs that sensitises an arc from pin, unnamed inputs low."""
     states = []
@@ -469,8 +479,7 @@ def output_plan(setup: CellSetup, output: str, waves_dir: Path) -> Plan:
 
     # A three-state output's limit counts its own capacitance, which the netlist holds inside the pin.
     if output in setup.driver_off:
-        load -= sum(setup.fragment.positive(output, f"{edge}_capacitance", setup.header.cap_unit_f)
-                    for edge in EDGES) / 2
+        load = outside_load(setup, output, load)
 
     # the disable arc drives no transition; the enable arc is run below
     arcs = [arc for arc in setup.arcs
@@ -691,14 +700,19 @@ class CellResult:
     fragment: str
     pins: list = field(default_factory=list)
     outputs: list = field(default_factory=list)
+    tables: list = field(default_factory=list)         # three-state table points
+    disables: list = field(default_factory=list)       # three-state disable tables against the second bench
     errors: list = field(default_factory=list)
     decks: int = 0
     seconds: float = 0.0           # ngspice time summed over the decks
 
     @property
+    def entries(self) -> list:
+        return self.pins + self.outputs + self.tables + self.disables
+
+    @property
     def passed(self) -> bool:
-        checked = self.pins or self.outputs
-        return bool(checked) and not self.errors and all(entry.passed for entry in self.pins + self.outputs)
+        return bool(self.entries) and not self.errors and all(entry.passed for entry in self.entries)
 
 
 def read_pin_plan(plan: Plan, outcome, bound_pct: float) -> PinResult:
@@ -748,9 +762,12 @@ def _bounds() -> tuple[float, float]:
 
 def run_checks(setups: list[CellSetup], work_dir: Path, jobs: int, timeout_s: float = DECK_TIMEOUT_S,
                failed: list | None = None) -> list[CellResult]:
-    """Both checks on the prepared cells, every deck of every cell in one executor. Waveforms go to
+    """The checks of each prepared cell, every deck of every cell in one executor. Waveforms go to
     work_dir/waves and run folders to work_dir/runs."""
+    from retrace_rc.cells import three_state_checks
+
     second_method_pct, transition_pct = _bounds()
+    arc_bounds = three_state_checks.arc_bounds()
     work_dir = Path(work_dir)
     waves_dir = work_dir / "waves"
     waves_dir.mkdir(parents=True, exist_ok=True)
@@ -765,6 +782,16 @@ def run_checks(setups: list[CellSetup], work_dir: Path, jobs: int, timeout_s: fl
         except CELL_ERRORS as error:
             result.errors.append(str(error))
             cell_plans = []
+
+        # a three-state check that cannot be planned fails on its own, and the others still run
+        for kind, planner in three_state_checks.PLANNERS.items():
+            if kind not in setup.checks:
+                continue
+            for output in setup.driver_off:
+                try:
+                    cell_plans.append(planner(setup, output, waves_dir))
+                except CELL_ERRORS as error:
+                    result.errors.append(f"{kind} {output}: {error}")
         planned.append((result, cell_plans))
 
     # Waveforms of an earlier run are removed first, so a deck that writes none cannot pass on them.
@@ -786,8 +813,12 @@ def run_checks(setups: list[CellSetup], work_dir: Path, jobs: int, timeout_s: fl
             try:
                 if plan.kind == "pins":
                     result.pins.append(read_pin_plan(plan, outcome, second_method_pct))
-                else:
+                elif plan.kind == "outputs":
                     result.outputs.append(read_output_plan(plan, outcome, transition_pct))
+                elif plan.kind == "three_state_tables":
+                    result.tables.extend(three_state_checks.read_table_plan(plan, outcome, *arc_bounds))
+                else:
+                    result.disables.extend(three_state_checks.read_disable_plan(plan, outcome))
             except CELL_ERRORS as error:
                 result.errors.append(f"{plan.kind} {plan.pin}: {error}")
         results.append(result)
@@ -796,7 +827,7 @@ def run_checks(setups: list[CellSetup], work_dir: Path, jobs: int, timeout_s: fl
 
 def check_cells(cells: list[str], corner_name: str, fragment_dir: Path, extracted_dir: Path, work_dir: Path,
                 jobs: int, timeout_s: float = DECK_TIMEOUT_S) -> list[CellResult]:
-    """Both checks on lib fragments fragment_dir/CELL.lib against the extracted netlists."""
+    """Every check on lib fragments fragment_dir/CELL.lib against the extracted netlists."""
     setups, failed = [], []
     for cell in cells:
         fragment = Path(fragment_dir) / f"{cell}.lib"
@@ -845,6 +876,10 @@ def format_table(results: list[CellResult]) -> str:
                 f"| {result.cell} | {output.pin} | {output.max_capacitance_f * 1e15:.2f} "
                 f"| {output.worst_transition_s * 1e9:.4f} | {low * 1e9:.4f} to {high * 1e9:.4f} "
                 f"| {output.worst_at} | {'pass' if output.passed else 'fail'} |")
+    if any(result.tables or result.disables for result in results):
+        from retrace_rc.cells import three_state_checks
+
+        lines += ["", three_state_checks.format_tables(results).rstrip()]
     failures = [(result.cell, error) for result in results for error in result.errors]
     if failures:
         lines += ["", "Checks that could not run, each a failure:", ""]

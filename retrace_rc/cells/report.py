@@ -269,7 +269,8 @@ def characterisation_report(corner: str, summary_paths: list[Path], signoff_dir:
         if key not in checks:
             raise ReportError(f"{checks_path}: no {key}")
     missed = [cell["cell"] for cell in checks["cells"]
-              if cell["errors"] or not all(entry["passed"] for entry in cell["pins"] + cell["outputs"])]
+              if cell["errors"] or not all(entry["passed"] for entry in cell["pins"] + cell["outputs"]
+                                           + cell.get("tables", []) + cell.get("disables", []))]
     signoff = _load_json(signoff_dir / "report.json", "signoff report")
     figure = f"kit_median_error_{corner}_extracted_pct"
     if figure not in signoff.get("figures", {}):

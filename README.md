@@ -50,7 +50,7 @@ is not met yet stands in `signoff/pending`, one row each with its reason, and CI
 | `retrace-rc models --corner tt` | writes the corner's device-model include file `build/models/sky130_CORNER.spice` from the kit's section; every deck makes it when it is missing or stale |
 | `retrace-rc extract` | C and RC extraction of the nine catalogue cells into `build/extracted/`, with post-checks |
 | `retrace-rc characterize --corner tt` | one deck a cell and stage: the max_capacitance ladder and pin capacitance, the max_capacitance search, then up to three refinement rounds; writes `lib/CORNER/CELL.lib` |
-| `retrace-rc check --corner tt` | our own checks of the fragments that `signoff` compares only roughly: pin capacitance by a constant-current second method, and each output simulated at its `max_capacitance`; exits with 1 on a miss that `signoff/pending` does not name |
+| `retrace-rc check --corner tt` | our own checks of the fragments that `signoff` compares only roughly or not at all: pin capacitance by a constant-current second method, each output simulated at its `max_capacitance`, and for a three-state cell its A to Z and enable tables at a grid point and a seeded point between grid points, and its disable tables against a second bench; exits with 1 on a miss that `signoff/pending` does not name |
 | `retrace-rc constraints --corner tt` | the held-out check of every committed setup, hold and pulse-width table: seeded off-grid points by a direct bisection, each within 5% or 2 ps of the table; exits with 1 on a miss or on a constraint group it did not reach |
 | `retrace-rc merge --corner tt` | the release library `build/lib/CORNER/retrace_CORNER.lib` (passing cells) and the working library `build/work/CORNER/retrace_CORNER_work.lib` (every characterised cell) |
 | `retrace-rc mapcheck` | maps `designs/mapcheck/mapcheck.v` with a library and fails on any cell left unmapped |
