@@ -1,3 +1,4 @@
+import json
 import math
 from pathlib import Path
 from types import SimpleNamespace
@@ -7,8 +8,9 @@ import pytest
 from scipy.optimize import brentq
 
 from retrace_rc import project
-from retrace_rc.cells import checks, grid, three_state_checks as tsc
-from retrace_rc.cells.characterize import START_S
+from retrace_rc.cells import checks, grid, kit, liberty, three_state_checks as tsc
+from retrace_rc.cells.characterize import START_S, corner
+from retrace_rc.cells.header import load_header
 from retrace_rc.cells.checks import CheckError
 from retrace_rc.cells.three_state import DISABLE_SHARE, HOLD_OPEN_LEAD_S
 
@@ -43,6 +45,20 @@ def test_tables_are_read_in_si_units():
     assert table.index_1 == pytest.approx((0.01e-9, 0.1e-9, 0.5e-9), rel=1e-12, abs=0)
     assert table.index_2 == pytest.approx((4e-15, 20e-15, 60e-15), rel=1e-12, abs=0)
     assert table.values[2] == pytest.approx((0.06e-9, 0.11e-9, 0.26e-9), rel=1e-12, abs=0)
+
+
+def test_disable_arc_is_read_as_the_fragment_writer_writes_it(tmp_path):
+    model = json.loads((Path(__file__).parent / "cases" / "liberty" / "ebufn_4.model.json").read_text())
+    header = load_header(kit.shipped_lib(corner("tt").shipped_lib))
+    path = tmp_path / "ebufn_4.lib"
+    liberty.write_fragment(model, header, path, "retrace-rc tests")
+    setup = _setup(path)
+    arc = _arc(setup, "three_state_disable")
+    written = next(entry for entry in model["arcs"] if entry["timing_type"] == "three_state_disable")
+    for name in ("cell_rise", "cell_fall"):
+        table = tsc.read_table(setup, "Z", arc, name, loads=False)
+        assert table.index_1 == pytest.approx(written["index_1_s"], rel=1e-8, abs=0)
+        assert table.values[0] == pytest.approx(written[name], rel=1e-8, abs=0)
 
 
 def test_disable_arc_over_input_slew_alone_is_read():

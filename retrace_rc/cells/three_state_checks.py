@@ -29,7 +29,7 @@ from retrace_rc.cells.checks import (
     state_text,
     transition,
 )
-from retrace_rc.cells.three_state import DISABLE, DISABLE_SHARE, ENABLE, HOLD_OPEN_LEAD_S, enable_pin
+from retrace_rc.cells.three_state import DISABLE, DISABLE_LEVEL, DISABLE_SHARE, ENABLE, HOLD_OPEN_LEAD_S, enable_pin
 from retrace_rc.spice.decks import fill
 
 # TABLE POINTS
@@ -39,11 +39,12 @@ TABLE_SEED = 1305
 BETWEEN_MARGIN = 0.1               # an off-grid point keeps this share of its interval from either grid line
 
 # DISABLE BENCH
-# The bench runs at the last slew of the disable table, its slowest. Z starts at half the swing on 20 pF,
-# which the enabled driver of ebufn_4 at tt moves by under 3% of the swing before its current has fallen.
+# The bench runs at the last slew of the disable table, its slowest. Z starts at the disable level of
+# characterisation, half the swing, on 20 pF, which the enabled driver of ebufn_4 at tt moves by under 3% of
+# the swing before its current has fallen.
 BENCH_SLEW_INDEX = -1
 BENCH_LOAD_F = 20e-12
-BENCH_DRIFT_PCT = 10.0             # Z must stay this close to half the swing until the current has fallen
+BENCH_DRIFT_PCT = 10.0             # Z must stay this close to its start until the current has fallen
 
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 DISABLE_TABLES = {True: "cell_fall", False: "cell_rise"}           # by Z high before the disable
@@ -345,7 +346,7 @@ def worst_points(entries: list[TablePoint]) -> dict:
 
 # DISABLE BENCH
 def disable_plan(setup: CellSetup, output: str, waves_dir: Path) -> Plan:
-    """Each edge of the disable at one slew with Z on a load capacitor alone, starting at half the swing,
+    """Each edge of the disable at one slew with Z on a load capacitor alone, starting at the disable level,
     released by the hold switch just before the enable pin leaves its on level."""
     arcs = [arc for arc in setup.arcs if arc.pin == output and getattr(arc, "timing_type", "") == DISABLE]
     if len(arcs) != 1:
@@ -374,7 +375,7 @@ def disable_plan(setup: CellSetup, output: str, waves_dir: Path) -> Plan:
             else:
                 pulse = _level_pulse(setup.vdd if levels.get(name_in, 0) else 0.0)
             alters.append(f"alter @vin_{name_in.lower()}[pulse] = {_pulse(pulse)}")
-        alters += _hold_alters(setup.vdd / 2, opens)
+        alters += _hold_alters(setup.vdd * DISABLE_LEVEL, opens)
         waves = _waves_path(waves_dir, name, len(points))
         vectors = [f"v({pin.lower()})", f"v({node})", "i(vvpwr)", "i(vvgnd)"]
         points.append(_point_text(alters, step, stop, waves, vectors, len(points)))
@@ -405,11 +406,12 @@ def rail_delay(waveform, transient: dict, output: str, header, vdd: float) -> tu
                     vdd * getattr(header, f"input_threshold_pct_{transient['edge']}") / 100, transient["edge"],
                     START_S, transient["stop"])
 
-    # the bench stands for a source at half the swing only while Z stays near it
+    # the bench stands for a source at the disable level only while Z stays near it
     window = (waveform.time >= transient["opens"]) & (waveform.time <= stopped)
-    drift = float(np.max(np.abs(waveform.vector(f"v({output.lower()})")[window] - vdd / 2))) if window.any() else 0.0
+    level = vdd * DISABLE_LEVEL
+    drift = float(np.max(np.abs(waveform.vector(f"v({output.lower()})")[window] - level))) if window.any() else 0.0
     if drift > BENCH_DRIFT_PCT / 100 * vdd:
-        raise CheckError(f"{waveform.path}: Z moves {drift:.4g} V from half the swing before the current falls, "
+        raise CheckError(f"{waveform.path}: Z moves {drift:.4g} V from {level:.4g} V before the current falls, "
                          f"more than {BENCH_DRIFT_PCT:g}% of {vdd:g} V")
     return stopped - trig, enabled
 
