@@ -4,9 +4,10 @@ from pathlib import Path
 
 from retrace_rc.cells import catalogue, kit
 
-# accuracy gates and checks that may never stand on the pending list
+# accuracy gates and checks that may never stand on the pending list; the two three-state checks stand in for
+# signoff's arcs check on ebufn_4
 ACCURACY = ("arcs", "reference", "closed_forms", "moments", "d2m_bound", "rc_runs", "path_arrival",
-            "constraints_unseen")
+            "constraints_unseen", "three_state_tables", "three_state_disable")
 
 TOOL = "tool:"                     # a row's reason when the sign-off command itself is at fault
 
@@ -102,7 +103,9 @@ def _row_problems(rows, misses: dict, checks, scope, gone: str) -> tuple[list[st
     keys = {key for key, _ in rows}
     opened, problems = [], []
     for key, detail in sorted(misses.items()):
-        if key in keys:
+        if key.split(":")[1] in ACCURACY:
+            problems.append(f"{key} misses ({detail}), and an accuracy check may never be pending")
+        elif key in keys:
             opened.append(f"{key}: {detail}")
         else:
             problems.append(f"add the row {key} ({detail})")

@@ -28,6 +28,7 @@ def root(tmp_path, monkeypatch):
     folder = tmp_path / "root"
     folder.mkdir()
     (folder / "spec").symlink_to(ROOT / "spec")
+    (folder / "signoff").symlink_to(ROOT / "signoff")
     monkeypatch.setenv("RETRACE_ROOT", str(folder))
     monkeypatch.chdir(folder)
     return folder

@@ -159,3 +159,13 @@ def test_a_check_row_without_its_miss_is_a_problem_only_for_a_checked_cell():
     opened, problems = pending.check_row_problems(rows, {}, {"ebufn_4"})
     assert opened == []
     assert problems == ["remove the row retrace_rc:pin_capacitance:ebufn_4/A/fall (the check passes)"]
+
+
+@pytest.mark.parametrize("check", ["three_state_tables", "three_state_disable"])
+def test_a_three_state_check_that_misses_fails_with_or_without_a_row(check):
+    key = f"retrace_rc:{check}:ebufn_4/A-Z/cell_rise"
+    for rows in ([], [(key, "a row that may not stand")]):
+        opened, problems = pending.check_row_problems(rows, {key: "off by 3.1 ps, allowed 2.0 ps"}, ["ebufn_4"])
+        assert opened == [] and problems == [f"{key} misses (off by 3.1 ps, allowed 2.0 ps), and an accuracy "
+                                             "check may never be pending"]
+    assert pending.accuracy_rows([(key, "a row")]) == [(key, "a row")]
