@@ -86,7 +86,6 @@ def test_unknown_command_is_one_line(root, capsys):
 
 
 def test_unwritable_output_is_one_line(root, capsys):
-    (root / "signoff").symlink_to(ROOT / "signoff")
     blocker = root / "file"
     blocker.write_text("")
     line = error_line(capsys, ["merge", "--fragments", str(ROOT / "lib" / "tt"), "--out", str(blocker / "x.lib")])
@@ -285,7 +284,6 @@ def test_merge_of_a_fragment_with_garbage_in_a_table(root, capsys, tmp_path):
 
 def test_merge_of_the_committed_fragments_names_the_held_out_check(root, capsys):
     (root / "lib").symlink_to(ROOT / "lib")
-    (root / "signoff").symlink_to(ROOT / "signoff")
     with pytest.raises(SystemExit) as stop:
         cli.main(["merge", "--corner", "tt"])
     assert stop.value.code == 1
