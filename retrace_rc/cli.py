@@ -572,8 +572,9 @@ def main(argv=None):
     merge.add_argument("--fragments", help="fragment folder (default lib/CORNER)")
     merge.add_argument("--out", help="release library (default build/lib/CORNER/retrace_CORNER.lib)")
     merge.add_argument("--work", help="working library with misses (default build/work/CORNER/retrace_CORNER_work.lib)")
-    merge.add_argument("--pending", help="pending list to check the fragments against (default signoff/pending, "
-                                         "and none when --fragments is given)")
+    merge.add_argument("--pending", help="pending list whose 'tool:' rows keep cells out of the release library and "
+                                         "against which the fragments are checked (default signoff/pending; the "
+                                         "check is left out when --fragments is given without --pending)")
     merge.set_defaults(run=cmd_merge)
 
     mapping = commands.add_parser("mapcheck", help="map the small RTL design with a library")
