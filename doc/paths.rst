@@ -111,6 +111,30 @@ and end past them, so a glitch that leaves a pin stuck fails the deck. The clock
 cell stage's delay is its output arrival less its input arrival, and a wire stage's is the sink's arrival less the
 driver's. A wire stage is near end when its sink's Elmore delay from the driver is under half of the net's largest.
 
+Each path deck also samples the input pin of every cell stage, so that a stage can be simulated again without the
+path deck, also from the cache. After the measures, the deck's control block sets a window from the pin's own
+crossing and slew and takes the voltage at a fixed count of times in it.
+
+.. list-table:: Samples of a cell stage's input
+   :header-rows: 1
+
+   * - part
+     - samples
+     - from
+     - to
+   * - edge
+     - 64
+     - two slews of the input before its crossing
+     - three slews of the input after it
+   * - tail
+     - 32
+     - the end of the edge
+     - three slews of the stage's output after the output's crossing
+
+The times are equally spaced within each part and clipped to the run. ngspice prints each time and voltage on the
+deck's result line, so they are part of the parsed result that the cache keeps, while the deck's raw files are
+deleted as usual.
+
 The step ceiling of a path deck is 2.5 times ``[paths] crossing_resolution_ps``, 0.25 ps. Path 1 is simulated
 again with the resolution itself as its ceiling, and every arrival of its deck must agree with that reference
 within the resolution. A move past it stands on the pending list. The arrivals do not settle steadily as the
@@ -136,16 +160,35 @@ difference within twice the crossing resolution and OpenSTA's 0.001 ps is no mis
 output capacitance in OpenSTA's report lies outside its arc's tables is a miss too. Each listed miss stands on the
 pending list by name, and the command fails on a miss that the list does not name or a row whose miss is gone.
 
-The slowest cell stage of the path with the largest error is simulated again in a deck of its own: the driver with
-its tied state, its output net's tree and the sinks, with a ramp of the slew measured in the path deck at its
-input, also where that input is a clock pin. Its cell delay and the wire delay to the next path pin must agree with
-the path deck's within ``[rc_runs] error_pct`` or ``error_ps``, whichever is larger.
+The slowest cell stage of the path with the largest error is simulated again in two decks of its own. Each holds
+the driver with its tied state, its output net's tree and the sinks, as in the path deck, and the two differ only in
+what drives the input pin.
+
+.. list-table:: The stage alone
+   :header-rows: 1
+
+   * - input
+     - bound on the cell delay and the wire delay to the next path pin, against the path deck
+     - pending key when past it
+   * - the sampled waveform of the path deck as a PWL source
+     - ``[rc_runs] error_pct`` or ``error_ps``, whichever is larger
+     - ``retrace_rc:path_stage_alone:CORNER/pathN/pwl``
+   * - a ramp of the slew measured in the path deck, also at a clock pin
+     - ``[arcs] error_pct`` or ``error_ps``, whichever is larger
+     - ``retrace_rc:path_stage_alone:CORNER/pathN/ramp``
+
+The PWL replay checks that the stage can be taken out of its path at all. The ramp is the input that the Liberty
+tables assume, so its error shows what that assumption costs the stage. Before the replay runs, the samples must
+start before the pin leaves its near slew threshold, end past the far one, and cross the input threshold within
+``[paths] crossing_resolution_ps`` of the deck's measured arrival, or the command fails.
 
 The report ``reports/paths_tt.md`` gives the command and commit that made it, each path's arrival from both tools
 with its error, each deck's load and ngspice time, the stage table of path 1, the spread of stage errors by kind,
 the tied side states, the stage alone and every miss. Its histograms of delay and slew error by stage kind are PNG
 files beside it. The tests hold a path just inside and one just past the bound, two paths with unequal errors in
 both orders with the worst named, missing and garbled deck values, and decks through fa_1 A to SUM in both senses.
+A test primes a cache with the deck of path 9 and then replays its CLK to Q stage with a pool that fails on any path
+deck.
 
 Results at tt
 -------------

@@ -6,7 +6,8 @@ from retrace_rc.spice.pool import Deck, Pool
 
 # Run after retrace-rc paths --corner tt, whose decks it finds in the cache.
 USAGE = """python scripts/path_probes.py steps 1 0.1 0.5 1     path 1 at step ceilings in ps, against the first
-python scripts/path_probes.py stage 1 3             stage row 3 of path 1 simulated alone"""
+python scripts/path_probes.py stage 1 3             stage row 3 of path 1 simulated alone, driven by its
+                                                    sampled input as PWL and by a ramp"""
 
 build = project.build_dir()
 pool = Pool(build / "cache", build / "runs", jobs=4)
@@ -35,11 +36,13 @@ elif kind == "stage":
     row, wire = result.stages[int(sys.argv[3])], result.stages[int(sys.argv[3]) + 1]
     by_pin = {pin.pin: pin for pin in result.pins}
     builder = decks.DeckBuilder(design, path, number, chosen, correlation.step_ns)
-    alone = builder.build_stage(row.start, row.end, wire.end, by_pin[row.start].slew_ns,
-                                correlation.decks[number - 1].ties)
-    pins, _ = simulate(alone)
-    pins = {pin.pin: pin for pin in pins}
-    print(f"{row.kind}: path deck {row.spice_delay_ns:.6f} ns, alone "
-          f"{pins[row.end].arrival_ns - pins[row.start].arrival_ns:.6f} ns")
+    for driving, wave in (("PWL", result.waveforms[row.start]), ("ramp", None)):
+        alone = builder.build_stage(row.start, row.end, wire.end, by_pin[row.start].slew_ns,
+                                    correlation.decks[number - 1].ties, wave=wave)
+        pins, _ = simulate(alone)
+        pins = {pin.pin: pin for pin in pins}
+        delay = pins[row.end].arrival_ns - pins[row.start].arrival_ns
+        print(f"{row.kind}: path deck {row.spice_delay_ns:.6f} ns, alone by {driving} {delay:.6f} ns, "
+              f"{1e3 * (delay - row.spice_delay_ns):+.3f} ps")
 else:
     raise SystemExit(USAGE)

@@ -10,7 +10,7 @@ from retrace_rc.design.spef import SpefNet
 from retrace_rc.paths import correlate, flow
 from retrace_rc.paths.cells import ArcView, CellView
 from retrace_rc.paths.correlate import CorrelationError, PathResult, PinResult, StageRow
-from retrace_rc.paths.decks import PathDeck, Probe
+from retrace_rc.paths.decks import SAMPLES, PathDeck, Probe
 from retrace_rc.paths.reports import PathPin
 from retrace_rc.project import bounds as project_bounds
 
@@ -208,16 +208,149 @@ def test_runs_of_different_pins_cannot_be_compared():
         flow.resolution_misses(_pins(1.0, 2.0), _pins(1.0), 0.1)
 
 
-def _alone(path_delay, alone_delay, path_wire=0.001, alone_wire=0.001):
-    return flow.Standalone(1, "u1/A", "u1/Y", "u2/A", 0.1, path_delay, alone_delay, path_wire, alone_wire)
+def _alone(path_delay=1.0, path_wire=0.001, pwl=(None, None), ramp=(None, None)):
+    """A stage alone whose every figure equals the path deck's unless given."""
+    pwl_delay, pwl_wire = (path_delay if pwl[0] is None else pwl[0]), (path_wire if pwl[1] is None else pwl[1])
+    ramp_delay, ramp_wire = (path_delay if ramp[0] is None else ramp[0]), (path_wire if ramp[1] is None else ramp[1])
+    return flow.Standalone(9, "u1/CLK", "u1/Q", "q", 0.035, path_delay, path_wire, pwl_delay, pwl_wire, ramp_delay,
+                           ramp_wire)
 
 
-def test_the_stage_alone_is_held_to_the_rc_run_bound(bounds):
-    # 0.5% of 1 ns is 5 ps; 0.1 ps below 20 ps
-    assert flow.standalone_misses(_alone(1.0, 1.00499), bounds) == []
-    assert len(flow.standalone_misses(_alone(1.0, 1.00501), bounds)) == 1
-    assert flow.standalone_misses(_alone(0.01, 0.0100999), bounds) == []
-    assert "wire delay" in flow.standalone_misses(_alone(1.0, 1.0, 0.001, 0.0011001), bounds)[0]
+def test_the_pwl_replay_is_held_to_the_rc_run_bound(bounds):
+    # 0.5% of 1 ns is 5 ps; 0.1 ps where that is smaller, as on a 20 ps stage or a 1 ps wire
+    assert flow.standalone_misses(_alone(pwl=(1.00499, None)), bounds) == {"pwl": [], "ramp": []}
+    assert len(flow.standalone_misses(_alone(pwl=(1.00501, None)), bounds)["pwl"]) == 1
+    assert len(flow.standalone_misses(_alone(pwl=(0.99499, None)), bounds)["pwl"]) == 1
+    assert flow.standalone_misses(_alone(0.02, pwl=(0.0200999, None)), bounds)["pwl"] == []
+    assert len(flow.standalone_misses(_alone(0.02, pwl=(0.0201001, None)), bounds)["pwl"]) == 1
+    [line] = flow.standalone_misses(_alone(path_wire=0.001, pwl=(None, 0.0011001)), bounds)["pwl"]
+    assert line.startswith("wire delay u1/Q to q:") and "allowed 0.100 ps" in line
+
+
+def test_the_ramp_is_held_to_the_arc_bound(bounds):
+    # 5% of 0.382 ns is 19.1 ps; 2 ps where that is smaller
+    assert flow.standalone_misses(_alone(0.382, ramp=(0.382 - 0.019099, None)), bounds) == {"pwl": [], "ramp": []}
+    [line] = flow.standalone_misses(_alone(0.382, ramp=(0.382 - 0.019101, None)), bounds)["ramp"]
+    assert "off by -19.101 ps, allowed 19.100 ps" in line
+    assert len(flow.standalone_misses(_alone(0.382, ramp=(0.382 + 0.019101, None)), bounds)["ramp"]) == 1
+    assert flow.standalone_misses(_alone(0.02, ramp=(0.021999, None)), bounds)["ramp"] == []
+    assert len(flow.standalone_misses(_alone(0.02, ramp=(0.022001, None)), bounds)["ramp"]) == 1
+    # a ramp error within the arc bound misses the rc_runs bound in the PWL replay
+    misses = flow.standalone_misses(_alone(0.382, pwl=(0.3775, None), ramp=(0.3775, None)), bounds)
+    assert len(misses["pwl"]) == 1 and misses["ramp"] == []
+
+
+def _open(alone, bounds):
+    correlation = flow.Correlation("tt", "dmp_ceff_elmore", "lib", "spef", "", [], [], {}, [], [], standalone=alone,
+                                   resolution=(0.0, []))
+    return flow.open_misses(correlation, bounds)
+
+
+def test_each_driving_of_the_stage_alone_has_its_own_pending_key(bounds):
+    assert _open(_alone(0.382), bounds) == {}
+    pwl = _open(_alone(0.382, pwl=(0.3775, None)), bounds)
+    assert list(pwl) == ["retrace_rc:path_stage_alone:tt/path9/pwl"]
+    assert "off by -4.500 ps, allowed 1.910 ps" in pwl["retrace_rc:path_stage_alone:tt/path9/pwl"]
+    ramp = _open(_alone(0.382, ramp=(0.36, None)), bounds)
+    assert list(ramp) == ["retrace_rc:path_stage_alone:tt/path9/ramp"]
+    both = _open(_alone(0.382, pwl=(0.36, None), ramp=(0.36, None)), bounds)
+    assert sorted(both) == ["retrace_rc:path_stage_alone:tt/path9/pwl", "retrace_rc:path_stage_alone:tt/path9/ramp"]
+
+
+# SAMPLED INPUTS
+SAMPLED = Probe(0, "u1/A", "n1", "rise", "input", sampled=True)
+SAMPLED_CLOCK = Probe(0, "f1/CLK", "n1", "rise", "clock", first=True, sampled=True)
+
+
+def _ramp_samples(edge="rise", crossing=0.7e-9, swing=0.1e-9, start=0.5e-9, stop=1.0e-9):
+    """Samples of a rail-to-rail ramp of a full swing time, crossing half supply at crossing, in deck seconds."""
+    values = {}
+    for j in range(SAMPLES):
+        time = start + j * (stop - start) / (SAMPLES - 1)
+        share = min(max((time - crossing) / swing + 0.5, 0.0), 1.0)
+        values[f"wt0_{j}"] = time
+        values[f"wv0_{j}"] = VDD * (share if edge == "rise" else 1.0 - share)
+    return values
+
+
+def _samples_with(**changes):
+    values = {**_values(), **_ramp_samples()}
+    values.update(changes)
+    return values
+
+
+def test_a_sampled_input_is_read_in_ns_from_the_clock_edge():
+    deck = _deck(SAMPLED, FALLING)
+    [wave] = correlate.read_waveforms(deck, _samples_with()).values()
+    assert wave.pin == "u1/A" and wave.edge == "rise" and not wave.first
+    assert wave.crossing_ns == pytest.approx(0.5, abs=1e-12)
+    assert len(wave.times_ns) == len(wave.volts) == SAMPLES
+    assert wave.times_ns[0] == pytest.approx(0.3, abs=1e-12) and wave.times_ns[-1] == pytest.approx(0.8, abs=1e-12)
+    assert correlate.read_waveforms(_deck(RISING, FALLING), _samples_with()) == {}
+
+
+@pytest.mark.parametrize("name", ["wt0_0", f"wv0_{SAMPLES - 1}"])
+def test_a_missing_sample_fails(name):
+    values = _samples_with()
+    del values[name]
+    with pytest.raises(CorrelationError, match=f"no value for {name}"):
+        correlate.read_waveforms(_deck(SAMPLED, FALLING), values)
+
+
+def test_a_garbled_or_reordered_sample_fails():
+    with pytest.raises(CorrelationError, match="not a finite number"):
+        correlate.read_waveforms(_deck(SAMPLED, FALLING), _samples_with(wv0_5=math.nan))
+    values = _samples_with(wt0_5=_ramp_samples()["wt0_4"] - 1e-15)
+    with pytest.raises(CorrelationError, match="not in time order"):
+        correlate.read_waveforms(_deck(SAMPLED, FALLING), values)
+
+
+def _wave(edge="rise", crossing_ns=0.5, first=False, **ramp):
+    deck_crossing = (crossing_ns + 0.2) * 1e-9
+    values = {"a0": deck_crossing, **_ramp_samples(edge, **ramp)}
+    probe = Probe(0, "u1/A", "n1", edge, "clock" if first else "input", first=first, sampled=True)
+    [wave] = correlate.read_waveforms(_deck(probe), values).values()
+    return wave
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_a_sampled_ramp_replays_its_crossing(header, edge):
+    wave = _wave(edge)
+    # by hand: half supply of a ramp that crosses at 0.7 ns in the deck, 0.5 ns from the clock edge
+    assert correlate.sampled_crossing(wave, 0.9) == pytest.approx(0.5, abs=1e-9)
+    assert correlate.replay_problems(wave, header, VDD, 0.1) == []
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_samples_that_start_late_or_end_early_cannot_replay(header, edge):
+    # a 0.1 ns swing centred on 0.7 ns passes its near 20% threshold at 0.67 ns and its far 80% one at 0.73 ns
+    late = correlate.replay_problems(_wave(edge, start=0.671e-9), header, VDD, 0.1)
+    assert len(late) == 1 and "first sample" in late[0]
+    assert correlate.replay_problems(_wave(edge, start=0.669e-9), header, VDD, 0.1) == []
+    early = correlate.replay_problems(_wave(edge, stop=0.729e-9), header, VDD, 0.1)
+    assert len(early) == 1 and "last sample" in early[0]
+    assert correlate.replay_problems(_wave(edge, stop=0.731e-9), header, VDD, 0.1) == []
+
+
+def test_samples_that_cross_past_the_resolution_from_the_measure_cannot_replay(header):
+    assert correlate.replay_problems(_wave(crossing_ns=0.5 + 0.099e-3), header, VDD, 0.1) == []
+    [problem] = correlate.replay_problems(_wave(crossing_ns=0.5 + 0.101e-3), header, VDD, 0.1)
+    assert "-0.101 ps from the measured arrival" in problem
+    [problem] = correlate.replay_problems(_wave(crossing_ns=0.5 - 0.101e-3), header, VDD, 0.1)
+    assert "+0.101 ps from the measured arrival" in problem
+
+
+def test_a_clock_pin_replays_its_first_crossing_and_any_other_pin_its_last():
+    # two rising edges through half supply, at 0.5 ns and 0.8 ns from the clock edge
+    times = (0.3, 0.45, 0.55, 0.6, 0.75, 0.85)
+    volts = (0.0, 0.0, 1.8, 0.0, 0.0, 1.8)
+    clock = correlate.Waveform("f1/CLK", "rise", 0.5, times, volts, first=True)
+    data = correlate.Waveform("u1/A", "rise", 0.8, times, volts)
+    assert correlate.sampled_crossing(clock, 0.9) == pytest.approx(0.5, abs=1e-12)
+    assert correlate.sampled_crossing(data, 0.9) == pytest.approx(0.8, abs=1e-12)
+    rising = correlate.Waveform("u1/A", "fall", 0.5, (0.3, 0.45, 0.55), (0.0, 0.0, 1.8))
+    with pytest.raises(CorrelationError, match="never fall"):
+        correlate.sampled_crossing(rising, 0.9)
 
 
 # PENDING ROWS

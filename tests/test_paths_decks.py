@@ -11,7 +11,8 @@ from retrace_rc.design.netlist import read_netlist
 from retrace_rc.design.spef import read_spef
 from retrace_rc.paths import states as side_states
 from retrace_rc.paths.cells import read_cells
-from retrace_rc.paths.decks import START_NS, DeckBuilder, DeckError, Design, instance_of
+from retrace_rc.paths.correlate import Waveform
+from retrace_rc.paths.decks import SAMPLES, START_NS, DeckBuilder, DeckError, Design, instance_of
 from retrace_rc.paths.reports import PathPin, TimingPath, load_report, read_checks
 from retrace_rc.paths.sdc import read_sdc
 
@@ -84,6 +85,31 @@ def test_tied_pins_go_to_a_rail_and_only_the_sources_drive_nodes(design, paths):
             assert connection(design, deck, instance, pin) == ("vpwr" if level else "0")
         sources = [line.split()[0] for line in deck.text.splitlines() if line[:1] == "v"]
         assert set(sources) <= {"vvpwr", "vclock", "vstart"}
+
+
+# MEASURES
+def test_path_1_samples_the_input_of_every_cell_stage_and_nothing_else(design, paths):
+    path = paths[0]
+    deck = build(design, path)
+    inputs = [start.pin for start, end in zip(path.pins, path.pins[1:])
+              if start.cell is not None and instance_of(start.pin)[0] == instance_of(end.pin)[0]]
+    assert len(inputs) == 6
+    assert [probe.pin for probe in deck.probes if probe.sampled] == inputs
+    lines = deck.text.splitlines()
+    [echo] = [line for line in lines if line.startswith("echo")]
+    for probe in deck.probes:
+        k = probe.index
+        samples = [line for line in lines if line.startswith(f"meas tran wv{k}_")]
+        if not probe.sampled:
+            assert samples == [] and f"wt{k}_0" not in echo
+            continue
+        assert samples == [f"meas tran wv{k}_{j} find v({probe.node}) at=$&wt{k}_{j}" for j in range(SAMPLES)]
+        assert all(f"wt{k}_{j}=$&wt{k}_{j} wv{k}_{j}=$&wv{k}_{j}" in echo for j in range(SAMPLES))
+        # the window follows the deck's own crossing and slew of the pin, and of the stage's output after it
+        assert f"let lo{k} = a{k} - 2*s{k}" in lines
+        window = lines.index(f"let hi{k} = a{k + 1} + 3*s{k + 1}")
+        [output_slew] = [n for n, line in enumerate(lines) if line.startswith(f"meas tran s{k + 1} trig")]
+        assert output_slew < window
 
 
 # SIDE STATES
@@ -268,3 +294,40 @@ def test_a_stage_deck_drives_the_cell_input_with_a_ramp_even_at_a_clock(design, 
     instance = instance_of(start)[0]
     assert connection(design, alone, instance, "CLK") == alone.probes[0].node
     assert [probe.pin for probe in alone.probes] == [start, end, sink]
+
+
+def _clock_wave(pin, start_ns):
+    """A sampled rise at a clock pin, crossing half supply at 0.1137 ns, with its last two samples clipped to one
+    time as at the end of a run."""
+    times = (start_ns, 0.09, 0.1, 0.1137, 0.13, 0.2, 0.3, 0.3)
+    volts = (-0.03, -0.06, 0.4, 0.9, 1.6, 1.79, 1.8, 1.8)
+    return Waveform(pin, "rise", 0.1137, times, volts, first=True)
+
+
+@pytest.mark.parametrize("start_ns, crossing_ns", [(0.04, 0.5), (-0.5, 0.6137)])
+def test_a_stage_deck_replays_the_sampled_input_as_pwl(design, paths, start_ns, crossing_ns):
+    # the crossing sits 0.5 ns after the deck's start unless the samples begin earlier than that before it
+    path = paths[8]
+    deck = build(design, path, 9)
+    builder = DeckBuilder(design, path, 9, first_states(design, path), 0.001)
+    start, end, sink = path.pins[0].pin, path.pins[1].pin, path.pins[2].pin
+    wave = _clock_wave(start, start_ns)
+    alone = builder.build_stage(start, end, sink, 0.035, deck.ties, wave=wave)
+    assert alone.name == "path9.stage_pwl"
+    times, levels = _pwl(alone, "vstart")
+    shift = START_NS + crossing_ns - 0.1137
+    assert times == pytest.approx([0.0, *[time + shift for time in wave.times_ns[:-1]]], abs=1e-9)
+    assert levels == pytest.approx([-0.03, *wave.volts[:-1]], abs=1e-9)
+    assert _crossing(times, levels, 0.9) == pytest.approx(START_NS + crossing_ns, abs=1e-9)
+    assert connection(design, alone, instance_of(start)[0], "CLK") == alone.probes[0].node
+    assert not any(probe.sampled for probe in alone.probes)
+    assert "wv0_0" not in alone.text
+
+
+def test_a_waveform_drives_only_its_own_pin(design, paths):
+    path = paths[8]
+    deck = build(design, path, 9)
+    builder = DeckBuilder(design, path, 9, first_states(design, path), 0.001)
+    with pytest.raises(DeckError, match="cannot drive"):
+        builder.build_stage(path.pins[0].pin, path.pins[1].pin, path.pins[2].pin, 0.035, deck.ties,
+                            wave=_clock_wave("slice[0].first_bit.register/CLK", 0.04))

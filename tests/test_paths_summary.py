@@ -29,7 +29,7 @@ def _result(number, sta, spice):
     return PathResult(number, "a", "y", sta, spice, pins, rows, seconds=1.5, sta_start_ns=0.5)
 
 
-def correlation(errors):
+def correlation(errors, alone=None):
     """Paths whose OpenSTA arrival is off from ngspice's 1.5 ns by the given shares."""
     paths = [_path(k, 1.5 * (1 + error)) for k, error in enumerate(errors, 1)]
     results = [_result(k, 1.5 * (1 + error), 1.5) for k, error in enumerate(errors, 1)]
@@ -37,7 +37,8 @@ def correlation(errors):
     stage = CellStage("u1", FA, "A", "COUT", "rise", "rise", 0.1, 0.01)
     choices = {stage.key: Choice(stage, ((("B", 0), ("CIN", 1)), (("B", 1), ("CIN", 0))), (("B", 1), ("CIN", 0)),
                                  (0.4, 0.41))}
-    alone = flow.Standalone(1, "u1/A", "u1/COUT", "y", 0.1, 0.998, 0.998, 0.001, 0.001)
+    alone = alone or flow.Standalone(1, "u1/A", "u1/COUT", "y", 0.1, 0.998, 0.001, 0.998, 0.001, 0.998, 0.001,
+                                     samples=96)
     return flow.Correlation("tt", "dmp_ceff_elmore", "lib", "spef", "", paths, [], choices, decks, results,
                             standalone=alone, step_ns=0.001, resolution=(0.04, []))
 
@@ -95,3 +96,29 @@ def test_the_command_passes_when_the_list_names_every_miss(monkeypatch, tmp_path
             "retrace_rc:path_delay:tt/path2  listed\n")
     assert _run_cli(monkeypatch, tmp_path, correlation((0.0, 0.09)), rows) == 0
     assert "2 pending rows open" in capsys.readouterr().out
+
+
+def test_the_stage_alone_gives_the_pwl_replay_and_the_ramp_beside_it(tmp_path):
+    # path 9's CLK to Q: the PWL replay 0.003 ps off, the ramp 4.246 ps short
+    alone = flow.Standalone(9, "r/CLK", "r/Q", "q", 0.0348483, 0.381956, 0.00021, 0.381959, 0.00021, 0.37771,
+                            0.00021, samples=96)
+    report = tmp_path / "paths_tt.md"
+    listed = summary.write_report(correlation((0.0, 0.02), alone), project_bounds(), "retrace-rc paths", "abc1234",
+                                  report)
+    text = report.read_text()
+    assert "| cell delay | 0.381956 | 0.381959 | +0.003 | 1.910 | 0.377710 | -4.246 | 19.098 |" in text
+    assert "| wire delay | 0.000210 | 0.000210 | +0.000 | 0.100 | 0.000210 | +0.000 | 2.000 |" in text
+    assert "96 samples" in text and "0.034848 ns slew" in text
+    assert listed == []
+
+
+def test_each_driving_of_the_stage_alone_that_misses_is_listed(tmp_path):
+    alone = flow.Standalone(9, "r/CLK", "r/Q", "q", 0.0348483, 0.381956, 0.00021, 0.3775, 0.00021, 0.36,
+                            0.00021, samples=96)
+    listed = summary.write_report(correlation((0.0, 0.02), alone), project_bounds(), "retrace-rc paths", "abc1234",
+                                  tmp_path / "paths_tt.md")
+    assert listed == [
+        "stage alone, PWL: cell delay r/CLK to r/Q: alone 0.377500 ns against 0.381956 ns in the path deck, off by "
+        "-4.456 ps, allowed 1.910 ps",
+        "stage alone, ramp: cell delay r/CLK to r/Q: alone 0.360000 ns against 0.381956 ns in the path deck, off by "
+        "-21.956 ps, allowed 19.098 ps"]

@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass, field
 
 from retrace_rc.cells import kit
-from retrace_rc.paths.decks import START_NS, PathDeck, instance_of
+from retrace_rc.paths.decks import SAMPLES, START_NS, PathDeck, instance_of
 from retrace_rc.wires.moments import moments
 from retrace_rc.wires.tree import from_edges
 
@@ -16,6 +16,18 @@ class PinResult:
     pin: str
     arrival_ns: float
     slew_ns: float                 # in the library's terms: threshold to threshold over slew_derate_from_library
+
+
+@dataclass(frozen=True)
+class Waveform:
+    """The input of a cell stage as sampled in its path deck, in ns from the clock edge and in volts."""
+
+    pin: str
+    edge: str
+    crossing_ns: float             # the arrival measured in the path deck
+    times_ns: tuple
+    volts: tuple
+    first: bool = False            # the crossing is the first one (a clock pin)
 
 
 @dataclass
@@ -62,6 +74,7 @@ class PathResult:
     seconds: float = 0.0
     cached: bool = False
     sta_start_ns: float = 0.0      # OpenSTA's arrival at an input port that starts the path
+    waveforms: dict = field(default_factory=dict)   # input pin of each cell stage to its Waveform
 
     @property
     def error_pct(self) -> float:
@@ -111,6 +124,59 @@ def read_pins(deck: PathDeck, values: dict, header, vdd: float) -> list[PinResul
             raise CorrelationError(f"{deck.name}: {probe.pin} has a slew of {slew:.4g} s")
         pins.append(PinResult(probe.pin, crossing * 1e9 - START_NS, slew * 1e9 / header.slew_derate_from_library))
     return pins
+
+
+def read_waveforms(deck: PathDeck, values: dict) -> dict[str, Waveform]:
+    """The sampled input of every cell stage of a deck, with its times in order."""
+    waveforms = {}
+    for probe in deck.probes:
+        if not probe.sampled:
+            continue
+        tag = str(probe.index)
+        crossing = _value(values, f"a{tag}", deck.name) * 1e9 - START_NS
+        times = [_value(values, f"wt{tag}_{j}", deck.name) * 1e9 - START_NS for j in range(SAMPLES)]
+        volts = [_value(values, f"wv{tag}_{j}", deck.name) for j in range(SAMPLES)]
+        if any(later < earlier for earlier, later in zip(times, times[1:])):
+            raise CorrelationError(f"{deck.name}: the samples of {probe.pin} are not in time order")
+        waveforms[probe.pin] = Waveform(probe.pin, probe.edge, crossing, tuple(times), tuple(volts), probe.first)
+    return waveforms
+
+
+def sampled_crossing(wave: Waveform, level: float) -> float:
+    """Where the samples, joined by straight lines, cross a level in the waveform's edge: the first such crossing
+    of a clock pin and the last of any other pin, as the deck measures them."""
+    sense = 1 if wave.edge == "rise" else -1
+    found = []
+    for (t0, v0), (t1, v1) in zip(zip(wave.times_ns, wave.volts), zip(wave.times_ns[1:], wave.volts[1:])):
+        if sense * (v0 - level) < 0 <= sense * (v1 - level) and t1 > t0:
+            found.append(t0 + (level - v0) / (v1 - v0) * (t1 - t0))
+    if not found:
+        raise CorrelationError(f"the samples of {wave.pin} never {wave.edge} through {level:.4g} V")
+    return found[0] if wave.first else found[-1]
+
+
+def replay_problems(wave: Waveform, header, vdd: float, resolution_ps: float) -> list[str]:
+    """Why a sampled waveform cannot stand for its pin: its samples must start before the pin leaves the near
+    slew threshold, end past the far one, and cross the input threshold within the crossing resolution of the
+    deck's own measure."""
+    lower = vdd * getattr(header, f"slew_lower_threshold_pct_{wave.edge}") / 100
+    upper = vdd * getattr(header, f"slew_upper_threshold_pct_{wave.edge}") / 100
+    near, far = (lower, upper) if wave.edge == "rise" else (upper, lower)
+    sense = 1 if wave.edge == "rise" else -1
+    problems = []
+    if sense * (wave.volts[0] - near) >= 0:
+        problems.append(f"{wave.pin}: the first sample, {wave.volts[0]:.4g} V, is past {near:.4g} V")
+    if sense * (wave.volts[-1] - far) <= 0:
+        problems.append(f"{wave.pin}: the last sample, {wave.volts[-1]:.4g} V, is short of {far:.4g} V")
+    level = vdd * getattr(header, f"input_threshold_pct_{wave.edge}") / 100
+    try:
+        moved = 1e3 * (sampled_crossing(wave, level) - wave.crossing_ns)
+    except CorrelationError as error:
+        return [*problems, str(error)]
+    if abs(moved) > resolution_ps:
+        problems.append(f"{wave.pin}: the samples cross {level:.4g} V {moved:+.3f} ps from the measured arrival, "
+                        f"resolution {resolution_ps:g} ps")
+    return problems
 
 
 # STAGES

@@ -16,6 +16,14 @@ STOP_SHARE = 1.5                   # the run lasts this share of OpenSTA's arriv
 STOP_PAD_NS = 0.5
 START_NS_STAGE = 0.5               # input crossing of a stage deck, after its start
 
+# input waveform of a cell stage, sampled in the path deck around the measured crossing
+EDGE_SAMPLES = 64                  # from EDGE_BEFORE slews before the crossing to EDGE_AFTER slews after it
+EDGE_BEFORE = 2.0
+EDGE_AFTER = 3.0
+TAIL_SAMPLES = 32                  # on to TAIL_AFTER slews of the stage's output past its crossing
+TAIL_AFTER = 3.0
+SAMPLES = EDGE_SAMPLES + TAIL_SAMPLES
+
 
 class DeckError(Exception):
     pass
@@ -31,6 +39,7 @@ class Probe:
     edge: str                      # rise or fall
     role: str                      # port, input, output or clock
     first: bool = False            # take the first crossing (a clock pin) rather than the last
+    sampled: bool = False          # the input of a cell stage, whose waveform the deck returns
 
 
 @dataclass
@@ -78,13 +87,16 @@ class DeckBuilder:
     simulated net is a capacitor of its library capacitance."""
 
     def __init__(self, design: Design, path: TimingPath, number: int, states: dict, step_ns: float,
-                 preset_ties: dict | None = None, name: str | None = None, drive_start: bool = False):
+                 preset_ties: dict | None = None, name: str | None = None, drive_start: bool = False,
+                 start_wave: list | None = None, sample_inputs: bool = True):
         self.design = design
         self.path = path
         self.number = number
         self.name = name or f"path{number}"
         self.preset_ties = dict(preset_ties or {})   # (instance, pin) to level, for pins on no simulated net
         self.drive_start = drive_start                # a ramp at the first pin, even at a flip-flop's clock
+        self.start_wave = start_wave                  # (ns, V) pairs at the first pin in place of the ramp
+        self.sample_inputs = sample_inputs
         self.states = states           # (instance, from pin, to pin, from edge, to edge) to the tied side state
         self.step_ns = step_ns
         self.netlist = design.netlist
@@ -223,8 +235,11 @@ class DeckBuilder:
         if driven or launch is None:
             first = pins[0]
             node = nodes.pin("", *driven) if driven else nodes.port(first.pin)
-            source_lines.append(self._ramp_source("vstart", node, first.edge, START_NS + first.arrival_ns,
-                                                  first.slew_ns))
+            if self.start_wave is not None:
+                source_lines.append(self._wave_source("vstart", node, self.start_wave))
+            else:
+                source_lines.append(self._ramp_source("vstart", node, first.edge, START_NS + first.arrival_ns,
+                                                      first.slew_ns))
 
         # INSTANCES
         instance_lines, ic, stored = [], [], []
@@ -283,7 +298,9 @@ class DeckBuilder:
                 role = "clock"
             else:
                 role = self._direction(instance, name)
-            probes.append(Probe(index, pin.pin, node, pin.edge, role, first=role == "clock"))
+            sampled = (self.sample_inputs and index + 1 < len(pins) and bool(instance)
+                       and instance == instance_of(pins[index + 1].pin)[0])
+            probes.append(Probe(index, pin.pin, node, pin.edge, role, first=role == "clock", sampled=sampled))
 
         text = "\n".join([
             f"* path {self.number}: {path.startpoint} to {pins[-1].pin}, corner {self.design.header.library}",
@@ -310,6 +327,7 @@ class DeckBuilder:
             "set num_threads=1",
             f"tran {_number(self.step_ns * 1e-9)} {_number(stop_ns * 1e-9)} 0 {_number(self.step_ns * 1e-9)}",
             *self._measures(probes, stop_ns),
+            *self._samples(probes, stop_ns),
             f'echo "point id=0 {" ".join(self._echo_names(probes))}"',
             ".endc",
             ".end",
@@ -318,20 +336,32 @@ class DeckBuilder:
         return PathDeck(self.name, text, probes, START_NS, stop_ns, self.step_ns, states=stage_states, ties=ties,
                         **counts)
 
-    def build_stage(self, start: str, end: str, sink: str, slew_ns: float, ties: dict) -> PathDeck:
-        """A deck of one cell stage and the net after it: the cell's input is a ramp of the given slew, and every
-        pin on no simulated net is tied as in the path deck."""
+    def build_stage(self, start: str, end: str, sink: str, slew_ns: float, ties: dict, wave=None) -> PathDeck:
+        """A deck of one cell stage and the net after it, with every pin on no simulated net tied as in the path
+        deck. The cell's input is a ramp of the given slew, or with wave, the input waveform sampled in the path
+        deck as a PWL source."""
         by_pin = {pin.pin: pin for pin in self.path.pins}
         for pin in (start, end, sink):
             if pin not in by_pin:
                 raise DeckError(f"path {self.number}: {pin} is not on the path")
-        first = replace(by_pin[start], arrival_ns=START_NS_STAGE, slew_ns=slew_ns)
+        arrival = START_NS_STAGE
+        name = f"path{self.number}.stage"
+        pairs = None
+        if wave is not None:
+            if wave.pin != start:
+                raise DeckError(f"path {self.number}: the waveform of {wave.pin} cannot drive {start}")
+            # the crossing moves later when the samples start more than START_NS_STAGE before it
+            arrival = max(START_NS_STAGE, wave.crossing_ns - wave.times_ns[0])
+            shift = arrival - wave.crossing_ns
+            pairs = [(time + shift, volts) for time, volts in zip(wave.times_ns, wave.volts)]
+            name = f"path{self.number}.stage_pwl"
+        first = replace(by_pin[start], arrival_ns=arrival, slew_ns=slew_ns)
         delay = by_pin[sink].arrival_ns - by_pin[start].arrival_ns
-        later = [replace(by_pin[pin], arrival_ns=START_NS_STAGE + by_pin[pin].arrival_ns - by_pin[start].arrival_ns)
+        later = [replace(by_pin[pin], arrival_ns=arrival + by_pin[pin].arrival_ns - by_pin[start].arrival_ns)
                  for pin in (end, sink)]
-        path = TimingPath(start, sink, self.path.group, [first, *later], 0.0, START_NS_STAGE + delay, 0.0, 0.0)
+        path = TimingPath(start, sink, self.path.group, [first, *later], 0.0, arrival + delay, 0.0, 0.0)
         builder = DeckBuilder(self.design, path, self.number, self.states, self.step_ns, preset_ties=ties,
-                              name=f"path{self.number}.stage", drive_start=True)
+                              name=name, drive_start=True, start_wave=pairs, sample_inputs=False)
         return builder.build()
 
     # CLOCK
@@ -384,6 +414,20 @@ class DeckBuilder:
         low, high = (0.0, self.design.vdd) if edge == "rise" else (self.design.vdd, 0.0)
         start = cross_ns - (share if edge == "rise" else 1 - share) * ramp
         return f"{name} {node} 0 pwl(0 {low:.6g} {start:.6g}n {low:.6g} {start + ramp:.6g}n {high:.6g})"
+
+    def _wave_source(self, name, node, pairs) -> str:
+        """A PWL source through the sampled points, in ns from the clock edge. The first level holds from time
+        zero, and a sample at the time of the one before it is dropped, because the window is clipped to the run
+        and PWL times must rise."""
+        points = []
+        for time, volts in pairs:
+            if points and time <= points[-1][0]:
+                continue
+            points.append((time, volts))
+        if not points or START_NS + points[0][0] <= 0.0:
+            raise DeckError(f"path {self.number}: the sampled waveform does not start after time zero")
+        text = " ".join(f"{START_NS + time:.9g}n {volts:.6g}" for time, volts in points)
+        return f"{name} {node} 0 pwl(0 {points[0][1]:.6g} {text})"
 
     # TIES AND STATES
     def _legal_level(self, instance, pin) -> int:
@@ -519,8 +563,39 @@ class DeckBuilder:
             ]
         return lines
 
+    def _samples(self, probes, stop_ns) -> list[str]:
+        """The voltage of every sampled input on a fixed count of times, dense across its edge and sparser on to
+        the end of the stage's output edge. The times come from the deck's own crossings and slews, so they
+        follow ngspice's edge and not OpenSTA's."""
+        stop = _number(stop_ns * 1e-9)
+        lines = []
+        for probe in probes:
+            if not probe.sampled:
+                continue
+            k, out = probe.index, probe.index + 1
+            lines += [
+                f"let lo{k} = a{k} - {EDGE_BEFORE:g}*s{k}",
+                f"let lo{k} = lo{k} > 0 ? lo{k} : 0",
+                f"let mid{k} = a{k} + {EDGE_AFTER:g}*s{k}",
+                f"let mid{k} = mid{k} < {stop} ? mid{k} : {stop}",
+                f"let hi{k} = a{out} + {TAIL_AFTER:g}*s{out}",
+                f"let hi{k} = hi{k} > mid{k} ? hi{k} : mid{k}",
+                f"let hi{k} = hi{k} < {stop} ? hi{k} : {stop}",
+            ]
+            for j in range(SAMPLES):
+                if j < EDGE_SAMPLES:
+                    at = f"lo{k} + {j}/{EDGE_SAMPLES - 1}*(mid{k} - lo{k})"
+                else:
+                    at = f"mid{k} + {j - EDGE_SAMPLES + 1}/{TAIL_SAMPLES}*(hi{k} - mid{k})"
+                # ngspice takes no expression after at=, so each time is a vector of its own
+                lines += [f"let wt{k}_{j} = {at}", f"meas tran wv{k}_{j} find v({probe.node}) at=$&wt{k}_{j}"]
+        return lines
+
     def _echo_names(self, probes):
-        return [f"{kind}{probe.index}=$&{kind}{probe.index}" for probe in probes for kind in "asbe"]
+        names = [f"{kind}{probe.index}=$&{kind}{probe.index}" for probe in probes for kind in "asbe"]
+        names += [f"{kind}{probe.index}_{j}=$&{kind}{probe.index}_{j}" for probe in probes if probe.sampled
+                  for j in range(SAMPLES) for kind in ("wt", "wv")]
+        return names
 
 
 class _Nodes:

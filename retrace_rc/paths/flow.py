@@ -18,7 +18,8 @@ CALCULATOR = "dmp_ceff_elmore"
 
 @dataclass
 class Standalone:
-    """One stage of one path simulated again on its own."""
+    """One stage of one path simulated again on its own, driven by the input waveform of the path deck and by a
+    ramp of the slew measured there."""
 
     path: int
     start: str
@@ -26,14 +27,21 @@ class Standalone:
     sink: str
     slew_ns: float                 # measured at the input pin in the path deck
     path_delay_ns: float
-    alone_delay_ns: float
     path_wire_ns: float
-    alone_wire_ns: float
-    deck: object = None
+    pwl_delay_ns: float
+    pwl_wire_ns: float
+    ramp_delay_ns: float
+    ramp_wire_ns: float
+    samples: int = 0               # points of the PWL source
+    decks: tuple = field(default=(), repr=False)    # the PWL deck and the ramp deck
     seconds: float = 0.0
 
-    def errors_ps(self):
-        return 1e3 * (self.alone_delay_ns - self.path_delay_ns), 1e3 * (self.alone_wire_ns - self.path_wire_ns)
+    def figures(self):
+        """(driving, what, pin, path deck ns, alone ns) for each delay of each deck."""
+        return [("pwl", "cell delay", self.end, self.path_delay_ns, self.pwl_delay_ns),
+                ("pwl", "wire delay", self.sink, self.path_wire_ns, self.pwl_wire_ns),
+                ("ramp", "cell delay", self.end, self.path_delay_ns, self.ramp_delay_ns),
+                ("ramp", "wire delay", self.sink, self.path_wire_ns, self.ramp_wire_ns)]
 
 
 @dataclass
@@ -107,18 +115,10 @@ def run_correlation(corner_name: str, pool, extracted: Path, header_line: str, p
     built = [decks.DeckBuilder(design, path, number, chosen, step).build() for number, path in enumerate(paths, 1)]
     resolution_ns = project.bounds()["paths"]["crossing_resolution_ps"] * 1e-3
     reference = decks.DeckBuilder(design, paths[0], 1, chosen, resolution_ns, name="path1.at_resolution").build()
-    runs = pool.run([Deck(f"paths.{corner_name}.{deck.name}", deck.text, frozenset(), _cost(deck))
-                     for deck in [*built, reference]])
+    runs = pool.run([job(deck, corner_name) for deck in [*built, reference]])
     reference_run = runs.pop()
-    results = []
-    for number, (path, deck, run) in enumerate(zip(paths, built, runs), 1):
-        pins = correlate.read_pins(deck, _one(run, deck), design.header, design.vdd)
-        result = correlate.PathResult(number, path.startpoint, path.pins[-1].pin, path.arrival_ns,
-                                      pins[-1].arrival_ns, pins, seconds=run.seconds, cached=run.cached,
-                                      sta_start_ns=path.pins[0].arrival_ns if path.pins[0].cell is None else 0.0)
-        path_rows = [row for row in rows if row["path"] == number]
-        result.stages = correlate.stages(number, path, pins, path_rows, design.spef, design.cells)
-        results.append(result)
+    results = [path_result(design, number, path, deck, run, rows)
+               for number, (path, deck, run) in enumerate(zip(paths, built, runs), 1)]
     progress(f"{len(results)} path decks simulated")
 
     correlation = Correlation(corner_name, CALCULATOR, liberty, spef, log, paths, rows, choices, built, results,
@@ -129,6 +129,23 @@ def run_correlation(corner_name: str, pool, extracted: Path, header_line: str, p
     correlation.reference_seconds = reference_run.seconds
     correlation.standalone = run_standalone(design, correlation, pool, corner_name)
     return correlation
+
+
+def job(deck, corner_name) -> Deck:
+    return Deck(f"paths.{corner_name}.{deck.name}", deck.text, frozenset(), _cost(deck))
+
+
+def path_result(design, number, path, deck, run, rows) -> correlate.PathResult:
+    """Arrivals, stages and sampled stage inputs of one path deck's run. rows are the STA step's table rows."""
+    values = _one(run, deck)
+    pins = correlate.read_pins(deck, values, design.header, design.vdd)
+    result = correlate.PathResult(number, path.startpoint, path.pins[-1].pin, path.arrival_ns, pins[-1].arrival_ns,
+                                  pins, seconds=run.seconds, cached=run.cached,
+                                  sta_start_ns=path.pins[0].arrival_ns if path.pins[0].cell is None else 0.0,
+                                  waveforms=correlate.read_waveforms(deck, values))
+    path_rows = [row for row in rows if row["path"] == number]
+    result.stages = correlate.stages(number, path, pins, path_rows, design.spef, design.cells)
+    return result
 
 
 def _one(run, deck) -> dict:
@@ -156,33 +173,56 @@ def standalone_stage(correlation):
 
 
 def run_standalone(design, correlation, pool, corner_name) -> Standalone:
+    """The stage driven by its input waveform from the path deck's parsed result, so a warm cache runs no path
+    deck again, and driven by a ramp of its measured slew."""
     worst, cell_row, wire_row = standalone_stage(correlation)
-    deck = correlation.decks[worst.number - 1]
-    path = correlation.paths[worst.number - 1]
+    index = correlation.results.index(worst)
+    deck, path = correlation.decks[index], correlation.paths[index]
     by_pin = {pin.pin: pin for pin in worst.pins}
+    wave = worst.waveforms.get(cell_row.start)
+    if wave is None:
+        raise correlate.CorrelationError(f"path {worst.number}: the deck returned no waveform of {cell_row.start}")
+    resolution = project.bounds()["paths"]["crossing_resolution_ps"]
+    problems = correlate.replay_problems(wave, design.header, design.vdd, resolution)
+    if problems:
+        raise correlate.CorrelationError(f"path {worst.number}: " + "; ".join(problems))
+
     builder = decks.DeckBuilder(design, path, worst.number, {key: choice.chosen for key, choice in
                                                               correlation.choices.items()}, correlation.step_ns)
-    alone = builder.build_stage(cell_row.start, cell_row.end, wire_row.end, by_pin[cell_row.start].slew_ns,
-                                deck.ties)
-    [run] = pool.run([Deck(f"paths.{corner_name}.{alone.name}", alone.text, frozenset(), _cost(alone))])
-    pins = {pin.pin: pin for pin in correlate.read_pins(alone, _one(run, alone), design.header, design.vdd)}
-    return Standalone(worst.number, cell_row.start, cell_row.end, wire_row.end, by_pin[cell_row.start].slew_ns,
-                      cell_row.spice_delay_ns, pins[cell_row.end].arrival_ns - pins[cell_row.start].arrival_ns,
-                      wire_row.spice_delay_ns, pins[wire_row.end].arrival_ns - pins[cell_row.end].arrival_ns,
-                      alone, run.seconds)
+    slew = by_pin[cell_row.start].slew_ns
+    pwl = builder.build_stage(cell_row.start, cell_row.end, wire_row.end, slew, deck.ties, wave=wave)
+    ramp = builder.build_stage(cell_row.start, cell_row.end, wire_row.end, slew, deck.ties)
+    runs = pool.run([job(pwl, corner_name), job(ramp, corner_name)])
+    delays = []
+    for alone, run in zip((pwl, ramp), runs):
+        pins = {pin.pin: pin for pin in correlate.read_pins(alone, _one(run, alone), design.header, design.vdd)}
+        delays += [pins[cell_row.end].arrival_ns - pins[cell_row.start].arrival_ns,
+                   pins[wire_row.end].arrival_ns - pins[cell_row.end].arrival_ns]
+    return Standalone(worst.number, cell_row.start, cell_row.end, wire_row.end, slew, cell_row.spice_delay_ns,
+                      wire_row.spice_delay_ns, *delays, samples=len(set(wave.times_ns)), decks=(pwl, ramp),
+                      seconds=sum(run.seconds for run in runs))
 
 
-def standalone_misses(alone: Standalone, bounds) -> list[str]:
-    """The stage alone against the path deck, within [rc_runs] error_pct or error_ps, whichever is larger."""
-    misses = []
-    for what, path_ns, alone_ns in (("cell delay", alone.path_delay_ns, alone.alone_delay_ns),
-                                    ("wire delay", alone.path_wire_ns, alone.alone_wire_ns)):
-        limit = max(bounds["rc_runs"]["error_pct"] / 100 * abs(path_ns) * 1e3, bounds["rc_runs"]["error_ps"])
+BOUND_OF = {"pwl": "rc_runs", "ramp": "arcs"}    # the bounds section that holds each driving of the stage alone
+
+
+def standalone_limit_ps(driving: str, path_ns: float, bounds) -> float:
+    """The PWL replay is held to [rc_runs] and the ramp to the arc bound, error_pct of the path deck's delay or
+    error_ps, whichever is larger."""
+    section = bounds[BOUND_OF[driving]]
+    return max(section["error_pct"] / 100 * abs(path_ns) * 1e3, section["error_ps"])
+
+
+def standalone_misses(alone: Standalone, bounds) -> dict[str, list[str]]:
+    """The stage alone against the path deck, by driving (pwl, ramp), each delay past its bound."""
+    misses = {"pwl": [], "ramp": []}
+    for driving, what, pin, path_ns, alone_ns in alone.figures():
+        limit = standalone_limit_ps(driving, path_ns, bounds)
         error = 1e3 * (alone_ns - path_ns)
         if abs(error) > limit:
-            misses.append(f"{what} {alone.start} to {alone.end if what == 'cell delay' else alone.sink}: alone "
-                          f"{alone_ns:.6f} ns against {path_ns:.6f} ns in the path deck, off by {error:+.3f} ps, "
-                          f"allowed {limit:.3f} ps")
+            start = alone.start if what == "cell delay" else alone.end
+            misses[driving].append(f"{what} {start} to {pin}: alone {alone_ns:.6f} ns against {path_ns:.6f} ns in "
+                                   f"the path deck, off by {error:+.3f} ps, allowed {limit:.3f} ps")
     return misses
 
 
@@ -202,7 +242,7 @@ def open_misses(correlation, bounds) -> dict[str, str]:
     if moved:
         misses[f"retrace_rc:path_resolution:{corner}/path1"] = "; ".join(moved)
     alone = correlation.standalone
-    alone_misses = standalone_misses(alone, bounds)
-    if alone_misses:
-        misses[f"retrace_rc:path_stage_alone:{corner}/path{alone.path}"] = "; ".join(alone_misses)
+    for driving, lines in standalone_misses(alone, bounds).items():
+        if lines:
+            misses[f"retrace_rc:path_stage_alone:{corner}/path{alone.path}/{driving}"] = "; ".join(lines)
     return misses

@@ -175,13 +175,24 @@ def write_report(correlation, bounds, command: str, commit: str, report: Path) -
         "",
         "## Stage alone",
         "",
-        f"Path {alone.path}: {alone.start} to {alone.end} and on to {alone.sink}, driven by a ramp of the "
-        f"{alone.slew_ns:.6f} ns slew measured in the path deck.",
+        f"Path {alone.path}: {alone.start} to {alone.end} and on to {alone.sink}, simulated again with the same "
+        f"tied state and loads, driven once by the input waveform of the path deck ({alone.samples} samples as a "
+        f"PWL source) and once by a ramp of the {alone.slew_ns:.6f} ns slew measured there. The PWL replay is "
+        f"held to {bounds['rc_runs']['error_pct']:g}% or {bounds['rc_runs']['error_ps']:g} ps, whichever is "
+        f"larger, and the ramp to the arc bound, {bounds['arcs']['error_pct']:g}% or "
+        f"{bounds['arcs']['error_ps']:g} ps. The ramp's error is what the ramp input of the Liberty tables costs "
+        "this stage.",
         "",
-        "| figure | path deck (ns) | alone (ns) | error (ps) |",
-        "|---|---|---|---|",
-        f"| cell delay | {alone.path_delay_ns:.6f} | {alone.alone_delay_ns:.6f} | {alone.errors_ps()[0]:+.3f} |",
-        f"| wire delay | {alone.path_wire_ns:.6f} | {alone.alone_wire_ns:.6f} | {alone.errors_ps()[1]:+.3f} |",
+        "| figure | path deck (ns) | PWL (ns) | error (ps) | allowed (ps) | ramp (ns) | error (ps) | allowed (ps) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for what, path_ns, pwl_ns, ramp_ns in (
+            ("cell delay", alone.path_delay_ns, alone.pwl_delay_ns, alone.ramp_delay_ns),
+            ("wire delay", alone.path_wire_ns, alone.pwl_wire_ns, alone.ramp_wire_ns)):
+        lines.append(f"| {what} | {path_ns:.6f} | {pwl_ns:.6f} | {1e3 * (pwl_ns - path_ns):+.3f} | "
+                     f"{flow.standalone_limit_ps('pwl', path_ns, bounds):.3f} | {ramp_ns:.6f} | "
+                     f"{1e3 * (ramp_ns - path_ns):+.3f} | {flow.standalone_limit_ps('ramp', path_ns, bounds):.3f} |")
+    lines += [
         "",
         "## Misses",
         "",
@@ -192,7 +203,8 @@ def write_report(correlation, bounds, command: str, commit: str, report: Path) -
     listed += [f"path {result.number} ({result.startpoint} to {result.endpoint}): delay from the start off by "
                f"{result.delay_error_pct:+.2f}%" for result in delay_misses]
     listed += [f"resolution: {line}" for line in moved]
-    listed += [f"stage alone: {line}" for line in alone_misses]
+    listed += [f"stage alone, {'PWL' if driving == 'pwl' else 'ramp'}: {line}"
+               for driving, driven in alone_misses.items() for line in driven]
     listed += [f"path {row.path} {row.kind} {row.start} to {row.end}: {reason}" for row, reason in stage_misses]
     lines += [f"- {line}" for line in listed] or ["None."]
     report.write_text("\n".join(lines) + "\n")
