@@ -62,6 +62,24 @@ def test_the_header_gives_the_units(tech, tmp_path):
         assert line in text.splitlines()
 
 
+def test_a_kohm_unit_reads_every_resistance_at_a_thousand_times(tech, working_library, tmp_path):
+    netlist, nets = design_nets(ROOT / "designs" / "datapath" / "datapath_mapped.v", tech, working_library)
+    text = write_spef(tmp_path / "ohm.spef", "datapath", nets, netlist.ports, "tt").read_text()
+    assert text.count("*R_UNIT 1 OHM\n") == 1
+    kohm = tmp_path / "kohm.spef"
+    kohm.write_text(text.replace("*R_UNIT 1 OHM\n", "*R_UNIT 1 KOHM\n"))
+    ohm_nets, kohm_nets = read_spef(tmp_path / "ohm.spef").nets, read_spef(kohm).nets
+    assert sorted(kohm_nets) == sorted(ohm_nets)
+    count = 0
+    for name, net in ohm_nets.items():
+        scaled = kohm_nets[name]
+        assert [edge[:2] for edge in scaled.edges] == [edge[:2] for edge in net.edges]
+        assert [edge[2] for edge in scaled.edges] == pytest.approx([1e3 * edge[2] for edge in net.edges], rel=1e-12)
+        assert scaled.capacitance == net.capacitance
+        count += len(net.edges)
+    assert count > 100
+
+
 # ROUND TRIP
 
 def test_the_mapped_design_round_trips_with_every_pin(tech, working_library, tmp_path):

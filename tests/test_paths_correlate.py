@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -6,14 +7,16 @@ from retrace_rc import pending
 from retrace_rc.cells import kit
 from retrace_rc.cells.characterize import corner
 from retrace_rc.cells.header import load_header
-from retrace_rc.design.spef import SpefNet
+from retrace_rc.design.spef import SpefNet, read_spef
 from retrace_rc.paths import correlate, flow
-from retrace_rc.paths.cells import ArcView, CellView
+from retrace_rc.paths.cells import ArcView, CellView, read_cells
 from retrace_rc.paths.correlate import CorrelationError, PathResult, PinResult, StageRow
 from retrace_rc.paths.decks import SAMPLES, PathDeck, Probe
-from retrace_rc.paths.reports import PathPin
+from retrace_rc.paths.reports import PathPin, load_report, read_checks, read_dcalc
+from retrace_rc.paths.sta import stage_rows
 from retrace_rc.project import bounds as project_bounds
 
+CASES = Path(__file__).resolve().parents[1] / "tests" / "cases"
 VDD = 1.8
 
 
@@ -187,6 +190,38 @@ def test_near_and_far_end_follow_half_of_the_largest_elmore_delay():
     assert correlate.wire_position(net, "d", "a") == "wire near end"
     with pytest.raises(CorrelationError, match="not a sink"):
         correlate.wire_position(net, "d", "x")
+
+
+@pytest.fixture(scope="module")
+def timed():
+    """The committed OpenSTA log of the datapath: its paths and the STA step's table rows."""
+    log = load_report(CASES / "sta" / "datapath_tt_dmp_ceff_elmore.log")
+    paths = read_checks(log)
+    return paths, stage_rows(paths, read_dcalc(log))
+
+
+def _stages_at_openstas_arrivals(number, path, rows, working_library):
+    pins = [PinResult(pin.pin, pin.arrival_ns, pin.slew_ns) for pin in path.pins]
+    path_rows = [row for row in rows if row["path"] == number]
+    return correlate.stages(number, path, pins, path_rows, read_spef(CASES / "sta" / "datapath_tt.spef"),
+                            read_cells(working_library))
+
+
+def test_only_a_register_path_has_a_clock_network_row_ending_at_its_clk_pin(timed, working_library):
+    paths, rows = timed
+    for number, path in enumerate(paths, 1):
+        stages = _stages_at_openstas_arrivals(number, path, rows, working_library)
+        clock = [row for row in stages if row.kind == "clock network"]
+        if number in (6, 7, 8, 9):
+            assert path.pins[0].pin.endswith("/CLK")
+            assert len(clock) == 1 and stages[0] is clock[0]
+            assert clock[0].end == path.pins[0].pin
+            assert clock[0].sta_delay_ns == path.clock_network_ns
+            assert 0.11 < clock[0].sta_delay_ns < 0.12
+            assert clock[0].spice_delay_ns == path.pins[0].arrival_ns
+        else:
+            assert path.pins[0].cell is None and clock == []
+        assert len(stages) == len(path.pins) - 1 + len(clock)
 
 
 # RESOLUTION AND THE STAGE ALONE

@@ -88,6 +88,27 @@ def test_tied_pins_go_to_a_rail_and_only_the_sources_drive_nodes(design, paths):
 
 
 # MEASURES
+MEASURE = re.compile(r"meas tran s(\d+) trig v\((\S+)\) val=(\S+) (rise|fall)=(\S+) targ v\((\S+)\) val=(\S+) "
+                     r"(rise|fall)=(\S+)$")
+
+
+def test_every_slew_of_path_1_runs_from_the_threshold_its_edge_leaves(design, paths):
+    deck = build(design, paths[0])
+    found = {int(match.group(1)): match for match in map(MEASURE.match, deck.text.splitlines()) if match}
+    assert sorted(found) == [probe.index for probe in deck.probes]
+    edges = set()
+    for probe in deck.probes:
+        match = found[probe.index]
+        trigger, target = float(match.group(3)), float(match.group(7))
+        assert match.group(2) == match.group(6) == probe.node
+        assert match.group(4) == match.group(8) == probe.edge
+        # 20% and 80% of 1.8 V
+        assert sorted([trigger, target]) == pytest.approx([0.36, 1.44], abs=1e-9)
+        assert trigger < target if probe.edge == "rise" else trigger > target
+        edges.add(probe.edge)
+    assert edges == {"rise", "fall"}
+
+
 def test_path_1_samples_the_input_of_every_cell_stage_and_nothing_else(design, paths):
     path = paths[0]
     deck = build(design, path)
