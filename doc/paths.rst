@@ -113,7 +113,8 @@ driver's. A wire stage is near end when its sink's Elmore delay from the driver 
 
 Each path deck also samples the input pin of every cell stage, so that a stage can be simulated again without the
 path deck, also from the cache. After the measures, the deck's control block sets a window from the pin's own
-crossing and slew and takes the voltage at a fixed count of times in it.
+crossing and slew and takes the voltage at a fixed count of times in it, 160 in all. The times are densest about
+the crossing, where the driven cell switches and where the corners of a ramp fall.
 
 .. list-table:: Samples of a cell stage's input
    :header-rows: 1
@@ -122,18 +123,28 @@ crossing and slew and takes the voltage at a fixed count of times in it.
      - samples
      - from
      - to
-   * - edge
-     - 64
-     - two slews of the input before its crossing
-     - three slews of the input after it
+   * - lead
+     - 16
+     - two input slews before the crossing
+     - one input slew before it
+   * - core
+     - 96
+     - one input slew before the crossing
+     - one input slew after it
+   * - trail
+     - 16
+     - one input slew after the crossing
+     - three input slews after it
    * - tail
      - 32
-     - the end of the edge
+     - three input slews after the crossing
      - three slews of the stage's output after the output's crossing
 
-The times are equally spaced within each part and clipped to the run. ngspice prints each time and voltage on the
-deck's result line, so they are part of the parsed result that the cache keeps, while the deck's raw files are
-deleted as usual.
+The times are equally spaced within each part and clipped to the run, where ngspice's six printed digits need the
+window to end one step before the stop. The comparisons that clip it are written ``gt`` and ``lt``, because
+ngspice takes ``>`` and ``<`` on a control line for redirection. ngspice prints each time and voltage on the deck's
+result line, so they are part of the parsed result that the cache keeps, while the deck's raw files are deleted as
+usual.
 
 The step ceiling of a path deck is 2.5 times ``[paths] crossing_resolution_ps``, 0.25 ps. Path 1 is simulated
 again with the resolution itself as its ceiling, and every arrival of its deck must agree with that reference

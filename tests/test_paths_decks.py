@@ -109,6 +109,14 @@ def test_every_slew_of_path_1_runs_from_the_threshold_its_edge_leaves(design, pa
     assert edges == {"rise", "fall"}
 
 
+def test_no_control_line_of_path_1_redirects(design, paths):
+    # ngspice reads > and < on a control line as redirection, so a comparison written with them reads a file
+    text = build(design, paths[0]).text
+    control = text[text.index(".control"):text.index(".endc")].splitlines()
+    assert any(" gt " in line for line in control) and any(" lt " in line for line in control)
+    assert [line for line in control if re.search(r"[<>]", line.split('"')[0])] == []
+
+
 def test_path_1_samples_the_input_of_every_cell_stage_and_nothing_else(design, paths):
     path = paths[0]
     deck = build(design, path)
@@ -127,10 +135,15 @@ def test_path_1_samples_the_input_of_every_cell_stage_and_nothing_else(design, p
         assert samples == [f"meas tran wv{k}_{j} find v({probe.node}) at=$&wt{k}_{j}" for j in range(SAMPLES)]
         assert all(f"wt{k}_{j}=$&wt{k}_{j} wv{k}_{j}=$&wv{k}_{j}" in echo for j in range(SAMPLES))
         # the window follows the deck's own crossing and slew of the pin, and of the stage's output after it
-        assert f"let lo{k} = a{k} - 2*s{k}" in lines
-        window = lines.index(f"let hi{k} = a{k + 1} + 3*s{k + 1}")
+        assert f"let p{k}_0 = a{k} - 2*s{k}" in lines
+        assert f"let p{k}_0 = p{k}_0 gt 0 ? p{k}_0 : 0" in lines
+        assert f"let p{k}_3 = a{k} + 3*s{k}" in lines
+        window = lines.index(f"let p{k}_4 = a{k + 1} + 3*s{k + 1}")
         [output_slew] = [n for n, line in enumerate(lines) if line.startswith(f"meas tran s{k + 1} trig")]
         assert output_slew < window
+        # the last time a step before the stop, since ngspice prints it to six digits
+        [clip] = [line for line in lines if line.startswith(f"let p{k}_4 = p{k}_4 lt ")]
+        assert float(clip.split()[-1]) == pytest.approx((deck.stop_ns - deck.step_ns) * 1e-9, rel=1e-6)
 
 
 # SIDE STATES

@@ -16,13 +16,14 @@ STOP_SHARE = 1.5                   # the run lasts this share of OpenSTA's arriv
 STOP_PAD_NS = 0.5
 START_NS_STAGE = 0.5               # input crossing of a stage deck, after its start
 
-# input waveform of a cell stage, sampled in the path deck around the measured crossing
-EDGE_SAMPLES = 64                  # from EDGE_BEFORE slews before the crossing to EDGE_AFTER slews after it
-EDGE_BEFORE = 2.0
-EDGE_AFTER = 3.0
-TAIL_SAMPLES = 32                  # on to TAIL_AFTER slews of the stage's output past its crossing
-TAIL_AFTER = 3.0
-SAMPLES = EDGE_SAMPLES + TAIL_SAMPLES
+# SAMPLED INPUTS
+# Parts of the window in which the input of a cell stage is sampled, in slews of the input from its crossing: the
+# lead, the core about the crossing, where the cell switches, and the trail. The tail runs on to TAIL_SLEWS slews
+# of the stage's output past the output's crossing.
+EDGE_PARTS = ((-2.0, -1.0, 16), (-1.0, 1.0, 96), (1.0, 3.0, 16))
+TAIL_SAMPLES = 32
+TAIL_SLEWS = 3.0
+SAMPLES = sum(count for _, _, count in EDGE_PARTS) + TAIL_SAMPLES
 
 
 class DeckError(Exception):
@@ -564,31 +565,36 @@ class DeckBuilder:
         return lines
 
     def _samples(self, probes, stop_ns) -> list[str]:
-        """The voltage of every sampled input on a fixed count of times, dense across its edge and sparser on to
-        the end of the stage's output edge. The times come from the deck's own crossings and slews, so they
-        follow ngspice's edge and not OpenSTA's."""
-        stop = _number(stop_ns * 1e-9)
+        """The voltage of every sampled input at a fixed count of times, densest about its crossing. The times
+        come from the deck's own crossings and slews, so they follow ngspice's edge and not OpenSTA's."""
+        # ngspice prints a time to six digits, which may round past the stop, so the window ends a step before it
+        last = _number((stop_ns - self.step_ns) * 1e-9)
         lines = []
         for probe in probes:
             if not probe.sampled:
                 continue
             k, out = probe.index, probe.index + 1
-            lines += [
-                f"let lo{k} = a{k} - {EDGE_BEFORE:g}*s{k}",
-                f"let lo{k} = lo{k} > 0 ? lo{k} : 0",
-                f"let mid{k} = a{k} + {EDGE_AFTER:g}*s{k}",
-                f"let mid{k} = mid{k} < {stop} ? mid{k} : {stop}",
-                f"let hi{k} = a{out} + {TAIL_AFTER:g}*s{out}",
-                f"let hi{k} = hi{k} > mid{k} ? hi{k} : mid{k}",
-                f"let hi{k} = hi{k} < {stop} ? hi{k} : {stop}",
-            ]
-            for j in range(SAMPLES):
-                if j < EDGE_SAMPLES:
-                    at = f"lo{k} + {j}/{EDGE_SAMPLES - 1}*(mid{k} - lo{k})"
-                else:
-                    at = f"mid{k} + {j - EDGE_SAMPLES + 1}/{TAIL_SAMPLES}*(hi{k} - mid{k})"
+
+            # WINDOW
+            # gt and lt, because ngspice takes > and < on a control line for redirection
+            shares = [share for share, _, _ in EDGE_PARTS] + [EDGE_PARTS[-1][1]]
+            for number, share in enumerate(shares):
+                lines += [f"let p{k}_{number} = a{k} {'-' if share < 0 else '+'} {abs(share):g}*s{k}",
+                          f"let p{k}_{number} = p{k}_{number} gt 0 ? p{k}_{number} : 0",
+                          f"let p{k}_{number} = p{k}_{number} lt {last} ? p{k}_{number} : {last}"]
+            end = len(shares)
+            lines += [f"let p{k}_{end} = a{out} + {TAIL_SLEWS:g}*s{out}",
+                      f"let p{k}_{end} = p{k}_{end} gt p{k}_{end - 1} ? p{k}_{end} : p{k}_{end - 1}",
+                      f"let p{k}_{end} = p{k}_{end} lt {last} ? p{k}_{end} : {last}"]
+
+            # TIMES AND VOLTAGES
+            times = [(part, f"{step}/{count}") for part, (_, _, count) in enumerate(EDGE_PARTS)
+                     for step in range(count)]
+            times += [(end - 1, f"{step}/{TAIL_SAMPLES - 1}") for step in range(TAIL_SAMPLES)]
+            for j, (part, share) in enumerate(times):
                 # ngspice takes no expression after at=, so each time is a vector of its own
-                lines += [f"let wt{k}_{j} = {at}", f"meas tran wv{k}_{j} find v({probe.node}) at=$&wt{k}_{j}"]
+                lines += [f"let wt{k}_{j} = p{k}_{part} + {share}*(p{k}_{part + 1} - p{k}_{part})",
+                          f"meas tran wv{k}_{j} find v({probe.node}) at=$&wt{k}_{j}"]
         return lines
 
     def _echo_names(self, probes):
