@@ -274,8 +274,34 @@ command took 6.8 minutes of wall time and 18.7 minutes of processor time.
 
 Seven stages miss their bound and stand on the pending list. OpenSTA's ebufn_4 A to Z is 7.7 to 18.6 ps slower
 than ngspice on all four bus stages, and report_dcalc's CLK to Q slew is about 15 ps above ngspice's on the three
-register paths to an output. The slowest stage of path 9, CLK to Q, driven alone by a ramp of the slew measured at
-CLK gives 4.25 ps less than in the path deck, past the 1.91 ps that ``[rc_runs]`` allows. The wire slews follow
-their drivers' slews, and report_checks carries the worst slew over every arc into a pin onto the wire after it
-(+20.9 ps after fa_1 SUM on path 1).
+register paths to an output. The wire slews follow their drivers' slews, and report_checks carries the worst slew
+over every arc into a pin onto the wire after it (+20.9 ps after fa_1 SUM on path 1).
+
+``retrace-rc paths --corner tt --jobs 2 --cache build/cache_h2`` at b219e70 simulated every deck afresh with the
+stage inputs sampled. Every delay and slew of the 64 stages was the same to the last printed digit as in a fresh
+run at 1b0586f, before the sampling, because the samples are taken after the transient. The run took 3.3
+minutes of wall time and 6.1 minutes of processor time, against 3.3 and 6.0 before. The slowest stage of path 9,
+CLK to Q, was simulated alone in both ways.
+
+.. list-table:: The stage alone at tt, path 9, sdfxtp_1 CLK to Q (path deck 0.381956 ns)
+   :header-rows: 1
+
+   * - input at CLK
+     - alone (ns)
+     - error (ps)
+     - allowed (ps)
+   * - sampled waveform, 160 points as PWL
+     - 0.381950
+     - -0.006
+     - 1.91 (``[rc_runs]``)
+   * - ramp of the measured 0.0348 ns slew
+     - 0.377710
+     - -4.25
+     - 19.10 (``[arcs]``)
+
+Both pass, and the ramp's -4.25 ps is what the ramp input costs this stage. The sampled CLK dips to -0.066 V about
+48 ps before its crossing, which a ramp from 0 V does not. ``scripts/path_probes.py stage 1 N`` at b219e70 replayed the five cell stages of path 1 the same way. The PWL
+replay was within 0.06 ps of the path deck on each of them, while the ramp gave +0.07 ps through a222oi_1 A2 to Y,
+whose input is the port's own ramp, -0.61 ps through ebufn_4, -1.88 ps through fa_1 A to COUT and -6.64 ps
+through fa_1 CIN to COUT and CIN to SUM.
 
