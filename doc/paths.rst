@@ -300,8 +300,8 @@ CLK to Q, was simulated alone in both ways.
      - 19.10 (``[arcs]``)
 
 Both pass, and the ramp's -4.25 ps is what the ramp input costs this stage. The sampled CLK dips to -0.066 V about
-48 ps before its crossing, which a ramp from 0 V does not. ``scripts/path_probes.py stage 1 N`` at b219e70 replayed the five cell stages of path 1 the same way. The PWL
-replay was within 0.06 ps of the path deck on each of them, while the ramp gave +0.07 ps through a222oi_1 A2 to Y,
-whose input is the port's own ramp, -0.61 ps through ebufn_4, -1.88 ps through fa_1 A to COUT and -6.64 ps
-through fa_1 CIN to COUT and CIN to SUM.
+48 ps before its crossing, which a ramp from 0 V does not. ``scripts/path_probes.py stage 1 N`` at b219e70 replayed
+the five cell stages of path 1 the same way. The PWL replay was within 0.06 ps of the path deck on each of them,
+while the ramp gave +0.07 ps through a222oi_1 A2 to Y, whose input is the port's own ramp, -0.61 ps through ebufn_4,
+-1.88 ps through fa_1 A to COUT and -6.64 ps through fa_1 CIN to COUT and CIN to SUM.
 

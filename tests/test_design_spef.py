@@ -74,7 +74,8 @@ def test_a_kohm_unit_reads_every_resistance_at_a_thousand_times(tech, working_li
     for name, net in ohm_nets.items():
         scaled = kohm_nets[name]
         assert [edge[:2] for edge in scaled.edges] == [edge[:2] for edge in net.edges]
-        assert [edge[2] for edge in scaled.edges] == pytest.approx([1e3 * edge[2] for edge in net.edges], rel=1e-12)
+        assert [edge[2] for edge in scaled.edges] == pytest.approx([1e3 * edge[2] for edge in net.edges], rel=1e-12,
+                                                                  abs=0)
         assert scaled.capacitance == net.capacitance
         count += len(net.edges)
     assert count > 100

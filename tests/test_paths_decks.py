@@ -143,7 +143,7 @@ def test_path_1_samples_the_input_of_every_cell_stage_and_nothing_else(design, p
         assert output_slew < window
         # the last time a step before the stop, since ngspice prints it to six digits
         [clip] = [line for line in lines if line.startswith(f"let p{k}_4 = p{k}_4 lt ")]
-        assert float(clip.split()[-1]) == pytest.approx((deck.stop_ns - deck.step_ns) * 1e-9, rel=1e-6)
+        assert float(clip.split()[-1]) == pytest.approx((deck.stop_ns - deck.step_ns) * 1e-9, rel=1e-6, abs=0)
 
 
 # SIDE STATES
