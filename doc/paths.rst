@@ -111,6 +111,41 @@ and end past them, so a glitch that leaves a pin stuck fails the deck. The clock
 cell stage's delay is its output arrival less its input arrival, and a wire stage's is the sink's arrival less the
 driver's. A wire stage is near end when its sink's Elmore delay from the driver is under half of the net's largest.
 
+Each path deck also samples the input pin of every cell stage, so that a stage can be simulated again without the
+path deck, also from the cache. After the measures, the deck's control block sets a window from the pin's own
+crossing and slew and takes the voltage at a fixed count of times in it, 160 in all. The times are densest about
+the crossing, where the driven cell switches and where the corners of a ramp fall.
+
+.. list-table:: Samples of a cell stage's input
+   :header-rows: 1
+
+   * - part
+     - samples
+     - from
+     - to
+   * - lead
+     - 16
+     - two input slews before the crossing
+     - one input slew before it
+   * - core
+     - 96
+     - one input slew before the crossing
+     - one input slew after it
+   * - trail
+     - 16
+     - one input slew after the crossing
+     - three input slews after it
+   * - tail
+     - 32
+     - three input slews after the crossing
+     - three slews of the stage's output after the output's crossing
+
+The times are equally spaced within each part and clipped to the run, where ngspice's six printed digits need the
+window to end one step before the stop. The comparisons that clip it are written ``gt`` and ``lt``, because
+ngspice takes ``>`` and ``<`` on a control line for redirection. ngspice prints each time and voltage on the deck's
+result line, so they are part of the parsed result that the cache keeps, while the deck's raw files are deleted as
+usual.
+
 The step ceiling of a path deck is 2.5 times ``[paths] crossing_resolution_ps``, 0.25 ps. Path 1 is simulated
 again with the resolution itself as its ceiling, and every arrival of its deck must agree with that reference
 within the resolution. A move past it stands on the pending list. The arrivals do not settle steadily as the
@@ -136,16 +171,35 @@ difference within twice the crossing resolution and OpenSTA's 0.001 ps is no mis
 output capacitance in OpenSTA's report lies outside its arc's tables is a miss too. Each listed miss stands on the
 pending list by name, and the command fails on a miss that the list does not name or a row whose miss is gone.
 
-The slowest cell stage of the path with the largest error is simulated again in a deck of its own: the driver with
-its tied state, its output net's tree and the sinks, with a ramp of the slew measured in the path deck at its
-input, also where that input is a clock pin. Its cell delay and the wire delay to the next path pin must agree with
-the path deck's within ``[rc_runs] error_pct`` or ``error_ps``, whichever is larger.
+The slowest cell stage of the path with the largest error is simulated again in two decks of its own. Each holds
+the driver with its tied state, its output net's tree and the sinks, as in the path deck, and the two differ only in
+what drives the input pin.
+
+.. list-table:: The stage alone
+   :header-rows: 1
+
+   * - input
+     - bound on the cell delay and the wire delay to the next path pin, against the path deck
+     - pending key when past it
+   * - the sampled waveform of the path deck as a PWL source
+     - ``[rc_runs] error_pct`` or ``error_ps``, whichever is larger
+     - ``retrace_rc:path_stage_alone:CORNER/pathN/pwl``
+   * - a ramp of the slew measured in the path deck, also at a clock pin
+     - ``[arcs] error_pct`` or ``error_ps``, whichever is larger
+     - ``retrace_rc:path_stage_alone:CORNER/pathN/ramp``
+
+The PWL replay checks that the stage can be taken out of its path at all. The ramp is the input that the Liberty
+tables assume, so its error shows what that assumption costs the stage. Before the replay runs, the samples must
+start before the pin leaves its near slew threshold, end past the far one, and cross the input threshold within
+``[paths] crossing_resolution_ps`` of the deck's measured arrival, or the command fails.
 
 The report ``reports/paths_tt.md`` gives the command and commit that made it, each path's arrival from both tools
 with its error, each deck's load and ngspice time, the stage table of path 1, the spread of stage errors by kind,
 the tied side states, the stage alone and every miss. Its histograms of delay and slew error by stage kind are PNG
 files beside it. The tests hold a path just inside and one just past the bound, two paths with unequal errors in
 both orders with the worst named, missing and garbled deck values, and decks through fa_1 A to SUM in both senses.
+A test primes a cache with the deck of path 9 and then replays its CLK to Q stage with a pool that fails on any path
+deck.
 
 Results at tt
 -------------
@@ -220,8 +274,34 @@ command took 6.8 minutes of wall time and 18.7 minutes of processor time.
 
 Seven stages miss their bound and stand on the pending list. OpenSTA's ebufn_4 A to Z is 7.7 to 18.6 ps slower
 than ngspice on all four bus stages, and report_dcalc's CLK to Q slew is about 15 ps above ngspice's on the three
-register paths to an output. The slowest stage of path 9, CLK to Q, driven alone by a ramp of the slew measured at
-CLK gives 4.25 ps less than in the path deck, past the 1.91 ps that ``[rc_runs]`` allows. The wire slews follow
-their drivers' slews, and report_checks carries the worst slew over every arc into a pin onto the wire after it
-(+20.9 ps after fa_1 SUM on path 1).
+register paths to an output. The wire slews follow their drivers' slews, and report_checks carries the worst slew
+over every arc into a pin onto the wire after it (+20.9 ps after fa_1 SUM on path 1).
+
+``retrace-rc paths --corner tt --jobs 2 --cache build/cache_h2`` at b219e70 simulated every deck afresh with the
+stage inputs sampled. Every delay and slew of the 64 stages was the same to the last printed digit as in a fresh
+run at 1b0586f, before the sampling, because the samples are taken after the transient. The run took 3.3
+minutes of wall time and 6.1 minutes of processor time, against 3.3 and 6.0 before. The slowest stage of path 9,
+CLK to Q, was simulated alone in both ways.
+
+.. list-table:: The stage alone at tt, path 9, sdfxtp_1 CLK to Q (path deck 0.381956 ns)
+   :header-rows: 1
+
+   * - input at CLK
+     - alone (ns)
+     - error (ps)
+     - allowed (ps)
+   * - sampled waveform, 160 points as PWL
+     - 0.381950
+     - -0.006
+     - 1.91 (``[rc_runs]``)
+   * - ramp of the measured 0.0348 ns slew
+     - 0.377710
+     - -4.25
+     - 19.10 (``[arcs]``)
+
+Both pass, and the ramp's -4.25 ps is what the ramp input costs this stage. The sampled CLK dips to -0.066 V about
+48 ps before its crossing, which a ramp from 0 V does not. ``scripts/path_probes.py stage 1 N`` at b219e70 replayed
+the five cell stages of path 1 the same way. The PWL replay was within 0.06 ps of the path deck on each of them,
+while the ramp gave +0.07 ps through a222oi_1 A2 to Y, whose input is the port's own ramp, -0.61 ps through ebufn_4,
+-1.88 ps through fa_1 A to COUT and -6.64 ps through fa_1 CIN to COUT and CIN to SUM.
 
