@@ -437,7 +437,9 @@ committed fragments, OpenSTA and a few ngspice runs, and reported eight faults.
      - Fixed. The check also runs the enable edge of each level: the driver sets Z to the other level and lets go,
        the data input changes while Z holds on its load, and TE_B falls at its max_transition. At tt the enable rise
        is now the worst, 1.4599 ns within 1.425 to 1.5 ns.
-     - ``tests/test_checks.py`` (the enable points of each level, their TE_B and A sources and the window read)
+     - ``tests/test_checks.py`` (the enable points of each level, their TE_B and A sources and the window read;
+       on a behavioural buffer whose enable pull-up is slower than its A to Z pull-up, a load inside the band through
+       A to Z misses on the enable edge, and the worst transition at the limit is the enable edge's)
    * - G7
      - Swapping Z's written rise and fall capacitance (9.754 and 9.015 fF) passes the second method, at +7.65% and
        -9.76%.
@@ -728,3 +730,71 @@ the decks as built already did what the fix asks; the wording now says so.
      - medium
      - The notes now name each.
      - ``tests/test_paths_correlate.py``, ``tests/test_paths_decks.py`` and ``tests/test_paths_summary.py``
+
+Review of the changes after path correlation at tt
+--------------------------------------------------
+
+After the path correlation at tt landed, the plan changed in its notes on pin capacitance, the three-state load
+axis and the disable definition, the constraint search, the stage-alone replay, the findings, the ss and ff corners,
+``make demo`` and the budgets. A reviewer who had no part in those changes worked cases through them and reported
+five faults. T1 and T4 are built with the ss and ff corners and T2's stage attribution with the findings, so their
+rows name those parts of the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or pending row
+   * - T1
+     - At ss and ff a second configuration run with ``--only liberty,logic,arcs`` would read working libraries that
+       hold ebufn_4. Its A to Z and enable items fail signoff's arcs check by the Z capacitance that the command adds
+       to the load (12 of 16 delay and slew items at tt, -5.6% to -38.9%), and a missed delay may never be pending,
+       so CI would fail on every landing.
+     - high
+     - The second configuration reads each corner's release library, which leaves ebufn_4 out under its ``tool:``
+       row. STA reads the working library, and our own three-state checks run on ebufn_4 at every corner in CI.
+     - pending ``retrace:liberty:ss/present`` and ``retrace:liberty:ff/present``; at tt, ``tests/test_cli.py``
+       (a passing cell with a ``tool:`` row stays out of the release library and in the working library) and
+       ``tests/test_pending.py`` (a missed cell may not blame the command)
+   * - T2
+     - Stage attribution put OpenSTA's whole net capacitance (both drivers' Z, about 2 x 9.4 fF, with the wire and
+       D) on the extracted ebufn_4, whose own Z is already in its netlist, so it would simulate signoff's case and
+       judge every ebufn_4 stage miss a fault of our model.
+     - medium
+     - The lumped load of a three-state driver is OpenSTA's capacitance less the driver's own Z, through the
+       function that characterisation uses. The own three-state checks already load every point through it.
+     - ``tests/test_three_state_checks.py`` (the load of one point is the index less the written Z capacitance,
+       by hand); the attribution itself is pending ``retrace_rc:findings``
+   * - T3
+     - On a rerun every path deck is a cache hit, and the cache keeps measurements, not waveforms, so the
+       stage-alone replay either has no input waveform or simulates path 1's 6-minute deck again.
+     - medium
+     - Each path deck returns the sampled input waveform of every cell stage in its parsed result, so the cache
+       keeps it.
+     - ``tests/test_paths_replay.py`` (path 9's deck primes a cache, and the stage alone is then replayed from its
+       samples by a pool that fails on any path deck), ``tests/test_paths_decks.py`` and
+       ``tests/test_paths_correlate.py`` (the samples and both stage-alone figures against their bounds)
+   * - T4
+     - The ss and ff path gates never ran in CI, so a landing that broke them passed. Whole correlations at both
+       corners (about 40 and 12 CPU minutes, scaled from the kit's sdfxtp_1 CLK to Q) took the 2-core CI past
+       45 minutes.
+     - medium
+     - CI correlates three fixed paths at ss and at ff at the coarse step, and the 0.1 ps reference deck runs at tt
+       only. The 2-core time is measured with them.
+     - pending ``retrace_rc:paths`` (the ss and ff corners)
+   * - T5
+     - Nothing re-simulated the disable figure, and a deck writer that set A to the wrong level would write each
+       edge's table with the other's values (the kit's tt tables are 152 ps and -94 ps apart at 1.5 ns), which
+       agrees with itself.
+     - medium
+     - A second bench at the slowest slew of the disable table takes each edge's delay from the current of the rail
+       that stops, with Z on a 20 pF capacitor and no source. Each table must lie nearer its own edge's figure than
+       the other's, and a deck test checks A's level for each table.
+     - ``tests/test_three_state_checks.py`` (a written pair passes and a swapped pair fails on a behavioural buffer,
+       the bench against hand figures, A's level and the rail of each bench), ``tests/test_three_state.py`` (A's
+       level and the current's edge in the disable point of each table), and ``retrace-rc check`` in CI on the
+       rebuilt ebufn_4
