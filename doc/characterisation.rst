@@ -93,11 +93,13 @@ cell, because the settling times of the grid come from those points. The grid's 
 Own checks
 ----------
 
-signoff compares capacitance only roughly, so ``retrace-rc check`` simulates two figures of every fragment again by
-another route. CI runs it on the cells it rebuilds. A check that cannot run fails. A measured miss must stand on
-``signoff/pending`` with its figures, as ``retrace_rc:pin_capacitance:CELL/PIN/EDGE`` or
-``retrace_rc:max_capacitance:CELL/PIN``, so that a row excuses one edge of one check and nothing else. A row whose
-check passes must go, and the command exits with 1 otherwise.
+signoff compares capacitance only roughly and does not judge ``max_capacitance``, so ``retrace-rc check``
+simulates those figures of every fragment again by another route. CI runs it on the cells it rebuilds. A check that
+cannot run fails. A measured miss must stand on ``signoff/pending`` with its figures, as
+``retrace_rc:pin_capacitance:CELL/PIN/EDGE`` or ``retrace_rc:max_capacitance:CELL/PIN``, so that a row excuses one
+edge of one check and nothing else. A row whose check passes must go, and the command exits with 1 otherwise. The
+two three-state checks below stand in for signoff's arcs check on ebufn_4, so like that check they may never be
+pending, and a miss exits with 1.
 
 - **Pin capacitance by a second method.** Every input is held at one rail by a switch that opens as a constant
   current of 10 uA starts into the pin (or out of it for the fall), with the outputs loaded as in characterisation
@@ -113,6 +115,19 @@ check passes must go, and the command exits with 1 otherwise.
   transitions are read by our own reader, by linear interpolation between samples, not by ``meas`` lines. The worst
   transition must lie between ``default_max_transition`` less ``[max_capacitance] transition_pct`` and
   ``default_max_transition``.
+- **Three-state tables.** signoff loads a three-state output with a capacitor of the index itself, while our load
+  axis is the net's whole capacitance including Z's own (see Three-state arcs), so its arcs check cannot judge
+  ebufn_4. Every A to Z and enable table is simulated at one grid point and at one point between grid points drawn
+  from a fixed seed (1305), off the grid on both axes and at least a tenth of the interval from either grid line,
+  with the last interval of each axis drawn at least once a cell. Each point is loaded with the index less Z's
+  written capacitance, through the function that characterisation uses, and the waveform is read by our own reader.
+  Each value must lie within the arc bound of the table's bilinear interpolation.
+- **Disable against a second bench.** At the slowest slew of the disable table, each edge is run with Z released
+  from half the swing onto a 20 pF capacitor and no source, and the delay runs from the TE_B threshold to the moment
+  the current of the rail that stops (VPWR for 1 to Z, VGND for 0 to Z) falls to 10% of its value before the edge.
+  The bench fails if that current has the wrong sign, flows mainly through the other rail, or Z drifts more than
+  10% of the swing. Each written table must lie nearer its own edge's figure than the other edge's, which catches a
+  swapped sense or A set to the wrong level.
 
 Pin capacitance counts the charge only while the input ramp moves. Charge that still flows after the ramp has
 ended is the Miller charge of a slow output, which the driving stage no longer sees. Counted until the cell had
