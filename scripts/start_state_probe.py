@@ -1,0 +1,239 @@
+import sys
+
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString
+
+from retrace_rc import project
+from retrace_rc.cells import characterize as ch, grid, kit
+from retrace_rc.spice.pool import Pool
+
+USAGE = """python scripts/start_state_probe.py bench
+    a222oi_1 A1 to Y rise at 1.438 ns and 0.634 fF from each start, against the characterisation's deck
+python scripts/start_state_probe.py ties CELL [EVERY]
+    every state of each multi-state arc at the committed grid points (every EVERY-th row and column)"""
+
+BENCH_CELL, BENCH_PIN, BENCH_RELATED = "a222oi_1", "Y", "A1"
+BENCH_SLEW_S, BENCH_LOAD_F = 1.438e-9, 0.634e-15
+BENCH_GAPS_S = (0.5e-9, 2.85e-9, 10e-9)
+HOLD_S = 1.0                       # a level that outlasts every transient
+
+build = project.build_dir()
+pool = Pool(build / "probe" / "start_state" / "cache", build / "probe" / "start_state" / "runs", jobs=2)
+arc_bound = project.bounds()["arcs"]
+
+
+# COMMITTED TABLES
+def _name(group):
+    value = group.args[0]
+    return value.value if isinstance(value, EscapedString) else str(value)
+
+
+def _attribute(group, name):
+    value = group.get(name)
+    return None if value is None else (value.value if isinstance(value, EscapedString) else str(value))
+
+
+def fragment_tables(run):
+    """(pin, related pin, when) to the written tables in seconds and farads, and each output's max_capacitance."""
+    cell = parse_liberty((project.root() / "lib" / run.corner.name / f"{run.cell}.lib").read_text())
+    time_s, cap_f = run.header.time_unit_s, run.header.cap_unit_f
+    tables, limits = {}, {}
+    for pin in cell.get_groups("pin"):
+        if pin.get("max_capacitance") is not None:
+            limits[_name(pin)] = float(pin["max_capacitance"]) * cap_f
+        for timing in pin.get_groups("timing"):
+            key = (_name(pin), _attribute(timing, "related_pin"), _attribute(timing, "when"))
+            entry = tables.setdefault(key, {})
+            for name in grid.TABLES:
+                for group in timing.get_groups(name):
+                    entry[name] = ([float(x) * time_s for x in group.get_array("index_1").flatten()],
+                                   [float(y) * cap_f for y in group.get_array("index_2").flatten()],
+                                   group.get_array("values") * time_s)
+    return tables, limits
+
+
+def written(table, slew, load):
+    index_1, index_2, values = table
+    return grid.bilinear(index_1, index_2, values, slew, load)
+
+
+# LADDER
+def read_ladder(run, limits):
+    """The ladder points that set the settling time of every grid point, up to the first load past each output's
+    committed max_capacitance, as the limits stage runs them."""
+    tops = {output: min(ch.LADDER_FIRST_F * 2**k for k in range(ch.LADDER_STEPS)
+                        if ch.LADDER_FIRST_F * 2**k >= limits[output]) for output in run.outputs}
+    points = [point for point in run._ladder_points() if point[0][3] <= tops[run.arcs[point[0][1]].pin]]
+    for tag, values in run._take_points(pool.run(run._decks("ladder", points))):
+        run.ladder[tag[1:]] = values
+
+
+def simulate(run, stage, points):
+    return dict(run._take_points(pool.run(run._decks(stage, points))))
+
+
+def edge_names(arc, out_edge):
+    """The measures of the output edge: the first edge of a point is the related input rising."""
+    first = "rise" if arc.timing_sense == "positive_unate" else "fall"
+    return ("d1", "s1") if out_edge == first else ("d2", "s2")
+
+
+def state_text(state):
+    return " ".join(f"{pin}={level}" for pin, level in state) or "-"
+
+
+# BENCH
+def related_pulse(run, alters, pulse):
+    source = f"alter @vin_{BENCH_RELATED.lower()}[pulse]"
+    line = f"{source} = [ {' '.join(ch._number(value) for value in pulse)} ]"
+    return "\n".join(line if text.startswith(source) else text for text in alters.splitlines())
+
+
+def bench():
+    run = ch.prepare(BENCH_CELL, "tt", build / "extracted")
+    tables, limits = fragment_tables(run)
+    read_ladder(run, limits)
+    [a] = [a for a, arc in enumerate(run.arcs) if (arc.pin, arc.related_pin) == (BENCH_PIN, BENCH_RELATED)]
+    arc = run.arcs[a]
+    table = tables[(arc.pin, arc.related_pin, arc.when)]
+    delay_name, transition_name = edge_names(arc, "rise")
+    in_edge = "fall" if arc.timing_sense == "negative_unate" else "rise"
+
+    # STATES AT THE POINT AND AT THE FOUR GRID POINTS ABOUT IT
+    index_1, index_2 = table["cell_rise"][0], table["cell_rise"][1]
+    i = max(k for k, x in enumerate(index_1) if x <= BENCH_SLEW_S)
+    j = max(k for k, y in enumerate(index_2) if y <= BENCH_LOAD_F)
+    places = [(BENCH_SLEW_S, BENCH_LOAD_F)] + [(index_1[i + di], index_2[j + dj]) for di in (0, 1) for dj in (0, 1)]
+    points = []
+    for slew, load in places:
+        stimulus = run._stimulus(slew, run._settle(load, arc.pin))
+        points += [run._arc_point(("grid", a, s, slew, load), a, s, stimulus, load) for s in range(len(arc.states))]
+    taken = simulate(run, "states", points)
+
+    print(f"{BENCH_CELL} {arc.label} cell_rise and rise_transition, tt, {run.netlist}")
+    print("state chosen by the slowest delay at each place, against the committed table")
+    for slew, load in places:
+        values = [taken[("grid", a, s, slew, load)] for s in range(len(arc.states))]
+        slowest = max(range(len(values)), key=lambda s: values[s][delay_name])
+        delay, transition = values[slowest][delay_name], run._transition(values[slowest][transition_name])
+        print(f"  {slew * 1e9:.6g} ns {load * 1e15:.6g} fF: state {slowest} ({state_text(arc.states[slowest])}) "
+              f"delay {delay * 1e12:.2f} ps, transition {transition * 1e12:.2f} ps; table "
+              f"{written(table['cell_rise'], slew, load) * 1e12:.2f} ps, "
+              f"{written(table['rise_transition'], slew, load) * 1e12:.2f} ps")
+        for s, state_values in enumerate(values):
+            print(f"      state {s} ({state_text(arc.states[s])}): delay {state_values[delay_name] * 1e12:.2f} ps, "
+                  f"transition {run._transition(state_values[transition_name]) * 1e12:.2f} ps")
+
+    values = [taken[("grid", a, s, BENCH_SLEW_S, BENCH_LOAD_F)] for s in range(len(arc.states))]
+    chosen = max(range(len(values)), key=lambda s: values[s][delay_name])
+    state = arc.states[chosen]
+    settle = run._settle(BENCH_LOAD_F, arc.pin)
+    stimulus = run._stimulus(BENCH_SLEW_S, settle)
+    ramp_in = stimulus.fall_s if in_edge == "fall" else stimulus.rise_s
+    ramp_opposite = stimulus.rise_s if in_edge == "fall" else stimulus.fall_s
+    before, after = (run.vdd, 0.0) if in_edge == "fall" else (0.0, run.vdd)     # the input about the measured edge
+
+    # EACH START IN THE CHOSEN STATE
+    # The measured edge follows the opposite edge by gap (end of its ramp to start of the measured ramp), or
+    # the input holds its start level from the operating point at t=0.
+    measures = "\n".join([run._delay_measure("d", BENCH_RELATED, in_edge, arc.pin, "rise"),
+                          run._slew_measure("s", arc.pin, "rise")])
+    alters = run._alters(BENCH_RELATED, state, stimulus, BENCH_LOAD_F, arc.pin)
+    starts = []
+    for gap in BENCH_GAPS_S:
+        pulse = [after, before, ch.START_S, ramp_opposite, ramp_in, gap, HOLD_S]
+        stop = ch.START_S + ramp_opposite + gap + ramp_in + settle
+        starts.append((f"opposite edge {gap * 1e9:g} ns earlier", related_pulse(run, alters, pulse), stop))
+    pulse = [before, after, ch.START_S, ramp_in, ramp_opposite, HOLD_S, 2 * HOLD_S]
+    starts.append(("DC (operating point)", related_pulse(run, alters, pulse), ch.START_S + ramp_in + settle))
+    points = [run._deck_point(("start", name), text, stimulus.step_s, stop, measures, "d=$&d s=$&s")
+              for name, text, stop in starts]
+    started = simulate(run, "starts", points)
+
+    gap_own = stimulus.high_s      # the deck's falling input edge is its second
+    own = values[chosen]
+    own_delay, own_transition = own[delay_name], run._transition(own[transition_name])
+    print()
+    print(f"{BENCH_SLEW_S * 1e9:g} ns, {BENCH_LOAD_F * 1e15:g} fF, state {chosen} ({state_text(state)}), "
+          f"ramp {ramp_in * 1e9:.4f} ns, settle {settle * 1e9:.4f} ns, step {stimulus.step_s * 1e12:g} ps")
+    print("a gap runs from the end of the opposite ramp to the start of the measured one")
+    print(f"{'start':52} {'delay ps':>9} {'trans ps':>9} {'d diff':>7} {'t diff':>7}")
+    print(f"{f'characterisation deck (opposite edge {gap_own * 1e9:.4g} ns earlier)':52} "
+          f"{own_delay * 1e12:9.2f} {own_transition * 1e12:9.2f} {0:7.2f} {0:7.2f}")
+    for name, _, _ in starts:
+        figures = started[("start", name)]
+        delay, transition = figures["d"], run._transition(figures["s"])
+        print(f"{name:52} {delay * 1e12:9.2f} {transition * 1e12:9.2f} "
+              f"{(delay - own_delay) * 1e12:7.2f} {(transition - own_transition) * 1e12:7.2f}")
+    delay, transition = written(table["cell_rise"], BENCH_SLEW_S, BENCH_LOAD_F), written(
+        table["rise_transition"], BENCH_SLEW_S, BENCH_LOAD_F)
+    print(f"{'table (bilinear in the committed fragment)':52} {delay * 1e12:9.2f} {transition * 1e12:9.2f} "
+          f"{(delay - own_delay) * 1e12:7.2f} {(transition - own_transition) * 1e12:7.2f}")
+    bound = grid.allowed(own_transition, arc_bound["error_pct"], arc_bound["error_ps"])
+    print(f"arc bound at the deck's transition: {bound * 1e12:.2f} ps")
+
+
+# TIES
+def ties(cell, every):
+    run = ch.prepare(cell, "tt", build / "extracted")
+    tables, limits = fragment_tables(run)
+    read_ladder(run, limits)
+    places = {}
+    points = []
+    for a, arc in enumerate(run.arcs):
+        if len(arc.states) < 2:
+            continue
+        table = tables[(arc.pin, arc.related_pin, arc.when)]
+        index_1, index_2 = table["cell_rise"][0], table["cell_rise"][1]
+        slews = [x for k, x in enumerate(index_1) if k % every == 0 or k == len(index_1) - 1]
+        loads = [y for k, y in enumerate(index_2) if k % every == 0 or k == len(index_2) - 1]
+        places[a] = [(slew, load) for slew in slews for load in loads]
+        for slew, load in places[a]:
+            stimulus = run._stimulus(slew, run._settle(load, arc.pin))
+            points += [run._arc_point(("grid", a, s, slew, load), a, s, stimulus, load) for s in range(len(arc.states))]
+    taken = simulate(run, "ties", points)
+
+    found, checked, largest_off = 0, 0, 0.0
+    print(f"{cell}: ties on delay within the arc bound whose transitions differ by more than it")
+    for a, place_list in places.items():
+        arc = run.arcs[a]
+        table = tables[(arc.pin, arc.related_pin, arc.when)]
+        for out_edge in ("rise", "fall"):
+            delay_name, transition_name = edge_names(arc, out_edge)
+            for slew, load in place_list:
+                values = [taken[("grid", a, s, slew, load)] for s in range(len(arc.states))]
+                slowest = max(range(len(values)), key=lambda s: values[s][delay_name])
+                delay = values[slowest][delay_name]
+                transition = run._transition(values[slowest][transition_name])
+                checked += 1
+                for table_name, figure in ((f"cell_{out_edge}", delay), (f"{out_edge}_transition", transition)):
+                    largest_off = max(largest_off, abs(figure - written(table[table_name], slew, load)))
+                for s, other in enumerate(values):
+                    if s == slowest:
+                        continue
+                    delay_gap = delay - other[delay_name]
+                    transition_gap = run._transition(other[transition_name]) - transition
+                    tie = delay_gap <= grid.allowed(delay, arc_bound["error_pct"], arc_bound["error_ps"])
+                    bound = grid.allowed(transition, arc_bound["error_pct"], arc_bound["error_ps"])
+                    if tie and abs(transition_gap) > bound:
+                        found += 1
+                        print(f"  {arc.label} {out_edge}_transition at {slew * 1e9:.6g} ns, {load * 1e15:.6g} fF: "
+                              f"taken state {slowest} ({state_text(arc.states[slowest])}) delay "
+                              f"{delay * 1e12:.2f} ps, transition {transition * 1e12:.2f} ps; state {s} "
+                              f"({state_text(arc.states[s])}) delay {other[delay_name] * 1e12:.2f} ps "
+                              f"({-delay_gap * 1e12:+.2f}), transition "
+                              f"{run._transition(other[transition_name]) * 1e12:.2f} ps "
+                              f"({100 * transition_gap / transition:+.1f}%, bound {bound * 1e12:.2f} ps)")
+    arcs = ", ".join(f"{run.arcs[a].label} {len(place_list)}" for a, place_list in places.items())
+    print(f"{cell}: {found} ties in {checked} output edges at the grid points of {len(places)} arcs ({arcs}), "
+          f"{len(points)} transients; the slowest states differ from the committed tables by "
+          f"{largest_off * 1e12:.3f} ps at most")
+
+
+if __name__ == "__main__":
+    if sys.argv[1:2] == ["bench"] and len(sys.argv) == 2:
+        bench()
+    elif sys.argv[1:2] == ["ties"] and len(sys.argv) in (3, 4):
+        ties(kit.short_name(sys.argv[2]), int(sys.argv[3]) if len(sys.argv) == 4 else 1)
+    else:
+        raise SystemExit(USAGE)
