@@ -8,7 +8,7 @@ from retrace_rc.cells import characterize as ch, grid, kit
 from retrace_rc.spice.pool import Pool
 
 USAGE = """python scripts/start_state_probe.py bench
-    a222oi_1 A1 to Y rise at 1.438 ns and 0.634 fF from each start, against the characterisation's deck
+    a222oi_1 A1 to Y at 1.438 ns and 0.634 fF from each start, against the characterisation's deck
 python scripts/start_state_probe.py ties CELL [EVERY]
     every state of each multi-state arc at the committed grid points (every EVERY-th row and column)"""
 
@@ -83,7 +83,7 @@ def state_text(state):
 
 
 # BENCH
-def related_pulse(run, alters, pulse):
+def related_pulse(alters, pulse):
     source = f"alter @vin_{BENCH_RELATED.lower()}[pulse]"
     line = f"{source} = [ {' '.join(ch._number(value) for value in pulse)} ]"
     return "\n".join(line if text.startswith(source) else text for text in alters.splitlines())
@@ -96,8 +96,6 @@ def bench():
     [a] = [a for a, arc in enumerate(run.arcs) if (arc.pin, arc.related_pin) == (BENCH_PIN, BENCH_RELATED)]
     arc = run.arcs[a]
     table = tables[(arc.pin, arc.related_pin, arc.when)]
-    delay_name, transition_name = edge_names(arc, "rise")
-    in_edge = "fall" if arc.timing_sense == "negative_unate" else "rise"
 
     # STATES AT THE POINT AND AT THE FOUR GRID POINTS ABOUT IT
     index_1, index_2 = table["cell_rise"][0], table["cell_rise"][1]
@@ -110,67 +108,79 @@ def bench():
         points += [run._arc_point(("grid", a, s, slew, load), a, s, stimulus, load) for s in range(len(arc.states))]
     taken = simulate(run, "states", points)
 
-    print(f"{BENCH_CELL} {arc.label} cell_rise and rise_transition, tt, {run.netlist}")
-    print("state chosen by the slowest delay at each place, against the committed table")
-    for slew, load in places:
-        values = [taken[("grid", a, s, slew, load)] for s in range(len(arc.states))]
-        slowest = max(range(len(values)), key=lambda s: values[s][delay_name])
-        delay, transition = values[slowest][delay_name], run._transition(values[slowest][transition_name])
-        print(f"  {slew * 1e9:.6g} ns {load * 1e15:.6g} fF: state {slowest} ({state_text(arc.states[slowest])}) "
-              f"delay {delay * 1e12:.2f} ps, transition {transition * 1e12:.2f} ps; table "
-              f"{written(table['cell_rise'], slew, load) * 1e12:.2f} ps, "
-              f"{written(table['rise_transition'], slew, load) * 1e12:.2f} ps")
-        for s, state_values in enumerate(values):
-            print(f"      state {s} ({state_text(arc.states[s])}): delay {state_values[delay_name] * 1e12:.2f} ps, "
-                  f"transition {run._transition(state_values[transition_name]) * 1e12:.2f} ps")
-
-    values = [taken[("grid", a, s, BENCH_SLEW_S, BENCH_LOAD_F)] for s in range(len(arc.states))]
-    chosen = max(range(len(values)), key=lambda s: values[s][delay_name])
-    state = arc.states[chosen]
-    settle = run._settle(BENCH_LOAD_F, arc.pin)
-    stimulus = run._stimulus(BENCH_SLEW_S, settle)
-    ramp_in = stimulus.fall_s if in_edge == "fall" else stimulus.rise_s
-    ramp_opposite = stimulus.rise_s if in_edge == "fall" else stimulus.fall_s
-    before, after = (run.vdd, 0.0) if in_edge == "fall" else (0.0, run.vdd)     # the input about the measured edge
+    print(f"{BENCH_CELL} {arc.label}, tt, {run.netlist}")
+    chosen = {}
+    for out_edge in ("rise", "fall"):
+        delay_name, transition_name = edge_names(arc, out_edge)
+        print(f"cell_{out_edge} and {out_edge}_transition: the slowest state at each place, and the committed table")
+        for slew, load in places:
+            values = [taken[("grid", a, s, slew, load)] for s in range(len(arc.states))]
+            slowest = max(range(len(values)), key=lambda s: values[s][delay_name])
+            delay, transition = values[slowest][delay_name], run._transition(values[slowest][transition_name])
+            print(f"  {slew * 1e9:.6g} ns {load * 1e15:.6g} fF: state {slowest} ({state_text(arc.states[slowest])}) "
+                  f"delay {delay * 1e12:.2f} ps, transition {transition * 1e12:.2f} ps; table "
+                  f"{written(table[f'cell_{out_edge}'], slew, load) * 1e12:.2f} ps, "
+                  f"{written(table[f'{out_edge}_transition'], slew, load) * 1e12:.2f} ps")
+            if (slew, load) != places[0]:
+                continue
+            chosen[out_edge] = slowest
+            for s, state_values in enumerate(values):
+                print(f"      state {s} ({state_text(arc.states[s])}): delay "
+                      f"{state_values[delay_name] * 1e12:.2f} ps, transition "
+                      f"{run._transition(state_values[transition_name]) * 1e12:.2f} ps")
 
     # EACH START IN THE CHOSEN STATE
-    # The measured edge follows the opposite edge by gap (end of its ramp to start of the measured ramp), or
-    # the input holds its start level from the operating point at t=0.
-    measures = "\n".join([run._delay_measure("d", BENCH_RELATED, in_edge, arc.pin, "rise"),
-                          run._slew_measure("s", arc.pin, "rise")])
-    alters = run._alters(BENCH_RELATED, state, stimulus, BENCH_LOAD_F, arc.pin)
-    starts = []
-    for gap in BENCH_GAPS_S:
-        pulse = [after, before, ch.START_S, ramp_opposite, ramp_in, gap, HOLD_S]
-        stop = ch.START_S + ramp_opposite + gap + ramp_in + settle
-        starts.append((f"opposite edge {gap * 1e9:g} ns earlier", related_pulse(run, alters, pulse), stop))
-    pulse = [before, after, ch.START_S, ramp_in, ramp_opposite, HOLD_S, 2 * HOLD_S]
-    starts.append(("DC (operating point)", related_pulse(run, alters, pulse), ch.START_S + ramp_in + settle))
-    points = [run._deck_point(("start", name), text, stimulus.step_s, stop, measures, "d=$&d s=$&s")
-              for name, text, stop in starts]
+    # The measured edge follows the opposite edge by a gap from the end of its ramp to the start of the measured
+    # ramp, or the input holds its level from the operating point at t=0.
+    settle = run._settle(BENCH_LOAD_F, arc.pin)
+    stimulus = run._stimulus(BENCH_SLEW_S, settle)
+    points, starts = [], {}
+    for out_edge, s in chosen.items():
+        positive = arc.timing_sense == "positive_unate"
+        in_edge = out_edge if positive else {"rise": "fall", "fall": "rise"}[out_edge]
+        ramp_in, ramp_opposite = ((stimulus.fall_s, stimulus.rise_s) if in_edge == "fall"
+                                  else (stimulus.rise_s, stimulus.fall_s))
+        before, after = (run.vdd, 0.0) if in_edge == "fall" else (0.0, run.vdd)
+        measures = "\n".join([run._delay_measure("d", BENCH_RELATED, in_edge, arc.pin, out_edge),
+                              run._slew_measure("s", arc.pin, out_edge)])
+        alters = run._alters(BENCH_RELATED, arc.states[s], stimulus, BENCH_LOAD_F, arc.pin)
+        starts[out_edge] = []
+        for gap in BENCH_GAPS_S:
+            pulse = [after, before, ch.START_S, ramp_opposite, ramp_in, gap, HOLD_S]
+            stop = ch.START_S + ramp_opposite + gap + ramp_in + settle
+            starts[out_edge].append((f"opposite edge {gap * 1e9:g} ns earlier", related_pulse(alters, pulse), stop))
+        pulse = [before, after, ch.START_S, ramp_in, ramp_opposite, HOLD_S, 2 * HOLD_S]
+        starts[out_edge].append(("DC (operating point)", related_pulse(alters, pulse), ch.START_S + ramp_in + settle))
+        points += [run._deck_point((out_edge, name), text, stimulus.step_s, stop, measures, "d=$&d s=$&s")
+                   for name, text, stop in starts[out_edge]]
     started = simulate(run, "starts", points)
 
-    gap_own = stimulus.high_s      # the deck's falling input edge is its second
-    own = values[chosen]
-    own_delay, own_transition = own[delay_name], run._transition(own[transition_name])
     print()
-    print(f"{BENCH_SLEW_S * 1e9:g} ns, {BENCH_LOAD_F * 1e15:g} fF, state {chosen} ({state_text(state)}), "
-          f"ramp {ramp_in * 1e9:.4f} ns, settle {settle * 1e9:.4f} ns, step {stimulus.step_s * 1e12:g} ps")
-    print("a gap runs from the end of the opposite ramp to the start of the measured one")
-    print(f"{'start':52} {'delay ps':>9} {'trans ps':>9} {'d diff':>7} {'t diff':>7}")
-    print(f"{f'characterisation deck (opposite edge {gap_own * 1e9:.4g} ns earlier)':52} "
-          f"{own_delay * 1e12:9.2f} {own_transition * 1e12:9.2f} {0:7.2f} {0:7.2f}")
-    for name, _, _ in starts:
-        figures = started[("start", name)]
-        delay, transition = figures["d"], run._transition(figures["s"])
-        print(f"{name:52} {delay * 1e12:9.2f} {transition * 1e12:9.2f} "
-              f"{(delay - own_delay) * 1e12:7.2f} {(transition - own_transition) * 1e12:7.2f}")
-    delay, transition = written(table["cell_rise"], BENCH_SLEW_S, BENCH_LOAD_F), written(
-        table["rise_transition"], BENCH_SLEW_S, BENCH_LOAD_F)
-    print(f"{'table (bilinear in the committed fragment)':52} {delay * 1e12:9.2f} {transition * 1e12:9.2f} "
-          f"{(delay - own_delay) * 1e12:7.2f} {(transition - own_transition) * 1e12:7.2f}")
-    bound = grid.allowed(own_transition, arc_bound["error_pct"], arc_bound["error_ps"])
-    print(f"arc bound at the deck's transition: {bound * 1e12:.2f} ps")
+    print(f"{BENCH_SLEW_S * 1e9:g} ns, {BENCH_LOAD_F * 1e15:g} fF: ramp {stimulus.rise_s * 1e9:.4f} ns, settle "
+          f"{settle * 1e9:.4f} ns, step {stimulus.step_s * 1e12:g} ps; a gap runs from the end of the opposite ramp "
+          f"to the start of the measured one")
+    for out_edge, s in chosen.items():
+        delay_name, transition_name = edge_names(arc, out_edge)
+        own = taken[("grid", a, s, BENCH_SLEW_S, BENCH_LOAD_F)]
+        own_delay, own_transition = own[delay_name], run._transition(own[transition_name])
+        own_start = ("operating point" if delay_name == "d1" else
+                     f"opposite edge {stimulus.high_s * 1e9:.4g} ns earlier")
+        rows = [(f"characterisation deck ({own_start})", own_delay, own_transition)]
+        rows += [(name, started[(out_edge, name)]["d"], run._transition(started[(out_edge, name)]["s"]))
+                 for name, _, _ in starts[out_edge]]
+        rows.append(("table (bilinear in the committed fragment)",
+                     written(table[f"cell_{out_edge}"], BENCH_SLEW_S, BENCH_LOAD_F),
+                     written(table[f"{out_edge}_transition"], BENCH_SLEW_S, BENCH_LOAD_F)))
+        print()
+        print(f"cell_{out_edge} and {out_edge}_transition in state {s} ({state_text(arc.states[s])})")
+        print(f"{'start':52} {'delay ps':>9} {'trans ps':>9} {'d diff':>7} {'t diff':>7}")
+        for name, delay, transition in rows:
+            print(f"{name:52} {delay * 1e12:9.2f} {transition * 1e12:9.2f} "
+                  f"{(delay - own_delay) * 1e12:7.2f} {(transition - own_transition) * 1e12:7.2f}")
+        delay_bound = grid.allowed(own_delay, arc_bound["error_pct"], arc_bound["error_ps"])
+        transition_bound = grid.allowed(own_transition, arc_bound["error_pct"], arc_bound["error_ps"])
+        print(f"arc bound at the deck's figures: delay {delay_bound * 1e12:.2f} ps, transition "
+              f"{transition_bound * 1e12:.2f} ps")
 
 
 # TIES
