@@ -83,6 +83,18 @@ def state_text(state):
 
 
 # BENCH
+def internal_nodes(run):
+    lines = run.netlist.read_text().splitlines()
+    start = next(k for k, line in enumerate(lines) if line.lower().startswith(f".subckt {run.full.lower()} "))
+    nodes = []
+    for line in lines[start + 1:]:
+        if line.lower().startswith(".ends"):
+            return nodes
+        if line[:1].lower() in ("m", "x"):
+            nodes += [node for node in line.split()[1:5] if node not in run.ports and node not in nodes]
+    raise SystemExit(f"{run.netlist}: .subckt {run.full} has no .ends")
+
+
 def related_pulse(alters, pulse):
     source = f"alter @vin_{BENCH_RELATED.lower()}[pulse]"
     line = f"{source} = [ {' '.join(ch._number(value) for value in pulse)} ]"
@@ -134,6 +146,7 @@ def bench():
     # ramp, or the input holds its level from the operating point at t=0.
     settle = run._settle(BENCH_LOAD_F, arc.pin)
     stimulus = run._stimulus(BENCH_SLEW_S, settle)
+    nodes = internal_nodes(run)
     points, starts = [], {}
     for out_edge, s in chosen.items():
         positive = arc.timing_sense == "positive_unate"
@@ -141,18 +154,27 @@ def bench():
         ramp_in, ramp_opposite = ((stimulus.fall_s, stimulus.rise_s) if in_edge == "fall"
                                   else (stimulus.rise_s, stimulus.fall_s))
         before, after = (run.vdd, 0.0) if in_edge == "fall" else (0.0, run.vdd)
-        measures = "\n".join([run._delay_measure("d", BENCH_RELATED, in_edge, arc.pin, out_edge),
-                              run._slew_measure("s", arc.pin, out_edge)])
+        measures = [run._delay_measure("d", BENCH_RELATED, in_edge, arc.pin, out_edge),
+                    run._slew_measure("s", arc.pin, out_edge)]
         alters = run._alters(BENCH_RELATED, arc.states[s], stimulus, BENCH_LOAD_F, arc.pin)
-        starts[out_edge] = []
+
+        # name, alters, start of the measured ramp, stop
+        own_start = stimulus.fall_start_s if in_edge == "fall" else ch.START_S
+        starts[out_edge] = [("characterisation deck, again", alters, own_start, stimulus.stop_s)]
         for gap in BENCH_GAPS_S:
             pulse = [after, before, ch.START_S, ramp_opposite, ramp_in, gap, HOLD_S]
-            stop = ch.START_S + ramp_opposite + gap + ramp_in + settle
-            starts[out_edge].append((f"opposite edge {gap * 1e9:g} ns earlier", related_pulse(alters, pulse), stop))
+            edge_start = ch.START_S + ramp_opposite + gap
+            starts[out_edge].append((f"opposite edge {gap * 1e9:g} ns earlier", related_pulse(alters, pulse),
+                                     edge_start, edge_start + ramp_in + settle))
         pulse = [before, after, ch.START_S, ramp_in, ramp_opposite, HOLD_S, 2 * HOLD_S]
-        starts[out_edge].append(("DC (operating point)", related_pulse(alters, pulse), ch.START_S + ramp_in + settle))
-        points += [run._deck_point((out_edge, name), text, stimulus.step_s, stop, measures, "d=$&d s=$&s")
-                   for name, text, stop in starts[out_edge]]
+        starts[out_edge].append(("DC (operating point)", related_pulse(alters, pulse), ch.START_S,
+                                 ch.START_S + ramp_in + settle))
+        for name, text, edge_start, stop in starts[out_edge]:
+            voltages = [f"meas tran n{k} find v(xdut.{node}) at={ch._number(edge_start)}"
+                        for k, node in enumerate(nodes)]
+            echo = " ".join(["d=$&d s=$&s"] + [f"n{k}=$&n{k}" for k in range(len(nodes))])
+            points.append(run._deck_point((out_edge, name), text, stimulus.step_s, stop,
+                                          "\n".join(measures + voltages), echo))
     started = simulate(run, "starts", points)
 
     print()
@@ -165,18 +187,23 @@ def bench():
         own_delay, own_transition = own[delay_name], run._transition(own[transition_name])
         own_start = ("operating point" if delay_name == "d1" else
                      f"opposite edge {stimulus.high_s * 1e9:.4g} ns earlier")
-        rows = [(f"characterisation deck ({own_start})", own_delay, own_transition)]
-        rows += [(name, started[(out_edge, name)]["d"], run._transition(started[(out_edge, name)]["s"]))
-                 for name, _, _ in starts[out_edge]]
+        rows = [(f"characterisation deck ({own_start})", own_delay, own_transition, None)]
+        for name, _, _, _ in starts[out_edge]:
+            figures = started[(out_edge, name)]
+            rows.append((name, figures["d"], run._transition(figures["s"]),
+                         [figures[f"n{k}"] for k in range(len(nodes))]))
         rows.append(("table (bilinear in the committed fragment)",
                      written(table[f"cell_{out_edge}"], BENCH_SLEW_S, BENCH_LOAD_F),
-                     written(table[f"{out_edge}_transition"], BENCH_SLEW_S, BENCH_LOAD_F)))
+                     written(table[f"{out_edge}_transition"], BENCH_SLEW_S, BENCH_LOAD_F), None))
         print()
-        print(f"cell_{out_edge} and {out_edge}_transition in state {s} ({state_text(arc.states[s])})")
-        print(f"{'start':52} {'delay ps':>9} {'trans ps':>9} {'d diff':>7} {'t diff':>7}")
-        for name, delay, transition in rows:
+        print(f"cell_{out_edge} and {out_edge}_transition in state {s} ({state_text(arc.states[s])}); internal "
+              f"nodes in volts at the start of the measured ramp")
+        print(f"{'start':52} {'delay ps':>9} {'trans ps':>9} {'d diff':>7} {'t diff':>7}  "
+              + " ".join(f"{node:>11}" for node in nodes))
+        for name, delay, transition, voltages in rows:
             print(f"{name:52} {delay * 1e12:9.2f} {transition * 1e12:9.2f} "
-                  f"{(delay - own_delay) * 1e12:7.2f} {(transition - own_transition) * 1e12:7.2f}")
+                  f"{(delay - own_delay) * 1e12:7.2f} {(transition - own_transition) * 1e12:7.2f}  "
+                  + " ".join(f"{voltage:11.4f}" for voltage in voltages or []))
         delay_bound = grid.allowed(own_delay, arc_bound["error_pct"], arc_bound["error_ps"])
         transition_bound = grid.allowed(own_transition, arc_bound["error_pct"], arc_bound["error_ps"])
         print(f"arc bound at the deck's figures: delay {delay_bound * 1e12:.2f} ps, transition "
