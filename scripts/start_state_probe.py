@@ -231,12 +231,14 @@ def ties(cell, every):
     taken = simulate(run, "ties", points)
 
     found, checked, largest_off = 0, 0, 0.0
+    summary = {}
     print(f"{cell}: ties on delay within the arc bound whose transitions differ by more than it")
     for a, place_list in places.items():
         arc = run.arcs[a]
         table = tables[(arc.pin, arc.related_pin, arc.when)]
         for out_edge in ("rise", "fall"):
             delay_name, transition_name = edge_names(arc, out_edge)
+            tied_points, pairs = set(), []
             for slew, load in place_list:
                 values = [taken[("grid", a, s, slew, load)] for s in range(len(arc.states))]
                 slowest = max(range(len(values)), key=lambda s: values[s][delay_name])
@@ -249,21 +251,34 @@ def ties(cell, every):
                     if s == slowest:
                         continue
                     delay_gap = delay - other[delay_name]
-                    transition_gap = run._transition(other[transition_name]) - transition
+                    other_transition = run._transition(other[transition_name])
+                    share = (other_transition - transition) / transition
                     tie = delay_gap <= grid.allowed(delay, arc_bound["error_pct"], arc_bound["error_ps"])
                     bound = grid.allowed(transition, arc_bound["error_pct"], arc_bound["error_ps"])
-                    if tie and abs(transition_gap) > bound:
-                        found += 1
-                        print(f"  {arc.label} {out_edge}_transition at {slew * 1e9:.6g} ns, {load * 1e15:.6g} fF: "
-                              f"taken state {slowest} ({state_text(arc.states[slowest])}) delay "
-                              f"{delay * 1e12:.2f} ps, transition {transition * 1e12:.2f} ps; state {s} "
-                              f"({state_text(arc.states[s])}) delay {other[delay_name] * 1e12:.2f} ps "
-                              f"({-delay_gap * 1e12:+.2f}), transition "
-                              f"{run._transition(other[transition_name]) * 1e12:.2f} ps "
-                              f"({100 * transition_gap / transition:+.1f}%, bound {bound * 1e12:.2f} ps)")
+                    if not (tie and abs(other_transition - transition) > bound):
+                        continue
+                    found += 1
+                    tied_points.add((slew, load))
+                    pairs.append((delay_gap, share, slew, load))
+                    print(f"  {arc.label} {out_edge}_transition at {slew * 1e9:.6g} ns, {load * 1e15:.6g} fF: "
+                          f"taken state {slowest} ({state_text(arc.states[slowest])}) delay "
+                          f"{delay * 1e12:.2f} ps, transition {transition * 1e12:.2f} ps; state {s} "
+                          f"({state_text(arc.states[s])}) delay {other[delay_name] * 1e12:.2f} ps "
+                          f"({-delay_gap * 1e12:+.2f}), transition {other_transition * 1e12:.2f} ps "
+                          f"({100 * share:+.1f}%, bound {bound * 1e12:.2f} ps)")
+            if pairs:
+                summary[(arc.label, out_edge)] = (len(place_list), len(tied_points), len(pairs),
+                                                  min(pairs), max(pairs, key=lambda pair: abs(pair[1])))
+
+    print(f"{cell}: by arc and output edge, the grid points with a tie, the closest tie and the widest split")
+    for (label, out_edge), (count, tied, pair_count, closest, widest) in summary.items():
+        print(f"  {label} {out_edge}_transition: {tied} of {count} points, {pair_count} pairs; closest "
+              f"{closest[0] * 1e12:.2f} ps ({100 * closest[1]:+.1f}%) at {closest[2] * 1e9:.6g} ns, "
+              f"{closest[3] * 1e15:.6g} fF; widest {100 * widest[1]:+.1f}% ({widest[0] * 1e12:.2f} ps) at "
+              f"{widest[2] * 1e9:.6g} ns, {widest[3] * 1e15:.6g} fF")
     arcs = ", ".join(f"{run.arcs[a].label} {len(place_list)}" for a, place_list in places.items())
-    print(f"{cell}: {found} ties in {checked} output edges at the grid points of {len(places)} arcs ({arcs}), "
-          f"{len(points)} transients; the slowest states differ from the committed tables by "
+    print(f"{cell}: {found} tied pairs of states in {checked} output edges at the grid points of {len(places)} arcs "
+          f"({arcs}), {len(points)} transients; the slowest states differ from the committed tables by "
           f"{largest_off * 1e12:.3f} ps at most")
 
 
