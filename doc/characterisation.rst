@@ -240,3 +240,128 @@ These parts are not built yet and stand on the pending list (``retrace_rc:constr
 - Every sink of every correlated design net gets each metric's ratio to the OpenSTA and to the ngspice wire delay,
   whether or not the two tools differ. A sink whose wire delay is not well above the stated resolution of both
   sides (0.1 ps for the decks) is counted as unresolved and not scored.
+
+Start state of an arc
+---------------------
+
+A point's transient starts from the operating point with the related input low. The input rises at 0.1 ns, is
+held high for its ramp plus the point's settling time, and falls. So the rising input's edge (``d1``, ``s1``) starts
+from the operating point, and the falling input's edge (``d2``, ``s2``) follows the opposite edge of the same input,
+with a gap of the ramp plus the settling time from the end of one ramp to the start of the next. A negative unate
+arc takes ``cell_fall`` from the operating point and ``cell_rise`` after a rising edge, and a positive unate arc the
+other way round.
+
+Where an internal node floats while the input holds, the second edge depends on that gap. a222oi_1 A1 to Y with Y
+rising is such a case. While A1 and A2 are high, the two nodes of the pull-up stack between the A, B and C pairs
+are cut off from VPWR and reach the low Y only through the side state's on devices. The rising edge leaves them
+near 0.8 V, and leakage takes them towards the 0.5 V of the operating point. We ran the point at 1.438 ns and
+0.634 fF in the state that the table takes there (B1 and C1 high, B2 and C2 low, the slowest of the nine states at
+the point and at the four grid points about it), with the opposite edge at several gaps and from the operating
+point. The stack nodes are ``a_109_297#`` and ``a_311_297#`` of the extraction at the start of the measured ramp.
+
+.. list-table:: a222oi_1 A1 to Y, Y rising, 1.438 ns and 0.634 fF at tt
+   :header-rows: 1
+
+   * - start
+     - cell_rise (ps)
+     - rise_transition (ps)
+     - delay from the deck's (ps)
+     - transition from the deck's (ps)
+     - stack nodes (V)
+   * - characterisation deck, gap 5.50 ns
+     - 633.80
+     - 277.16
+     - 0
+     - 0
+     - 0.79, 0.83
+   * - gap 0.5 ns
+     - 625.99
+     - 281.62
+     - -7.81
+     - +4.46
+     - 0.88, 0.92
+   * - gap 2.85 ns
+     - 630.87
+     - 278.80
+     - -2.94
+     - +1.64
+     - 0.82, 0.86
+   * - gap 10 ns
+     - 636.75
+     - 275.55
+     - +2.94
+     - -1.61
+     - 0.76, 0.80
+   * - operating point
+     - 662.79
+     - 262.95
+     - +28.99
+     - -14.21
+     - 0.51, 0.54
+   * - table, bilinear
+     - 633.08
+     - 277.19
+     - -0.72
+     - +0.03
+     -
+
+From the operating point the delay is 4.6% slower and the transition 5.1% faster, just past the arc bound of
+13.86 ps on the transition. The falling output of the same arc (state B1, B2, C1 and C2 low) starts from the
+operating point in our decks, and an opposite edge 0.5, 2.85 or 10 ns earlier moves it by less than the printed
+0.01 ps, because A2 holds the node between the two NMOS of the A pair at ground. The tables keep the deck's start.
+A net that has held its level far longer than the settling time is likely to be nearer the operating point's
+figures.
+
+The figures are printed by ``.venv/bin/python scripts/start_state_probe.py bench`` at commit 798032e, with the
+netlists of ``retrace-rc extract``, the tt models and one thread a run. The probe runs the ladder and the point
+with the characterisation's own deck text and settling time, and its four grid points about the point reproduce the
+committed fragment to the printed 0.01 ps.
+
+Ties between side states
+------------------------
+
+At each point a unate arc takes the state with the slower delay and writes that state's transition. Where two
+states tie on delay within the arc bound but their transitions differ by more than it, the written transition
+follows whichever state is slower by that small margin, and it can change state from one grid point to the next.
+``scripts/start_state_probe.py ties CELL`` simulates every state of each multi-state arc at the committed grid
+points with the characterisation's deck and lists every such tie.
+
+.. list-table:: Ties at the committed grid points at tt
+   :header-rows: 1
+
+   * - cell
+     - arcs with a tie
+     - output edges with a tie
+     - closest tie on delay
+     - widest split of transition
+   * - a222oi_1
+     - every input to Y, Y falling
+     - 328 of 846
+     - 0.32 ps (C1 and C2 to Y)
+     - 37.7% with the delays 0.64 ps apart (C1 and C2 to Y at 0.023 ns, 0.5 fF)
+   * - fa_1
+     - CIN to COUT, A to SUM (both arcs), B to SUM when ``(!A&CIN)|(A&!CIN)`` falling
+     - 65 of 980
+     - 0.24 ps with the transitions 5.6% apart (CIN to COUT rising at 1.5 ns, 8.29 fF)
+     - 12.5% with the delays 6.45 ps apart (CIN to COUT rising at 1.075 ns, 0.5 fF)
+   * - mux2i_2
+     - none
+     - 0 of 440
+     -
+     -
+
+Every multi-state arc of the three cells was scanned at every grid point of its committed table. The flip-flops and
+ebufn_4 have one state for each written edge, and the other cells one state for each arc, so the rule has no choice
+to make there. Points between grid points, other starts of the second edge and the other corners were not scanned.
+On a222oi_1 every tie is on the falling output, which starts from the operating point, so those ties come from the
+side states alone. Its largest splits are at the faster input slews, where the 2 ps floor of the bound is a large
+share of a delay of 30 to 60 ps.
+
+The unit tests keep one of these points as a listed miss: fa_1 A to SUM when ``(!B&CIN)|(B&!CIN)`` with SUM rising,
+at 0.651 ns and 0.5 fF, where B=0 CIN=1 gives 776.50 ps and 39.98 ps (the written pair) and B=1 CIN=0 gives
+773.46 ps and 35.52 ps. The rule we want is that the written transition must not depend on which of two tied
+states is slower. The same tests check that a state slower by just past the bound still writes its own transition.
+
+The figures of this section are printed by ``.venv/bin/python scripts/start_state_probe.py ties CELL`` at commit
+952c120. Its decks were simulated at commit 798032e, whose deck text is the same, and were read from the probe's
+cache. At every scanned point the slowest state reproduces the committed tables to the printed 0.001 ps.
