@@ -198,7 +198,8 @@ def test_command_fails_when_a_constraint_group_is_not_checked(tmp_path, capsys):
         '"0.1, 0.2"', '"0.5, 0.6", "0.7, 0.8"'))])
     status = None
     try:
-        cli.main(["constraints", "--fragments", str(tmp_path), "--out", str(tmp_path / "out.json")])
+        cli.main(["constraints", "--fragments", str(tmp_path), "--extracted", str(tmp_path),
+                  "--out", str(tmp_path / "out.json")])
     except SystemExit as stop:
         status = stop.code
     assert status == 1
@@ -207,7 +208,9 @@ def test_command_fails_when_a_constraint_group_is_not_checked(tmp_path, capsys):
 
 def test_command_passes_a_folder_without_constraint_groups(tmp_path):
     (tmp_path / "inv_1.lib").write_text((project.root() / "lib" / "tt" / "inv_1.lib").read_text())
-    assert cli.main(["constraints", "--fragments", str(tmp_path), "--out", str(tmp_path / "out.json")]) == 0
+    # no group to check, so the folder of extracted netlists is never read and an empty one will do
+    assert cli.main(["constraints", "--fragments", str(tmp_path), "--extracted", str(tmp_path),
+                     "--out", str(tmp_path / "out.json")]) == 0
 
 
 class _FakePool:
