@@ -111,3 +111,8 @@ def test_upper_case_error_raises():
 def test_title_naming_errors_is_read():
     text = "Circuit: setup error search\npoint id=0 delay=1e-10\n"
     assert parse_points(text, frozenset()) == [{"id": 0.0, "delay": 1e-10}]
+
+
+def test_a_control_line_that_opens_a_missing_file_raises():
+    with pytest.raises(MeasureError, match="line 22: ngspice could not open a file: 'limit: No such file"):
+        parse_points(log("redirected"), frozenset())

@@ -1,7 +1,7 @@
 import re
 from collections import Counter
 
-PARSER_VERSION = "1"
+PARSER_VERSION = "2"
 
 
 class MeasureError(Exception):
@@ -17,6 +17,8 @@ MEASURE_ERROR = re.compile(r"Error: measure\s+(\S+)\s.*")
 VARIABLE_ERROR = re.compile(r"Error: &(\S+): no such variable\.")
 MEASURE_FAILED = re.compile(r"meas(?:ure)?\s+\w+\s+(\S+)\s.*\bfailed!")
 ABORTED = re.compile(r"simulation\(s\) aborted|timestep too small", re.IGNORECASE)
+# the control language takes < and > as redirection, and a file it cannot open is no error of its own
+NO_FILE = re.compile(r"No such file or directory")
 
 
 def _point(line: str, number: int) -> dict[str, float | None]:
@@ -54,6 +56,9 @@ def parse_points(log_text: str, may_fail: frozenset[str]) -> list[dict[str, floa
 
         if ABORTED.search(line):
             raise MeasureError(f"line {number}: simulation aborted: {line!r}")
+
+        if NO_FILE.search(line):
+            raise MeasureError(f"line {number}: ngspice could not open a file: {line!r}")
 
         match = MEASURE_FAILED.fullmatch(line)
         if match:
