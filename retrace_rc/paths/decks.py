@@ -546,6 +546,8 @@ class DeckBuilder:
 
     def _measures(self, probes, stop_ns) -> list[str]:
         header = self.design.header
+        # the stop printed to six digits can lie past the last time point, so the end level is read a step before
+        end = _number((stop_ns - self.step_ns) * 1e-9)
         lines = []
         for probe in probes:
             edge, node, tag = probe.edge, probe.node, probe.index
@@ -560,7 +562,7 @@ class DeckBuilder:
                 f"meas tran s{tag} trig v({node}) val={_number(first)} {edge}={count} "
                 f"targ v({node}) val={_number(second)} {edge}={count}",
                 f"meas tran b{tag} find v({node}) at=0",
-                f"meas tran e{tag} find v({node}) at={_number(stop_ns * 1e-9)}",
+                f"meas tran e{tag} find v({node}) at={end}",
             ]
         return lines
 
