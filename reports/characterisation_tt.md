@@ -1,50 +1,46 @@
 # Characterisation at tt
 
-Made by `retrace-rc characterize --corner tt --cells inv_1,nand2_1,clkbuf_8,mux2i_2,a222oi_1,fa_1 --extracted build/extracted --out lib/tt --summary build/characterise/tt/summary.json --jobs 6` at commit 7219408, with 6 workers. The run took 1476 s of wall time for 8548 s of ngspice time, so the decks kept the cores 97% busy (the ngspice time over the cores is 1425 s). The ngspice time of a cell is the sum of its decks, each on one core, and its wall time runs from the start of the run to the end of its last stage.
+Made by `retrace-rc characterize --corner tt --jobs 6` at commit 34e8dcd, with 6 workers. The run took 6014 s of wall time for 35690 s of ngspice time, so the decks kept the cores 99% busy (the ngspice time over the cores is 5948 s). The ngspice time of a cell is the sum of its decks, each on one core, and its wall time runs from the start of the run to the end of its last stage.
 
 | cell | decks | transients | ngspice s | wall s | rounds | final grids (slews x loads) | max_capacitance (fF) | verdict |
 |---|---|---|---|---|---|---|---|---|
-| inv_1 | 5 | 341 | 32 | 1475 | 3 | A->Y 13x12 | Y 136.2 | pass |
-| nand2_1 | 7 | 656 | 96 | 1475 | 3 | A->Y 13x12, B->Y 12x12 | Y 135.1 | pass |
-| clkbuf_8 | 6 | 157 | 90 | 1445 | 2 | A->X 10x7 | X 1104.6 | pass |
-| mux2i_2 | 31 | 1240 | 829 | 1475 | 3 | A0->Y 11x10, A1->Y 11x10, S->Y when A0&!A1 7x7, S->Y when !A0&A1 9x9 | Y 130.4 | pass |
-| a222oi_1 | 147 | 8478 | 4358 | 1445 | 2 | A1->Y 11x7, A2->Y 9x7, B1->Y 11x7, B2->Y 9x7, C1->Y 10x8, C2->Y 9x7 | Y 39.8 | pass |
-| fa_1 | 107 | 2066 | 3144 | 1475 | 3 | A->COUT 8x7, B->COUT 8x7, CIN->COUT 8x7, A->SUM when (!B&!CIN)|(B&CIN) 8x7, A->SUM when (!B&CIN)|(B&!CIN) 7x7, B->SUM when (!A&!CIN)|(A&CIN) 8x7, B->SUM when (!A&CIN)|(A&!CIN) 7x7, CIN->SUM when (!A&!B)|(A&B) 9x7, CIN->SUM when (!A&B)|(A&!B) 7x7 | COUT 137.4, SUM 137.3 | pass |
-
-Made by `retrace-rc characterize --corner tt --cells ebufn_4 --out lib/tt --summary build/characterise/tt/summary_ebufn_4.json --jobs 4` at commit 33dc341, with 4 workers. The run took 329 s of wall time for 1083 s of ngspice time, so the decks kept the cores 82% busy (the ngspice time over the cores is 271 s). The ngspice time of a cell is the sum of its decks, each on one core, and its wall time runs from the start of the run to the end of its last stage.
-
-| cell | decks | transients | ngspice s | wall s | rounds | final grids (slews x loads) | max_capacitance (fF) | verdict |
-|---|---|---|---|---|---|---|---|---|
-| ebufn_4 | 30 | 1998 | 1083 | 329 | 3 | A->Z 9x7, TE_B->Z three_state_enable 9x7, TE_B->Z three_state_disable 19x20 | Z 272.8 | miss: TE_B->Z three_state_disable cell_fall centre of cell (3, 9) off by -104.42 ps (-224.2%), allowed 2.33 ps |
-
-Made by `retrace-rc characterize --corner tt --cells dfxtp_1,sdfxtp_1 --jobs 8 --out build/flops5/tt --summary build/flops5/tt/summary.json` at commit ff31f97, with 8 workers. The run took 4892 s of wall time for 37833 s of ngspice time, so the decks kept the cores 97% busy (the ngspice time over the cores is 4729 s). The ngspice time of a cell is the sum of its decks, each on one core, and its wall time runs from the start of the run to the end of its last stage.
-The run was stopped twice and resumed from the cache, once after its first round to change the refinement rule and once when ngspice aborted a transient in its third round. Its wall time is that of the three starts together (7 workers in the first, 8 after). The limits and CLK to Q decks came from the cache of earlier runs of the same decks. The ngspice time of every deck is taken from the log of the run that simulated it.
-
-| cell | decks | transients | ngspice s | wall s | rounds | final grids (slews x loads) | max_capacitance (fF) | verdict |
-|---|---|---|---|---|---|---|---|---|
-| dfxtp_1 | 248 | 21366 | 8275 | 4892 | 3 | CLK->Q 7x7 | Q 138.0 | pass |
-| sdfxtp_1 | 858 | 57870 | 29558 | 4892 | 3 | CLK->Q 7x7 | Q 138.0 | pass |
+| inv_1 | 5 | 341 | 0 | 6013 | 3 | A->Y 13x12 | Y 136.2 | pass |
+| nand2_1 | 7 | 656 | 94 | 6013 | 3 | A->Y 13x12, B->Y 12x12 | Y 135.1 | pass |
+| clkbuf_8 | 6 | 157 | 87 | 3006 | 2 | A->X 10x7 | X 1104.6 | pass |
+| mux2i_2 | 31 | 1240 | 811 | 6013 | 3 | A0->Y 11x10, A1->Y 11x10, S->Y when A0&!A1 7x7, S->Y when !A0&A1 9x9 | Y 130.4 | pass |
+| a222oi_1 | 147 | 8478 | 4742 | 3006 | 2 | A1->Y 11x7, A2->Y 9x7, B1->Y 11x7, B2->Y 9x7, C1->Y 10x8, C2->Y 9x7 | Y 39.8 | pass |
+| fa_1 | 107 | 2066 | 3232 | 6013 | 3 | A->COUT 8x7, B->COUT 8x7, CIN->COUT 8x7, A->SUM when (!B&!CIN)|(B&CIN) 8x7, A->SUM when (!B&CIN)|(B&!CIN) 7x7, B->SUM when (!A&!CIN)|(A&CIN) 8x7, B->SUM when (!A&CIN)|(A&!CIN) 7x7, CIN->SUM when (!A&!B)|(A&B) 9x7, CIN->SUM when (!A&B)|(A&!B) 7x7 | COUT 137.4, SUM 137.3 | pass |
+| ebufn_4 | 10 | 458 | 0 | 3006 | 2 | A->Z 9x7, TE_B->Z three_state_enable 9x7, TE_B->Z three_state_disable 11x1 | Z 272.1 | pass |
+| dfxtp_1 | 248 | 21366 | 5891 | 6014 | 3 | CLK->Q 7x7 | Q 138.0 | pass |
+| sdfxtp_1 | 858 | 57870 | 20833 | 6014 | 3 | CLK->Q 7x7 | Q 138.0 | pass |
 
 Constraint searches are counted by group below. A search is one bisection at one grid point, edge and side case. Its ngspice time is its share of its deck by estimated cost. A final grid is clock slews by data slews, or clock slews alone for a pulse width.
 
 | cell | group | final grid | searches | transients | ngspice s | ngspice s per search |
 |---|---|---|---|---|---|---|
-| dfxtp_1 | CLK->D setup_rising | 17x12 | 856 | 9416 | 3561 | 4.2 |
-| dfxtp_1 | CLK->D hold_rising | 16x15 | 996 | 10956 | 4289 | 4.3 |
-| dfxtp_1 | CLK->CLK min_pulse_width | 7 | 72 | 792 | 297 | 4.1 |
-| dfxtp_1 | total |  | 1924 | 21164 | 8147 | 4.2 |
-| sdfxtp_1 | CLK->D setup_rising | 12x8 | 420 | 4620 | 2279 | 5.4 |
-| sdfxtp_1 | CLK->D hold_rising | 14x11 | 658 | 7238 | 4076 | 6.2 |
-| sdfxtp_1 | CLK->SCD setup_rising | 9x6 | 244 | 2684 | 1265 | 5.2 |
-| sdfxtp_1 | CLK->SCD hold_rising | 9x7 | 274 | 3014 | 1525 | 5.6 |
-| sdfxtp_1 | CLK->SCE setup_rising | 12x16 | 1572 | 17292 | 8075 | 5.1 |
-| sdfxtp_1 | CLK->SCE hold_rising | 15x16 | 1988 | 21868 | 11667 | 5.9 |
-| sdfxtp_1 | CLK->CLK min_pulse_width | 8 | 84 | 924 | 493 | 5.9 |
-| sdfxtp_1 | total |  | 5240 | 57640 | 29381 | 5.6 |
+| dfxtp_1 | CLK->D setup_rising | 17x12 | 856 | 9416 | 2494 | 2.9 |
+| dfxtp_1 | CLK->D hold_rising | 16x15 | 996 | 10956 | 3054 | 3.1 |
+| dfxtp_1 | CLK->CLK min_pulse_width | 7 | 72 | 792 | 233 | 3.2 |
+| dfxtp_1 | total |  | 1924 | 21164 | 5780 | 3.0 |
+| sdfxtp_1 | CLK->D setup_rising | 12x8 | 420 | 4620 | 1637 | 3.9 |
+| sdfxtp_1 | CLK->D hold_rising | 14x11 | 658 | 7238 | 2914 | 4.4 |
+| sdfxtp_1 | CLK->SCD setup_rising | 9x6 | 244 | 2684 | 919 | 3.8 |
+| sdfxtp_1 | CLK->SCD hold_rising | 9x7 | 274 | 3014 | 1098 | 4.0 |
+| sdfxtp_1 | CLK->SCE setup_rising | 12x16 | 1572 | 17292 | 5680 | 3.6 |
+| sdfxtp_1 | CLK->SCE hold_rising | 15x16 | 1988 | 21868 | 8040 | 4.0 |
+| sdfxtp_1 | CLK->CLK min_pulse_width | 8 | 84 | 924 | 371 | 4.4 |
+| sdfxtp_1 | total |  | 5240 | 57640 | 20659 | 3.9 |
+
+Made by `retrace-rc characterize --corner tt --cells inv_1,ebufn_4 --out build/rebuilt/tt --summary build/rebuilt/tt/summary.json --jobs 8` at commit 59add09, with 8 workers. The run took 83 s of wall time for 221 s of ngspice time, so the decks kept the cores 33% busy (the ngspice time over the cores is 28 s). The ngspice time of a cell is the sum of its decks, each on one core, and its wall time runs from the start of the run to the end of its last stage.
+
+| cell | decks | transients | ngspice s | wall s | rounds | final grids (slews x loads) | max_capacitance (fF) | verdict |
+|---|---|---|---|---|---|---|---|---|
+| inv_1 | 5 | 341 | 29 | 83 | 3 | A->Y 13x12 | Y 136.2 | pass |
+| ebufn_4 | 10 | 458 | 192 | 77 | 2 | A->Z 9x7, TE_B->Z three_state_enable 9x7, TE_B->Z three_state_disable 11x1 | Z 272.1 | pass |
 
 ## Sign-off
 
-`signoff run signoff/retrace.toml` ended with SIGNOFF OPEN after 46 s.
+`signoff run signoff/retrace.toml` ended with SIGNOFF OPEN after 32 s.
 Its kit median error at tt (extracted netlists) is 6.98%, and the median of the 7356 delay and transition entries of the same CSV computed here is 6.98%.
 
 The entries are the points that signoff compares, so their count follows the final grids.
@@ -71,38 +67,38 @@ The flip-flops are the cells with constraint rows, and their entries are pooled 
 
 ## Own checks
 
-Made by `retrace-rc check --corner tt --jobs 6 --fragments lib/tt --pending signoff/pending --out build/checks/tt/checks.json` at commit 0036250 on the fragments of lib/tt, in 48 s of wall time with 6 workers.
+Made by `retrace-rc check --corner tt --jobs 8` at commit 59add09 on the fragments of lib/tt, in 31 s of wall time with 8 workers.
 Each input is swung by a constant current and C = I t / V is compared with the written rise and fall
 capacitance apart. Each output is simulated at its written `max_capacitance` with the slowest input ramp,
 every arc and side state, and the worst transition is read from the waveform and held in the band.
 
 | cell | pin | rise written (fF) | rise measured (fF) | rise error (%) | fall written (fF) | fall measured (fF) | fall error (%) | split error (%) | bound (%) | verdict |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |
-| inv_1 | A | 2.4218 | 2.4213 | -0.02 | 2.4228 | 2.4143 | -0.35 | +0.33 | 10 | pass |
-| nand2_1 | A | 2.4831 | 2.4769 | -0.25 | 2.4839 | 2.4742 | -0.39 | +0.15 | 10 | pass |
-| nand2_1 | B | 2.4256 | 2.4246 | -0.04 | 2.4034 | 2.3828 | -0.86 | +0.81 | 10 | pass |
-| clkbuf_8 | A | 4.2468 | 4.2454 | -0.03 | 4.2490 | 4.2256 | -0.55 | +0.51 | 10 | pass |
-| mux2i_2 | A0 | 4.8256 | 4.8183 | -0.15 | 4.8206 | 4.7829 | -0.78 | +0.63 | 10 | pass |
-| mux2i_2 | A1 | 4.7357 | 4.7264 | -0.20 | 4.7345 | 4.6938 | -0.86 | +0.66 | 10 | pass |
-| mux2i_2 | S | 6.9633 | 6.9504 | -0.18 | 6.9104 | 6.9082 | -0.03 | -0.15 | 10 | pass |
-| a222oi_1 | A1 | 2.3781 | 2.3453 | -1.38 | 2.3779 | 2.1962 | -7.64 | +6.26 | 10 | pass |
-| a222oi_1 | A2 | 2.3146 | 2.2876 | -1.17 | 2.2920 | 2.1555 | -5.96 | +4.75 | 10 | pass |
-| a222oi_1 | B1 | 2.4057 | 2.3900 | -0.65 | 2.4056 | 2.1700 | -9.79 | +9.14 | 10 | pass |
-| a222oi_1 | B2 | 2.3856 | 2.3736 | -0.50 | 2.3634 | 2.1218 | -10.22 | +9.67 | 10 | fail |
-| a222oi_1 | C1 | 2.5308 | 2.5233 | -0.30 | 2.5307 | 2.3939 | -5.41 | +5.11 | 10 | pass |
-| a222oi_1 | C2 | 2.4690 | 2.4673 | -0.07 | 2.4477 | 2.1482 | -12.23 | +12.11 | 10 | fail |
-| fa_1 | A | 7.5947 | 7.6050 | +0.14 | 7.5497 | 7.3305 | -2.90 | +3.03 | 10 | pass |
-| fa_1 | B | 6.4485 | 6.5005 | +0.81 | 6.4613 | 6.3742 | -1.35 | +2.15 | 10 | pass |
-| fa_1 | CIN | 5.0517 | 5.0789 | +0.54 | 5.0825 | 4.8274 | -5.02 | +5.57 | 10 | pass |
-| ebufn_4 | A | 2.6450 | 2.6340 | -0.42 | 2.6463 | 2.3809 | -10.03 | +9.61 | 10 | fail |
-| ebufn_4 | TE_B | 7.0473 | 7.0556 | +0.12 | 7.0496 | 7.1527 | +1.46 | -1.35 | 10 | pass |
-| ebufn_4 | Z | 9.7544 | 9.7048 | -0.51 | 9.0149 | 8.8027 | -2.35 | +1.73 | 10 | pass |
-| dfxtp_1 | CLK | 2.0366 | 2.0203 | -0.80 | 2.0371 | 1.7984 | -11.72 | +10.92 | 10 | fail |
-| dfxtp_1 | D | 1.8294 | 1.8268 | -0.14 | 1.8294 | 1.8127 | -0.91 | +0.77 | 10 | pass |
-| sdfxtp_1 | CLK | 2.0366 | 2.0220 | -0.72 | 2.0371 | 1.8014 | -11.57 | +10.85 | 10 | fail |
-| sdfxtp_1 | D | 1.7981 | 1.7908 | -0.40 | 1.7982 | 1.5534 | -13.61 | +13.21 | 10 | fail |
-| sdfxtp_1 | SCD | 1.9595 | 1.9474 | -0.62 | 1.9462 | 1.7772 | -8.68 | +8.03 | 10 | pass |
-| sdfxtp_1 | SCE | 4.2179 | 4.2094 | -0.20 | 4.2192 | 4.2060 | -0.31 | +0.11 | 10 | pass |
+| inv_1 | A | 2.4172 | 2.4213 | +0.17 | 2.3615 | 2.4143 | +2.24 | -2.04 | 10 | pass |
+| nand2_1 | A | 2.4674 | 2.4769 | +0.39 | 2.3850 | 2.4742 | +3.74 | -3.28 | 10 | pass |
+| nand2_1 | B | 2.4190 | 2.4246 | +0.23 | 2.2421 | 2.3828 | +6.28 | -5.80 | 10 | pass |
+| clkbuf_8 | A | 3.9565 | 4.2454 | +7.30 | 3.6378 | 4.2256 | +16.16 | -7.87 | 10 | fail |
+| mux2i_2 | A0 | 4.7204 | 4.8183 | +2.07 | 4.0320 | 4.7829 | +18.62 | -14.92 | 10 | fail |
+| mux2i_2 | A1 | 4.6311 | 4.7264 | +2.06 | 3.9328 | 4.6938 | +19.35 | -15.55 | 10 | fail |
+| mux2i_2 | S | 6.8794 | 6.9504 | +1.03 | 6.1833 | 6.9082 | +11.72 | -10.01 | 10 | fail |
+| a222oi_1 | A1 | 2.1782 | 2.3453 | +7.67 | 2.1070 | 2.1962 | +4.23 | +3.64 | 10 | pass |
+| a222oi_1 | A2 | 2.2209 | 2.2876 | +3.00 | 2.0833 | 2.1555 | +3.47 | -0.25 | 10 | pass |
+| a222oi_1 | B1 | 2.2718 | 2.3900 | +5.20 | 2.0522 | 2.1700 | +5.74 | +0.01 | 10 | pass |
+| a222oi_1 | B2 | 2.3182 | 2.3736 | +2.39 | 2.0298 | 2.1218 | +4.53 | -1.68 | 10 | pass |
+| a222oi_1 | C1 | 2.4707 | 2.5233 | +2.13 | 2.0852 | 2.3939 | +14.80 | -11.24 | 10 | fail |
+| a222oi_1 | C2 | 2.4394 | 2.4673 | +1.14 | 2.0120 | 2.1482 | +6.77 | -4.87 | 10 | pass |
+| fa_1 | A | 7.2166 | 7.6050 | +5.38 | 6.8236 | 7.3305 | +7.43 | -1.69 | 10 | pass |
+| fa_1 | B | 6.4203 | 6.5005 | +1.25 | 6.1985 | 6.3742 | +2.83 | -1.51 | 10 | pass |
+| fa_1 | CIN | 4.8603 | 5.0789 | +4.50 | 4.6578 | 4.8274 | +3.64 | +1.03 | 10 | pass |
+| ebufn_4 | A | 2.5086 | 2.6340 | +5.00 | 2.2652 | 2.3809 | +5.11 | +0.41 | 10 | pass |
+| ebufn_4 | TE_B | 7.0254 | 7.0556 | +0.43 | 6.6576 | 7.1527 | +7.44 | -6.80 | 10 | pass |
+| ebufn_4 | Z | 8.8878 | 9.7048 | +9.19 | 8.5077 | 8.8027 | +3.47 | +6.00 | 10 | pass |
+| dfxtp_1 | CLK | 1.9188 | 2.0203 | +5.29 | 1.6941 | 1.7984 | +6.16 | -0.15 | 10 | pass |
+| dfxtp_1 | D | 1.8239 | 1.8268 | +0.16 | 1.7136 | 1.8127 | +5.78 | -5.44 | 10 | pass |
+| sdfxtp_1 | CLK | 1.9111 | 2.0220 | +5.80 | 1.6896 | 1.8014 | +6.62 | -0.05 | 10 | pass |
+| sdfxtp_1 | D | 1.7510 | 1.7908 | +2.28 | 1.5204 | 1.5534 | +2.17 | +0.42 | 10 | pass |
+| sdfxtp_1 | SCD | 1.8745 | 1.9474 | +3.89 | 1.6945 | 1.7772 | +4.88 | -0.55 | 10 | pass |
+| sdfxtp_1 | SCE | 4.1080 | 4.2094 | +2.47 | 3.7037 | 4.2060 | +13.56 | -10.26 | 10 | fail |
 
 | cell | output | max_capacitance (fF) | worst transition (ns) | band (ns) | worst at | verdict |
 | --- | --- | ---: | ---: | --- | --- | --- |
@@ -113,15 +109,39 @@ every arc and side state, and the worst transition is read from the waveform and
 | a222oi_1 | Y | 39.81 | 1.4536 | 1.4250 to 1.5000 | C2->Y, A1=1 A2=0 B1=1 B2=0 C1=1, Y rise | pass |
 | fa_1 | COUT | 137.40 | 1.4623 | 1.4250 to 1.5000 | A->COUT, B=1 CIN=0, COUT rise | pass |
 | fa_1 | SUM | 137.26 | 1.4625 | 1.4250 to 1.5000 | CIN->SUM when (!A&!B)|(A&B), A=1 B=1, SUM rise | pass |
-| ebufn_4 | Z | 272.78 | 1.4599 | 1.4250 to 1.5000 | TE_B->Z three_state_enable, A=1, Z rise | pass |
+| ebufn_4 | Z | 272.09 | 1.4599 | 1.4250 to 1.5000 | TE_B->Z three_state_enable, A=1, Z rise | pass |
 | dfxtp_1 | Q | 137.96 | 1.4625 | 1.4250 to 1.5000 | CLK->Q storing 1, Q rise | pass |
 | sdfxtp_1 | Q | 137.98 | 1.4625 | 1.4250 to 1.5000 | CLK->Q storing 1, Q rise | pass |
 
-Checks missed on a222oi_1, ebufn_4, dfxtp_1, sdfxtp_1.
+| cell | table | point | slew (ns) | load (fF) | outside Z (fF) | table (ns) | ngspice (ns) | error (ps) | allowed (ps) | verdict |
+| --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |
+| ebufn_4 | A->Z cell_rise | grid | 0.0531 | 87.977 | 79.279 | 0.4221 | 0.4221 | -0.00 | 21.10 | pass |
+| ebufn_4 | A->Z rise_transition | grid | 0.0531 | 87.977 | 79.279 | 0.4572 | 0.4572 | -0.00 | 22.86 | pass |
+| ebufn_4 | A->Z cell_fall | grid | 0.0531 | 87.977 | 79.279 | 0.2771 | 0.2771 | +0.00 | 13.86 | pass |
+| ebufn_4 | A->Z fall_transition | grid | 0.0531 | 87.977 | 79.279 | 0.1618 | 0.1618 | +0.00 | 8.09 | pass |
+| ebufn_4 | A->Z cell_rise | between | 1.3374 | 196.395 | 187.697 | 1.0159 | 1.0172 | -1.38 | 50.86 | pass |
+| ebufn_4 | A->Z rise_transition | between | 1.3374 | 196.395 | 187.697 | 1.0401 | 1.0400 | +0.05 | 52.00 | pass |
+| ebufn_4 | A->Z cell_fall | between | 1.3374 | 196.395 | 187.697 | 0.8859 | 0.8877 | -1.85 | 44.39 | pass |
+| ebufn_4 | A->Z fall_transition | between | 1.3374 | 196.395 | 187.697 | 0.3601 | 0.3589 | +1.12 | 17.95 | pass |
+| ebufn_4 | TE_B->Z three_state_enable cell_fall | grid | 0.0531 | 16.175 | 7.478 | 0.1219 | 0.1219 | +0.00 | 6.09 | pass |
+| ebufn_4 | TE_B->Z three_state_enable fall_transition | grid | 0.0531 | 16.175 | 7.478 | 0.0328 | 0.0328 | -0.00 | 2.00 | pass |
+| ebufn_4 | TE_B->Z three_state_enable cell_rise | grid | 0.0531 | 16.175 | 7.478 | 0.0952 | 0.0952 | +0.00 | 4.76 | pass |
+| ebufn_4 | TE_B->Z three_state_enable rise_transition | grid | 0.0531 | 16.175 | 7.478 | 0.0704 | 0.0704 | +0.00 | 3.52 | pass |
+| ebufn_4 | TE_B->Z three_state_enable cell_fall | between | 0.5508 | 14.034 | 5.336 | 0.2998 | 0.3015 | -1.77 | 15.08 | pass |
+| ebufn_4 | TE_B->Z three_state_enable fall_transition | between | 0.5508 | 14.034 | 5.336 | 0.0373 | 0.0376 | -0.27 | 2.00 | pass |
+| ebufn_4 | TE_B->Z three_state_enable cell_rise | between | 0.5508 | 14.034 | 5.336 | 0.2272 | 0.2302 | -2.95 | 11.51 | pass |
+| ebufn_4 | TE_B->Z three_state_enable rise_transition | between | 0.5508 | 14.034 | 5.336 | 0.1069 | 0.1077 | -0.89 | 5.39 | pass |
+
+| cell | three_state_disable | Z before | slew (ns) | table (ns) | bench, this edge (ns) | bench, other edge (ns) | rail | enabled current (mA) | verdict |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | --- | ---: | --- |
+| ebufn_4 | cell_fall | 1 | 1.5000 | -0.1028 | -0.1265 | 0.1239 | VPWR | -0.2136 | pass |
+| ebufn_4 | cell_rise | 0 | 1.5000 | 0.1238 | 0.1239 | -0.1265 | VGND | +0.6366 | pass |
+
+Checks missed on clkbuf_8, mux2i_2, a222oi_1, sdfxtp_1.
 
 ## Held-out constraint points
 
-Made by `retrace-rc constraints --corner tt --jobs 4` at commit 638fb2d, in 205 s of wall time.
+Made by `retrace-rc constraints --corner tt --jobs 4` at commit d961f2c, in 134 s of wall time.
 Every constraint table of the flip-flop fragments is simulated by a direct search at slews drawn inside the table and off its grid lines, and the interpolated value is held against the simulated one.
 The record holds 80 points, and 0 of them missed.
 
