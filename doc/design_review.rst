@@ -402,9 +402,14 @@ committed fragments, OpenSTA and a few ngspice runs, and reported eight faults.
        207.2 and 170.7 ps at 10 kOhm and 383.9 and 353.8 ps at 20 kOhm, because the charge behind the output
        transistor that stays on drains through the resistor. This is why the disable arc misses.
      - high
-     - Open. Ending the disable on the driver alone changes the definition that the issue gives, so it waits for
-       that decision. The behavioural buffer needs a capacitor behind its enable switch to show the case.
-     - pending ``retrace:liberty:sky130_fd_sc_hd__ebufn_4/tt/present``
+     - Fixed. Z is held at half the swing through the closed hold switch for the whole point, so the source takes
+       what the driver gives and the load drops out, and the delay runs to the driver's current falling to 10%.
+       The tables are written over the TE_B slew alone. In ``retrace-rc characterize --corner tt --jobs 6`` at
+       34e8dcd the disable arc passed after two rounds with 11 slews (124 ps and -103 ps at 1.5 ns), where the
+       resistor's definition had missed after three rounds on 19 by 20 points.
+     - ``tests/test_three_state.py`` (a buffer whose driver turns off along the TE_B ramp against the closed forms
+       of both edges, a load a hundred times larger that moves nothing, a driver that never turns off failing its
+       point), and that run
    * - G3
      - An own-check row was keyed by cell and pin, so the row of ebufn_4 A (a fall miss of -10.03%) would have
        excused a rise capacitance written at twice its value, and one row of Z would have excused both checks.
