@@ -45,9 +45,10 @@ figures are upper bounds. The path correlation includes path 1 run again at the 
 (151 s in that run).
 
 `make libs` is the long run. It extracts the cells, characterises every characterised cell of `CORNER` (tt unless
-given, as in `make libs CORNER=ss`) into `lib/CORNER/`, runs the held-out check and merges. At tt the three
-characterisation runs named in the characterisation report took 1,476 s, 329 s and 4,892 s of wall time on 6, 4
-and 8 workers, and its held-out check 205 s on 4.
+given, as in `make libs CORNER=ss`) into `lib/CORNER/`, runs the held-out check and merges. At tt all nine cells
+took 6,014 s of wall time and about 35,900 s of ngspice time on 6 workers (`retrace-rc characterize --corner tt
+--jobs 6` at commit 34e8dcd, on cores shared with other runs), most of it the flip-flops' constraint searches, and
+the held-out check 134 s on 4 workers (at d961f2c).
 
 ## Tools
 
@@ -79,7 +80,7 @@ is not met yet stands in `signoff/pending`, one row each with its reason, and CI
 | `retrace-rc characterize --corner tt` | one deck a cell and stage: the max_capacitance ladder and pin capacitance, the max_capacitance search, then up to three refinement rounds; writes `lib/CORNER/CELL.lib` |
 | `retrace-rc check --corner tt` | our own checks of the fragments that `signoff` compares only roughly or not at all: pin capacitance by a constant-current second method, each output simulated at its `max_capacitance`, and for a three-state cell its A to Z and enable tables at a grid point and a seeded point between grid points, and its disable tables against a second bench; exits with 1 on a miss that `signoff/pending` does not name |
 | `retrace-rc constraints --corner tt` | the held-out check of every committed setup, hold and pulse-width table: seeded off-grid points by a direct bisection, each within 5% or 2 ps of the table; exits with 1 on a miss or on a constraint group it did not reach |
-| `retrace-rc merge --corner tt` | reads every table of every fragment, then writes the release library `build/lib/CORNER/retrace_CORNER.lib` (passing cells) and the working library `build/work/CORNER/retrace_CORNER_work.lib` (every characterised cell); the committed fragments need a passing held-out check as they stand |
+| `retrace-rc merge --corner tt` | reads every table of every fragment, then writes the release library `build/lib/CORNER/retrace_CORNER.lib` (passing cells, less any cell whose row in `signoff/pending` blames the sign-off command with `tool:`) and the working library `build/work/CORNER/retrace_CORNER_work.lib` (every characterised cell); the committed fragments need a passing held-out check as they stand |
 | `retrace-rc mapcheck` | maps `designs/mapcheck/mapcheck.v` with a library and fails on any cell left unmapped |
 | `retrace-rc report --corner tt` | writes `reports/characterisation_CORNER.md` from the last characterisation, own checks, held-out check and sign-off |
 | `retrace-rc spef --netlist FILE` | places and routes a mapped netlist with the tech LEF's R and C, writes its SPEF and reads it back, comparing every R, C and sink Elmore delay; exits with 1 on a miss |
