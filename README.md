@@ -46,9 +46,10 @@ figures are upper bounds. The path correlation includes path 1 run again at the 
 
 `make libs` is the long run. It extracts the cells, characterises every characterised cell of `CORNER` (tt unless
 given, as in `make libs CORNER=ss`) into `lib/CORNER/`, runs the held-out check and merges. At tt all nine cells
-took 6,014 s of wall time and about 35,900 s of ngspice time on 6 workers (`retrace-rc characterize --corner tt
---jobs 6` at commit 34e8dcd, on cores shared with other runs), most of it the flip-flops' constraint searches, and
-the held-out check 134 s on 4 workers (at d961f2c).
+took 6,014 s of wall time on 6 workers (`retrace-rc characterize --corner tt --jobs 6` at commit 34e8dcd, on
+cores shared with other runs), with 35,690 s of ngspice time for the seven cells that were simulated afresh, most
+of it the flip-flops' constraint searches. inv_1 and ebufn_4 came from the cache of a trial run, and afresh they
+took 29 s and 192 s (at 59add09). The held-out check took 134 s on 4 workers (at d961f2c).
 
 ## Tools
 
