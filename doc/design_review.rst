@@ -431,9 +431,8 @@ committed fragments, OpenSTA and a few ngspice runs, and reported eight faults.
      - The CI sample of inv_1, nand2_1, clkbuf_8 and ebufn_4 measured 908 s of ngspice time, past the plan's
        budget of 14 min of CPU for the sample.
      - medium
-     - The sample is inv_1 and ebufn_4. After G1 ebufn_4 measured 1,083 s on a machine shared with other runs, so
-       the sample is still about 18 min of CPU, over the plan's share, while the whole CI run stays within the
-       45 minutes on two cores by estimate. The cost of ebufn_4 is mostly its disable grid (G2).
+     - The sample is inv_1 and ebufn_4. After G1 ebufn_4 measured 1,083 s, mostly its disable grid (G2). With the
+       disable held at half the swing it took 192 s and inv_1 29 s (at 59add09), well inside the plan's share.
      - ``signoff/retrace.toml`` (the sample and its cost), the stage times of the clean-clone CI run
    * - G6
      - The own max_capacitance check of Z runs A to Z only, while the enable rise set the limit (1.4613 ns against
