@@ -471,6 +471,18 @@ def pin_plan(setup: CellSetup, pin: str, states: list[dict], waves_dir: Path) ->
     return Plan(setup, "pins", pin, deck, transients)
 
 
+def two_edge_alters(setup: CellSetup, related: str, levels: dict, rise: float, fall: float, settle: float) -> list:
+    """The related input rises, settles, falls and settles again, and every other input holds its level."""
+    alters = []
+    for pin in setup.inputs:
+        if pin == related:
+            pulse = [0, setup.vdd, START_S, rise, fall, settle, 1.0]
+        else:
+            pulse = _level_pulse(setup.vdd if levels.get(pin, 0) else 0.0)
+        alters.append(f"alter @vin_{pin.lower()}[pulse] = {_pulse(pulse)}")
+    return alters
+
+
 def output_plan(setup: CellSetup, output: str, waves_dir: Path) -> Plan:
     """Every arc and side state of one output at the written max_capacitance, each input ramp that of the
     written max_transition of its pin, rising and then falling."""
@@ -503,13 +515,7 @@ def output_plan(setup: CellSetup, output: str, waves_dir: Path) -> Plan:
         second = "fall" if first == "rise" else "rise"
         for state in arc.states:
             levels = dict(state)
-            alters = []
-            for pin in setup.inputs:
-                if pin == arc.related_pin:
-                    pulse = [0, setup.vdd, START_S, rise, fall, settle, 1.0]
-                else:
-                    pulse = _level_pulse(setup.vdd if levels.get(pin, 0) else 0.0)
-                alters.append(f"alter @vin_{pin.lower()}[pulse] = {_pulse(pulse)}")
+            alters = two_edge_alters(setup, arc.related_pin, levels, rise, fall, settle)
             waves = _waves_path(waves_dir, name, len(points))
             points.append(_point(alters, step, stop, waves, [arc.related_pin, output], len(points)))
             where = f"{arc.label}, {state_text({pin: level for pin, level in state})}"

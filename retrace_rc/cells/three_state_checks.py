@@ -28,6 +28,7 @@ from retrace_rc.cells.checks import (
     read_waveform,
     state_text,
     transition,
+    two_edge_alters,
 )
 from retrace_rc.cells.three_state import DISABLE, DISABLE_LEVEL, DISABLE_SHARE, ENABLE, HOLD_OPEN_LEAD_S, enable_pin
 from retrace_rc.spice.decks import fill
@@ -235,12 +236,7 @@ def table_plan(setup: CellSetup, output: str, waves_dir: Path) -> Plan:
                     first = "rise" if arc.timing_sense == "positive_unate" else "fall"
                     second = "fall" if first == "rise" else "rise"
                     edges = [(first, "rise", START_S, fall_start), (second, "fall", fall_start, stop)]
-                    for name_in in setup.inputs:
-                        if name_in == arc.related_pin:
-                            pulse = [0, setup.vdd, START_S, rise, fall, settle, 1.0]
-                        else:
-                            pulse = _level_pulse(setup.vdd if levels.get(name_in, 0) else 0.0)
-                        alters.append(f"alter @vin_{name_in.lower()}[pulse] = {_pulse(pulse)}")
+                    alters += two_edge_alters(setup, arc.related_pin, levels, rise, fall, settle)
                     alters += _hold_alters(0.0, None)
                 else:
                     # one enable edge, with Z held at the other rail until just before it
