@@ -15,7 +15,7 @@ facts that define how delays are measured (thresholds, slew derate, units, nomin
 From the project root on a machine with the tools below:
 
 ```
-make demo    # the main job at tt on the committed fragments, about 8 min on 8 cores
+make demo    # the main job at tt on the committed fragments, 5 to 8 min on 8 cores
 make test    # the tests, about 2 min
 make libs    # characterisation of every cell of a corner into lib/CORNER/, about 2 h at tt on 8 cores
 ```
@@ -42,7 +42,9 @@ demo prints where the fragment and the path report are.
 The times are those of `make demo` on a fresh clone at commit 5f3e5c1, with an empty `HOME` and the default number
 of workers, which took 447 s in all. The 8 cores were shared with other runs (a load average of 10 to 15), so the
 figures are upper bounds. The path correlation includes path 1 run again at the 0.1 ps step, its longest deck
-(151 s in that run).
+(151 s in that run). On idle cores the demo took 300 s on a fresh clone at commit 4ad8c05, with the same empty
+`HOME`, in which inv_1 took 26.5 s and the held-out check 87.1 s as those commands print them. Its other steps were
+not timed apart in that run.
 
 `make libs` is the long run. It extracts the cells, characterises every characterised cell of `CORNER` (tt unless
 given, as in `make libs CORNER=ss`) into `lib/CORNER/`, runs the held-out check and merges. At tt all nine cells
