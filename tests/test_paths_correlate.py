@@ -76,6 +76,21 @@ def test_a_pin_that_does_not_make_its_whole_edge_fails(header, changes):
         correlate.read_pins(_deck(RISING, FALLING), _values(**changes), header, VDD)
 
 
+SINK = Probe(2, "u2/A", "n3", "fall", "input", net="y", driver="u1/Y")
+
+
+def test_a_sink_probe_reads_as_a_path_pin_and_keeps_its_net_and_driver(header):
+    deck = PathDeck("pathX", "", [RISING, FALLING], 0.2, 3.0, 0.001, sinks=[SINK])
+    [sink] = correlate.read_sinks(deck, _values(a2=0.951e-9, s2=0.13e-9, b2=1.8, e2=0.0), header, VDD)
+    assert (sink.net, sink.driver, sink.pin, sink.edge) == ("y", "u1/Y", "u2/A", "fall")
+    assert sink.arrival_ns == pytest.approx(0.751, abs=1e-12)
+    assert sink.slew_ns == pytest.approx(0.13, abs=1e-12)
+    with pytest.raises(CorrelationError, match="no value for s2"):
+        correlate.read_sinks(deck, _values(a2=0.951e-9, b2=1.8, e2=0.0), header, VDD)
+    with pytest.raises(CorrelationError, match="not a full fall"):
+        correlate.read_sinks(deck, _values(a2=0.951e-9, s2=0.13e-9, b2=1.8, e2=0.37), header, VDD)
+
+
 def test_a_pin_just_inside_its_slew_thresholds_passes(header):
     correlate.read_pins(_deck(RISING, FALLING), _values(b0=0.35, e0=1.45, b1=1.45, e1=0.35), header, VDD)
 

@@ -95,9 +95,9 @@ MEASURE = re.compile(r"meas tran s(\d+) trig v\((\S+)\) val=(\S+) (rise|fall)=(\
 def test_every_slew_of_path_1_runs_from_the_threshold_its_edge_leaves(design, paths):
     deck = build(design, paths[0])
     found = {int(match.group(1)): match for match in map(MEASURE.match, deck.text.splitlines()) if match}
-    assert sorted(found) == [probe.index for probe in deck.probes]
+    assert sorted(found) == [probe.index for probe in deck.probes + deck.sinks]
     edges = set()
-    for probe in deck.probes:
+    for probe in deck.probes + deck.sinks:
         match = found[probe.index]
         trigger, target = float(match.group(3)), float(match.group(7))
         assert match.group(2) == match.group(6) == probe.node
@@ -107,6 +107,23 @@ def test_every_slew_of_path_1_runs_from_the_threshold_its_edge_leaves(design, pa
         assert trigger < target if probe.edge == "rise" else trigger > target
         edges.add(probe.edge)
     assert edges == {"rise", "fall"}
+
+
+def test_path_1_probes_every_sink_of_its_nets_and_no_other_driver(design, paths):
+    deck = build(design, paths[0])
+    by_net = {}
+    for probe in deck.sinks:
+        by_net.setdefault(probe.net, []).append(probe)
+    assert list(by_net) == ["select[0]", "first_n[0]", "carry_n[1]", "carry_n[2]", "carry_n[3]", "sum_n[3]", "bus[3]"]
+    assert [probe.pin for probe in by_net["select[0]"]] == [f"slice[{bit}].first_select/A2" for bit in range(4)]
+    assert {probe.driver for probe in by_net["select[0]"]} == {"select[0]"}
+
+    # the other ebufn_4 on the bus is a driver, not a sink
+    assert [(probe.pin, probe.driver, probe.edge) for probe in by_net["bus[3]"]] == [
+        ("slice[3].later_bit.register/D", "slice[3].sum_driver/Z", "fall")]
+    [echo] = [line for line in deck.text.splitlines() if line.startswith("echo")]
+    for probe in deck.sinks:
+        assert probe.index >= len(deck.probes) and f"a{probe.index}=$&a{probe.index}" in echo
 
 
 def test_no_control_line_of_path_1_redirects(design, paths):

@@ -19,6 +19,16 @@ class PinResult:
 
 
 @dataclass(frozen=True)
+class SinkResult:
+    net: str
+    driver: str                    # the path pin that drives the net
+    pin: str
+    edge: str
+    arrival_ns: float
+    slew_ns: float
+
+
+@dataclass(frozen=True)
 class Waveform:
     """The input of a cell stage as sampled in its path deck, in ns from the clock edge and in volts."""
 
@@ -75,6 +85,7 @@ class PathResult:
     cached: bool = False
     sta_start_ns: float = 0.0      # OpenSTA's arrival at an input port that starts the path
     waveforms: dict = field(default_factory=dict)   # input pin of each cell stage to its Waveform
+    sinks: list = field(default_factory=list)       # SinkResult of every sink of every path net
 
     @property
     def error_pct(self) -> float:
@@ -104,26 +115,34 @@ def _value(values: dict, name: str, deck: str) -> float:
     return value
 
 
+def _read_probe(deck: PathDeck, probe, values: dict, header, vdd: float) -> tuple[float, float]:
+    """Arrival and slew of one probe, in ns from the clock edge and in the library's terms."""
+    tag = str(probe.index)
+    crossing = _value(values, f"a{tag}", deck.name)
+    slew = _value(values, f"s{tag}", deck.name)
+    start = _value(values, f"b{tag}", deck.name)
+    end = _value(values, f"e{tag}", deck.name)
+    lower = vdd * getattr(header, f"slew_lower_threshold_pct_{probe.edge}") / 100
+    upper = vdd * getattr(header, f"slew_upper_threshold_pct_{probe.edge}") / 100
+    low, high = (start, end) if probe.edge == "rise" else (end, start)
+    if low > lower or (high < upper and probe.role != "clock"):
+        raise CorrelationError(f"{deck.name}: {probe.pin} goes from {start:.4g} V to {end:.4g} V, which is not a "
+                               f"full {probe.edge}")
+    if slew <= 0.0:
+        raise CorrelationError(f"{deck.name}: {probe.pin} has a slew of {slew:.4g} s")
+    return crossing * 1e9 - START_NS, slew * 1e9 / header.slew_derate_from_library
+
+
 def read_pins(deck: PathDeck, values: dict, header, vdd: float) -> list[PinResult]:
-    """Arrival and slew of every probe. Each pin must start on the side of its slew thresholds that its edge
+    """Arrival and slew of every path pin. Each pin must start on the side of its slew thresholds that its edge
     leaves and end on the side it reaches, or its crossing is not the transition that OpenSTA timed."""
-    pins = []
-    for probe in deck.probes:
-        tag = str(probe.index)
-        crossing = _value(values, f"a{tag}", deck.name)
-        slew = _value(values, f"s{tag}", deck.name)
-        start = _value(values, f"b{tag}", deck.name)
-        end = _value(values, f"e{tag}", deck.name)
-        lower = vdd * getattr(header, f"slew_lower_threshold_pct_{probe.edge}") / 100
-        upper = vdd * getattr(header, f"slew_upper_threshold_pct_{probe.edge}") / 100
-        low, high = (start, end) if probe.edge == "rise" else (end, start)
-        if low > lower or (high < upper and probe.role != "clock"):
-            raise CorrelationError(f"{deck.name}: {probe.pin} goes from {start:.4g} V to {end:.4g} V, which is not a "
-                                   f"full {probe.edge}")
-        if slew <= 0.0:
-            raise CorrelationError(f"{deck.name}: {probe.pin} has a slew of {slew:.4g} s")
-        pins.append(PinResult(probe.pin, crossing * 1e9 - START_NS, slew * 1e9 / header.slew_derate_from_library))
-    return pins
+    return [PinResult(probe.pin, *_read_probe(deck, probe, values, header, vdd)) for probe in deck.probes]
+
+
+def read_sinks(deck: PathDeck, values: dict, header, vdd: float) -> list["SinkResult"]:
+    """Arrival and slew of every sink of every path net, with the same checks as a path pin."""
+    return [SinkResult(probe.net, probe.driver, probe.pin, probe.edge, *_read_probe(deck, probe, values, header, vdd))
+            for probe in deck.sinks]
 
 
 def read_waveforms(deck: PathDeck, values: dict) -> dict[str, Waveform]:

@@ -41,6 +41,8 @@ class Probe:
     role: str                      # port, input, output or clock
     first: bool = False            # take the first crossing (a clock pin) rather than the last
     sampled: bool = False          # the input of a cell stage, whose waveform the deck returns
+    net: str = ""                  # of a sink probe, with its active driver
+    driver: str = ""
 
 
 @dataclass
@@ -57,6 +59,7 @@ class PathDeck:
     capacitors: int = 0
     states: dict = field(default_factory=dict)      # path instance to its tied (pin, level) pairs
     ties: dict = field(default_factory=dict)        # (instance, pin) to the level of every tied pin
+    sinks: list = field(default_factory=list)       # a Probe at every sink of every path net
 
 
 @dataclass(frozen=True)
@@ -302,6 +305,7 @@ class DeckBuilder:
             sampled = (self.sample_inputs and index + 1 < len(pins) and bool(instance)
                        and instance == instance_of(pins[index + 1].pin)[0])
             probes.append(Probe(index, pin.pin, node, pin.edge, role, first=role == "clock", sampled=sampled))
+        sinks = self._sink_probes(nodes, len(probes))
 
         text = "\n".join([
             f"* path {self.number}: {path.startpoint} to {pins[-1].pin}, corner {self.design.header.library}",
@@ -327,15 +331,37 @@ class DeckBuilder:
             ".control",
             "set num_threads=1",
             f"tran {_number(self.step_ns * 1e-9)} {_number(stop_ns * 1e-9)} 0 {_number(self.step_ns * 1e-9)}",
-            *self._measures(probes, stop_ns),
+            *self._measures(probes + sinks, stop_ns),
             *self._samples(probes, stop_ns),
-            f'echo "point id=0 {" ".join(self._echo_names(probes))}"',
+            f'echo "point id=0 {" ".join(self._echo_names(probes + sinks))}"',
             ".endc",
             ".end",
             "",
         ])
         return PathDeck(self.name, text, probes, START_NS, stop_ns, self.step_ns, states=stage_states, ties=ties,
-                        **counts)
+                        sinks=sinks, **counts)
+
+    def _sink_probes(self, nodes, first_index) -> list[Probe]:
+        """A probe at every sink of every path net, the path's own sink too: each input pin of an instance and
+        each output port. Another three-state driver of the net is no sink."""
+        probes = []
+        for start, end in zip(self.path.pins, self.path.pins[1:]):
+            start_instance = instance_of(start.pin)[0]
+            if start_instance and start_instance == instance_of(end.pin)[0]:
+                continue
+            net = self._net_of(start.pin)
+            for instance, pin in self.net_pins[net]:
+                if instance in self.netlist.instances:
+                    if self._direction(instance, pin) != "input":
+                        continue
+                    name, node, role = f"{instance}/{pin}", nodes.pin(net, instance, pin), "input"
+                elif self.netlist.ports[instance] == "output":
+                    name, node, role = instance, nodes.port(instance), "port"
+                else:
+                    continue
+                probes.append(Probe(first_index + len(probes), name, node, start.edge, role, net=net,
+                                    driver=start.pin))
+        return probes
 
     def build_stage(self, start: str, end: str, sink: str, slew_ns: float, ties: dict, wave=None) -> PathDeck:
         """A deck of one cell stage and the net after it, with every pin on no simulated net tied as in the path

@@ -142,7 +142,8 @@ def path_result(design, number, path, deck, run, rows) -> correlate.PathResult:
     result = correlate.PathResult(number, path.startpoint, path.pins[-1].pin, path.arrival_ns, pins[-1].arrival_ns,
                                   pins, seconds=run.seconds, cached=run.cached,
                                   sta_start_ns=path.pins[0].arrival_ns if path.pins[0].cell is None else 0.0,
-                                  waveforms=correlate.read_waveforms(deck, values))
+                                  waveforms=correlate.read_waveforms(deck, values),
+                                  sinks=correlate.read_sinks(deck, values, design.header, design.vdd))
     path_rows = [row for row in rows if row["path"] == number]
     result.stages = correlate.stages(number, path, pins, path_rows, design.spef, design.cells)
     return result
