@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from retrace_rc.design.library import LibraryError, _text, parse_file
@@ -17,6 +17,7 @@ class PinView:
     direction: str
     rise_pf: float | None          # inputs, and the capacitance of a three-state output
     fall_pf: float | None
+    edge_pf: dict = field(default_factory=dict, compare=False)   # as OpenSTA loads a net of each edge
 
 
 @dataclass(frozen=True)
@@ -84,7 +85,11 @@ def read_cells(path) -> dict[str, CellView]:
                 fall = _positive(pin.get("fall_capacitance"), f"{where} fall_capacitance")
             elif pin.get("three_state") is not None:
                 rise = fall = _positive(pin.get("capacitance"), f"{where} capacitance")
-            pins[pin_name] = PinView(pin_name, direction, rise, fall)
+            edge_pf = {}
+            if rise is not None:
+                edge_pf = {edge: _positive(pin.get(f"{edge}_capacitance", pin.get("capacitance")),
+                                           f"{where} {edge}_capacitance") for edge in ("rise", "fall")}
+            pins[pin_name] = PinView(pin_name, direction, rise, fall, edge_pf)
             for timing in pin.get_groups("timing"):
                 tables = [group for table in DELAY_TABLES for group in timing.get_groups(table)]
                 kind = _text(timing.get("timing_type", "combinational"))

@@ -188,8 +188,7 @@ def run_standalone(design, correlation, pool, corner_name) -> Standalone:
     if problems:
         raise correlate.CorrelationError(f"path {worst.number}: " + "; ".join(problems))
 
-    builder = decks.DeckBuilder(design, path, worst.number, {key: choice.chosen for key, choice in
-                                                              correlation.choices.items()}, correlation.step_ns)
+    builder = _stage_builder(design, correlation, index)
     slew = by_pin[cell_row.start].slew_ns
     pwl = builder.build_stage(cell_row.start, cell_row.end, wire_row.end, slew, deck.ties, wave=wave)
     ramp = builder.build_stage(cell_row.start, cell_row.end, wire_row.end, slew, deck.ties)
@@ -202,6 +201,82 @@ def run_standalone(design, correlation, pool, corner_name) -> Standalone:
     return Standalone(worst.number, cell_row.start, cell_row.end, wire_row.end, slew, cell_row.spice_delay_ns,
                       wire_row.spice_delay_ns, *delays, samples=len(set(wave.times_ns)), decks=(pwl, ramp),
                       seconds=sum(run.seconds for run in runs))
+
+
+def _stage_builder(design, correlation, index) -> decks.DeckBuilder:
+    chosen = {key: choice.chosen for key, choice in correlation.choices.items()}
+    return decks.DeckBuilder(design, correlation.paths[index], correlation.results[index].number, chosen,
+                             correlation.step_ns)
+
+
+# SINK REPLAY
+@dataclass
+class SinkReplay:
+    """A sink off the path, simulated again in a deck of its driving cell stage and net alone."""
+
+    path: int
+    start: str                     # input pin of the driving cell stage
+    driver: str
+    sink: str
+    path_wire_ns: float
+    alone_wire_ns: float
+    limit_ps: float
+    seconds: float = 0.0
+
+    @property
+    def error_ps(self) -> float:
+        return 1e3 * (self.alone_wire_ns - self.path_wire_ns)
+
+
+def replay_choice(results):
+    """The sink off every path with the largest ngspice wire delay whose driver is the output of a cell stage,
+    the first of equal ones, as (wire delay, result index, the driver's position on the path, SinkResult)."""
+    candidates = []
+    for index, result in enumerate(results):
+        pins = [pin.pin for pin in result.pins]
+        arrivals = {pin.pin: pin.arrival_ns for pin in result.pins}
+        for sink in result.sinks:
+            if sink.pin in pins:
+                continue
+            k = pins.index(sink.driver)
+            if k == 0 or pins[k - 1] not in result.waveforms:
+                continue
+            candidates.append((sink.arrival_ns - arrivals[sink.driver], index, k, sink))
+    if not candidates:
+        raise correlate.CorrelationError("no sink off the paths is driven by a cell stage")
+    return max(candidates, key=lambda candidate: candidate[0])
+
+
+def replay_sink(design, correlation, pool, corner_name, bounds) -> SinkReplay:
+    """The chosen sink's stage is driven by the input waveform of the path deck, so its wire delay must agree
+    with the path deck's within [rc_runs]."""
+    delay, index, k, sink = replay_choice(correlation.results)
+    result, deck = correlation.results[index], correlation.decks[index]
+    pins = [pin.pin for pin in result.pins]
+    start = pins[k - 1]
+    alone = _stage_builder(design, correlation, index).build_stage(start, sink.driver, pins[k + 1],
+                                                                  result.pins[k - 1].slew_ns, deck.ties,
+                                                                  wave=result.waveforms[start])
+    alone.name = f"path{result.number}.sink_pwl"
+    [run] = pool.run([job(alone, corner_name)])
+    values = _one(run, alone)
+    driver = {pin.pin: pin for pin in correlate.read_pins(alone, values, design.header, design.vdd)}[sink.driver]
+    found = [probe for probe in correlate.read_sinks(alone, values, design.header, design.vdd)
+             if probe.pin == sink.pin]
+    if not found:
+        raise correlate.CorrelationError(f"{alone.name}: no probe at {sink.pin}")
+    section = bounds["rc_runs"]
+    limit = max(section["error_pct"] / 100 * abs(delay) * 1e3, section["error_ps"])
+    return SinkReplay(result.number, start, sink.driver, sink.pin, delay, found[0].arrival_ns - driver.arrival_ns,
+                      limit, run.seconds)
+
+
+def replay_miss(replay: SinkReplay) -> str:
+    """Why the replayed sink misses the path deck, or nothing."""
+    if abs(replay.error_ps) <= replay.limit_ps:
+        return ""
+    return (f"{replay.driver} to {replay.sink}: alone {replay.alone_wire_ns:.6f} ns against {replay.path_wire_ns:.6f} "
+            f"ns in path {replay.path}'s deck, off by {replay.error_ps:+.3f} ps, allowed {replay.limit_ps:.3f} ps")
 
 
 BOUND_OF = {"pwl": "rc_runs", "ramp": "arcs"}    # the bounds section that holds each driving of the stage alone
