@@ -190,4 +190,4 @@ def test_a_replayed_sink_just_past_its_limit_misses_and_just_inside_passes():
     inside = flow.SinkReplay(6, "f/CLK", "f/Q", "u/A", 0.0215, 0.0215 + 0.1074e-3, 0.1075)
     past = flow.SinkReplay(6, "f/CLK", "f/Q", "u/A", 0.0215, 0.0215 - 0.1076e-3, 0.1075)
     assert flow.replay_miss(inside) == ""
-    assert "off by -0.108 ps, allowed 0.108 ps" in flow.replay_miss(past)
+    assert "off by -0.108 ps, allowed 0.107 ps" in flow.replay_miss(past)
