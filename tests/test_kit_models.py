@@ -44,11 +44,11 @@ def test_every_table_has_its_edge_and_kind(case):
 
 def test_error_is_ours_less_the_kits_over_the_kits_magnitude(case):
     errors = {(entry.cell, entry.timing_type, entry.table, entry.index): entry.error_pct for entry in case.entries}
-    assert errors[(INV, "combinational", "cell_rise", (0, 0))] == pytest.approx(10.0, rel=1e-12)
-    assert errors[(INV, "combinational", "cell_rise", (0, 1))] == pytest.approx(-20.0, rel=1e-12)
-    assert errors[(DFF, "setup_rising", "rise_constraint", (0, 1))] == pytest.approx(25.0, rel=1e-12)
-    assert errors[(DFF, "hold_rising", "rise_constraint", (0, 0))] == pytest.approx(-20.0, rel=1e-12)
-    assert errors[(DFF, "min_pulse_width", "fall_constraint", (0,))] == pytest.approx(-5.0, rel=1e-12)
+    assert errors[(INV, "combinational", "cell_rise", (0, 0))] == pytest.approx(10.0, rel=1e-12, abs=0)
+    assert errors[(INV, "combinational", "cell_rise", (0, 1))] == pytest.approx(-20.0, rel=1e-12, abs=0)
+    assert errors[(DFF, "setup_rising", "rise_constraint", (0, 1))] == pytest.approx(25.0, rel=1e-12, abs=0)
+    assert errors[(DFF, "hold_rising", "rise_constraint", (0, 0))] == pytest.approx(-20.0, rel=1e-12, abs=0)
+    assert errors[(DFF, "min_pulse_width", "fall_constraint", (0,))] == pytest.approx(-5.0, rel=1e-12, abs=0)
 
 
 # MEDIANS
@@ -58,21 +58,22 @@ def test_medians_by_cell_and_half_against_hand_figures(case):
     timing, constraints = summary.timing, summary.constraints
 
     inv, dff = timing.cells[INV], timing.cells[DFF]
-    assert (inv.rise.entries, inv.rise.pct) == (3, pytest.approx(20.0, rel=1e-12))
-    assert (inv.fall.entries, inv.fall.pct) == (4, pytest.approx(10.0, rel=1e-12))
-    assert (inv.both.entries, inv.both.pct) == (7, pytest.approx(10.0, rel=1e-12))
-    assert (dff.rise.entries, dff.rise.pct) == (2, pytest.approx(30.0, rel=1e-12))
-    assert (dff.fall.entries, dff.fall.pct) == (2, pytest.approx(7.5, rel=1e-12))
-    assert (dff.both.entries, dff.both.pct) == (4, pytest.approx(15.0, rel=1e-12))
+    assert (inv.rise.entries, inv.rise.pct) == (3, pytest.approx(20.0, rel=1e-12, abs=0))
+    assert (inv.fall.entries, inv.fall.pct) == (4, pytest.approx(10.0, rel=1e-12, abs=0))
+    assert (inv.both.entries, inv.both.pct) == (7, pytest.approx(10.0, rel=1e-12, abs=0))
+    assert (dff.rise.entries, dff.rise.pct) == (2, pytest.approx(30.0, rel=1e-12, abs=0))
+    assert (dff.fall.entries, dff.fall.pct) == (2, pytest.approx(7.5, rel=1e-12, abs=0))
+    assert (dff.both.entries, dff.both.pct) == (4, pytest.approx(15.0, rel=1e-12, abs=0))
 
-    assert timing.overall.rise.pct == pytest.approx(20.0, rel=1e-12)
-    assert timing.overall.fall.pct == pytest.approx(10.0, rel=1e-12)
-    assert (timing.overall.both.entries, timing.overall.both.pct) == (11, pytest.approx(10.0, rel=1e-12))
+    assert timing.overall.rise.pct == pytest.approx(20.0, rel=1e-12, abs=0)
+    assert timing.overall.fall.pct == pytest.approx(10.0, rel=1e-12, abs=0)
+    assert (timing.overall.both.entries, timing.overall.both.pct) == (11, pytest.approx(10.0, rel=1e-12, abs=0))
 
     assert list(constraints.cells) == [DFF]
-    assert constraints.overall.rise.pct == pytest.approx(20.0, rel=1e-12)
-    assert constraints.overall.fall.pct == pytest.approx(10.0, rel=1e-12)
-    assert (constraints.overall.both.entries, constraints.overall.both.pct) == (7, pytest.approx(20.0, rel=1e-12))
+    assert constraints.overall.rise.pct == pytest.approx(20.0, rel=1e-12, abs=0)
+    assert constraints.overall.fall.pct == pytest.approx(10.0, rel=1e-12, abs=0)
+    overall = constraints.overall.both
+    assert (overall.entries, overall.pct) == (7, pytest.approx(20.0, rel=1e-12, abs=0))
 
 
 def test_a_file_without_constraints_has_an_empty_constraint_group(tmp_path):
@@ -177,7 +178,7 @@ def test_failure_names_the_line(tmp_path):
 def test_zero_of_our_own_is_read_because_the_kit_is_the_divisor(tmp_path):
     path = _csv(tmp_path, [f"{DFF},CLK-D,hold_rising,rise_constraint,0 0,0,-10"])
     entry, = kit_models.read_reference(path).entries
-    assert entry.error_pct == pytest.approx(100.0, rel=1e-12)
+    assert entry.error_pct == pytest.approx(100.0, rel=1e-12, abs=0)
 
 
 # AGAINST SIGNOFF'S FIGURE
@@ -185,8 +186,8 @@ def test_zero_of_our_own_is_read_because_the_kit_is_the_divisor(tmp_path):
 def test_rounding_bounds_of_one_entry_by_hand(tmp_path):
     entry, = kit_models.read_reference(_csv(tmp_path, [GOOD])).entries
     # printed as whole ps, so 109.5 to 110.5 against 99.5 to 100.5
-    assert entry.magnitude_bounds_pct == (pytest.approx(100 * 9 / 100.5, rel=1e-12),
-                                          pytest.approx(100 * 11 / 99.5, rel=1e-12))
+    assert entry.magnitude_bounds_pct == (pytest.approx(100 * 9 / 100.5, rel=1e-12, abs=0),
+                                          pytest.approx(100 * 11 / 99.5, rel=1e-12, abs=0))
 
     entry, = kit_models.read_reference(_csv(tmp_path, [GOOD.replace("110,100", "110.000,100.000")])).entries
     low, high = entry.magnitude_bounds_pct
@@ -196,9 +197,9 @@ def test_rounding_bounds_of_one_entry_by_hand(tmp_path):
 def test_hand_figures_agree_with_the_case_report(case):
     extracted, constraints = kit_models.against_signoff(case, CASES / "report.json", "tt")
     assert extracted.figure == "kit_median_error_tt_extracted_pct"
-    assert (extracted.ours_pct, extracted.agrees) == (pytest.approx(10.0, rel=1e-12), True)
+    assert (extracted.ours_pct, extracted.agrees) == (pytest.approx(10.0, rel=1e-12, abs=0), True)
     assert constraints.figure == "kit_median_error_tt_constraints_pct"
-    assert (constraints.ours_pct, constraints.agrees) == (pytest.approx(20.0, rel=1e-12), True)
+    assert (constraints.ours_pct, constraints.agrees) == (pytest.approx(20.0, rel=1e-12, abs=0), True)
 
 
 @pytest.mark.parametrize("extracted, constraints, agree", [
@@ -220,8 +221,8 @@ def test_figure_past_the_rounding_disagrees(tmp_path, case, extracted, constrain
 def test_rounding_range_of_the_case_by_hand(case):
     extracted, _ = kit_models.against_signoff(case, CASES / "report.json", "tt")
     # the sixth of eleven bounds: 110 against 100 at its lowest, 36 against 40 at its highest
-    assert extracted.low_pct == pytest.approx(100 * 9.999 / 100.0005, rel=1e-12)
-    assert extracted.high_pct == pytest.approx(100 * 4.001 / 40.0005, rel=1e-12)
+    assert extracted.low_pct == pytest.approx(100 * 9.999 / 100.0005, rel=1e-12, abs=0)
+    assert extracted.high_pct == pytest.approx(100 * 4.001 / 40.0005, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("figures, says", [
