@@ -38,6 +38,7 @@ USER_ERRORS = (
     ("retrace_rc.paths.sta", "StaError"),
     ("retrace_rc.paths.sdc", "SdcError"),
     ("retrace_rc.paths.cells", "CellsError"),
+    ("retrace_rc.cells.kit_models", "KitModelsError"),
 )
 
 
@@ -525,6 +526,102 @@ def cmd_paths(args):
         raise SystemExit(1)
 
 
+def cmd_findings(args):
+    from retrace_rc.cells import kit, kit_models
+    from retrace_rc.cells.characterize import corner
+    from retrace_rc.paths import correlate, findings, findings_report, flow
+    from retrace_rc.paths.decks import DeckError
+    from retrace_rc.paths.reports import ReportError
+    from retrace_rc.paths.sta import CALCULATORS, sink_wires
+    from retrace_rc.paths.states import StateError
+    from retrace_rc.wires.conjecture import conjecture_section, search
+
+    this_corner = corner(args.corner)
+    liberty = _working_library(args.corner)
+    spef = _datapath_spef(args.corner)
+    _extracted(args)
+    build = project.build_dir()
+    reference_csv = _made_by(kit_models.reference_path(args.corner), "reference CSV of the kit's tables",
+                             kit_models.SIGNOFF_COMMAND)
+    kit_models.release_digest(kit_models.signoff_report_path(),
+                              build / "lib" / args.corner / f"retrace_{args.corner}.lib")
+    reference = kit_models.read_reference(reference_csv)
+    agreements = kit_models.against_signoff(reference, kit_models.signoff_report_path(), args.corner)
+    bounds = project.bounds()
+    resolution = correlate.difference_resolution_ps(bounds["paths"]["crossing_resolution_ps"])
+    commit = _commit()
+    made_by = f"made by {args.command_line} at commit {commit}"
+    report = Path(args.report or project.root() / "reports" / f"findings_{args.corner}.md")
+    out = build / "findings" / args.corner
+    out.mkdir(parents=True, exist_ok=True)
+    pool = _pool(args)
+    try:
+        correlation = flow.run_correlation(args.corner, pool, Path(args.extracted), made_by)
+        design = flow.load_design(args.corner, liberty, spef, Path(args.extracted))
+        sinks = findings.collect_sinks(correlation.results, design.spef, design.netlist, design.cells, design.sdc)
+        nets = {}
+        for sink in sinks:
+            nets.setdefault(sink.driver, [])
+            if sink.pin not in nets[sink.driver]:
+                nets[sink.driver].append(sink.pin)
+
+        # OPENSTA RUNS
+        runs = {}
+        for calculator in CALCULATORS:
+            log, runs[calculator] = sink_wires(calculator, liberty, spef, nets, header=made_by)
+            (out / f"{calculator}.log").write_text(log)
+        log, runs[findings.SHIPPED] = sink_wires("dmp_ceff_elmore", kit.shipped_lib(this_corner.shipped_lib), spef,
+                                                 nets, header=made_by)
+        (out / f"{findings.SHIPPED}.log").write_text(log)
+        print(f"OpenSTA gave {len(sinks)} sinks of {len(nets)} drivers in {len(runs)} runs")
+
+        compared = {column: findings.compare(sinks, column, figures, bounds) for column, figures in runs.items()}
+        scores = findings.metric_scores(sinks, design.header, runs, flow.CALCULATOR, resolution)
+        replay = flow.replay_sink(design, correlation, pool, args.corner, bounds)
+        conjecture = search()
+    except (ReportError, DeckError, StateError, correlate.CorrelationError,
+            findings.FindingsError) as error:
+        print(f"findings: FAIL\n{error}")
+        raise SystemExit(1) from None
+    replay_reason = flow.replay_miss(replay)
+
+    text = "\n".join([
+        f"# Findings on OpenSTA at {args.corner}",
+        "",
+        f"Made by `{args.command_line}` at commit {commit}. OpenSTA timed the datapath on its SPEF with each delay "
+        f"calculator ({', '.join(CALCULATORS)}) on our working library, and with dmp_ceff_elmore on the kit's "
+        f"shipped Liberty (the {findings.SHIPPED} column). ngspice's figures come from the decks of the path "
+        f"correlation, which simulate OpenSTA's {len(correlation.results)} worst paths with the extracted cells and "
+        f"every path net's whole tree.",
+        "",
+        findings_report.wire_section(sinks, compared, bounds),
+        findings_report.scores_section(scores, flow.CALCULATOR),
+        findings_report.checks_section(sinks, runs[flow.CALCULATOR], replay, replay_reason),
+        findings_report.attribution_section(correlation),
+        conjecture_section(conjecture),
+        kit_models.kit_section(kit_models.summarise(reference), kit_models.SIGNOFF_COMMAND, commit, agreements),
+    ]).rstrip() + "\n"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(text)
+
+    for column, comparisons in compared.items():
+        found = findings.counts(comparisons)
+        print(f"  {column}: {found['finding']} findings, {found['agrees']} agree, {found['unresolved']} unresolved")
+    print(f"wrote {report}, OpenSTA logs in {out}")
+    failed = False
+    for agreement in agreements:
+        if not agreement.agrees:
+            print(f"FAIL: kit median: signoff's {agreement.figure} {agreement.signoff_pct:.4f}% lies outside "
+                  f"{agreement.low_pct:.4f}% to {agreement.high_pct:.4f}%, our median of its CSV")
+            failed = True
+    if replay_reason:
+        print(f"FAIL: sink replay: {replay_reason}")
+        failed = True
+    if failed:
+        raise SystemExit(1)
+    print(f"sink replay: PASS, {replay.error_ps:+.3f} ps against {replay.limit_ps:.3f} ps allowed")
+
+
 def _commit():
     """The commit a run starts from, and whether the tree differed from it. A file that git neither ignores nor
     holds counts as a change, because a run may have read it."""
@@ -636,6 +733,17 @@ def main(argv=None):
     paths.add_argument("--report", help="default reports/paths_CORNER.md; the histograms go beside it")
     paths.add_argument("--cache", help="simulation cache folder (default build/cache); an empty one times every deck")
     paths.set_defaults(run=cmd_paths)
+
+    findings = commands.add_parser("findings", help="OpenSTA's wire delays against the path decks' sinks for each "
+                                                    "calculator and the shipped Liberty, metric scores, stage "
+                                                    "attribution and the kit against our models; writes "
+                                                    "reports/findings_CORNER.md")
+    findings.add_argument("--corner", default="tt")
+    findings.add_argument("--jobs", type=_jobs)
+    findings.add_argument("--extracted", default=EXTRACTED)
+    findings.add_argument("--report", help="default reports/findings_CORNER.md")
+    findings.add_argument("--cache", help="simulation cache folder (default build/cache)")
+    findings.set_defaults(run=cmd_findings)
 
     from retrace_rc.design.spef import add_arguments as spef_arguments
 

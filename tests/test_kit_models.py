@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from retrace_rc.findings import kit_models
+from retrace_rc.cells import kit_models
 
 CASES = Path(__file__).resolve().parent / "cases" / "kit_models"
 HEADER = ",".join(kit_models.COLUMNS)
@@ -258,7 +258,8 @@ def test_section_names_its_source_and_carries_the_hand_figures(case):
     agreements = kit_models.against_signoff(case, CASES / "report.json", "tt")
     text = kit_models.kit_section(summary, "signoff run signoff/retrace.toml", "abc1234", agreements)
 
-    assert "reference.tt.csv`, which `signoff run signoff/retrace.toml` wrote at commit abc1234" in text
+    assert ("reference.tt.csv`, which `signoff run signoff/retrace.toml` wrote from the release library that merge "
+            "makes at commit abc1234") in text
     assert f"| {INV} | 7 | 10.00 | 20.00 | 10.00 |" in text
     assert f"| {DFF} | 4 | 15.00 | 30.00 | 7.50 |" in text
     assert "| all cells | 11 | 10.00 | 20.00 | 10.00 |" in text
@@ -266,3 +267,18 @@ def test_section_names_its_source_and_carries_the_hand_figures(case):
     assert f"| {DFF} | CLK-Q | rising_edge | rise_transition | 0 0 | 70 | 50 | +40.0 |" in text
     assert f"| {DFF} | CLK-D | hold_rising | fall_constraint | 0 0 | 7 | 10 | -30.0 |" in text
     assert text.count("lies within that range") == 2
+
+
+def test_the_release_library_must_be_the_one_signoff_read(tmp_path):
+    library = tmp_path / "retrace_tt.lib"
+    library.write_text("library (retrace_tt) { }\n")
+    digest = __import__("hashlib").sha256(library.read_bytes()).hexdigest()
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"inputs": {str(library): digest}}))
+    assert kit_models.release_digest(report, library) == digest
+    library.write_text("library (retrace_tt) { cell (x) { } }\n")
+    with pytest.raises(kit_models.KitModelsError, match="run signoff run signoff/retrace.toml again"):
+        kit_models.release_digest(report, library)
+    report.write_text("{garbled")
+    with pytest.raises(kit_models.KitModelsError, match="cannot read"):
+        kit_models.release_digest(report, library)

@@ -243,6 +243,28 @@ def _figure(figures: dict, name: str, report_path) -> float:
     return float(value)
 
 
+def release_digest(report_path, library) -> str:
+    """The SHA-256 of the release library, which must be the one that signoff's run read, so that the CSV is
+    made from the library that the findings see."""
+    import hashlib
+
+    library = Path(library)
+    if not library.is_file():
+        raise KitModelsError(f"no release library at {library}; run retrace-rc merge first")
+    digest = hashlib.sha256(library.read_bytes()).hexdigest()
+    try:
+        inputs = json.loads(Path(report_path).read_text()).get("inputs")
+    except (OSError, json.JSONDecodeError, AttributeError) as error:
+        raise KitModelsError(f"{report_path}: cannot read the signoff report: {error}") from None
+    if not isinstance(inputs, dict):
+        raise KitModelsError(f"{report_path}: no inputs")
+    read = inputs.get(_shown(library))
+    if read != digest:
+        raise KitModelsError(f"{report_path}: signoff read {_shown(library)} with SHA-256 {read}, not the present "
+                             f"{digest}; run {SIGNOFF_COMMAND} again")
+    return digest
+
+
 def _agreement(name: str, signoff_pct: float, entries) -> Agreement:
     ours = statistics.median([abs(entry.error_pct) for entry in entries])
     low = statistics.median([entry.magnitude_bounds_pct[0] for entry in entries])
@@ -310,7 +332,8 @@ def kit_section(summary: Summary, command: str, commit: str, agreements=()) -> s
     lines = [
         "## Kit against models",
         "",
-        f"The figures are read from `{_shown(summary.path)}`, which `{command}` wrote at commit {commit}. "
+        f"The figures are read from `{_shown(summary.path)}`, which `{command}` wrote from the release library "
+        f"that merge makes at commit {commit} (signoff's report names the same SHA-256 of it). "
         "Each row sets an entry of our release library (own_ps, at our own index point, from our ngspice runs) "
         "beside the kit's shipped table at the same point (kit_ps, interpolated by signoff where the grids "
         "differ). The error of an entry is ours less the kit's, over the kit's magnitude, and the medians are of "

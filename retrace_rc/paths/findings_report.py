@@ -1,0 +1,145 @@
+from retrace_rc.paths import findings
+
+LABELS = {"elmore": "Elmore", "scaled_elmore": "scaled Elmore", "d2m": "D2M", "dm1": "DM1", "dm2": "DM2",
+          "ramp_d2m": "ramp D2M", "slew": "single-pole slew"}
+BINS = (-50.0, -20.0, -10.0, -5.0, 0.0, 5.0, 10.0, 20.0, 50.0)    # edges of the error histogram, in %
+
+
+def _ps(value_ns) -> str:
+    return "n/a" if value_ns is None else f"{value_ns * 1e3:.3f}"
+
+
+def _pct(value) -> str:
+    return "n/a" if value is None else f"{value:+.1f}"
+
+
+def histogram(comparisons) -> list[int]:
+    """Resolved comparisons counted by error share, in the bins below each edge of BINS and above the last."""
+    counts = [0] * (len(BINS) + 1)
+    for comparison in comparisons:
+        share = comparison.error_pct
+        if comparison.verdict == "unresolved" or share is None:
+            continue
+        counts[sum(1 for edge in BINS if share >= edge)] += 1
+    return counts
+
+
+def _bin_labels() -> list[str]:
+    labels = [f"below {BINS[0]:+g}"]
+    labels += [f"{low:+g} to {high:+g}" for low, high in zip(BINS, BINS[1:])]
+    return labels + [f"{BINS[-1]:+g} and above"]
+
+
+def _worst(comparison) -> str:
+    if comparison is None:
+        return "none resolved"
+    return f"{comparison.error_ps:+.3f} ps ({_pct(comparison.error_pct)}%) at {comparison.sink.pin}"
+
+
+def wire_section(sinks, compared: dict, bounds) -> str:
+    """compared maps each column to its comparisons."""
+    resolution = findings.difference_resolution_ps(bounds["paths"]["crossing_resolution_ps"])
+    nets = len({sink.net for sink in sinks})
+    lines = [
+        "## Wire delays at the sinks",
+        "",
+        f"The path decks probe every sink of every path net, {len(sinks)} sinks on {nets} nets. A sink that several "
+        f"paths reach keeps the figures of the first path deck that holds it. ngspice's wire delay runs from the "
+        f"active driver's input-threshold crossing to the sink's, and OpenSTA's is the wire edge's delay that "
+        f"`report_edges` prints with 9 digits. A sink is listed when the two differ by more than "
+        f"{bounds['findings']['wire_error_pct']:g}% of ngspice's delay. A difference within {resolution:.3f} ps "
+        f"(two crossings at {bounds['paths']['crossing_resolution_ps']:g} ps and OpenSTA's digits) is counted as "
+        f"unresolved. These are findings, not failures.",
+        "",
+        "| OpenSTA run | findings | agree | unresolved | largest near-end error | largest far-end error |",
+        "|---|---|---|---|---|---|",
+    ]
+    for column, comparisons in compared.items():
+        found = findings.counts(comparisons)
+        worst = {place: findings.largest([c for c in comparisons if c.sink.position == place])
+                 for place in findings.POSITIONS}
+        lines.append(f"| {column} | {found['finding']} | {found['agrees']} | {found['unresolved']} | "
+                     f"{_worst(worst['near'])} | {_worst(worst['far'])} |")
+
+    lines += ["", "### Error histogram", "",
+              "Resolved sinks counted by OpenSTA's error as a share of ngspice's wire delay.", "",
+              "| error (%) | " + " | ".join(compared) + " |", "|---" * (len(compared) + 1) + "|"]
+    counted = {column: histogram(comparisons) for column, comparisons in compared.items()}
+    for number, label in enumerate(_bin_labels()):
+        lines.append(f"| {label} | " + " | ".join(str(counted[column][number]) for column in compared) + " |")
+
+    lines += ["", "### Listed sinks", ""]
+    listed = [c for comparisons in compared.values() for c in comparisons if c.verdict == "finding"]
+    if not listed:
+        lines.append("No sink differs by more than the bound.")
+    else:
+        lines += ["| OpenSTA run | net | sink | edge | position | OpenSTA (ps) | ngspice (ps) | error (ps) | error (%) | "
+                  "D2M (ps) | Elmore (ps) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+        for c in listed:
+            sink = c.sink
+            lines.append(f"| {c.column} | {sink.net} | {sink.pin} | {sink.edge} | {sink.position} | "
+                         f"{_ps(c.sta_delay_ns)} | {_ps(sink.spice_delay_ns)} | {c.error_ps:+.3f} | "
+                         f"{_pct(c.error_pct)} | {_ps(sink.d2m_ns)} | {_ps(sink.elmore_ns)} |")
+    return "\n".join(lines) + "\n"
+
+
+def _score(score) -> str:
+    if score.mean is None:
+        return "none formed"
+    return f"{score.mean:.3f} ({score.least:.3f} to {score.greatest:.3f})"
+
+
+def scores_section(table: dict, reference: str) -> str:
+    """table maps a column to metric to position to Score."""
+    columns = list(table)
+    lines = [
+        "## Metric scores",
+        "",
+        "Each closed-form metric at a sink, over the wire delay of ngspice and of each OpenSTA run, at the sinks "
+        "whose ngspice wire delay is resolved. The metrics come from the SPEF tree with every pin's capacitance of "
+        "the net's edge at its node, as OpenSTA loads the net. The ramp D2M takes a ramp of OpenSTA's slew at the "
+        f"driver (the {reference} run's for the ngspice column). The single-pole slew, between the library's slew "
+        "thresholds, is set against the slew that the wire adds, the sink's with the driver's taken out by root "
+        "sum of squares. A metric that cannot be formed at a sink is counted there (DM1 where 4 m2 < 3 m1^2, a "
+        "ramp D2M at or below zero, a sink slew not above the driver's).",
+        "",
+        "Each cell gives the mean ratio with the least and the greatest in brackets.",
+        "",
+        "| metric | position | sinks | not formed (ngspice) | " + " | ".join(columns) + " |",
+        "|---" * (len(columns) + 4) + "|",
+    ]
+    for name in findings.METRIC_NAMES:
+        for place in findings.POSITIONS:
+            first = table[columns[0]][name][place]
+            lines.append(f"| {LABELS[name]} | {place} | {first.sinks} | {first.not_formed} | "
+                         + " | ".join(_score(table[column][name][place]) for column in columns) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def elmore_agreement(sinks, figures) -> tuple[float, str]:
+    """The largest relative difference between OpenSTA's dmp_ceff_elmore wire delay and our Elmore delay of the
+    same tree, and the sink where it lies."""
+    worst, where = 0.0, ""
+    for sink in sinks:
+        sta = figures[(sink.driver, sink.pin)].delay_ns[sink.edge]
+        share = abs(sta - sink.elmore_ns) / sink.elmore_ns
+        if share > worst or not where:
+            worst, where = share, sink.pin
+    return worst, where
+
+
+def checks_section(sinks, elmore_figures, replay, replay_reason: str) -> str:
+    share, where = elmore_agreement(sinks, elmore_figures)
+    lines = [
+        "## Checks of the sink figures",
+        "",
+        f"- dmp_ceff_elmore's wire delay is the Elmore delay of the tree that the metrics use. Over the "
+        f"{len(sinks)} sinks the two differ by at most {share * 100:.4f}% (at {where}), so the trees, the pin "
+        f"capacitances and the edges agree with OpenSTA's.",
+        f"- The sink off the paths with the largest ngspice wire delay whose driver is a cell stage, {replay.sink} "
+        f"on path {replay.path}, was simulated again in a deck of its stage and net alone, driven by the path "
+        f"deck's waveform at {replay.start}: {replay.alone_wire_ns * 1e3:.3f} ps against "
+        f"{replay.path_wire_ns * 1e3:.3f} ps, {replay.error_ps:+.3f} ps, allowed {replay.limit_ps:.3f} ps "
+        f"({'miss: ' + replay_reason if replay_reason else 'pass'}).",
+    ]
+    return "\n".join(lines) + "\n"
