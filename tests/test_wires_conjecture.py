@@ -105,6 +105,15 @@ def test_two_section_line_by_hand():
     assert spread[1] * (2 * x + 1) ** 2 == pytest.approx(1 + 4 * x, rel=1e-9, abs=0)
     assert ratio[1] > CONJECTURE and not is_below_three(two_sections(x))
 
+    # and with unequal ratios, 4 m2 - 3 m1^2 = (R1 C2)^2 (1 + 2 c + 2 r + (c - r)^2)
+    r1, r2, c1, c2 = 3e3, 45e3, 70e-15, 2e-15
+    c, r = c1 / c2, r2 / r1
+    m1 = -(r1 * (c1 + c2) + r2 * c2)
+    m2 = r1 * c1 * r1 * (c1 + c2) + (r1 + r2) * c2 * -m1
+    spread = node_figures(line([r1, r2], [c1, c2]))[1][1]
+    assert spread * m1 * m1 == pytest.approx((r1 * c2) ** 2 * (1 + 2 * c + 2 * r + (c - r) ** 2), rel=1e-9, abs=0)
+    assert spread == pytest.approx((4 * m2 - 3 * m1 * m1) / (m1 * m1), rel=1e-9, abs=0)
+
 
 # MOVES
 def test_merge_adds_c_to_the_parent_and_r_in_series():
