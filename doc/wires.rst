@@ -86,3 +86,19 @@ time points, and node 1 of a 10-segment line, a few picoseconds from the driver 
 crossings are resolved at 90 to 370 extra points a deck. Note that these points also mask a maximum step that is
 too coarse (a fiftieth of the run still passes the ngspice gate), so the tests check the step on the ``tran`` line
 of the deck text against the bound.
+
+D2M bound search
+----------------
+
+The two-moment (D2M) paper, section 3, proves D2M below Elmore and conjectures D2M at most 0.8003 of Elmore, which
+would follow from ``4 m2 >= 3 m1^2`` at every node of an RC tree. ``python -m retrace_rc.wires.conjecture`` searches
+the random trees of the moment gate for seeds 1 to 100 and shrinks the tree of the extreme node, merging a node into
+its parent or dropping a leaf, while the property holds. At commit 5f9a8f3 it took 13.9 s for 50000 trees and
+5008053 nodes. The largest D2M over Elmore is 0.80668 (seed 76, tree 372, node n115). Seven nodes lie above 0.8003,
+and all seven have ``4 m2 < 3 m1^2``, so the conjecture does not hold for RC trees. Both shrinks end at the same
+three-section line, at 0.80221, and three sections are the least for ``4 m2 < 3 m1^2``. A single section and the
+near node of a two-section line have ``m2 >= m1^2``, and the far node of a two-section line has
+``4 m2 - 3 m1^2 = (R1 C2)^2 (1 + 2c + 2r + (c - r)^2)`` with ``c = C1/C2`` and ``r = R2/R1``, which is above zero.
+Note that 0.8003 is ``2 ln 2 / sqrt(3) = 0.800377`` cut short, so a two-section line can still pass 0.8003 without
+reaching ``4 m2 < 3 m1^2`` (0.80031 with ``c = r = 2000``). Such ratios of element values lie far outside the
+generator's ranges, and the shrink above 0.8003 stops at three sections as well.
