@@ -14,31 +14,43 @@ class StaError(Exception):
     pass
 
 
-def run_sta(liberty, netlist, top: str, sdc, spef, calculator: str, paths: int, arcs=(), header: str = "") -> str:
-    """One OpenSTA run of the timing script. Returns its whole output, starting with the header line when given;
-    arcs are (from pin, to pin) pairs for report_dcalc."""
+def run_sta(liberty, netlist, top: str, sdc, spef, calculator: str, paths: int = 0, arcs=(), header: str = "",
+            script=SCRIPT, nets=None) -> str:
+    """One OpenSTA run of a script, the timing script unless another is given. Returns its whole output, starting
+    with the header line when given; arcs are (from pin, to pin) pairs for report_dcalc, and nets map a driver to
+    its sinks for the sinks script."""
     sta = shutil.which("sta")
     if sta is None:
         raise StaError("OpenSTA (sta) is not on PATH")
     if calculator not in CALCULATORS:
         raise StaError(f"unknown delay calculator {calculator}; use one of {', '.join(CALCULATORS)}")
-    for role, path in (("library", liberty), ("netlist", netlist), ("SDC", sdc), ("SPEF", spef)):
+    inputs = (("library", liberty), ("netlist", netlist), ("SDC", sdc), ("SPEF", spef), ("script", script))
+    for role, path in inputs:
         if not Path(path).is_file():
             raise StaError(f"{role} {path} does not exist")
+    nets = nets or {}
+    for driver, sinks in nets.items():
+        if not sinks or isinstance(sinks, str):
+            raise StaError(f"the sinks of {driver} must be a list of one or more pins")
+        for name in (driver, *sinks):
+            if not name or len(name.split()) != 1:
+                raise StaError(f"pin name {name!r} is empty or holds a space")
     environment = dict(os.environ, RETRACE_LIB=str(Path(liberty).resolve()),
                        RETRACE_NETLIST=str(Path(netlist).resolve()), RETRACE_TOP=top,
                        RETRACE_SDC=str(Path(sdc).resolve()), RETRACE_SPEF=str(Path(spef).resolve()),
                        RETRACE_CALCULATOR=calculator, RETRACE_PATHS=str(paths),
-                       RETRACE_ARCS="\n".join(f"{start} {end}" for start, end in arcs))
+                       RETRACE_ARCS="\n".join(f"{start} {end}" for start, end in arcs),
+                       RETRACE_NETS="\n".join(" ".join((driver, *sinks)) for driver, sinks in nets.items()))
     try:
-        run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(SCRIPT)], env=environment,
+        run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], env=environment,
                              cwd=project.root(), stdin=subprocess.DEVNULL, capture_output=True, text=True,
                              timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
         raise StaError(f"OpenSTA ran past {TIMEOUT_S} s on {spef}") from None
     text = run.stdout + run.stderr
     if run.returncode != 0:
-        raise StaError(f"OpenSTA exited with status {run.returncode} on {spef}")
+        last = next((line for line in reversed(text.splitlines()) if line.strip()), "no output")
+        raise StaError(f"OpenSTA exited with status {run.returncode} on {spef}: {last}")
     root = f"{project.root()}/"
     return (f"retrace: {header}\n" if header else "") + text.replace(root, "")
 
