@@ -3,6 +3,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 STAGES = ("library", "netlist", "sdc", "spef", "checks", "violators", "dcalc", "done")
+SINK_STAGES = ("library", "netlist", "sdc", "spef", "wires", "done")
 COLUMNS = ("Cap", "Slew", "Delay", "Time")
 EDGES = {"^": "rise", "v": "fall"}
 PORT_DIRECTIONS = ("in", "out")
@@ -32,6 +33,12 @@ DELAY = re.compile(r"Delay = (\S+)")
 SLEW = re.compile(r"Slew = (\S+)")
 ANNOTATED = re.compile(r"Annotated value = ")
 DOTS = re.compile(r"\.{10,}")
+
+# SINK LINES
+NET_MARKER = re.compile(r"retrace: net (\S+(?: \S+)+)")
+WIRE = re.compile(r"(\S+) -> (\S+) wire")
+WIRE_EDGE = re.compile(r"  ([\^v]) -> ([\^v]) (\S+):(\S+)")
+PIN_SLEWS = re.compile(r"(\S+) \^ (\S+):(\S+) v (\S+):(\S+)")
 
 
 class ReportError(Exception):
@@ -73,6 +80,13 @@ class DcalcArc:
     to_edge: str
     delay_ns: float
     slew_ns: float
+
+
+@dataclass(frozen=True)
+class SinkWire:
+    delay_ns: dict[str, float]  # rise and fall, each the max of OpenSTA's min:max
+    driver_slew_ns: dict[str, float]
+    sink_slew_ns: dict[str, float]
 
 
 @dataclass(frozen=True)
@@ -121,7 +135,7 @@ def load_report(path) -> str:
     return path.read_text()
 
 
-def read_log(text) -> None:
+def read_log(text, stages=STAGES) -> None:
     seen = []
     for number, line in _lines(text):
         if line.lstrip().startswith(("Warning", "Error")):
@@ -129,7 +143,7 @@ def read_log(text) -> None:
 
         match = STAGE.fullmatch(line)
         if match:
-            due = STAGES[len(seen)] if len(seen) < len(STAGES) else "none"
+            due = stages[len(seen)] if len(seen) < len(stages) else "none"
             if match.group(1) != due:
                 raise _at(number, line, f"stage {match.group(1)} where stage {due} is due")
             seen.append(match.group(1))
@@ -140,8 +154,8 @@ def read_log(text) -> None:
         if seen and seen[-1] == "done" and line.strip():
             raise _at(number, line, "output after the done stage")
 
-    if len(seen) < len(STAGES):
-        raise ReportError(f"the STA log is cut short before stage {STAGES[len(seen)]}")
+    if len(seen) < len(stages):
+        raise ReportError(f"the STA log is cut short before stage {stages[len(seen)]}")
 
 
 # CHECKS
@@ -190,17 +204,18 @@ def _owner(pin: PathPin) -> str:
 
 
 class _Cursor:
-    def __init__(self, lines: list[tuple[int, str]]):
+    def __init__(self, lines: list[tuple[int, str]], block: str = "path"):
         self.lines = lines
         self.index = 0
         self.first = lines[0][0] if lines else 0
+        self.block = block
 
     def more(self) -> bool:
         return self.index < len(self.lines)
 
     def take(self) -> tuple[int, str]:
         if not self.more():
-            raise ReportError(f"the path from line {self.first} is cut short")
+            raise ReportError(f"the {self.block} from line {self.first} is cut short")
         self.index += 1
         return self.lines[self.index - 1]
 
@@ -447,3 +462,77 @@ def choose_arc(arcs: list[DcalcArc], from_edge: str, to_edge: str) -> DcalcArc:
         pins = f" from {arcs[0].from_pin} to {arcs[0].to_pin}" if arcs else ""
         raise ReportError(f"{len(matches)} arcs{pins} for {from_edge} to {to_edge}, where exactly one is needed")
     return matches[0]
+
+
+# SINK WIRES
+def _late(number: int, line: str, early: str, late: str) -> float:
+    for figure in (early, late):
+        if not NUMBER.fullmatch(figure):
+            raise _at(number, line, f"{figure!r} is not a number")
+    if float(early) > float(late):
+        raise _at(number, line, "min above max")
+    return float(late)
+
+
+def _net(cursor: _Cursor, driver: str, sinks: list[str]) -> dict[tuple[str, str], SinkWire]:
+    # WIRES
+    delays = {}
+    for sink in sinks:
+        number, line = cursor.take()
+        match = WIRE.fullmatch(line)
+        if not match or match.groups() != (driver, sink):
+            raise _at(number, line, f"no wire from {driver} to {sink}")
+        edges = {}
+        for _ in EDGES:
+            number, line = cursor.take()
+            match = WIRE_EDGE.fullmatch(line)
+            if not match:
+                raise _at(number, line, f"no rise and fall delay of the wire from {driver} to {sink}")
+            if match.group(1) != match.group(2) or EDGES[match.group(1)] in edges:
+                raise _at(number, line, "wire edge inverted or repeated")
+            edges[EDGES[match.group(1)]] = _late(number, line, match.group(3), match.group(4))
+        delays[sink] = edges
+
+    # SLEWS
+    slews = {}
+    for pin in (driver, *sinks):
+        number, line = cursor.take()
+        match = PIN_SLEWS.fullmatch(line)
+        if not match or match.group(1) != pin:
+            raise _at(number, line, f"no rise and fall slew of {pin}")
+        slews[pin] = {"rise": _late(number, line, *match.group(2, 3)), "fall": _late(number, line, *match.group(4, 5))}
+        # OpenSTA leaves a pin it never timed at zero slew.
+        if min(slews[pin].values()) <= 0:
+            raise _at(number, line, f"{pin} has no positive max slew")
+
+    return {(driver, sink): SinkWire(delays[sink], slews[driver], slews[sink]) for sink in sinks}
+
+
+def read_sink_wires(text, nets) -> dict[tuple[str, str], SinkWire]:
+    """The max rise and fall wire delay from each driver to each of its sinks in nets, with the max slews at both
+    ends, from a log of the sinks script."""
+    read_log(text, SINK_STAGES)
+    cursor = _Cursor([(number, line) for number, line in _stage(text, "wires") if line.strip()], "net")
+    found: dict[tuple[str, str], SinkWire] = {}
+    drivers = set()
+    while cursor.more():
+        number, line = cursor.take()
+        cursor.first = number
+        match = NET_MARKER.fullmatch(line)
+        if not match:
+            raise _at(number, line, "not understood between nets")
+        driver, *sinks = match.group(1).split(" ")
+        if driver in drivers or len(set(sinks)) != len(sinks):
+            raise _at(number, line, "driver or sink asked twice")
+        drivers.add(driver)
+        found.update(_net(cursor, driver, sinks))
+
+    asked = {}
+    for driver, sinks in nets.items():
+        for sink in sinks:
+            if (driver, sink) not in found:
+                raise ReportError(f"the STA log gives no wire from {driver} to {sink}")
+            asked[(driver, sink)] = found[(driver, sink)]
+    if not asked:
+        raise ReportError("no sink asked for")
+    return asked

@@ -6,6 +6,7 @@ from pathlib import Path
 from retrace_rc import project
 
 SCRIPT = Path(__file__).with_name("timing.tcl")
+SINKS_SCRIPT = Path(__file__).with_name("sinks.tcl")
 CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "prima")
 TIMEOUT_S = 600
 
@@ -128,6 +129,15 @@ def time_design(calculator: str, liberty, spef, paths: int, header: str):
             [(path.startpoint, path.endpoint, path.arrival_ns) for path in found]:
         raise StaError("the two OpenSTA runs reported different worst paths")
     return log, timed, stage_rows(timed, read_dcalc(log))
+
+
+def sink_wires(calculator: str, liberty, spef, nets, header: str = ""):
+    """One OpenSTA run of the sinks script on the datapath. nets map a driver pin (a port by its bare name) to its
+    sink pins. Returns the log and, for each (driver, sink), the max wire delay and slews that OpenSTA timed."""
+    from retrace_rc.paths.reports import read_sink_wires
+
+    log = run_sta(liberty, DESIGN, TOP, SDC, spef, calculator, header=header, script=SINKS_SCRIPT, nets=nets)
+    return log, read_sink_wires(log, nets)
 
 
 def paths_report(corner, name, command, commit, paths, kinds) -> str:
