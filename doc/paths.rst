@@ -56,6 +56,29 @@ Two figures are checked against hand calculations in the tests. The delay of a s
 arrivals. The wire delay of first_n[0], a two-pin net stretched to 324 um from a222oi_1 Y to fa_1 A, is the
 Elmore delay of its SPEF chain with the sink's rise capacitance, summed by hand, within 20%.
 
+Sink wires
+----------
+
+The findings read OpenSTA's wire delay to every sink of the path nets from ``retrace_rc/paths/sinks.tcl``, run once
+for each calculator and once on the kit's Liberty with ``dmp_ceff_elmore``, on the same netlist, SDC and SPEF. For
+each driver it prints ``retrace: net DRIVER SINK ...``, then ``report_edges -from DRIVER -to SINK -digits 9`` for
+each sink and ``report_slews -digits 9`` of the driver and of each sink. Every figure is printed as min:max in ns,
+and we take the max because the paths are setup paths. Names are passed to ``get_pins``, or to ``get_ports`` for a
+port, as values, so the brackets of a bus bit are never substituted. ``scripts/sink_wires_log.py`` prints the log
+for nets given on its command line.
+
+The reader fails on the same log faults as the path reader, and on a sink with no wire line, a missing rise or fall
+line, a figure that is not a number, a min above its max and a max slew that is not positive. Every pin of the
+datapath has a driven slew or an input transition from the SDC, so a zero there means a figure that was never
+calculated.
+
+With ``dmp_ceff_elmore`` the wire delay is the Elmore delay of the SPEF tree from the active driver, with the pin
+capacitance of the edge at each sink and at the other driver of a bus. A test runs OpenSTA on the working library
+and holds bus[1] from sum_driver Z to the register's D to that sum, worked by hand, within 0.01% on both edges. Note
+that ``prima`` needs the CCS output waveforms that neither our Liberty nor the kit's carries, so OpenSTA falls back
+to ``dmp_ceff_elmore`` for every driver. A test holds its figures equal to the last digit on the nets of the
+committed log.
+
 Path correlation
 ----------------
 

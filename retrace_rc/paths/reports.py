@@ -501,7 +501,7 @@ def _net(cursor: _Cursor, driver: str, sinks: list[str]) -> dict[tuple[str, str]
         if not match or match.group(1) != pin:
             raise _at(number, line, f"no rise and fall slew of {pin}")
         slews[pin] = {"rise": _late(number, line, *match.group(2, 3)), "fall": _late(number, line, *match.group(4, 5))}
-        # OpenSTA leaves a pin it never timed at zero slew.
+        # A pin with a driver or an input transition has a positive max slew, so a zero was never calculated.
         if min(slews[pin].values()) <= 0:
             raise _at(number, line, f"{pin} has no positive max slew")
 
