@@ -63,9 +63,11 @@ The findings read OpenSTA's wire delay to every sink of the path nets from ``ret
 for each calculator and once on the kit's Liberty with ``dmp_ceff_elmore``, on the same netlist, SDC and SPEF. For
 each driver it prints ``retrace: net DRIVER SINK ...``, then ``report_edges -from DRIVER -to SINK -digits 9`` for
 each sink and ``report_slews -digits 9`` of the driver and of each sink. Every figure is printed as min:max in ns,
-and we take the max because the paths are setup paths. Names are passed to ``get_pins``, or to ``get_ports`` for a
-port, as values, so the brackets of a bus bit are never substituted. ``scripts/sink_wires_log.py`` prints the log
-for nets given on its command line.
+and we take the max because the paths are setup paths. OpenSTA keeps one wire delay and one slew for each pin and
+edge, the worst over every arc into the driver, and ``report_checks`` uses the same figures, so at a three-state
+driver the TE_B arcs count too. Names are passed to ``get_pins``, or to ``get_ports`` for a port, as values, so the
+brackets of a bus bit are never substituted. ``scripts/sink_wires_log.py`` prints the log for nets given on its
+command line.
 
 The reader fails on the same log faults as the path reader, and on a sink with no wire line, a missing rise or fall
 line, a figure that is not a number, a min above its max and a max slew that is not positive. Every pin of the
