@@ -165,7 +165,7 @@ def test_a_bus_wire_delay_equals_the_elmore_delay_of_its_spef_worked_by_hand(wor
     d, d_other = (_pin_capacitance(library, "sdfxtp_1", "D", name) for name in (edge, other))
     z, z_other = (_pin_capacitance(library, "ebufn_4", "Z", name) for name in (edge, other))
     _, figures = sink_wires("dmp_ceff_elmore", working_library, SPEF, {SUM: [D]})
-    assert figures[(SUM, D)].delay_ns[edge] * 1e3 == pytest.approx(elmore_ps(d, z), rel=TIGHT)
+    assert figures[(SUM, D)].delay_ns[edge] * 1e3 == pytest.approx(elmore_ps(d, z), rel=TIGHT, abs=0)
 
     # the tolerance tells apart the other edge's capacitances and a dropped pin
     for wrong in (elmore_ps(d_other, z_other), elmore_ps(d, 0), elmore_ps(0, z)):
