@@ -97,7 +97,7 @@ def test_a_missing_log_fails(tmp_path):
 
 # RUNS
 def test_a_name_that_cannot_be_passed_stops_before_opensta(working_library):
-    for nets in ({SUM: []}, {SUM: ["slice[1].later_bit.register/D extra"]}, {"": [D]}):
+    for nets in ({SUM: []}, {SUM: D}, {SUM: [f"{D} extra"]}, {"": [D]}):
         with pytest.raises(StaError):
             sink_wires("dmp_ceff_elmore", working_library, SPEF, nets)
     with pytest.raises(StaError, match="script absent.tcl does not exist"):
