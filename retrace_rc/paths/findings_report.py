@@ -116,26 +116,51 @@ def scores_section(table: dict, reference: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def elmore_agreement(sinks, figures) -> tuple[float, str]:
-    """The largest relative difference between OpenSTA's dmp_ceff_elmore wire delay and our Elmore delay of the
-    same tree, and the sink where it lies."""
-    worst, where = 0.0, ""
+def elmore_agreement(sinks, figures, ports: bool) -> tuple[float, str, int]:
+    """The largest relative difference between OpenSTA's wire delay and our Elmore delay of the same tree, the
+    sink where it lies and the count of sinks, over the nets of cell drivers or of input ports. OpenSTA takes
+    ln 2 of the Elmore delay from a port, which drives the net with its input transition alone."""
+    worst, where, count = 0.0, "", 0
     for sink in sinks:
-        sta = figures[(sink.driver, sink.pin)].delay_ns[sink.edge]
-        share = abs(sta - sink.elmore_ns) / sink.elmore_ns
+        if ("/" not in sink.driver) != ports:
+            continue
+        count += 1
+        elmore = sink.elmore_ns * (findings.metrics.LN2 if ports else 1.0)
+        share = abs(figures[(sink.driver, sink.pin)].delay_ns[sink.edge] - elmore) / elmore
         if share > worst or not where:
             worst, where = share, sink.pin
-    return worst, where
+    return worst, where, count
 
 
-def checks_section(sinks, elmore_figures, replay, replay_reason: str) -> str:
-    share, where = elmore_agreement(sinks, elmore_figures)
-    lines = [
-        "## Checks of the sink figures",
-        "",
-        f"- dmp_ceff_elmore's wire delay is the Elmore delay of the tree that the metrics use. Over the "
-        f"{len(sinks)} sinks the two differ by at most {share * 100:.4f}% (at {where}), so the trees, the pin "
-        f"capacitances and the edges agree with OpenSTA's.",
+def same_runs(runs: dict, sinks) -> list[tuple[str, str]]:
+    """Pairs of runs that give the same wire delay and slews at every sink."""
+    names = list(runs)
+    pairs = []
+    for k, first in enumerate(names):
+        for second in names[k + 1:]:
+            if all(runs[first][(sink.driver, sink.pin)] == runs[second][(sink.driver, sink.pin)] for sink in sinks):
+                pairs.append((first, second))
+    return pairs
+
+
+def checks_section(sinks, runs: dict, reference: str, replay, replay_reason: str) -> str:
+    cells = elmore_agreement(sinks, runs[reference], ports=False)
+    ports = elmore_agreement(sinks, runs[reference], ports=True)
+    lines = ["## Checks and notes on the sink figures", ""]
+    if cells[2]:
+        lines.append(f"- From a cell driver, {reference}'s wire delay is the Elmore delay of the tree that the "
+                     f"metrics use, within {cells[0] * 100:.4f}% over {cells[2]} sinks (the most at {cells[1]}), so "
+                     f"our trees, pin capacitances and edges are OpenSTA's within that share.")
+    if ports[2]:
+        lines.append(f"- From an input port, which drives its net with the SDC's input transition alone, "
+                     f"{reference}'s wire delay is ln 2 times the Elmore delay, within {ports[0] * 100:.4f}% over "
+                     f"{ports[2]} sinks (the most at {ports[1]}).")
+    for first, second in same_runs(runs, sinks):
+        lines.append(f"- {first} and {second} give the same wire delay and slews at every sink.")
+    lines += [
+        "- At a three-state driver OpenSTA keeps one wire delay and slew for each pin and edge, the worst over "
+        "every arc into the driver, the TE_B arcs included, and report_checks times the path with them. ngspice "
+        "drives the path's A to Z arc.",
         f"- The sink off the paths with the largest ngspice wire delay whose driver is a cell stage, {replay.sink} "
         f"on path {replay.path}, was simulated again in a deck of its stage and net alone, driven by the path "
         f"deck's waveform at {replay.start}: {replay.alone_wire_ns * 1e3:.3f} ps against "
@@ -143,3 +168,7 @@ def checks_section(sinks, elmore_figures, replay, replay_reason: str) -> str:
         f"({'miss: ' + replay_reason if replay_reason else 'pass'}).",
     ]
     return "\n".join(lines) + "\n"
+
+
+def attribution_section(correlation) -> str:
+    return ""
