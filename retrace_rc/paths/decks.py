@@ -89,7 +89,7 @@ class DeckBuilder:
 
     def __init__(self, design: Design, path: TimingPath, number: int, states: dict, step_ns: float,
                  preset_ties: dict | None = None, name: str | None = None, drive_start: bool = False,
-                 start_wave: list | None = None, sample_inputs: bool = True):
+                 start_wave: list | None = None, sample_inputs: bool = True, lumped: dict | None = None):
         self.design = design
         self.path = path
         self.number = number
@@ -98,6 +98,7 @@ class DeckBuilder:
         self.drive_start = drive_start                # a ramp at the first pin, even at a flip-flop's clock
         self.start_wave = start_wave                  # (ns, V) pairs at the first pin in place of the ramp
         self.sample_inputs = sample_inputs
+        self.lumped = dict(lumped or {})              # net to one capacitor (F) at its driver, for the whole net
         self.states = states           # (instance, from pin, to pin, from edge, to edge) to the tied side state
         self.step_ns = step_ns
         self.netlist = design.netlist
@@ -509,6 +510,18 @@ class DeckBuilder:
 
     # NETS
     def _net(self, net, nodes, counts, simulated, ties, clock) -> list[str]:
+        # a lumped net is one capacitor at its only simulated pin, as the Liberty tables load an output
+        if net in self.lumped:
+            drivers = [(instance, pin) for instance, pin in self.net_pins[net]
+                       if instance in simulated and (instance, pin) not in ties]
+            farad = self.lumped[net]
+            if len(drivers) != 1 or not farad > 0.0:
+                raise DeckError(f"{self.name}: net {net} with {len(drivers)} simulated pins cannot be lumped into "
+                                f"{farad!r} F")
+            counts["capacitors"] += 1
+            return [f"* {net}, lumped",
+                    f"c{counts['capacitors']} {nodes.pin(net, *drivers[0])} 0 {farad:.9g}  $ lumped load"]
+
         spef = self.design.spef
         if net not in spef.nets:
             raise DeckError(f"net {net} is not in the SPEF")
