@@ -7,7 +7,7 @@ from retrace_rc.cells.header import load_header
 from retrace_rc.cells.models import ensure_corner_models
 from retrace_rc.design.netlist import read_netlist
 from retrace_rc.design.spef import read_spef
-from retrace_rc.paths import correlate, decks, states
+from retrace_rc.paths import attribution, correlate, decks, states
 from retrace_rc.paths.cells import read_cells
 from retrace_rc.paths.sdc import read_sdc
 from retrace_rc.paths.sta import DESIGN, SDC, time_design
@@ -61,6 +61,7 @@ class Correlation:
     resolution: tuple = ()         # the largest move of an arrival at the resolution's ceiling, and the pins past it
     reference_seconds: float = 0.0
     notes: list = field(default_factory=list)
+    attribution: list | None = None    # each cell stage miss with its driver alone; None when not run
 
 
 STEP_RESOLUTIONS = 2.5             # step ceiling of a path deck, in crossing resolutions
@@ -128,6 +129,11 @@ def run_correlation(corner_name: str, pool, extracted: Path, header_line: str, p
     correlation.resolution = resolution_misses(full_pins, reference_pins, resolution_ns * 1e3)
     correlation.reference_seconds = reference_run.seconds
     correlation.standalone = run_standalone(design, correlation, pool, corner_name)
+    try:
+        correlation.attribution = attribution.attribute(design, correlation, pool, corner_name, project.bounds())
+    except attribution.AttributionError as error:
+        raise correlate.CorrelationError(f"stage attribution: {error}") from None
+    progress(f"{len(correlation.attribution)} cell stage misses simulated with the driver alone")
     return correlation
 
 
@@ -235,8 +241,15 @@ def open_misses(correlation, bounds) -> dict[str, str]:
         misses[f"retrace_rc:path_delay:{corner}/path{result.number}"] = (
             f"delay from the start off by {result.delay_error_pct:+.2f}% ({result.sta_delay_ns:.6f} ns against "
             f"{result.spice_delay_ns:.6f} ns)")
+    attributed = {(driver.path, driver.end): driver for driver in correlation.attribution or []}
     for result in correlation.results:
         for row, reason in correlate.stage_misses(result.stages, bounds, resolution):
+            driver = attributed.get((row.path, row.end))
+            # a stage whose driver alone meets its tables is a finding on OpenSTA, not a miss of ours
+            if driver is not None and driver.verdict == attribution.LOAD_MODEL:
+                continue
+            if driver is not None:
+                reason += f"; {driver.figures}, so the fault is in {attribution.OUR_MODEL}"
             misses[f"retrace_rc:path_stages:{corner}/path{row.path}/{row.end}"] = f"{row.kind}: {reason}"
     _, moved = correlation.resolution
     if moved:

@@ -2,7 +2,7 @@ import statistics
 from pathlib import Path
 
 from retrace_rc.cells import kit
-from retrace_rc.paths import correlate, flow
+from retrace_rc.paths import attribution, correlate, flow
 
 NGSPICE_DIGITS = 6                 # significant digits of a printed measure
 
@@ -63,6 +63,37 @@ def draw_histograms(results, folder: Path, stem: str) -> list[Path]:
         plt.close(figure)
         written.append(path)
     return written
+
+
+def attribution_rows(attributed, bounds) -> list[str]:
+    if attributed is None:
+        return ["Not run."]
+    if not attributed:
+        return ["No cell stage missed, so none was simulated alone."]
+    seconds = sum(driver.seconds for driver in attributed)
+    lines = [
+        "Each cell stage that misses was simulated again with its driver alone: a ramp of OpenSTA's slew at the "
+        "input pin, the side ties of its path deck, and one capacitor on the output of OpenSTA's capacitance of "
+        "the net, less a three-state driver's own Z, which its extracted netlist already holds. That is the case "
+        "that the Liberty tables describe, and the arc's tables are read at OpenSTA's slew and its whole net "
+        f"capacitance. Where the run meets both tables within the arc bound, {bounds['arcs']['error_pct']:g}% of "
+        f"the run's figure or {bounds['arcs']['error_ps']:g} ps, whichever is larger, the miss is put down to "
+        f"{attribution.LOAD_MODEL} of the net (effective capacitance, slew at the pin) and is a finding rather "
+        f"than a miss. Otherwise it stays a miss of {attribution.OUR_MODEL}. The {len(attributed)} runs took "
+        f"{seconds:.1f} s of ngspice.",
+        "",
+        "| path | stage | input slew (ns) | net (fF) | own Z (fF) | lumped (fF) | run delay (ns) | table delay (ns) "
+        "| error (ps) | allowed (ps) | run slew (ns) | table slew (ns) | error (ps) | allowed (ps) | verdict |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for driver in attributed:
+        lines.append(
+            f"| {driver.path} | {driver.kind} {driver.end} | {driver.slew_ns:.6f} | {driver.net_pf * 1e3:.3f} | "
+            f"{driver.own_pf * 1e3:.3f} | {driver.lumped_pf * 1e3:.3f} | {driver.run_delay_ns:.6f} | "
+            f"{driver.table_delay_ns:.6f} | {driver.delay_error_ps:+.2f} | {driver.delay_limit_ps:.2f} | "
+            f"{driver.run_slew_ns:.6f} | {driver.table_slew_ns:.6f} | {driver.slew_error_ps:+.2f} | "
+            f"{driver.slew_limit_ps:.2f} | {driver.verdict} |")
+    return lines
 
 
 def write_report(correlation, bounds, command: str, commit: str, report: Path) -> list[str]:
@@ -192,11 +223,7 @@ def write_report(correlation, bounds, command: str, commit: str, report: Path) -
         lines.append(f"| {what} | {path_ns:.6f} | {pwl_ns:.6f} | {1e3 * (pwl_ns - path_ns):+.3f} | "
                      f"{flow.standalone_limit_ps('pwl', path_ns, bounds):.3f} | {ramp_ns:.6f} | "
                      f"{1e3 * (ramp_ns - path_ns):+.3f} | {flow.standalone_limit_ps('ramp', path_ns, bounds):.3f} |")
-    lines += [
-        "",
-        "## Misses",
-        "",
-    ]
+    lines += ["", "## Stage attribution", "", *attribution_rows(correlation.attribution, bounds), "", "## Misses", ""]
     listed = []
     listed += [f"path {result.number} ({result.startpoint} to {result.endpoint}): arrival off by "
                f"{result.error_pct:+.2f}%, bound {bound:g}%" for result in misses]
@@ -205,7 +232,10 @@ def write_report(correlation, bounds, command: str, commit: str, report: Path) -
     listed += [f"resolution: {line}" for line in moved]
     listed += [f"stage alone, {'PWL' if driving == 'pwl' else 'ramp'}: {line}"
                for driving, driven in alone_misses.items() for line in driven]
-    listed += [f"path {row.path} {row.kind} {row.start} to {row.end}: {reason}" for row, reason in stage_misses]
+    verdicts = {(driver.path, driver.end): driver.verdict for driver in correlation.attribution or []}
+    listed += [f"path {row.path} {row.kind} {row.start} to {row.end}: {reason}"
+               + (f"; the driver alone puts it down to {verdicts[(row.path, row.end)]}"
+                  if (row.path, row.end) in verdicts else "") for row, reason in stage_misses]
     lines += [f"- {line}" for line in listed] or ["None."]
     report.write_text("\n".join(lines) + "\n")
     return listed

@@ -1,0 +1,261 @@
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+from retrace_rc.cells import catalogue, characterize, grid, kit
+from retrace_rc.cells.arcs import Function, FunctionError
+from retrace_rc.design.library import LibraryError, _text, parse_file
+from retrace_rc.paths import correlate
+from retrace_rc.paths.decks import START_NS_STAGE, DeckBuilder, DeckError, instance_of
+from retrace_rc.paths.reports import TimingPath
+from retrace_rc.spice.pool import Deck
+
+LOAD_MODEL = "OpenSTA's load model"
+OUR_MODEL = "our model"
+
+TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+SENSE_FITS = {"positive_unate": lambda same: same, "negative_unate": lambda same: not same,
+              "non_unate": lambda same: True}
+NOT_STAGES = ("three_state_enable", "three_state_disable")
+
+
+class AttributionError(Exception):
+    pass
+
+
+@dataclass
+class Attribution:
+    """A cell stage that misses in its path deck, simulated again with its driver alone on one capacitor and
+    set beside the library's tables of its arc."""
+
+    path: int
+    start: str
+    end: str
+    kind: str
+    arc: str                       # the library arc and its two tables
+    slew_ns: float                 # OpenSTA's at the input pin
+    net_pf: float                  # OpenSTA's capacitance of the output net, the driver's own pin included
+    own_pf: float                  # the driver's own Z taken off; zero for any other output
+    lumped_pf: float               # on the output in the run
+    run_delay_ns: float
+    run_slew_ns: float
+    table_delay_ns: float
+    table_slew_ns: float
+    delay_error_ps: float          # the table's less the run's
+    slew_error_ps: float
+    delay_limit_ps: float
+    slew_limit_ps: float
+    verdict: str                   # LOAD_MODEL or OUR_MODEL
+    miss: str = ""                 # the stage's miss in the path correlation
+    seconds: float = 0.0
+    deck: object = field(default=None, repr=False)
+
+    @property
+    def figures(self) -> str:
+        return (f"alone at OpenSTA's {self.slew_ns:.6f} ns input slew on {self.lumped_pf * 1e3:.3f} fF "
+                f"({self.net_pf * 1e3:.3f} fF of the net less {self.own_pf * 1e3:.3f} fF of its own pin) it gives "
+                f"{self.run_delay_ns:.6f} ns and a slew of {self.run_slew_ns:.6f} ns, where the tables give "
+                f"{self.table_delay_ns:.6f} ns and {self.table_slew_ns:.6f} ns, off by {self.delay_error_ps:+.2f} ps "
+                f"(allowed {self.delay_limit_ps:.2f} ps) and {self.slew_error_ps:+.2f} ps (allowed "
+                f"{self.slew_limit_ps:.2f} ps)")
+
+
+def limit_ps(value_ns: float, bounds) -> float:
+    """The arc bound, error_pct of the run's figure or error_ps, whichever is larger."""
+    return max(bounds["arcs"]["error_pct"] / 100 * abs(value_ns) * 1e3, bounds["arcs"]["error_ps"])
+
+
+def judge(stage: dict, run: tuple, table: tuple, bounds) -> Attribution:
+    """stage holds the fields up to lumped_pf; run and table are (delay, slew) in ns."""
+    (run_delay, run_slew), (table_delay, table_slew) = run, table
+    delay_error, slew_error = 1e3 * (table_delay - run_delay), 1e3 * (table_slew - run_slew)
+    delay_limit, slew_limit = limit_ps(run_delay, bounds), limit_ps(run_slew, bounds)
+    agrees = abs(delay_error) <= delay_limit and abs(slew_error) <= slew_limit
+    return Attribution(**stage, run_delay_ns=run_delay, run_slew_ns=run_slew, table_delay_ns=table_delay,
+                       table_slew_ns=table_slew, delay_error_ps=delay_error, slew_error_ps=slew_error,
+                       delay_limit_ps=delay_limit, slew_limit_ps=slew_limit,
+                       verdict=LOAD_MODEL if agrees else OUR_MODEL)
+
+
+# TABLES
+@dataclass(frozen=True)
+class ArcTable:
+    name: str
+    index_1: tuple                 # input slew, ns
+    index_2: tuple                 # load, pF
+    values: tuple                  # ns
+
+    def at(self, slew_ns: float, load_pf: float) -> float:
+        try:
+            return float(grid.bilinear(list(self.index_1), list(self.index_2), self.values, slew_ns, load_pf))
+        except grid.GridError as error:
+            raise AttributionError(f"{self.name}: {error}") from None
+
+
+def _group(groups, name: str, where: str):
+    found = [group for group in groups if group.args and _text(group.args[0]) == name]
+    if len(found) != 1:
+        raise AttributionError(f"{where}: {len(found)} groups named {name}, not one")
+    return found[0]
+
+
+def _table(timing, name: str, header, where: str) -> ArcTable:
+    groups = timing.get_groups(name)
+    if len(groups) != 1:
+        raise AttributionError(f"{where}: {len(groups)} {name} tables, not one")
+    time_ns, cap_pf = header.time_unit_s * 1e9, header.cap_unit_f * 1e12
+    try:
+        index_1 = [float(value) * time_ns for value in groups[0].get_array("index_1").flatten()]
+        index_2 = [float(value) * cap_pf for value in groups[0].get_array("index_2").flatten()]
+        values = groups[0].get_array("values") * time_ns
+    except Exception as error:
+        raise AttributionError(f"{where}: {name} does not read ({error})") from None
+    if values.shape != (len(index_1), len(index_2)):
+        raise AttributionError(f"{where}: {name} holds {values.shape} values for indices of {len(index_1)} and "
+                               f"{len(index_2)}")
+    return ArcTable(f"{where} {name}", tuple(index_1), tuple(index_2), tuple(map(tuple, values.tolist())))
+
+
+def arc_tables(library, cell: str, related: str, pin: str, from_edge: str, to_edge: str, state, header):
+    """The delay and transition tables of the one arc from related to pin that fits the stage's edges and whose
+    `when`, if any, holds in the tied state."""
+    where = f"{kit.short_name(cell)} {related}->{pin}"
+    pin_group = _group(_group(library.get_groups("cell"), cell, "the library").get_groups("pin"), pin, where)
+    levels = dict(state)
+    found = []
+    for timing in pin_group.get_groups("timing"):
+        if _text(timing.get("related_pin", "")) != related:
+            continue
+        if _text(timing.get("timing_type", "combinational")) in NOT_STAGES:
+            continue
+        sense = _text(timing.get("timing_sense", "non_unate"))
+        if sense not in SENSE_FITS:
+            raise AttributionError(f"{where}: timing_sense {sense}")
+        if not SENSE_FITS[sense](from_edge == to_edge):
+            continue
+        when = timing.get("when")
+        if when is not None:
+            try:
+                function = Function(_text(when))
+            except FunctionError as error:
+                raise AttributionError(f"{where}: {error}") from None
+            missing = [name for name in function.inputs if name not in levels]
+            if missing:
+                raise AttributionError(f"{where}: the tied state sets no {', '.join(missing)} of when {_text(when)}")
+            if not function(levels):
+                continue
+        found.append(timing)
+    if len(found) != 1:
+        raise AttributionError(f"{where}: {len(found)} arcs fit {from_edge} to {to_edge} in the tied state, not one")
+    when = found[0].get("when")
+    label = f"{where}" + (f" when {_text(when)}" if when is not None else "")
+    delay, transition = TABLES[to_edge]
+    return _table(found[0], delay, header, label), _table(found[0], transition, header, label)
+
+
+# LUMPED LOAD
+def lumped_load(design, cell: str, pin: str, net_pf: float, corner_name: str) -> tuple[float, float]:
+    """The driver's own capacitance taken off OpenSTA's net capacitance and the load that is left, in pF. A
+    three-state output's own Z is in its extracted netlist, so it leaves the net by the characterisation's own
+    rule; any other output takes the whole net."""
+    short = kit.short_name(cell)
+    if pin not in catalogue.spec(short).three_state:
+        return 0.0, net_pf
+    view = design.cells[cell].pins.get(pin)
+    if view is None or view.rise_pf is None or view.fall_pf is None:
+        raise AttributionError(f"{cell}/{pin}: the library gives no capacitance of the three-state output")
+    try:
+        run = characterize.prepare(short, corner_name, Path(design.extracted))
+    except characterize.CharacterisationError as error:
+        raise AttributionError(str(error)) from None
+    run.pin_caps[pin] = (view.rise_pf * 1e-12, view.fall_pf * 1e-12)
+    outside = run._outside(net_pf * 1e-12) * 1e12
+    if not outside > 0.0:
+        raise AttributionError(f"{cell}/{pin}: {net_pf:.6g} pF leaves {outside:.6g} pF outside the pin")
+    return net_pf - outside, outside
+
+
+def lumped_deck(design, path: TimingPath, number: int, states: dict, ties: dict, step_ns: float, start: str,
+                end: str, load_pf: float, name: str):
+    """The stage's driver alone: a ramp of OpenSTA's slew at the input pin, the path deck's ties, and one
+    capacitor on the output net."""
+    by_pin = {pin.pin: pin for pin in path.pins}
+    first, last = by_pin[start], by_pin[end]
+    if last.net is None:
+        raise AttributionError(f"path {number}: {end} drives no net")
+    # the input crosses one full swing after START_NS_STAGE, so a slow ramp still starts after time zero
+    arrival = START_NS_STAGE + design.header.full_swing(first.slew_ns * 1e-9, first.edge) * 1e9
+    pins = [replace(first, arrival_ns=arrival),
+            replace(last, arrival_ns=arrival + last.arrival_ns - first.arrival_ns)]
+    timing = TimingPath(start, end, path.group, pins, 0.0, pins[-1].arrival_ns, 0.0, 0.0)
+    builder = DeckBuilder(design, timing, number, states, step_ns, preset_ties=ties, name=name, drive_start=True,
+                          sample_inputs=False, lumped={last.net: load_pf * 1e-12})
+    deck = builder.build()
+    if deck.text.count("$ lumped load") != 1:
+        raise AttributionError(f"{name}: the output net {last.net} was not lumped")
+    return deck
+
+
+# ATTRIBUTION
+def cell_stage_misses(correlation, bounds) -> list:
+    """(index of the path, index of the stage, row, reason) of each cell stage that misses, leaving out wires, the
+    clock network and stages outside their tables, which no table describes."""
+    resolution = correlate.difference_resolution_ps(bounds["paths"]["crossing_resolution_ps"])
+    found = []
+    for index, result in enumerate(correlation.results):
+        for row, reason in correlate.stage_misses(result.stages, bounds, resolution):
+            if row.kind.startswith("wire") or row.kind == "clock network" or row.outside:
+                continue
+            found.append((index, next(k for k, other in enumerate(result.stages) if other is row), row, reason))
+    return found
+
+
+def attribute(design, correlation, pool, corner_name: str, bounds) -> list[Attribution]:
+    chosen = {key: choice.chosen for key, choice in correlation.choices.items()}
+    try:
+        library = parse_file(correlation.liberty)
+    except LibraryError as error:
+        raise AttributionError(str(error)) from None
+
+    stages, built = [], []
+    for index, k, row, reason in cell_stage_misses(correlation, bounds):
+        path, deck = correlation.paths[index], correlation.decks[index]
+        number = correlation.results[index].number
+        by_pin = {pin.pin: pin for pin in path.pins}
+        first, last = by_pin[row.start], by_pin[row.end]
+        instance, from_pin = instance_of(row.start)
+        to_pin = instance_of(row.end)[1]
+        if first.slew_ns is None or last.cap_pf is None:
+            raise AttributionError(f"path {number}: OpenSTA gave no input slew or net capacitance of {row.end}")
+        key = (instance, from_pin, to_pin, first.edge, last.edge)
+        if key not in chosen:
+            raise AttributionError(f"path {number}: no tied state of {row.start} to {row.end}")
+        tables = arc_tables(library, last.cell, from_pin, to_pin, first.edge, last.edge, chosen[key], design.header)
+        own, lumped = lumped_load(design, last.cell, to_pin, last.cap_pf, corner_name)
+        try:
+            alone = lumped_deck(design, path, number, chosen, deck.ties, correlation.step_ns, row.start, row.end,
+                                lumped, f"path{number}.lumped{k}")
+        except DeckError as error:
+            raise AttributionError(str(error)) from None
+        stage = dict(path=number, start=row.start, end=row.end, kind=row.kind,
+                     arc=f"{tables[0].name}, {tables[1].name.rsplit(' ', 1)[1]}", slew_ns=first.slew_ns,
+                     net_pf=last.cap_pf, own_pf=own, lumped_pf=lumped, miss=reason)
+        table = tuple(table.at(first.slew_ns, last.cap_pf) for table in tables)
+        stages.append((stage, table))
+        built.append(alone)
+
+    runs = pool.run([_job(deck, corner_name) for deck in built]) if built else []
+    found = []
+    for (stage, table), deck, run in zip(stages, built, runs):
+        if len(run.points) != 1:
+            raise AttributionError(f"{deck.name}: {len(run.points)} result lines, not one")
+        pins = {pin.pin: pin for pin in correlate.read_pins(deck, run.points[0], design.header, design.vdd)}
+        start, end = pins[stage["start"]], pins[stage["end"]]
+        attribution = judge(stage, (end.arrival_ns - start.arrival_ns, end.slew_ns), table, bounds)
+        attribution.seconds, attribution.deck = run.seconds, deck
+        found.append(attribution)
+    return found
+
+
+def _job(deck, corner_name) -> Deck:
+    return Deck(f"paths.{corner_name}.{deck.name}", deck.text, frozenset(),
+                characterize.point_cost(deck.stop_ns, deck.step_ns, deck.transistors))
