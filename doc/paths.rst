@@ -193,9 +193,30 @@ tables assume, so its error shows what that assumption costs the stage. Before t
 start before the pin leaves its near slew threshold, end past the far one, and cross the input threshold within
 ``[paths] crossing_resolution_ps`` of the deck's measured arrival, or the command fails.
 
+Stage attribution
+-----------------
+
+Every cell stage that misses, other than one outside its table, is simulated again with its driver alone in the
+case that the Liberty tables describe. The deck is built as the stage alone is, from the stage's two pins with the
+ties of its path deck, but a ramp of OpenSTA's slew at the input pin drives it and its output net is one capacitor
+at the driver. That capacitor is OpenSTA's capacitance of the net, the Cap column of report_checks, which holds the
+wire and every pin on the net with the driver's own. A three-state driver's own Z is taken off by the rule of
+characterisation, because its extracted netlist already holds it (bus[3] falling on path 1: 35.525 fF less
+8.698 fF leaves 26.827 fF). The run's delay and slew are set beside the working library's tables of the arc that
+the tied state selects, read at OpenSTA's slew and whole net capacitance.
+
+- When both lie within the arc bound of the run's figures, the miss is put down to OpenSTA's load model of the net
+  (effective capacitance, slew at the pin). It is a finding, and its pending row must go.
+- Otherwise the fault is in our model. The miss stays on the pending list, and its reason gives the figures of the
+  run and of the tables.
+
+A test runs the lumped deck of path 1's bus driver beside ebufn_4's own characterisation deck at the same slew, load
+and state, and holds the two to ``[rc_runs]``. At a4572b9 they gave 0.214394 and 0.214389 ns of delay and 0.073478
+and 0.073517 ns of slew.
+
 The report ``reports/paths_tt.md`` gives the command and commit that made it, each path's arrival from both tools
 with its error, each deck's load and ngspice time, the stage table of path 1, the spread of stage errors by kind,
-the tied side states, the stage alone and every miss. Its histograms of delay and slew error by stage kind are PNG
+the tied side states, the stage alone, the stage attribution and every miss. Its histograms of delay and slew error by stage kind are PNG
 files beside it. The tests hold a path just inside and one just past the bound, two paths with unequal errors in
 both orders with the worst named, missing and garbled deck values, and decks through fa_1 A to SUM in both senses.
 A test primes a cache with the deck of path 9 and then replays its CLK to Q stage with a pool that fails on any path
@@ -272,7 +293,7 @@ command took 6.8 minutes of wall time and 18.7 minutes of processor time.
      - -0.44 to +0.37
      - -46.80 to +25.97
 
-Seven stages miss their bound and stand on the pending list. OpenSTA's ebufn_4 A to Z is 7.7 to 18.6 ps slower
+Seven stages miss their bound. OpenSTA's ebufn_4 A to Z is 7.7 to 18.6 ps slower
 than ngspice on all four bus stages, and report_dcalc's CLK to Q slew is about 15 ps above ngspice's on the three
 register paths to an output. The wire slews follow their drivers' slews, and report_checks carries the worst slew
 over every arc into a pin onto the wire after it (+20.9 ps after fa_1 SUM on path 1).
@@ -305,3 +326,53 @@ the five cell stages of path 1 the same way. The PWL replay was within 0.06 ps o
 while the ramp gave +0.07 ps through a222oi_1 A2 to Y, whose input is the port's own ramp, -0.61 ps through ebufn_4,
 -1.88 ps through fa_1 A to COUT and -6.64 ps through fa_1 CIN to COUT and CIN to SUM.
 
+``retrace-rc paths --corner tt --jobs 3 --report build/paths_tt.md`` at a4572b9 simulated the seven cell stage
+misses with the driver alone. Each run met its arc's tables within 0.74 ps of delay and 0.14 ps of slew, far inside
+the arc bound, so all seven are put down to OpenSTA's load model of the net and none stands on the pending list. On
+path 1, for instance, the driver alone and the table give 0.2144 and 0.2138 ns, report_dcalc 0.2123 ns and the path
+deck, with the whole tree of bus[3] and the disabled driver's extracted Z, 0.1985 ns. The seven runs took 16.7 s of
+ngspice.
+
+.. list-table:: Stage attribution at tt, errors of the table less the run
+   :header-rows: 1
+
+   * - stage
+     - input slew (ns)
+     - net, own Z, lumped (fF)
+     - delay error (ps)
+     - slew error (ps)
+   * - path 1, ebufn_4 A to Z onto bus[3]
+     - 0.083146
+     - 35.525, 8.698, 26.827
+     - -0.56
+     - +0.07
+   * - path 3, ebufn_4 A to Z onto bus[2]
+     - 0.079790
+     - 20.556, 8.698, 11.858
+     - -0.73
+     - -0.03
+   * - path 4, ebufn_4 A to Z onto bus[0]
+     - 0.193633
+     - 89.168, 8.698, 80.470
+     - -0.09
+     - +0.10
+   * - path 5, ebufn_4 A to Z onto bus[1]
+     - 0.083668
+     - 20.904, 8.698, 12.206
+     - -0.74
+     - -0.03
+   * - path 7, sdfxtp_1 CLK to Q onto q[0]
+     - 0.033861
+     - 15.326, 0, 15.326
+     - -0.15
+     - +0.12
+   * - path 8, sdfxtp_1 CLK to Q onto q[1]
+     - 0.033861
+     - 14.544, 0, 14.544
+     - -0.15
+     - +0.13
+   * - path 9, sdfxtp_1 CLK to Q onto q[2]
+     - 0.033860
+     - 14.050, 0, 14.050
+     - -0.15
+     - +0.14
