@@ -175,9 +175,10 @@ def test_the_reader_takes_index_1_as_slew_and_index_2_as_load(design):
     # by hand, in the last interval of both axes: u = (0.7 - 0.1) / 0.9, v = (0.08 - 0.01) / 0.09
     u, v = 0.6 / 0.9, 0.07 / 0.09
     hand = (1 - u) * (1 - v) * 7.0 + u * (1 - v) * 11.0 + (1 - u) * v * 20.0 + u * v * 40.0
-    assert delay.at(0.7, 0.08) == pytest.approx(hand, rel=1e-12)
-    assert delay.at(0.1, 0.001) == pytest.approx(2.0, rel=1e-12) and delay.at(0.01, 0.01) == pytest.approx(4.0)
-    assert transition.at(1.0, 0.001) == pytest.approx(1.1, rel=1e-12)
+    assert delay.at(0.7, 0.08) == pytest.approx(hand, rel=1e-12, abs=0)
+    assert delay.at(0.1, 0.001) == pytest.approx(2.0, rel=1e-12, abs=0)
+    assert delay.at(0.01, 0.01) == pytest.approx(4.0, rel=1e-12, abs=0)
+    assert transition.at(1.0, 0.001) == pytest.approx(1.1, rel=1e-12, abs=0)
 
 
 def test_the_edges_pick_the_table_and_the_sense(design):
