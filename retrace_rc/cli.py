@@ -597,7 +597,7 @@ def cmd_findings(args):
         findings_report.wire_section(sinks, compared, bounds),
         findings_report.scores_section(scores, flow.CALCULATOR),
         findings_report.checks_section(sinks, runs, flow.CALCULATOR, replay, replay_reason),
-        findings_report.attribution_section(correlation),
+        findings_report.attribution_section(correlation, bounds),
         conjecture_section(conjecture),
         kit_models.kit_section(kit_models.summarise(reference), kit_models.SIGNOFF_COMMAND, commit, agreements),
     ]).rstrip() + "\n"

@@ -351,6 +351,12 @@ MISSING = [
      "no signoff result at {root}/build/signoff/retrace/models/reference.tt.csv; run signoff run "
      "signoff/retrace.toml first"),
     ("mapcheck", [], ["mapcheck"], f"no release library at build/lib/tt/retrace_tt.lib; {MERGE_TT}"),
+    ("findings library", [], ["findings"], f"no working library at {{root}}/{WORK_TT}; {MERGE_TT}"),
+    ("findings spef", [WORK_TT], ["findings"], f"no datapath SPEF at {{root}}/{SPEF_TT}; {SPEF_COMMAND.format('')}"),
+    ("findings extracted", [WORK_TT, SPEF_TT], ["findings"], EXTRACT),
+    ("findings reference", [WORK_TT, SPEF_TT, "build/extracted"], ["findings"],
+     "no reference CSV of the kit's tables at {root}/build/signoff/retrace/models/reference.tt.csv; run signoff run "
+     "signoff/retrace.toml first"),
     ("merge", [], ["merge"], "no fragment folder at lib/tt; run retrace-rc characterize --corner tt first"),
 ]
 
@@ -364,7 +370,7 @@ def test_missing_input_names_the_command_that_writes_it(root, capsys, present, a
 # UNKNOWN CORNER
 CORNER_COMMANDS = [
     ["models"], ["characterize"], ["check"], ["constraints"], ["merge"], ["report", "--signoff-seconds", "1"],
-    ["sta"], ["paths"], ["spef", "--netlist", "x.v"],
+    ["sta"], ["paths"], ["findings"], ["spef", "--netlist", "x.v"],
 ]
 
 

@@ -170,5 +170,18 @@ def checks_section(sinks, runs: dict, reference: str, replay, replay_reason: str
     return "\n".join(lines) + "\n"
 
 
-def attribution_section(correlation) -> str:
-    return ""
+def attribution_section(correlation, bounds) -> str:
+    """The attribution table of the path report, and each attributed stage's delay in the path deck beside
+    OpenSTA's, the driver alone and the table."""
+    from retrace_rc.paths.summary import attribution_rows
+
+    lines = ["## Stage attribution", "", *attribution_rows(correlation.attribution, bounds)]
+    rows = {(row.path, row.end): row for result in correlation.results for row in result.stages}
+    if correlation.attribution:
+        lines += ["", "The same stages by delay, in ns:", "",
+                  "| path | stage | report_dcalc | path deck | driver alone | table |", "|---|---|---|---|---|---|"]
+        for driver in correlation.attribution:
+            row = rows[(driver.path, driver.end)]
+            lines.append(f"| {driver.path} | {driver.kind} {driver.end} | {row.dcalc_delay_ns:.6f} | "
+                         f"{row.spice_delay_ns:.6f} | {driver.run_delay_ns:.6f} | {driver.table_delay_ns:.6f} |")
+    return "\n".join(lines) + "\n"
