@@ -634,6 +634,14 @@ def _commit():
     return commit
 
 
+def _correlation_arguments(parser, report_help: str):
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--jobs", type=_jobs)
+    parser.add_argument("--extracted", default=EXTRACTED)
+    parser.add_argument("--report", help=report_help)
+    parser.add_argument("--cache", help="simulation cache folder (default build/cache); an empty one times every deck")
+
+
 class _Parser(argparse.ArgumentParser):
     # one line for a wrong argument too, as for every other user error
     def error(self, message):
@@ -727,22 +735,14 @@ def main(argv=None):
 
     paths = commands.add_parser("paths", help="simulate OpenSTA's worst paths in ngspice, one deck a path, and "
                                               "write reports/paths_CORNER.md")
-    paths.add_argument("--corner", default="tt")
-    paths.add_argument("--jobs", type=_jobs)
-    paths.add_argument("--extracted", default=EXTRACTED)
-    paths.add_argument("--report", help="default reports/paths_CORNER.md; the histograms go beside it")
-    paths.add_argument("--cache", help="simulation cache folder (default build/cache); an empty one times every deck")
+    _correlation_arguments(paths, "default reports/paths_CORNER.md; the histograms go beside it")
     paths.set_defaults(run=cmd_paths)
 
     findings = commands.add_parser("findings", help="OpenSTA's wire delays against the path decks' sinks for each "
                                                     "calculator and the shipped Liberty, metric scores, stage "
                                                     "attribution and the kit against our models; writes "
                                                     "reports/findings_CORNER.md")
-    findings.add_argument("--corner", default="tt")
-    findings.add_argument("--jobs", type=_jobs)
-    findings.add_argument("--extracted", default=EXTRACTED)
-    findings.add_argument("--report", help="default reports/findings_CORNER.md")
-    findings.add_argument("--cache", help="simulation cache folder (default build/cache)")
+    _correlation_arguments(findings, "default reports/findings_CORNER.md")
     findings.set_defaults(run=cmd_findings)
 
     from retrace_rc.design.spef import add_arguments as spef_arguments

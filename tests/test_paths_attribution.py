@@ -4,21 +4,14 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from retrace_rc.cells import characterize as ch, kit
-from retrace_rc.cells.characterize import corner
-from retrace_rc.cells.header import load_header
-from retrace_rc.cells.models import ensure_corner_models
+from retrace_rc.cells import characterize as ch
 from retrace_rc.design.library import parse_file
-from retrace_rc.design.netlist import read_netlist
-from retrace_rc.design.spef import read_spef
 from retrace_rc.paths import attribution, flow, summary
 from retrace_rc.paths import states as side_states
 from retrace_rc.paths.attribution import LOAD_MODEL, OUR_MODEL, AttributionError
-from retrace_rc.paths.cells import read_cells
 from retrace_rc.paths.correlate import PathResult, PinResult, StageRow
-from retrace_rc.paths.decks import DeckBuilder, DeckError, Design, PathDeck, instance_of
+from retrace_rc.paths.decks import DeckBuilder, DeckError, PathDeck
 from retrace_rc.paths.reports import PathPin, TimingPath, load_report, read_checks
-from retrace_rc.paths.sdc import read_sdc
 from retrace_rc.project import bounds as project_bounds
 from retrace_rc.spice.pool import Pool
 
@@ -34,18 +27,8 @@ BUS_START, BUS_END = "slice[3].sum_driver/A", "slice[3].sum_driver/Z"
 
 
 @pytest.fixture(scope="module")
-def bounds():
-    return project_bounds()
-
-
-@pytest.fixture(scope="module")
-def design(working_library):
-    tt = corner("tt")
-    return Design(netlist=read_netlist(ROOT / "designs" / "datapath" / "datapath_mapped.v"),
-                  spef=read_spef(CASES / "sta" / "datapath_tt.spef"), cells=read_cells(working_library),
-                  sdc=read_sdc(ROOT / "designs" / "datapath" / "datapath.sdc"),
-                  extracted=CASES / "paths" / "extracted", models=str(ensure_corner_models(tt.process)),
-                  temp=tt.temp, vdd=tt.vdd, header=load_header(kit.shipped_lib(tt.shipped_lib)))
+def design(datapath_design):
+    return datapath_design
 
 
 @pytest.fixture(scope="module")

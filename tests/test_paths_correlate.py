@@ -4,9 +4,6 @@ from pathlib import Path
 import pytest
 
 from retrace_rc import pending
-from retrace_rc.cells import kit
-from retrace_rc.cells.characterize import corner
-from retrace_rc.cells.header import load_header
 from retrace_rc.design.spef import SpefNet, read_spef
 from retrace_rc.paths import correlate, flow
 from retrace_rc.paths.cells import ArcView, CellView, read_cells
@@ -21,13 +18,8 @@ VDD = 1.8
 
 
 @pytest.fixture(scope="module")
-def header():
-    return load_header(kit.shipped_lib(corner("tt").shipped_lib))
-
-
-@pytest.fixture(scope="module")
-def bounds():
-    return project_bounds()
+def header(tt_header):
+    return tt_header
 
 
 def _deck(*probes):

@@ -3,25 +3,16 @@ from types import SimpleNamespace
 
 import pytest
 
-from retrace_rc.cells import kit
-from retrace_rc.cells.characterize import corner
-from retrace_rc.cells.header import load_header
 from retrace_rc.design.spef import SpefNet
 from retrace_rc.paths import findings, flow
 from retrace_rc.paths.cells import PinView
 from retrace_rc.paths.correlate import CorrelationError, PinResult, SinkResult
-from retrace_rc.project import bounds as project_bounds
 from retrace_rc.wires import metrics
 
 
 @pytest.fixture(scope="module")
-def header():
-    return load_header(kit.shipped_lib(corner("tt").shipped_lib))
-
-
-@pytest.fixture(scope="module")
-def bounds():
-    return project_bounds()
+def header(tt_header):
+    return tt_header
 
 
 # A NET OF TWO SINKS
@@ -43,14 +34,14 @@ def test_sink_moments_carry_each_pin_capacitance_of_the_edge():
     rise = findings.net_moments(_net(), "u1/Y", "rise", NETLIST, CELLS, SDC)
     fall = findings.net_moments(_net(), "u1/Y", "fall", NETLIST, CELLS, SDC)
     # by hand: 100 ohm carries 2 + 1 + 5 fF, then 300 ohm carries the pin and 50 ohm the port
-    assert -rise["u2/A"][0] == pytest.approx(100 * 8e-15 + 300 * 1e-15, rel=1e-12)
-    assert -rise["out"][0] == pytest.approx(100 * 8e-15 + 50 * 5e-15, rel=1e-12)
-    assert -fall["u2/A"][0] == pytest.approx(100 * 10e-15 + 300 * 3e-15, rel=1e-12)
+    assert -rise["u2/A"][0] == pytest.approx(100 * 8e-15 + 300 * 1e-15, rel=1e-12, abs=0)
+    assert -rise["out"][0] == pytest.approx(100 * 8e-15 + 50 * 5e-15, rel=1e-12, abs=0)
+    assert -fall["u2/A"][0] == pytest.approx(100 * 10e-15 + 300 * 3e-15, rel=1e-12, abs=0)
     # m2 by hand: the sum over the path of R times the first moments weighted by the capacitances below
     elmore = {"y:1": 100 * 8e-15, "u2/A": 100 * 8e-15 + 300e-15, "out": 100 * 8e-15 + 250e-15}
     below_1 = 2e-15 * elmore["y:1"] + 1e-15 * elmore["u2/A"] + 5e-15 * elmore["out"]
     m2 = 100 * below_1 + 300 * 1e-15 * elmore["u2/A"]
-    assert rise["u2/A"][1] == pytest.approx(m2, rel=1e-12)
+    assert rise["u2/A"][1] == pytest.approx(m2, rel=1e-12, abs=0)
     assert set(rise) == {"u2/A", "out"}
 
 
@@ -79,7 +70,7 @@ def test_a_sink_seen_by_two_paths_keeps_the_first_paths_figures():
     [sink] = sinks
     assert (sink.path, sink.position) == (1, "far")
     assert sink.spice_delay_ns == pytest.approx(0.002, abs=1e-12)
-    assert sink.elmore_ns == pytest.approx((100 * 8e-15 + 300e-15) * 1e9, rel=1e-12)
+    assert sink.elmore_ns == pytest.approx((100 * 8e-15 + 300e-15) * 1e9, rel=1e-12, abs=0)
 
 
 def test_no_sink_or_an_unknown_sink_fails():
@@ -100,7 +91,7 @@ def test_a_difference_just_past_the_bound_is_a_finding_and_just_inside_agrees():
 
 def test_a_difference_just_below_the_resolution_is_unresolved_whatever_its_share():
     # 0.2 ps on a 0.5 ps wire is 40%, but within the 0.201 ps of two crossings and OpenSTA's digits
-    assert findings.verdict(0.0007, 0.0005, 10.0, 0.201) == ("unresolved", pytest.approx(0.05))
+    assert findings.verdict(0.0007, 0.0005, 10.0, 0.201) == ("unresolved", pytest.approx(0.05, abs=1e-12))
     assert findings.verdict(0.000702, 0.0005, 10.0, 0.201)[0] == "finding"
 
 
@@ -112,7 +103,7 @@ def _comparison(error_ps, place="near", verdict="finding"):
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_largest_error_is_picked_from_unequal_values_in_either_order(order):
     values = [_comparison(-3.0), _comparison(2.0), _comparison(9.0, verdict="unresolved")]
-    assert findings.largest(values[::order]).error_ps == pytest.approx(-3.0)
+    assert findings.largest(values[::order]).error_ps == pytest.approx(-3.0, abs=1e-12)
     assert findings.largest([_comparison(0.1, verdict="unresolved")]) is None
 
 
@@ -125,7 +116,7 @@ def test_a_run_without_a_sink_fails(bounds):
 # METRICS
 def test_the_single_pole_time_from_10_to_90_percent_is_the_papers_slew():
     assert findings.single_pole_time(-2e-11, 5e-22, 10.0, 90.0) == pytest.approx(metrics.slew(-2e-11, 5e-22),
-                                                                                 rel=1e-12)
+                                                                                 rel=1e-12, abs=0)
     with pytest.raises(metrics.MetricError):
         findings.single_pole_time(-2e-11, 5e-22, 90.0, 10.0)
 
@@ -135,12 +126,12 @@ def test_a_falling_metric_slew_mirrors_the_rising_one(header):
     fall = findings.Sink(1, "y", "d", "s", "fall", "far", 0.01, 0.1, 0.05, -2e-11, 5e-22)
     # 20% to 80% of a single pole of tau = m1^2 / sqrt(m2) is tau ln 4
     tau = 4e-22 / math.sqrt(5e-22)
-    assert findings.metric_slew(rise, header) == pytest.approx(tau * math.log(4.0) * 1e9, rel=1e-12)
-    assert findings.metric_slew(fall, header) == pytest.approx(findings.metric_slew(rise, header), rel=1e-12)
+    assert findings.metric_slew(rise, header) == pytest.approx(tau * math.log(4.0) * 1e9, rel=1e-12, abs=0)
+    assert findings.metric_slew(fall, header) == pytest.approx(findings.metric_slew(rise, header), rel=1e-12, abs=0)
 
 
 def test_the_slew_a_wire_adds_is_taken_by_root_sum_of_squares():
-    assert findings.wire_slew(0.05, 0.04) == pytest.approx(0.03, rel=1e-12)
+    assert findings.wire_slew(0.05, 0.04) == pytest.approx(0.03, rel=1e-12, abs=0)
     assert findings.wire_slew(0.04, 0.04) is None
 
 
@@ -154,7 +145,7 @@ def test_dm1_where_4_m2_is_below_3_m1_squared_is_counted_and_not_dropped(header)
     table = findings.metric_scores([unformed, formed], header, {"arnoldi": run}, "arnoldi", 0.201)
     dm1 = table[findings.NGSPICE]["dm1"]["far"]
     assert (dm1.sinks, dm1.not_formed) == (2, 1)
-    assert dm1.mean == pytest.approx(metrics.dm1(-2e-11, 4e-22) * 1e9 / 0.02, rel=1e-12)
+    assert dm1.mean == pytest.approx(metrics.dm1(-2e-11, 4e-22) * 1e9 / 0.02, rel=1e-12, abs=0)
     assert table["arnoldi"]["d2m"]["far"].not_formed == 0
     assert table[findings.NGSPICE]["elmore"]["near"].sinks == 0
 

@@ -4,18 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from retrace_rc.cells import kit
-from retrace_rc.cells.characterize import corner
-from retrace_rc.cells.header import load_header
-from retrace_rc.cells.models import ensure_corner_models
-from retrace_rc.design.netlist import read_netlist
-from retrace_rc.design.spef import read_spef
 from retrace_rc.paths import correlate, flow
 from retrace_rc.paths import states as side_states
-from retrace_rc.paths.cells import read_cells
-from retrace_rc.paths.decks import SAMPLES, DeckBuilder, Design
+from retrace_rc.paths.decks import SAMPLES, DeckBuilder
 from retrace_rc.paths.reports import load_report, read_checks, read_dcalc
-from retrace_rc.paths.sdc import read_sdc
 from retrace_rc.paths.sta import stage_rows
 from retrace_rc.project import bounds as project_bounds
 from retrace_rc.spice import pool as spice_pool
@@ -27,13 +19,8 @@ NUMBER = 9                         # slice 2's register to q[2], one flip-flop a
 
 
 @pytest.fixture(scope="module")
-def design(working_library):
-    tt = corner("tt")
-    return Design(netlist=read_netlist(ROOT / "designs" / "datapath" / "datapath_mapped.v"),
-                  spef=read_spef(CASES / "sta" / "datapath_tt.spef"), cells=read_cells(working_library),
-                  sdc=read_sdc(ROOT / "designs" / "datapath" / "datapath.sdc"),
-                  extracted=CASES / "paths" / "extracted", models=str(ensure_corner_models(tt.process)),
-                  temp=tt.temp, vdd=tt.vdd, header=load_header(kit.shipped_lib(tt.shipped_lib)))
+def design(datapath_design):
+    return datapath_design
 
 
 @pytest.fixture(scope="module")

@@ -73,8 +73,8 @@ def wire_section(sinks, compared: dict, bounds) -> str:
     if not listed:
         lines.append("No sink differs by more than the bound.")
     else:
-        lines += ["| OpenSTA run | net | sink | edge | position | OpenSTA (ps) | ngspice (ps) | error (ps) | error (%) | "
-                  "D2M (ps) | Elmore (ps) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+        lines += ["| OpenSTA run | net | sink | edge | position | OpenSTA (ps) | ngspice (ps) | error (ps) | "
+                  "error (%) | D2M (ps) | Elmore (ps) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
         for c in listed:
             sink = c.sink
             lines.append(f"| {c.column} | {sink.net} | {sink.pin} | {sink.edge} | {sink.position} | "

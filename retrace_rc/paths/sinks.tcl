@@ -1,13 +1,4 @@
-puts "retrace: stage library"
-read_liberty $::env(RETRACE_LIB)
-puts "retrace: stage netlist"
-read_verilog $::env(RETRACE_NETLIST)
-link_design $::env(RETRACE_TOP)
-puts "retrace: stage sdc"
-read_sdc $::env(RETRACE_SDC)
-puts "retrace: stage spef"
-read_spef $::env(RETRACE_SPEF)
-set_delay_calculator $::env(RETRACE_CALCULATOR)
+source [file join [file dirname [info script]] design.tcl]
 
 # Names are passed as values, never substituted, so the brackets of a bus bit
 # stay literal. A port goes by its bare name.

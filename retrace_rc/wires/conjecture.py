@@ -242,8 +242,8 @@ def scan(groups, bound=CONJECTURE, setting=None) -> Search:
         start = least_spread(below_three)
         below_three_shrunk = _shrunk(start, held[(start.seed, start.tree)], is_below_three,
                                      lambda ratio, spread: int(np.argmin(spread)))
-    return Search(seeds, dict(setting or {}), bound, count, total, largest(every), tuple(past), tuple(below_three), past_shrunk,
-                  below_three_shrunk)
+    return Search(seeds, dict(setting or {}), bound, count, total, largest(every), tuple(past), tuple(below_three),
+                  past_shrunk, below_three_shrunk)
 
 
 def search(seeds=SEEDS, bound=CONJECTURE, setting=None) -> Search:
@@ -310,7 +310,8 @@ def conjecture_section(result: Search) -> str:
         f"the root. The largest D2M over Elmore is {largest.ratio:.5f}, at node n{largest.node} of tree "
         f"{largest.tree} of seed {largest.seed}. The ratio is above the paper's conjectured bound of "
         f"{result.bound:g} at {_count(len(result.past), 'node')}, and 4 m2 < 3 m1^2 holds at "
-        f"{_count(len(result.below_three), 'node')}. These are two questions, because a ratio above {result.bound:g} gives 4 m2 < 3 m1^2 only "
+        f"{_count(len(result.below_three), 'node')}. These are two questions, because a ratio above "
+        f"{result.bound:g} gives 4 m2 < 3 m1^2 only "
         f"when it is also above 2 ln 2 / sqrt(3) = {EQUALITY_RATIO:.6f}.",
         "",
         "A shrink takes the tree of the extreme node and removes one node at a time while the property holds. "
