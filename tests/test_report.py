@@ -273,7 +273,8 @@ def test_flip_flop_medians_in_the_sign_off_section(tmp_path):
     text = report.characterisation_report("tt", [summary], signoff, 10.0, _checks(tmp_path))
     assert "| CLK to Q (cell_rise, cell_fall, rise_transition, fall_transition) | 3 | 20.00 |" in text
     assert "| rise_constraint and fall_constraint | 4 | 60.00 |" in text
-    assert text.index("| f | 7 |") < text.index("| flip-flop tables |") < text.index("## Own checks")
+    # the cell row counts the delay and transition entries alone, as signoff's figure does
+    assert text.index("| f | 3 |") < text.index("| flip-flop tables |") < text.index("## Own checks")
 
 
 def test_no_flip_flop_medians_without_constraint_rows(tmp_path):

@@ -63,9 +63,11 @@ def reference_breakdown(csv_path: Path) -> dict:
     pooled = [value for (_, table), values in errors.items() if table not in CONSTRAINT_TABLES for value in values]
     if not pooled:
         raise ReportError(f"{csv_path}: no delay or transition rows")
+    # a cell's median is of its delay and transition entries, as signoff's is; constraints have a row apart
     by_cell = {}
-    for (cell, _), values in errors.items():
-        by_cell.setdefault(cell, []).extend(values)
+    for (cell, table), values in errors.items():
+        if table not in CONSTRAINT_TABLES:
+            by_cell.setdefault(cell, []).extend(values)
 
     # FLIP-FLOPS
     flops = {cell for cell, table in errors if table in CONSTRAINT_TABLES}
