@@ -49,12 +49,12 @@ The entries are the points that signoff compares, so their count follows the fin
 |---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__a222oi_1 | 1692 | 4.7 | 5.7 | 3.8 | 6.2 | 4.3 |
 | sky130_fd_sc_hd__clkbuf_8 | 240 | 4.9 | 5.6 | 1.6 | 10.5 | 5.3 |
-| sky130_fd_sc_hd__dfxtp_1 | 1098 | 10.7 | 2.9 | 4.0 | 14.6 | 4.5 |
+| sky130_fd_sc_hd__dfxtp_1 | 196 | 5.4 | 2.9 | 4.0 | 14.6 | 4.5 |
 | sky130_fd_sc_hd__fa_1 | 1960 | 8.6 | 11.2 | 4.5 | 10.6 | 5.4 |
 | sky130_fd_sc_hd__inv_1 | 624 | 9.4 | 25.9 | 3.5 | 15.8 | 3.9 |
 | sky130_fd_sc_hd__mux2i_2 | 1248 | 9.6 | 11.7 | 5.4 | 16.7 | 8.4 |
 | sky130_fd_sc_hd__nand2_1 | 1200 | 8.4 | 17.6 | 5.1 | 13.9 | 6.4 |
-| sky130_fd_sc_hd__sdfxtp_1 | 1810 | 11.7 | 2.5 | 3.6 | 14.0 | 3.8 |
+| sky130_fd_sc_hd__sdfxtp_1 | 196 | 4.7 | 2.5 | 3.6 | 14.0 | 3.8 |
 
 Other tables: fall_constraint, rise_constraint.
 
