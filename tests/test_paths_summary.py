@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import pytest
 
 from retrace_rc import cli
@@ -127,3 +129,17 @@ def test_each_driving_of_the_stage_alone_that_misses_is_listed(tmp_path):
         "-4.456 ps, allowed 1.910 ps",
         "stage alone, ramp: cell delay r/CLK to r/Q: alone 0.360000 ns against 0.381956 ns in the path deck, off by "
         "-21.956 ps, allowed 19.098 ps"]
+
+
+def test_attribution_runs_from_the_cache_are_not_counted_as_ngspice_time():
+    def driver(cached):
+        return SimpleNamespace(path=1, kind="inv_1 A->Y", end="u1/Y", slew_ns=0.1, net_pf=0.01, own_pf=0.0,
+                               lumped_pf=0.01, run_delay_ns=0.1, table_delay_ns=0.1, delay_error_ps=0.0,
+                               delay_limit_ps=2.0, run_slew_ns=0.1, table_slew_ns=0.1, slew_error_ps=0.0,
+                               slew_limit_ps=2.0, verdict="OpenSTA's load model", seconds=0.0 if cached else 2.5,
+                               cached=cached)
+
+    bounds = project_bounds()
+    assert "The 2 runs came from the simulation cache." in summary.attribution_rows([driver(True)] * 2, bounds)[0]
+    text = summary.attribution_rows([driver(True), driver(False)], bounds)[0]
+    assert "The 1 runs simulated afresh took 2.5 s of ngspice, and 1 came from the simulation cache." in text

@@ -47,6 +47,7 @@ class Attribution:
     verdict: str                   # LOAD_MODEL or OUR_MODEL
     miss: str = ""                 # the stage's miss in the path correlation
     seconds: float = 0.0
+    cached: bool = False
     deck: object = field(default=None, repr=False)
 
     @property
@@ -251,7 +252,7 @@ def attribute(design, correlation, pool, corner_name: str, bounds) -> list[Attri
         pins = {pin.pin: pin for pin in correlate.read_pins(deck, run.points[0], design.header, design.vdd)}
         start, end = pins[stage["start"]], pins[stage["end"]]
         attribution = judge(stage, (end.arrival_ns - start.arrival_ns, end.slew_ns), table, bounds)
-        attribution.seconds, attribution.deck = run.seconds, deck
+        attribution.seconds, attribution.cached, attribution.deck = run.seconds, run.cached, deck
         found.append(attribution)
     return found
 

@@ -60,6 +60,7 @@ class Correlation:
     step_ns: float = 0.0
     resolution: tuple = ()         # the largest move of an arrival at the resolution's ceiling, and the pins past it
     reference_seconds: float = 0.0
+    reference_cached: bool = False
     notes: list = field(default_factory=list)
     attribution: list | None = None    # each cell stage miss with its driver alone; None when not run
 
@@ -128,6 +129,7 @@ def run_correlation(corner_name: str, pool, extracted: Path, header_line: str, p
     full_pins = correlate.read_pins(built[0], runs[0].points[0], design.header, design.vdd)
     correlation.resolution = resolution_misses(full_pins, reference_pins, resolution_ns * 1e3)
     correlation.reference_seconds = reference_run.seconds
+    correlation.reference_cached = reference_run.cached
     correlation.standalone = run_standalone(design, correlation, pool, corner_name)
     try:
         correlation.attribution = attribution.attribute(design, correlation, pool, corner_name, project.bounds())

@@ -70,7 +70,12 @@ def attribution_rows(attributed, bounds) -> list[str]:
         return ["Not run."]
     if not attributed:
         return ["No cell stage missed, so none was simulated alone."]
-    seconds = sum(driver.seconds for driver in attributed)
+    fresh = [driver for driver in attributed if not driver.cached]
+    if fresh:
+        spent = (f"The {len(fresh)} runs simulated afresh took {sum(driver.seconds for driver in fresh):.1f} s of "
+                 f"ngspice, and {len(attributed) - len(fresh)} came from the simulation cache.")
+    else:
+        spent = f"The {len(attributed)} runs came from the simulation cache."
     lines = [
         "Each cell stage that misses was simulated again with its driver alone: a ramp of OpenSTA's slew at the "
         "input pin, the side ties of its path deck, and one capacitor on the output of OpenSTA's capacitance of "
@@ -79,8 +84,7 @@ def attribution_rows(attributed, bounds) -> list[str]:
         f"capacitance. Where the run meets both tables within the arc bound, {bounds['arcs']['error_pct']:g}% of "
         f"the run's figure or {bounds['arcs']['error_ps']:g} ps, whichever is larger, the miss is put down to "
         f"{attribution.LOAD_MODEL} of the net (effective capacitance, slew at the pin) and is a finding rather "
-        f"than a miss. Otherwise it stays a miss of {attribution.OUR_MODEL}. The {len(attributed)} runs took "
-        f"{seconds:.1f} s of ngspice.",
+        f"than a miss. Otherwise it stays a miss of {attribution.OUR_MODEL}. {spent}",
         "",
         "| path | stage | input slew (ns) | net (fF) | own Z (fF) | lumped (fF) | run delay (ns) | table delay (ns) "
         "| error (ps) | allowed (ps) | run slew (ns) | table slew (ns) | error (ps) | allowed (ps) | verdict |",
@@ -113,6 +117,8 @@ def write_report(correlation, bounds, command: str, commit: str, report: Path) -
     stem = report.stem
     figures = draw_histograms(results, report.parent, stem)
 
+    reference_time = ("from the simulation cache" if correlation.reference_cached
+                      else f"{correlation.reference_seconds:.0f} s of ngspice")
     lines = [
         f"# Paths at {correlation.corner}",
         "",
@@ -132,7 +138,7 @@ def write_report(correlation, bounds, command: str, commit: str, report: Path) -
         f"| OpenSTA | {correlate.OPENSTA_RESOLUTION_PS} ps (six digits in ns) |",
         f"| ngspice | step ceiling {correlation.step_ns * 1e3:g} ps; path 1 run again with a ceiling of "
         f"{resolution:g} ps moved no arrival by more than {largest_move:.3f} ps "
-        f"({correlation.reference_seconds:.0f} s of ngspice); measures printed to {NGSPICE_DIGITS} digits "
+        f"({reference_time}); measures printed to {NGSPICE_DIGITS} digits "
         "(0.01 ps at these arrivals) |",
         "",
         f"A delay is the difference of two crossings, so a stage or path delay within {difference:g} ps of "
