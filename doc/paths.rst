@@ -241,8 +241,8 @@ and 0.073517 ns of slew.
 
 The report ``reports/paths_tt.md`` gives the command and commit that made it, each path's arrival from both tools
 with its error, each deck's load and ngspice time, the stage table of path 1, the spread of stage errors by kind,
-the tied side states, the stage alone, the stage attribution and every miss. Its histograms of delay and slew error by stage kind are PNG
-files beside it. The tests hold a path just inside and one just past the bound, two paths with unequal errors in
+the tied side states, the stage alone, the stage attribution and every miss. Its histograms of delay and slew error
+by stage kind are PNG files beside it. The tests hold a path just inside and one just past the bound, two paths with unequal errors in
 both orders with the worst named, missing and garbled deck values, and decks through fa_1 A to SUM in both senses.
 A test primes a cache with the deck of path 9 and then replays its CLK to Q stage with a pool that fails on any path
 deck.
