@@ -47,3 +47,10 @@ def test_two_runs_are_the_same_only_when_every_sink_agrees():
     one = {("u1/Y", "a"): _wire(0.01), ("u1/Y", "b"): _wire(0.02)}
     other = {("u1/Y", "a"): _wire(0.01), ("u1/Y", "b"): _wire(0.020001)}
     assert findings_report.same_runs({"x": one, "y": dict(one), "z": other}, sinks) == [("x", "y")]
+
+
+def test_a_score_cell_counts_the_sinks_where_the_ratio_cannot_be_formed():
+    assert findings_report._score(findings.Score(4, 1, 0.5, 0.25, 0.75)) == "0.500 (0.250 to 0.750), 1 not formed"
+    assert findings_report._score(findings.Score(4, 0, 0.5, 0.25, 0.75)) == "0.500 (0.250 to 0.750)"
+    assert findings_report._score(findings.Score(2, 2, None, None, None)) == "none formed"
+    assert findings_report._score(findings.Score(0, 0, None, None, None)) == "no sink"

@@ -85,8 +85,9 @@ def wire_section(sinks, compared: dict, bounds) -> str:
 
 def _score(score) -> str:
     if score.mean is None:
-        return "none formed"
-    return f"{score.mean:.3f} ({score.least:.3f} to {score.greatest:.3f})"
+        return "none formed" if score.sinks else "no sink"
+    text = f"{score.mean:.3f} ({score.least:.3f} to {score.greatest:.3f})"
+    return text + (f", {score.not_formed} not formed" if score.not_formed else "")
 
 
 def scores_section(table: dict, reference: str) -> str:
@@ -103,15 +104,16 @@ def scores_section(table: dict, reference: str) -> str:
         "sum of squares. A metric that cannot be formed at a sink is counted there (DM1 where 4 m2 < 3 m1^2, a "
         "ramp D2M at or below zero, a sink slew not above the driver's).",
         "",
-        "Each cell gives the mean ratio with the least and the greatest in brackets.",
+        "Each cell gives the mean ratio with the least and the greatest in brackets, and the count of sinks where "
+        "the ratio cannot be formed.",
         "",
-        "| metric | position | sinks | not formed (ngspice) | " + " | ".join(columns) + " |",
-        "|---" * (len(columns) + 4) + "|",
+        "| metric | position | sinks | " + " | ".join(columns) + " |",
+        "|---" * (len(columns) + 3) + "|",
     ]
     for name in findings.METRIC_NAMES:
         for place in findings.POSITIONS:
             first = table[columns[0]][name][place]
-            lines.append(f"| {LABELS[name]} | {place} | {first.sinks} | {first.not_formed} | "
+            lines.append(f"| {LABELS[name]} | {place} | {first.sinks} | "
                          + " | ".join(_score(table[column][name][place]) for column in columns) + " |")
     return "\n".join(lines) + "\n"
 
