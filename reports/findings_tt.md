@@ -1,6 +1,6 @@
 # Findings on OpenSTA at tt
 
-Made by `retrace-rc findings --corner tt --jobs 8` at commit fa5ff79. OpenSTA timed the datapath on its SPEF with each delay calculator (dmp_ceff_elmore, dmp_ceff_two_pole, arnoldi, prima) on our working library, and with dmp_ceff_elmore on the kit's shipped Liberty (the shipped column). ngspice's figures come from the decks of the path correlation, which simulate OpenSTA's 10 worst paths with the extracted cells and every path net's whole tree.
+Made by `retrace-rc findings --corner tt --jobs 4` at commit c2ba4a6. OpenSTA timed the datapath on its SPEF with each delay calculator (dmp_ceff_elmore, dmp_ceff_two_pole, arnoldi, prima) on our working library, and with dmp_ceff_elmore on the kit's shipped Liberty (the shipped column). ngspice's figures come from the decks of the path correlation, which simulate OpenSTA's 10 worst paths with the extracted cells and every path net's whole tree.
 
 ## Wire delays at the sinks
 
@@ -66,24 +66,24 @@ Resolved sinks counted by OpenSTA's error as a share of ngspice's wire delay.
 
 Each closed-form metric at a sink, over the wire delay of ngspice and of each OpenSTA run, at the sinks whose ngspice wire delay is resolved. The metrics come from the SPEF tree with every pin's capacitance of the net's edge at its node, as OpenSTA loads the net. The ramp D2M takes a ramp of OpenSTA's slew at the driver (the dmp_ceff_elmore run's for the ngspice column). The single-pole slew, between the library's slew thresholds, is set against the slew that the wire adds, the sink's with the driver's taken out by root sum of squares. A metric that cannot be formed at a sink is counted there (DM1 where 4 m2 < 3 m1^2, a ramp D2M at or below zero, a sink slew not above the driver's).
 
-Each cell gives the mean ratio with the least and the greatest in brackets.
+Each cell gives the mean ratio with the least and the greatest in brackets, and the count of sinks where the ratio cannot be formed.
 
-| metric | position | sinks | not formed (ngspice) | ngspice | dmp_ceff_elmore | dmp_ceff_two_pole | arnoldi | prima | shipped |
-|---|---|---|---|---|---|---|---|---|---|
-| Elmore | near | 3 | 0 | 0.979 (0.917 to 1.072) | 1.443 (1.443 to 1.443) | 0.697 (0.677 to 0.736) | 1.443 (1.443 to 1.443) | 1.443 (1.443 to 1.443) | 1.476 (1.386 to 1.625) |
-| Elmore | far | 30 | 0 | 1.026 (0.921 to 1.495) | 1.133 (1.000 to 1.443) | 1.170 (1.000 to 1.763) | 1.123 (0.846 to 1.443) | 1.133 (1.000 to 1.443) | 1.171 (0.995 to 1.624) |
-| scaled Elmore | near | 3 | 0 | 0.678 (0.635 to 0.743) | 1.000 (1.000 to 1.000) | 0.483 (0.470 to 0.510) | 1.000 (1.000 to 1.000) | 1.000 (1.000 to 1.000) | 1.023 (0.961 to 1.127) |
-| scaled Elmore | far | 30 | 0 | 0.711 (0.639 to 1.037) | 0.786 (0.693 to 1.000) | 0.811 (0.693 to 1.222) | 0.779 (0.586 to 1.000) | 0.786 (0.693 to 1.000) | 0.812 (0.690 to 1.126) |
-| D2M | near | 3 | 0 | 0.504 (0.466 to 0.565) | 0.742 (0.733 to 0.760) | 0.359 (0.344 to 0.388) | 0.742 (0.733 to 0.760) | 0.742 (0.733 to 0.760) | 0.760 (0.704 to 0.856) |
-| D2M | far | 30 | 0 | 0.700 (0.219 to 0.862) | 0.783 (0.209 to 1.091) | 0.810 (0.210 to 1.333) | 0.779 (0.177 to 1.091) | 0.783 (0.209 to 1.091) | 0.806 (0.217 to 1.184) |
-| DM1 | near | 3 | 0 | 0.593 (0.553 to 0.653) | 0.873 (0.870 to 0.879) | 0.422 (0.409 to 0.448) | 0.873 (0.870 to 0.879) | 0.873 (0.870 to 0.879) | 0.893 (0.836 to 0.990) |
-| DM1 | far | 30 | 0 | 0.729 (0.563 to 0.937) | 0.811 (0.537 to 1.132) | 0.838 (0.540 to 1.383) | 0.805 (0.454 to 1.132) | 0.811 (0.537 to 1.132) | 0.836 (0.558 to 1.191) |
-| DM2 | near | 3 | 0 | 1.099 (1.048 to 1.166) | 1.622 (1.569 to 1.650) | 0.783 (0.775 to 0.800) | 1.622 (1.569 to 1.650) | 1.622 (1.569 to 1.650) | 1.656 (1.584 to 1.768) |
-| DM2 | far | 30 | 0 | 0.799 (0.533 to 3.324) | 0.854 (0.566 to 3.173) | 0.875 (0.565 to 3.188) | 0.833 (0.558 to 2.684) | 0.854 (0.566 to 3.173) | 0.889 (0.562 to 3.295) |
-| ramp D2M | near | 3 | 3 | none formed | none formed | none formed | none formed | none formed | none formed |
-| ramp D2M | far | 30 | 30 | none formed | none formed | none formed | none formed | none formed | none formed |
-| single-pole slew | near | 3 | 1 | 0.098 (0.087 to 0.109) | 0.032 (0.031 to 0.033) | 0.022 (0.021 to 0.024) | 0.032 (0.031 to 0.033) | 0.032 (0.031 to 0.033) | 0.033 (0.031 to 0.035) |
-| single-pole slew | far | 30 | 15 | 0.233 (0.045 to 0.753) | 0.649 (0.013 to 3.623) | 2.560 (0.057 to 21.214) | 0.617 (0.059 to 1.106) | 0.649 (0.013 to 3.623) | 0.710 (0.015 to 3.417) |
+| metric | position | sinks | ngspice | dmp_ceff_elmore | dmp_ceff_two_pole | arnoldi | prima | shipped |
+|---|---|---|---|---|---|---|---|---|
+| Elmore | near | 3 | 0.979 (0.917 to 1.072) | 1.443 (1.443 to 1.443) | 0.697 (0.677 to 0.736) | 1.443 (1.443 to 1.443) | 1.443 (1.443 to 1.443) | 1.476 (1.386 to 1.625) |
+| Elmore | far | 30 | 1.026 (0.921 to 1.495) | 1.133 (1.000 to 1.443) | 1.170 (1.000 to 1.763) | 1.123 (0.846 to 1.443) | 1.133 (1.000 to 1.443) | 1.171 (0.995 to 1.624) |
+| scaled Elmore | near | 3 | 0.678 (0.635 to 0.743) | 1.000 (1.000 to 1.000) | 0.483 (0.470 to 0.510) | 1.000 (1.000 to 1.000) | 1.000 (1.000 to 1.000) | 1.023 (0.961 to 1.127) |
+| scaled Elmore | far | 30 | 0.711 (0.639 to 1.037) | 0.786 (0.693 to 1.000) | 0.811 (0.693 to 1.222) | 0.779 (0.586 to 1.000) | 0.786 (0.693 to 1.000) | 0.812 (0.690 to 1.126) |
+| D2M | near | 3 | 0.504 (0.466 to 0.565) | 0.742 (0.733 to 0.760) | 0.359 (0.344 to 0.388) | 0.742 (0.733 to 0.760) | 0.742 (0.733 to 0.760) | 0.760 (0.704 to 0.856) |
+| D2M | far | 30 | 0.700 (0.219 to 0.862) | 0.783 (0.209 to 1.091) | 0.810 (0.210 to 1.333) | 0.779 (0.177 to 1.091) | 0.783 (0.209 to 1.091) | 0.806 (0.217 to 1.184) |
+| DM1 | near | 3 | 0.593 (0.553 to 0.653) | 0.873 (0.870 to 0.879) | 0.422 (0.409 to 0.448) | 0.873 (0.870 to 0.879) | 0.873 (0.870 to 0.879) | 0.893 (0.836 to 0.990) |
+| DM1 | far | 30 | 0.729 (0.563 to 0.937) | 0.811 (0.537 to 1.132) | 0.838 (0.540 to 1.383) | 0.805 (0.454 to 1.132) | 0.811 (0.537 to 1.132) | 0.836 (0.558 to 1.191) |
+| DM2 | near | 3 | 1.099 (1.048 to 1.166) | 1.622 (1.569 to 1.650) | 0.783 (0.775 to 0.800) | 1.622 (1.569 to 1.650) | 1.622 (1.569 to 1.650) | 1.656 (1.584 to 1.768) |
+| DM2 | far | 30 | 0.799 (0.533 to 3.324) | 0.854 (0.566 to 3.173) | 0.875 (0.565 to 3.188) | 0.833 (0.558 to 2.684) | 0.854 (0.566 to 3.173) | 0.889 (0.562 to 3.295) |
+| ramp D2M | near | 3 | none formed | none formed | none formed | none formed | none formed | none formed |
+| ramp D2M | far | 30 | none formed | none formed | none formed | none formed | none formed | none formed |
+| single-pole slew | near | 3 | 0.098 (0.087 to 0.109), 1 not formed | 0.032 (0.031 to 0.033) | 0.022 (0.021 to 0.024) | 0.032 (0.031 to 0.033) | 0.032 (0.031 to 0.033) | 0.033 (0.031 to 0.035) |
+| single-pole slew | far | 30 | 0.233 (0.045 to 0.753), 15 not formed | 0.649 (0.013 to 3.623), 10 not formed | 2.560 (0.057 to 21.214), 16 not formed | 0.617 (0.059 to 1.106), 2 not formed | 0.649 (0.013 to 3.623), 10 not formed | 0.710 (0.015 to 3.417), 10 not formed |
 
 ## Checks and notes on the sink figures
 
@@ -159,7 +159,7 @@ Tree 372 of seed 76, the tree of node n115, shrinks in 115 moves to 4 nodes. Nod
 
 ## Kit against models
 
-The figures are read from `build/signoff/retrace/models/reference.tt.csv`, which `signoff run signoff/retrace.toml` wrote from the release library that merge makes at commit fa5ff79 (signoff's report names the same SHA-256 of it). Each row sets an entry of our release library (own_ps, at our own index point, from our ngspice runs) beside the kit's shipped table at the same point (kit_ps, interpolated by signoff where the grids differ). The error of an entry is ours less the kit's, over the kit's magnitude, and the medians are of its magnitude, as signoff's kit median is. A positive error means that our figure is the larger.
+The figures are read from `build/signoff/retrace/models/reference.tt.csv`, which `signoff run signoff/retrace.toml` wrote from the release library that merge makes at commit c2ba4a6 (signoff's report names the same SHA-256 of it). Each row sets an entry of our release library (own_ps, at our own index point, from our ngspice runs) beside the kit's shipped table at the same point (kit_ps, interpolated by signoff where the grids differ). The error of an entry is ours less the kit's, over the kit's magnitude, and the medians are of its magnitude, as signoff's kit median is. A positive error means that our figure is the larger.
 
 The pull-up half holds the tables of a rising output (cell_rise, rise_transition) and the pull-down half those of a falling output (cell_fall, fall_transition). Constraints are kept apart, by the edge of the constrained pin (the data pin for setup and hold, the pulse's first edge for min_pulse_width).
 
