@@ -558,7 +558,8 @@ def cmd_findings(args):
     try:
         correlation = flow.run_correlation(args.corner, pool, Path(args.extracted), made_by)
         design = flow.load_design(args.corner, liberty, spef, Path(args.extracted))
-        sinks = findings.collect_sinks(correlation.results, design.spef, design.netlist, design.cells, design.sdc)
+        sinks = findings.collect_sinks(correlation.results, design.spef, design.cells,
+                                        design.sdc.output_load_pf)
         nets = {}
         for sink in sinks:
             nets.setdefault(sink.driver, [])
@@ -577,6 +578,7 @@ def cmd_findings(args):
 
         compared = {column: findings.compare(sinks, column, figures, bounds) for column, figures in runs.items()}
         scores = findings.metric_scores(sinks, design.header, runs, flow.CALCULATOR, resolution)
+        spans = findings.ramp_spans(sinks, design.header, runs[flow.CALCULATOR], resolution)
         replay = flow.replay_sink(design, correlation, pool, args.corner, bounds)
         conjecture = search()
     except (ReportError, DeckError, StateError, correlate.CorrelationError,
@@ -595,7 +597,7 @@ def cmd_findings(args):
         f"every path net's whole tree.",
         "",
         findings_report.wire_section(sinks, compared, bounds),
-        findings_report.scores_section(scores, flow.CALCULATOR),
+        findings_report.scores_section(scores, flow.CALCULATOR, spans),
         findings_report.checks_section(sinks, runs, flow.CALCULATOR, replay, replay_reason),
         findings_report.attribution_section(correlation, bounds),
         conjecture_section(conjecture),

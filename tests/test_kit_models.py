@@ -121,9 +121,21 @@ def test_ties_in_magnitude_fall_in_a_fixed_order(tmp_path, rows):
 
 
 def test_constraints_have_a_largest_list_of_their_own(case):
+    # by hand, in arc bounds: +25% is 10 ps over the 2 ps floor, +20% 10 ps over 2.5 ps, +10% (pulse width) 30 ps
+    # over 15 ps and -10% 5 ps over 2.5 ps, -30% 3 ps over 2 ps, -5% 20 ps over 20 ps and -20% 2 ps over 2 ps
     summary = kit_models.summarise(case)
-    assert [round(entry.error_pct, 9) for entry in summary.constraints.largest] == [-30, 25, -20, 20, 10, -10, -5]
+    assert [round(entry.error_pct, 9) for entry in summary.constraints.largest] == [25, 20, 10, -10, -30, -5, -20]
     assert all(not entry.constraint for entry in summary.timing.largest)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["given", "reversed"])
+def test_a_large_error_in_ps_ranks_above_a_large_ratio_near_zero(tmp_path, order):
+    rows = [f"{INV},A-Y,combinational,cell_rise,0 0,100,100",
+            f"{DFF},CLK-D,setup_rising,fall_constraint,11 2,9.547,0.001351",
+            f"{DFF},CLK-CLK,min_pulse_width,rise_constraint,0,447.2,2500"]
+    summary = kit_models.summarise(kit_models.read_reference(_csv(tmp_path, rows[::order])))
+    # 2052.8 ps is 16.4 bounds of 125 ps, and 9.5 ps is 4.8 bounds of 2 ps, though its ratio is far larger
+    assert [entry.timing_type for entry in summary.constraints.largest] == ["min_pulse_width", "setup_rising"]
 
 
 # MISSING AND GARBLED FILES

@@ -8,7 +8,7 @@ from retrace_rc.cells import characterize as ch
 from retrace_rc.design.library import parse_file
 from retrace_rc.paths import attribution, flow, summary
 from retrace_rc.paths import states as side_states
-from retrace_rc.paths.attribution import LOAD_MODEL, OUR_MODEL, AttributionError
+from retrace_rc.paths.attribution import BOTH_MODELS, LOAD_MODEL, OUR_MODEL, AttributionError
 from retrace_rc.paths.correlate import PathResult, PinResult, StageRow
 from retrace_rc.paths.decks import DeckBuilder, DeckError, PathDeck
 from retrace_rc.paths.reports import PathPin, TimingPath, load_report, read_checks
@@ -101,27 +101,64 @@ def _stage():
                 slew_ns=0.08, net_pf=0.0355, own_pf=0.0087, lumped_pf=0.0268)
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_a_delay_just_inside_the_arc_bound_is_put_down_to_the_load_model_and_just_past_to_ours(bounds, sign):
-    # 5% of the run's 0.2 ns is 10 ps, above the 2 ps floor
-    inside = attribution.judge(_stage(), (0.2, 0.07), (0.2 + sign * 0.009999, 0.07), bounds)
-    assert inside.verdict == LOAD_MODEL and inside.delay_limit_ps == pytest.approx(10.0, abs=1e-9)
-    past = attribution.judge(_stage(), (0.2, 0.07), (0.2 + sign * 0.010001, 0.07), bounds)
-    assert past.verdict == OUR_MODEL and past.delay_error_ps == pytest.approx(sign * 10.001, abs=1e-6)
+LIMITS = {"delay": 10.0, "slew": 3.5}
+
+
+def _runs(sta=0.215, table=0.2, ramp=0.2, wave=0.2, pins=0.2, path_deck=0.2, slew=0.07):
+    """Delays in ns of each run; every slew is the same unless given for the path deck."""
+    return {"sta": (sta, 0.07), "table": (table, 0.07), "ramp": (ramp, 0.07), "wave": (wave, 0.07),
+            "pins": (pins, 0.07), "path_deck": (path_deck, slew)}
+
+
+def test_the_shares_add_up_to_opensta_s_error_against_the_path_deck(bounds):
+    judged = attribution.judge(_stage(), _runs(sta=0.2161, table=0.2152, ramp=0.2149, wave=0.2071, pins=0.2003),
+                               LIMITS, bounds)
+    shares = judged.shares("delay")
+    assert shares == pytest.approx({"OpenSTA's tables": 0.9, "table fit": 0.3, "input": 7.8, "pin capacitance": 6.8,
+                                    "net resistance": 0.3}, abs=1e-9)
+    assert sum(shares.values()) == pytest.approx(16.1, abs=1e-9)
+    assert judged.ours_ps("delay") == pytest.approx(7.1, abs=1e-9)
+    assert judged.openstas_ps("delay") == pytest.approx(9.0, abs=1e-9)
+    assert judged.missed() == ["delay"]
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_a_slew_past_its_floor_is_a_fault_of_our_model(bounds, sign):
-    # 5% of a 0.02 ns slew is 1 ps, so the 2 ps floor holds
-    inside = attribution.judge(_stage(), (0.2, 0.02), (0.2, 0.02 + sign * 0.001999), bounds)
-    assert inside.verdict == LOAD_MODEL and inside.slew_limit_ps == pytest.approx(2.0, abs=1e-12)
-    assert attribution.judge(_stage(), (0.2, 0.02), (0.2, 0.02 + sign * 0.002001), bounds).verdict == OUR_MODEL
+def test_opensta_s_shares_just_past_the_limit_alone_are_its_load_model_and_just_inside_both_models(bounds, sign):
+    # our pin capacitance share is 4.999 ps, and OpenSTA's tables take the rest of a miss of 15 ps or more
+    ours = 0.2 + sign * 0.004999
+    past = attribution.judge(_stage(), _runs(sta=ours + sign * 0.010001, table=ours, ramp=ours, wave=ours),
+                             LIMITS, bounds)
+    assert past.verdict == LOAD_MODEL
+    inside = attribution.judge(_stage(), _runs(sta=ours + sign * 0.009999, table=ours, ramp=ours, wave=ours),
+                               LIMITS, bounds)
+    assert inside.verdict == BOTH_MODELS
 
 
-def test_the_limit_is_taken_from_the_run_and_not_from_the_table(bounds):
-    # 10.5 ps is past 5% of a 0.2 ns run and within 5% of a 0.2105 ns one
-    assert attribution.judge(_stage(), (0.2, 0.07), (0.2105, 0.07), bounds).verdict == OUR_MODEL
-    assert attribution.judge(_stage(), (0.2105, 0.07), (0.2, 0.07), bounds).verdict == LOAD_MODEL
+@pytest.mark.parametrize("sign", [1, -1])
+def test_our_shares_just_past_the_limit_are_our_model(bounds, sign):
+    ours = 0.2 + sign * 0.010001
+    assert attribution.judge(_stage(), _runs(sta=ours + sign * 0.011, table=ours, ramp=ours, wave=ours), LIMITS,
+                             bounds).verdict == OUR_MODEL
+    ours = 0.2 + sign * 0.009999
+    assert attribution.judge(_stage(), _runs(sta=ours + sign * 0.011, table=ours, ramp=ours, wave=ours), LIMITS,
+                             bounds).verdict == LOAD_MODEL
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_table_that_misses_the_ramp_run_just_past_the_arc_bound_is_our_model(bounds, sign):
+    # 5% of the ramp run's 0.2 ns is 10 ps, and OpenSTA's tables alone would explain the miss
+    runs = _runs(sta=0.2 + sign * 0.03, table=0.2 + sign * 0.010001)
+    assert attribution.judge(_stage(), runs, LIMITS, bounds).verdict == OUR_MODEL
+    runs = _runs(sta=0.2 + sign * 0.03, table=0.2 + sign * 0.009999)
+    assert attribution.judge(_stage(), runs, LIMITS, bounds).verdict == LOAD_MODEL
+
+
+def test_a_slew_that_misses_is_judged_on_its_own_shares(bounds):
+    # the delay meets its limit, and the slew misses by 4 ps, all of it in the pin capacitance
+    runs = {**_runs(sta=0.2), "wave": (0.2, 0.074), "ramp": (0.2, 0.074), "table": (0.2, 0.074), "sta": (0.2, 0.074)}
+    judged = attribution.judge(_stage(), runs, LIMITS, bounds)
+    assert judged.missed() == ["slew"] and judged.verdict == OUR_MODEL
+    assert judged.shares("slew")["pin capacitance"] == pytest.approx(4.0, abs=1e-9)
 
 
 # TABLES
@@ -231,19 +268,23 @@ def _correlation(attributed):
                             resolution=(0.0, []), attribution=attributed)
 
 
-def _attributed(path, table_delay_ns):
+def _attributed(path, pins_delay_ns):
+    """A miss of 15 ps, OpenSTA's input taking 15 ps less the pin capacitance share."""
     stage = {**_stage(), "path": path, "start": f"u{path}/A", "end": f"u{path}/Z"}
-    return attribution.judge(stage, (0.2, 0.07), (table_delay_ns, 0.07), project_bounds())
+    runs = _runs(sta=0.215, table=0.215, ramp=0.215, wave=pins_delay_ns, pins=0.2)
+    return attribution.judge(stage, runs, LIMITS, project_bounds())
 
 
-def test_open_misses_leaves_out_a_stage_of_the_load_model_and_keeps_a_fault_of_ours(bounds):
-    attributed = [_attributed(1, 0.2005), _attributed(2, 0.215)]
+def test_open_misses_leaves_out_a_stage_of_the_load_model_and_keeps_the_others(bounds):
+    # path 1: pins 0.5 ps of ours, so OpenSTA's input alone misses; path 2: 11 ps of ours; path 3: not attributed
+    attributed = [_attributed(1, 0.2005), _attributed(2, 0.211)]
+    assert [driver.verdict for driver in attributed] == [LOAD_MODEL, OUR_MODEL]
     misses = flow.open_misses(_correlation(attributed), bounds)
     assert sorted(misses) == ["retrace_rc:path_stages:tt/path2/u2/Z", "retrace_rc:path_stages:tt/path3/u3/Z"]
     ours = misses["retrace_rc:path_stages:tt/path2/u2/Z"]
-    assert ours.startswith("ebufn_4 A->Z: delay off by +15.00 ps, allowed 10.00 ps; alone at OpenSTA's 0.080000 ns")
-    assert "26.800 fF (35.500 fF of the net less 8.700 fF of its own pin)" in ours
-    assert "off by +15.00 ps (allowed 10.00 ps)" in ours and ours.endswith("so the fault is in our model")
+    assert ours.startswith("ebufn_4 A->Z: delay off by +15.00 ps, allowed 10.00 ps; delay +15.00 ps is ours "
+                           "+11.00 ps and OpenSTA's +4.00 ps")
+    assert "pin capacitance +11.00 ps" in ours and ours.endswith("so it is put down to our model")
     # path 3 was not attributed, so its miss stands as it was
     assert misses["retrace_rc:path_stages:tt/path3/u3/Z"] == "ebufn_4 A->Z: delay off by +15.00 ps, allowed 10.00 ps"
     assert len(flow.open_misses(_correlation(None), bounds)) == 3
@@ -260,16 +301,16 @@ def test_only_cell_stages_inside_their_tables_are_attributed(bounds):
 
 
 def test_the_report_gives_each_attribution_and_its_verdict(tmp_path, bounds):
-    correlation = _correlation([_attributed(1, 0.2005), _attributed(2, 0.215)])
+    correlation = _correlation([_attributed(1, 0.2005), _attributed(2, 0.211)])
     correlation.paths = [_timing_path(number) for number in (1, 2, 3)]
     correlation.decks = [PathDeck(f"path{k}", "", [], 0.2, 3.0, 0.001, 3, 60, 10, 12) for k in (1, 2, 3)]
     correlation.step_ns = 0.00025
     listed = summary.write_report(correlation, bounds, "retrace-rc paths", "abc1234", tmp_path / "paths_tt.md")
     text = (tmp_path / "paths_tt.md").read_text()
     assert "## Stage attribution" in text
-    assert ("| 1 | ebufn_4 A->Z u1/Z | 0.080000 | 35.500 | 8.700 | 26.800 | 0.200000 | 0.200500 | +0.50 | 10.00 | "
-            "0.070000 | 0.070000 | +0.00 | 3.50 | OpenSTA's load model |") in text
-    assert "| 2 | ebufn_4 A->Z u2/Z |" in text and "| +15.00 | 10.00 |" in text
+    assert "| 1 | ebufn_4 A->Z u1/Z | 0.080000 | 35.500 | 8.700 | 26.800 | OpenSTA's load model |" in text
+    assert ("| 2 | ebufn_4 A->Z u2/Z | delay | 0.215000 | 0.200000 | +15.00 | +0.00 | +0.00 | +4.00 | +11.00 | "
+            "+0.00 | +11.00 | +4.00 | 10.00 |") in text
     assert any(line.startswith("path 1 ebufn_4 A->Z u1/A to u1/Z:") and line.endswith("OpenSTA's load model")
                for line in listed)
     assert any(line.startswith("path 2 ") and line.endswith("down to our model") for line in listed)

@@ -1,12 +1,13 @@
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from retrace_rc import pending
 from retrace_rc.design.spef import SpefNet, read_spef
 from retrace_rc.paths import correlate, flow
-from retrace_rc.paths.cells import ArcView, CellView, read_cells
+from retrace_rc.paths.cells import ArcView, CellView, PinView, read_cells
 from retrace_rc.paths.correlate import CorrelationError, PathResult, PinResult, StageRow
 from retrace_rc.paths.decks import SAMPLES, PathDeck, Probe
 from retrace_rc.paths.reports import PathPin, load_report, read_checks, read_dcalc
@@ -186,17 +187,29 @@ def test_a_stage_outside_its_table_is_a_miss_on_either_axis():
 
 
 def test_near_and_far_end_follow_half_of_the_largest_elmore_delay():
-    # driver d, 1 kOhm to a (10 fF), then 1 kOhm on to b (10 fF) and 3 kOhm on to c (10 fF)
-    # by hand: a 30 ps, b 40 ps, c 60 ps; a sits on half of the largest, which is not under it
+    # driver d, 1 kOhm to a (10 fF), then 1 kOhm on to b (10 fF) and 3 kOhm on to c (10 fF), every sink a port
+    # with no load; by hand: a 30 ps, b 40 ps, c 60 ps; a sits on half of the largest, which is not under it
     net = SpefNet("n", 1, 30e-15, connections={"d": "O", "a": "I", "b": "I", "c": "I"},
                   capacitance={"d": 0.0, "a": 10e-15, "b": 10e-15, "c": 10e-15},
                   edges=[("d", "a", 1000.0), ("a", "b", 1000.0), ("a", "c", 3000.0)])
-    assert correlate.wire_position(net, "d", "c") == "wire far end"
-    assert correlate.wire_position(net, "d", "a") == "wire far end"
+    assert correlate.wire_position(net, "d", "c", "rise", {}, 0.0) == "wire far end"
+    assert correlate.wire_position(net, "d", "a", "rise", {}, 0.0) == "wire far end"
     net.edges[2] = ("a", "c", 3100.0)          # c 61 ps, so a's 30 ps is under half
-    assert correlate.wire_position(net, "d", "a") == "wire near end"
+    assert correlate.wire_position(net, "d", "a", "rise", {}, 0.0) == "wire near end"
     with pytest.raises(CorrelationError, match="not a sink"):
-        correlate.wire_position(net, "d", "x")
+        correlate.wire_position(net, "d", "x", "rise", {}, 0.0)
+
+
+def test_another_driver_of_the_net_counts_for_the_largest_elmore_delay():
+    # a bus: the far end of the net is a disabled driver e (10 fF of Z) 5 kOhm past a, so a sits near the driver
+    net = SpefNet("n", 1, 10e-15, connections={"d:Z": "O", "a": "I", "e:Z": "O"}, cells={"d:Z": "eb", "e:Z": "eb"},
+                  capacitance={"d:Z": 0.0, "a": 10e-15, "e:Z": 0.0},
+                  edges=[("d:Z", "a", 1000.0), ("a", "e:Z", 5000.0)])
+    cells = {"eb": SimpleNamespace(pins={"Z": PinView("Z", "output", 1e-2, 1e-2, {"rise": 1e-2, "fall": 1e-2})})}
+    # by hand: a 20 ps, e 70 ps
+    assert correlate.wire_position(net, "d:Z", "a", "rise", cells, 0.0) == "wire near end"
+    net.edges[1] = ("a", "e:Z", 1000.0)        # e 30 ps, so a's 20 ps is past half
+    assert correlate.wire_position(net, "d:Z", "a", "rise", cells, 0.0) == "wire far end"
 
 
 @pytest.fixture(scope="module")
@@ -211,7 +224,7 @@ def _stages_at_openstas_arrivals(number, path, rows, working_library):
     pins = [PinResult(pin.pin, pin.arrival_ns, pin.slew_ns) for pin in path.pins]
     path_rows = [row for row in rows if row["path"] == number]
     return correlate.stages(number, path, pins, path_rows, read_spef(CASES / "sta" / "datapath_tt.spef"),
-                            read_cells(working_library))
+                            read_cells(working_library), 0.005)
 
 
 def test_only_a_register_path_has_a_clock_network_row_ending_at_its_clk_pin(timed, working_library):

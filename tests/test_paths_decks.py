@@ -382,3 +382,39 @@ def test_a_waveform_drives_only_its_own_pin(design, paths):
     with pytest.raises(DeckError, match="cannot drive"):
         builder.build_stage(path.pins[0].pin, path.pins[1].pin, path.pins[2].pin, 0.035, deck.ties,
                             wave=_clock_wave("slice[0].first_bit.register/CLK", 0.04))
+
+
+def test_a_stage_deck_can_lump_its_net_or_short_its_resistors(design, paths):
+    # path 9: slice 2's register CLK to Q onto q[2], whose net also reaches second_select and the next scan input
+    path = paths[8]
+    deck = build(design, path, 9)
+    builder = DeckBuilder(design, path, 9, first_states(design, path), 0.001)
+    start, end, sink = path.pins[0].pin, path.pins[1].pin, path.pins[2].pin
+    wave = _clock_wave(start, 0.04)
+
+    lumped = builder.build_stage(start, end, None, 0.035, deck.ties, wave=wave, name="lumped", lumped_pf=0.014)
+    assert [probe.pin for probe in lumped.probes] == [start, end] and lumped.sinks == []
+    [load] = [line for line in lumped.text.splitlines() if line.endswith("$ lumped load")]
+    assert load.split()[1] == lumped.probes[1].node and float(load.split()[3]) == pytest.approx(14e-15, abs=1e-21)
+    assert "slice[2].second_select" not in "\n".join(instance_lines(lumped))
+
+    shorted = builder.build_stage(start, end, sink, 0.035, deck.ties, wave=wave, name="shorted", shorted=True)
+    text = shorted.text[shorted.text.index("* q[2], resistors shorted"):]
+    net = text[:text.index("\n*", 1)].splitlines()
+    assert net and not any(line.startswith("r") for line in net)
+    assert sum(line.startswith("vshort") for line in net) == len(design.spef.nets["q[2]"].edges)
+    assert sum(line.startswith("c") for line in net) >= 1
+    # the net's other pins are their extracted netlists, as in the path deck
+    assert {"slice[2].second_select", "slice[3].later_bit.register"} <= set(instance_lines(shorted))
+    assert {probe.pin for probe in shorted.sinks} == {"q[2]", "slice[2].second_select/A1",
+                                                      "slice[3].later_bit.register/SCD"}
+
+
+def test_a_stage_deck_has_a_sink_exactly_when_its_net_is_not_lumped(design, paths):
+    path = paths[8]
+    builder = DeckBuilder(design, path, 9, first_states(design, path), 0.001)
+    start, end, sink = path.pins[0].pin, path.pins[1].pin, path.pins[2].pin
+    with pytest.raises(DeckError, match="has a sink unless"):
+        builder.build_stage(start, end, None, 0.035, {})
+    with pytest.raises(DeckError, match="has a sink unless"):
+        builder.build_stage(start, end, sink, 0.035, {}, lumped_pf=0.014)

@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import pytest
 
 from retrace_rc.design.spef import SpefNet
-from retrace_rc.paths import findings, flow
+from retrace_rc.paths import correlate, findings, flow
 from retrace_rc.paths.cells import PinView
 from retrace_rc.paths.correlate import CorrelationError, PinResult, SinkResult
 from retrace_rc.wires import metrics
@@ -17,46 +17,39 @@ def header(tt_header):
 
 # A NET OF TWO SINKS
 # u1/Y drives 100 ohm to n1 (2 fF), then 300 ohm to u2/A (pin 1 fF rise, 3 fF fall) and 50 ohm to port out (5 fF)
-NETLIST = SimpleNamespace(ports={"out": "output", "in": "input"},
-                          instances={"u1": SimpleNamespace(cell="inv"), "u2": SimpleNamespace(cell="inv")})
 CELLS = {"inv": SimpleNamespace(pins={"A": PinView("A", "input", 1e-3, 3e-3, {"rise": 1e-3, "fall": 3e-3}),
                                       "Y": PinView("Y", "output", None, None)})}
-SDC = SimpleNamespace(output_load_pf=5e-3)
+PORT_LOAD_PF = 5e-3
 
 
 def _net():
     return SpefNet("y", 1, 0.0, connections={"u1:Y": "O", "u2:A": "I", "out": "I"},
+                   cells={"u1:Y": "inv", "u2:A": "inv"},
                    capacitance={"u1:Y": 0.0, "y:1": 2e-15, "u2:A": 0.0, "out": 0.0},
                    edges=[("u1:Y", "y:1", 100.0), ("y:1", "u2:A", 300.0), ("y:1", "out", 50.0)])
 
 
 def test_sink_moments_carry_each_pin_capacitance_of_the_edge():
-    rise = findings.net_moments(_net(), "u1/Y", "rise", NETLIST, CELLS, SDC)
-    fall = findings.net_moments(_net(), "u1/Y", "fall", NETLIST, CELLS, SDC)
+    rise = correlate.pin_moments(_net(), "u1:Y", "rise", CELLS, PORT_LOAD_PF)
+    fall = correlate.pin_moments(_net(), "u1:Y", "fall", CELLS, PORT_LOAD_PF)
     # by hand: 100 ohm carries 2 + 1 + 5 fF, then 300 ohm carries the pin and 50 ohm the port
-    assert -rise["u2/A"][0] == pytest.approx(100 * 8e-15 + 300 * 1e-15, rel=1e-12, abs=0)
+    assert -rise["u2:A"][0] == pytest.approx(100 * 8e-15 + 300 * 1e-15, rel=1e-12, abs=0)
     assert -rise["out"][0] == pytest.approx(100 * 8e-15 + 50 * 5e-15, rel=1e-12, abs=0)
-    assert -fall["u2/A"][0] == pytest.approx(100 * 10e-15 + 300 * 3e-15, rel=1e-12, abs=0)
+    assert -fall["u2:A"][0] == pytest.approx(100 * 10e-15 + 300 * 3e-15, rel=1e-12, abs=0)
     # m2 by hand: the sum over the path of R times the first moments weighted by the capacitances below
-    elmore = {"y:1": 100 * 8e-15, "u2/A": 100 * 8e-15 + 300e-15, "out": 100 * 8e-15 + 250e-15}
-    below_1 = 2e-15 * elmore["y:1"] + 1e-15 * elmore["u2/A"] + 5e-15 * elmore["out"]
-    m2 = 100 * below_1 + 300 * 1e-15 * elmore["u2/A"]
-    assert rise["u2/A"][1] == pytest.approx(m2, rel=1e-12, abs=0)
-    assert set(rise) == {"u2/A", "out"}
+    elmore = {"y:1": 100 * 8e-15, "u2:A": 100 * 8e-15 + 300e-15, "out": 100 * 8e-15 + 250e-15}
+    below_1 = 2e-15 * elmore["y:1"] + 1e-15 * elmore["u2:A"] + 5e-15 * elmore["out"]
+    m2 = 100 * below_1 + 300 * 1e-15 * elmore["u2:A"]
+    assert rise["u2:A"][1] == pytest.approx(m2, rel=1e-12, abs=0)
+    assert set(rise) == {"u2:A", "out"}
 
 
 def test_a_pin_without_its_capacitance_or_a_driver_off_the_net_fails():
-    with pytest.raises(findings.FindingsError, match="not on it"):
-        findings.net_moments(_net(), "u9/Y", "rise", NETLIST, CELLS, SDC)
+    with pytest.raises(CorrelationError, match="not on it"):
+        correlate.pin_moments(_net(), "u9:Y", "rise", CELLS, PORT_LOAD_PF)
     bare = {"inv": SimpleNamespace(pins={"A": PinView("A", "input", 1e-3, 1e-3), "Y": CELLS["inv"].pins["Y"]})}
-    with pytest.raises(findings.FindingsError, match="no rise capacitance"):
-        findings.net_moments(_net(), "u1/Y", "rise", NETLIST, bare, SDC)
-
-
-def test_position_is_near_under_half_of_the_largest_elmore_delay():
-    assert findings.position({"a": 0.49, "b": 1.0}, "a") == "near"
-    assert findings.position({"a": 0.5, "b": 1.0}, "a") == "far"
-    assert findings.position({"a": 0.49, "b": 1.0}, "b") == "far"
+    with pytest.raises(CorrelationError, match="no rise capacitance"):
+        correlate.pin_moments(_net(), "u1:Y", "rise", bare, PORT_LOAD_PF)
 
 
 def _result(number, driver_ns, sink_ns, pin="u2/A"):
@@ -66,7 +59,7 @@ def _result(number, driver_ns, sink_ns, pin="u2/A"):
 
 def test_a_sink_seen_by_two_paths_keeps_the_first_paths_figures():
     spef = SimpleNamespace(nets={"y": _net()})
-    sinks = findings.collect_sinks([_result(1, 1.0, 1.002), _result(2, 2.0, 2.005)], spef, NETLIST, CELLS, SDC)
+    sinks = findings.collect_sinks([_result(1, 1.0, 1.002), _result(2, 2.0, 2.005)], spef, CELLS, PORT_LOAD_PF)
     [sink] = sinks
     assert (sink.path, sink.position) == (1, "far")
     assert sink.spice_delay_ns == pytest.approx(0.002, abs=1e-12)
@@ -76,9 +69,9 @@ def test_a_sink_seen_by_two_paths_keeps_the_first_paths_figures():
 def test_no_sink_or_an_unknown_sink_fails():
     spef = SimpleNamespace(nets={"y": _net()})
     with pytest.raises(findings.FindingsError, match="no sink"):
-        findings.collect_sinks([SimpleNamespace(number=1, pins=[], sinks=[])], spef, NETLIST, CELLS, SDC)
-    with pytest.raises(findings.FindingsError, match="no sink in the SPEF"):
-        findings.collect_sinks([_result(1, 1.0, 1.002, pin="u3/A")], spef, NETLIST, CELLS, SDC)
+        findings.collect_sinks([SimpleNamespace(number=1, pins=[], sinks=[])], spef, CELLS, PORT_LOAD_PF)
+    with pytest.raises(findings.FindingsError, match="not a sink of the net"):
+        findings.collect_sinks([_result(1, 1.0, 1.002, pin="u3/A")], spef, CELLS, PORT_LOAD_PF)
 
 
 # VERDICTS
@@ -130,9 +123,9 @@ def test_a_falling_metric_slew_mirrors_the_rising_one(header):
     assert findings.metric_slew(fall, header) == pytest.approx(findings.metric_slew(rise, header), rel=1e-12, abs=0)
 
 
-def test_the_slew_a_wire_adds_is_taken_by_root_sum_of_squares():
-    assert findings.wire_slew(0.05, 0.04) == pytest.approx(0.03, rel=1e-12, abs=0)
-    assert findings.wire_slew(0.04, 0.04) is None
+def test_the_metric_slew_is_composed_with_the_driver_slew_by_root_sum_of_squares():
+    assert findings.composed_slew(0.04, 0.03) == pytest.approx(0.05, rel=1e-12, abs=0)
+    assert findings.composed_slew(0.04, 0.0) == pytest.approx(0.04, rel=1e-12, abs=0)
 
 
 def test_dm1_where_4_m2_is_below_3_m1_squared_is_counted_and_not_dropped(header):
@@ -182,3 +175,26 @@ def test_a_replayed_sink_just_past_its_limit_misses_and_just_inside_passes():
     past = flow.SinkReplay(6, "f/CLK", "f/Q", "u/A", 0.0215, 0.0215 - 0.1076e-3, 0.1075)
     assert flow.replay_miss(inside) == ""
     assert "off by -0.108 ps, allowed 0.107 ps" in flow.replay_miss(past)
+
+
+def test_the_slew_score_sets_the_composed_metric_slew_against_the_sink_slew(header):
+    # tau = m1^2 / sqrt(m2) = 20 ps, so 20% to 80% takes 20 ln 4 = 27.73 ps, and with a 100 ps driver
+    # sqrt(100^2 + 27.73^2) = 103.77 ps against a sink slew of 105 ps
+    sink = findings.Sink(1, "y", "d", "a", "rise", "far", 0.02, 0.105, 0.1, -2e-11, 4e-22)
+    run = {("d", "a"): SimpleNamespace(delay_ns={"rise": 0.02}, driver_slew_ns={"rise": 0.1},
+                                       sink_slew_ns={"rise": 0.101})}
+    table = findings.metric_scores([sink], header, {"arnoldi": run}, "arnoldi", 0.201)
+    composed = math.sqrt(100.0 ** 2 + (20.0 * math.log(4.0)) ** 2)
+    assert table[findings.NGSPICE]["slew"]["far"].mean == pytest.approx(composed / 105.0, rel=1e-12, abs=0)
+    assert table["arnoldi"]["slew"]["far"].mean == pytest.approx(composed / 101.0, rel=1e-12, abs=0)
+
+
+def test_the_ramp_spans_count_the_resolved_sinks_alone(header):
+    resolved = findings.Sink(1, "y", "d", "a", "rise", "far", 0.0005, 0.1, 0.1, -1e-12, 1e-24)
+    unresolved = findings.Sink(1, "y", "d", "b", "rise", "far", 0.0002, 0.1, 0.1, -1e-13, 1e-26)
+    figures = {("d", pin): SimpleNamespace(driver_slew_ns={"rise": 0.06}) for pin in "ab"}
+    # a 60 ps slew between 20% and 80% is a 100 ps ramp, 100 times the 1 ps Elmore delay
+    assert findings.ramp_spans([resolved, unresolved], header, figures, 0.201) == pytest.approx((100.0, 100.0),
+                                                                                               rel=1e-12, abs=0)
+    with pytest.raises(findings.FindingsError, match="no sink has a resolved"):
+        findings.ramp_spans([unresolved], header, figures, 0.201)

@@ -266,6 +266,18 @@ def test_section_holds_both_questions_apart(seed_7):
     assert text.startswith("## D2M over Elmore beside the paper's 0.8003\n")
     assert "0.80145, at node n161 of tree 477 of seed 7" in text
     assert "above the paper's conjectured bound of 0.8003 at 1 node, and 4 m2 < 3 m1^2 holds at 1 node" in text
-    assert "### Smallest tree above 0.8003" in text and "### Smallest tree with 4 m2 < 3 m1^2" in text
+    assert ("### Fewest nodes the shrink reaches above 0.8003" in text
+            and "### Fewest nodes the shrink reaches with 4 m2 < 3 m1^2" in text)
     assert "| n133 | n26 | 65656.4 | 34.114 | 0.80734 | -0.05150 |" in text
     assert text.count("| in | | | 959.758 | | |") == 2
+
+
+def test_a_two_section_line_passes_the_bound_without_4_m2_below_3_m1_squared():
+    # by hand for 10 ohm, 30 fF then 30 kohm, 0.01 fF: m1 = -(10 * 30.01 fF + 30k * 0.01 fF) = -0.6001 ps,
+    # m2 = 10 * (30 fF * 0.3001 ps + 0.01 fF * 0.6001 ps) + 30k * 0.01 fF * 0.6001 ps
+    m1 = -(10 * 30.01e-15 + 30e3 * 0.01e-15)
+    m2 = 10 * (30e-15 * 10 * 30.01e-15 + 0.01e-15 * -m1) + 30e3 * 0.01e-15 * -m1
+    ratio, spread = conjecture.node_figures(conjecture.two_section_line())
+    assert ratio[-1] == pytest.approx(math.log(2) * m1 * m1 / math.sqrt(m2) / -m1, rel=1e-12, abs=0)
+    assert ratio[-1] > conjecture.CONJECTURE and spread[-1] > 0.0
+    assert "0.80033 at the far node" in conjecture.conjecture_section(conjecture.search(seeds=(7,)))

@@ -46,9 +46,10 @@ class Entry:
     def error_pct(self) -> float:
         return 100 * (self.own_ps - self.kit_ps) / abs(self.kit_ps)
 
-    @property
-    def order(self) -> tuple:
-        return (-abs(self.error_pct), self.cell, self.arc, self.timing_type, self.table, self.index, self.line)
+    def bounds_off(self, error_pct: float, error_ps: float) -> float:
+        """The error in arc bounds, error_pct of the kit's figure or error_ps, whichever is larger, so that an
+        entry near zero does not rank by its ratio alone."""
+        return abs(self.own_ps - self.kit_ps) / max(error_pct / 100 * abs(self.kit_ps), error_ps)
 
 
 @dataclass(frozen=True)
@@ -198,7 +199,11 @@ def _halves(entries) -> Halves:
 
 
 def largest(entries, count: int = LARGEST) -> tuple[Entry, ...]:
-    return tuple(sorted(entries, key=lambda entry: entry.order)[:count])
+    """The entries furthest from the kit in arc bounds, ties in a fixed order."""
+    bound = project.bounds()["arcs"]
+    return tuple(sorted(entries, key=lambda entry: (-entry.bounds_off(bound["error_pct"], bound["error_ps"]),
+                                                    entry.cell, entry.arc, entry.timing_type, entry.table,
+                                                    entry.index, entry.line))[:count])
 
 
 def _group(entries) -> Group:
@@ -319,12 +324,14 @@ def _median_rows(group: Group, rise: str, fall: str) -> list[str]:
 
 
 def _largest_rows(entries) -> list[str]:
-    lines = ["| cell | arc | timing_type | table | index | ours (ps) | kit (ps) | error (%) |",
-             "|---|---|---|---|---|---|---|---|"]
+    bound = project.bounds()["arcs"]
+    lines = ["| cell | arc | timing_type | table | index | ours (ps) | kit (ps) | error (%) | arc bounds |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for entry in entries:
         index = " ".join(str(position) for position in entry.index)
         lines.append(f"| {entry.cell} | {entry.arc} | {entry.timing_type} | {entry.table} | {index} | "
-                     f"{entry.own_ps:.4g} | {entry.kit_ps:.4g} | {entry.error_pct:+.1f} |")
+                     f"{entry.own_ps:.4g} | {entry.kit_ps:.4g} | {entry.error_pct:+.1f} | "
+                     f"{entry.bounds_off(bound['error_pct'], bound['error_ps']):.1f} |")
     return lines
 
 
@@ -358,10 +365,12 @@ def kit_section(summary: Summary, command: str, commit: str, agreements=()) -> s
     else:
         lines += ["The CSV holds no constraint tables.", ""]
 
+    bound = project.bounds()["arcs"]
     lines += [f"### The {len(summary.timing.largest)} largest delay and transition errors", "",
-              *_largest_rows(summary.timing.largest), ""]
+              f"The entries are ranked by their difference in arc bounds ({bound['error_pct']:g}% of the kit's "
+              f"figure or {bound['error_ps']:g} ps, whichever is larger), so that an entry near zero does not lead "
+              "by its ratio alone.", "", *_largest_rows(summary.timing.largest), ""]
     if summary.constraints.largest:
         lines += [f"### The {len(summary.constraints.largest)} largest constraint errors", "",
-                  "A constraint near zero makes a large relative error from a small difference, so the two "
-                  "figures in ps are given beside it.", "", *_largest_rows(summary.constraints.largest), ""]
+                  "They are ranked in the same way.", "", *_largest_rows(summary.constraints.largest), ""]
     return "\n".join(lines)

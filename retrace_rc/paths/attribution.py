@@ -11,6 +11,7 @@ from retrace_rc.spice.pool import Deck
 
 LOAD_MODEL = "OpenSTA's load model"
 OUR_MODEL = "our model"
+BOTH_MODELS = "both models"
 
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 SENSE_FITS = {"positive_unate": lambda same: same, "negative_unate": lambda same: not same,
@@ -22,10 +23,24 @@ class AttributionError(Exception):
     pass
 
 
+FIGURES = ("delay", "slew")
+OURS = ("table fit", "pin capacitance")
+OPENSTAS = ("OpenSTA's tables", "input", "net resistance")
+
+
 @dataclass
 class Attribution:
-    """A cell stage that misses in its path deck, simulated again with its driver alone on one capacitor and
-    set beside the library's tables of its arc."""
+    """A cell stage that misses in its path deck, taken apart by runs of its driver alone. Each run differs from
+    the one before in one thing, so each difference is one share of OpenSTA's error against the path deck:
+
+    - the table fit, the tables against the ramp of OpenSTA's slew on OpenSTA's net capacitance (ours);
+    - the input, that ramp against the path deck's own input waveform on the same load (OpenSTA's);
+    - the pin capacitance, the Liberty capacitances of the net's other pins against their extracted netlists,
+      with the wire's capacitance and no resistance (ours);
+    - the net resistance, that run against the path deck (OpenSTA's load model);
+    - OpenSTA's tables, report_dcalc against the tables at its whole net capacitance (OpenSTA's).
+
+    Each figure maps delay and slew to ns."""
 
     path: int
     start: str
@@ -35,29 +50,48 @@ class Attribution:
     slew_ns: float                 # OpenSTA's at the input pin
     net_pf: float                  # OpenSTA's capacitance of the output net, the driver's own pin included
     own_pf: float                  # the driver's own Z taken off; zero for any other output
-    lumped_pf: float               # on the output in the run
-    run_delay_ns: float
-    run_slew_ns: float
-    table_delay_ns: float
-    table_slew_ns: float
-    delay_error_ps: float          # the table's less the run's
-    slew_error_ps: float
-    delay_limit_ps: float
-    slew_limit_ps: float
+    lumped_pf: float               # on the output in the lumped runs
+    sta: dict                      # report_dcalc
+    table: dict                    # the arc's tables at OpenSTA's slew and net capacitance
+    ramp: dict                     # a ramp of OpenSTA's slew on the lumped load
+    wave: dict                     # the path deck's input waveform on the lumped load
+    pins: dict                     # that waveform on the net's pins and capacitance, resistors shorted
+    path_deck: dict
+    limits: dict                   # ps, the stage's own limits in the path correlation
+    fit_limits: dict               # ps, the arc bound of the ramp run
     verdict: str                   # LOAD_MODEL or OUR_MODEL
     miss: str = ""                 # the stage's miss in the path correlation
     seconds: float = 0.0
     cached: bool = False
-    deck: object = field(default=None, repr=False)
+    decks: tuple = field(default=(), repr=False)
+
+    def shares(self, figure: str) -> dict:
+        """OpenSTA's error against the path deck in ps, share by share; they add up to the whole."""
+        return {"OpenSTA's tables": 1e3 * (self.sta[figure] - self.table[figure]),
+                "table fit": 1e3 * (self.table[figure] - self.ramp[figure]),
+                "input": 1e3 * (self.ramp[figure] - self.wave[figure]),
+                "pin capacitance": 1e3 * (self.wave[figure] - self.pins[figure]),
+                "net resistance": 1e3 * (self.pins[figure] - self.path_deck[figure])}
+
+    def ours_ps(self, figure: str) -> float:
+        return sum(value for name, value in self.shares(figure).items() if name in OURS)
+
+    def openstas_ps(self, figure: str) -> float:
+        return sum(value for name, value in self.shares(figure).items() if name in OPENSTAS)
+
+    def missed(self) -> list[str]:
+        return [figure for figure in FIGURES
+                if abs(1e3 * (self.sta[figure] - self.path_deck[figure])) > self.limits[figure]]
 
     @property
     def figures(self) -> str:
-        return (f"alone at OpenSTA's {self.slew_ns:.6f} ns input slew on {self.lumped_pf * 1e3:.3f} fF "
-                f"({self.net_pf * 1e3:.3f} fF of the net less {self.own_pf * 1e3:.3f} fF of its own pin) it gives "
-                f"{self.run_delay_ns:.6f} ns and a slew of {self.run_slew_ns:.6f} ns, where the tables give "
-                f"{self.table_delay_ns:.6f} ns and {self.table_slew_ns:.6f} ns, off by {self.delay_error_ps:+.2f} ps "
-                f"(allowed {self.delay_limit_ps:.2f} ps) and {self.slew_error_ps:+.2f} ps (allowed "
-                f"{self.slew_limit_ps:.2f} ps)")
+        parts = []
+        for figure in self.missed() or list(FIGURES):
+            shares = ", ".join(f"{name} {value:+.2f} ps" for name, value in self.shares(figure).items())
+            parts.append(f"{figure} {1e3 * (self.sta[figure] - self.path_deck[figure]):+.2f} ps is ours "
+                         f"{self.ours_ps(figure):+.2f} ps and OpenSTA's {self.openstas_ps(figure):+.2f} ps "
+                         f"({shares}), allowed {self.limits[figure]:.2f} ps")
+        return "; ".join(parts)
 
 
 def limit_ps(value_ns: float, bounds) -> float:
@@ -65,16 +99,24 @@ def limit_ps(value_ns: float, bounds) -> float:
     return max(bounds["arcs"]["error_pct"] / 100 * abs(value_ns) * 1e3, bounds["arcs"]["error_ps"])
 
 
-def judge(stage: dict, run: tuple, table: tuple, bounds) -> Attribution:
-    """stage holds the fields up to lumped_pf; run and table are (delay, slew) in ns."""
-    (run_delay, run_slew), (table_delay, table_slew) = run, table
-    delay_error, slew_error = 1e3 * (table_delay - run_delay), 1e3 * (table_slew - run_slew)
-    delay_limit, slew_limit = limit_ps(run_delay, bounds), limit_ps(run_slew, bounds)
-    agrees = abs(delay_error) <= delay_limit and abs(slew_error) <= slew_limit
-    return Attribution(**stage, run_delay_ns=run_delay, run_slew_ns=run_slew, table_delay_ns=table_delay,
-                       table_slew_ns=table_slew, delay_error_ps=delay_error, slew_error_ps=slew_error,
-                       delay_limit_ps=delay_limit, slew_limit_ps=slew_limit,
-                       verdict=LOAD_MODEL if agrees else OUR_MODEL)
+def judge(stage: dict, runs: dict, limits: dict, bounds) -> Attribution:
+    """stage holds the fields up to lumped_pf; runs maps sta, table, ramp, wave, pins and path_deck to their
+    (delay, slew) in ns, and limits maps delay and slew to the stage's limits in ps. The miss is our model's when
+    the tables miss the ramp run by more than the arc bound or our shares of a missed figure are past the stage's
+    limit, OpenSTA's load model when OpenSTA's shares alone are past it for every missed figure, and both models'
+    when neither alone is."""
+    figures = {name: dict(zip(FIGURES, pair)) for name, pair in runs.items()}
+    fit_limits = {figure: limit_ps(figures["ramp"][figure], bounds) for figure in FIGURES}
+    attribution = Attribution(**stage, **figures, limits=dict(limits), fit_limits=fit_limits, verdict=OUR_MODEL)
+    missed = attribution.missed()
+    fits = all(abs(attribution.shares(figure)["table fit"]) <= fit_limits[figure] for figure in FIGURES)
+    if not fits or not missed or any(abs(attribution.ours_ps(figure)) > limits[figure] for figure in missed):
+        return attribution
+    if all(abs(attribution.openstas_ps(figure)) > limits[figure] for figure in missed):
+        attribution.verdict = LOAD_MODEL
+    else:
+        attribution.verdict = BOTH_MODELS
+    return attribution
 
 
 # TABLES
@@ -212,6 +254,7 @@ def cell_stage_misses(correlation, bounds) -> list:
 
 def attribute(design, correlation, pool, corner_name: str, bounds) -> list[Attribution]:
     chosen = {key: choice.chosen for key, choice in correlation.choices.items()}
+    resolution = correlate.difference_resolution_ps(bounds["paths"]["crossing_resolution_ps"])
     try:
         library = parse_file(correlation.liberty)
     except LibraryError as error:
@@ -219,8 +262,8 @@ def attribute(design, correlation, pool, corner_name: str, bounds) -> list[Attri
 
     stages, built = [], []
     for index, k, row, reason in cell_stage_misses(correlation, bounds):
-        path, deck = correlation.paths[index], correlation.decks[index]
-        number = correlation.results[index].number
+        path, deck, result = correlation.paths[index], correlation.decks[index], correlation.results[index]
+        number = result.number
         by_pin = {pin.pin: pin for pin in path.pins}
         first, last = by_pin[row.start], by_pin[row.end]
         instance, from_pin = instance_of(row.start)
@@ -230,29 +273,50 @@ def attribute(design, correlation, pool, corner_name: str, bounds) -> list[Attri
         key = (instance, from_pin, to_pin, first.edge, last.edge)
         if key not in chosen:
             raise AttributionError(f"path {number}: no tied state of {row.start} to {row.end}")
+        wave = result.waveforms.get(row.start)
+        if wave is None:
+            raise AttributionError(f"path {number}: the path deck returned no waveform of {row.start}")
+        pins = [pin.pin for pin in path.pins]
+        sink = pins[pins.index(row.end) + 1] if pins.index(row.end) + 1 < len(pins) else None
+        if sink is None:
+            raise AttributionError(f"path {number}: {row.end} ends the path, so its net has no sink on it")
         tables = arc_tables(library, last.cell, from_pin, to_pin, first.edge, last.edge, chosen[key], design.header)
         own, lumped = lumped_load(design, last.cell, to_pin, last.cap_pf, corner_name)
+        builder = DeckBuilder(design, path, number, chosen, correlation.step_ns)
         try:
-            alone = lumped_deck(design, path, number, chosen, deck.ties, correlation.step_ns, row.start, row.end,
-                                lumped, f"path{number}.lumped{k}")
+            decks = (lumped_deck(design, path, number, chosen, deck.ties, correlation.step_ns, row.start, row.end,
+                                 lumped, f"path{number}.lumped{k}"),
+                     builder.build_stage(row.start, row.end, None, first.slew_ns, deck.ties, wave=wave,
+                                         name=f"path{number}.lumped{k}_pwl", lumped_pf=lumped),
+                     builder.build_stage(row.start, row.end, sink, first.slew_ns, deck.ties, wave=wave,
+                                         name=f"path{number}.shorted{k}", shorted=True))
         except DeckError as error:
             raise AttributionError(str(error)) from None
         stage = dict(path=number, start=row.start, end=row.end, kind=row.kind,
                      arc=f"{tables[0].name}, {tables[1].name.rsplit(' ', 1)[1]}", slew_ns=first.slew_ns,
                      net_pf=last.cap_pf, own_pf=own, lumped_pf=lumped, miss=reason)
-        table = tuple(table.at(first.slew_ns, last.cap_pf) for table in tables)
-        stages.append((stage, table))
-        built.append(alone)
+        fixed = {"sta": (row.dcalc_delay_ns, row.dcalc_slew_ns),
+                 "table": tuple(table.at(first.slew_ns, last.cap_pf) for table in tables),
+                 "path_deck": (row.spice_delay_ns, row.spice_slew_ns)}
+        limits = dict(zip(FIGURES, correlate.stage_limits_ps(row, bounds, resolution)))
+        stages.append((stage, fixed, limits))
+        built.append(decks)
 
-    runs = pool.run([_job(deck, corner_name) for deck in built]) if built else []
+    runs = pool.run([_job(deck, corner_name) for decks in built for deck in decks]) if built else []
     found = []
-    for (stage, table), deck, run in zip(stages, built, runs):
-        if len(run.points) != 1:
-            raise AttributionError(f"{deck.name}: {len(run.points)} result lines, not one")
-        pins = {pin.pin: pin for pin in correlate.read_pins(deck, run.points[0], design.header, design.vdd)}
-        start, end = pins[stage["start"]], pins[stage["end"]]
-        attribution = judge(stage, (end.arrival_ns - start.arrival_ns, end.slew_ns), table, bounds)
-        attribution.seconds, attribution.cached, attribution.deck = run.seconds, run.cached, deck
+    for number, ((stage, fixed, limits), decks) in enumerate(zip(stages, built)):
+        measured = {}
+        for name, deck, run in zip(("ramp", "wave", "pins"), decks, runs[3 * number:3 * number + 3]):
+            if len(run.points) != 1:
+                raise AttributionError(f"{deck.name}: {len(run.points)} result lines, not one")
+            pins = {pin.pin: pin for pin in correlate.read_pins(deck, run.points[0], design.header, design.vdd)}
+            start, end = pins[stage["start"]], pins[stage["end"]]
+            measured[name] = (end.arrival_ns - start.arrival_ns, end.slew_ns)
+        attribution = judge(stage, {**fixed, **measured}, limits, bounds)
+        chunk = runs[3 * number:3 * number + 3]
+        attribution.seconds = sum(run.seconds for run in chunk if not run.cached)
+        attribution.cached = all(run.cached for run in chunk)
+        attribution.decks = decks
         found.append(attribution)
     return found
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from retrace_rc.cells import kit
 from retrace_rc.paths.decks import SAMPLES, START_NS, PathDeck, instance_of
 from retrace_rc.wires.moments import moments
-from retrace_rc.wires.tree import from_edges
+from retrace_rc.wires.tree import TreeError, from_edges
 
 
 class CorrelationError(Exception):
@@ -199,15 +199,51 @@ def replay_problems(wave: Waveform, header, vdd: float, resolution_ps: float) ->
 
 
 # STAGES
-def wire_position(spef_net, driver: str, sink: str) -> str:
-    """near end when the sink's Elmore delay from the driver is under half of the net's largest"""
-    tree = from_edges(spef_net.edges, spef_net.capacitance, driver)
-    first = moments(tree, order=1)[1]
-    elmore = {name: -first[tree.index(name)] for name in spef_net.connections if name != driver}
-    if sink not in elmore:
-        raise CorrelationError(f"net {spef_net.name}: {sink} is not a sink")
-    largest = max(elmore.values())
-    return "wire near end" if elmore[sink] < largest / 2 else "wire far end"
+def pin_capacitance_f(spef_net, node: str, edge: str, cells, port_load_pf: float) -> float:
+    """The capacitance that OpenSTA puts on a net at a pin for one edge: the library's capacitance of the edge at
+    an instance pin, and the SDC load at an output port."""
+    if node in spef_net.cells:
+        cell, pin = spef_net.cells[node], node.rsplit(":", 1)[1]
+        if cell not in cells or pin not in cells[cell].pins:
+            raise CorrelationError(f"net {spef_net.name}: {cell} has no pin {pin} in the library")
+        view = cells[cell].pins[pin]
+        if edge not in view.edge_pf:
+            raise CorrelationError(f"net {spef_net.name}: {cell}/{pin} has no {edge} capacitance in the library")
+        return view.edge_pf[edge] * 1e-12
+    if spef_net.connections.get(node) == "I" and ":" not in node:
+        return port_load_pf * 1e-12
+    raise CorrelationError(f"net {spef_net.name}: {node} is neither a pin of a known cell nor an output port")
+
+
+def pin_moments(spef_net, driver: str, edge: str, cells, port_load_pf: float) -> dict[str, tuple[float, float]]:
+    """m1 and m2 at every pin of a net but its active driver, the other drivers of a bus too, with every such pin's
+    capacitance of the edge at its node, as OpenSTA loads the net. Pins are SPEF nodes."""
+    if driver not in spef_net.connections:
+        raise CorrelationError(f"net {spef_net.name}: {driver} is not on it")
+    capacitance = dict(spef_net.capacitance)
+    for node in spef_net.connections:
+        if node != driver:
+            capacitance[node] = capacitance.get(node, 0.0) + pin_capacitance_f(spef_net, node, edge, cells,
+                                                                               port_load_pf)
+    try:
+        tree = from_edges(spef_net.edges, capacitance, driver)
+    except TreeError as error:
+        raise CorrelationError(f"net {spef_net.name}: {error}") from None
+    values = moments(tree, order=2)
+    return {node: (values[1, tree.index(node)], values[2, tree.index(node)])
+            for node in spef_net.connections if node != driver}
+
+
+def position(moments_of_pins: dict, node: str) -> str:
+    """near when the pin's Elmore delay is under half of the largest of every pin of the net but the driver"""
+    if node not in moments_of_pins:
+        raise CorrelationError(f"{node} is not a sink of the net")
+    elmore = {name: -m1 for name, (m1, _) in moments_of_pins.items()}
+    return "near" if elmore[node] < max(elmore.values()) / 2 else "far"
+
+
+def wire_position(spef_net, driver: str, sink: str, edge: str, cells, port_load_pf: float) -> str:
+    return f"wire {position(pin_moments(spef_net, driver, edge, cells, port_load_pf), sink)} end"
 
 
 def spef_node(pin: str) -> str:
@@ -215,8 +251,9 @@ def spef_node(pin: str) -> str:
     return f"{instance}:{name}" if instance else name
 
 
-def stages(number, path, pins, dcalc_rows, spef, cells) -> list[StageRow]:
-    """The stage table of one path. dcalc_rows are the CSV rows of the path from the STA step."""
+def stages(number, path, pins, dcalc_rows, spef, cells, port_load_pf: float) -> list[StageRow]:
+    """The stage table of one path. dcalc_rows are the CSV rows of the path from the STA step, and port_load_pf
+    is the SDC's load on an output port."""
     by_pin = {result.pin: result for result in pins}
     rows = []
     first = path.pins[0]
@@ -242,7 +279,8 @@ def stages(number, path, pins, dcalc_rows, spef, cells) -> list[StageRow]:
             net = start.net
             if net is None or net not in spef.nets:
                 raise CorrelationError(f"path {number}: {start.pin} drives no net of the SPEF")
-            kind = wire_position(spef.nets[net], spef_node(start.pin), spef_node(end.pin))
+            kind = wire_position(spef.nets[net], spef_node(start.pin), spef_node(end.pin), start.edge, cells,
+                                 port_load_pf)
             rows.append(StageRow(number, kind, start.pin, end.pin, end.delay_ns, spice_delay, end.slew_ns,
                                  by_pin[end.pin].slew_ns, net=net))
     return rows
@@ -300,6 +338,15 @@ def stage_bound_ps(row: StageRow, bounds) -> float:
     return max(bounds["arcs"]["error_pct"] / 100 * abs(row.spice_delay_ns) * 1e3, bounds["arcs"]["error_ps"])
 
 
+def stage_limits_ps(row: StageRow, bounds, resolution_ps) -> tuple[float, float | None]:
+    """The delay and slew limits of a stage, never within the resolution; a wire has no slew limit."""
+    delay = max(stage_bound_ps(row, bounds), resolution_ps)
+    if row.kind.startswith("wire") or row.spice_slew_ns is None:
+        return delay, None
+    return delay, max(bounds["arcs"]["error_pct"] / 100 * abs(row.spice_slew_ns) * 1e3, bounds["arcs"]["error_ps"],
+                      resolution_ps)
+
+
 OPENSTA_RESOLUTION_PS = 0.001      # -digits 6 in ns
 
 
@@ -308,13 +355,11 @@ def stage_misses(rows, bounds, resolution_ps) -> list:
     within resolution_ps, the resolution of a difference of two crossings on both sides, is not a miss."""
     misses = []
     for row in rows:
-        limit = max(stage_bound_ps(row, bounds), resolution_ps)
+        limit, slew_limit = stage_limits_ps(row, bounds, resolution_ps)
         reasons = []
         if abs(row.delay_error_ps) > limit:
             reasons.append(f"delay off by {row.delay_error_ps:+.2f} ps, allowed {limit:.2f} ps")
         if row.slew_error_ps is not None and not row.kind.startswith("wire"):
-            slew_limit = max(bounds["arcs"]["error_pct"] / 100 * abs(row.spice_slew_ns) * 1e3,
-                             bounds["arcs"]["error_ps"], resolution_ps)
             if abs(row.slew_error_ps) > slew_limit:
                 reasons.append(f"slew off by {row.slew_error_ps:+.2f} ps, allowed {slew_limit:.2f} ps")
         if row.outside:

@@ -92,7 +92,8 @@ class DeckBuilder:
 
     def __init__(self, design: Design, path: TimingPath, number: int, states: dict, step_ns: float,
                  preset_ties: dict | None = None, name: str | None = None, drive_start: bool = False,
-                 start_wave: list | None = None, sample_inputs: bool = True, lumped: dict | None = None):
+                 start_wave: list | None = None, sample_inputs: bool = True, lumped: dict | None = None,
+                 shorted: frozenset = frozenset()):
         self.design = design
         self.path = path
         self.number = number
@@ -102,6 +103,7 @@ class DeckBuilder:
         self.start_wave = start_wave                  # (ns, V) pairs at the first pin in place of the ramp
         self.sample_inputs = sample_inputs
         self.lumped = dict(lumped or {})              # net to one capacitor (F) at its driver, for the whole net
+        self.shorted = frozenset(shorted)             # nets whose resistors are shorted, every pin and C kept
         self.states = states           # (instance, from pin, to pin, from edge, to edge) to the tied side state
         self.step_ns = step_ns
         self.netlist = design.netlist
@@ -364,16 +366,20 @@ class DeckBuilder:
                                     driver=start.pin))
         return probes
 
-    def build_stage(self, start: str, end: str, sink: str, slew_ns: float, ties: dict, wave=None) -> PathDeck:
+    def build_stage(self, start: str, end: str, sink: str | None, slew_ns: float, ties: dict, wave=None,
+                    name: str | None = None, lumped_pf: float | None = None, shorted: bool = False) -> PathDeck:
         """A deck of one cell stage and the net after it, with every pin on no simulated net tied as in the path
         deck. The cell's input is a ramp of the given slew, or with wave, the input waveform sampled in the path
-        deck as a PWL source."""
+        deck as a PWL source. With lumped_pf and no sink, the output net is one capacitor; with shorted, the
+        net keeps every pin and capacitance but none of its resistance."""
         by_pin = {pin.pin: pin for pin in self.path.pins}
-        for pin in (start, end, sink):
+        for pin in (start, end) if sink is None else (start, end, sink):
             if pin not in by_pin:
                 raise DeckError(f"path {self.number}: {pin} is not on the path")
+        if (sink is None) != (lumped_pf is not None):
+            raise DeckError(f"path {self.number}: a stage deck has a sink unless its output net is lumped")
         arrival = START_NS_STAGE
-        name = f"path{self.number}.stage"
+        default = f"path{self.number}.stage"
         pairs = None
         if wave is not None:
             if wave.pin != start:
@@ -382,14 +388,18 @@ class DeckBuilder:
             arrival = max(START_NS_STAGE, wave.crossing_ns - wave.times_ns[0])
             shift = arrival - wave.crossing_ns
             pairs = [(time + shift, volts) for time, volts in zip(wave.times_ns, wave.volts)]
-            name = f"path{self.number}.stage_pwl"
+            default = f"path{self.number}.stage_pwl"
         first = replace(by_pin[start], arrival_ns=arrival, slew_ns=slew_ns)
-        delay = by_pin[sink].arrival_ns - by_pin[start].arrival_ns
+        last = end if sink is None else sink
+        delay = by_pin[last].arrival_ns - by_pin[start].arrival_ns
         later = [replace(by_pin[pin], arrival_ns=arrival + by_pin[pin].arrival_ns - by_pin[start].arrival_ns)
-                 for pin in (end, sink)]
-        path = TimingPath(start, sink, self.path.group, [first, *later], 0.0, arrival + delay, 0.0, 0.0)
+                 for pin in ((end,) if sink is None else (end, sink))]
+        path = TimingPath(start, last, self.path.group, [first, *later], 0.0, arrival + delay, 0.0, 0.0)
+        net = by_pin[end].net
         builder = DeckBuilder(self.design, path, self.number, self.states, self.step_ns, preset_ties=ties,
-                              name=name, drive_start=True, start_wave=pairs, sample_inputs=False)
+                              name=name or default, drive_start=True, start_wave=pairs, sample_inputs=False,
+                              lumped=None if lumped_pf is None else {net: lumped_pf * 1e-12},
+                              shorted=frozenset([net]) if shorted else frozenset())
         return builder.build()
 
     # CLOCK
@@ -552,10 +562,14 @@ class DeckBuilder:
         if net not in spef.nets:
             raise DeckError(f"net {net} is not in the SPEF")
         spef_net = spef.nets[net]
-        lines = [f"* {net}"]
+        lines = [f"* {net}" + (", resistors shorted" if net in self.shorted else "")]
         for first, second, ohm in spef_net.edges:
             counts["resistors"] += 1
-            lines.append(f"r{counts['resistors']} {nodes.spef(net, first)} {nodes.spef(net, second)} {ohm:.9g}")
+            ends = f"{nodes.spef(net, first)} {nodes.spef(net, second)}"
+            if net in self.shorted:
+                lines.append(f"vshort{counts['resistors']} {ends} 0")
+            else:
+                lines.append(f"r{counts['resistors']} {ends} {ohm:.9g}")
         for node, farad in spef_net.capacitance.items():
             if farad > 0.0:
                 counts["capacitors"] += 1

@@ -1,11 +1,8 @@
 import math
 from dataclasses import dataclass
 
-from retrace_rc.paths.correlate import difference_resolution_ps, spef_node
-from retrace_rc.paths.decks import instance_of
+from retrace_rc.paths.correlate import CorrelationError, difference_resolution_ps, pin_moments, position, spef_node
 from retrace_rc.wires import metrics
-from retrace_rc.wires.moments import moments
-from retrace_rc.wires.tree import TreeError, from_edges
 
 NGSPICE = "ngspice"
 SHIPPED = "shipped"                # the kit's shipped Liberty, timed with dmp_ceff_elmore
@@ -64,58 +61,10 @@ class Comparison:
         return 100.0 * (self.sta_delay_ns - self.sink.spice_delay_ns) / self.sink.spice_delay_ns
 
 
-# SINK TREES
-def pin_capacitance(pin: str, edge: str, netlist, cells, sdc) -> float:
-    """The capacitance OpenSTA puts on a net at a pin for one edge, in farad: the library's capacitance of the
-    edge for an instance pin, and the SDC load for an output port."""
-    instance, name = instance_of(pin)
-    if not instance:
-        if netlist.ports.get(name) != "output":
-            raise FindingsError(f"{pin} is no output port")
-        return sdc.output_load_pf * 1e-12
-    if instance not in netlist.instances:
-        raise FindingsError(f"{pin}: no instance {instance} in the netlist")
-    cell = netlist.instances[instance].cell
-    if cell not in cells or name not in cells[cell].pins:
-        raise FindingsError(f"{pin}: {cell} has no pin {name} in the library")
-    view = cells[cell].pins[name]
-    if edge not in view.edge_pf:
-        raise FindingsError(f"{pin}: {cell}/{name} has no {edge} capacitance in the library")
-    return view.edge_pf[edge] * 1e-12
-
-
-def _pin_name(node: str) -> str:
-    return node.replace(":", "/") if ":" in node else node
-
-
-def net_moments(spef_net, driver: str, edge: str, netlist, cells, sdc) -> dict[str, tuple[float, float]]:
-    """m1 and m2 at every sink of a net from its active driver, with every other pin's capacitance of the edge
-    at its node, the other drivers of a bus too, as OpenSTA loads the net."""
-    root = spef_node(driver)
-    if root not in spef_net.connections:
-        raise FindingsError(f"net {spef_net.name}: {driver} is not on it")
-    capacitance = dict(spef_net.capacitance)
-    for node in spef_net.connections:
-        if node != root:
-            capacitance[node] = capacitance.get(node, 0.0) + pin_capacitance(_pin_name(node), edge, netlist, cells,
-                                                                             sdc)
-    try:
-        tree = from_edges(spef_net.edges, capacitance, root)
-    except TreeError as error:
-        raise FindingsError(f"net {spef_net.name}: {error}") from None
-    values = moments(tree, order=2)
-    return {_pin_name(node): (values[1, tree.index(node)], values[2, tree.index(node)])
-            for node, direction in spef_net.connections.items() if direction == "I"}
-
-
-def position(elmore: dict[str, float], pin: str) -> str:
-    """near when the sink's Elmore delay is under half of the net's largest"""
-    return "near" if elmore[pin] < max(elmore.values()) / 2 else "far"
-
-
-def collect_sinks(results, spef, netlist, cells, sdc) -> list[Sink]:
+# SINKS
+def collect_sinks(results, spef, cells, port_load_pf: float) -> list[Sink]:
     """Every sink of every path net, once for each driver and edge: the first path deck that holds it gives its
-    ngspice figures."""
+    ngspice figures. Its moments and position come from the tree that OpenSTA loads, as in the path report."""
     sinks, seen, trees = [], set(), {}
     for result in results:
         pins = {pin.pin: pin for pin in result.pins}
@@ -129,16 +78,18 @@ def collect_sinks(results, spef, netlist, cells, sdc) -> list[Sink]:
             if probe.net not in spef.nets:
                 raise FindingsError(f"path {result.number}: {probe.net} is not in the SPEF")
             tree_key = (probe.net, probe.driver, probe.edge)
-            if tree_key not in trees:
-                trees[tree_key] = net_moments(spef.nets[probe.net], probe.driver, probe.edge, netlist, cells, sdc)
-            values = trees[tree_key]
-            if probe.pin not in values:
-                raise FindingsError(f"net {probe.net}: {probe.pin} is no sink in the SPEF")
-            elmore = {pin: -m1 for pin, (m1, _) in values.items()}
+            try:
+                if tree_key not in trees:
+                    trees[tree_key] = pin_moments(spef.nets[probe.net], spef_node(probe.driver), probe.edge, cells,
+                                                  port_load_pf)
+                values = trees[tree_key]
+                node = spef_node(probe.pin)
+                place = position(values, node)
+            except CorrelationError as error:
+                raise FindingsError(f"path {result.number}: {error}") from None
             driver = pins[probe.driver]
-            sinks.append(Sink(result.number, probe.net, probe.driver, probe.pin, probe.edge,
-                              position(elmore, probe.pin), probe.arrival_ns - driver.arrival_ns, probe.slew_ns,
-                              driver.slew_ns, *values[probe.pin]))
+            sinks.append(Sink(result.number, probe.net, probe.driver, probe.pin, probe.edge, place,
+                              probe.arrival_ns - driver.arrival_ns, probe.slew_ns, driver.slew_ns, *values[node]))
     if not sinks:
         raise FindingsError("the path decks probed no sink")
     return sinks
@@ -206,12 +157,9 @@ def metric_slew(sink: Sink, header) -> float:
     return single_pole_time(sink.m1, sink.m2, start, end) * 1e9 / header.slew_derate_from_library
 
 
-def wire_slew(sink_ns: float, driver_ns: float) -> float | None:
-    """The slew the wire adds, with the driver's taken out by root sum of squares; none where the sink's slew is
-    not above the driver's."""
-    if not sink_ns > driver_ns:
-        return None
-    return math.sqrt(sink_ns * sink_ns - driver_ns * driver_ns)
+def composed_slew(driver_ns: float, metric_ns: float) -> float:
+    """The sink's slew that a step slew metric gives with the driver's ramp, by root sum of squares."""
+    return math.sqrt(driver_ns * driver_ns + metric_ns * metric_ns)
 
 
 def sink_metrics(sink: Sink, header, driver_slew_ns: float) -> dict[str, float | None]:
@@ -250,9 +198,9 @@ def score(ratios, sinks: int) -> Score:
 
 def metric_scores(sinks, header, runs: dict, reference: str, resolution_ps: float) -> dict:
     """Each metric over ngspice's wire delay and over each run's, summarised by position, at the sinks whose
-    ngspice wire delay is resolved. runs maps a column to its figures; the ramp D2M of a run takes that run's
-    driver slew, and of the ngspice column the slew of the reference run. Returns column to metric to position
-    to Score."""
+    ngspice wire delay is resolved. The single-pole slew, composed with the column's driver slew, goes over the
+    column's sink slew. runs maps a column to its figures; the ramp D2M of a run takes that run's driver slew,
+    and of the ngspice column the slew of the reference run. Returns column to metric to position to Score."""
     resolved = [sink for sink in sinks if 1e3 * sink.spice_delay_ns > resolution_ps]
     table = {}
     for column in [NGSPICE, *runs]:
@@ -264,15 +212,27 @@ def metric_scores(sinks, header, runs: dict, reference: str, resolution_ps: floa
                 raise FindingsError(f"{column}: OpenSTA gave no figures from {sink.driver} to {sink.pin}")
             values = sink_metrics(sink, header, wire.driver_slew_ns[sink.edge])
             if column == NGSPICE:
-                delay, added = sink.spice_delay_ns, wire_slew(sink.spice_slew_ns, sink.spice_driver_slew_ns)
+                delay, driver_slew, sink_slew = sink.spice_delay_ns, sink.spice_driver_slew_ns, sink.spice_slew_ns
             else:
                 delay = wire.delay_ns[sink.edge]
-                added = wire_slew(wire.sink_slew_ns[sink.edge], wire.driver_slew_ns[sink.edge])
+                driver_slew, sink_slew = wire.driver_slew_ns[sink.edge], wire.sink_slew_ns[sink.edge]
+            values["slew"] = composed_slew(driver_slew, values["slew"])
             for name in METRIC_NAMES:
-                over = added if name == "slew" else delay
+                over = sink_slew if name == "slew" else delay
                 value = values[name]
-                ratio = None if value is None or over is None or over <= 0.0 else value / over
+                ratio = None if value is None or over <= 0.0 else value / over
                 ratios[name][sink.position].append(ratio)
         table[column] = {name: {place: score(ratios[name][place], len(ratios[name][place])) for place in POSITIONS}
                          for name in METRIC_NAMES}
     return table
+
+
+def ramp_spans(sinks, header, figures: dict, resolution_ps: float) -> tuple[float, float]:
+    """The least and greatest of the driver's full ramp over the sink's Elmore delay, at the sinks whose ngspice
+    wire delay is resolved. For a ramp many times the Elmore delay, D2M of the ramp moments tends to
+    sqrt(6)/4 ln 2 of the ramp, below the half that the ramp D2M takes off."""
+    spans = [header.full_swing(figures[(sink.driver, sink.pin)].driver_slew_ns[sink.edge] * 1e-9, sink.edge) * 1e9
+             / sink.elmore_ns for sink in sinks if 1e3 * sink.spice_delay_ns > resolution_ps]
+    if not spans:
+        raise FindingsError("no sink has a resolved ngspice wire delay")
+    return min(spans), max(spans)

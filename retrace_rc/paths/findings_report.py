@@ -1,7 +1,7 @@
 from retrace_rc.paths import findings
 
 LABELS = {"elmore": "Elmore", "scaled_elmore": "scaled Elmore", "d2m": "D2M", "dm1": "DM1", "dm2": "DM2",
-          "ramp_d2m": "ramp D2M", "slew": "single-pole slew"}
+          "ramp_d2m": "ramp D2M", "slew": "single-pole slew, composed"}
 BINS = (-50.0, -20.0, -10.0, -5.0, 0.0, 5.0, 10.0, 20.0, 50.0)    # edges of the error histogram, in %
 
 
@@ -90,8 +90,9 @@ def _score(score) -> str:
     return text + (f", {score.not_formed} not formed" if score.not_formed else "")
 
 
-def scores_section(table: dict, reference: str) -> str:
-    """table maps a column to metric to position to Score."""
+def scores_section(table: dict, reference: str, spans: tuple[float, float]) -> str:
+    """table maps a column to metric to position to Score, and spans are the least and greatest ramp over Elmore
+    delay of the reference run."""
     columns = list(table)
     lines = [
         "## Metric scores",
@@ -100,9 +101,14 @@ def scores_section(table: dict, reference: str) -> str:
         "whose ngspice wire delay is resolved. The metrics come from the SPEF tree with every pin's capacitance of "
         "the net's edge at its node, as OpenSTA loads the net. The ramp D2M takes a ramp of OpenSTA's slew at the "
         f"driver (the {reference} run's for the ngspice column). The single-pole slew, between the library's slew "
-        "thresholds, is set against the slew that the wire adds, the sink's with the driver's taken out by root "
-        "sum of squares. A metric that cannot be formed at a sink is counted there (DM1 where 4 m2 < 3 m1^2, a "
-        "ramp D2M at or below zero, a sink slew not above the driver's).",
+        "thresholds, is composed with the column's driver slew by root sum of squares and set against the "
+        "column's sink slew. A metric that cannot be formed at a sink is counted there (DM1 where 4 m2 < 3 m1^2, a "
+        "ramp D2M at or below zero).",
+        "",
+        f"The {reference} run's driver ramps are {spans[0]:.0f} to {spans[1]:.0f} times the Elmore delay of "
+        "these sinks. For a ramp that long, D2M of the ramp moments tends to sqrt(6)/4 ln 2 = 0.4245 of the ramp, "
+        "less than the half that the ramp D2M takes off, so the ramp D2M is formed only where the ramp is "
+        "short beside the wire.",
         "",
         "Each cell gives the mean ratio with the least and the greatest in brackets, and the count of sinks where "
         "the ratio cannot be formed.",
@@ -173,17 +179,7 @@ def checks_section(sinks, runs: dict, reference: str, replay, replay_reason: str
 
 
 def attribution_section(correlation, bounds) -> str:
-    """The attribution table of the path report, and each attributed stage's delay in the path deck beside
-    OpenSTA's, the driver alone and the table."""
+    """The attribution tables of the path report."""
     from retrace_rc.paths.summary import attribution_rows
 
-    lines = ["## Stage attribution", "", *attribution_rows(correlation.attribution, bounds)]
-    rows = {(row.path, row.end): row for result in correlation.results for row in result.stages}
-    if correlation.attribution:
-        lines += ["", "The same stages by delay, in ns:", "",
-                  "| path | stage | report_dcalc | path deck | driver alone | table |", "|---|---|---|---|---|---|"]
-        for driver in correlation.attribution:
-            row = rows[(driver.path, driver.end)]
-            lines.append(f"| {driver.path} | {driver.kind} {driver.end} | {row.dcalc_delay_ns:.6f} | "
-                         f"{row.spice_delay_ns:.6f} | {driver.run_delay_ns:.6f} | {driver.table_delay_ns:.6f} |")
-    return "\n".join(lines) + "\n"
+    return "\n".join(["## Stage attribution", "", *attribution_rows(correlation.attribution, bounds)]) + "\n"

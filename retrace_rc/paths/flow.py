@@ -153,7 +153,8 @@ def path_result(design, number, path, deck, run, rows) -> correlate.PathResult:
                                   waveforms=correlate.read_waveforms(deck, values),
                                   sinks=correlate.read_sinks(deck, values, design.header, design.vdd))
     path_rows = [row for row in rows if row["path"] == number]
-    result.stages = correlate.stages(number, path, pins, path_rows, design.spef, design.cells)
+    result.stages = correlate.stages(number, path, pins, path_rows, design.spef, design.cells,
+                                     design.sdc.output_load_pf)
     return result
 
 
@@ -323,11 +324,11 @@ def open_misses(correlation, bounds) -> dict[str, str]:
     for result in correlation.results:
         for row, reason in correlate.stage_misses(result.stages, bounds, resolution):
             driver = attributed.get((row.path, row.end))
-            # a stage whose driver alone meets its tables is a finding on OpenSTA, not a miss of ours
+            # a miss that OpenSTA's shares alone explain is a finding on OpenSTA, not a miss of ours
             if driver is not None and driver.verdict == attribution.LOAD_MODEL:
                 continue
             if driver is not None:
-                reason += f"; {driver.figures}, so the fault is in {attribution.OUR_MODEL}"
+                reason += f"; {driver.figures}, so it is put down to {driver.verdict}"
             misses[f"retrace_rc:path_stages:{corner}/path{row.path}/{row.end}"] = f"{row.kind}: {reason}"
     _, moved = correlation.resolution
     if moved:

@@ -72,31 +72,48 @@ def attribution_rows(attributed, bounds) -> list[str]:
         return ["No cell stage missed, so none was simulated alone."]
     fresh = [driver for driver in attributed if not driver.cached]
     if fresh:
-        spent = (f"The {len(fresh)} runs simulated afresh took {sum(driver.seconds for driver in fresh):.1f} s of "
-                 f"ngspice, and {len(attributed) - len(fresh)} came from the simulation cache.")
+        spent = (f"The runs of {len(fresh)} stages simulated afresh took {sum(driver.seconds for driver in fresh):.1f} "
+                 f"s of ngspice, and those of {len(attributed) - len(fresh)} came from the simulation cache.")
     else:
-        spent = f"The {len(attributed)} runs came from the simulation cache."
+        spent = f"The runs of all {len(attributed)} stages came from the simulation cache."
     lines = [
-        "Each cell stage that misses was simulated again with its driver alone: a ramp of OpenSTA's slew at the "
-        "input pin, the side ties of its path deck, and one capacitor on the output of OpenSTA's capacitance of "
-        "the net, less a three-state driver's own Z, which its extracted netlist already holds. That is the case "
-        "that the Liberty tables describe, and the arc's tables are read at OpenSTA's slew and its whole net "
-        f"capacitance. Where the run meets both tables within the arc bound, {bounds['arcs']['error_pct']:g}% of "
-        f"the run's figure or {bounds['arcs']['error_ps']:g} ps, whichever is larger, the miss is put down to "
-        f"{attribution.LOAD_MODEL} of the net (effective capacitance, slew at the pin) and is a finding rather "
-        f"than a miss. Otherwise it stays a miss of {attribution.OUR_MODEL}. {spent}",
+        "Each cell stage that misses was simulated again with its driver alone, three times, each run differing "
+        "from the one before in one thing. The first is the case that the Liberty tables describe: a ramp of "
+        "OpenSTA's slew at the input pin, the side ties of the path deck, and one capacitor of OpenSTA's "
+        "capacitance of the net, less a three-state driver's own Z, which its extracted netlist already holds. The "
+        "second drives the same load with the path deck's own input waveform. The third keeps that waveform and "
+        "loads the output with the net's wire capacitance and the extracted netlists of its other pins, with every "
+        "resistor of the net shorted. So OpenSTA's error against the path deck falls into shares: OpenSTA's tables "
+        "(report_dcalc against the tables at its whole net capacitance), the table fit (the tables against the "
+        "first run), the input (the first run against the second), the pin capacitance (the second against the "
+        "third) and the net resistance (the third against the path deck). The table fit and the pin capacitance "
+        "are ours, the rest OpenSTA's. A miss is put down to "
+        f"{attribution.LOAD_MODEL} (effective capacitance, slew at the pin) only when the table fit lies within the "
+        f"arc bound ({bounds['arcs']['error_pct']:g}% of the first run's figure or {bounds['arcs']['error_ps']:g} "
+        "ps) and, for each figure that misses, our shares lie within the stage's limit and OpenSTA's alone are past "
+        f"it. It is put down to {attribution.OUR_MODEL} when the table fit misses or our shares alone are past the "
+        f"limit, and to {attribution.BOTH_MODELS} when neither alone is. Both stay misses. {spent}",
         "",
-        "| path | stage | input slew (ns) | net (fF) | own Z (fF) | lumped (fF) | run delay (ns) | table delay (ns) "
-        "| error (ps) | allowed (ps) | run slew (ns) | table slew (ns) | error (ps) | allowed (ps) | verdict |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| path | stage | input slew (ns) | net (fF) | own Z (fF) | lumped (fF) | verdict |",
+        "|---|---|---|---|---|---|---|",
     ]
     for driver in attributed:
-        lines.append(
-            f"| {driver.path} | {driver.kind} {driver.end} | {driver.slew_ns:.6f} | {driver.net_pf * 1e3:.3f} | "
-            f"{driver.own_pf * 1e3:.3f} | {driver.lumped_pf * 1e3:.3f} | {driver.run_delay_ns:.6f} | "
-            f"{driver.table_delay_ns:.6f} | {driver.delay_error_ps:+.2f} | {driver.delay_limit_ps:.2f} | "
-            f"{driver.run_slew_ns:.6f} | {driver.table_slew_ns:.6f} | {driver.slew_error_ps:+.2f} | "
-            f"{driver.slew_limit_ps:.2f} | {driver.verdict} |")
+        lines.append(f"| {driver.path} | {driver.kind} {driver.end} | {driver.slew_ns:.6f} | "
+                     f"{driver.net_pf * 1e3:.3f} | {driver.own_pf * 1e3:.3f} | {driver.lumped_pf * 1e3:.3f} | "
+                     f"{driver.verdict} |")
+    names = list(attributed[0].shares("delay"))
+    lines += ["", "OpenSTA's error against the path deck by share, in ps:", "",
+              "| path | stage | figure | OpenSTA (ns) | path deck (ns) | error | " + " | ".join(names)
+              + " | ours | OpenSTA's | allowed |",
+              "|---" * (len(names) + 9) + "|"]
+    for driver in attributed:
+        for figure in attribution.FIGURES:
+            error = 1e3 * (driver.sta[figure] - driver.path_deck[figure])
+            lines.append(f"| {driver.path} | {driver.kind} {driver.end} | {figure} | {driver.sta[figure]:.6f} | "
+                         f"{driver.path_deck[figure]:.6f} | {error:+.2f} | "
+                         + " | ".join(f"{value:+.2f}" for value in driver.shares(figure).values())
+                         + f" | {driver.ours_ps(figure):+.2f} | {driver.openstas_ps(figure):+.2f} | "
+                           f"{driver.limits[figure]:.2f} |")
     return lines
 
 

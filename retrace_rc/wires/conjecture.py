@@ -325,11 +325,24 @@ def conjecture_section(result: Search) -> str:
         lines += [f"| {node.seed} | {node.tree} | n{node.node} | {node.ratio:.5f} | {node.spread:+.5f} |"
                   for node in sorted(set(result.past) | set(result.below_three),
                                      key=lambda node: (node.seed, node.tree, node.node))]
-    lines += ["", f"### Smallest tree above {result.bound:g}", ""]
+    lines += ["", f"### Fewest nodes the shrink reaches above {result.bound:g}", ""]
     lines += _shrunk_text(result.past_shrunk, f"No node lies above {result.bound:g}, so no tree was shrunk.")
-    lines += ["", "### Smallest tree with 4 m2 < 3 m1^2", ""]
+    lines += ["", "### Fewest nodes the shrink reaches with 4 m2 < 3 m1^2", ""]
     lines += _shrunk_text(result.below_three_shrunk, "No node has 4 m2 < 3 m1^2, so no tree was shrunk.")
+    line = two_section_line()
+    ratio, spread = node_figures(line)
+    lines += ["", "The shrink stops where no single move keeps the property, which need not be the fewest nodes. "
+              "A line of two sections, with elements far outside the generator's ranges, passes "
+              f"{result.bound:g} and keeps 4 m2 >= 3 m1^2: 10 ohm and 30 fF, then 30 kohm and 0.01 fF, give "
+              f"{ratio[-1]:.5f} at the far node with (4 m2 - 3 m1^2) / m1^2 {spread[-1]:+.5f}. A single section "
+              "and the near node of two sections have m2 >= m1^2, so three sections are the fewest for "
+              "4 m2 < 3 m1^2."]
     return "\n".join(lines) + "\n"
+
+
+def two_section_line() -> RCTree:
+    """A line of two sections whose far node passes 0.8003 with 4 m2 - 3 m1^2 above zero."""
+    return RCTree(["in", "n1", "n2"], [-1, 0, 1], [0.0, 10.0, 30e3], [0.0, 30e-15, 0.01e-15])
 
 
 def main() -> int:
