@@ -1,5 +1,3 @@
-from types import SimpleNamespace
-
 import pytest
 
 from retrace_rc import cli
@@ -132,14 +130,20 @@ def test_each_driving_of_the_stage_alone_that_misses_is_listed(tmp_path):
 
 
 def test_attribution_runs_from_the_cache_are_not_counted_as_ngspice_time():
-    def driver(cached):
-        return SimpleNamespace(path=1, kind="inv_1 A->Y", end="u1/Y", slew_ns=0.1, net_pf=0.01, own_pf=0.0,
-                               lumped_pf=0.01, run_delay_ns=0.1, table_delay_ns=0.1, delay_error_ps=0.0,
-                               delay_limit_ps=2.0, run_slew_ns=0.1, table_slew_ns=0.1, slew_error_ps=0.0,
-                               slew_limit_ps=2.0, verdict="OpenSTA's load model", seconds=0.0 if cached else 2.5,
-                               cached=cached)
+    from retrace_rc.paths import attribution
 
     bounds = project_bounds()
-    assert "The 2 runs came from the simulation cache." in summary.attribution_rows([driver(True)] * 2, bounds)[0]
+
+    def driver(cached):
+        stage = dict(path=1, start="u1/A", end="u1/Y", kind="inv_1 A->Y", arc="inv_1 A->Y cell_fall, fall_transition",
+                     slew_ns=0.1, net_pf=0.01, own_pf=0.0, lumped_pf=0.01)
+        runs = {name: (0.1, 0.1) for name in ("sta", "table", "ramp", "wave", "pins", "path_deck")}
+        judged = attribution.judge(stage, runs, {"delay": 2.0, "slew": 2.0}, bounds)
+        judged.seconds, judged.cached = (0.0, True) if cached else (2.5, False)
+        return judged
+
+    assert "The runs of all 2 stages came from the simulation cache." in \
+        summary.attribution_rows([driver(True)] * 2, bounds)[0]
     text = summary.attribution_rows([driver(True), driver(False)], bounds)[0]
-    assert "The 1 runs simulated afresh took 2.5 s of ngspice, and 1 came from the simulation cache." in text
+    assert "The runs of 1 stages simulated afresh took 2.5 s of ngspice, and those of 1 came from the simulation " \
+           "cache." in text
