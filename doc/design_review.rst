@@ -772,7 +772,9 @@ rows name those parts of the pending list.
      - The lumped load of a three-state driver is OpenSTA's capacitance less the driver's own Z, through the
        function that characterisation uses. The own three-state checks already load every point through it.
      - ``tests/test_three_state_checks.py`` (the load of one point is the index less the written Z capacitance,
-       by hand); the attribution itself is pending ``retrace_rc:findings``
+       by hand), ``tests/test_paths_attribution.py`` (the lumped load of bus[3] by hand, and the driver alone
+       against the characterisation bench), and the attribution of the four ebufn_4 stage misses in
+       ``reports/paths_tt.md``
    * - T3
      - On a rerun every path deck is a cache hit, and the cache keeps measurements, not waveforms, so the
        stage-alone replay either has no input waveform or simulates path 1's 6-minute deck again.
@@ -802,3 +804,75 @@ rows name those parts of the pending list.
        the bench against hand figures, A's level and the rail of each bench), ``tests/test_three_state.py`` (A's
        level and the current's edge in the disable point of each table), and ``retrace-rc check`` in CI on the
        rebuilt ebufn_4
+
+Review of the findings on OpenSTA
+---------------------------------
+
+The findings at tt were reviewed before landing by a reviewer who was given only the issue's requirements, the
+plan's section on the findings and our notes on them. The reviewer worked the cases below on the committed SPEF,
+the path decks from the cache and decks of its own, and reported six faults. Each is fixed in the same change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - N1
+     - Path 1, ebufn_4 A to Z onto bus[3]: report_dcalc 212.26 ps, path deck 198.49 ps, driver alone on OpenSTA's
+       slew and lumped capacitance 214.39 ps, table 213.84 ps. The stage was put down to OpenSTA's load model and
+       its row went. Driven by the path deck's own input (64.66 ps against OpenSTA's 83.15 ps) the driver alone
+       gives 206.04 ps, and with the extracted disabled driver in place of its Liberty Z 198.40 ps, so 7.6 ps of
+       the miss is our Z capacitance. The driver alone is the characterisation bench (they agree within 0.005 ps),
+       so the check could only test interpolation and called every stage inside its table OpenSTA's.
+     - high
+     - Two more runs of the driver alone, on the path deck's input waveform and then with the net's extracted pins
+       and shorted resistors, split the error into shares (OpenSTA's tables, table fit, input, pin capacitance,
+       net resistance). A miss is OpenSTA's only where its shares alone are past the limit and ours are within
+       it. At tt the sdfxtp_1 slews and two ebufn_4 stages are now ours, path 1 both models', and path 4's slew
+       OpenSTA's (its tables take -21.3 ps of -28.3 ps).
+     - ``tests/test_paths_attribution.py`` (the shares add up, OpenSTA's shares and ours each just inside and
+       just past the limit in both signs, a table fit just past the arc bound, a slew miss judged on its own),
+       ``tests/test_paths_decks.py`` (the lumped and the shorted stage decks), and ``retrace-rc paths`` in CI
+   * - N2
+     - select[0] to slice[0].first_select/A2, dmp_ceff_elmore: the driver's slew 99.999994 ps and the sink's
+       100.381285 ps, so OpenSTA adds the wire's 0.38 ps linearly. Taking the driver's slew out by root sum of
+       squares made 8.74 ps of it and a score of 0.032. On the ngspice side the sink and driver slews differed by
+       0.03 ps, under the resolution, and 15 of 30 far sinks could not be formed.
+     - medium
+     - The single-pole slew is composed with the column's driver slew by root sum of squares and set against the
+       column's sink slew, which needs no difference of two slews.
+     - ``tests/test_paths_findings.py`` (a 20 ps single pole and a 100 ps driver against a 105 ps sink, by hand)
+   * - N3
+     - The ramp D2M was formed at none of the 33 resolved sinks in any column. At q[3] the Elmore delay is
+       21.96 ps and the ramp 1147.5 ps, and the ramp D2M is -63.6 ps, because D2M of the ramp moments tends to
+       0.4245 of a long ramp, below the half that it takes off.
+     - medium
+     - The paper's ramp D2M stays, as the issue names it, and is counted where it cannot be formed. The report
+       gives the span of ramp over Elmore delay and the reason. The reviewer's wish that the ngspice column take
+       ngspice's driver slew is not taken, because the issue asks for OpenSTA's.
+     - ``tests/test_paths_findings.py`` (the ramp spans of resolved sinks by hand, a long ramp not formed)
+   * - N4
+     - bus[0], slice[0].sum_driver/Z to the register's D: 1.67 ps against 26.70 ps to the other driver's Z. The
+       path report called it near end and the findings far end, because the findings ranked sinks alone, so
+       arnoldi's +0.446 ps (+23.8%) showed at the far end.
+     - medium
+     - One rule for both reports: the tree that OpenSTA loads, with every pin's capacitance of the edge, and the
+       largest Elmore delay of every pin of the net but the active driver.
+     - ``tests/test_paths_correlate.py`` (another driver counts for the largest, by hand),
+       ``tests/test_paths_findings.py``
+   * - N5
+     - The ten largest constraint errors began at +706549% (9.547 ps against 0.001351 ps), while sdfxtp_1's
+       min_pulse_width at 447.2 ps against 2500 ps (-2052.8 ps) was not listed.
+     - low
+     - Entries are ranked by their difference in arc bounds, 5% of the kit's figure or 2 ps, whichever is larger.
+     - ``tests/test_kit_models.py`` (the 2052.8 ps entry ranks above the 9.5 ps one in both orders)
+   * - N6
+     - A line of two sections (10 ohm and 30 fF, then 30 kohm and 0.01 fF) gives 0.80033 with
+       ``4 m2 - 3 m1^2`` above zero, so the four-node tree that the report called the smallest past 0.8003 is not.
+     - low
+     - The report calls the shrink's result the fewest nodes it reaches and gives the two-section line.
+     - ``tests/test_wires_conjecture.py`` (the line's moments by hand)

@@ -21,7 +21,8 @@ A sink that several paths reach keeps the figures of the first path deck that ho
 runs from the active driver's crossing to its own. The moments of the sink come from the SPEF tree rooted at the
 active driver, with every other pin's capacitance of the net's edge at its node (the library's
 ``rise_capacitance`` or ``fall_capacitance``, and the SDC load at an output port), because that is the tree that
-OpenSTA loads. A sink is at the near end when its Elmore delay is under half of the net's largest.
+OpenSTA loads. A sink is at the near end when its Elmore delay is under half of the largest of every pin of the net
+but the active driver, the other drivers of a bus too. The path report names its wire stages by the same rule.
 
 OpenSTA side
 ------------
@@ -70,20 +71,25 @@ ngspice and of each OpenSTA run and summarised by position as the mean, least an
      - D2M of the ramp moments (section 3, equation (13)) less half the ramp, with a ramp of OpenSTA's slew at the
        driver, the run's own for an OpenSTA column and the dmp_ceff_elmore run's for the ngspice column
    * - single-pole slew
-     - the time of the single-pole response between the library's slew thresholds, over the slew derate, against
-       the slew that the wire adds (the sink's slew with the driver's taken out by root sum of squares)
+     - the time of the single-pole response between the library's slew thresholds, over the slew derate, composed
+       with the column's driver slew by root sum of squares, against the column's sink slew
 
-A metric that cannot be formed at a sink is counted there and never dropped: DM1 where ``4 m2 < 3 m1^2``, a ramp
-D2M at or below zero, and a slew ratio where the sink's slew is not above the driver's.
+A metric that cannot be formed at a sink is counted there and never dropped: DM1 where ``4 m2 < 3 m1^2`` and a
+ramp D2M at or below zero. Note that the ramp D2M tends to ``(sqrt(6)/4 ln 2 - 1/2)`` of the ramp, below zero, when
+the ramp is long beside the wire, and the report gives the span of the driver's ramp over the Elmore delay at the
+sinks. The slew is composed rather than taken apart, because OpenSTA adds a wire's slew to the driver's linearly
+and a difference of two nearly equal slews is below the resolution.
 
 The report also holds the search of the moment gate's random trees for D2M over Elmore beside the paper's 0.8003
-conjecture, which the wire notes describe.
+conjecture, which the wire notes describe. The shrink gives the fewest nodes it reaches, which need not be the
+fewest there are, and the report adds a line of two sections that passes 0.8003.
 
 Stage attribution
 -----------------
 
-Every cell stage that misses in the path correlation is simulated again with its driver alone on a lumped load,
-which the path notes describe, and the report repeats the table of the path report.
+Every cell stage that misses in the path correlation is simulated again with its driver alone, on a lumped load
+and then on the net's extracted pins, and its error against the path deck is split into OpenSTA's shares and ours,
+which the path notes describe. The report repeats the tables of the path report.
 
 Kit against models
 ------------------
@@ -92,8 +98,9 @@ signoff's reference check writes ``build/signoff/retrace/models/reference.CORNER
 library beside the kit's shipped table at the same point. The command first checks that signoff's report names the
 SHA-256 of the present release library, so the CSV is made from the library that the findings see, and then gives
 the median error by cell and by pull-up (a rising output) and pull-down (a falling output) half, with constraints
-apart, and the ten largest errors. The error is ours less the kit's over the kit's magnitude, as signoff forms its
-kit median. Our median of the CSV must contain signoff's figure within the range that the CSV's printed digits
+apart, and the ten largest errors, ranked by their difference in arc bounds (5% of the kit's figure or 2 ps,
+whichever is larger) so that a constraint near zero does not lead by its ratio alone. The error is ours less the
+kit's over the kit's magnitude, as signoff forms its kit median. Our median of the CSV must contain signoff's figure within the range that the CSV's printed digits
 allow, or the command fails.
 
 Checks
@@ -111,6 +118,6 @@ Checks
      - the slowest sink off the paths driven by a cell stage is simulated again in a deck of that stage and net
        alone, driven by the path deck's input waveform, and must agree within ``[rc_runs]``, or the command fails
    * - the lumped-load attribution run
-     - the characterisation bench at the same point (the path notes)
+     - the characterisation bench at the same point (the path notes); the shares must add up to OpenSTA's error
    * - the kit median
      - signoff's own figure, as above

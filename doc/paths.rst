@@ -221,19 +221,59 @@ start before the pin leaves its near slew threshold, end past the far one, and c
 Stage attribution
 -----------------
 
-Every cell stage that misses, other than one outside its table, is simulated again with its driver alone in the
-case that the Liberty tables describe. The deck is built as the stage alone is, from the stage's two pins with the
-ties of its path deck, but a ramp of OpenSTA's slew at the input pin drives it and its output net is one capacitor
-at the driver. That capacitor is OpenSTA's capacitance of the net, the Cap column of report_checks, which holds the
-wire and every pin on the net with the driver's own. A three-state driver's own Z is taken off by the rule of
-characterisation, because its extracted netlist already holds it (bus[3] falling on path 1: 35.525 fF less
-8.698 fF leaves 26.827 fF). The run's delay and slew are set beside the working library's tables of the arc that
-the tied state selects, read at OpenSTA's slew and whole net capacitance.
+Every cell stage that misses, other than one outside its table, is simulated again three times with its driver
+alone, each run differing from the one before in one thing. The decks are built as the stage alone is, from the
+stage's pins with the ties of its path deck.
 
-- When both lie within the arc bound of the run's figures, the miss is put down to OpenSTA's load model of the net
-  (effective capacitance, slew at the pin). It is a finding, and its pending row must go.
-- Otherwise the fault is in our model. The miss stays on the pending list, and its reason gives the figures of the
-  run and of the tables.
+.. list-table:: Runs of the driver alone
+   :header-rows: 1
+
+   * - run
+     - input
+     - output load
+   * - ramp
+     - a ramp of OpenSTA's slew at the input pin
+     - one capacitor of OpenSTA's capacitance of the net, the Cap column of report_checks, less a three-state
+       driver's own Z by the rule of characterisation, because its extracted netlist already holds it (bus[3]
+       falling on path 1: 35.525 fF less 8.698 fF leaves 26.827 fF)
+   * - wave
+     - the path deck's own input waveform, sampled there
+     - the same capacitor
+   * - pins
+     - the same waveform
+     - the net's SPEF capacitances with every resistor shorted, and its other pins as their extracted netlists
+
+OpenSTA's error against the path deck then falls into shares that add up to it.
+
+.. list-table:: Shares of a stage's error
+   :header-rows: 1
+
+   * - share
+     - difference
+     - whose
+   * - OpenSTA's tables
+     - report_dcalc less the arc's tables at OpenSTA's slew and whole net capacitance
+     - OpenSTA's (effective capacitance)
+   * - table fit
+     - the tables less the ramp run
+     - ours
+   * - input
+     - the ramp run less the wave run
+     - OpenSTA's (slew at the pin)
+   * - pin capacitance
+     - the wave run less the pins run
+     - ours (the Liberty's pin capacitances)
+   * - net resistance
+     - the pins run less the path deck
+     - OpenSTA's (load model of the net)
+
+A miss is put down to OpenSTA's load model only when the table fit lies within the arc bound of the ramp run and,
+for each of delay and slew that misses, our shares lie within the stage's limit and OpenSTA's alone are past it.
+Then it is a finding and its pending row must go. It is put down to our model when the table fit misses or our
+shares alone are past the limit, and to both models when neither alone is. Both stay on the pending list, and the
+reason of the row gives every share. The first form of the attribution ran only the ramp run and called every
+stage inside its table OpenSTA's, which the design review (N1) showed cannot tell our pin capacitances from
+OpenSTA's load model.
 
 A test runs the lumped deck of path 1's bus driver beside ebufn_4's own characterisation deck at the same slew, load
 and state, and holds the two to ``[rc_runs]``. At a4572b9 they gave 0.214394 and 0.214389 ns of delay and 0.073478
@@ -351,53 +391,46 @@ the five cell stages of path 1 the same way. The PWL replay was within 0.06 ps o
 while the ramp gave +0.07 ps through a222oi_1 A2 to Y, whose input is the port's own ramp, -0.61 ps through ebufn_4,
 -1.88 ps through fa_1 A to COUT and -6.64 ps through fa_1 CIN to COUT and CIN to SUM.
 
-``retrace-rc paths --corner tt --jobs 3 --report build/paths_tt.md`` at a4572b9 simulated the seven cell stage
-misses with the driver alone. Each run met its arc's tables within 0.74 ps of delay and 0.14 ps of slew, far inside
-the arc bound, so all seven are put down to OpenSTA's load model of the net and none stands on the pending list. On
-path 1, for instance, the driver alone and the table give 0.2144 and 0.2138 ns, report_dcalc 0.2123 ns and the path
-deck, with the whole tree of bus[3] and the disabled driver's extracted Z, 0.1985 ns. The seven runs took 16.7 s of
-ngspice.
+``retrace-rc paths --corner tt --jobs 8 --cache build/cache_fresh`` at aa7144e took the seven cell stage misses
+apart. In every one the tables meet the ramp run within 0.74 ps of delay and 0.14 ps of slew. Only path 4's slew is
+OpenSTA's alone, where its tables give -21.29 ps of the -28.31 ps on bus[0], the net with 89 fF, because its
+effective capacitance lowers the slew. The sdfxtp_1 slews are ours. Their pin capacitance share is +14.1 ps, so the
+Liberty capacitances of the pins on q[0] to q[2] load the register more than those pins' transistors do. On the bus
+stages, OpenSTA's input slew (the worst over every arc into fa_1 SUM) takes +7.5 to +7.9 ps and our pin
+capacitance, the disabled driver's Z, +7.1 to +9.4 ps, so paths 3 and 5 are ours and path 1 both models'.
 
-.. list-table:: Stage attribution at tt, errors of the table less the run
+.. list-table:: Stage attribution at tt, shares of OpenSTA's error against the path deck in ps
    :header-rows: 1
 
    * - stage
-     - input slew (ns)
-     - net, own Z, lumped (fF)
-     - delay error (ps)
-     - slew error (ps)
+     - figure, error
+     - OpenSTA's tables, table fit, input, pin capacitance, net resistance
+     - verdict
    * - path 1, ebufn_4 A to Z onto bus[3]
-     - 0.083146
-     - 35.525, 8.698, 26.827
-     - -0.56
-     - +0.07
+     - delay +13.77, slew -4.39
+     - delay -1.58, -0.56, +7.76, +7.06, +1.08; slew -1.63, +0.07, -0.20, -3.00, +0.37
+     - both models
    * - path 3, ebufn_4 A to Z onto bus[2]
-     - 0.079790
-     - 20.556, 8.698, 11.858
-     - -0.73
-     - -0.03
+     - delay +15.96, slew -3.80
+     - delay -0.34, -0.73, +7.49, +9.43, +0.11; slew -0.28, -0.03, -0.21, -3.82, +0.55
+     - our model
    * - path 4, ebufn_4 A to Z onto bus[0]
-     - 0.193633
-     - 89.168, 8.698, 80.470
-     - -0.09
-     - +0.10
+     - slew -28.31
+     - -21.29, +0.10, -0.49, -2.45, -4.18
+     - OpenSTA's load model
    * - path 5, ebufn_4 A to Z onto bus[1]
-     - 0.083668
-     - 20.904, 8.698, 12.206
-     - -0.74
-     - -0.03
+     - delay +16.38, slew -3.96
+     - delay -0.14, -0.74, +7.92, +9.32, +0.03; slew -0.12, -0.03, -0.21, -3.77, +0.17
+     - our model
    * - path 7, sdfxtp_1 CLK to Q onto q[0]
-     - 0.033861
-     - 15.326, 0, 15.326
-     - -0.15
-     - +0.12
+     - slew +13.41
+     - -0.51, +0.12, +0.00, +14.11, -0.32
+     - our model
    * - path 8, sdfxtp_1 CLK to Q onto q[1]
-     - 0.033861
-     - 14.544, 0, 14.544
-     - -0.15
-     - +0.13
+     - slew +13.36
+     - -0.53, +0.13, +0.00, +14.10, -0.34
+     - our model
    * - path 9, sdfxtp_1 CLK to Q onto q[2]
-     - 0.033860
-     - 14.050, 0, 14.050
-     - -0.15
-     - +0.14
+     - slew +13.81
+     - -0.26, +0.14, +0.00, +14.09, -0.16
+     - our model

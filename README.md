@@ -88,7 +88,7 @@ is not met yet stands in `signoff/pending`, one row each with its reason, and CI
 | `retrace-rc report --corner tt` | writes `reports/characterisation_CORNER.md` from the last characterisation, own checks, held-out check and sign-off |
 | `retrace-rc spef --netlist FILE` | places and routes a mapped netlist with the tech LEF's R and C, writes its SPEF and reads it back, comparing every R, C and sink Elmore delay; exits with 1 on a miss |
 | `retrace-rc sta --corner tt [--calculator NAME] [--liberty shipped]` | OpenSTA's ten worst paths of the datapath read from its full reports, with the `report_dcalc` delay and slew of every cell arc on them, into `build/sta/CORNER/CALCULATOR/paths.csv`; exits with 1 on any warning, violation or line it cannot read |
-| `retrace-rc paths --corner tt` | simulates the ten worst paths of `retrace-rc sta` in ngspice, one deck a path built from the SPEF as read back with the extracted cells, replays the slowest stage of the worst path alone from its sampled input and from a ramp, simulates each cell stage that misses again with its driver alone on a lumped load and sets it beside its tables, and writes `reports/paths_CORNER.md` with its error histograms; exits with 1 when a path's arrival misses 10% of ngspice's or a listed miss is not on `signoff/pending` |
+| `retrace-rc paths --corner tt` | simulates the ten worst paths of `retrace-rc sta` in ngspice, one deck a path built from the SPEF as read back with the extracted cells, replays the slowest stage of the worst path alone from its sampled input and from a ramp, splits the error of each cell stage that misses into OpenSTA's shares and ours by three runs of its driver alone, and writes `reports/paths_CORNER.md` with its error histograms; exits with 1 when a path's arrival misses 10% of ngspice's or a listed miss is not on `signoff/pending` |
 | `retrace-rc findings --corner tt` | after `retrace-rc paths` and a whole `signoff run signoff/retrace.toml`: OpenSTA's wire delay at every sink of the path nets, with each delay calculator and with the kit's shipped Liberty, against the path decks' sink probes; the closed-form metrics' scores at those sinks; the stage attribution; the search for trees past the D2M paper's 0.8003; and the kit's tables against our models. Writes `reports/findings_CORNER.md`, and exits with 1 when the replayed sink misses the path deck or our kit median disagrees with signoff's |
 | `retrace-rc wires` | the wire-metric gates (closed forms, moments, D2M bound, ngspice against the exact response) and the paper-repeat and ramp studies; writes `reports/wires.md` and exits with 1 when a gate misses |
 
