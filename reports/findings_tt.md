@@ -1,6 +1,6 @@
 # Findings on OpenSTA at tt
 
-Made by `retrace-rc findings --corner tt --jobs 4` at commit c2ba4a6. OpenSTA timed the datapath on its SPEF with each delay calculator (dmp_ceff_elmore, dmp_ceff_two_pole, arnoldi, prima) on our working library, and with dmp_ceff_elmore on the kit's shipped Liberty (the shipped column). ngspice's figures come from the decks of the path correlation, which simulate OpenSTA's 10 worst paths with the extracted cells and every path net's whole tree.
+Made by `retrace-rc findings --corner tt --jobs 8` at commit 2ca971f. OpenSTA timed the datapath on its SPEF with each delay calculator (dmp_ceff_elmore, dmp_ceff_two_pole, arnoldi, prima) on our working library, and with dmp_ceff_elmore on the kit's shipped Liberty (the shipped column). ngspice's figures come from the decks of the path correlation, which simulate OpenSTA's 10 worst paths with the extracted cells and every path net's whole tree.
 
 ## Wire delays at the sinks
 
@@ -10,7 +10,7 @@ The path decks probe every sink of every path net, 40 sinks on 19 nets. A sink t
 |---|---|---|---|---|---|
 | dmp_ceff_elmore | 5 | 3 | 32 | none resolved | -0.554 ps (-7.9%) at slice[0].first_bit_adder.adder/A |
 | dmp_ceff_two_pole | 5 | 3 | 32 | none resolved | -0.551 ps (-7.9%) at slice[0].first_bit_adder.adder/A |
-| arnoldi | 6 | 3 | 31 | none resolved | +0.773 ps (+3.6%) at slice[3].second_select/A1 |
+| arnoldi | 6 | 3 | 31 | +0.446 ps (+23.8%) at slice[0].first_bit.register/D | +0.773 ps (+3.6%) at slice[3].second_select/A1 |
 | prima | 5 | 3 | 32 | none resolved | -0.554 ps (-7.9%) at slice[0].first_bit_adder.adder/A |
 | shipped | 5 | 3 | 32 | none resolved | -0.653 ps (-9.3%) at slice[0].first_bit_adder.adder/A |
 
@@ -50,7 +50,7 @@ Resolved sinks counted by OpenSTA's error as a share of ngspice's wire delay.
 | arnoldi | select[0] | slice[1].first_select/A2 | rise | far | 0.508 | 0.786 | -0.278 | -35.4 | 0.554 | 0.732 |
 | arnoldi | select[0] | slice[2].first_select/A2 | rise | far | 0.460 | 0.711 | -0.251 | -35.4 | 0.482 | 0.663 |
 | arnoldi | select[0] | slice[3].first_select/A2 | rise | far | 0.386 | 0.597 | -0.211 | -35.4 | 0.377 | 0.556 |
-| arnoldi | bus[0] | slice[0].first_bit.register/D | fall | far | 2.316 | 1.870 | +0.446 | +23.8 | 0.410 | 1.959 |
+| arnoldi | bus[0] | slice[0].first_bit.register/D | fall | near | 2.316 | 1.870 | +0.446 | +23.8 | 0.410 | 1.959 |
 | prima | select[0] | slice[1].first_select/A2 | fall | far | 0.485 | 0.745 | -0.260 | -34.8 | 0.530 | 0.700 |
 | prima | select[0] | slice[2].first_select/A2 | fall | far | 0.440 | 0.674 | -0.234 | -34.8 | 0.461 | 0.634 |
 | prima | select[0] | slice[1].first_select/A2 | rise | far | 0.508 | 0.786 | -0.278 | -35.4 | 0.554 | 0.732 |
@@ -64,26 +64,28 @@ Resolved sinks counted by OpenSTA's error as a share of ngspice's wire delay.
 
 ## Metric scores
 
-Each closed-form metric at a sink, over the wire delay of ngspice and of each OpenSTA run, at the sinks whose ngspice wire delay is resolved. The metrics come from the SPEF tree with every pin's capacitance of the net's edge at its node, as OpenSTA loads the net. The ramp D2M takes a ramp of OpenSTA's slew at the driver (the dmp_ceff_elmore run's for the ngspice column). The single-pole slew, between the library's slew thresholds, is set against the slew that the wire adds, the sink's with the driver's taken out by root sum of squares. A metric that cannot be formed at a sink is counted there (DM1 where 4 m2 < 3 m1^2, a ramp D2M at or below zero, a sink slew not above the driver's).
+Each closed-form metric at a sink, over the wire delay of ngspice and of each OpenSTA run, at the sinks whose ngspice wire delay is resolved. The metrics come from the SPEF tree with every pin's capacitance of the net's edge at its node, as OpenSTA loads the net. The ramp D2M takes a ramp of OpenSTA's slew at the driver (the dmp_ceff_elmore run's for the ngspice column). The single-pole slew, between the library's slew thresholds, is composed with the column's driver slew by root sum of squares and set against the column's sink slew. A metric that cannot be formed at a sink is counted there (DM1 where 4 m2 < 3 m1^2, a ramp D2M at or below zero).
+
+The dmp_ceff_elmore run's driver ramps are 52 to 1235 times the Elmore delay of these sinks. For a ramp that long, D2M of the ramp moments tends to sqrt(6)/4 ln 2 = 0.4245 of the ramp, less than the half that the ramp D2M takes off, so the ramp D2M is formed only where the ramp is short beside the wire.
 
 Each cell gives the mean ratio with the least and the greatest in brackets, and the count of sinks where the ratio cannot be formed.
 
 | metric | position | sinks | ngspice | dmp_ceff_elmore | dmp_ceff_two_pole | arnoldi | prima | shipped |
 |---|---|---|---|---|---|---|---|---|
-| Elmore | near | 3 | 0.979 (0.917 to 1.072) | 1.443 (1.443 to 1.443) | 0.697 (0.677 to 0.736) | 1.443 (1.443 to 1.443) | 1.443 (1.443 to 1.443) | 1.476 (1.386 to 1.625) |
-| Elmore | far | 30 | 1.026 (0.921 to 1.495) | 1.133 (1.000 to 1.443) | 1.170 (1.000 to 1.763) | 1.123 (0.846 to 1.443) | 1.133 (1.000 to 1.443) | 1.171 (0.995 to 1.624) |
-| scaled Elmore | near | 3 | 0.678 (0.635 to 0.743) | 1.000 (1.000 to 1.000) | 0.483 (0.470 to 0.510) | 1.000 (1.000 to 1.000) | 1.000 (1.000 to 1.000) | 1.023 (0.961 to 1.127) |
-| scaled Elmore | far | 30 | 0.711 (0.639 to 1.037) | 0.786 (0.693 to 1.000) | 0.811 (0.693 to 1.222) | 0.779 (0.586 to 1.000) | 0.786 (0.693 to 1.000) | 0.812 (0.690 to 1.126) |
-| D2M | near | 3 | 0.504 (0.466 to 0.565) | 0.742 (0.733 to 0.760) | 0.359 (0.344 to 0.388) | 0.742 (0.733 to 0.760) | 0.742 (0.733 to 0.760) | 0.760 (0.704 to 0.856) |
-| D2M | far | 30 | 0.700 (0.219 to 0.862) | 0.783 (0.209 to 1.091) | 0.810 (0.210 to 1.333) | 0.779 (0.177 to 1.091) | 0.783 (0.209 to 1.091) | 0.806 (0.217 to 1.184) |
-| DM1 | near | 3 | 0.593 (0.553 to 0.653) | 0.873 (0.870 to 0.879) | 0.422 (0.409 to 0.448) | 0.873 (0.870 to 0.879) | 0.873 (0.870 to 0.879) | 0.893 (0.836 to 0.990) |
-| DM1 | far | 30 | 0.729 (0.563 to 0.937) | 0.811 (0.537 to 1.132) | 0.838 (0.540 to 1.383) | 0.805 (0.454 to 1.132) | 0.811 (0.537 to 1.132) | 0.836 (0.558 to 1.191) |
-| DM2 | near | 3 | 1.099 (1.048 to 1.166) | 1.622 (1.569 to 1.650) | 0.783 (0.775 to 0.800) | 1.622 (1.569 to 1.650) | 1.622 (1.569 to 1.650) | 1.656 (1.584 to 1.768) |
-| DM2 | far | 30 | 0.799 (0.533 to 3.324) | 0.854 (0.566 to 3.173) | 0.875 (0.565 to 3.188) | 0.833 (0.558 to 2.684) | 0.854 (0.566 to 3.173) | 0.889 (0.562 to 3.295) |
-| ramp D2M | near | 3 | none formed | none formed | none formed | none formed | none formed | none formed |
-| ramp D2M | far | 30 | none formed | none formed | none formed | none formed | none formed | none formed |
-| single-pole slew | near | 3 | 0.098 (0.087 to 0.109), 1 not formed | 0.032 (0.031 to 0.033) | 0.022 (0.021 to 0.024) | 0.032 (0.031 to 0.033) | 0.032 (0.031 to 0.033) | 0.033 (0.031 to 0.035) |
-| single-pole slew | far | 30 | 0.233 (0.045 to 0.753), 15 not formed | 0.649 (0.013 to 3.623), 10 not formed | 2.560 (0.057 to 21.214), 16 not formed | 0.617 (0.059 to 1.106), 2 not formed | 0.649 (0.013 to 3.623), 10 not formed | 0.710 (0.015 to 3.417), 10 not formed |
+| Elmore | near | 5 | 1.027 (0.917 to 1.151) | 1.266 (1.000 to 1.443) | 0.819 (0.677 to 1.005) | 1.227 (0.846 to 1.443) | 1.266 (1.000 to 1.443) | 1.317 (1.038 to 1.625) |
+| Elmore | far | 28 | 1.021 (0.921 to 1.495) | 1.143 (1.000 to 1.443) | 1.181 (1.000 to 1.763) | 1.139 (0.984 to 1.443) | 1.143 (1.000 to 1.443) | 1.177 (0.995 to 1.624) |
+| scaled Elmore | near | 5 | 0.712 (0.635 to 0.798) | 0.877 (0.693 to 1.000) | 0.568 (0.470 to 0.696) | 0.851 (0.586 to 1.000) | 0.877 (0.693 to 1.000) | 0.913 (0.720 to 1.127) |
+| scaled Elmore | far | 28 | 0.708 (0.639 to 1.037) | 0.792 (0.693 to 1.000) | 0.819 (0.693 to 1.222) | 0.790 (0.682 to 1.000) | 0.792 (0.693 to 1.000) | 0.816 (0.690 to 1.126) |
+| D2M | near | 5 | 0.439 (0.219 to 0.565) | 0.568 (0.209 to 0.760) | 0.338 (0.210 to 0.402) | 0.558 (0.177 to 0.760) | 0.568 (0.209 to 0.760) | 0.589 (0.217 to 0.856) |
+| D2M | far | 28 | 0.726 (0.631 to 0.862) | 0.817 (0.576 to 1.091) | 0.846 (0.576 to 1.333) | 0.814 (0.569 to 1.091) | 0.817 (0.576 to 1.091) | 0.840 (0.654 to 1.184) |
+| DM1 | near | 5 | 0.601 (0.553 to 0.663) | 0.747 (0.537 to 0.879) | 0.476 (0.409 to 0.576) | 0.726 (0.454 to 0.879) | 0.747 (0.537 to 0.879) | 0.776 (0.558 to 0.990) |
+| DM1 | far | 28 | 0.738 (0.634 to 0.937) | 0.829 (0.626 to 1.132) | 0.859 (0.626 to 1.383) | 0.826 (0.619 to 1.132) | 0.829 (0.626 to 1.132) | 0.852 (0.667 to 1.191) |
+| DM2 | near | 5 | 1.679 (1.048 to 3.324) | 1.916 (1.542 to 3.173) | 1.416 (0.775 to 3.188) | 1.807 (1.485 to 2.684) | 1.916 (1.542 to 3.173) | 1.998 (1.584 to 3.295) |
+| DM2 | far | 28 | 0.674 (0.533 to 1.426) | 0.746 (0.566 to 1.045) | 0.769 (0.565 to 1.008) | 0.744 (0.558 to 1.045) | 0.746 (0.566 to 1.045) | 0.773 (0.562 to 1.291) |
+| ramp D2M | near | 5 | none formed | none formed | none formed | none formed | none formed | none formed |
+| ramp D2M | far | 28 | none formed | none formed | none formed | none formed | none formed | none formed |
+| single-pole slew, composed | near | 5 | 0.998 (0.994 to 1.000) | 0.985 (0.941 to 0.996) | 0.994 (0.992 to 0.998) | 0.998 (0.996 to 1.000) | 0.985 (0.941 to 0.996) | 0.989 (0.959 to 0.997) |
+| single-pole slew, composed | far | 28 | 1.000 (0.989 to 1.002) | 0.997 (0.990 to 1.000) | 0.998 (0.992 to 1.001) | 0.997 (0.990 to 1.000) | 0.997 (0.990 to 1.000) | 0.997 (0.990 to 1.000) |
 
 ## Checks and notes on the sink figures
 
@@ -95,29 +97,36 @@ Each cell gives the mean ratio with the least and the greatest in brackets, and 
 
 ## Stage attribution
 
-Each cell stage that misses was simulated again with its driver alone: a ramp of OpenSTA's slew at the input pin, the side ties of its path deck, and one capacitor on the output of OpenSTA's capacitance of the net, less a three-state driver's own Z, which its extracted netlist already holds. That is the case that the Liberty tables describe, and the arc's tables are read at OpenSTA's slew and its whole net capacitance. Where the run meets both tables within the arc bound, 5% of the run's figure or 2 ps, whichever is larger, the miss is put down to OpenSTA's load model of the net (effective capacitance, slew at the pin) and is a finding rather than a miss. Otherwise it stays a miss of our model. The 7 runs came from the simulation cache.
+Each cell stage that misses was simulated again with its driver alone, three times, each run differing from the one before in one thing. The first is the case that the Liberty tables describe: a ramp of OpenSTA's slew at the input pin, the side ties of the path deck, and one capacitor of OpenSTA's capacitance of the net, less a three-state driver's own Z, which its extracted netlist already holds. The second drives the same load with the path deck's own input waveform. The third keeps that waveform and loads the output with the net's wire capacitance and the extracted netlists of its other pins, with every resistor of the net shorted. So OpenSTA's error against the path deck falls into shares: OpenSTA's tables (report_dcalc against the tables at its whole net capacitance), the table fit (the tables against the first run), the input (the first run against the second), the pin capacitance (the second against the third) and the net resistance (the third against the path deck). The table fit and the pin capacitance are ours, the rest OpenSTA's. A miss is put down to OpenSTA's load model (effective capacitance, slew at the pin) only when the table fit lies within the arc bound (5% of the first run's figure or 2 ps) and, for each figure that misses, our shares lie within the stage's limit and OpenSTA's alone are past it. It is put down to our model when the table fit misses or our shares alone are past the limit, and to both models when neither alone is. Both stay misses. The runs of all 7 stages came from the simulation cache.
 
-| path | stage | input slew (ns) | net (fF) | own Z (fF) | lumped (fF) | run delay (ns) | table delay (ns) | error (ps) | allowed (ps) | run slew (ns) | table slew (ns) | error (ps) | allowed (ps) | verdict |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | ebufn_4 A->Z slice[3].sum_driver/Z | 0.083146 | 35.525 | 8.698 | 26.827 | 0.214394 | 0.213835 | -0.56 | 10.72 | 0.073478 | 0.073544 | +0.07 | 3.67 | OpenSTA's load model |
-| 3 | ebufn_4 A->Z slice[2].sum_driver/Z | 0.079790 | 20.556 | 8.698 | 11.858 | 0.185857 | 0.185127 | -0.73 | 9.29 | 0.048605 | 0.048571 | -0.03 | 2.43 | OpenSTA's load model |
-| 4 | ebufn_4 A->Z slice[0].sum_driver/Z | 0.193633 | 89.168 | 8.698 | 80.470 | 0.343400 | 0.343310 | -0.09 | 17.17 | 0.163876 | 0.163980 | +0.10 | 8.19 | OpenSTA's load model |
-| 5 | ebufn_4 A->Z slice[1].sum_driver/Z | 0.083668 | 20.904 | 8.698 | 12.206 | 0.188333 | 0.187590 | -0.74 | 9.42 | 0.049195 | 0.049164 | -0.03 | 2.46 | OpenSTA's load model |
-| 7 | sdfxtp_1 CLK->Q slice[0].first_bit.register/Q | 0.033861 | 15.326 | 0.000 | 15.326 | 0.393485 | 0.393337 | -0.15 | 19.67 | 0.176620 | 0.176744 | +0.12 | 8.83 | OpenSTA's load model |
-| 8 | sdfxtp_1 CLK->Q slice[1].later_bit.register/Q | 0.033861 | 14.544 | 0.000 | 14.544 | 0.387655 | 0.387502 | -0.15 | 19.38 | 0.168443 | 0.168577 | +0.13 | 8.42 | OpenSTA's load model |
-| 9 | sdfxtp_1 CLK->Q slice[2].later_bit.register/Q | 0.033860 | 14.050 | 0.000 | 14.050 | 0.383966 | 0.383816 | -0.15 | 19.20 | 0.163279 | 0.163417 | +0.14 | 8.16 | OpenSTA's load model |
+| path | stage | input slew (ns) | net (fF) | own Z (fF) | lumped (fF) | verdict |
+|---|---|---|---|---|---|---|
+| 1 | ebufn_4 A->Z slice[3].sum_driver/Z | 0.083146 | 35.525 | 8.698 | 26.827 | both models |
+| 3 | ebufn_4 A->Z slice[2].sum_driver/Z | 0.079790 | 20.556 | 8.698 | 11.858 | our model |
+| 4 | ebufn_4 A->Z slice[0].sum_driver/Z | 0.193633 | 89.168 | 8.698 | 80.470 | OpenSTA's load model |
+| 5 | ebufn_4 A->Z slice[1].sum_driver/Z | 0.083668 | 20.904 | 8.698 | 12.206 | our model |
+| 7 | sdfxtp_1 CLK->Q slice[0].first_bit.register/Q | 0.033861 | 15.326 | 0.000 | 15.326 | our model |
+| 8 | sdfxtp_1 CLK->Q slice[1].later_bit.register/Q | 0.033861 | 14.544 | 0.000 | 14.544 | our model |
+| 9 | sdfxtp_1 CLK->Q slice[2].later_bit.register/Q | 0.033860 | 14.050 | 0.000 | 14.050 | our model |
 
-The same stages by delay, in ns:
+OpenSTA's error against the path deck by share, in ps:
 
-| path | stage | report_dcalc | path deck | driver alone | table |
-|---|---|---|---|---|---|
-| 1 | ebufn_4 A->Z slice[3].sum_driver/Z | 0.212260 | 0.198490 | 0.214394 | 0.213835 |
-| 3 | ebufn_4 A->Z slice[2].sum_driver/Z | 0.184790 | 0.168830 | 0.185857 | 0.185127 |
-| 4 | ebufn_4 A->Z slice[0].sum_driver/Z | 0.325572 | 0.319160 | 0.343400 | 0.343310 |
-| 5 | ebufn_4 A->Z slice[1].sum_driver/Z | 0.187449 | 0.171070 | 0.188333 | 0.187590 |
-| 7 | sdfxtp_1 CLK->Q slice[0].first_bit.register/Q | 0.392972 | 0.391235 | 0.393485 | 0.393337 |
-| 8 | sdfxtp_1 CLK->Q slice[1].later_bit.register/Q | 0.387120 | 0.385335 | 0.387655 | 0.387502 |
-| 9 | sdfxtp_1 CLK->Q slice[2].later_bit.register/Q | 0.383629 | 0.381804 | 0.383966 | 0.383816 |
+| path | stage | figure | OpenSTA (ns) | path deck (ns) | error | OpenSTA's tables | table fit | input | pin capacitance | net resistance | ours | OpenSTA's | allowed |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | ebufn_4 A->Z slice[3].sum_driver/Z | delay | 0.212260 | 0.198490 | +13.77 | -1.58 | -0.56 | +7.76 | +7.06 | +1.08 | +6.50 | +7.27 | 9.92 |
+| 1 | ebufn_4 A->Z slice[3].sum_driver/Z | slew | 0.071913 | 0.076300 | -4.39 | -1.63 | +0.07 | -0.20 | -3.00 | +0.37 | -2.93 | -1.46 | 3.81 |
+| 3 | ebufn_4 A->Z slice[2].sum_driver/Z | delay | 0.184790 | 0.168830 | +15.96 | -0.34 | -0.73 | +7.49 | +9.43 | +0.11 | +8.70 | +7.26 | 8.44 |
+| 3 | ebufn_4 A->Z slice[2].sum_driver/Z | slew | 0.048289 | 0.052090 | -3.80 | -0.28 | -0.03 | -0.21 | -3.82 | +0.55 | -3.85 | +0.05 | 2.60 |
+| 4 | ebufn_4 A->Z slice[0].sum_driver/Z | delay | 0.325572 | 0.319160 | +6.41 | -17.74 | -0.09 | +2.53 | +5.62 | +16.09 | +5.53 | +0.88 | 15.96 |
+| 4 | ebufn_4 A->Z slice[0].sum_driver/Z | slew | 0.142693 | 0.170999 | -28.31 | -21.29 | +0.10 | -0.49 | -2.45 | -4.18 | -2.35 | -25.96 | 8.55 |
+| 5 | ebufn_4 A->Z slice[1].sum_driver/Z | delay | 0.187449 | 0.171070 | +16.38 | -0.14 | -0.74 | +7.92 | +9.32 | +0.03 | +8.57 | +7.81 | 8.55 |
+| 5 | ebufn_4 A->Z slice[1].sum_driver/Z | slew | 0.049046 | 0.053006 | -3.96 | -0.12 | -0.03 | -0.21 | -3.77 | +0.17 | -3.80 | -0.16 | 2.65 |
+| 7 | sdfxtp_1 CLK->Q slice[0].first_bit.register/Q | delay | 0.392972 | 0.391235 | +1.74 | -0.36 | -0.15 | -4.46 | +6.31 | +0.40 | +6.16 | -4.42 | 19.56 |
+| 7 | sdfxtp_1 CLK->Q slice[0].first_bit.register/Q | slew | 0.176233 | 0.162822 | +13.41 | -0.51 | +0.12 | +0.00 | +14.11 | -0.32 | +14.24 | -0.83 | 8.14 |
+| 8 | sdfxtp_1 CLK->Q slice[1].later_bit.register/Q | delay | 0.387120 | 0.385335 | +1.79 | -0.38 | -0.15 | -4.46 | +6.38 | +0.40 | +6.23 | -4.44 | 19.27 |
+| 8 | sdfxtp_1 CLK->Q slice[1].later_bit.register/Q | slew | 0.168042 | 0.154682 | +13.36 | -0.53 | +0.13 | +0.00 | +14.10 | -0.34 | +14.23 | -0.87 | 7.73 |
+| 9 | sdfxtp_1 CLK->Q slice[2].later_bit.register/Q | delay | 0.383629 | 0.381804 | +1.82 | -0.19 | -0.15 | -4.44 | +6.41 | +0.20 | +6.26 | -4.43 | 19.09 |
+| 9 | sdfxtp_1 CLK->Q slice[2].later_bit.register/Q | slew | 0.163156 | 0.149348 | +13.81 | -0.26 | +0.14 | +0.00 | +14.09 | -0.16 | +14.23 | -0.42 | 7.47 |
 
 ## D2M over Elmore beside the paper's 0.8003
 
@@ -135,7 +144,7 @@ A shrink takes the tree of the extreme node and removes one node at a time while
 | 76 | 372 | n115 | 0.80668 | -0.04671 |
 | 80 | 119 | n138 | 0.80200 | -0.01215 |
 
-### Smallest tree above 0.8003
+### Fewest nodes the shrink reaches above 0.8003
 
 Tree 372 of seed 76, the tree of node n115, shrinks in 115 moves to 4 nodes. Node n115 then has D2M over Elmore 0.80221 and (4 m2 - 3 m1^2) / m1^2 -0.01369, and no single further move keeps the property.
 
@@ -146,7 +155,7 @@ Tree 372 of seed 76, the tree of node n115, shrinks in 115 moves to 4 nodes. Nod
 | n92 | n28 | 22444.5 | 2.752 | 0.77225 | +0.22250 |
 | n115 | n92 | 16379.3 | 1.314 | 0.80221 | -0.01369 |
 
-### Smallest tree with 4 m2 < 3 m1^2
+### Fewest nodes the shrink reaches with 4 m2 < 3 m1^2
 
 Tree 372 of seed 76, the tree of node n115, shrinks in 115 moves to 4 nodes. Node n115 then has D2M over Elmore 0.80221 and (4 m2 - 3 m1^2) / m1^2 -0.01369, and no single further move keeps the property.
 
@@ -156,10 +165,12 @@ Tree 372 of seed 76, the tree of node n115, shrinks in 115 moves to 4 nodes. Nod
 | n28 | in | 2205.8 | 30.699 | 0.64642 | +1.59913 |
 | n92 | n28 | 22444.5 | 2.752 | 0.77225 | +0.22250 |
 | n115 | n92 | 16379.3 | 1.314 | 0.80221 | -0.01369 |
+
+The shrink stops where no single move keeps the property, which need not be the fewest nodes. A line of two sections, with elements far outside the generator's ranges, passes 0.8003 and keeps 4 m2 >= 3 m1^2: 10 ohm and 30 fF, then 30 kohm and 0.01 fF, give 0.80033 at the far node with (4 m2 - 3 m1^2) / m1^2 +0.00033. A single section and the near node of two sections have m2 >= m1^2, so three sections are the fewest for 4 m2 < 3 m1^2.
 
 ## Kit against models
 
-The figures are read from `build/signoff/retrace/models/reference.tt.csv`, which `signoff run signoff/retrace.toml` wrote from the release library that merge makes at commit c2ba4a6 (signoff's report names the same SHA-256 of it). Each row sets an entry of our release library (own_ps, at our own index point, from our ngspice runs) beside the kit's shipped table at the same point (kit_ps, interpolated by signoff where the grids differ). The error of an entry is ours less the kit's, over the kit's magnitude, and the medians are of its magnitude, as signoff's kit median is. A positive error means that our figure is the larger.
+The figures are read from `build/signoff/retrace/models/reference.tt.csv`, which `signoff run signoff/retrace.toml` wrote from the release library that merge makes at commit 2ca971f (signoff's report names the same SHA-256 of it). Each row sets an entry of our release library (own_ps, at our own index point, from our ngspice runs) beside the kit's shipped table at the same point (kit_ps, interpolated by signoff where the grids differ). The error of an entry is ours less the kit's, over the kit's magnitude, and the medians are of its magnitude, as signoff's kit median is. A positive error means that our figure is the larger.
 
 The pull-up half holds the tables of a rising output (cell_rise, rise_transition) and the pull-down half those of a falling output (cell_fall, fall_transition). Constraints are kept apart, by the edge of the constrained pin (the data pin for setup and hold, the pulse's first edge for min_pulse_width).
 
@@ -190,32 +201,34 @@ The pull-up half holds the tables of a rising output (cell_rise, rise_transition
 
 ### The 10 largest delay and transition errors
 
-| cell | arc | timing_type | table | index | ours (ps) | kit (ps) | error (%) |
-|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | A-Y | combinational | cell_fall | 12 0 | -22.39 | 31.75 | -170.5 |
-| sky130_fd_sc_hd__inv_1 | A-Y | combinational | cell_fall | 11 0 | -8.056 | 35.49 | -122.7 |
-| sky130_fd_sc_hd__inv_1 | A-Y | combinational | cell_fall | 12 1 | 6.15 | 57.05 | -89.2 |
-| sky130_fd_sc_hd__inv_1 | A-Y | combinational | cell_fall | 10 0 | 5.297 | 39.24 | -86.5 |
-| sky130_fd_sc_hd__inv_1 | A-Y | combinational | cell_fall | 11 1 | 18.31 | 58.77 | -68.8 |
-| sky130_fd_sc_hd__inv_1 | A-Y | combinational | cell_rise | 12 0 | 293.6 | 183.3 | +60.1 |
-| sky130_fd_sc_hd__inv_1 | A-Y | combinational | cell_fall | 9 0 | 17.31 | 42.98 | -59.7 |
-| sky130_fd_sc_hd__inv_1 | A-Y | combinational | cell_rise | 11 0 | 265.7 | 167.1 | +59.0 |
-| sky130_fd_sc_hd__inv_1 | A-Y | combinational | cell_rise | 10 0 | 236.8 | 150.9 | +56.9 |
-| sky130_fd_sc_hd__inv_1 | A-Y | combinational | cell_fall | 12 2 | 36.75 | 83.79 | -56.1 |
+The entries are ranked by their difference in arc bounds (5% of the kit's figure or 2 ps, whichever is larger), so that an entry near zero does not lead by its ratio alone.
+
+| cell | arc | timing_type | table | index | ours (ps) | kit (ps) | error (%) | arc bounds |
+|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | A-Y | combinational | cell_fall | 12 0 | -22.39 | 31.75 | -170.5 | 27.1 |
+| sky130_fd_sc_hd__inv_1 | A-Y | combinational | cell_fall | 11 0 | -8.056 | 35.49 | -122.7 | 21.8 |
+| sky130_fd_sc_hd__inv_1 | A-Y | combinational | cell_fall | 12 1 | 6.15 | 57.05 | -89.2 | 17.8 |
+| sky130_fd_sc_hd__inv_1 | A-Y | combinational | cell_fall | 10 0 | 5.297 | 39.24 | -86.5 | 17.0 |
+| sky130_fd_sc_hd__inv_1 | A-Y | combinational | cell_fall | 11 1 | 18.31 | 58.77 | -68.8 | 13.8 |
+| sky130_fd_sc_hd__inv_1 | A-Y | combinational | cell_rise | 12 0 | 293.6 | 183.3 | +60.1 | 12.0 |
+| sky130_fd_sc_hd__inv_1 | A-Y | combinational | cell_fall | 9 0 | 17.31 | 42.98 | -59.7 | 11.9 |
+| sky130_fd_sc_hd__inv_1 | A-Y | combinational | cell_rise | 11 0 | 265.7 | 167.1 | +59.0 | 11.8 |
+| sky130_fd_sc_hd__inv_1 | A-Y | combinational | cell_rise | 10 0 | 236.8 | 150.9 | +56.9 | 11.4 |
+| sky130_fd_sc_hd__inv_1 | A-Y | combinational | cell_fall | 12 2 | 36.75 | 83.79 | -56.1 | 11.2 |
 
 ### The 10 largest constraint errors
 
-A constraint near zero makes a large relative error from a small difference, so the two figures in ps are given beside it.
+They are ranked in the same way.
 
-| cell | arc | timing_type | table | index | ours (ps) | kit (ps) | error (%) |
-|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 | CLK-D | setup_rising | fall_constraint | 11 2 | 9.547 | 0.001351 | +706549.5 |
-| sky130_fd_sc_hd__dfxtp_1 | CLK-D | hold_rising | rise_constraint | 11 5 | -25.05 | -0.2018 | -12315.2 |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK-D | hold_rising | rise_constraint | 11 0 | -23.45 | 0.3431 | -6935.8 |
-| sky130_fd_sc_hd__dfxtp_1 | CLK-D | hold_rising | fall_constraint | 9 4 | -7.133 | 0.12 | -6042.4 |
-| sky130_fd_sc_hd__dfxtp_1 | CLK-D | hold_rising | rise_constraint | 5 0 | 7.664 | 0.137 | +5494.7 |
-| sky130_fd_sc_hd__dfxtp_1 | CLK-D | hold_rising | rise_constraint | 14 6 | -34 | 0.888 | -3928.9 |
-| sky130_fd_sc_hd__dfxtp_1 | CLK-D | setup_rising | rise_constraint | 11 3 | 30.38 | 0.9405 | +3130.2 |
-| sky130_fd_sc_hd__dfxtp_1 | CLK-D | setup_rising | fall_constraint | 13 3 | 12.12 | -0.5499 | +2303.9 |
-| sky130_fd_sc_hd__dfxtp_1 | CLK-D | setup_rising | rise_constraint | 16 5 | 49.79 | -2.549 | +2053.7 |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK-D | hold_rising | rise_constraint | 13 1 | -38.69 | 2.132 | -1914.7 |
+| cell | arc | timing_type | table | index | ours (ps) | kit (ps) | error (%) | arc bounds |
+|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-SCE | setup_rising | fall_constraint | 11 1 | 137.3 | 26.11 | +425.9 | 55.6 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-SCE | setup_rising | fall_constraint | 11 0 | 128 | 16.86 | +658.9 | 55.5 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-SCE | setup_rising | fall_constraint | 10 0 | 124.9 | 35.79 | +248.9 | 44.6 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-SCE | setup_rising | fall_constraint | 11 2 | 176.7 | 58.47 | +202.3 | 40.5 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-SCE | setup_rising | fall_constraint | 10 1 | 134.2 | 45.05 | +198.0 | 39.6 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-D | setup_rising | rise_constraint | 11 1 | 90.42 | 32.07 | +182.0 | 29.2 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-SCE | setup_rising | fall_constraint | 9 0 | 123.7 | 51.98 | +138.0 | 27.6 |
+| sky130_fd_sc_hd__dfxtp_1 | CLK-D | setup_rising | rise_constraint | 16 5 | 49.79 | -2.549 | +2053.7 | 26.2 |
+| sky130_fd_sc_hd__dfxtp_1 | CLK-D | setup_rising | rise_constraint | 16 4 | 37.48 | -14.59 | +356.8 | 26.0 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-D | hold_rising | rise_constraint | 13 4 | -97.79 | -42.6 | -129.6 | 25.9 |
