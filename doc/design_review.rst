@@ -808,9 +808,9 @@ rows name those parts of the pending list.
 Review of the findings on OpenSTA
 ---------------------------------
 
-The findings at tt were reviewed before landing by a reviewer who was given only the issue's requirements, the
-plan's section on the findings and our notes on them. The reviewer worked the cases below on the committed SPEF,
-the path decks from the cache and decks of its own, and reported six faults. Each is fixed in the same change.
+Before the findings at tt landed, a reviewer who had only the issue's requirements, the plan's section on the
+findings and our notes on them worked the cases below on the committed SPEF, the path decks from the cache and
+decks of its own, and reported six faults. Each is fixed in the same change.
 
 .. list-table::
    :header-rows: 1
