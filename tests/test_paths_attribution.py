@@ -10,7 +10,7 @@ from retrace_rc.paths import attribution, flow, summary
 from retrace_rc.paths import states as side_states
 from retrace_rc.paths.attribution import BOTH_MODELS, LOAD_MODEL, OUR_MODEL, AttributionError
 from retrace_rc.paths.correlate import PathResult, PinResult, StageRow
-from retrace_rc.paths.decks import DeckBuilder, DeckError, PathDeck
+from retrace_rc.paths.decks import DeckBuilder, DeckError, PathDeck, job
 from retrace_rc.paths.reports import PathPin, TimingPath, load_report, read_checks
 from retrace_rc.project import bounds as project_bounds
 from retrace_rc.spice.pool import Pool
@@ -49,9 +49,10 @@ def _states(design, path):
 def _lumped_deck(design, paths, number, start, end, load_pf):
     path = paths[number - 1]
     chosen = _states(design, path)
-    ties = DeckBuilder(design, path, number, chosen, flow.step_ns()).build().ties
-    return attribution.lumped_deck(design, path, number, chosen, ties, flow.step_ns(), start, end, load_pf,
-                                   f"path{number}.lumped")
+    builder = DeckBuilder(design, path, number, chosen, flow.step_ns())
+    slew = {pin.pin: pin for pin in path.pins}[start].slew_ns
+    return builder.build_stage(start, end, None, slew, builder.build().ties, name=f"path{number}.lumped",
+                               lumped_pf=load_pf)
 
 
 # LUMPED LOAD
@@ -347,7 +348,7 @@ def test_the_driver_alone_meets_the_characterisation_bench_at_the_same_point(des
     assert f"alter cload_z = {lumped * 1e-12:.6e}" in bench_decks[0].text
 
     pool = Pool(tmp_path / "cache", tmp_path / "runs", jobs=2)
-    [run] = pool.run([attribution._job(deck, "tt")])
+    [run] = pool.run([job(deck, "tt")])
     [(_, values)] = bench._take_points(pool.run(bench_decks))
     pins = {pin.pin: pin for pin in flow.correlate.read_pins(deck, run.points[0], design.header, design.vdd)}
     alone_delay = pins[BUS_END].arrival_ns - pins[BUS_START].arrival_ns

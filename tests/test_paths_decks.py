@@ -347,6 +347,21 @@ def test_a_stage_deck_drives_the_cell_input_with_a_ramp_even_at_a_clock(design, 
     assert [probe.pin for probe in alone.probes] == [start, end, sink]
 
 
+def test_a_slow_ramp_moves_the_stage_crossing_later_so_it_starts_after_time_zero(design, paths):
+    path = paths[8]
+    deck = build(design, path, 9)
+    builder = DeckBuilder(design, path, 9, first_states(design, path), 0.001)
+    start, end, sink = path.pins[0].pin, path.pins[1].pin, path.pins[2].pin
+    # a 1.5 ns slew between 20% and 80% is a 2.5 ns ramp, 1.25 ns of it before the half-swing crossing
+    alone = builder.build_stage(start, end, sink, 1.5, deck.ties)
+    times, levels = _pwl(alone, "vstart")
+    assert times[1] == pytest.approx(START_NS, abs=1e-9)
+    assert _crossing(times, levels, 0.9) == pytest.approx(START_NS + 1.25, abs=1e-9)
+    # a 0.6 ns slew leads by 0.5 ns, which is START_NS_STAGE, so its crossing stays there
+    times, levels = _pwl(builder.build_stage(start, end, sink, 0.6, deck.ties), "vstart")
+    assert _crossing(times, levels, 0.9) == pytest.approx(START_NS + 0.5, abs=1e-9)
+
+
 def _clock_wave(pin, start_ns):
     """A sampled rise at a clock pin, crossing half supply at 0.1137 ns, with its last two samples clipped to one
     time as at the end of a run."""

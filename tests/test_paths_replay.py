@@ -6,7 +6,7 @@ import pytest
 
 from retrace_rc.paths import correlate, flow
 from retrace_rc.paths import states as side_states
-from retrace_rc.paths.decks import SAMPLES, DeckBuilder
+from retrace_rc.paths.decks import SAMPLES, DeckBuilder, job
 from retrace_rc.paths.reports import load_report, read_checks, read_dcalc
 from retrace_rc.paths.sta import stage_rows
 from retrace_rc.project import bounds as project_bounds
@@ -38,7 +38,7 @@ def _correlation(design, timed, pool):
     [state] = side_states.allowed_states(stage)
     choices = {stage.key: side_states.Choice(stage, (state,), state, ())}
     deck = DeckBuilder(design, path, NUMBER, {stage.key: state}, flow.step_ns()).build()
-    [run] = pool.run([flow.job(deck, "tt")])
+    [run] = pool.run([job(deck, "tt")])
     result = flow.path_result(design, NUMBER, path, deck, run, rows)
     return flow.Correlation("tt", flow.CALCULATOR, Path("lib"), Path("spef"), "", [path], rows, choices, [deck],
                             [result], step_ns=flow.step_ns()), run

@@ -1,13 +1,11 @@
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from retrace_rc.cells import catalogue, characterize, grid, kit
 from retrace_rc.cells.arcs import Function, FunctionError
 from retrace_rc.design.library import LibraryError, _text, parse_file
 from retrace_rc.paths import correlate
-from retrace_rc.paths.decks import START_NS_STAGE, DeckBuilder, DeckError, instance_of
-from retrace_rc.paths.reports import TimingPath
-from retrace_rc.spice.pool import Deck
+from retrace_rc.paths.decks import DeckBuilder, DeckError, instance_of, job
 
 LOAD_MODEL = "OpenSTA's load model"
 OUR_MODEL = "our model"
@@ -217,27 +215,6 @@ def lumped_load(design, cell: str, pin: str, net_pf: float, corner_name: str) ->
     return net_pf - outside, outside
 
 
-def lumped_deck(design, path: TimingPath, number: int, states: dict, ties: dict, step_ns: float, start: str,
-                end: str, load_pf: float, name: str):
-    """The stage's driver alone: a ramp of OpenSTA's slew at the input pin, the path deck's ties, and one
-    capacitor on the output net."""
-    by_pin = {pin.pin: pin for pin in path.pins}
-    first, last = by_pin[start], by_pin[end]
-    if last.net is None:
-        raise AttributionError(f"path {number}: {end} drives no net")
-    # the input crosses one full swing after START_NS_STAGE, so a slow ramp still starts after time zero
-    arrival = START_NS_STAGE + design.header.full_swing(first.slew_ns * 1e-9, first.edge) * 1e9
-    pins = [replace(first, arrival_ns=arrival),
-            replace(last, arrival_ns=arrival + last.arrival_ns - first.arrival_ns)]
-    timing = TimingPath(start, end, path.group, pins, 0.0, pins[-1].arrival_ns, 0.0, 0.0)
-    builder = DeckBuilder(design, timing, number, states, step_ns, preset_ties=ties, name=name, drive_start=True,
-                          sample_inputs=False, lumped={last.net: load_pf * 1e-12})
-    deck = builder.build()
-    if deck.text.count("$ lumped load") != 1:
-        raise AttributionError(f"{name}: the output net {last.net} was not lumped")
-    return deck
-
-
 # ATTRIBUTION
 def cell_stage_misses(correlation, bounds) -> list:
     """(index of the path, index of the stage, row, reason) of each cell stage that misses, leaving out wires, the
@@ -284,8 +261,8 @@ def attribute(design, correlation, pool, corner_name: str, bounds) -> list[Attri
         own, lumped = lumped_load(design, last.cell, to_pin, last.cap_pf, corner_name)
         builder = DeckBuilder(design, path, number, chosen, correlation.step_ns)
         try:
-            decks = (lumped_deck(design, path, number, chosen, deck.ties, correlation.step_ns, row.start, row.end,
-                                 lumped, f"path{number}.lumped{k}"),
+            decks = (builder.build_stage(row.start, row.end, None, first.slew_ns, deck.ties,
+                                         name=f"path{number}.lumped{k}", lumped_pf=lumped),
                      builder.build_stage(row.start, row.end, None, first.slew_ns, deck.ties, wave=wave,
                                          name=f"path{number}.lumped{k}_pwl", lumped_pf=lumped),
                      builder.build_stage(row.start, row.end, sink, first.slew_ns, deck.ties, wave=wave,
@@ -302,7 +279,7 @@ def attribute(design, correlation, pool, corner_name: str, bounds) -> list[Attri
         stages.append((stage, fixed, limits))
         built.append(decks)
 
-    runs = pool.run([_job(deck, corner_name) for decks in built for deck in decks]) if built else []
+    runs = pool.run([job(deck, corner_name) for decks in built for deck in decks]) if built else []
     found = []
     for number, ((stage, fixed, limits), decks) in enumerate(zip(stages, built)):
         measured = {}
@@ -319,8 +296,3 @@ def attribute(design, correlation, pool, corner_name: str, bounds) -> list[Attri
         attribution.decks = decks
         found.append(attribution)
     return found
-
-
-def _job(deck, corner_name) -> Deck:
-    return Deck(f"paths.{corner_name}.{deck.name}", deck.text, frozenset(),
-                characterize.point_cost(deck.stop_ns, deck.step_ns, deck.transistors))

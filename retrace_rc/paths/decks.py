@@ -3,12 +3,13 @@ from pathlib import Path
 
 from retrace_rc.cells import catalogue, kit
 from retrace_rc.cells.arcs import Function
-from retrace_rc.cells.characterize import _number, subckt_ports
+from retrace_rc.cells.characterize import _number, point_cost, subckt_ports
 from retrace_rc.cells.flops import storage_nodes, transistors
 from retrace_rc.design.spef import Spef
 from retrace_rc.paths.cells import CellView
 from retrace_rc.paths.reports import TimingPath
 from retrace_rc.paths.sdc import Sdc
+from retrace_rc.spice.pool import Deck
 
 SUPPLIES = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
 START_NS = 0.2                     # the launch clock edge, after the operating point has settled
@@ -76,6 +77,11 @@ class Design:
     temp: float
     vdd: float
     header: object
+
+
+def job(deck: PathDeck, corner_name: str) -> Deck:
+    return Deck(f"paths.{corner_name}.{deck.name}", deck.text, frozenset(),
+                point_cost(deck.stop_ns, deck.step_ns, deck.transistors))
 
 
 def instance_of(pin: str) -> tuple[str, str]:
@@ -378,7 +384,10 @@ class DeckBuilder:
                 raise DeckError(f"path {self.number}: {pin} is not on the path")
         if (sink is None) != (lumped_pf is not None):
             raise DeckError(f"path {self.number}: a stage deck has a sink unless its output net is lumped")
-        arrival = START_NS_STAGE
+        # the crossing moves later when a slow ramp would start more than START_NS_STAGE before it
+        lead = self.design.header.full_swing(slew_ns * 1e-9, by_pin[start].edge) * 1e9 * getattr(
+            self.design.header, f"input_threshold_pct_{by_pin[start].edge}") / 100
+        arrival = max(START_NS_STAGE, lead)
         default = f"path{self.number}.stage"
         pairs = None
         if wave is not None:
@@ -396,6 +405,8 @@ class DeckBuilder:
                  for pin in ((end,) if sink is None else (end, sink))]
         path = TimingPath(start, last, self.path.group, [first, *later], 0.0, arrival + delay, 0.0, 0.0)
         net = by_pin[end].net
+        if net is None and (lumped_pf is not None or shorted):
+            raise DeckError(f"path {self.number}: {end} drives no net")
         builder = DeckBuilder(self.design, path, self.number, self.states, self.step_ns, preset_ties=ties,
                               name=name or default, drive_start=True, start_wave=pairs, sample_inputs=False,
                               lumped=None if lumped_pf is None else {net: lumped_pf * 1e-12},

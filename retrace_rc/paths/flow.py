@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from retrace_rc import project
-from retrace_rc.cells.characterize import corner as find_corner, point_cost
+from retrace_rc.cells.characterize import corner as find_corner
 from retrace_rc.cells.header import load_header
 from retrace_rc.cells.models import ensure_corner_models
 from retrace_rc.design.netlist import read_netlist
@@ -11,7 +11,6 @@ from retrace_rc.paths import attribution, correlate, decks, states
 from retrace_rc.paths.cells import read_cells
 from retrace_rc.paths.sdc import read_sdc
 from retrace_rc.paths.sta import DESIGN, SDC, time_design
-from retrace_rc.spice.pool import Deck
 
 CALCULATOR = "dmp_ceff_elmore"
 
@@ -117,7 +116,7 @@ def run_correlation(corner_name: str, pool, extracted: Path, header_line: str, p
     built = [decks.DeckBuilder(design, path, number, chosen, step).build() for number, path in enumerate(paths, 1)]
     resolution_ns = project.bounds()["paths"]["crossing_resolution_ps"] * 1e-3
     reference = decks.DeckBuilder(design, paths[0], 1, chosen, resolution_ns, name="path1.at_resolution").build()
-    runs = pool.run([job(deck, corner_name) for deck in [*built, reference]])
+    runs = pool.run([decks.job(deck, corner_name) for deck in [*built, reference]])
     reference_run = runs.pop()
     results = [path_result(design, number, path, deck, run, rows)
                for number, (path, deck, run) in enumerate(zip(paths, built, runs), 1)]
@@ -139,10 +138,6 @@ def run_correlation(corner_name: str, pool, extracted: Path, header_line: str, p
     return correlation
 
 
-def job(deck, corner_name) -> Deck:
-    return Deck(f"paths.{corner_name}.{deck.name}", deck.text, frozenset(), _cost(deck))
-
-
 def path_result(design, number, path, deck, run, rows) -> correlate.PathResult:
     """Arrivals, stages and sampled stage inputs of one path deck's run. rows are the STA step's table rows."""
     values = _one(run, deck)
@@ -162,10 +157,6 @@ def _one(run, deck) -> dict:
     if len(run.points) != 1:
         raise correlate.CorrelationError(f"{deck.name}: {len(run.points)} result lines, not one")
     return run.points[0]
-
-
-def _cost(deck) -> float:
-    return point_cost(deck.stop_ns, deck.step_ns, deck.transistors)
 
 
 # STANDALONE STAGE
@@ -201,7 +192,7 @@ def run_standalone(design, correlation, pool, corner_name) -> Standalone:
     slew = by_pin[cell_row.start].slew_ns
     pwl = builder.build_stage(cell_row.start, cell_row.end, wire_row.end, slew, deck.ties, wave=wave)
     ramp = builder.build_stage(cell_row.start, cell_row.end, wire_row.end, slew, deck.ties)
-    runs = pool.run([job(pwl, corner_name), job(ramp, corner_name)])
+    runs = pool.run([decks.job(pwl, corner_name), decks.job(ramp, corner_name)])
     delays = []
     for alone, run in zip((pwl, ramp), runs):
         pins = {pin.pin: pin for pin in correlate.read_pins(alone, _one(run, alone), design.header, design.vdd)}
@@ -265,9 +256,9 @@ def replay_sink(design, correlation, pool, corner_name, bounds) -> SinkReplay:
     start = pins[k - 1]
     alone = _stage_builder(design, correlation, index).build_stage(start, sink.driver, pins[k + 1],
                                                                   result.pins[k - 1].slew_ns, deck.ties,
-                                                                  wave=result.waveforms[start])
-    alone.name = f"path{result.number}.sink_pwl"
-    [run] = pool.run([job(alone, corner_name)])
+                                                                  wave=result.waveforms[start],
+                                                                  name=f"path{result.number}.sink_pwl")
+    [run] = pool.run([decks.job(alone, corner_name)])
     values = _one(run, alone)
     driver = {pin.pin: pin for pin in correlate.read_pins(alone, values, design.header, design.vdd)}[sink.driver]
     found = [probe for probe in correlate.read_sinks(alone, values, design.header, design.vdd)
