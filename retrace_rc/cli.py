@@ -557,7 +557,7 @@ def cmd_findings(args):
     pool = _pool(args)
     try:
         correlation = flow.run_correlation(args.corner, pool, Path(args.extracted), made_by)
-        design = flow.load_design(args.corner, liberty, spef, Path(args.extracted))
+        design = correlation.design
         sinks = findings.collect_sinks(correlation.results, design.spef, design.cells,
                                         design.sdc.output_load_pf)
         nets = {}

@@ -62,6 +62,7 @@ class Correlation:
     reference_cached: bool = False
     notes: list = field(default_factory=list)
     attribution: list | None = None    # each cell stage miss with its driver alone; None when not run
+    design: decks.Design | None = field(default=None, repr=False)
 
 
 STEP_RESOLUTIONS = 2.5             # step ceiling of a path deck, in crossing resolutions
@@ -123,7 +124,7 @@ def run_correlation(corner_name: str, pool, extracted: Path, header_line: str, p
     progress(f"{len(results)} path decks simulated")
 
     correlation = Correlation(corner_name, CALCULATOR, liberty, spef, log, paths, rows, choices, built, results,
-                              step_ns=step)
+                              step_ns=step, design=design)
     reference_pins = correlate.read_pins(reference, _one(reference_run, reference), design.header, design.vdd)
     full_pins = correlate.read_pins(built[0], runs[0].points[0], design.header, design.vdd)
     correlation.resolution = resolution_misses(full_pins, reference_pins, resolution_ns * 1e3)
