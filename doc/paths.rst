@@ -391,7 +391,7 @@ the five cell stages of path 1 the same way. The PWL replay was within 0.06 ps o
 while the ramp gave +0.07 ps through a222oi_1 A2 to Y, whose input is the port's own ramp, -0.61 ps through ebufn_4,
 -1.88 ps through fa_1 A to COUT and -6.64 ps through fa_1 CIN to COUT and CIN to SUM.
 
-``retrace-rc paths --corner tt --jobs 8 --cache build/cache_fresh`` at aa7144e took the seven cell stage misses
+``retrace-rc paths --corner tt --jobs 8 --cache build/cache_fresh`` at 7caa9c8 took the seven cell stage misses
 apart. In every one the tables meet the ramp run within 0.74 ps of delay and 0.14 ps of slew. Only path 4's slew is
 OpenSTA's alone, where its tables give -21.29 ps of the -28.31 ps on bus[0], the net with 89 fF, because its
 effective capacitance lowers the slew. The sdfxtp_1 slews are ours. Their pin capacitance share is +14.1 ps, so the
@@ -408,7 +408,7 @@ capacitance, the disabled driver's Z, +7.1 to +9.4 ps, so paths 3 and 5 are ours
      - verdict
    * - path 1, ebufn_4 A to Z onto bus[3]
      - delay +13.77, slew -4.39
-     - delay -1.58, -0.56, +7.76, +7.06, +1.08; slew -1.63, +0.07, -0.20, -3.00, +0.37
+     - delay -1.58, -0.56, +7.77, +7.06, +1.08; slew -1.63, +0.07, -0.20, -3.00, +0.37
      - both models
    * - path 3, ebufn_4 A to Z onto bus[2]
      - delay +15.96, slew -3.80
@@ -420,7 +420,7 @@ capacitance, the disabled driver's Z, +7.1 to +9.4 ps, so paths 3 and 5 are ours
      - OpenSTA's load model
    * - path 5, ebufn_4 A to Z onto bus[1]
      - delay +16.38, slew -3.96
-     - delay -0.14, -0.74, +7.92, +9.32, +0.03; slew -0.12, -0.03, -0.21, -3.77, +0.17
+     - delay -0.14, -0.74, +7.91, +9.32, +0.03; slew -0.12, -0.03, -0.21, -3.77, +0.17
      - our model
    * - path 7, sdfxtp_1 CLK to Q onto q[0]
      - slew +13.41

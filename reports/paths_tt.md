@@ -1,6 +1,6 @@
 # Paths at tt
 
-Made by `retrace-rc paths --corner tt --jobs 8 --cache build/cache_fresh` at commit aa7144e. OpenSTA (dmp_ceff_elmore) timed the datapath with the working library and the SPEF of its routes, and ngspice simulated each of its 10 worst paths in one deck built from the same SPEF as read back, with the C-extracted cells.
+Made by `retrace-rc paths --corner tt --jobs 8 --cache build/cache_fresh` at commit 7caa9c8. OpenSTA (dmp_ceff_elmore) timed the datapath with the working library and the SPEF of its routes, and ngspice simulated each of its 10 worst paths in one deck built from the same SPEF as read back, with the C-extracted cells.
 
 ## Gate
 
@@ -11,7 +11,7 @@ Made by `retrace-rc paths --corner tt --jobs 8 --cache build/cache_fresh` at com
 | side | resolution |
 |---|---|
 | OpenSTA | 0.001 ps (six digits in ns) |
-| ngspice | step ceiling 0.25 ps; path 1 run again with a ceiling of 0.1 ps moved no arrival by more than 0.040 ps (127 s of ngspice); measures printed to 6 digits (0.01 ps at these arrivals) |
+| ngspice | step ceiling 0.25 ps; path 1 run again with a ceiling of 0.1 ps moved no arrival by more than 0.040 ps (108 s of ngspice); measures printed to 6 digits (0.01 ps at these arrivals) |
 
 A delay is the difference of two crossings, so a stage or path delay within 0.201 ps of ngspice's is no miss.
 
@@ -21,16 +21,16 @@ Arrivals are in ns from the clock edge at `clk`, and an error is OpenSTA's less 
 
 | path | startpoint | endpoint pin | OpenSTA | ngspice | error (%) | delay from start error (%) | slack | deck load | ngspice (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | select[0] | slice[3].later_bit.register/D | 3.039865 | 3.064900 | -0.82 | -0.98 | 1.857661 | 12 / 252 / 291 / 266 | 56.6 |
-| 2 | select[0] | carry_out_n | 2.616882 | 2.643040 | -0.99 | -1.22 | 1.883118 | 8 / 160 / 161 / 146 | 28.6 |
-| 3 | select[0] | slice[2].later_bit.register/D | 2.802180 | 2.816960 | -0.52 | -0.64 | 2.104485 | 11 / 224 / 205 / 183 | 45.9 |
-| 4 | select[0] | slice[0].first_bit.register/D | 2.643034 | 2.659870 | -0.63 | -0.78 | 2.213493 | 9 / 168 / 263 / 246 | 33.6 |
-| 5 | select[0] | slice[1].later_bit.register/D | 2.616884 | 2.624090 | -0.27 | -0.34 | 2.289718 | 10 / 196 / 188 / 170 | 36.1 |
-| 6 | slice[3].later_bit.register | q[3] | 0.880669 | 0.880360 | +0.04 | +0.04 | 3.619331 | 3 / 70 / 111 / 105 | 5.5 |
-| 7 | slice[0].first_bit.register | q[0] | 0.506744 | 0.504873 | +0.37 | +0.37 | 3.993256 | 4 / 102 / 71 / 63 | 6.3 |
-| 8 | slice[1].later_bit.register | q[1] | 0.500800 | 0.498877 | +0.39 | +0.39 | 3.999200 | 4 / 102 / 70 / 62 | 6.0 |
-| 9 | slice[2].later_bit.register | q[2] | 0.496879 | 0.494940 | +0.39 | +0.39 | 4.003120 | 4 / 102 / 128 / 118 | 5.2 |
-| 10 | scan_enable | slice[2].later_bit.register/SCE | 0.500431 | 0.500587 | -0.03 | -26.58 | 4.322853 | 5 / 148 / 171 / 155 | 8.9 |
+| 1 | select[0] | slice[3].later_bit.register/D | 3.039865 | 3.064900 | -0.82 | -0.98 | 1.857661 | 12 / 252 / 291 / 266 | 56.5 |
+| 2 | select[0] | carry_out_n | 2.616882 | 2.643040 | -0.99 | -1.22 | 1.883118 | 8 / 160 / 161 / 146 | 31.6 |
+| 3 | select[0] | slice[2].later_bit.register/D | 2.802180 | 2.816960 | -0.52 | -0.64 | 2.104485 | 11 / 224 / 205 / 183 | 48.4 |
+| 4 | select[0] | slice[0].first_bit.register/D | 2.643034 | 2.659870 | -0.63 | -0.78 | 2.213493 | 9 / 168 / 263 / 246 | 33.9 |
+| 5 | select[0] | slice[1].later_bit.register/D | 2.616884 | 2.624090 | -0.27 | -0.34 | 2.289718 | 10 / 196 / 188 / 170 | 37.9 |
+| 6 | slice[3].later_bit.register | q[3] | 0.880669 | 0.880360 | +0.04 | +0.04 | 3.619331 | 3 / 70 / 111 / 105 | 5.4 |
+| 7 | slice[0].first_bit.register | q[0] | 0.506744 | 0.504873 | +0.37 | +0.37 | 3.993256 | 4 / 102 / 71 / 63 | 6.9 |
+| 8 | slice[1].later_bit.register | q[1] | 0.500800 | 0.498877 | +0.39 | +0.39 | 3.999200 | 4 / 102 / 70 / 62 | 6.8 |
+| 9 | slice[2].later_bit.register | q[2] | 0.496879 | 0.494940 | +0.39 | +0.39 | 4.003120 | 4 / 102 / 128 / 118 | 6.1 |
+| 10 | scan_enable | slice[2].later_bit.register/SCE | 0.500431 | 0.500587 | -0.03 | -26.58 | 4.322853 | 5 / 148 / 171 / 155 | 9.9 |
 
 ## Stages of path 1
 
@@ -110,7 +110,7 @@ Path 2: slice[0].first_bit_adder.adder/A to slice[0].first_bit_adder.adder/COUT 
 
 ## Stage attribution
 
-Each cell stage that misses was simulated again with its driver alone, three times, each run differing from the one before in one thing. The first is the case that the Liberty tables describe: a ramp of OpenSTA's slew at the input pin, the side ties of the path deck, and one capacitor of OpenSTA's capacitance of the net, less a three-state driver's own Z, which its extracted netlist already holds. The second drives the same load with the path deck's own input waveform. The third keeps that waveform and loads the output with the net's wire capacitance and the extracted netlists of its other pins, with every resistor of the net shorted. So OpenSTA's error against the path deck falls into shares: OpenSTA's tables (report_dcalc against the tables at its whole net capacitance), the table fit (the tables against the first run), the input (the first run against the second), the pin capacitance (the second against the third) and the net resistance (the third against the path deck). The table fit and the pin capacitance are ours, the rest OpenSTA's. A miss is put down to OpenSTA's load model (effective capacitance, slew at the pin) only when the table fit lies within the arc bound (5% of the first run's figure or 2 ps) and, for each figure that misses, our shares lie within the stage's limit and OpenSTA's alone are past it. It is put down to our model when the table fit misses or our shares alone are past the limit, and to both models when neither alone is. Both stay misses. The runs of 7 stages simulated afresh took 104.0 s of ngspice, and those of 0 came from the simulation cache.
+Each cell stage that misses was simulated again with its driver alone, three times, each run differing from the one before in one thing. The first is the case that the Liberty tables describe: a ramp of OpenSTA's slew at the input pin, the side ties of the path deck, and one capacitor of OpenSTA's capacitance of the net, less a three-state driver's own Z, which its extracted netlist already holds. The second drives the same load with the path deck's own input waveform. The third keeps that waveform and loads the output with the net's wire capacitance and the extracted netlists of its other pins, with every resistor of the net shorted. So OpenSTA's error against the path deck falls into shares: OpenSTA's tables (report_dcalc against the tables at its whole net capacitance), the table fit (the tables against the first run), the input (the first run against the second), the pin capacitance (the second against the third) and the net resistance (the third against the path deck). The table fit and the pin capacitance are ours, the rest OpenSTA's. A miss is put down to OpenSTA's load model (effective capacitance, slew at the pin) only when the table fit lies within the arc bound (5% of the first run's figure or 2 ps) and, for each figure that misses, our shares lie within the stage's limit and OpenSTA's alone are past it. It is put down to our model when the table fit misses or our shares alone are past the limit, and to both models when neither alone is. Both stay misses. The runs of 7 stages simulated afresh took 70.6 s of ngspice, and those of 0 came from the simulation cache.
 
 | path | stage | input slew (ns) | net (fF) | own Z (fF) | lumped (fF) | verdict |
 |---|---|---|---|---|---|---|
@@ -126,17 +126,17 @@ OpenSTA's error against the path deck by share, in ps:
 
 | path | stage | figure | OpenSTA (ns) | path deck (ns) | error | OpenSTA's tables | table fit | input | pin capacitance | net resistance | ours | OpenSTA's | allowed |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | ebufn_4 A->Z slice[3].sum_driver/Z | delay | 0.212260 | 0.198490 | +13.77 | -1.58 | -0.56 | +7.76 | +7.06 | +1.08 | +6.50 | +7.27 | 9.92 |
+| 1 | ebufn_4 A->Z slice[3].sum_driver/Z | delay | 0.212260 | 0.198490 | +13.77 | -1.58 | -0.56 | +7.77 | +7.06 | +1.08 | +6.50 | +7.27 | 9.92 |
 | 1 | ebufn_4 A->Z slice[3].sum_driver/Z | slew | 0.071913 | 0.076300 | -4.39 | -1.63 | +0.07 | -0.20 | -3.00 | +0.37 | -2.93 | -1.46 | 3.81 |
 | 3 | ebufn_4 A->Z slice[2].sum_driver/Z | delay | 0.184790 | 0.168830 | +15.96 | -0.34 | -0.73 | +7.49 | +9.43 | +0.11 | +8.70 | +7.26 | 8.44 |
 | 3 | ebufn_4 A->Z slice[2].sum_driver/Z | slew | 0.048289 | 0.052090 | -3.80 | -0.28 | -0.03 | -0.21 | -3.82 | +0.55 | -3.85 | +0.05 | 2.60 |
 | 4 | ebufn_4 A->Z slice[0].sum_driver/Z | delay | 0.325572 | 0.319160 | +6.41 | -17.74 | -0.09 | +2.53 | +5.62 | +16.09 | +5.53 | +0.88 | 15.96 |
 | 4 | ebufn_4 A->Z slice[0].sum_driver/Z | slew | 0.142693 | 0.170999 | -28.31 | -21.29 | +0.10 | -0.49 | -2.45 | -4.18 | -2.35 | -25.96 | 8.55 |
-| 5 | ebufn_4 A->Z slice[1].sum_driver/Z | delay | 0.187449 | 0.171070 | +16.38 | -0.14 | -0.74 | +7.92 | +9.32 | +0.03 | +8.57 | +7.81 | 8.55 |
+| 5 | ebufn_4 A->Z slice[1].sum_driver/Z | delay | 0.187449 | 0.171070 | +16.38 | -0.14 | -0.74 | +7.91 | +9.32 | +0.03 | +8.58 | +7.80 | 8.55 |
 | 5 | ebufn_4 A->Z slice[1].sum_driver/Z | slew | 0.049046 | 0.053006 | -3.96 | -0.12 | -0.03 | -0.21 | -3.77 | +0.17 | -3.80 | -0.16 | 2.65 |
-| 7 | sdfxtp_1 CLK->Q slice[0].first_bit.register/Q | delay | 0.392972 | 0.391235 | +1.74 | -0.36 | -0.15 | -4.46 | +6.31 | +0.40 | +6.16 | -4.42 | 19.56 |
+| 7 | sdfxtp_1 CLK->Q slice[0].first_bit.register/Q | delay | 0.392972 | 0.391235 | +1.74 | -0.36 | -0.14 | -4.46 | +6.31 | +0.40 | +6.17 | -4.43 | 19.56 |
 | 7 | sdfxtp_1 CLK->Q slice[0].first_bit.register/Q | slew | 0.176233 | 0.162822 | +13.41 | -0.51 | +0.12 | +0.00 | +14.11 | -0.32 | +14.24 | -0.83 | 8.14 |
-| 8 | sdfxtp_1 CLK->Q slice[1].later_bit.register/Q | delay | 0.387120 | 0.385335 | +1.79 | -0.38 | -0.15 | -4.46 | +6.38 | +0.40 | +6.23 | -4.44 | 19.27 |
+| 8 | sdfxtp_1 CLK->Q slice[1].later_bit.register/Q | delay | 0.387120 | 0.385335 | +1.79 | -0.38 | -0.15 | -4.46 | +6.38 | +0.40 | +6.23 | -4.45 | 19.27 |
 | 8 | sdfxtp_1 CLK->Q slice[1].later_bit.register/Q | slew | 0.168042 | 0.154682 | +13.36 | -0.53 | +0.13 | +0.00 | +14.10 | -0.34 | +14.23 | -0.87 | 7.73 |
 | 9 | sdfxtp_1 CLK->Q slice[2].later_bit.register/Q | delay | 0.383629 | 0.381804 | +1.82 | -0.19 | -0.15 | -4.44 | +6.41 | +0.20 | +6.26 | -4.43 | 19.09 |
 | 9 | sdfxtp_1 CLK->Q slice[2].later_bit.register/Q | slew | 0.163156 | 0.149348 | +13.81 | -0.26 | +0.14 | +0.00 | +14.09 | -0.16 | +14.23 | -0.42 | 7.47 |
