@@ -1,6 +1,6 @@
 # Findings on OpenSTA at tt
 
-Made by `retrace-rc findings --corner tt --jobs 8` at commit 2ca971f. OpenSTA timed the datapath on its SPEF with each delay calculator (dmp_ceff_elmore, dmp_ceff_two_pole, arnoldi, prima) on our working library, and with dmp_ceff_elmore on the kit's shipped Liberty (the shipped column). ngspice's figures come from the decks of the path correlation, which simulate OpenSTA's 10 worst paths with the extracted cells and every path net's whole tree.
+Made by `retrace-rc findings --corner tt --jobs 8` at commit 03b43d0. OpenSTA timed the datapath on its SPEF with each delay calculator (dmp_ceff_elmore, dmp_ceff_two_pole, arnoldi, prima) on our working library, and with dmp_ceff_elmore on the kit's shipped Liberty (the shipped column). ngspice's figures come from the decks of the path correlation, which simulate OpenSTA's 10 worst paths with the extracted cells and every path net's whole tree.
 
 ## Wire delays at the sinks
 
@@ -113,17 +113,17 @@ OpenSTA's error against the path deck by share, in ps:
 
 | path | stage | figure | OpenSTA (ns) | path deck (ns) | error | OpenSTA's tables | table fit | input | pin capacitance | net resistance | ours | OpenSTA's | allowed |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | ebufn_4 A->Z slice[3].sum_driver/Z | delay | 0.212260 | 0.198490 | +13.77 | -1.58 | -0.56 | +7.76 | +7.06 | +1.08 | +6.50 | +7.27 | 9.92 |
+| 1 | ebufn_4 A->Z slice[3].sum_driver/Z | delay | 0.212260 | 0.198490 | +13.77 | -1.58 | -0.56 | +7.77 | +7.06 | +1.08 | +6.50 | +7.27 | 9.92 |
 | 1 | ebufn_4 A->Z slice[3].sum_driver/Z | slew | 0.071913 | 0.076300 | -4.39 | -1.63 | +0.07 | -0.20 | -3.00 | +0.37 | -2.93 | -1.46 | 3.81 |
 | 3 | ebufn_4 A->Z slice[2].sum_driver/Z | delay | 0.184790 | 0.168830 | +15.96 | -0.34 | -0.73 | +7.49 | +9.43 | +0.11 | +8.70 | +7.26 | 8.44 |
 | 3 | ebufn_4 A->Z slice[2].sum_driver/Z | slew | 0.048289 | 0.052090 | -3.80 | -0.28 | -0.03 | -0.21 | -3.82 | +0.55 | -3.85 | +0.05 | 2.60 |
 | 4 | ebufn_4 A->Z slice[0].sum_driver/Z | delay | 0.325572 | 0.319160 | +6.41 | -17.74 | -0.09 | +2.53 | +5.62 | +16.09 | +5.53 | +0.88 | 15.96 |
 | 4 | ebufn_4 A->Z slice[0].sum_driver/Z | slew | 0.142693 | 0.170999 | -28.31 | -21.29 | +0.10 | -0.49 | -2.45 | -4.18 | -2.35 | -25.96 | 8.55 |
-| 5 | ebufn_4 A->Z slice[1].sum_driver/Z | delay | 0.187449 | 0.171070 | +16.38 | -0.14 | -0.74 | +7.92 | +9.32 | +0.03 | +8.57 | +7.81 | 8.55 |
+| 5 | ebufn_4 A->Z slice[1].sum_driver/Z | delay | 0.187449 | 0.171070 | +16.38 | -0.14 | -0.74 | +7.91 | +9.32 | +0.03 | +8.58 | +7.80 | 8.55 |
 | 5 | ebufn_4 A->Z slice[1].sum_driver/Z | slew | 0.049046 | 0.053006 | -3.96 | -0.12 | -0.03 | -0.21 | -3.77 | +0.17 | -3.80 | -0.16 | 2.65 |
-| 7 | sdfxtp_1 CLK->Q slice[0].first_bit.register/Q | delay | 0.392972 | 0.391235 | +1.74 | -0.36 | -0.15 | -4.46 | +6.31 | +0.40 | +6.16 | -4.42 | 19.56 |
+| 7 | sdfxtp_1 CLK->Q slice[0].first_bit.register/Q | delay | 0.392972 | 0.391235 | +1.74 | -0.36 | -0.14 | -4.46 | +6.31 | +0.40 | +6.17 | -4.43 | 19.56 |
 | 7 | sdfxtp_1 CLK->Q slice[0].first_bit.register/Q | slew | 0.176233 | 0.162822 | +13.41 | -0.51 | +0.12 | +0.00 | +14.11 | -0.32 | +14.24 | -0.83 | 8.14 |
-| 8 | sdfxtp_1 CLK->Q slice[1].later_bit.register/Q | delay | 0.387120 | 0.385335 | +1.79 | -0.38 | -0.15 | -4.46 | +6.38 | +0.40 | +6.23 | -4.44 | 19.27 |
+| 8 | sdfxtp_1 CLK->Q slice[1].later_bit.register/Q | delay | 0.387120 | 0.385335 | +1.79 | -0.38 | -0.15 | -4.46 | +6.38 | +0.40 | +6.23 | -4.45 | 19.27 |
 | 8 | sdfxtp_1 CLK->Q slice[1].later_bit.register/Q | slew | 0.168042 | 0.154682 | +13.36 | -0.53 | +0.13 | +0.00 | +14.10 | -0.34 | +14.23 | -0.87 | 7.73 |
 | 9 | sdfxtp_1 CLK->Q slice[2].later_bit.register/Q | delay | 0.383629 | 0.381804 | +1.82 | -0.19 | -0.15 | -4.44 | +6.41 | +0.20 | +6.26 | -4.43 | 19.09 |
 | 9 | sdfxtp_1 CLK->Q slice[2].later_bit.register/Q | slew | 0.163156 | 0.149348 | +13.81 | -0.26 | +0.14 | +0.00 | +14.09 | -0.16 | +14.23 | -0.42 | 7.47 |
@@ -170,7 +170,7 @@ The shrink stops where no single move keeps the property, which need not be the 
 
 ## Kit against models
 
-The figures are read from `build/signoff/retrace/models/reference.tt.csv`, which `signoff run signoff/retrace.toml` wrote from the release library that merge makes at commit 2ca971f (signoff's report names the same SHA-256 of it). Each row sets an entry of our release library (own_ps, at our own index point, from our ngspice runs) beside the kit's shipped table at the same point (kit_ps, interpolated by signoff where the grids differ). The error of an entry is ours less the kit's, over the kit's magnitude, and the medians are of its magnitude, as signoff's kit median is. A positive error means that our figure is the larger.
+The figures are read from `build/signoff/retrace/models/reference.tt.csv`, which `signoff run signoff/retrace.toml` wrote from the release library that merge makes at commit 03b43d0 (signoff's report names the same SHA-256 of it). Each row sets an entry of our release library (own_ps, at our own index point, from our ngspice runs) beside the kit's shipped table at the same point (kit_ps, interpolated by signoff where the grids differ). The error of an entry is ours less the kit's, over the kit's magnitude, and the medians are of its magnitude, as signoff's kit median is. A positive error means that our figure is the larger.
 
 The pull-up half holds the tables of a rising output (cell_rise, rise_transition) and the pull-down half those of a falling output (cell_fall, fall_transition). Constraints are kept apart, by the edge of the constrained pin (the data pin for setup and hold, the pulse's first edge for min_pulse_width).
 
