@@ -228,7 +228,7 @@ class _FakePool:
             for k in range(count):
                 value = self.values[len(points) % len(self.values)]
                 points.append({"id": k, "value": value, "low": value - 1e-12, "dref": 300e-12,
-                               "qref": 1.8 * (k % 2 == 0)})
+                               "qref": 1.8 * (k % 2 == 0), "qstart": 1.8 * (k % 2), "qstart_trials": 1.8 * (k % 2)})
             results.append(Result(deck.name, "", points, "", False, 1.0))
         return results
 

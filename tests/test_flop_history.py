@@ -4,16 +4,17 @@ from pathlib import Path
 import pytest
 
 from retrace_rc import project
-from retrace_rc.cells import kit
+from retrace_rc.cells import catalogue, characterize as ch, kit
 from retrace_rc.cells.constraints import read_tables
-from retrace_rc.cells.flops import HOLD, SEARCH_MAX_STEP_SHARE
+from retrace_rc.cells.flops import HOLD, SEARCH_MAX_STEP_SHARE, Case, Constraint, FlopRun
+from retrace_rc.cells.header import load_header
 from retrace_rc.cells.models import ensure_corner_models
 from retrace_rc.spice.pool import Deck, Pool
 
 CASES = Path(__file__).parent / "cases" / "flops"
 VDD = 1.8
 SWING = 0.6                        # share of the full swing between the 20% and 80% thresholds
-GAP_S = 2e-9                       # previous falling clock crossing to the capture crossing
+LEAD_S = 5e-9                      # the history's data crossing to the capture crossing
 HIGH_S = 0.5e-9                    # clock high after its rising ramp
 STEPS = 12
 
@@ -35,7 +36,7 @@ def pool(tmp_path_factory):
 
 def _bench(cell, pin, levels, clock_slew, pin_slew, storage):
     """A hold search for the pin falling after the capture edge, with the clock history in every transient.
-    Nothing is set by .ic but the storage nodes at the start, which hold 0 like Q after the first edge."""
+    Nothing is set by .ic but the storage nodes at the start, which hold 0 as Q does after the first edge."""
     full = kit.full_name(cell)
     netlist = CASES / f"{full}.spice"
     ports = re.search(rf"^\.subckt {full} (.*)$", netlist.read_text(), re.M).group(1).split()
@@ -46,7 +47,7 @@ def _bench(cell, pin, levels, clock_slew, pin_slew, storage):
     # one pulse stores 0 with the pin low, then the pin rises to its level before the edge
     fall_cross = 0.1e-9 + clock_ramp + HIGH_S + clock_ramp / 2
     pin_rise = fall_cross + clock_ramp / 2
-    capture = fall_cross + GAP_S
+    capture = pin_rise + pin_ramp / 2 + LEAD_S
     assert pin_rise + pin_ramp < capture - 0.2e-9
     clock = [(0, 0), (0.1e-9, 0), (0.1e-9 + clock_ramp, VDD), (fall_cross - clock_ramp / 2, VDD),
              (fall_cross + clock_ramp / 2, 0), (capture - clock_ramp / 2, 0), (capture + clock_ramp / 2, VDD)]
@@ -122,3 +123,27 @@ def test_hold_table_holds_for_a_clocked_flip_flop(clocked_holds, point):
     bounds = project.bounds()["constraints"]
     allowed = max(bounds["error_pct"] / 100 * abs(simulated["value"]), bounds["error_ps"] * 1e-12)
     assert _table_value(cell, pin, clock_slew, pin_slew) == pytest.approx(simulated["value"], abs=allowed)
+
+
+def _search(pool, point, window):
+    cell, pin, levels, clock_slew, pin_slew, _ = HOLD_FALL_POINTS[point]
+    run = FlopRun(cell, ch.CORNERS["tt"], load_header(kit.shipped_lib(ch.CORNERS["tt"].shipped_lib)),
+                  CASES / f"{kit.full_name(cell)}.spice", kit.read_lef_cell(cell), catalogue.spec(cell),
+                  bounds=project.bounds())
+    after = tuple((name, 0 if name == pin else level) for name, level in levels.items())
+    case = Case(tuple(levels.items()), after, 1)
+    assert case in run.cases(Constraint(HOLD, pin, "CLK"), "fall")
+    tag, render, cost = run.search_point(("search", 0, "fall", 0, clock_slew, pin_slew), Constraint(HOLD, pin, "CLK"),
+                                         "fall", case, clock_slew, pin_slew, window)
+    [result] = pool.run([run._deck(f"search_{cell}_{pin}", [render(0)], cost_s=cost)])
+    return result.points[0]
+
+
+@pytest.mark.parametrize("point", HOLD_FALL_POINTS)
+def test_search_from_the_history_end_equals_the_history_in_every_transient(pool, clocked_holds, point):
+    """The characterisation's search copies every node at the end of its clock history into .ic; the bench runs
+    the history inside every transient. A window of 4 ps resolves 4 fs."""
+    simulated = clocked_holds[point]
+    searched = _search(pool, point, (simulated["value"] - 2e-12, simulated["value"] + 2e-12))
+    assert searched["dref"] == pytest.approx(simulated["dref"], abs=0.01e-12)
+    assert searched["value"] == pytest.approx(simulated["value"], abs=0.05e-12)

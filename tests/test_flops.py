@@ -225,7 +225,8 @@ def test_search_decks_carry_a_retry_one_print_step_longer():
     primary, retry = deck.text.splitlines(), deck.retry_text.splitlines()
     assert len(primary) == len(retry)
     changed = [(old, new) for old, new in zip(primary, retry) if old != new]
-    assert len(changed) == 2 and all(old.strip().startswith("tran ") for old, _ in changed)
+    # the clock history, the reference and the trials
+    assert len(changed) == 3 and all(old.strip().startswith("tran ") for old, _ in changed)
     for old, new in changed:
         step, stop = (float(value) for value in old.split()[1:3])
         assert float(new.split()[2]) == pytest.approx(stop + step, rel=1e-6, abs=0)        # six digits
@@ -409,7 +410,8 @@ def test_pin_capacitance_takes_the_larger_state(pool):
 
 # SEARCH CHECKS
 def _values(**changes):
-    return {"id": 0, "value": 100e-12, "low": 99e-12, "dref": 300e-12, "qref": VDD, **changes}
+    return {"id": 0, "value": 100e-12, "low": 99e-12, "dref": 300e-12, "qref": VDD, "qstart": 0.0,
+            "qstart_trials": 0.0, **changes}
 
 
 def test_search_value_fails_when_the_range_does_not_bracket():
@@ -427,6 +429,18 @@ def test_search_value_fails_when_the_range_does_not_bracket():
     assert run._search_value(constraint, "rise", 0, _values(qref=0.9 * VDD + 1e-3), (slew, slew)) == 100e-12
     with pytest.raises(CharacterisationError, match="gave no"):
         run._search_value(constraint, "rise", 0, _values(dref=None), (slew, slew))
+
+
+@pytest.mark.parametrize("name", ["qstart", "qstart_trials"])
+def test_a_history_that_leaves_q_off_its_rail_stops_the_cell(name):
+    run = _behavioural()
+    constraint = Constraint(SETUP, "D", "CLK")
+    slew = run.constraint_slews[0]
+    assert run._search_value(constraint, "rise", 0, _values(**{name: 0.1 * VDD - 1e-3}), (slew, slew)) == 100e-12
+    with pytest.raises(CharacterisationError, match="clock history leaves Q"):
+        run._search_value(constraint, "rise", 0, _values(**{name: 0.1 * VDD + 1e-3}), (slew, slew))
+    with pytest.raises(CharacterisationError, match="gave no"):
+        run._search_value(constraint, "rise", 0, _values(**{name: None}), (slew, slew))
 
 
 def test_refine_line_adds_the_centre_of_a_missing_interval():

@@ -61,6 +61,14 @@ RAIL_PAD_S = 1e-9
 SEARCH_MAX_STEP_SHARE = 0.98
 APEX_S = 1e-12                     # flat top of a triangular pulse about its apex, since $&vector prints six digits
 
+# CLOCK HISTORY
+HISTORY_HIGH_S = 0.5e-9            # the history's clock stays high this long after its rising ramp
+# The inputs that move in a history cross this long before the search's first clock crossing. Hold rises as the
+# lead shrinks towards setup, and at the slowest slews a hold search needs 4.4 ns before its first data edge.
+HISTORY_LEAD_S = 5e-9
+SEARCH_MARK = "* CLOCK HISTORY"
+TWO_NODE_ELEMENTS = "rclbvid"      # element letters of the netlists with two nodes
+
 
 # STORAGE NODES
 @dataclass(frozen=True)
@@ -110,6 +118,36 @@ def transistors(netlist: Path, subckt: str) -> list[Transistor]:
         if kind is None:
             raise CharacterisationError(f"{netlist}: {words[0]} is neither an nfet nor a pfet ({words[5]})")
         found.append(Transistor(words[0], words[1], words[2], words[3], kind))
+    raise CharacterisationError(f"{netlist}: .subckt {subckt} has no .ends")
+
+
+def cell_nodes(netlist: Path, subckt: str, driven: set) -> list[str]:
+    """Every node of the subckt but the ports in driven and ground, in the order first met."""
+    lines = netlist.read_text().splitlines()
+    starts = [k for k, line in enumerate(lines) if line.lower().startswith(f".subckt {subckt.lower()} ")]
+    if len(starts) != 1:
+        raise CharacterisationError(f"{netlist}: expected one .subckt {subckt}, found {len(starts)}")
+    skipped = {name.lower() for name in driven} | {"0", "gnd"}
+    found = []
+    for line in lines[starts[0] + 1:]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower().startswith(".ends"):
+            return found
+        letter = words[0][0].lower()
+        if letter == "x":
+            plain = [word for word in words[1:] if "=" not in word]
+            nodes = plain[:-1]
+        elif letter == "m":
+            nodes = words[1:5]
+        elif letter in TWO_NODE_ELEMENTS:
+            nodes = words[1:3]
+        else:
+            raise CharacterisationError(f"{netlist}: cannot tell the nodes of {line!r}")
+        if len(nodes) < 2:
+            raise CharacterisationError(f"{netlist}: cannot read the element line {line!r}")
+        found += [node.lower() for node in nodes if node.lower() not in skipped and node.lower() not in found]
     raise CharacterisationError(f"{netlist}: .subckt {subckt} has no .ends")
 
 
@@ -204,6 +242,9 @@ class FlopRun(CellRun):
             raise CharacterisationError(f"{self.cell}: inputs {self.inputs} are not {self.clock} and "
                                         f"{self.data_pins}")
         self.storage = self._find_storage()
+        driven = [port for port in self.ports if port not in self.outputs]
+        self.nodes = [f"v({name})" if name in {pin.lower() for pin in self.outputs} else f"v(xdut.{name})"
+                      for name in cell_nodes(self.netlist, self.full, set(driven))]
         self.constraints = [Constraint(kind, pin, self.clock) for pin in self.data_pins for kind in (SETUP, HOLD)]
         self.constraints.append(Constraint(PULSE, self.clock, self.clock))
         self.constraint_slews = grid.geometric(SLEW_FIRST_S, self.max_transition_s, CONSTRAINT_POINTS)
@@ -223,6 +264,7 @@ class FlopRun(CellRun):
         self._costs = {}
         self._searches = []
         self._search_shares = {}
+        self._searches_in_deck = False
 
     def _find_storage(self):
         return storage_nodes(transistors(self.netlist, self.full), self.output)
@@ -243,7 +285,25 @@ class FlopRun(CellRun):
 
     def _template_fields(self):
         initial = self.storage.initial(_number(self.vdd), "mic", "qic")
-        return {"initial": " ".join(f"v(xdut.{node.lower()})={{{value}}}" for node, value in initial.items())}
+        storage = " ".join(f"v(xdut.{node.lower()})={{{value}}}" for node, value in initial.items())
+        if not self._searches_in_deck:
+            return {"stored_state": f".param qic=0 mic=0\n.ic {storage}"}
+
+        # a search starts every transient from every node of its clock history's end
+        names = [f"node_ic{k}" for k in range(len(self.nodes))]
+        return {"stored_state": "\n".join([
+            ".param qic=0 mic=0", f".nodeset {storage}", ".param " + " ".join(f"{name}=0" for name in names),
+            ".ic " + " ".join(f"{node}={{{name}}}" for node, name in zip(self.nodes, names))])}
+
+    def _deck(self, stage, points, may_fail=frozenset(), cost_s=0.0):
+        searches = [SEARCH_MARK in text for text in points]
+        if any(searches) and not all(searches):
+            raise CharacterisationError(f"{self.cell}: deck {stage} mixes searches with other points")
+        self._searches_in_deck = any(searches)
+        try:
+            return super()._deck(stage, points, may_fail, cost_s)
+        finally:
+            self._searches_in_deck = False
 
     # DECK TEXT
     def _sources(self):
@@ -448,13 +508,13 @@ class FlopRun(CellRun):
                 start = f"{_number(clock_at - cross * data)} - trial"
                 stop = clock_at + (1 - rise_share) * clock_rise + SEARCH_SETTLE_S
                 reference = self._level_alters(case.after)
-                q_reference, m_reference = 1 - stored, stored
+                histories = ((case.levels, case.after), (case.levels, case.levels))
             else:
                 clock_at = START_S + max(-low + cross * data, rise_share * clock_rise)
                 start = f"{_number(clock_at - cross * data)} + trial"
                 stop = clock_at + high + (1 - cross) * data + SEARCH_SETTLE_S
                 reference = self._level_alters(case.levels)
-                q_reference, m_reference = 1 - stored, stored
+                histories = ((case.after, case.levels), (case.after, case.levels))
             clock = self._clock_alter([(0, 0), (clock_at - rise_share * clock_rise, 0),
                                        (clock_at + (1 - rise_share) * clock_rise, vdd)], stop)
             reference = reference + [self._load_alter(SEARCH_LOAD_F), clock]
@@ -463,7 +523,7 @@ class FlopRun(CellRun):
             trial_alters.append(f"  alter @vin_{pin.lower()}[pulse] = [ {_number(before * vdd)} {_number(after * vdd)} "
                                 f"$&edge_start {_number(data)} {_number(data)} 1 2 ]")
             capture = _number(clock_at)
-            m_start = self.next_state(dict(case.levels))
+            first_cross, moving_slew = clock_at, constrained_slew
             step = self._step([clock_rise, data])
         elif edge == "rise":
             # high pulse: the clock rises to capture and falls after the trial width
@@ -477,8 +537,6 @@ class FlopRun(CellRun):
                 [(0, 0), (_number(ramp_start), 0), ("$&corner_1", "$&peak"), ("$&corner_2", "$&peak"),
                  ("$&ramp_end", 0)], stop))
             capture = _number(first_at)
-            q_reference = 1 - stored
-            m_reference = m_start = stored
             step = self._step([clock_rise, clock_fall])
         else:
             # low pulse: the clock falls, the master takes the data, and the clock rises after the trial width
@@ -495,9 +553,25 @@ class FlopRun(CellRun):
                  ("$&ramp_end", vdd)], stop))
             lets.append(f"  let trough = {_number(vdd)} - peak")
             capture = f"{_number(first_at)} + trial"
-            q_reference = 1 - stored
-            m_reference = m_start = 1 - stored
             step = self._step([clock_rise, clock_fall])
+
+        if kind == PULSE:
+            conditioning = self._clock_levels(1 - stored)
+            histories = ((conditioning, case.levels), (conditioning, case.levels))
+            first_cross, moving_slew = first_at, related_slew
+        low_pulse = kind == PULSE and edge == "fall"
+        moves = [self._move(moving_slew, old, new) for start, levels in histories
+                 for (_, old), (_, new) in zip(start, levels) if old != new]
+        end = self._history_end(related_slew, low_pulse, moves, first_cross)
+        history_texts, history_cost = [], 0.0
+        for name, (start, levels) in zip(("reference_qstart", "trials_qstart"), histories):
+            if name == "trials_qstart" and histories[1] == histories[0]:
+                history_texts.append(lambda longer: 'set trials_qstart = "$reference_qstart"')
+                continue
+            render_history, cost = self._history(name, start, levels, 1 - stored, related_slew, moving_slew,
+                                                 low_pulse, end, first_cross, step)
+            history_texts.append(render_history)
+            history_cost += cost
 
         threshold = self._level(getattr(self.header, f"output_threshold_pct_{'rise' if stored else 'fall'}"))
         settle = self.bounds["constraints"]["q_settle_pct"] / 100 * vdd
@@ -507,8 +581,7 @@ class FlopRun(CellRun):
 
         def render(number, longer=False):
             return fill(
-                "flop_search.sp", q_reference=_number(vdd * q_reference), m_reference=_number(vdd * m_reference),
-                q_start=_number(vdd * (1 - stored)), m_start=_number(vdd * m_start),
+                "flop_search.sp", reference_history=history_texts[0](longer), trial_history=history_texts[1](longer),
                 reference_alters="\n".join(reference), static_alters="\n".join(static), step=_number(step),
                 stop=_number(stop + step if longer else stop), end=_number(stop - step),
                 max_step=_number(step * SEARCH_MAX_STEP_SHARE),
@@ -520,7 +593,71 @@ class FlopRun(CellRun):
                 trial_alters="\n".join(trial_alters), capture_time=capture,
                 late_factor=_number(1 + self.bounds["constraints"]["push_out_pct"] / 100),
                 late_test=late_test, end_test=end_test, id=number)
-        return tag, render, (steps + 1) * point_cost(stop, step, self.devices)
+        return tag, render, (steps + 1) * point_cost(stop, step, self.devices) + history_cost
+
+    def _history_clock(self, clock_slew, low_pulse):
+        """The clock of a history and the end of its last ramp: one pulse from START_S that stays high
+        HISTORY_HIGH_S after its rising ramp, or only the rising ramp before a low pulse."""
+        vdd = self.vdd
+        risen = START_S + self._full_swing(clock_slew, "rise")
+        if low_pulse:
+            return [(0, 0), (START_S, 0), (risen, vdd)], risen
+        fallen = risen + HISTORY_HIGH_S + self._full_swing(clock_slew, "fall")
+        return [(0, 0), (START_S, 0), (risen, vdd), (fallen - self._full_swing(clock_slew, "fall"), vdd),
+                (fallen, 0)], fallen
+
+    def _history_end(self, clock_slew, low_pulse, moves, first_cross):
+        """When the histories of a search end: the moving inputs cross HISTORY_LEAD_S before the search's first
+        clock crossing, and start their ramps after the clock's last history ramp. moves holds (ramp, share of
+        the ramp at its crossing) of each input that moves."""
+        _, clock_end = self._history_clock(clock_slew, low_pulse)
+        end = max(clock_end + HISTORY_LEAD_S + cross * ramp - first_cross for ramp, cross in moves)
+        for ramp, cross in moves:
+            if HISTORY_LEAD_S < first_cross + (1 - cross) * ramp:
+                raise CharacterisationError(
+                    f"{self.cell}: an input that crosses {HISTORY_LEAD_S:.3g} s before the capture edge is still "
+                    f"moving when the search starts ({ramp:.3g} s ramp, first crossing at {first_cross:.3g} s)")
+        return end
+
+    def _move(self, slew, old, new):
+        """(ramp, share of the ramp at its crossing) of an input moving from old to new."""
+        rise_share, fall_share = self._thresholds()
+        edge = "rise" if new > old else "fall"
+        return self._full_swing(slew, edge), rise_share if edge == "rise" else 1 - fall_share
+
+    def _history(self, name, conditioning, levels, level, clock_slew, moving_slew, low_pulse, end, first_cross, step):
+        """The clock history before a search: a clock pulse that stores level with the data inputs at the
+        conditioning levels (for a low pulse the clock stays high), then the inputs that differ move to the levels
+        that the search starts at. Every node at its end is copied into the .ic of every node."""
+        vdd = self.vdd
+        if self.next_state(dict(conditioning)) != level:
+            raise CharacterisationError(f"{self.cell}: history levels {conditioning} do not store {level}")
+        pairs, _ = self._history_clock(clock_slew, low_pulse)
+        alters = []
+        for (pin, old), (_, new) in zip(conditioning, levels):
+            if old == new:
+                alters += self._level_alters([(pin, new)])
+                continue
+            ramp, cross = self._move(moving_slew, old, new)
+            pulse = [old * vdd, new * vdd, end + first_cross - HISTORY_LEAD_S - cross * ramp, ramp, ramp, 1.0, 2.0]
+            alters.append(f"alter @vin_{pin.lower()}[pulse] = [ {' '.join(_number(value) for value in pulse)} ]")
+        alters.append(self._load_alter(SEARCH_LOAD_F))
+        alters.append(self._clock_alter(pairs, end))
+        copies = [f"node_ic{k}" for k in range(len(self.nodes))]
+
+        # the run goes a print step past the end, where every node is read
+        def render(longer):
+            return fill(
+                "flop_history.sp", level=_number(level * vdd), alters="\n".join(alters), variable=name,
+                op_copies="\n".join([f"let op{k} = {node}" for k, node in enumerate(self.nodes)]
+                                    + [f"alterparam {copy}=$&op{k}" for k, copy in enumerate(copies)]),
+                step=_number(step), stop=_number(end + (2 if longer else 1) * step),
+                max_step=_number(step * SEARCH_MAX_STEP_SHARE),
+                measures="\n".join([f"meas tran end{k} find {node} at={_number(end)}"
+                                    for k, node in enumerate(self.nodes)]
+                                   + [f"meas tran hq find v({self.output.lower()}) at={_number(end)}"]),
+                tran_copies="\n".join(f"alterparam {copy}=$&end{k}" for k, copy in enumerate(copies)))
+        return render, point_cost(end + step, step, self.devices)
 
     def _pulse_lets(self, ramp_start, first_ramp, second_ramp, second_cross, first_at):
         """Corners of a clock pulse whose edges cross their thresholds the trial width apart. A pulse too short for
@@ -664,10 +801,15 @@ class FlopRun(CellRun):
         where = f"{self.cell}: {constraint.label} {edge} case {k}"
         case = self.cases(constraint, edge)[k]
         low, high = self.search_range(constraint.timing_type, *tag_slews, edge)
-        missing = [name for name in ("value", "low", "dref", "qref") if values.get(name) is None]
+        missing = [name for name in ("value", "low", "dref", "qref", "qstart", "qstart_trials")
+                   if values.get(name) is None]
         if missing:
             raise CharacterisationError(f"{where} gave no {', '.join(missing)}")
         share = self.bounds["constraints"]["q_settle_pct"] / 100
+        for name in ("qstart", "qstart_trials"):
+            if abs(values[name] - (1 - case.stored) * self.vdd) > share * self.vdd:
+                raise CharacterisationError(f"{where}: the clock history leaves {self.output} at {values[name]:.4g} "
+                                            f"V, not within {100 * share:g}% of {(1 - case.stored) * self.vdd:g} V")
         if abs(values["qref"] - case.stored * self.vdd) > share * self.vdd:
             raise CharacterisationError(f"{where}: the reference leaves {self.output} at {values['qref']:.4g} V, "
                                         f"not within {100 * share:g}% of its rail")

@@ -17,8 +17,7 @@ xdut $ports $subckt
 $loads
 
 * STORED STATE
-.param qic=0 mic=0
-.ic $initial
+$stored_state
 
 .control
 set num_threads=1

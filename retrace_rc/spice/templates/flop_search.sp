@@ -1,5 +1,4 @@
-alterparam qic=$q_reference
-alterparam mic=$m_reference
+$reference_history
 reset
 $reference_alters
 tran $step $stop 0 $max_step
@@ -8,8 +7,7 @@ meas tran qref find v($q) at=$end
 set dref_value = "$$&dref"
 set qref_value = "$$&qref"
 destroy all
-alterparam qic=$q_start
-alterparam mic=$m_start
+$trial_history
 reset
 $static_alters
 let pass = 0
@@ -44,4 +42,4 @@ if pass lt $passes
   let high = $high
 end
 end
-echo "point id=$id value=$$&high low=$$&low passes=$$&pass dref=$$dref_value qref=$$qref_value"
+echo "point id=$id value=$$&high low=$$&low passes=$$&pass dref=$$dref_value qref=$$qref_value qstart=$$reference_qstart qstart_trials=$$trials_qstart"
