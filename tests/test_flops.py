@@ -11,6 +11,7 @@ from retrace_rc.cells import catalogue, characterize as ch, grid, kit
 from retrace_rc.cells.arcs import Function
 from retrace_rc.cells.characterize import CharacterisationError
 from retrace_rc.cells.flops import (
+    HISTORY_LEAD_S,
     HOLD,
     PULSE,
     SEARCH_MAX_STEP_SHARE,
@@ -19,6 +20,7 @@ from retrace_rc.cells.flops import (
     FlopRun,
     Storage,
     Transistor,
+    cell_nodes,
     next_state_pin,
     refine_line,
     storage_nodes,
@@ -736,3 +738,102 @@ def test_a_clock_to_q_point_that_starts_off_its_rail_stops_the_cell():
     result.points = [{**good, "q0": VDD - 0.19}]
     with pytest.raises(CharacterisationError, match="starts Q"):
         run._take_points([result])
+
+
+# CLOCK HISTORY
+def test_cell_nodes_of_the_behavioural_and_extracted_flops():
+    run = _behavioural()
+    assert run.nodes == ["v(xdut.m)", "v(xdut.master_out)", "v(xdut.m_n)", "v(xdut.s)", "v(xdut.s_n)",
+                         "v(xdut.q_drive)", "v(q)"]
+    nodes = cell_nodes(CASES / "sky130_fd_sc_hd__sdfxtp_1.spice", "sky130_fd_sc_hd__sdfxtp_1",
+                       {"CLK", "D", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR"})
+    assert len(nodes) == 17 and "q" in nodes
+    assert {"a_933_413#", "a_1092_183#", "a_1349_413#", "a_1520_315#"} <= set(nodes)
+    assert not {"clk", "d", "scd", "sce", "vgnd", "vnb", "vpb", "vpwr"} & set(nodes)
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt cell A Y\nq1 A Y 0 npn\n.ends\n",
+    ".subckt cell A Y\nc1 A 1f\n.ends\n",
+    ".subckt cell A Y\nc1 A Y 1f\n",
+    ".subckt other A Y\nc1 A Y 1f\n.ends\n",
+])
+def test_cell_nodes_fail_on_a_garbled_netlist(tmp_path, text):
+    path = tmp_path / "cell.spice"
+    path.write_text(text)
+    with pytest.raises(CharacterisationError):
+        cell_nodes(path, "cell", {"A"})
+
+
+def _history_lines(text):
+    blocks = text.split("* CLOCK HISTORY")[1:]
+    return [block.split("destroy all")[0] for block in blocks]
+
+
+@pytest.mark.parametrize("slew_index", [0, -1])
+def test_the_moving_input_crosses_the_lead_before_the_search_edge(slew_index):
+    run = _behavioural()
+    slew = run.constraint_slews[slew_index]
+    constraint = Constraint(HOLD, "D", "CLK")
+    [case] = run.cases(constraint, "fall")
+    tag, render, cost = run.search_point(("search", 0, "fall", 0, slew, slew), constraint, "fall", case, slew, slew)
+    text = render(0)
+    [history] = _history_lines(text)
+    data = [float(value) for value in re.search(r"alter @vin_d\[pulse\] = \[ (.*) \]", history).group(1).split()]
+    clock = [float(value) for value in re.search(r"alter @vin_clk\[pwl\] = \[ (.*) \]", history).group(1).split()]
+    step, stop = (float(value) for value in re.search(r"^tran (\S+) (\S+)", history, re.M).groups())
+    at = {float(value) for value in re.findall(r"find \S+ at=(\S+)", history)}
+
+    # D goes back to 1 as the clock's fall ramp ends and crosses the lead before the capture crossing
+    ramp = run._full_swing(slew, "rise")
+    assert data[:2] == [0.0, VDD] and data[3] == pytest.approx(ramp, rel=1e-6, abs=0)
+    assert data[2] == pytest.approx(clock[8], rel=1e-6, abs=0) and clock[9] == 0.0
+    search_clock = [float(value) for value in
+                    re.search(r"^alter @vin_clk\[pwl\] = \[ (.*) \]", text.split("destroy all", 1)[1], re.M)
+                    .group(1).split()]
+    capture = (search_clock[2] + search_clock[4]) / 2
+    [end] = at
+    assert end + capture - (data[2] + ramp / 2) == pytest.approx(HISTORY_LEAD_S, rel=1e-6, abs=0)
+
+    # every node is read at the end, one print step before the run stops
+    assert stop == pytest.approx(end + step, rel=1e-6, abs=0)
+    assert len(re.findall(r"meas tran end\d+ find", history)) == len(run.nodes)
+
+
+def test_history_end_fails_where_the_input_would_still_move_at_the_search_start():
+    run = _behavioural()
+    slew = run.constraint_slews[0]
+    ramp = 1e-9
+    run._history_end(slew, False, [(ramp, 0.5)], HISTORY_LEAD_S - ramp / 2)
+    with pytest.raises(CharacterisationError, match="still moving"):
+        run._history_end(slew, False, [(ramp, 0.5)], HISTORY_LEAD_S - ramp / 2 + 1e-12)
+
+
+def test_setup_runs_two_histories_that_end_together_and_hold_one():
+    run = _behavioural()
+    slew = run.constraint_slews[1]
+    for kind, count in ((SETUP, 2), (HOLD, 1)):
+        constraint = Constraint(kind, "D", "CLK")
+        [case] = run.cases(constraint, "rise")
+        _, render, _ = run.search_point(("search", 0, "rise", 0, slew, slew), constraint, "rise", case, slew, slew)
+        histories = _history_lines(render(0))
+        assert len(histories) == count
+        assert len({re.search(r"^tran .*$", history, re.M).group(0) for history in histories}) == 1
+
+
+def test_search_decks_copy_every_node_and_clock_to_q_decks_keep_the_storage_nodes():
+    run = _behavioural()
+    slew = run.constraint_slews[0]
+    constraint = Constraint(HOLD, "D", "CLK")
+    [case] = run.cases(constraint, "rise")
+    _, render, _ = run.search_point(("search", 0, "rise", 0, slew, slew), constraint, "rise", case, slew, slew)
+    search = run._deck("search1", [render(0)]).text
+    assert re.search(r"^\.ic v\(xdut\.m\)=\{node_ic0\} .* v\(q\)=\{node_ic6\}$", search, re.M)
+    assert re.search(r"^\.nodeset v\(xdut\.m_n\)=\{1\.8\S*-mic\}", search, re.M)
+    stimulus = run._stimulus(slew, 2e-9)
+    _, render_arc, _ = run._arc_point(("grid", 0, 0, slew, 1e-15), 0, 0, stimulus, 1e-15)
+    arc = run._deck("grid", [render_arc(0)]).text
+    assert "node_ic" not in arc and ".nodeset" not in arc
+    assert re.search(r"^\.ic v\(xdut\.m_n\)=\{1\.8\S*-mic\} v\(xdut\.m\)=\{mic\}", arc, re.M)
+    with pytest.raises(CharacterisationError, match="mixes"):
+        run._deck("mixed", [render(0), render_arc(1)])

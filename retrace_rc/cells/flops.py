@@ -136,16 +136,17 @@ def cell_nodes(netlist: Path, subckt: str, driven: set) -> list[str]:
         if words[0].lower().startswith(".ends"):
             return found
         letter = words[0][0].lower()
+        plain = [word for word in words[1:] if "=" not in word]
         if letter == "x":
-            plain = [word for word in words[1:] if "=" not in word]
-            nodes = plain[:-1]
+            nodes, least = plain[:-1], 2
         elif letter == "m":
-            nodes = words[1:5]
+            nodes, least = plain[:4], 5
         elif letter in TWO_NODE_ELEMENTS:
-            nodes = words[1:3]
+            nodes, least = plain[:2], 2 if letter == "b" else 3
         else:
             raise CharacterisationError(f"{netlist}: cannot tell the nodes of {line!r}")
-        if len(nodes) < 2:
+        # the nodes and a value or model, which a behavioural source writes as an expression
+        if len(plain) < least:
             raise CharacterisationError(f"{netlist}: cannot read the element line {line!r}")
         found += [node.lower() for node in nodes if node.lower() not in skipped and node.lower() not in found]
     raise CharacterisationError(f"{netlist}: .subckt {subckt} has no .ends")
