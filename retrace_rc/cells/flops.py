@@ -616,8 +616,9 @@ class FlopRun(CellRun):
         for ramp, cross in moves:
             if HISTORY_LEAD_S < first_cross + (1 - cross) * ramp:
                 raise CharacterisationError(
-                    f"{self.cell}: an input that crosses {HISTORY_LEAD_S:.3g} s before the capture edge is still "
-                    f"moving when the search starts ({ramp:.3g} s ramp, first crossing at {first_cross:.3g} s)")
+                    f"{self.cell}: an input that crosses {HISTORY_LEAD_S:.3g} s before the search's first clock "
+                    f"edge is still moving when the search starts ({ramp:.3g} s ramp, first crossing at "
+                    f"{first_cross:.3g} s)")
         return end
 
     def _move(self, slew, old, new):
@@ -629,7 +630,7 @@ class FlopRun(CellRun):
     def _history(self, name, conditioning, levels, level, clock_slew, moving_slew, low_pulse, end, first_cross, step):
         """The clock history before a search: a clock pulse that stores level with the data inputs at the
         conditioning levels (for a low pulse the clock stays high), then the inputs that differ move to the levels
-        that the search starts at. Every node at its end is copied into the .ic of every node."""
+        that the search starts at. Each node's voltage at its end is copied into that node's .ic."""
         vdd = self.vdd
         if self.next_state(dict(conditioning)) != level:
             raise CharacterisationError(f"{self.cell}: history levels {conditioning} do not store {level}")
