@@ -1,46 +1,44 @@
 # Characterisation at tt
 
-Made by `retrace-rc characterize --corner tt --jobs 6` at commit 34e8dcd, with 6 workers. The run took 6014 s of wall time for 35690 s of ngspice time, so the decks kept the cores 99% busy (the ngspice time over the cores is 5948 s). The ngspice time of a cell is the sum of its decks, each on one core, and its wall time runs from the start of the run to the end of its last stage.
+Made by `retrace-rc characterize --corner tt --cells inv_1,nand2_1,clkbuf_8,mux2i_2,a222oi_1,fa_1,ebufn_4 --summary build/characterise/tt/summary_combinational.json --jobs 2` at commit a5712b6, with 2 workers. The run took 4522 s of wall time for 8998 s of ngspice time, so the decks kept the cores 99% busy (the ngspice time over the cores is 4499 s). The ngspice time of a cell is the sum of its decks, each on one core, and its wall time runs from the start of the run to the end of its last stage.
 
 | cell | decks | transients | ngspice s | wall s | rounds | final grids (slews x loads) | max_capacitance (fF) | verdict |
 |---|---|---|---|---|---|---|---|---|
-| inv_1 | 5 | 341 | 0 | 6013 | 3 | A->Y 13x12 | Y 136.2 | pass |
-| nand2_1 | 7 | 656 | 94 | 6013 | 3 | A->Y 13x12, B->Y 12x12 | Y 135.1 | pass |
-| clkbuf_8 | 6 | 157 | 87 | 3006 | 2 | A->X 10x7 | X 1104.6 | pass |
-| mux2i_2 | 31 | 1240 | 811 | 6013 | 3 | A0->Y 11x10, A1->Y 11x10, S->Y when A0&!A1 7x7, S->Y when !A0&A1 9x9 | Y 130.4 | pass |
-| a222oi_1 | 147 | 8478 | 4742 | 3006 | 2 | A1->Y 11x7, A2->Y 9x7, B1->Y 11x7, B2->Y 9x7, C1->Y 10x8, C2->Y 9x7 | Y 39.8 | pass |
-| fa_1 | 107 | 2066 | 3232 | 6013 | 3 | A->COUT 8x7, B->COUT 8x7, CIN->COUT 8x7, A->SUM when (!B&!CIN)|(B&CIN) 8x7, A->SUM when (!B&CIN)|(B&!CIN) 7x7, B->SUM when (!A&!CIN)|(A&CIN) 8x7, B->SUM when (!A&CIN)|(A&!CIN) 7x7, CIN->SUM when (!A&!B)|(A&B) 9x7, CIN->SUM when (!A&B)|(A&!B) 7x7 | COUT 137.4, SUM 137.3 | pass |
-| ebufn_4 | 10 | 458 | 0 | 3006 | 2 | A->Z 9x7, TE_B->Z three_state_enable 9x7, TE_B->Z three_state_disable 11x1 | Z 272.1 | pass |
-| dfxtp_1 | 248 | 21366 | 5891 | 6014 | 3 | CLK->Q 7x7 | Q 138.0 | pass |
-| sdfxtp_1 | 858 | 57870 | 20833 | 6014 | 3 | CLK->Q 7x7 | Q 138.0 | pass |
+| inv_1 | 5 | 341 | 34 | 4522 | 3 | A->Y 13x12 | Y 136.2 | pass |
+| nand2_1 | 7 | 656 | 109 | 4522 | 3 | A->Y 13x12, B->Y 12x12 | Y 135.1 | pass |
+| clkbuf_8 | 6 | 157 | 93 | 4448 | 2 | A->X 10x7 | X 1104.6 | pass |
+| mux2i_2 | 31 | 1240 | 823 | 4522 | 3 | A0->Y 11x10, A1->Y 11x10, S->Y when A0&!A1 7x7, S->Y when !A0&A1 9x9 | Y 130.4 | pass |
+| a222oi_1 | 147 | 8478 | 4462 | 4448 | 2 | A1->Y 11x7, A2->Y 9x7, B1->Y 11x7, B2->Y 9x7, C1->Y 10x8, C2->Y 9x7 | Y 39.8 | pass |
+| fa_1 | 107 | 2066 | 3247 | 4522 | 3 | A->COUT 8x7, B->COUT 8x7, CIN->COUT 8x7, A->SUM when (!B&!CIN)|(B&CIN) 8x7, A->SUM when (!B&CIN)|(B&!CIN) 7x7, B->SUM when (!A&!CIN)|(A&CIN) 8x7, B->SUM when (!A&CIN)|(A&!CIN) 7x7, CIN->SUM when (!A&!B)|(A&B) 9x7, CIN->SUM when (!A&B)|(A&!B) 7x7 | COUT 137.4, SUM 137.3 | pass |
+| ebufn_4 | 10 | 458 | 229 | 4448 | 2 | A->Z 9x7, TE_B->Z three_state_enable 9x7, TE_B->Z three_state_disable 11x1 | Z 272.1 | pass |
+
+Made by `retrace-rc characterize --corner tt --cells dfxtp_1,sdfxtp_1 --jobs 7` at commit 9668608, with 7 workers. The run took 6408 s of wall time for 44204 s of ngspice time, so the decks kept the cores 99% busy (the ngspice time over the cores is 6315 s). The ngspice time of a cell is the sum of its decks, each on one core, and its wall time runs from the start of the run to the end of its last stage.
+
+| cell | decks | transients | ngspice s | wall s | rounds | final grids (slews x loads) | max_capacitance (fF) | verdict |
+|---|---|---|---|---|---|---|---|---|
+| dfxtp_1 | 325 | 21366 | 9949 | 6407 | 3 | CLK->Q 7x7 | Q 138.0 | pass |
+| sdfxtp_1 | 1090 | 55032 | 34255 | 6408 | 3 | CLK->Q 7x7 | Q 138.0 | pass |
 
 Constraint searches are counted by group below. A search is one bisection at one grid point, edge and side case. Its ngspice time is its share of its deck by estimated cost. A final grid is clock slews by data slews, or clock slews alone for a pulse width.
 
 | cell | group | final grid | searches | transients | ngspice s | ngspice s per search |
 |---|---|---|---|---|---|---|
-| dfxtp_1 | CLK->D setup_rising | 17x12 | 856 | 9416 | 2494 | 2.9 |
-| dfxtp_1 | CLK->D hold_rising | 16x15 | 996 | 10956 | 3054 | 3.1 |
-| dfxtp_1 | CLK->CLK min_pulse_width | 7 | 72 | 792 | 233 | 3.2 |
-| dfxtp_1 | total |  | 1924 | 21164 | 5780 | 3.0 |
-| sdfxtp_1 | CLK->D setup_rising | 12x8 | 420 | 4620 | 1637 | 3.9 |
-| sdfxtp_1 | CLK->D hold_rising | 14x11 | 658 | 7238 | 2914 | 4.4 |
-| sdfxtp_1 | CLK->SCD setup_rising | 9x6 | 244 | 2684 | 919 | 3.8 |
-| sdfxtp_1 | CLK->SCD hold_rising | 9x7 | 274 | 3014 | 1098 | 4.0 |
-| sdfxtp_1 | CLK->SCE setup_rising | 12x16 | 1572 | 17292 | 5680 | 3.6 |
-| sdfxtp_1 | CLK->SCE hold_rising | 15x16 | 1988 | 21868 | 8040 | 4.0 |
-| sdfxtp_1 | CLK->CLK min_pulse_width | 8 | 84 | 924 | 371 | 4.4 |
-| sdfxtp_1 | total |  | 5240 | 57640 | 20659 | 3.9 |
-
-Made by `retrace-rc characterize --corner tt --cells inv_1,ebufn_4 --out build/rebuilt/tt --summary build/rebuilt/tt/summary.json --jobs 8` at commit 59add09, with 8 workers. The run took 83 s of wall time for 221 s of ngspice time, so the decks kept the cores 33% busy (the ngspice time over the cores is 28 s). The ngspice time of a cell is the sum of its decks, each on one core, and its wall time runs from the start of the run to the end of its last stage.
-
-| cell | decks | transients | ngspice s | wall s | rounds | final grids (slews x loads) | max_capacitance (fF) | verdict |
-|---|---|---|---|---|---|---|---|---|
-| inv_1 | 5 | 341 | 29 | 83 | 3 | A->Y 13x12 | Y 136.2 | pass |
-| ebufn_4 | 10 | 458 | 192 | 77 | 2 | A->Z 9x7, TE_B->Z three_state_enable 9x7, TE_B->Z three_state_disable 11x1 | Z 272.1 | pass |
+| dfxtp_1 | CLK->D setup_rising | 17x12 | 856 | 9416 | 4706 | 5.5 |
+| dfxtp_1 | CLK->D hold_rising | 16x15 | 996 | 10956 | 4779 | 4.8 |
+| dfxtp_1 | CLK->CLK min_pulse_width | 7 | 72 | 792 | 366 | 5.1 |
+| dfxtp_1 | total |  | 1924 | 21164 | 9851 | 5.1 |
+| sdfxtp_1 | CLK->D setup_rising | 12x8 | 420 | 4620 | 3077 | 7.3 |
+| sdfxtp_1 | CLK->D hold_rising | 14x11 | 658 | 7238 | 4628 | 7.0 |
+| sdfxtp_1 | CLK->SCD setup_rising | 9x6 | 244 | 2684 | 1754 | 7.2 |
+| sdfxtp_1 | CLK->SCD hold_rising | 10x7 | 308 | 3388 | 2155 | 7.0 |
+| sdfxtp_1 | CLK->SCE setup_rising | 11x14 | 1280 | 14080 | 9002 | 7.0 |
+| sdfxtp_1 | CLK->SCE hold_rising | 15x16 | 1988 | 21868 | 12953 | 6.5 |
+| sdfxtp_1 | CLK->CLK min_pulse_width | 8 | 84 | 924 | 538 | 6.4 |
+| sdfxtp_1 | total |  | 4982 | 54802 | 34107 | 6.8 |
 
 ## Sign-off
 
-`signoff run signoff/retrace.toml` ended with SIGNOFF OPEN after 32 s.
+`signoff run signoff/retrace.toml` ended with SIGNOFF OPEN after 38 s.
 Its kit median error at tt (extracted netlists) is 6.98%, and the median of the 7356 delay and transition entries of the same CSV computed here is 6.98%.
 
 The entries are the points that signoff compares, so their count follows the final grids.
@@ -63,11 +61,11 @@ The flip-flops are the cells with constraint rows, and their entries are pooled 
 | flip-flop tables | entries | median (%) |
 |---|---|---|
 | CLK to Q (cell_rise, cell_fall, rise_transition, fall_transition) | 392 | 5.06 |
-| rise_constraint and fall_constraint | 2516 | 12.96 |
+| rise_constraint and fall_constraint | 2454 | 14.03 |
 
 ## Own checks
 
-Made by `retrace-rc check --corner tt --jobs 8` at commit 59add09 on the fragments of lib/tt, in 31 s of wall time with 8 workers.
+Made by `retrace-rc check --corner tt --jobs 6` at commit 3215935 on the fragments of lib/tt, in 50 s of wall time with 6 workers.
 Each input is swung by a constant current and C = I t / V is compared with the written rise and fall
 capacitance apart. Each output is simulated at its written `max_capacitance` with the slowest input ramp,
 every arc and side state, and the worst transition is read from the waveform and held in the band.
@@ -141,7 +139,7 @@ Checks missed on clkbuf_8, mux2i_2, a222oi_1, sdfxtp_1.
 
 ## Held-out constraint points
 
-Made by `retrace-rc constraints --corner tt --jobs 4` at commit d961f2c, in 134 s of wall time.
+Made by `retrace-rc constraints --corner tt --jobs 8` at commit 3215935, in 128 s of wall time.
 Every constraint table of the flip-flop fragments is simulated by a direct search at slews drawn inside the table and off its grid lines, and the interpolated value is held against the simulated one.
 The record holds 80 points, and 0 of them missed.
 
@@ -149,25 +147,25 @@ The worst point of each table is the one with the largest error over its allowed
 
 | table | clock slew (ps) | pin slew (ps) | interpolated (ps) | simulated (ps) | error (ps) | allowed (ps) | verdict |
 |---|---|---|---|---|---|---|---|
-| dfxtp_1/CLK min_pulse_width by CLK fall_constraint | 170.9 |  | 299.82 | 297.32 | +2.50 | 14.87 | pass |
-| dfxtp_1/CLK min_pulse_width by CLK rise_constraint | 81.8 |  | 176.01 | 172.26 | +3.75 | 8.61 | pass |
-| dfxtp_1/D hold_rising by CLK fall_constraint | 346.9 | 1326.2 | -407.05 | -407.80 | +0.75 | 20.39 | pass |
-| dfxtp_1/D hold_rising by CLK rise_constraint | 762.1 | 11.7 | 28.99 | 29.24 | -0.25 | 2.00 | pass |
-| dfxtp_1/D setup_rising by CLK fall_constraint | 1111.0 | 229.2 | 51.18 | 50.93 | +0.25 | 2.55 | pass |
-| dfxtp_1/D setup_rising by CLK rise_constraint | 738.1 | 95.7 | 20.91 | 21.16 | -0.25 | 2.00 | pass |
-| sdfxtp_1/CLK min_pulse_width by CLK fall_constraint | 1133.6 |  | 779.78 | 787.53 | -7.75 | 39.38 | pass |
-| sdfxtp_1/CLK min_pulse_width by CLK rise_constraint | 343.7 |  | 266.53 | 269.28 | -2.75 | 13.46 | pass |
-| sdfxtp_1/D hold_rising by CLK fall_constraint | 120.8 | 44.1 | -77.97 | -77.72 | -0.25 | 3.89 | pass |
-| sdfxtp_1/D hold_rising by CLK rise_constraint | 81.3 | 61.3 | -77.74 | -77.24 | -0.50 | 3.86 | pass |
-| sdfxtp_1/D setup_rising by CLK fall_constraint | 252.7 | 38.6 | 142.83 | 141.33 | +1.50 | 7.07 | pass |
-| sdfxtp_1/D setup_rising by CLK rise_constraint | 35.1 | 495.4 | 257.82 | 260.07 | -2.25 | 13.00 | pass |
-| sdfxtp_1/SCD hold_rising by CLK fall_constraint | 24.2 | 18.7 | -134.44 | -133.19 | -1.25 | 6.66 | pass |
-| sdfxtp_1/SCD hold_rising by CLK rise_constraint | 28.5 | 104.1 | -128.39 | -126.39 | -2.00 | 6.32 | pass |
-| sdfxtp_1/SCD setup_rising by CLK fall_constraint | 77.4 | 389.7 | 380.31 | 378.31 | +2.00 | 18.92 | pass |
-| sdfxtp_1/SCD setup_rising by CLK rise_constraint | 553.5 | 338.8 | 168.44 | 169.94 | -1.50 | 8.50 | pass |
-| sdfxtp_1/SCE hold_rising by CLK fall_constraint | 607.1 | 1303.2 | -398.12 | -399.37 | +1.25 | 19.97 | pass |
-| sdfxtp_1/SCE hold_rising by CLK rise_constraint | 36.8 | 17.5 | -83.60 | -83.35 | -0.25 | 4.17 | pass |
-| sdfxtp_1/SCE setup_rising by CLK fall_constraint | 141.7 | 438.7 | 334.07 | 332.82 | +1.25 | 16.64 | pass |
-| sdfxtp_1/SCE setup_rising by CLK rise_constraint | 134.5 | 86.2 | 252.58 | 253.58 | -1.00 | 12.68 | pass |
+| dfxtp_1/CLK min_pulse_width by CLK fall_constraint | 170.9 |  | 299.93 | 297.18 | +2.75 | 14.86 | pass |
+| dfxtp_1/CLK min_pulse_width by CLK rise_constraint | 81.8 |  | 176.34 | 172.59 | +3.75 | 8.63 | pass |
+| dfxtp_1/D hold_rising by CLK fall_constraint | 346.9 | 1326.2 | -400.50 | -401.25 | +0.75 | 20.06 | pass |
+| dfxtp_1/D hold_rising by CLK rise_constraint | 30.7 | 101.1 | -55.13 | -55.63 | +0.50 | 2.78 | pass |
+| dfxtp_1/D setup_rising by CLK fall_constraint | 119.0 | 14.6 | 80.22 | 79.97 | +0.25 | 4.00 | pass |
+| dfxtp_1/D setup_rising by CLK rise_constraint | 738.1 | 95.7 | 20.92 | 21.17 | -0.25 | 2.00 | pass |
+| sdfxtp_1/CLK min_pulse_width by CLK fall_constraint | 1133.6 |  | 780.15 | 787.90 | -7.75 | 39.40 | pass |
+| sdfxtp_1/CLK min_pulse_width by CLK rise_constraint | 343.7 |  | 266.44 | 269.19 | -2.75 | 13.46 | pass |
+| sdfxtp_1/D hold_rising by CLK fall_constraint | 120.8 | 44.1 | -73.57 | -73.32 | -0.25 | 3.67 | pass |
+| sdfxtp_1/D hold_rising by CLK rise_constraint | 81.3 | 61.3 | -77.28 | -76.78 | -0.50 | 3.84 | pass |
+| sdfxtp_1/D setup_rising by CLK fall_constraint | 252.7 | 38.6 | 148.87 | 147.37 | +1.50 | 7.37 | pass |
+| sdfxtp_1/D setup_rising by CLK rise_constraint | 35.1 | 495.4 | 257.86 | 260.11 | -2.25 | 13.01 | pass |
+| sdfxtp_1/SCD hold_rising by CLK fall_constraint | 221.7 | 49.6 | -101.56 | -101.81 | +0.25 | 5.09 | pass |
+| sdfxtp_1/SCD hold_rising by CLK rise_constraint | 78.1 | 1100.1 | -283.18 | -281.93 | -1.25 | 14.10 | pass |
+| sdfxtp_1/SCD setup_rising by CLK fall_constraint | 55.1 | 1122.7 | 627.96 | 631.46 | -3.50 | 31.57 | pass |
+| sdfxtp_1/SCD setup_rising by CLK rise_constraint | 186.6 | 425.4 | 217.91 | 216.16 | +1.75 | 10.81 | pass |
+| sdfxtp_1/SCE hold_rising by CLK fall_constraint | 607.1 | 1303.2 | -388.67 | -389.92 | +1.25 | 19.50 | pass |
+| sdfxtp_1/SCE hold_rising by CLK rise_constraint | 31.8 | 17.6 | -82.11 | -81.86 | -0.25 | 4.09 | pass |
+| sdfxtp_1/SCE setup_rising by CLK fall_constraint | 141.7 | 438.7 | 334.30 | 332.80 | +1.50 | 16.64 | pass |
+| sdfxtp_1/SCE setup_rising by CLK rise_constraint | 134.5 | 86.2 | 258.83 | 259.82 | -1.00 | 12.99 | pass |
 
 Every held-out point passed.
