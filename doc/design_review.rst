@@ -75,8 +75,8 @@ not built yet, the row names its entry in ``signoff/pending``, which CI prints o
      - Counted again, the plan came to 56 CPU-min instead of 40. The 12 constraint searches of sdfxtp_1 alone need
        1,080 runs at 1.8 s each.
      - high
-     - Q's start is set with ``.ic``, only the capture window is simulated and each bisection runs inside one deck.
-       The budgets were recomputed, and the CI sample is chosen by measured cost.
+     - Each bisection runs inside one deck, and its transients simulate only the capture window from a start that
+       is set once a search (see X1). The budgets were recomputed, and the CI sample is chosen by measured cost.
      - pending ``retrace:liberty:sky130_fd_sc_hd__sdfxtp_1/tt/present`` (runs and wall time per constraint
        search)
    * - R8
@@ -876,3 +876,44 @@ decks of its own, and reported six faults. Each is fixed in the same change.
      - low
      - The report calls the shrink's result the fewest nodes it reaches and gives the two-section line.
      - ``tests/test_wires_conjecture.py`` (the line's moments by hand)
+   * - X1
+     - sdfxtp_1 SCE hold fall at CLK 0.5862 ns and SCE 0.1225 ns, D = 0 and SCD = 1. With the history's SCE edge
+       right after the clock's fall, hold was -46.58 ps with SCE 1.41 ns before the capture edge, and -45.69,
+       -42.50 and -9.66 ps at 0.70, 0.40 and 0.25 ns, while the clock's gap moved it by 0.03 ps.
+     - high
+     - The history fixes the data's lead at 5 ns before the search's first clock crossing. The notes give the
+       lead and hold at shorter leads, and a lead of 0.4 ns stands as a listed miss.
+     - ``tests/test_flop_history.py`` (the table at leads of 5 and 1 ns, and 0.4 ns as an expected failure),
+       ``scripts/hold_lead.py``
+   * - X2
+     - At CLK 0.5862 ns and SCE 1.5 ns the history ended on the end of its last ramp and its last time point fell
+       8.3e-25 s short, so every node's ``find at`` failed and the deck stopped.
+     - medium
+     - The history's transient runs one print step past the time at which every node is read.
+     - ``tests/test_flops.py`` (the stop one step past every read, at the fastest and slowest slews)
+   * - X3
+     - The held-out check builds its searches with the same code, so it would repeat any fault of the copied
+       history, and no check ran a history inside the transients for setup, a pulse width or slow slews.
+     - medium
+     - A bench with the history inside every transient is kept beside the search.
+     - ``tests/test_flop_history.py`` (six points of hold, setup and the low pulse against the search, five against
+       the committed tables)
+   * - X4
+     - The clock's gap before the capture edge came to 2 ns at the fastest points and 6.9 ns at 1.5 ns slews, so
+       "at least 2 ns" named no single history.
+     - low
+     - The history is fixed by the data's 5 ns lead, and the clock's pulse ends as the data ramp starts.
+     - ``tests/test_flops.py`` (the lead by hand at the fastest and slowest slews, and a search start 1 ps past the
+       lead that fails)
+   * - X5
+     - A setup search's reference and trials ended their histories at different times at slow data slews, and the
+       reference CLK to Q that sets the pass limit moved from 412.07 to 408.03 ps with the data's timing.
+     - low
+     - Both histories of a setup search end at the same time.
+     - ``tests/test_flops.py`` (two histories of one end for setup, one for hold)
+   * - X6
+     - On the behavioural flip-flop the history's ``op`` leaves the slave floating, fails gmin and source stepping
+       and ignores ``.nodeset``, and nothing checked Q at the end of a history.
+     - low
+     - The history's own clock edge stores the level, and a history that leaves Q off its rail stops the cell.
+     - ``tests/test_flops.py`` (Q 1 mV past the settle share at the end of either history)

@@ -28,9 +28,10 @@ The fragment carries ``ff ("IQ", "IQ_N")`` with the catalogue's ``clocked_on`` a
 Stored state
 ------------
 
-Every point starts with Q and the master set by ``.ic``, so only the capture window is simulated. The deck declares
-``.param qic`` and ``mic``, its ``.ic`` line sets the four storage nodes from them, and each point sets both with
-``alterparam`` and ``reset`` before it alters its sources.
+A CLK to Q or pin-capacitance point starts with Q and the master set by ``.ic``, so only the capture window is
+simulated. The deck declares ``.param qic`` and ``mic``, its ``.ic`` line sets the four storage nodes from them, and
+each point sets both with ``alterparam`` and ``reset`` before it alters its sources. A constraint search starts from
+a clocked flip-flop instead (see Clock history).
 
 The storage nodes are found from the netlist, not named by hand. A latch loop is a static inverter (a pfet from
 VPWR and an nfet from VGND sharing gate and drain) whose output gates a device from a rail to a node, from which one
@@ -56,6 +57,94 @@ We compared the ``.ic`` start of dfxtp_1 with a second run that stores the other
 369.94 ps for Q falling. With the second edge 5 ns later the run with a first edge gave 387.26 ps and 369.96 ps,
 so the difference comes from nodes inside the latch stacks that keep drifting after a real edge, not from the
 time step. The test allows a quarter of ``[arcs] error_ps`` between the two starts.
+
+Clock history
+-------------
+
+Floating nodes of the scan multiplexer and of the clocked stacks keep the charge that the last clock and data edges
+left on them for microseconds, and setup and hold depend on it, so a search must not start from the DC operating
+point. Every search starts from the end of a clock history, which is the history that the constraint tables
+assume:
+
+- An ``op`` at data levels that store the level Q starts the search at, with the clock low and the four storage
+  nodes steered there by ``.nodeset``.
+- One clock pulse from 0.1 ns with the point's clock ramps, high for 0.5 ns after its rising ramp. Before a low
+  pulse the clock rises and stays high.
+- As the clock's last ramp ends, each data input whose level differs from the search's start moves to it with the
+  point's data ramp (the clock's ramp for a pulse width). It crosses its threshold 5 ns before the first clock
+  crossing of the search.
+
+.. list-table:: Data levels of the history
+   :header-rows: 1
+
+   * - search
+     - levels at the history's clock edge
+     - moves in the history
+   * - setup, bisection
+     - the case's levels before the data edge
+     - nothing
+   * - setup, reference
+     - the case's levels before the data edge
+     - the pin to its new level
+   * - hold
+     - the case's levels after the data edge
+     - the pin back to its level before the edge
+   * - pulse widths
+     - the first pin of next_state at the level that is not stored, the other data inputs low
+     - that pin to the stored level
+
+The history's transient runs one print step past its end, where every node of the cell is read with ``meas ...
+find at`` and copied through ``alterparam`` into an ``.ic`` on that node. Every node means each node of the subckt
+but the supply, well and input pins, which sources drive, and Q is read as its own net. The reference transient
+and every step of the bisection then start from that copy, so the history is simulated once a search. The two
+histories of a setup search end at the same time, and a hold or pulse-width search runs one. A history that leaves
+Q further than ``[constraints] q_settle_pct`` from its rail stops the cell.
+
+The 5 ns lead is what the slowest hold search needs before its first data edge (4.4 ns at 1.5 ns slews). Hold rises
+as the lead shrinks towards setup. At sdfxtp_1's SCE hold fall at a CLK slew of 0.5862 ns and an SCE slew of 0.1225
+ns it came out as below (``scripts/hold_lead.py`` at 4b75fb9), against the table's -47.49 ps. The table holds the
+bound down to a lead of 0.7 ns. Nearer setup it is optimistic past the bound, which the pending list carries.
+
+.. list-table:: Hold by the data's lead
+   :header-rows: 1
+
+   * - lead (ns)
+     - hold (ps)
+     - table less hold (ps)
+     - allowed (ps)
+   * - 5
+     - -47.60
+     - +0.11
+     - 2.38
+   * - 2
+     - -46.91
+     - -0.58
+     - 2.35
+   * - 1
+     - -46.19
+     - -1.30
+     - 2.31
+   * - 0.7
+     - -45.69
+     - -1.80
+     - 2.28
+   * - 0.5
+     - -44.94
+     - -2.55
+     - 2.25
+   * - 0.4
+     - -42.47
+     - -5.02
+     - 2.12
+   * - 0.3
+     - -26.85
+     - -20.64
+     - 2.00
+
+A bench in ``tests/test_flop_history.py`` runs the history inside every transient, with only the storage nodes set
+at the start and a bisection of 16 steps of its own. At six points the search from the copy agrees with it within
+0.05 ps, and its reference CLK to Q within 0.01 ps. They are the SCE hold fall above, dfxtp_1's D hold fall at
+0.1675 ns and at 1.5 ns slews, its D setup rise at 0.1675 ns and both cases of its low pulse at 0.1675 ns.
 
 CLK to Q
 --------
@@ -156,16 +245,16 @@ The held-out check starts each search in a window about the table's value.
 Held-out check
 --------------
 
-``retrace-rc constraints --corner tt`` reads every fragment of ``lib/CORNER``, draws
-``[constraints] held_out_points`` points inside each rise_constraint and fall_constraint table with
-``[constraints] seed`` and the table's name, evenly in the logarithm of each slew and never on a grid line, and
-runs a direct search at each point with an empty cache. The table's interpolated value must be within
-``[constraints] error_pct`` of the simulated one, or ``error_ps`` where that is larger. The command exits with 1
-on a miss, on a table it cannot read or simulate, and when the number of constraint groups in a fragment's text
-differs from the number checked. Its record (``build/constraints/CORNER/constraints.json``) holds the sha256 of
-each fragment it checked, and ``retrace-rc merge`` of the committed fragments fails on a fragment with a
-constraint group that the record does not show passing as the fragment stands, so CI fails when the check did not
-run. This gate never stands on the pending list.
+``retrace-rc constraints --corner tt`` reads every fragment of ``lib/CORNER``, draws ``[constraints]
+held_out_points`` points inside each rise_constraint and fall_constraint table with ``[constraints] seed`` and the
+table's name, evenly in the logarithm of each slew and never on a grid line, and runs a direct search at each point
+with an empty cache, from the same clock history. The table's interpolated value must be within ``[constraints]
+error_pct`` of the simulated one, or ``error_ps`` where that is larger. The command exits with 1 on a miss, on a
+table it cannot read or simulate, and when the number of constraint groups in a fragment's text differs from the
+number checked. Its record (``build/constraints/CORNER/constraints.json``) holds the sha256 of each fragment it
+checked, and ``retrace-rc merge`` of the committed fragments fails on a fragment with a constraint group that the
+record does not show passing as the fragment stands, so CI fails when the check did not run. This gate never stands
+on the pending list.
 
 A unit test on a behavioural flip-flop (``tests/cases/flops/dfxtp_1.spice``) checks the searches against closed
 forms. Each latch is a resistor into a capacitor that the clock connects at half the supply, read by a comparator,
@@ -191,13 +280,13 @@ stops the deck. The deck's seconds include the aborted run. The cache keeps the 
 Results at tt
 -------------
 
-Both cells were run together with ``retrace-rc characterize --corner tt --cells dfxtp_1,sdfxtp_1 --jobs 8`` at
-ff31f97. The run was stopped after its first round to change the refinement, once more when ngspice aborted a
-transient in its third round (which led to the second text of each search deck), and resumed from the cache each
-time. The limits and CLK to Q decks came from the cache of earlier runs of the same decks. Over the three starts
-the decks took 4,892 s of wall time and 37,833 s of ngspice time, with each deck's time taken from the log of the
-start that simulated it (``scripts/resumed_summary.py``). A search took 4.2 to 6.2 s of ngspice time on average.
-No search needed the whole range after its window, and the widest last bracket of a final grid point is 0.251 ps.
+Both cells were run together with ``retrace-rc characterize --corner tt --cells dfxtp_1,sdfxtp_1 --jobs 7`` at
+9668608, with an empty cache, in 6,408 s of wall time and 44,204 s of ngspice time. Both pass after three rounds,
+and no table reached the 17-point cap in a round that cut it. A search took 5.1 s (dfxtp_1) and 6.8 s (sdfxtp_1) of
+ngspice time on average, where the DC start of the same decks had taken 3.0 and 3.9 s, because the history runs
+5 ns and more at the step of the search. No search needed the whole range after its window, and the widest last
+bracket of a final grid point is 0.251 ps. The report's transient counts take the reference and the bisection steps
+of a search, not its one or two history runs.
 
 .. list-table:: Constraint tables at tt
    :header-rows: 1
@@ -211,73 +300,70 @@ No search needed the whole range after its window, and the widest last bracket o
      - D setup_rising
      - 17 x 12
      - 856
-     - 3,561
+     - 4,706
    * - dfxtp_1
      - D hold_rising
      - 16 x 15
      - 996
-     - 4,289
+     - 4,779
    * - dfxtp_1
      - min_pulse_width
      - 7
      - 72
-     - 297
+     - 366
    * - sdfxtp_1
      - D setup_rising
      - 12 x 8
      - 420
-     - 2,279
+     - 3,077
    * - sdfxtp_1
      - D hold_rising
      - 14 x 11
      - 658
-     - 4,076
+     - 4,628
    * - sdfxtp_1
      - SCD setup_rising
      - 9 x 6
      - 244
-     - 1,265
+     - 1,754
    * - sdfxtp_1
      - SCD hold_rising
-     - 9 x 7
-     - 274
-     - 1,525
+     - 10 x 7
+     - 308
+     - 2,155
    * - sdfxtp_1
      - SCE setup_rising
-     - 12 x 16
-     - 1,572
-     - 8,075
+     - 11 x 14
+     - 1,280
+     - 9,002
    * - sdfxtp_1
      - SCE hold_rising
      - 15 x 16
      - 1,988
-     - 11,667
+     - 12,953
    * - sdfxtp_1
      - min_pulse_width
      - 8
      - 84
-     - 493
+     - 538
 
-Both cells pass after three rounds, and no table reached the 17-point cap in a round that cut it. The twelve setup
-and hold tables of sdfxtp_1 took 5,156 searches, about five times the 1,080 runs that the plan estimated, because
-the tables end at up to 15 by 16 points, each round simulates the centres as well, and the SCE tables run both
-stored levels. The CLK to Q tables pass at their 7 by 7 start grid, and ``max_capacitance`` of Q is 137.96 fF
-(dfxtp_1) and 137.98 fF (sdfxtp_1).
+The CLK to Q tables pass at their 7 by 7 start grid, and ``max_capacitance`` of Q is 137.96 fF (dfxtp_1) and
+137.98 fF (sdfxtp_1). Both, and every pin capacitance, came out as the DC start had given them, since their decks
+did not change.
 
-The held-out check (``retrace-rc constraints --corner tt --jobs 4`` at 638fb2d) ran 80 points, 4 for each of the 20
-tables, with 112 searches and 740 s of ngspice time in 205 s of wall time. Every point passed. The largest error
-against its allowance is +3.75 ps against 8.61 ps on the high pulse of dfxtp_1 at a clock slew of 81.8 ps, and on
-the setup and hold tables it is -2.25 ps against 13.00 ps (sdfxtp_1 D setup rise). The worst point of each table is
+The held-out check (``retrace-rc constraints --corner tt --jobs 8`` at 3215935) ran 80 points, 4 for each of the
+20 tables, with 112 searches and 873 s of ngspice time in 128 s of wall time. Every point passed. The largest error
+against its allowance is +3.75 ps against 8.63 ps on the high pulse of dfxtp_1 at a clock slew of 81.8 ps, and on
+the setup and hold tables it is +1.50 ps against 7.37 ps (sdfxtp_1 D setup fall). The worst point of each table is
 in the characterisation report.
 
-The first run, which halved one cell a round, ended with dfxtp_1's D setup fall centre at -7.40 ps against 2.86 ps
-and sdfxtp_1's SCE hold rise at -13.66 ps against 6.33 ps, and 4 of its 80 held-out points missed by up to 2.2 ps
-over their allowance.
+The bench of ``tests/test_flop_history.py`` holds the committed tables to their bound at five points: sdfxtp_1's
+SCE hold fall at 0.5862 ns and 0.1225 ns (-47.60 ps against the table's -47.49 ps), dfxtp_1's D hold fall at
+0.1675 ns and at 1.5 ns, its D setup rise at 0.1675 ns and its low pulse at 0.1675 ns.
 
 Against the kit's tables at tt, as signoff's reference check reads them, the CLK to Q tables of both cells are 5.06%
-off at the median. The constraint tables are 12.96% off, a figure that signoff reports and does not judge.
+off at the median. The constraint tables are 14.03% off, a figure that signoff reports and does not judge.
 
-The own checks pass ``max_capacitance`` of Q on both cells (1.4625 ns within 1.425 to 1.5 ns, Q rising). The second
-method misses on three falling edges: CLK of dfxtp_1 (-11.72%) and of sdfxtp_1 (-11.57%), and D of sdfxtp_1
-(-13.61%), the same pattern as the misses of a222oi_1 and ebufn_4. The same three pins miss the comparison of rise
-less fall (10.92%, 10.85% and 13.21%), because their fall misses alone. Each miss stands on the pending list.
+The own checks (``retrace-rc check --corner tt --jobs 6`` at 3215935) pass ``max_capacitance`` of Q on both cells
+(1.4625 ns within 1.425 to 1.5 ns, Q rising). The second method misses on SCE of sdfxtp_1 falling (+13.56%), and
+so on its rise less fall (-10.26%), and both stand on the pending list.

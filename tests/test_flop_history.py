@@ -243,7 +243,7 @@ def test_search_from_the_history_end_equals_the_history_in_every_transient(pool,
 
 # Hold rises as the data's lead before the capture edge shrinks towards setup. The tables assume 5 ns.
 @pytest.mark.parametrize("lead", [1e-9, pytest.param(0.4e-9, marks=pytest.mark.xfail(
-    strict=True, reason="hold with the data 0.4 ns before the capture edge is past the table's bound"))])
+    strict=True, reason="0.4 ns before the capture edge the table misses (retrace_rc:hold_lead:sdfxtp_1/SCE)"))])
 def test_hold_table_at_a_shorter_data_lead(pool, lead):
     point = POINTS["sdfxtp_1 SCE hold fall"]
     [result] = pool.run([_bench(point, lead)])

@@ -47,11 +47,11 @@ figures are upper bounds. The path correlation includes path 1 run again at the 
 not timed apart in that run.
 
 `make libs` is the long run. It extracts the cells, characterises every characterised cell of `CORNER` (tt unless
-given, as in `make libs CORNER=ss`) into `lib/CORNER/`, runs the held-out check and merges. At tt all nine cells
-took 6,014 s of wall time on 6 workers (`retrace-rc characterize --corner tt --jobs 6` at commit 34e8dcd, on
-cores shared with other runs), with 35,690 s of ngspice time for the seven cells that were simulated afresh, most
-of it the flip-flops' constraint searches. inv_1 and ebufn_4 came from the cache of a trial run, and afresh they
-took 29 s and 192 s (at 59add09). The held-out check took 134 s on 4 workers (at d961f2c).
+given, as in `make libs CORNER=ss`) into `lib/CORNER/`, runs the held-out check and merges. At tt the two
+flip-flops took 6,408 s of wall time and 44,204 s of ngspice time on 7 workers (`retrace-rc characterize --corner tt
+--cells dfxtp_1,sdfxtp_1 --jobs 7` at commit 9668608), most of it their constraint searches. The seven other cells
+took 4,522 s and 8,998 s on 2 more workers at the same time (at a5712b6), and both runs started with an empty cache.
+The held-out check took 128 s on 8 workers (at 3215935).
 
 ## Tools
 
