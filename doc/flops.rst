@@ -158,7 +158,7 @@ max_capacitance search, the 7 by 7 start grid and the refinement are those of th
 Constraint searches
 -------------------
 
-A search is one point of a deck. It runs a reference transient and then a bisection of at most
+A search is one point of a deck. It runs its clock history, a reference transient and then a bisection of at most
 ``[arcs] bisection_steps`` steps in the deck's ``.control`` loop. A step passes when Q is past its output threshold
 at the clock crossing plus ``1 + [constraints] push_out_pct / 100`` times the reference CLK to Q, and is within
 ``[constraints] q_settle_pct`` of its rail at the end of the run. Both figures are read with ``find ... at``, which a
