@@ -161,9 +161,10 @@ Constraint searches
 A search is one point of a deck. It runs its clock history, a reference transient and then a bisection of at most
 ``[arcs] bisection_steps`` steps in the deck's ``.control`` loop. A step passes when Q is past its output threshold
 at the clock crossing plus ``1 + [constraints] push_out_pct / 100`` times the reference CLK to Q, and is within
-``[constraints] q_settle_pct`` of its rail at the end of the run. Both figures are read with ``find ... at``, which a
-failing step can always make, so no measure of a search is may-fail and any ngspice error stops the deck. The
-search reports the passing end of its last bracket.
+``[constraints] q_settle_pct`` of its rail at the end of the run. Q carries 0.5 fF, the first load of the CLK to Q
+grid, in every search and in the held-out check. Both figures are read with ``find ... at``, which a failing step
+can always make, so no measure of a search is may-fail and any ngspice error stops the deck. The search reports the
+passing end of its last bracket.
 
 .. list-table:: Searches
    :header-rows: 1
