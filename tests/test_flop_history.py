@@ -7,7 +7,7 @@ import pytest
 from retrace_rc import project
 from retrace_rc.cells import catalogue, characterize as ch, kit
 from retrace_rc.cells.constraints import read_tables
-from retrace_rc.cells.flops import HOLD, PULSE, SEARCH_MAX_STEP_SHARE, SETUP, Case, Constraint, FlopRun
+from retrace_rc.cells.flops import HOLD, PULSE, SEARCH_MAX_STEP_SHARE, SETUP, Constraint, FlopRun
 from retrace_rc.cells.header import load_header
 from retrace_rc.cells.models import ensure_corner_models
 from retrace_rc.spice.pool import Deck, Pool
