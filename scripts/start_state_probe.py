@@ -1,4 +1,6 @@
+import re
 import sys
+from dataclasses import replace
 
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
@@ -7,10 +9,11 @@ from retrace_rc import project
 from retrace_rc.cells import characterize as ch, grid, kit
 from retrace_rc.spice.pool import Pool
 
-USAGE = """python scripts/start_state_probe.py bench
-    a222oi_1 A1 to Y at 1.438 ns and 0.634 fF from each start, against the characterisation's deck
+USAGE = """python scripts/start_state_probe.py bench [PIN SLEW_NS LOAD_FF]
+    a222oi_1 PIN to Y (A1 at 1.438 ns and 0.634 fF) from each start, against the characterisation's deck
 python scripts/start_state_probe.py ties CELL [EVERY]
-    every state of each multi-state arc at the committed grid points (every EVERY-th row and column)"""
+    every state of each multi-state arc at the committed grid points (every EVERY-th row and column), each state
+    taken from both starts where the fragment writes its edge at their middle"""
 
 BENCH_CELL, BENCH_PIN, BENCH_RELATED = "a222oi_1", "Y", "A1"
 BENCH_SLEW_S, BENCH_LOAD_F = 1.438e-9, 0.634e-15
@@ -95,25 +98,25 @@ def internal_nodes(run):
     raise SystemExit(f"{run.netlist}: .subckt {run.full} has no .ends")
 
 
-def related_pulse(alters, pulse):
-    source = f"alter @vin_{BENCH_RELATED.lower()}[pulse]"
+def related_pulse(alters, pulse, related):
+    source = f"alter @vin_{related.lower()}[pulse]"
     line = f"{source} = [ {' '.join(ch._number(value) for value in pulse)} ]"
     return "\n".join(line if text.startswith(source) else text for text in alters.splitlines())
 
 
-def bench():
+def bench(related=BENCH_RELATED, slew_s=BENCH_SLEW_S, load_f=BENCH_LOAD_F):
     run = ch.prepare(BENCH_CELL, "tt", build / "extracted")
     tables, limits = fragment_tables(run)
     read_ladder(run, limits)
-    [a] = [a for a, arc in enumerate(run.arcs) if (arc.pin, arc.related_pin) == (BENCH_PIN, BENCH_RELATED)]
+    [a] = [a for a, arc in enumerate(run.arcs) if (arc.pin, arc.related_pin) == (BENCH_PIN, related)]
     arc = run.arcs[a]
     table = tables[(arc.pin, arc.related_pin, arc.when)]
 
     # STATES AT THE POINT AND AT THE FOUR GRID POINTS ABOUT IT
     index_1, index_2 = table["cell_rise"][0], table["cell_rise"][1]
-    i = max(k for k, x in enumerate(index_1) if x <= BENCH_SLEW_S)
-    j = max(k for k, y in enumerate(index_2) if y <= BENCH_LOAD_F)
-    places = [(BENCH_SLEW_S, BENCH_LOAD_F)] + [(index_1[i + di], index_2[j + dj]) for di in (0, 1) for dj in (0, 1)]
+    i = max(k for k, x in enumerate(index_1) if x <= slew_s)
+    j = max(k for k, y in enumerate(index_2) if y <= load_f)
+    places = [(slew_s, load_f)] + [(index_1[i + di], index_2[j + dj]) for di in (0, 1) for dj in (0, 1)]
     points = []
     for slew, load in places:
         stimulus = run._stimulus(slew, run._settle(load, arc.pin))
@@ -144,8 +147,8 @@ def bench():
     # EACH START IN THE CHOSEN STATE
     # The measured edge follows the opposite edge by a gap from the end of its ramp to the start of the measured
     # ramp, or the input holds its level from the operating point at t=0.
-    settle = run._settle(BENCH_LOAD_F, arc.pin)
-    stimulus = run._stimulus(BENCH_SLEW_S, settle)
+    settle = run._settle(load_f, arc.pin)
+    stimulus = run._stimulus(slew_s, settle)
     nodes = internal_nodes(run)
     points, starts = [], {}
     for out_edge, s in chosen.items():
@@ -154,9 +157,9 @@ def bench():
         ramp_in, ramp_opposite = ((stimulus.fall_s, stimulus.rise_s) if in_edge == "fall"
                                   else (stimulus.rise_s, stimulus.fall_s))
         before, after = (run.vdd, 0.0) if in_edge == "fall" else (0.0, run.vdd)
-        measures = [run._delay_measure("d", BENCH_RELATED, in_edge, arc.pin, out_edge),
+        measures = [run._delay_measure("d", related, in_edge, arc.pin, out_edge),
                     run._slew_measure("s", arc.pin, out_edge)]
-        alters = run._alters(BENCH_RELATED, arc.states[s], stimulus, BENCH_LOAD_F, arc.pin)
+        alters = run._alters(related, arc.states[s], stimulus, load_f, arc.pin)
 
         # name, alters, start of the measured ramp, stop
         own_start = stimulus.fall_start_s if in_edge == "fall" else ch.START_S
@@ -164,10 +167,10 @@ def bench():
         for gap in BENCH_GAPS_S:
             pulse = [after, before, ch.START_S, ramp_opposite, ramp_in, gap, HOLD_S]
             edge_start = ch.START_S + ramp_opposite + gap
-            starts[out_edge].append((f"opposite edge {gap * 1e9:g} ns earlier", related_pulse(alters, pulse),
+            starts[out_edge].append((f"opposite edge {gap * 1e9:g} ns earlier", related_pulse(alters, pulse, related),
                                      edge_start, edge_start + ramp_in + settle))
         pulse = [before, after, ch.START_S, ramp_in, ramp_opposite, HOLD_S, 2 * HOLD_S]
-        starts[out_edge].append(("DC (operating point)", related_pulse(alters, pulse), ch.START_S,
+        starts[out_edge].append(("DC (operating point)", related_pulse(alters, pulse, related), ch.START_S,
                                  ch.START_S + ramp_in + settle))
         for name, text, edge_start, stop in starts[out_edge]:
             voltages = [f"meas tran n{k} find v(xdut.{node}) at={ch._number(edge_start)}"
@@ -178,12 +181,12 @@ def bench():
     started = simulate(run, "starts", points)
 
     print()
-    print(f"{BENCH_SLEW_S * 1e9:g} ns, {BENCH_LOAD_F * 1e15:g} fF: ramp {stimulus.rise_s * 1e9:.4f} ns, settle "
+    print(f"{slew_s * 1e9:g} ns, {load_f * 1e15:g} fF: ramp {stimulus.rise_s * 1e9:.4f} ns, settle "
           f"{settle * 1e9:.4f} ns, step {stimulus.step_s * 1e12:g} ps; a gap runs from the end of the opposite ramp "
           f"to the start of the measured one")
     for out_edge, s in chosen.items():
         delay_name, transition_name = edge_names(arc, out_edge)
-        own = taken[("grid", a, s, BENCH_SLEW_S, BENCH_LOAD_F)]
+        own = taken[("grid", a, s, slew_s, load_f)]
         own_delay, own_transition = own[delay_name], run._transition(own[transition_name])
         own_start = ("operating point" if delay_name == "d1" else
                      f"opposite edge {stimulus.high_s * 1e9:.4g} ns earlier")
@@ -193,8 +196,8 @@ def bench():
             rows.append((name, figures["d"], run._transition(figures["s"]),
                          [figures[f"n{k}"] for k in range(len(nodes))]))
         rows.append(("table (bilinear in the committed fragment)",
-                     written(table[f"cell_{out_edge}"], BENCH_SLEW_S, BENCH_LOAD_F),
-                     written(table[f"{out_edge}_transition"], BENCH_SLEW_S, BENCH_LOAD_F), None))
+                     written(table[f"cell_{out_edge}"], slew_s, load_f),
+                     written(table[f"{out_edge}_transition"], slew_s, load_f), None))
         print()
         print(f"cell_{out_edge} and {out_edge}_transition in state {s} ({state_text(arc.states[s])}); internal "
               f"nodes in volts at the start of the measured ramp")
@@ -211,10 +214,22 @@ def bench():
 
 
 # TIES
+def middle_edges(run):
+    """The (arc label, output edge) pairs that the committed fragment writes at the middle of the two starts."""
+    text = (project.root() / "lib" / run.corner.name / f"{run.cell}.lib").read_text()
+    note = re.search(r"^/\* written at the middle of rest and an opposite edge: (.*) \*/$", text, re.M)
+    found = set()
+    for item in note.group(1).split(", ") if note else []:
+        label, tables = item.split(" cell_", 1)
+        found.add((label, tables.split(" ", 1)[0]))
+    return found
+
+
 def ties(cell, every):
     run = ch.prepare(cell, "tt", build / "extracted")
     tables, limits = fragment_tables(run)
     read_ladder(run, limits)
+    middle = middle_edges(run)
     places = {}
     points = []
     for a, arc in enumerate(run.arcs):
@@ -225,10 +240,27 @@ def ties(cell, every):
         slews = [x for k, x in enumerate(index_1) if k % every == 0 or k == len(index_1) - 1]
         loads = [y for k, y in enumerate(index_2) if k % every == 0 or k == len(index_2) - 1]
         places[a] = [(slew, load) for slew in slews for load in loads]
+        both = any((arc.label, edge) in middle for edge in ("rise", "fall"))
         for slew, load in places[a]:
             stimulus = run._stimulus(slew, run._settle(load, arc.pin))
             points += [run._arc_point(("grid", a, s, slew, load), a, s, stimulus, load) for s in range(len(arc.states))]
-    taken = simulate(run, "ties", points)
+            if both:
+                points += [run._arc_point(("fall_first", a, s, slew, load), a, s, replace(stimulus, fall_first=True),
+                                          load) for s in range(len(arc.states))]
+    simulated = simulate(run, "ties", points)
+
+    # an edge written at the middle takes each state's means of the two starts
+    taken = {}
+    for (start, a, s, slew, load), values in simulated.items():
+        if start != "grid":
+            continue
+        taken[("grid", a, s, slew, load)] = dict(values)
+        for out_edge in ("rise", "fall"):
+            if (run.arcs[a].label, out_edge) not in middle:
+                continue
+            other = simulated[("fall_first", a, s, slew, load)]
+            for name in edge_names(run.arcs[a], out_edge):
+                taken[("grid", a, s, slew, load)][name] = (values[name] + other[name]) / 2
 
     found, checked, largest_off = 0, 0, 0.0
     summary = {}
@@ -285,6 +317,8 @@ def ties(cell, every):
 if __name__ == "__main__":
     if sys.argv[1:2] == ["bench"] and len(sys.argv) == 2:
         bench()
+    elif sys.argv[1:2] == ["bench"] and len(sys.argv) == 5:
+        bench(sys.argv[2], float(sys.argv[3]) * 1e-9, float(sys.argv[4]) * 1e-15)
     elif sys.argv[1:2] == ["ties"] and len(sys.argv) in (3, 4):
         ties(kit.short_name(sys.argv[2]), int(sys.argv[3]) if len(sys.argv) == 4 else 1)
     else:

@@ -28,25 +28,22 @@ POINTS = {
     "A2 at 243 ps, 0.66 fF": ("A2", 0.2427e-9, 0.662e-15),
     "A1 at 1.438 ns, 0.63 fF": ("A1", 1.438e-9, 0.634e-15),
 }
-STARTS = ("rest", "opposite edge")
 
 # While A1 and A2 are high, the two nodes of the pull-up stack float, so Y rises later after a long rest than soon
-# after it fell. The committed tables keep the start after an opposite edge and miss these cases from rest.
-MISSES = {
-    ("cell_rise", "A1 at 16 ps, 0.68 fF", "rest"): "retrace_rc:arc_start:a222oi_1/A1->Y",
-    ("cell_rise", "A2 at 18 ps, 0.77 fF", "rest"): "retrace_rc:arc_start:a222oi_1/A2->Y",
-    ("cell_rise", "A2 at 243 ps, 0.66 fF", "rest"): "retrace_rc:arc_start:a222oi_1/A2->Y",
-    ("rise_transition", "A1 at 1.438 ns, 0.63 fF", "rest"): "retrace_rc:arc_start:a222oi_1/A1->Y",
-}
+# after it fell. The tables hold both starts, with the opposite edge the ramp plus the settling time earlier, and
+# a shorter gap gives a faster rise.
+STARTS = ("rest", "opposite edge", "opposite edge 1 ns earlier")
+SHORT_GAP_S = 1e-9
+SHORT_GAP_MISS = {("cell_rise", "A1 at 16 ps, 0.68 fF"): "retrace_rc:arc_gap:a222oi_1/A1->Y"}
 
 
 def _cases(table_name):
     cases = []
     for point in POINTS:
         for start in STARTS:
-            row = MISSES.get((table_name, point, start))
+            row = SHORT_GAP_MISS.get((table_name, point)) if start == "opposite edge 1 ns earlier" else None
             marks = [pytest.mark.xfail(strict=True, raises=AssertionError,
-                                       reason=f"the committed table misses from {start} ({row})")] if row else []
+                                       reason=f"a gap shorter than the tables' misses ({row})")] if row else []
             cases.append(pytest.param(point, start, marks=marks, id=f"{point}-{start}"))
     return cases
 
@@ -64,13 +61,14 @@ def _pwl(pairs):
 
 def _deck(name, related, slew, load, state, start):
     """Y rising as the related input falls: from the operating point with the input high, or with the input
-    rising at START_S and falling its ramp plus the settling time after that ramp ends."""
+    rising at START_S and falling a gap after that ramp ends, its ramp plus the settling time or a shorter one."""
     ramp = slew / SWING
     if start == "rest":
         fall = START_S
         related_wave = [(0, VDD), (fall, VDD), (fall + ramp, 0)]
     else:
-        fall = START_S + ramp + ramp + SETTLE_S
+        gap = SHORT_GAP_S if start == "opposite edge 1 ns earlier" else ramp + SETTLE_S
+        fall = START_S + ramp + gap
         related_wave = [(0, 0), (START_S, 0), (START_S + ramp, VDD), (fall, VDD), (fall + ramp, 0)]
     stop = fall + ramp + STOP_AFTER_S
     step = min(5e-12, max(1e-12, ramp / 50))

@@ -1,5 +1,5 @@
+from dataclasses import replace
 from pathlib import Path
-from types import SimpleNamespace
 
 import pytest
 
@@ -25,8 +25,11 @@ def _allowed(value):
     return grid.allowed(value, BOUND["error_pct"], BOUND["error_ps"])
 
 
-def _written_transition(run, points, slew=SLEW_S, load=LOAD_F):
+def _written_transition(run, points, slew=SLEW_S, load=LOAD_F, fall_first=None):
+    """The written transition, from the first transient's points and, where it is not given, a second start that
+    is the same."""
     run.points = points
+    run.fall_first_points = points if fall_first is None else fall_first
     return float(ch.CellRun._tables(run, 0, [slew], [load])["rise_transition"][0, 0])
 
 
@@ -38,8 +41,9 @@ def _exchanged(points, name):
 
 # THE RULE ON TWO STATES
 def _two_states(delays, transitions):
-    arc = Arc("Y", "A", "negative_unate", ((("B", 0),), (("B", 1),)))
-    run = SimpleNamespace(arcs=[arc], _transition=lambda measured: measured)
+    run = ch.prepare("fa_1", "tt", EXTRACTED)
+    run.arcs = [Arc("Y", "A", "negative_unate", ((("B", 0),), (("B", 1),)))]
+    run._transition = lambda measured: measured
     points = {(0, s, SLEW_S, LOAD_F): {"d1": 50e-12, "s1": 40e-12, "d2": delays[s], "s2": transitions[s]}
               for s in (0, 1)}
     return run, points
@@ -99,11 +103,14 @@ def fa_1(tmp_path_factory):
     [a] = [a for a, arc in enumerate(run.arcs) if (arc.pin, arc.related_pin, arc.when) == FA_1_ARC]
     slew, load = run.slews[5], ch.LOAD_FIRST_F
     stimulus = run._stimulus(slew, FA_1_SETTLE_S)
-    points = [run._arc_point((0, s, slew, load), a, s, stimulus, load) for s in range(len(run.arcs[a].states))]
+    states = range(len(run.arcs[a].states))
+    points = [run._arc_point(("first", s), a, s, stimulus, load) for s in states]
+    points += [run._arc_point(("fall_first", s), a, s, replace(stimulus, fall_first=True), load) for s in states]
     pool = Pool(folder / "cache", folder / "runs", jobs=2)
-    taken = dict(run._take_points(pool.run(run._decks("ties", points))))
+    taken = run._take_points(pool.run(run._decks("ties", points)))
     run.arcs = [run.arcs[a]]
-    return run, taken, slew, load
+    run.fall_first_points = {(0, s, slew, load): values for (start, s), values in taken if start == "fall_first"}
+    return run, {(0, s, slew, load): values for (start, s), values in taken if start == "first"}, slew, load
 
 
 def test_fa_1_states_tie_on_delay_and_split_on_transition(fa_1):
@@ -114,7 +121,7 @@ def test_fa_1_states_tie_on_delay_and_split_on_transition(fa_1):
     # SUM rises on the second edge of a negative unate point
     assert 0 < first["d2"] - second["d2"] <= _allowed(first["d2"])
     assert first["s2"] - second["s2"] > _allowed(first["s2"])
-    assert _written_transition(run, points, slew, load) == pytest.approx(
+    assert _written_transition(run, points, slew, load, run.fall_first_points) == pytest.approx(
         _fragment_rise_transition(slew, load), rel=0, abs=0.05e-12)
 
 

@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -87,6 +88,19 @@ def test_grid_point_against_the_closed_form_both_edges(rc_inverter):
     tables = rc_inverter._tables(0, [slew], [load])
     assert tables["cell_fall"][0, 0] == values["d1"]
     assert tables["rise_transition"][0, 0] == values["s2"]
+
+
+def test_fall_first_point_against_the_closed_form_both_edges(rc_inverter):
+    # the input rests high and falls first, so the output rises through 10 kOhm before it falls through 5 kOhm
+    slew = rc_inverter.index_1[0][3]
+    load = rc_inverter.index_2[0][3]
+    values = rc_inverter.fall_first_points[(0, 0, slew, load)]
+    fall_delay, fall_transition = _hand(slew, load, R_DOWN)
+    rise_delay, rise_transition = _hand(slew, load, R_UP)
+    assert values["d1"] == pytest.approx(fall_delay, rel=0.01, abs=0)
+    assert values["s1"] == pytest.approx(fall_transition, rel=0.01, abs=0)
+    assert values["d2"] == pytest.approx(rise_delay, rel=0.01, abs=0)
+    assert values["s2"] == pytest.approx(rise_transition, rel=0.01, abs=0)
 
 
 def test_max_capacitance_against_the_closed_form(rc_inverter):
@@ -245,15 +259,29 @@ def test_limit_takes_the_slower_state_in_either_order(order):
     assert (worst, where, problem) == (1.55e-9, "A->Y state 0 s1", None)
 
 
+# TABLES WITHOUT A SIMULATOR
+START_METHODS = ("_two_starts", "_timing_type", "_pairs", "_places", "_start_errors", "_middle_edges", "_edge_name",
+                 "_start_miss", "_start_text", "_start_summary")
+
+
+def _table_run(arcs, points, fall_first=None, transition=lambda value: value):
+    """A run that holds only points, with both starts alike unless fall_first gives the second transient."""
+    run = SimpleNamespace(cell="nand2_1", arcs=arcs, points=points,
+                          fall_first_points=points if fall_first is None else fall_first, bounds=project.bounds(),
+                          _transition=transition)
+    for name in START_METHODS:
+        setattr(run, name, getattr(ch.CellRun, name).__get__(run))
+    return run
+
+
 @pytest.mark.parametrize("order", [0, 1])
 def test_unate_table_takes_the_slower_side_state_in_either_order(order):
     # the slower state by delay brings its own transition, even where the other state's transition is larger
     slow = {"d1": 30e-12, "s1": 20e-12, "d2": 15e-12, "s2": 25e-12}
     fast = {"d1": 10e-12, "s1": 22e-12, "d2": 40e-12, "s2": 5e-12}
     first, second = (slow, fast) if order == 0 else (fast, slow)
-    run = SimpleNamespace(arcs=[Arc("Y", "A0", "negative_unate", ((("A1", 0),), (("A1", 1),)))],
-                          points={(0, 0, 1.0, 2.0): first, (0, 1, 1.0, 2.0): second})
-    run._transition = lambda value: value
+    run = _table_run([Arc("Y", "A0", "negative_unate", ((("A1", 0),), (("A1", 1),)))],
+                     {(0, 0, 1.0, 2.0): first, (0, 1, 1.0, 2.0): second})
     tables = ch.CellRun._tables(run, 0, [1.0], [2.0])
     assert tables["cell_fall"][0, 0] == 30e-12
     assert tables["fall_transition"][0, 0] == 20e-12
@@ -263,13 +291,159 @@ def test_unate_table_takes_the_slower_side_state_in_either_order(order):
 
 def test_positive_arc_maps_the_first_edge_to_the_rise_tables():
     values = {"d1": 1e-12, "s1": 2e-12, "d2": 3e-12, "s2": 4e-12}
-    run = SimpleNamespace(arcs=[Arc("X", "A", "positive_unate", ((),))], points={(0, 0, 1.0, 2.0): values})
-    run._transition = lambda value: value / 0.5
+    run = _table_run([Arc("X", "A", "positive_unate", ((),))], {(0, 0, 1.0, 2.0): values},
+                     transition=lambda value: value / 0.5)
     tables = ch.CellRun._tables(run, 0, [1.0], [2.0])
     assert tables["cell_rise"][0, 0] == 1e-12
     assert tables["rise_transition"][0, 0] == 4e-12
     assert tables["cell_fall"][0, 0] == 3e-12
     assert tables["fall_transition"][0, 0] == 8e-12
+
+
+# START STATE WITHOUT A SIMULATOR
+# A negative unate arc's second edge (d2, cell_rise) comes after the opposite edge in the first transient and from
+# rest in the fall_first one.
+TWO_STATES = Arc("Y", "A", "negative_unate", ((("B", 0),), (("B", 1),)))
+SLEW_S, LOAD_F = 0.5e-9, 2e-15
+
+
+def _allowed(value):
+    bounds = project.bounds()["arcs"]
+    return max(abs(value) * bounds["error_pct"] / 100, bounds["error_ps"] * 1e-12)
+
+
+def _other_start(first, share, sign):
+    """The delay of the other start that lies share of its own arc bound above (sign 1) or below first."""
+    return first / (1 - sign * share * project.bounds()["arcs"]["error_pct"] / 100)
+
+
+def _start_run(first_d2, fall_first_d2, first_s2=(80e-12, 80e-12), fall_first_s2=(80e-12, 80e-12)):
+    """Two side states at one point, whose first edge is alike from both starts."""
+    def values(d2, s2):
+        return {"d1": 50e-12, "s1": 40e-12, "d2": d2, "s2": s2}
+    points = {(0, s, SLEW_S, LOAD_F): values(first_d2[s], first_s2[s]) for s in (0, 1)}
+    fall_first = {(0, s, SLEW_S, LOAD_F): values(fall_first_d2[s], fall_first_s2[s]) for s in (0, 1)}
+    return _table_run([TWO_STATES], points, fall_first)
+
+
+def _written(run, name="cell_rise"):
+    return float(ch.CellRun._tables(run, 0, [SLEW_S], [LOAD_F])[name][0, 0])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("share, middle", [(0.99, False), (1.01, True)])
+def test_an_edge_keeps_the_first_transient_within_the_bound_of_the_other_start(sign, share, middle):
+    other = _other_start(500e-12, share, sign)
+    run = _start_run((500e-12, 300e-12), (other, 300e-12))
+    assert run._middle_edges(0) == ({("d2", "s2")} if middle else set())
+    assert _written(run) == pytest.approx((500e-12 + other) / 2 if middle else 500e-12, rel=1e-12, abs=0)
+    assert _written(run, "cell_fall") == 50e-12
+    assert run._start_miss(0) is None
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_tie_on_delay_whose_states_keep_their_transitions_is_no_start_error(order):
+    # each start takes another state by 1 ps of delay, and each state's transition is the same from both starts
+    first, fall_first = [500e-12, 499e-12], [499e-12, 500e-12]
+    transitions = [80e-12, 60e-12]
+    if order:
+        first, fall_first, transitions = first[::-1], fall_first[::-1], transitions[::-1]
+    run = _start_run(first, fall_first, transitions, transitions)
+    assert run._middle_edges(0) == set()
+    assert _written(run, "rise_transition") == 80e-12
+
+
+def test_fa_1_tie_that_changes_state_between_starts_keeps_its_table():
+    # fa_1 A to SUM when (!B&CIN)|(B&!CIN) with SUM rising at 0.6507 ns and 0.5 fF, as measured in the design
+    # review: from rest the other state is slower by 0.61 ps, and each state moves under 1% between starts
+    run = _start_run((776.49e-12, 773.44e-12), (780.10e-12, 780.71e-12), (39.98e-12, 35.53e-12),
+                     (40.20e-12, 35.60e-12))
+    assert run._middle_edges(0) == set()
+    assert run._start_miss(0) is None
+    assert _written(run, "rise_transition") == 39.98e-12
+
+
+def test_start_summary_names_the_written_transient_and_its_worst_share():
+    other = _other_start(500e-12, 1.2, 1)
+    run = _start_run((500e-12, 300e-12), (other, 300e-12))
+    summary = run._start_summary()["A->Y"]
+    assert summary["cell_fall"] == {"written": "first", "worst_share": 0.0}
+    assert summary["cell_rise"]["written"] == "middle"
+    assert summary["cell_rise"]["worst_share"] == pytest.approx((other - 500e-12) / 2 / _allowed(500e-12), rel=1e-9,
+                                                                abs=0)
+
+
+@pytest.mark.parametrize("share, middle", [(0.99, False), (1.01, True)])
+def test_a_transition_past_the_bound_of_the_other_start_moves_the_edge_to_the_middle(share, middle):
+    other = _other_start(80e-12, share, 1)
+    run = _start_run((500e-12, 300e-12), (500e-12, 300e-12), fall_first_s2=(other, 80e-12))
+    assert run._middle_edges(0) == ({("d2", "s2")} if middle else set())
+    assert _written(run, "rise_transition") == pytest.approx((80e-12 + other) / 2 if middle else 80e-12, rel=1e-12,
+                                                             abs=0)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_middle_takes_the_state_slower_by_its_mean_in_either_order(order):
+    # state 0 is the slower by its mean and state 1 by the first transient alone
+    first, fall_first, transitions = [500e-12, 520e-12], [560e-12, 530e-12], [(70e-12, 90e-12), (60e-12, 64e-12)]
+    if order:
+        first, fall_first, transitions = first[::-1], fall_first[::-1], transitions[::-1]
+    run = _start_run(first, fall_first, [pair[0] for pair in transitions], [pair[1] for pair in transitions])
+    assert run._middle_edges(0) == {("d2", "s2")}
+    assert _written(run) == pytest.approx(530e-12, rel=1e-12, abs=0)
+    assert _written(run, "rise_transition") == pytest.approx(80e-12, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("share, misses", [(0.999, False), (1.001, True)])
+def test_a_middle_just_past_the_bound_of_a_start_misses(sign, share, misses):
+    # the middle lies half the spread from each start, and the smaller start has the smaller bound
+    first = 400e-12
+    spread = 1 + 2 * share * project.bounds()["arcs"]["error_pct"] / 100
+    other = first * spread if sign > 0 else first / spread
+    run = _start_run((first, 100e-12), (other, 100e-12))
+    miss = run._start_miss(0)
+    if not misses:
+        assert miss is None
+        return
+    error, allowed, name, slew, load, transient = miss
+    smaller = min(first, other)
+    assert (name, slew, load) == ("d2", SLEW_S, LOAD_F)
+    assert transient == ("first" if sign > 0 else "fall_first")
+    assert abs(error) == pytest.approx(abs(other - first) / 2, rel=1e-9, abs=0)
+    assert allowed == pytest.approx(_allowed(smaller), rel=1e-12, abs=0)
+    start = "an opposite edge" if sign > 0 else "rest"
+    assert run._start_text(0, miss) == (f"A->Y cell_rise at 0.5 ns and 2 fF off by {error * 1e12:+.2f} ps from "
+                                        f"{start}, allowed {allowed * 1e12:.2f} ps")
+
+
+@pytest.mark.parametrize("sense, names, tables, rest", [
+    ("negative_unate", ("d1", "s1"), ("cell_fall", "fall_transition"), "first"),
+    ("negative_unate", ("d2", "s2"), ("cell_rise", "rise_transition"), "fall_first"),
+    ("positive_unate", ("d1", "s1"), ("cell_rise", "rise_transition"), "first"),
+    ("positive_unate", ("d2", "s2"), ("cell_fall", "fall_transition"), "fall_first"),
+])
+def test_edge_names_and_the_transient_that_starts_each_edge_from_rest(sense, names, tables, rest):
+    run = _table_run([Arc("Y", "A", sense, ((),))], {})
+    assert run._edge_name(0, names) == (tables, rest)
+
+
+def test_a_missing_second_start_fails():
+    run = _start_run((500e-12, 300e-12), (500e-12, 300e-12))
+    del run.fall_first_points[(0, 1, SLEW_S, LOAD_F)]
+    with pytest.raises(ch.CharacterisationError, match="A->Y state 1 has no fall_first point at 0.5 ns and 2 fF"):
+        _written(run)
+
+
+def test_a_second_start_without_its_delay_fails():
+    run = _bent_run()
+    slew, load = run._wanted(0)[0]
+    values = {"d1": 1e-11, "s1": 1e-11, "d2": 1e-11, "s2": 1e-11}
+    run._pending = [[("grid", 0, 0, slew, load), ("fall_first", 0, 0, slew, load)]]
+    result = SimpleNamespace(points=[{"id": 0, **values}, {"id": 1, **values, "d2": None}], deck="inv_1.tt.round1",
+                             cached=True, seconds=0.0)
+    with pytest.raises(ch.CharacterisationError, match=r"no \['d2'\] .*\(fall_first\)"):
+        run.read_round([result], 1)
 
 
 def _result(ids, deck="inv_1.tt.round1"):
@@ -329,6 +503,44 @@ def test_cut_does_not_follow_the_worker_count():
     assert [deck.text for deck in first.round_decks(1)] == [deck.text for deck in second.round_decks(1)]
 
 
+def _grid_run(two_starts=True):
+    run = _run(CASES / "rc_inverter.spice")
+    run.max_capacitance = {"Y": 100e-15}
+    run.ladder = {(0, 0, ch.LADDER_FIRST_F * 2**k): {"d1": 1e-11, "s1": 1e-11, "d2": 1e-11, "s2": 1e-11}
+                  for k in range(ch.LADDER_STEPS)}
+    run._start_grids()
+    if not two_starts:
+        run._two_starts = lambda a: False
+    return run
+
+
+def test_second_transients_take_decks_of_their_own():
+    run = _grid_run()
+    decks = run.round_decks(1)
+    tags = [tag for deck_tags in run._pending for tag in deck_tags]
+    assert [tag[1:] for tag in tags if tag[0] == "fall_first"] == [tag[1:] for tag in tags if tag[0] == "grid"]
+    assert all(len({tag[0] for tag in deck_tags}) == 1 for deck_tags in run._pending)
+    assert all(("fall_first" in deck.name) == (deck_tags[0][0] == "fall_first")
+               for deck, deck_tags in zip(decks, run._pending))
+
+    # the first transients' decks keep the text that they have with one start
+    first = [deck.text for deck, deck_tags in zip(decks, run._pending) if deck_tags[0][0] == "grid"]
+    assert first == [deck.text for deck in _grid_run(two_starts=False).round_decks(1)]
+
+
+def test_fall_first_transient_rests_high_and_falls_first():
+    run = _run(CASES / "rc_inverter.spice")
+    stimulus = run._stimulus(0.3e-9, 2e-9)
+    fall_first = replace(stimulus, fall_first=True)
+    ramp = f"{stimulus.fall_s:.6e} {stimulus.rise_s:.6e} {stimulus.fall_s + 2e-9:.6e}"
+    assert f"alter @vin_a[pulse] = [ 1.800000e+00 0.000000e+00 1.000000e-10 {ramp} 1.000000e+00 ]" in run._alters(
+        "A", (), fall_first, 1e-15, "Y")
+    assert fall_first.stop_s == pytest.approx(ch.START_S + 2 * stimulus.fall_s + stimulus.rise_s + 2 * 2e-9,
+                                              rel=1e-12, abs=0)
+    assert stimulus.stop_s == pytest.approx(ch.START_S + 2 * stimulus.rise_s + stimulus.fall_s + 2 * 2e-9,
+                                            rel=1e-12, abs=0)
+
+
 def test_a_dear_point_alone_still_gets_its_deck():
     run = _run(CASES / "rc_inverter.spice")
     points = [(("tag", k), lambda number: f"* point {number}", 2 * ch.DECK_TARGET_S) for k in range(2)]
@@ -372,6 +584,7 @@ def _fill(run, function):
         for slew, load in run._wanted(a):
             value = function(slew, load)
             run.points[(a, 0, slew, load)] = {"d1": value, "s1": value, "d2": value, "s2": value}
+            run.fall_first_points[(a, 0, slew, load)] = {"d1": value, "s1": value, "d2": value, "s2": value}
 
 
 def _bent_run():

@@ -248,7 +248,21 @@ def _filled(run, function):
             value = function(slew, load)
             for s in range(len(run.arcs[a].states)):
                 run.points[(a, s, slew, load)] = {name: value for name in ("d1", "s1", "d2", "s2")}
+                run.fall_first_points[(a, s, slew, load)] = {name: value for name in ("d1", "s1", "d2", "s2")}
     return run
+
+
+def test_only_the_data_arc_has_a_second_start(run):
+    run = _filled(run, lambda slew, load: 10e-12 + slew + 1e3 * load)
+    assert [run._two_starts(a) for a in range(len(run.arcs))] == [True, False, False]
+    run.ladder = {(a, s, ch.LADDER_FIRST_F * 2**k): {"d1": 1e-11, "s1": 1e-11, "d2": 1e-11, "s2": 1e-11}
+                  for a, arc in enumerate(run.arcs) for s in range(len(arc.states)) for k in range(ch.LADDER_STEPS)}
+    run.done = {a: False for a in run.done}
+    run.points = {}
+    run.round_decks(1)
+    tags = [tag for deck_tags in run._pending for tag in deck_tags]
+    assert {tag[1] for tag in tags if tag[0] == "fall_first"} == {0}
+    assert {tag[1] for tag in tags if tag[0] == "grid"} == {0, ENABLE_ARC, DISABLE_ARC}
 
 
 def test_a_disable_point_without_its_delay_fails_with_its_message(run):

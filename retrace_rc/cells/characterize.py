@@ -1,6 +1,6 @@
 import re
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -110,12 +110,14 @@ def device_count(netlist: Path, subckt: str) -> int:
 
 @dataclass
 class Stimulus:
-    """Timing of one point: the related input rises, settles, falls and settles again."""
+    """Timing of one point: the related input rises, settles, falls and settles again. With fall_first it rests
+    high, falls, settles, rises and settles again, so each edge has the other start."""
 
     rise_s: float
     fall_s: float
     settle_s: float
     coarse: bool = False
+    fall_first: bool = False
 
     @property
     def high_s(self):
@@ -126,7 +128,13 @@ class Stimulus:
         return START_S + self.rise_s + self.high_s
 
     @property
+    def low_s(self):
+        return self.fall_s + self.settle_s
+
+    @property
     def stop_s(self):
+        if self.fall_first:
+            return START_S + self.fall_s + self.low_s + self.rise_s + self.settle_s
         return self.fall_start_s + self.fall_s + self.settle_s
 
     @property
@@ -156,6 +164,8 @@ class CellRun:
     index_1: dict = field(default_factory=dict)
     index_2: dict = field(default_factory=dict)
     points: dict = field(default_factory=dict)
+    fall_first_points: dict = field(default_factory=dict)
+    start_misses: dict = field(default_factory=dict)
     done: dict = field(default_factory=dict)
     verdicts: dict = field(default_factory=dict)
     rounds: int = 0
@@ -257,7 +267,9 @@ class CellRun:
         levels = dict(state)
         for name in self.inputs:
             source = f"vin_{name.lower()}"
-            if name == related:
+            if name == related and stimulus.fall_first:
+                pulse = [self.vdd, 0, START_S, stimulus.fall_s, stimulus.rise_s, stimulus.low_s, 1.0]
+            elif name == related:
                 pulse = [0, self.vdd, START_S, stimulus.rise_s, stimulus.fall_s, stimulus.high_s, 1.0]
             else:
                 level = self.vdd if levels.get(name, 0) else 0.0
@@ -515,8 +527,14 @@ class CellRun:
     def needs_round(self):
         return not all(self.done.values())
 
+    def _two_starts(self, a):
+        """A combinational arc's input both rises and falls in a point, so each edge has two starts."""
+        return self._timing_type(a) == "combinational"
+
     def round_decks(self, number) -> list[Deck]:
-        points = []
+        """The points with the related input rising first, and in decks of their own the same points with it
+        falling first."""
+        points, fall_first = [], []
         for a, arc in enumerate(self.arcs):
             if self.done[a]:
                 continue
@@ -524,15 +542,23 @@ class CellRun:
                 stimulus = self._stimulus(slew, self._settle(self._outside(load), arc.pin))
                 for s in range(len(arc.states)):
                     points.append(self._arc_point(("grid", a, s, slew, load), a, s, stimulus, load))
-        return self._decks(f"round{number}", points)
+                    if self._two_starts(a):
+                        fall_first.append(self._arc_point(("fall_first", a, s, slew, load), a, s,
+                                                          replace(stimulus, fall_first=True), load))
+        decks = self._decks(f"round{number}", points)
+        pending = self._pending
+        decks += self._decks(f"round{number}.fall_first", fall_first)
+        self._pending = pending + self._pending
+        return decks
 
     def read_round(self, results, number):
         for tag, values in self._take_points(results):
-            _, a, s, slew, load = tag
+            kind, a, s, slew, load = tag
             missing = [name for name in self._timing_measures(a) if values.get(name) is None]
             if missing:
-                raise CharacterisationError(f"{self.cell}: {self.arcs[a].label} has no {missing} at {slew:.3e} s, {load:.3e} F")
-            self.points[(a, s, slew, load)] = values
+                raise CharacterisationError(f"{self.cell}: {self.arcs[a].label} has no {missing} at {slew:.3e} s, "
+                                            f"{load:.3e} F ({kind})")
+            (self.points if kind == "grid" else self.fall_first_points)[(a, s, slew, load)] = values
         self.rounds = number
         arc_bound = self.bounds["arcs"]
         last = number >= arc_bound["refine_rounds"]
@@ -549,6 +575,8 @@ class CellRun:
                 self.verdicts[a] = ("miss", grid.worst(final)) if final else ("pass", grid.worst(failing))
             else:
                 self.index_1[a], self.index_2[a] = index_1, index_2
+            if self.done[a]:
+                self.start_misses[a] = self._start_miss(a)
 
     def _refine(self, a, share):
         """New axes of an arc and its cells whose centres miss interpolation by more than share of the arc bound."""
@@ -560,21 +588,96 @@ class CellRun:
 
     def _tables(self, a, index_1, index_2):
         """The four tables of an arc on the given axes. At each point and output edge the side state with the
-        slower delay is taken, and the transition is that state's, so each entry pair is one real state."""
+        slower delay is taken, and the transition is that state's, so each entry pair is one real state. An edge
+        written at the middle of its two starts takes each state's means."""
         arc = self.arcs[a]
         positive = arc.timing_sense == "positive_unate"
         edges = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
         first, second = edges if positive else edges[::-1]
+        middle = self._middle_edges(a)
         tables = {name: np.zeros((len(index_1), len(index_2))) for name in grid.TABLES}
         for i, slew in enumerate(index_1):
             for j, load in enumerate(index_2):
-                states = [self.points[(a, s, slew, load)] for s in range(len(arc.states))]
-                for (delay, transition), (delay_name, transition_name) in ((first, ("d1", "s1")),
-                                                                           (second, ("d2", "s2"))):
-                    slowest = max(states, key=lambda values: values[delay_name])
-                    tables[delay][i, j] = slowest[delay_name]
-                    tables[transition][i, j] = self._transition(slowest[transition_name])
+                for (delay, transition), names in ((first, ("d1", "s1")), (second, ("d2", "s2"))):
+                    pairs = self._pairs(a, slew, load, names, "middle" if names in middle else "first")
+                    tables[delay][i, j], tables[transition][i, j] = max(pairs, key=lambda pair: pair[0])
         return tables
+
+    # START STATE
+    # The first transient measures the rising input's edge from rest and the falling input's edge after the
+    # opposite edge, and the fall_first transient the other way round.
+    def _pairs(self, a, slew, load, names, start):
+        """Each state's delay and transition of one output edge from the first or the fall_first transient, or
+        the means of the two."""
+        delay_name, transition_name = names
+        pairs = []
+        for s in range(len(self.arcs[a].states)):
+            key = (a, s, slew, load)
+            if start != "first" and key not in self.fall_first_points:
+                raise CharacterisationError(f"{self.cell}: {self.arcs[a].label} state {s} has no fall_first point at "
+                                            f"{slew * 1e9:.4g} ns and {load * 1e15:.4g} fF")
+            if start == "first":
+                taken = [self.points[key]]
+            elif start == "fall_first":
+                taken = [self.fall_first_points[key]]
+            else:
+                taken = [self.points[key], self.fall_first_points[key]]
+            pairs.append((sum(values[delay_name] for values in taken) / len(taken),
+                          self._transition(sum(values[transition_name] for values in taken) / len(taken))))
+        return pairs
+
+    def _places(self, a):
+        return sorted({(slew, load) for (arc, _, slew, load) in self.points if arc == a})
+
+    def _start_errors(self, a, names, start):
+        """At each simulated point of the arc, the written edge of the given start against each transient, as
+        (error, allowed, measure, slew, load, transient). The delay is held to the slowest state of each transient,
+        and the transition to the written state's own in each, so that two states that tie on delay but not on
+        transition do not count as a start's error."""
+        arc_bound = self.bounds["arcs"]
+        errors = []
+        for slew, load in self._places(a):
+            pairs = self._pairs(a, slew, load, names, start)
+            state = max(range(len(pairs)), key=lambda s: pairs[s][0])
+            for transient in ("first", "fall_first"):
+                simulated = self._pairs(a, slew, load, names, transient)
+                references = (max(pair[0] for pair in simulated), simulated[state][1])
+                for name, value, reference in zip(names, pairs[state], references):
+                    errors.append((value - reference, grid.allowed(reference, arc_bound["error_pct"],
+                                                                   arc_bound["error_ps"]), name, slew, load,
+                                   transient))
+        return errors
+
+    def _middle_edges(self, a):
+        """The measure names of each output edge whose first-transient figures miss the fall_first transient's
+        somewhere, which are written at the middle of the two starts."""
+        if not self._two_starts(a):
+            return set()
+        return {names for names in (("d1", "s1"), ("d2", "s2"))
+                if any(abs(error) > allowed for error, allowed, *_ in self._start_errors(a, names, "first"))}
+
+    def _edge_name(self, a, names):
+        """The Liberty tables of an edge's measures, and which transient measures it from rest."""
+        first_out = "rise" if self.arcs[a].timing_sense == "positive_unate" else "fall"
+        out = first_out if names[0] == "d1" else {"rise": "fall", "fall": "rise"}[first_out]
+        return (f"cell_{out}", f"{out}_transition"), "first" if names[0] == "d1" else "fall_first"
+
+    def _start_text(self, a, miss):
+        error, allowed, name, slew, load, transient = miss
+        names = ("d1", "s1") if name in ("d1", "s1") else ("d2", "s2")
+        tables, rest = self._edge_name(a, names)
+        start = "rest" if transient == rest else "an opposite edge"
+        return (f"{self.arcs[a].label} {tables[names.index(name)]} at {slew * 1e9:.4g} ns and {load * 1e15:.4g} fF "
+                f"off by {error * 1e12:+.2f} ps from {start}, allowed {allowed * 1e12:.2f} ps")
+
+    def _start_miss(self, a):
+        """The worst point where a written edge lies outside the arc bound of one of its starts, if any."""
+        if not self._two_starts(a):
+            return None
+        middle = self._middle_edges(a)
+        errors = [error for names in middle for error in self._start_errors(a, names, "middle")
+                  if abs(error[0]) > error[1]]
+        return max(errors, key=lambda error: abs(error[0]) / error[1]) if errors else None
 
     def _take_points(self, results):
         if len(results) != len(self._pending):
@@ -605,6 +708,8 @@ class CellRun:
                 name, i, j, simulated, error, limit = worst
                 misses.append(f"{arc.label} {name} centre of cell ({i}, {j}) off by {error * 1e12:.2f} ps "
                               f"({100 * error / simulated:+.1f}%), allowed {limit * 1e12:.2f} ps")
+            if self.start_misses.get(a):
+                misses.append(self._start_text(a, self.start_misses[a]))
             tables = self._tables(a, self.index_1[a], self.index_2[a])
             arcs.append({
                 "pin": arc.pin, "related_pin": arc.related_pin, "timing_sense": arc.timing_sense,
@@ -617,6 +722,10 @@ class CellRun:
         grids = ", ".join(f"{arc.label} {len(self.index_1[a])}x{len(self.index_2[a])}" for a, arc in enumerate(self.arcs))
         notes = [f"{self.decks} decks, {self.transients} transients, {self.rounds} refinement rounds",
                  f"grids: {grids}"]
+        middle = ", ".join(f"{arc.label} {' and '.join(self._edge_name(a, names)[0])}"
+                           for a, arc in enumerate(self.arcs) for names in sorted(self._middle_edges(a)))
+        if middle:
+            notes.append(f"written at the middle of rest and an opposite edge: {middle}")
         return {
             "cell": self.full, "short": self.cell, "corner": self.corner.name, "area_um2": self.lef.area,
             "verdict": "pass" if not misses else "miss: " + "; ".join(misses),
@@ -649,7 +758,23 @@ class CellRun:
             "grids": {self.arcs[a].label: [len(self.index_1[a]), len(self.index_2[a])] for a in range(len(self.arcs))},
             "max_capacitance_f": self.max_capacitance,
             "max_capacitance_steps": {output: search["steps"] for output, search in self.limit_search.items()},
+            "starts": self._start_summary(),
         }
+
+    def _start_summary(self) -> dict:
+        """For each delay table of a two-start arc, the transient it is written from and its worst error against
+        either start as a share of the arc bound."""
+        found = {}
+        for a, arc in enumerate(self.arcs):
+            if not self._two_starts(a):
+                continue
+            middle = self._middle_edges(a)
+            for names in (("d1", "s1"), ("d2", "s2")):
+                start = "middle" if names in middle else "first"
+                worst = max(abs(error) / allowed for error, allowed, *_ in self._start_errors(a, names, start))
+                found.setdefault(arc.label, {})[self._edge_name(a, names)[0][0]] = {"written": start,
+                                                                                     "worst_share": worst}
+        return found
 
 
 def prepare(cell: str, corner_name: str, extracted: Path) -> CellRun:

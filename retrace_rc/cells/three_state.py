@@ -194,7 +194,7 @@ class ThreeStateRun(CellRun):
 
     # ENABLE AND DISABLE POINTS
     def _arc_point(self, tag, a, s, stimulus, load):
-        if tag[0] == "grid":
+        if tag[0] in ("grid", "fall_first"):
             load = self._outside(load)
         arc = self.arcs[a]
         if arc.timing_type == "combinational":
