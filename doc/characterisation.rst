@@ -31,7 +31,8 @@ key are the same on 2 cores, 8 cores or a Dask cluster.
      - every arc and side state of an open output at the slowest slew and the candidate load
      - ``max_capacitance`` of each output, usually after one step
    * - round 1
-     - the 7 by 7 start grid and the centres of its 36 cells, for every arc and side state
+     - the 7 by 7 start grid and the centres of its 36 cells, for every arc and side state, and in decks of their
+       own the same points with the related input falling first
      - tables, and the first refinement decision
    * - rounds 2 and 3
      - only the grid points and centres that are new after refinement
@@ -43,7 +44,8 @@ Arcs and side states
 Arcs follow from the catalogue's function. For each input we enumerate every state of the other inputs of the
 function and keep those in which the input switches the output. An arc whose states all have one sense is unate and
 gets one table. At each point and output edge the state with the slower delay is taken, and the transition entry
-is that state's, so each delay and transition pair belongs to one real state that a path deck can tie. An
+is that state's, so each delay and transition pair belongs to one real state that a path deck can tie. An edge
+written at the middle of its two starts takes each state's means instead (see Start state of an arc). An
 arc with both senses is split into one arc a sense, with a ``when`` and an ``sdf_cond`` naming its states. For
 mux2i_2 this gives A0 and A1 negative unate over two states each, and S split into ``A0&!A1`` (positive) and
 ``!A0&A1`` (negative).
@@ -51,10 +53,11 @@ mux2i_2 this gives A0 and A1 negative unate over two states each, and S split in
 Stimulus and measures
 ---------------------
 
-A point is one transient. The related input is a straight ramp that rises, stays high and falls. The ramp's full
-swing lasts the slew times the slew derate divided by the share of the swing between the slew thresholds, for each
-edge with its own thresholds. The other inputs are held at the side state, the measured output carries the load and
-any other output carries the smallest grid load.
+A point is a transient in which the related input is a straight ramp that rises, stays high and falls, and for a
+combinational arc a second one in which it falls, stays low and rises. The ramp's full swing lasts the slew times
+the slew derate divided by the share of the swing between the slew thresholds, for each edge with its own
+thresholds. The other inputs are held at the side state, the measured output carries the load and any other output
+carries the smallest grid load.
 
 .. list-table:: Measures of a point
    :header-rows: 1
@@ -257,78 +260,132 @@ Rules added after the second review
 Start state of an arc
 ---------------------
 
-A point's transient starts from the operating point with the related input low. The input rises at 0.1 ns, is
-held high for its ramp plus the point's settling time, and falls. So the rising input's edge (``d1``, ``s1``) starts
-from the operating point, and the falling input's edge (``d2``, ``s2``) follows the opposite edge of the same input,
-with a gap of the ramp plus the settling time from the end of one ramp to the start of the next. A negative unate
-arc takes ``cell_fall`` from the operating point and ``cell_rise`` after a rising edge, and a positive unate arc the
-other way round.
+Each point of a combinational arc, and of ebufn_4's A to Z, is simulated twice from the operating point. In the
+first transient the related input rests low, rises at 0.1 ns, is held high for its ramp plus the point's settling
+time, and falls. In the second (``fall_first``) it rests high, falls at 0.1 ns, is held low as long, and rises. So
+each output edge is measured from rest and after an opposite edge whose ramp ended the ramp plus the settling time
+earlier. The second transients run in decks of their own (``round1.fall_first`` and so on), and the first
+transients' decks keep the text and cache keys of a run with one start. The enable, disable and CLK to Q arcs have
+one start, given with those cells.
 
-Where an internal node floats while the input holds, the second edge depends on that gap. a222oi_1 A1 to Y with Y
-rising is such a case. While A1 and A2 are high, the two nodes of the pull-up stack between the A, B and C pairs
-are cut off from VPWR and reach the low Y only through the side state's on devices. The rising edge leaves them
-near 0.8 V, and leakage takes them towards the 0.5 V of the operating point. We ran the point at 1.438 ns and
-0.634 fF in the state that the table takes there (B1 and C1 high, B2 and C2 low, the slowest of the nine states at
-the point and at the four grid points about it), with the opposite edge at several gaps and from the operating
-point. The stack nodes are ``a_109_297#`` and ``a_311_297#`` of the extraction at the start of the measured ramp.
+Each output edge of an arc is written by one rule.
 
-.. list-table:: a222oi_1 A1 to Y, Y rising, 1.438 ns and 0.634 fF at tt
+- The edge keeps the first transient's figures (from rest for the rising input's edge, after the opposite edge for
+  the falling input's) where they lie within the arc bound of the other start at every simulated point of the arc,
+  grid points and centres alike.
+- Otherwise the edge is written at the middle of its two starts. Each state's delay and transition are the means of
+  its two starts, and the state with the slower mean is written. Every simulated point must then lie within the arc
+  bound of both starts, or the arc misses and its verdict names the worst point.
+- In both tests the delay is held to the slowest state of each start, and the transition to the written state's own
+  transition from each start. Two states that tie on delay and swap between the starts therefore do not count
+  against the start (review Y2).
+
+The fragment's first comments name the edges written at the middle, and the characterisation summary gives each
+edge's start and its largest error against either start as a share of the arc bound (``starts``).
+
+Where an internal node floats while the input holds, the two starts differ. a222oi_1 A1 to Y with Y rising is such
+a case. While A1 and A2 are high, the two nodes of the pull-up stack between the A, B and C pairs (``a_109_297#``
+and ``a_311_297#``) are cut off from VPWR and reach the low Y only through the side state's on devices. Soon after Y
+falls they are near 0.8 V, and leakage takes them towards the 0.5 V of the operating point over microseconds, so Y
+rises later after a long rest. The table below is for the slowest state of the first transient (A2, B1 and C1 high,
+B2 and C2 low), with its opposite edge at several gaps before the measured one.
+
+.. list-table:: a222oi_1 A1 to Y, Y rising, at tt
    :header-rows: 1
 
    * - start
-     - cell_rise (ps)
-     - rise_transition (ps)
-     - delay from the deck's (ps)
-     - transition from the deck's (ps)
+     - 0.01601 ns, 0.6816 fF: cell_rise (ps)
      - stack nodes (V)
-   * - characterisation deck, gap 5.50 ns
-     - 633.80
-     - 277.16
-     - 0
-     - 0
-     - 0.79, 0.83
-   * - gap 0.5 ns
+     - 1.438 ns, 0.634 fF: cell_rise (ps)
+     - rise_transition (ps)
+     - stack nodes (V)
+   * - opposite edge 0.5 ns earlier
+     - 224.33
+     - 0.96, 1.01
      - 625.99
      - 281.62
-     - -7.81
-     - +4.46
      - 0.88, 0.92
-   * - gap 2.85 ns
-     - 630.87
-     - 278.80
-     - -2.94
-     - +1.64
-     - 0.82, 0.86
-   * - gap 10 ns
+   * - characterisation's gap (3.13 ns and 5.50 ns)
+     - 233.08
+     - 0.83, 0.87
+     - 633.80
+     - 277.16
+     - 0.79, 0.83
+   * - opposite edge 10 ns earlier
+     - 236.69
+     - 0.77, 0.81
      - 636.75
      - 275.55
-     - +2.94
-     - -1.61
      - 0.76, 0.80
    * - operating point
+     - 248.42
+     - 0.51, 0.54
      - 662.79
      - 262.95
-     - +28.99
-     - -14.21
      - 0.51, 0.54
    * - table, bilinear
-     - 633.08
-     - 277.19
-     - -0.72
-     - +0.03
+     - 240.75
+     -
+     - 647.56
+     - 270.11
      -
 
-From the operating point the delay is 4.6% slower and the transition 5.1% faster, just past the arc bound of
-13.86 ps on the transition. The falling output of the same arc (state B1, B2, C1 and C2 low) starts from the
-operating point in our decks, and an opposite edge 0.5, 2.85 or 10 ns earlier moves it by less than the printed
-0.01 ps, because A2 holds the node between the two NMOS of the A pair at ground. The tables keep the deck's start.
-A net that has held its level far longer than the settling time is likely to be nearer the operating point's
-figures.
+The two starts are 6.6% apart at the fast point, and the table lies 7.67 ps from each, where the faster start
+allows 11.65 ps. An opposite edge further back than the settling gap lies between the two starts. A shorter gap
+gives a faster rise, which the tables do not hold everywhere. With the opposite edge 1 ns earlier, cell_rise at the
+fast point is 228.42 ps, 12.33 ps from the table where 11.42 ps is allowed, and that case stands on the pending
+list as ``retrace_rc:arc_gap:a222oi_1/A1->Y`` (review Y1). The falling output of the same arc starts from the
+operating point in the first transient, and an opposite edge 2.85 or 10 ns earlier moves it by less than the
+printed 0.01 ps, because A2 holds the node between the two NMOS of the A pair at ground.
 
-The figures are printed by ``.venv/bin/python scripts/start_state_probe.py bench`` at commit 798032e, with the
-netlists of ``retrace-rc extract``, the tt models and one thread a run. The probe runs the ladder and the point
-with the characterisation's own deck text and settling time, and its four grid points about the point reproduce the
-committed fragment to the printed 0.01 ps.
+.. list-table:: Starts of each edge at tt
+   :header-rows: 1
+
+   * - cell
+     - edges written at the middle
+     - largest error of a kept edge against the other start (share of the arc bound)
+     - largest error of a middle edge against either start (share of the arc bound)
+   * - inv_1
+     - none
+     - 0.02 (A to Y, cell_rise)
+     -
+   * - nand2_1
+     - none
+     - 0.78 (B to Y, cell_fall)
+     -
+   * - clkbuf_8
+     - none
+     - 0.04 (A to X, cell_rise)
+     -
+   * - mux2i_2
+     - none
+     - 0.66 (S to Y when ``!A0&A1``, cell_fall)
+     -
+   * - a222oi_1
+     - A1 and A2 to Y rising, C1 and C2 to Y falling
+     - 0.74 (B1 to Y, cell_rise)
+     - 0.68 (A1 to Y, cell_rise)
+   * - fa_1
+     - none
+     - 0.88 (CIN to SUM when ``(!A&B)|(A&!B)``, cell_fall)
+     -
+   * - ebufn_4
+     - none
+     - 0.01 (A to Z, cell_fall)
+     -
+
+The shares are the ``starts`` of the summary of ``retrace-rc characterize --corner tt --cells
+inv_1,nand2_1,clkbuf_8,mux2i_2,a222oi_1,fa_1,ebufn_4 --jobs 6`` at commit 1887a67, which started with an empty cache
+and wrote fragments equal to the committed ones. The second transients double the cost of the grid rounds. That run
+took 17,762 s of ngspice time, where the same cells took 8,998 s with one start (at a5712b6).
+
+The figures at the two points are printed by ``.venv/bin/python scripts/start_state_probe.py bench A1 0.01601
+0.6816`` and ``scripts/start_state_probe.py bench`` at commit 1887a67, with the netlists of ``retrace-rc extract``,
+the tt models and one thread a run. The probe runs the ladder and the point with the characterisation's own deck
+text and settling time. ``tests/test_arc_start.py`` builds decks of its own for cell_rise and rise_transition of
+A1 and A2 to Y at four points, from rest, after the characterisation's gap and after a 1 ns gap, over all nine side
+states, and holds the committed tables to the arc bound. The figures of the 1 ns gap are from that test at commit
+1887a67.
 
 Ties between side states
 ------------------------
@@ -337,7 +394,8 @@ At each point a unate arc takes the state with the slower delay and writes that 
 states tie on delay within the arc bound but their transitions differ by more than it, the written transition
 follows whichever state is slower by that small margin, and it can change state from one grid point to the next.
 ``scripts/start_state_probe.py ties CELL`` simulates every state of each multi-state arc at the committed grid
-points with the characterisation's deck and lists every such tie.
+points with the characterisation's deck and lists every such tie. An edge that the fragment writes at the middle of
+its two starts is scanned with each state's means, as its table takes them.
 
 .. list-table:: Ties at the committed grid points at tt
    :header-rows: 1
@@ -349,9 +407,9 @@ points with the characterisation's deck and lists every such tie.
      - widest split of transition
    * - a222oi_1
      - every input to Y, Y falling
-     - 328 of 846
-     - 0.32 ps (C1 and C2 to Y)
-     - 37.7% with the delays 0.64 ps apart (C1 and C2 to Y at 0.023 ns, 0.5 fF)
+     - 317 of 846
+     - 0.30 ps (C1 and C2 to Y)
+     - 36.0% with the delays 0.59 ps apart (C1 to Y at 0.023 ns and C2 to Y at 0.01 ns, 0.5 fF)
    * - fa_1
      - CIN to COUT, A to SUM (both arcs), B to SUM when ``(!A&CIN)|(A&!CIN)`` falling
      - 65 of 980
@@ -365,9 +423,8 @@ points with the characterisation's deck and lists every such tie.
 
 Every multi-state arc of the three cells was scanned at every grid point of its committed table. The flip-flops and
 ebufn_4 have one state for each written edge, and the other cells one state for each arc, so the rule has no choice
-to make there. Points between grid points, other starts of the second edge and the other corners were not scanned.
-On a222oi_1 every tie is on the falling output, which starts from the operating point, so those ties come from the
-side states alone. Its largest splits are at the faster input slews, where the 2 ps floor of the bound is a large
+to make there. Points between grid points and the other corners were not scanned. On a222oi_1 every tie is on the
+falling output, and its largest splits are at the faster input slews, where the 2 ps floor of the bound is a large
 share of a delay of 30 to 60 ps.
 
 The unit tests keep one of these points as a listed miss: fa_1 A to SUM when ``(!B&CIN)|(B&!CIN)`` with SUM rising,
@@ -377,6 +434,7 @@ states is slower. The same tests check that a state slower by just past the boun
 Every arc with such a tie stands on the pending list as ``retrace_rc:arc_ties:CELL/ARC`` with its largest case,
 until the rule is changed.
 
-The figures of this section are printed by ``.venv/bin/python scripts/start_state_probe.py ties CELL`` at commit
-952c120. Its decks were simulated at commit 798032e, whose deck text is the same, and were read from the probe's
-cache. At every scanned point the slowest state reproduces the committed tables to the printed 0.001 ps.
+The figures of this section are printed by ``.venv/bin/python scripts/start_state_probe.py ties CELL``, for
+a222oi_1 at commit 1887a67 and for fa_1 and mux2i_2 at commit 952c120, whose decks were simulated at commit 798032e
+with the same deck text. The tables of fa_1 and mux2i_2 are the same at both commits. At every scanned point the
+slowest state reproduces the committed tables to the printed 0.001 ps.

@@ -917,3 +917,21 @@ decks of its own, and reported six faults. Each is fixed in the same change.
      - low
      - The history's own clock edge stores the level, and a history that leaves Q off its rail stops the cell.
      - ``tests/test_flops.py`` (Q 1 mV past the settle share at the end of either history)
+   * - Y1
+     - a222oi_1 A1 to Y, Y rising, at 0.01601 ns and 0.6816 fF with A1's opposite edge 1 ns before the measured
+       one: cell_rise is 228.42 ps against the written 240.75 ps, 12.33 ps off where 11.42 ps is allowed. The
+       second start sits at the settling gap, which does not bound shorter gaps.
+     - medium
+     - The tables state the histories they hold (an opposite edge at least the settling gap earlier, and a rest),
+       and the shorter gap stands on the pending list as ``retrace_rc:arc_gap:a222oi_1/A1->Y``. A fixed shorter
+       gap was not taken, because at 0.5 ns the spread reaches 10.7% and no single value holds it.
+     - ``tests/test_arc_start.py`` (the 1 ns gap as an expected failure that names the row)
+   * - Y2
+     - fa_1 A to SUM when ``(!B&CIN)|(B&!CIN)``, SUM rising, at 0.6507 ns and 0.5 fF: from rest the other state is
+       0.61 ps slower, so a check of each start's slowest state compared 39.98 ps with 35.60 ps of another state,
+       wrote the edge at the middle and then missed it, which would have left fa_1 out of the library.
+     - high
+     - The delay is held to each start's slowest state, and the transition to the written state's own transition
+       from each start.
+     - ``tests/test_characterize.py`` (the four pairs of that point, and a tie that swaps state between the starts
+       in both orders)

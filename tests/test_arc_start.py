@@ -37,14 +37,15 @@ SHORT_GAP_S = 1e-9
 SHORT_GAP_MISS = {("cell_rise", "A1 at 16 ps, 0.68 fF"): "retrace_rc:arc_gap:a222oi_1/A1->Y"}
 
 
-def _cases(table_name):
+def _cases():
     cases = []
-    for point in POINTS:
-        for start in STARTS:
-            row = SHORT_GAP_MISS.get((table_name, point)) if start == "opposite edge 1 ns earlier" else None
-            marks = [pytest.mark.xfail(strict=True, raises=AssertionError,
-                                       reason=f"a gap shorter than the tables' misses ({row})")] if row else []
-            cases.append(pytest.param(point, start, marks=marks, id=f"{point}-{start}"))
+    for table_name in ("cell_rise", "rise_transition"):
+        for point in POINTS:
+            for start in STARTS:
+                row = SHORT_GAP_MISS.get((table_name, point)) if start == "opposite edge 1 ns earlier" else None
+                marks = [pytest.mark.xfail(strict=True, raises=AssertionError,
+                                           reason=f"a gap shorter than the tables' misses ({row})")] if row else []
+                cases.append(pytest.param(table_name, point, start, marks=marks, id=f"{table_name}-{point}-{start}"))
     return cases
 
 
@@ -134,17 +135,9 @@ def test_the_bench_has_nine_states_with_y_following_the_input():
         assert len(states) == len({tuple(sorted(state.items())) for state in states}) == 9
 
 
-@pytest.mark.parametrize(("point", "start"), _cases("cell_rise"))
-def test_cell_rise(slowest, point, start):
+@pytest.mark.parametrize(("table_name", "point", "start"), _cases())
+def test_table_holds_each_start(slowest, table_name, point, start):
     related, slew, load = POINTS[point]
-    simulated = slowest[(point, start)]["d"]
-    written = _written("cell_rise", related, slew, load)
-    assert written == pytest.approx(simulated, abs=grid.allowed(simulated, BOUND["error_pct"], BOUND["error_ps"]))
-
-
-@pytest.mark.parametrize(("point", "start"), _cases("rise_transition"))
-def test_rise_transition(slowest, point, start):
-    related, slew, load = POINTS[point]
-    simulated = slowest[(point, start)]["s"]
-    written = _written("rise_transition", related, slew, load)
+    simulated = slowest[(point, start)]["d" if table_name == "cell_rise" else "s"]
+    written = _written(table_name, related, slew, load)
     assert written == pytest.approx(simulated, abs=grid.allowed(simulated, BOUND["error_pct"], BOUND["error_ps"]))

@@ -73,11 +73,13 @@ def test_pin_capacitance_rise_and_fall_apart(rc_inverter):
     assert pin_a["fall_capacitance_f"] == pytest.approx(fall, rel=2e-3, abs=0)
 
 
-def test_grid_point_against_the_closed_form_both_edges(rc_inverter):
-    # input rise gives a falling output through 5 kOhm, input fall a rising one through 10 kOhm
+@pytest.mark.parametrize("transient", ["points", "fall_first_points"])
+def test_grid_point_against_the_closed_form_both_edges(rc_inverter, transient):
+    # input rise gives a falling output through 5 kOhm, input fall a rising one through 10 kOhm, whichever comes
+    # first
     slew = rc_inverter.index_1[0][3]
     load = rc_inverter.index_2[0][3]
-    values = rc_inverter.points[(0, 0, slew, load)]
+    values = getattr(rc_inverter, transient)[(0, 0, slew, load)]
     fall_delay, fall_transition = _hand(slew, load, R_DOWN)
     rise_delay, rise_transition = _hand(slew, load, R_UP)
     assert values["d1"] == pytest.approx(fall_delay, rel=0.01, abs=0)
@@ -85,22 +87,19 @@ def test_grid_point_against_the_closed_form_both_edges(rc_inverter):
     assert values["d2"] == pytest.approx(rise_delay, rel=0.01, abs=0)
     assert values["s2"] == pytest.approx(rise_transition, rel=0.01, abs=0)
 
+
+def test_grid_point_tables_take_the_start_rule(rc_inverter):
+    slew = rc_inverter.index_1[0][3]
+    load = rc_inverter.index_2[0][3]
     tables = rc_inverter._tables(0, [slew], [load])
-    assert tables["cell_fall"][0, 0] == values["d1"]
-    assert tables["rise_transition"][0, 0] == values["s2"]
-
-
-def test_fall_first_point_against_the_closed_form_both_edges(rc_inverter):
-    # the input rests high and falls first, so the output rises through 10 kOhm before it falls through 5 kOhm
-    slew = rc_inverter.index_1[0][3]
-    load = rc_inverter.index_2[0][3]
-    values = rc_inverter.fall_first_points[(0, 0, slew, load)]
-    fall_delay, fall_transition = _hand(slew, load, R_DOWN)
-    rise_delay, rise_transition = _hand(slew, load, R_UP)
-    assert values["d1"] == pytest.approx(fall_delay, rel=0.01, abs=0)
-    assert values["s1"] == pytest.approx(fall_transition, rel=0.01, abs=0)
-    assert values["d2"] == pytest.approx(rise_delay, rel=0.01, abs=0)
-    assert values["s2"] == pytest.approx(rise_transition, rel=0.01, abs=0)
+    middle = rc_inverter._middle_edges(0)
+    for names, delay, transition in ((("d1", "s1"), "cell_fall", "fall_transition"),
+                                     (("d2", "s2"), "cell_rise", "rise_transition")):
+        taken = [rc_inverter.points[(0, 0, slew, load)]]
+        if names in middle:
+            taken.append(rc_inverter.fall_first_points[(0, 0, slew, load)])
+        assert tables[delay][0, 0] == sum(values[names[0]] for values in taken) / len(taken)
+        assert tables[transition][0, 0] == sum(values[names[1]] for values in taken) / len(taken)
 
 
 def test_max_capacitance_against_the_closed_form(rc_inverter):

@@ -49,8 +49,10 @@ not timed apart in that run.
 `make libs` is the long run. It extracts the cells, characterises every characterised cell of `CORNER` (tt unless
 given, as in `make libs CORNER=ss`) into `lib/CORNER/`, runs the held-out check and merges. At tt the two
 flip-flops took 6,408 s of wall time and 44,204 s of ngspice time on 7 workers (`retrace-rc characterize --corner tt
---cells dfxtp_1,sdfxtp_1 --jobs 7` at commit 9668608), most of it their constraint searches. The seven other cells
-took 4,522 s and 8,998 s on 2 more workers at the same time (at a5712b6), and both runs started with an empty cache.
+--cells dfxtp_1,sdfxtp_1 --jobs 7` at commit 9668608), most of it their constraint searches. The seven other cells,
+whose combinational points run from both starts, took 3,021 s and 17,762 s on 6 workers (`retrace-rc characterize
+--corner tt --cells inv_1,nand2_1,clkbuf_8,mux2i_2,a222oi_1,fa_1,ebufn_4 --jobs 6` at commit 1887a67). Both runs
+started with an empty cache.
 The held-out check took 128 s on 8 workers (at 3215935).
 
 ## Tools
