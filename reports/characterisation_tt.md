@@ -1,16 +1,16 @@
 # Characterisation at tt
 
-Made by `retrace-rc characterize --corner tt --cells inv_1,nand2_1,clkbuf_8,mux2i_2,a222oi_1,fa_1,ebufn_4 --summary build/characterise/tt/summary_combinational.json --jobs 2` at commit a5712b6, with 2 workers. The run took 4522 s of wall time for 8998 s of ngspice time, so the decks kept the cores 99% busy (the ngspice time over the cores is 4499 s). The ngspice time of a cell is the sum of its decks, each on one core, and its wall time runs from the start of the run to the end of its last stage.
+Made by `retrace-rc characterize --corner tt --cells inv_1,nand2_1,clkbuf_8,mux2i_2,a222oi_1,fa_1,ebufn_4 --out /work/wt/i29/fresh/lib --summary build/characterise/tt/summary_combinational.json --jobs 6` at commit 1887a67, with 6 workers. The run took 3021 s of wall time for 17762 s of ngspice time, so the decks kept the cores 98% busy (the ngspice time over the cores is 2960 s). The ngspice time of a cell is the sum of its decks, each on one core, and its wall time runs from the start of the run to the end of its last stage.
 
 | cell | decks | transients | ngspice s | wall s | rounds | final grids (slews x loads) | max_capacitance (fF) | verdict |
 |---|---|---|---|---|---|---|---|---|
-| inv_1 | 5 | 341 | 34 | 4522 | 3 | A->Y 13x12 | Y 136.2 | pass |
-| nand2_1 | 7 | 656 | 109 | 4522 | 3 | A->Y 13x12, B->Y 12x12 | Y 135.1 | pass |
-| clkbuf_8 | 6 | 157 | 93 | 4448 | 2 | A->X 10x7 | X 1104.6 | pass |
-| mux2i_2 | 31 | 1240 | 823 | 4522 | 3 | A0->Y 11x10, A1->Y 11x10, S->Y when A0&!A1 7x7, S->Y when !A0&A1 9x9 | Y 130.4 | pass |
-| a222oi_1 | 147 | 8478 | 4462 | 4448 | 2 | A1->Y 11x7, A2->Y 9x7, B1->Y 11x7, B2->Y 9x7, C1->Y 10x8, C2->Y 9x7 | Y 39.8 | pass |
-| fa_1 | 107 | 2066 | 3247 | 4522 | 3 | A->COUT 8x7, B->COUT 8x7, CIN->COUT 8x7, A->SUM when (!B&!CIN)|(B&CIN) 8x7, A->SUM when (!B&CIN)|(B&!CIN) 7x7, B->SUM when (!A&!CIN)|(A&CIN) 8x7, B->SUM when (!A&CIN)|(A&!CIN) 7x7, CIN->SUM when (!A&!B)|(A&B) 9x7, CIN->SUM when (!A&B)|(A&!B) 7x7 | COUT 137.4, SUM 137.3 | pass |
-| ebufn_4 | 10 | 458 | 229 | 4448 | 2 | A->Z 9x7, TE_B->Z three_state_enable 9x7, TE_B->Z three_state_disable 11x1 | Z 272.1 | pass |
+| inv_1 | 8 | 667 | 65 | 3021 | 3 | A->Y 13x12 | Y 136.2 | pass |
+| nand2_1 | 12 | 1282 | 205 | 3021 | 3 | A->Y 13x12, B->Y 12x12 | Y 135.1 | pass |
+| clkbuf_8 | 10 | 299 | 186 | 2969 | 2 | A->X 10x7 | X 1104.6 | pass |
+| mux2i_2 | 58 | 2390 | 1630 | 3021 | 3 | A0->Y 11x10, A1->Y 11x10, S->Y when A0&!A1 7x7, S->Y when !A0&A1 9x9 | Y 130.4 | pass |
+| a222oi_1 | 277 | 16146 | 8772 | 2970 | 2 | A1->Y 11x7, A2->Y 9x7, B1->Y 11x7, B2->Y 9x7, C1->Y 10x8, C2->Y 9x7 | Y 39.8 | pass |
+| fa_1 | 202 | 3862 | 6562 | 3021 | 3 | A->COUT 8x7, B->COUT 8x7, CIN->COUT 8x7, A->SUM when (!B&!CIN)|(B&CIN) 8x7, A->SUM when (!B&CIN)|(B&!CIN) 7x7, B->SUM when (!A&!CIN)|(A&CIN) 8x7, B->SUM when (!A&CIN)|(A&!CIN) 7x7, CIN->SUM when (!A&!B)|(A&B) 9x7, CIN->SUM when (!A&B)|(A&!B) 7x7 | COUT 137.4, SUM 137.3 | pass |
+| ebufn_4 | 14 | 581 | 342 | 2970 | 2 | A->Z 9x7, TE_B->Z three_state_enable 9x7, TE_B->Z three_state_disable 11x1 | Z 272.1 | pass |
 
 Made by `retrace-rc characterize --corner tt --cells dfxtp_1,sdfxtp_1 --jobs 7` at commit 9668608, with 7 workers. The run took 6408 s of wall time for 44204 s of ngspice time, so the decks kept the cores 99% busy (the ngspice time over the cores is 6315 s). The ngspice time of a cell is the sum of its decks, each on one core, and its wall time runs from the start of the run to the end of its last stage.
 
@@ -38,14 +38,14 @@ Constraint searches are counted by group below. A search is one bisection at one
 
 ## Sign-off
 
-`signoff run signoff/retrace.toml` ended with SIGNOFF OPEN after 38 s.
-Its kit median error at tt (extracted netlists) is 6.98%, and the median of the 7356 delay and transition entries of the same CSV computed here is 6.98%.
+`signoff run signoff/retrace.toml` ended with SIGNOFF OPEN after 48 s.
+Its kit median error at tt (extracted netlists) is 6.94%, and the median of the 7356 delay and transition entries of the same CSV computed here is 6.94%.
 
 The entries are the points that signoff compares, so their count follows the final grids.
 
 | cell | entries | median (%) | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a222oi_1 | 1692 | 4.7 | 5.7 | 3.8 | 6.2 | 4.3 |
+| sky130_fd_sc_hd__a222oi_1 | 1692 | 4.7 | 5.9 | 3.7 | 6.1 | 3.8 |
 | sky130_fd_sc_hd__clkbuf_8 | 240 | 4.9 | 5.6 | 1.6 | 10.5 | 5.3 |
 | sky130_fd_sc_hd__dfxtp_1 | 196 | 5.4 | 2.9 | 4.0 | 14.6 | 4.5 |
 | sky130_fd_sc_hd__fa_1 | 1960 | 8.6 | 11.2 | 4.5 | 10.6 | 5.4 |
@@ -65,7 +65,7 @@ The flip-flops are the cells with constraint rows, and their entries are pooled 
 
 ## Own checks
 
-Made by `retrace-rc check --corner tt --jobs 6` at commit 3215935 on the fragments of lib/tt, in 50 s of wall time with 6 workers.
+Made by `retrace-rc check --corner tt --jobs 6` at commit c3612fc on the fragments of lib/tt, in 67 s of wall time with 6 workers.
 Each input is swung by a constant current and C = I t / V is compared with the written rise and fall
 capacitance apart. Each output is simulated at its written `max_capacitance` with the slowest input ramp,
 every arc and side state, and the worst transition is read from the waveform and held in the band.
@@ -139,7 +139,7 @@ Checks missed on clkbuf_8, mux2i_2, a222oi_1, sdfxtp_1.
 
 ## Held-out constraint points
 
-Made by `retrace-rc constraints --corner tt --jobs 8` at commit 3215935, in 128 s of wall time.
+Made by `retrace-rc constraints --corner tt --jobs 7` at commit c3612fc, in 177 s of wall time.
 Every constraint table of the flip-flop fragments is simulated by a direct search at slews drawn inside the table and off its grid lines, and the interpolated value is held against the simulated one.
 The record holds 80 points, and 0 of them missed.
 
