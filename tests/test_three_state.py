@@ -259,10 +259,16 @@ def test_only_the_data_arc_has_a_second_start(run):
                   for a, arc in enumerate(run.arcs) for s in range(len(arc.states)) for k in range(ch.LADDER_STEPS)}
     run.done = {a: False for a in run.done}
     run.points = {}
-    run.round_decks(1)
+    decks = run.round_decks(1)
     tags = [tag for deck_tags in run._pending for tag in deck_tags]
     assert {tag[1] for tag in tags if tag[0] == "fall_first"} == {0}
     assert {tag[1] for tag in tags if tag[0] == "grid"} == {0, ENABLE_ARC, DISABLE_ARC}
+
+    # both transients load Z with the axis value less Z's own capacitance
+    loads = {start: {line for deck, deck_tags in zip(decks, run._pending) if deck_tags[0][0] == start
+                     for line in deck.text.splitlines() if line.startswith("alter cload_z")}
+             for start in ("grid", "fall_first")}
+    assert loads["fall_first"] and loads["fall_first"] <= loads["grid"]
 
 
 def test_a_disable_point_without_its_delay_fails_with_its_message(run):
