@@ -353,8 +353,8 @@ def test_a_tie_on_delay_whose_states_keep_their_transitions_is_no_start_error(or
 
 
 def test_fa_1_tie_that_changes_state_between_starts_keeps_its_table():
-    # fa_1 A to SUM when (!B&CIN)|(B&!CIN) with SUM rising at 0.6507 ns and 0.5 fF, as measured in the design
-    # review: from rest the other state is slower by 0.61 ps, and each state moves under 1% between starts
+    # the pairs of review Y2, fa_1 A to SUM when (!B&CIN)|(B&!CIN) with SUM rising at 0.6507 ns and 0.5 fF: from
+    # rest the other state is slower by 0.61 ps, and each state moves under 1% between starts
     run = _start_run((776.49e-12, 773.44e-12), (780.10e-12, 780.71e-12), (39.98e-12, 35.53e-12),
                      (40.20e-12, 35.60e-12))
     assert run._middle_edges(0) == set()
@@ -607,6 +607,22 @@ def test_refinement_goes_on_before_the_last_round_and_stops_at_it():
     run.read_round([], 3)
     assert run.done[0] and run.verdicts[0][0] == "miss"
     assert run.model()["verdict"].startswith("miss: A->Y")
+
+
+@pytest.mark.parametrize("spread, verdict", [(1.06, "pass"), (1.25, "miss")])
+def test_a_cell_whose_middle_misses_a_start_misses(spread, verdict):
+    # the rising output is 6% or 25% slower from rest, so it goes to the middle, which holds 3% and not 12.5%
+    run = _bent_run()
+    smooth = lambda slew, load: 100e-12 + 2.0 * slew + 1e3 * load
+    _fill(run, smooth)
+    for values in run.fall_first_points.values():
+        values["d2"] *= spread
+    run.read_round([], 1)
+    assert run.done[0] and run.verdicts[0] == ("pass", None)
+    assert run._middle_edges(0) == {("d2", "s2")}
+    model = run.model()
+    assert model["verdict"].startswith("miss: A->Y cell_rise at ") == (verdict == "miss")
+    assert "written at the middle of rest and an opposite edge: A->Y cell_rise and rise_transition" in model["notes"]
 
 
 def test_a_table_within_half_the_bound_passes_in_the_first_round():
